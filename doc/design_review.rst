@@ -1,0 +1,146 @@
+Design review
+=============
+
+The plan was reviewed before any design work by reviewers who had no part in it, and a second
+reading of the plan added six cases. Each row gives the failing case, its severity, the fix, and
+the test or run that covers it. Where the part that carries the fix is not built yet, the row says
+so, and the item stands in ``signoff/pending``.
+
+First review
+------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 8 28 24
+
+   * - Finding
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - R1
+     - The preset drove vctrl alone, so C1 charged through R1 (0.50 us at the slow corner) and
+       vctrl fell back towards C1 after release. Band-search counts were taken at the wrong
+       voltage, and the trim set the pump current 1.56 times too high.
+     - Serious
+     - The filter brings out vc1. The preset switches join both vctrl and vc1 to a ladder tap of
+       at most 2 kOhm, and stay on through a count.
+     - The pump bench prints the settling of vctrl and vc1 at every corner
+       (``preset_vctrl_ns``, ``preset_vc1_ns``). The model's use of the ladder resistance is not
+       built yet.
+   * - R2
+     - Taps made from the constant-gm current moved as 1/(mu R), so the high tap wanted 1.1 V hot
+       and the window shrank cold.
+     - Serious
+     - The taps are an rppd divider across vdd at 0.29, 0.48 and 0.667 of vdd, in the pump.
+     - The pump bench prints the three tap voltages at every corner (``tap_low_v``,
+       ``tap_mid_v``, ``tap_high_v``).
+   * - R3
+     - The ring rows were judged over a wider window than the controller uses, so a ring that met
+       its rows could fail calibration at ratio 12.
+     - Serious
+     - The ring rows are measured at the low and high taps, with band steps near 1.3 and design
+       targets of 20 % overlap, 280 MHz and 640 MHz.
+     - The ring bench at every corner (rows range_low, range_high, band_overlap).
+   * - R4
+     - The band search ran once, so a part calibrated cold lost lock hot and nothing chose the
+       band again.
+     - Serious
+     - A drift-margin register, and loss of lock reruns the band choice.
+     - The controller is not built yet.
+   * - R5
+     - One trim code per band let Icp x Kvco / N move 1.43 times across the ratios of a band.
+     - Serious
+     - Seven trim codes, one a ratio.
+     - The controller and the blocks bench are not built yet.
+   * - R6
+     - The pump reference followed the constant-gm bias, about 1.26 times nominal at the slow
+       corner, which took the bandwidth and margin out of their rows.
+     - Serious
+     - The pump reference is a fraction of vdd across rppd units matched to R1, so Icp x R1
+       follows vdd alone.
+     - ``bench/pump_currents.sp`` prints the pump currents at every tap and trim. The bandwidth
+       and margin rows need the model, which is not built yet.
+   * - R7
+     - Lock needed 256 agreeing cycles (5.12 us), and a routine ratio change set the sticky loss
+       of lock.
+     - Serious
+     - Lock is a phase test on win, a ratio write clears lock and masks loss of lock.
+     - The controller is not built yet. The detector's win is built and tested (see the second
+       review, case 1).
+   * - R8
+     - The pclk watchdog aliased with a commensurate pclk, and a real loss of reference ran C1 to
+       the rail before the watchdog acted.
+     - Serious
+     - Four fb edges without a reference edge stop the pump and hold rst, and the watchdog sees
+       ref/32 with a timeout register.
+     - The controller is not built yet.
+   * - R9
+     - Switching the band at the old vctrl jumped 550 MHz to about 825 MHz.
+     - Serious
+     - Preset to the tap at or below the predicted voltage before the band switches, with the
+       pump off and the detector and divider held.
+     - The controller is not built yet.
+   * - R10
+     - A TSPC divider with little margin at the fast-hot crossing drops edges, and a ratio bus
+       that changes on the load edge loads 0 or 15.
+     - Serious
+     - Retimed ratio loading, codes outside 6 to 12 refused, counting from the keep-alive
+       frequency to 1.2 times the ring's highest.
+     - The divider bench (row divider_count) at every corner. Runaway recovery belongs to the
+       controller, which is not built yet.
+   * - R11
+     - The CI estimate counted 30 of about 170 to 205 CPU-minutes.
+     - Serious
+     - A 2.2 us loop run, short block benches, and planted circuit faults on the ring bench.
+     - The loop bench prints ``transient_cpu_s``; CI time is recorded for each landing.
+   * - Minor
+     - The spur arithmetic left out the factor of 2.
+     - Minor
+     - -35 dBc allows 3.2 mV of ripple at 550 MHz/V.
+     - The spur measurement's test (1.5 mV at 550 MHz/V is -41.7 dBc).
+   * - Minor
+     - One cap_cmim is at most 8.4 pF.
+     - Minor
+     - C1 is four repeated instances.
+     - ``spice/shoclk_lpf.sp``.
+   * - Minor
+     - rppd's temperature coefficient widens R1 x C1 to -20 % and +24 %.
+     - Minor
+     - Budgeted in the loop design.
+     - The corners of every bench use the kit's resistor and capacitor corners.
+   * - Minor
+     - A 150 to 300 ps reset delay cannot hold over the gate-delay spread.
+     - Minor
+     - At least 100 ps at the fast corner; spur and static error budgeted at the slow value.
+     - Rows reset_pulse_up and reset_pulse_dn on the detector bench at every corner.
+   * - Minor
+     - Lock can sit anywhere between the taps.
+     - Minor
+     - The pump rows are printed at all three taps.
+     - The pump bench.
+   * - Minor
+     - The in-band slew of the largest step takes about 0.9 us.
+     - Minor
+     - The 4 us total still holds.
+     - The model, not built yet.
+   * - Minor
+     - A start bit set for one pclk cycle can be missed by ref.
+     - Minor
+     - A toggle handshake.
+     - The controller is not built yet.
+   * - Minor
+     - A wait on fb must time out.
+     - Minor
+     - Every wait on another domain times out in its own clock's cycles.
+     - The controller is not built yet.
+   * - Minor
+     - During the open-loop search the ring reaches about 800 MHz.
+     - Minor
+     - clk_en holds the tile's clock low.
+     - The clock buffer's gate is built. Its use belongs to the controller, not built yet.
+   * - Minor
+     - The detector ran while the pump was off, so the loop restarted from an arbitrary phase.
+     - Minor
+     - The detector and divider are held in rst and released on a reference edge.
+     - The loop bench starts that way.

@@ -1,0 +1,335 @@
+#include "figures.hpp"
+
+#include <algorithm>
+#include <cmath>
+
+namespace measure {
+
+namespace {
+
+const double pi = 3.14159265358979323846;
+
+double integrate(const std::vector<double>& time, const std::vector<double>& values)
+{
+    double sum = 0.0;
+    for (std::size_t k = 1; k < time.size(); ++k)
+        sum += 0.5 * (values[k] + values[k - 1]) * (time[k] - time[k - 1]);
+    return sum;
+}
+
+double span(const Trace& trace)
+{
+    if (trace.time.size() < 2 || !(trace.time.back() > trace.time.front()))
+        throw MeasureError("window holds fewer than two samples");
+    return trace.time.back() - trace.time.front();
+}
+
+}
+
+double default_hysteresis(double level)
+{
+    return 0.1 * std::fabs(level);
+}
+
+std::vector<double> find_edges(const Trace& trace, double level, Direction direction, double hysteresis)
+{
+    if (hysteresis < 0.0)
+        throw MeasureError("hysteresis must not be negative");
+
+    // a falling edge is a rising edge of the negated signal
+    double sign = direction == Direction::rising ? 1.0 : -1.0;
+    double threshold = sign * level;
+
+    std::vector<double> edges;
+    bool armed = false;
+    for (std::size_t k = 0; k < trace.time.size(); ++k) {
+        double v = sign * trace.value[k];
+        if (v < threshold && threshold - v >= hysteresis) {
+            armed = true;
+        } else if (armed && v >= threshold) {
+            double v0 = sign * trace.value[k - 1];
+            double t0 = trace.time[k - 1];
+            double t1 = trace.time[k];
+            edges.push_back(t0 + (threshold - v0) * (t1 - t0) / (v - v0));
+            armed = false;
+        }
+    }
+    return edges;
+}
+
+std::vector<double> edges_within(const std::vector<double>& edges, double from, double to)
+{
+    std::vector<double> inside;
+    for (double t : edges)
+        if (t >= from && t <= to)
+            inside.push_back(t);
+    return inside;
+}
+
+ClockFigures clock_figures(const std::vector<double>& rising, const std::vector<double>& falling)
+{
+    if (rising.size() < 4)
+        throw MeasureError("found " + std::to_string(rising.size()) + " rising edges, need at least 4");
+
+    std::size_t cycles = rising.size() - 1;
+    double period = (rising.back() - rising.front()) / cycles;
+
+    // high time of each whole cycle
+    double high = 0.0;
+    for (std::size_t i = 0; i < cycles; ++i) {
+        auto fall = std::upper_bound(falling.begin(), falling.end(), rising[i]);
+        if (fall == falling.end() || *fall >= rising[i + 1])
+            throw MeasureError("no falling edge between rising edges at " + format_number(rising[i]) +
+                               " s and " + format_number(rising[i + 1]) + " s");
+        high += *fall - rising[i];
+    }
+
+    return ClockFigures{1.0 / period, 100.0 * (high / cycles) / period};
+}
+
+std::vector<PhaseSample> phase_samples(const std::vector<double>& reference, const std::vector<double>& feedback)
+{
+    if (reference.size() < 2)
+        throw MeasureError("found " + std::to_string(reference.size()) + " reference edges, need at least 2");
+    if (feedback.empty())
+        throw MeasureError("found no feedback edges");
+    double period = (reference.back() - reference.front()) / (reference.size() - 1);
+
+    // nearest feedback edge to each reference edge
+    std::vector<PhaseSample> samples;
+    for (double t : reference) {
+        auto after = std::lower_bound(feedback.begin(), feedback.end(), t);
+        double error = after == feedback.end() ? feedback.back() - t : *after - t;
+        if (after != feedback.begin() && std::fabs(*(after - 1) - t) < std::fabs(error))
+            error = *(after - 1) - t;
+        samples.push_back(PhaseSample{t, error});
+    }
+
+    // an edge near either end of the record whose partner lies outside it has no partner,
+    // but one between partnered edges keeps its large error, since it is a slipped cycle
+    auto partnered = [period](const PhaseSample& sample) { return std::fabs(sample.error) <= 0.5 * period; };
+    auto first = std::find_if(samples.begin(), samples.end(), partnered);
+    auto last = std::find_if(samples.rbegin(), samples.rend(), partnered);
+    if (first == samples.end())
+        throw MeasureError("no reference edge has a feedback edge within half a reference period");
+    return std::vector<PhaseSample>(first, last.base());
+}
+
+double held_error(const std::vector<PhaseSample>& samples, std::size_t cycles)
+{
+    if (cycles == 0 || samples.size() < cycles)
+        throw MeasureError(std::to_string(samples.size()) + " reference edges have a feedback partner, need " +
+                           std::to_string(cycles));
+    double held = 0.0;
+    for (std::size_t k = samples.size() - cycles; k < samples.size(); ++k)
+        held = std::max(held, std::fabs(samples[k].error));
+    return held;
+}
+
+double mean_error(const std::vector<PhaseSample>& samples, std::size_t cycles)
+{
+    if (cycles == 0 || samples.size() < cycles)
+        throw MeasureError(std::to_string(samples.size()) + " reference edges have a feedback partner, need " +
+                           std::to_string(cycles));
+    double sum = 0.0;
+    for (std::size_t k = samples.size() - cycles; k < samples.size(); ++k)
+        sum += samples[k].error;
+    return sum / cycles;
+}
+
+double lock_time(const std::vector<PhaseSample>& samples, double lock_limit)
+{
+    if (samples.empty())
+        throw MeasureError("no reference edge has a feedback partner");
+    auto above = [lock_limit](const PhaseSample& sample) { return std::fabs(sample.error) >= lock_limit; };
+
+    auto last_above = std::find_if(samples.rbegin(), samples.rend(), above);
+    if (last_above == samples.rend())
+        return samples.front().reference_time;
+    if (last_above == samples.rbegin())
+        throw MeasureError("not locked: phase error at the last reference edge (" +
+                           format_number(samples.back().reference_time) + " s) is " +
+                           format_number(samples.back().error * 1e12) + " ps, limit " +
+                           format_number(lock_limit * 1e12) + " ps");
+    return (last_above.base())->reference_time;
+}
+
+double average_power(const Trace& current, double supply)
+{
+    // a source from its node to ground delivers -V x i, since ngspice counts its current into the node
+    std::vector<double> delivered;
+    for (double i : current.value)
+        delivered.push_back(-supply * i);
+    return integrate(current.time, delivered) / span(current);
+}
+
+double tone_amplitude(const Trace& trace, double frequency)
+{
+    if (!(frequency > 0.0))
+        throw MeasureError("tone frequency must be positive");
+
+    // last whole periods of the window
+    double periods = std::floor(span(trace) * frequency * (1.0 + 1e-9));
+    if (periods < 1.0)
+        throw MeasureError("window of " + format_number(span(trace)) + " s is shorter than one period at " +
+                           format_number(frequency) + " Hz");
+    double end = trace.time.back();
+    double start = std::max(trace.time.front(), end - periods / frequency);
+    Trace whole = window(trace, start, end);
+    double duration = end - start;
+
+    double mean = integrate(whole.time, whole.value) / duration;
+    std::vector<double> in_phase;
+    std::vector<double> quadrature;
+    for (std::size_t k = 0; k < whole.time.size(); ++k) {
+        double angle = 2.0 * pi * frequency * (whole.time[k] - start);
+        in_phase.push_back((whole.value[k] - mean) * std::cos(angle));
+        quadrature.push_back((whole.value[k] - mean) * std::sin(angle));
+    }
+    double a = 2.0 / duration * integrate(whole.time, in_phase);
+    double b = 2.0 / duration * integrate(whole.time, quadrature);
+    double amplitude = std::hypot(a, b);
+
+    // ngspice writes ten digits, so anything below that is rounding and has no level
+    double largest = 0.0;
+    for (double v : whole.value)
+        largest = std::max(largest, std::fabs(v));
+    if (amplitude <= 1e-10 * largest)
+        throw MeasureError("ripple at " + format_number(frequency) + " Hz is below the resolution of the data");
+    return amplitude;
+}
+
+double spur_dbc(double kvco, double amplitude, double reference_frequency)
+{
+    if (!(kvco > 0.0) || !(reference_frequency > 0.0))
+        throw MeasureError("oscillator gain and reference frequency must be positive");
+    if (!(amplitude > 0.0))
+        throw MeasureError("ripple amplitude is zero, the spur has no level");
+
+    // narrow-band FM: sideband = modulation index / 2 = Kvco A1 / (2 fref)
+    return 20.0 * std::log10(kvco * amplitude / (2.0 * reference_frequency));
+}
+
+double overlap_pct(double top, double bottom)
+{
+    if (!(top > 0.0) || !(bottom > 0.0))
+        throw MeasureError("band frequencies must be positive");
+    return 100.0 * (top - bottom) / bottom;
+}
+
+Worst parse_worst(const std::string& mode)
+{
+    if (mode == "max")
+        return Worst::max;
+    if (mode == "min")
+        return Worst::min;
+    if (mode == "absmax")
+        return Worst::absmax;
+    throw MeasureError("worst mode '" + mode + "' is not max, min or absmax");
+}
+
+double worst(Worst mode, const std::vector<double>& values)
+{
+    if (values.empty())
+        throw MeasureError("no values to pick the worst from");
+
+    double pick = values.front();
+    for (double v : values) {
+        switch (mode) {
+        case Worst::max:
+            pick = std::max(pick, v);
+            break;
+        case Worst::min:
+            pick = std::min(pick, v);
+            break;
+        case Worst::absmax:
+            // on equal magnitudes the positive value wins, so the order of the list does not matter
+            if (std::fabs(v) > std::fabs(pick) || (std::fabs(v) == std::fabs(pick) && v > pick))
+                pick = v;
+            break;
+        }
+    }
+    return pick;
+}
+
+double slope(const Trace& trace)
+{
+    double width = span(trace);
+    double centre = 0.5 * (trace.time.front() + trace.time.back());
+
+    // least squares in continuous time over the linearly interpolated signal, so dense
+    // samples around pump pulses carry no extra weight; exact for a piecewise linear signal
+    double moment = 0.0;
+    for (std::size_t k = 1; k < trace.time.size(); ++k) {
+        double h = trace.time[k] - trace.time[k - 1];
+        double u0 = trace.time[k - 1] - centre;
+        double u1 = trace.time[k] - centre;
+        double v0 = trace.value[k - 1];
+        double v1 = trace.value[k];
+        moment += h / 6.0 * (u0 * (2.0 * v0 + v1) + u1 * (v0 + 2.0 * v1));
+    }
+    return moment / (width * width * width / 12.0);
+}
+
+
+double charge(const std::vector<Trace>& currents)
+{
+    // Q = integral of the summed currents; on one time grid the trapezoidal sums add
+    double total = 0.0;
+    for (const Trace& current : currents)
+        total += integrate(current.time, current.value);
+    return total;
+}
+
+double zero_crossing(double x1, double y1, double x2, double y2)
+{
+    if (y1 == y2)
+        throw MeasureError("both points have the value " + format_number(y1) + ", the line has no zero crossing");
+
+    // y = y1 + (y2 - y1) (x - x1) / (x2 - x1) solved for y = 0
+    return x1 - y1 * (x2 - x1) / (y2 - y1);
+}
+
+double oscillator_gain(double below, double above, double step)
+{
+    if (!(step > 0.0))
+        throw MeasureError("control step must be positive");
+    return (above - below) / step;
+}
+
+Settling settling(const Trace& trace, double from, double tolerance)
+{
+    if (!(tolerance > 0.0 && tolerance < 1.0))
+        throw MeasureError("tolerance " + format_number(tolerance) + " is not a fraction between 0 and 1");
+    double final_value = trace.value.back();
+    double band = tolerance * std::fabs(final_value);
+    if (!(band > 0.0))
+        throw MeasureError("final value is 0, so a band relative to it has no width");
+    auto outside = [&](double v) { return std::fabs(v - final_value) > band; };
+
+    // a record still moving in its last 5 % has not shown its final value
+    double start = trace.time.front();
+    double end = trace.time.back();
+    Trace tail = window(trace, end - 0.05 * (end - start), end);
+    for (std::size_t k = 0; k < tail.time.size(); ++k)
+        if (outside(tail.value[k]))
+            throw MeasureError("not settled: at " + format_number(tail.time[k]) + " s, in the last 5 % of the record, " +
+                               format_number(tail.value[k]) + " is outside " + format_number(final_value) + " +- " +
+                               format_number(band));
+
+    // last sample outside the band, then the entry through its near edge
+    Trace after = window(trace, from, end);
+    std::size_t k = after.time.size() - 1;
+    while (k > 0 && !outside(after.value[k - 1]))
+        --k;
+    if (k == 0)
+        return Settling{0.0, final_value};
+    double t0 = after.time[k - 1];
+    double t1 = after.time[k];
+    double v0 = after.value[k - 1];
+    double v1 = after.value[k];
+    double edge = v0 > final_value ? final_value + band : final_value - band;
+    return Settling{t0 + (edge - v0) * (t1 - t0) / (v1 - v0) - from, final_value};
+}
+
+}

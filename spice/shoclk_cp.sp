@@ -1,0 +1,243 @@
+.subckt shoclk_cp vdd vss up upb dn dnb cp_en trim3 trim2 trim1 trim0 pre_en pre_sel1 pre_sel0 ibn vctrl vc1
+
+* bias input, 10 uA from the bias block
+xbias_diode ibn ibn vdd vdd sg13_lv_pmos w=8u l=0.5u ng=2
+* 5 uA legs
+xbias_leg nbias ibn vdd vdd sg13_lv_pmos w=4u l=0.5u ng=1
+xbias_nd nbias nbias vss vss sg13_lv_nmos w=2u l=0.5u ng=1
+* wire estimate
+c_nbias nbias vss 5f
+
+* reference divider, 5/9 of vdd
+xdiv1 vdd div_a vss rppd w=2u l=107u b=0
+xdiv2 div_a div_b vss rppd w=2u l=107u b=0
+xdiv3 div_b div_c vss rppd w=2u l=107u b=0
+xdiv4 div_c vref vss rppd w=2u l=107u b=0
+xdiv5 vref div_d vss rppd w=2u l=107u b=0
+xdiv6 div_d div_e vss rppd w=2u l=107u b=0
+xdiv7 div_e div_f vss rppd w=2u l=107u b=0
+xdiv8 div_f div_g vss rppd w=2u l=107u b=0
+xdiv9 div_g vss vss rppd w=2u l=107u b=0
+* wire estimate
+c_vref vref vss 10f
+
+* reference resistor, nine R1 segments, 5.3 uA
+xref0 vx ref_z vss rppd w=2u l=107u b=0
+xref1 ref_z ref_a vss rppd w=2u l=107u b=0
+xref2 ref_a ref_b vss rppd w=2u l=107u b=0
+xref3 ref_b ref_c vss rppd w=2u l=107u b=0
+xref4 ref_c ref_d vss rppd w=2u l=107u b=0
+xref5 ref_d ref_e vss rppd w=2u l=107u b=0
+xref6 ref_e ref_f vss rppd w=2u l=107u b=0
+xref7 ref_f ref_g vss rppd w=2u l=107u b=0
+xref8 ref_g vss vss rppd w=2u l=107u b=0
+* wire estimate
+c_vx vx vss 10f
+
+* reference amplifier
+xva_in1 va_d1 vx va_t vss sg13_lv_nmos w=4u l=0.5u ng=2
+xva_in2 va_out vref va_t vss sg13_lv_nmos w=4u l=0.5u ng=2
+xva_ld1 va_d1 va_d1 vdd vdd sg13_lv_pmos w=2u l=2u ng=1
+xva_ld2 va_out va_d1 vdd vdd sg13_lv_pmos w=2u l=2u ng=1
+xva_tail va_t nbias vss vss sg13_lv_nmos w=2u l=0.5u ng=1
+xva_comp va_out vx cap_cmim w=14u l=14u
+* wire estimate
+c_va va_out vss 3f
+
+* reference current and its copy into four sink units
+* the sink units run 12 % above the copy at mid-window drain voltage
+xref_fet vx va_out vdd vdd sg13_lv_pmos w=4u l=1u ng=2
+xref_copy nref va_out vdd vdd sg13_lv_pmos w=4u l=1u ng=2
+xref_diode nref nref vss vss sg13_lv_nmos w=8u l=2u ng=4
+* wire estimate
+c_nref nref vss 10f
+
+* replica sink, eight units plus binary trim legs
+xrs_base rn_sum nref vss vss sg13_lv_nmos w=16u l=2u ng=8
+xrs_leg0 rn_l0 nref vss vss sg13_lv_nmos w=2u l=2u ng=1
+xrs_leg1 rn_l1 nref vss vss sg13_lv_nmos w=4u l=2u ng=2
+xrs_leg2 rn_l2 nref vss vss sg13_lv_nmos w=8u l=2u ng=4
+xrs_leg3 rn_l3 nref vss vss sg13_lv_nmos w=16u l=2u ng=8
+xrs_sw0 rn_sum trim0 rn_l0 vss sg13_lv_nmos w=1u l=0.13u ng=1
+xrs_sw1 rn_sum trim1 rn_l1 vss sg13_lv_nmos w=2u l=0.13u ng=1
+xrs_sw2 rn_sum trim2 rn_l2 vss sg13_lv_nmos w=4u l=0.13u ng=2
+xrs_sw3 rn_sum trim3 rn_l3 vss sg13_lv_nmos w=8u l=0.13u ng=4
+xrs_en rn_sum vdd rn_on vss sg13_lv_nmos w=2u l=0.13u ng=1
+xrs_on rn_on vdd rep vss sg13_lv_nmos w=1u l=0.13u ng=1
+xrp_on rep vss rp_on vdd sg13_lv_pmos w=2u l=0.13u ng=1
+xrp_en rp_on vss rp_d vdd sg13_lv_pmos w=4u l=0.13u ng=1
+xrp_src rp_d vbp vdd vdd sg13_lv_pmos w=40u l=1u ng=10
+* wire estimate
+c_rn rn_sum vss 5f
+* wire estimate
+c_rp rp_d vss 5f
+* wire estimate
+c_rep rep vss 5f
+
+* replica amplifier, the pmos pair folded into the nmos pair load
+xra_n1 ra_dn rep ra_tn vss sg13_lv_nmos w=4u l=0.5u ng=2
+xra_n2 vbp vctrl ra_tn vss sg13_lv_nmos w=4u l=0.5u ng=2
+xra_nld1 ra_dn ra_dn vdd vdd sg13_lv_pmos w=8u l=1u ng=2
+xra_nld2 vbp ra_dn vdd vdd sg13_lv_pmos w=8u l=1u ng=2
+xra_ntail ra_tn nbias vss vss sg13_lv_nmos w=2u l=0.5u ng=1
+xra_p1 ra_d1 rep ra_tp vdd sg13_lv_pmos w=8u l=0.5u ng=2
+xra_p2 ra_d2 vctrl ra_tp vdd sg13_lv_pmos w=8u l=0.5u ng=2
+xra_pd1 ra_d1 ra_d1 vss vss sg13_lv_nmos w=1u l=2u ng=1
+xra_pm1 vbp ra_d1 vss vss sg13_lv_nmos w=1u l=2u ng=1
+xra_pd2 ra_d2 ra_d2 vss vss sg13_lv_nmos w=1u l=2u ng=1
+xra_pm2 ra_dn ra_d2 vss vss sg13_lv_nmos w=1u l=2u ng=1
+xra_ptail ra_tp ibn vdd vdd sg13_lv_pmos w=4u l=0.5u ng=1
+* miller capacitor around the replica source
+xra_comp vbp rep cap_cmim w=20u l=20u
+* wire estimate
+c_vbp vbp vss 10f
+
+* pump enable gating of the bias lines
+xen_inp cp_enb cp_en vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1
+xen_inn cp_enb cp_en vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1
+xen_pn vbp cp_en vbpm vss sg13_lv_nmos w=1u l=0.13u ng=1
+xen_pp vbp cp_enb vbpm vdd sg13_lv_pmos w=1u l=0.13u ng=1
+xen_pup vbpm cp_en vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1
+xen_nn nref cp_en nrefm vss sg13_lv_nmos w=1u l=0.13u ng=1
+xen_np nref cp_enb nrefm vdd sg13_lv_pmos w=1u l=0.13u ng=1
+xen_ndn nrefm cp_enb vss vss sg13_lv_nmos w=1u l=0.13u ng=1
+* wire estimate
+c_enb cp_enb vss 3f
+* wire estimate
+c_vbpm vbpm vss 10f
+* wire estimate
+c_nrefm nrefm vss 10f
+
+* main sink, same as the replica
+xms_base mn_sum nrefm vss vss sg13_lv_nmos w=16u l=2u ng=8
+xms_leg0 mn_l0 nrefm vss vss sg13_lv_nmos w=2u l=2u ng=1
+xms_leg1 mn_l1 nrefm vss vss sg13_lv_nmos w=4u l=2u ng=2
+xms_leg2 mn_l2 nrefm vss vss sg13_lv_nmos w=8u l=2u ng=4
+xms_leg3 mn_l3 nrefm vss vss sg13_lv_nmos w=16u l=2u ng=8
+xms_sw0 mn_sum trim0 mn_l0 vss sg13_lv_nmos w=1u l=0.13u ng=1
+xms_sw1 mn_sum trim1 mn_l1 vss sg13_lv_nmos w=2u l=0.13u ng=1
+xms_sw2 mn_sum trim2 mn_l2 vss sg13_lv_nmos w=4u l=0.13u ng=2
+xms_sw3 mn_sum trim3 mn_l3 vss sg13_lv_nmos w=8u l=0.13u ng=4
+* wire estimate
+c_mn mn_sum vss 5f
+
+* main source
+xmp_src mp_d vbpm vdd vdd sg13_lv_pmos w=40u l=1u ng=10
+* wire estimate
+c_mp mp_d vss 5f
+* wire estimate
+c_upon up_on vss 2f
+* wire estimate
+c_dnon dn_on vss 2f
+* wire estimate
+c_upoff up_off vss 2f
+* wire estimate
+c_dnoff dn_off vss 2f
+
+* steering switches
+* cp_en opens the vctrl paths as well, because the gated-off sink still leaks 0.3 uA at ff and 125 C
+xsw_upen mp_d cp_enb up_on vdd sg13_lv_pmos w=4u l=0.13u ng=1
+xsw_up up_on upb vctrl vdd sg13_lv_pmos w=2u l=0.13u ng=1
+xsw_upden mp_d cp_enb up_off vdd sg13_lv_pmos w=4u l=0.13u ng=1
+xsw_upd up_off up dummy vdd sg13_lv_pmos w=2u l=0.13u ng=1
+xsw_dnen mn_sum cp_en dn_on vss sg13_lv_nmos w=2u l=0.13u ng=1
+xsw_dn dn_on dn vctrl vss sg13_lv_nmos w=1u l=0.13u ng=1
+xsw_dnden mn_sum cp_en dn_off vss sg13_lv_nmos w=2u l=0.13u ng=1
+xsw_dnd dn_off dnb dummy vss sg13_lv_nmos w=1u l=0.13u ng=1
+
+* dummy buffer input stage
+xba_n1 ba_dn dummy ba_tn vss sg13_lv_nmos w=4u l=0.5u ng=2
+xba_n2 ba_out vctrl ba_tn vss sg13_lv_nmos w=4u l=0.5u ng=2
+xba_nld1 ba_dn ba_dn vdd vdd sg13_lv_pmos w=2u l=1u ng=1
+xba_nld2 ba_out ba_dn vdd vdd sg13_lv_pmos w=2u l=1u ng=1
+xba_ntail ba_tn nbias vss vss sg13_lv_nmos w=2u l=0.5u ng=1
+xba_p1 ba_d1 dummy ba_tp vdd sg13_lv_pmos w=8u l=0.5u ng=2
+xba_p2 ba_d2 vctrl ba_tp vdd sg13_lv_pmos w=8u l=0.5u ng=2
+xba_pd1 ba_d1 ba_d1 vss vss sg13_lv_nmos w=1u l=2u ng=1
+xba_pm1 ba_out ba_d1 vss vss sg13_lv_nmos w=1u l=2u ng=1
+xba_pd2 ba_d2 ba_d2 vss vss sg13_lv_nmos w=1u l=2u ng=1
+xba_pm2 ba_dn ba_d2 vss vss sg13_lv_nmos w=1u l=2u ng=1
+xba_ptail ba_tp ibn vdd vdd sg13_lv_pmos w=4u l=0.5u ng=1
+
+* dummy buffer output, sinks 40 uA to cover the largest pump current
+xbo_src dummy ba_out vdd vdd sg13_lv_pmos w=16u l=0.5u ng=8
+xbo_sink dummy nbias vss vss sg13_lv_nmos w=16u l=0.5u ng=8
+xbo_comp ba_out dummy cap_cmim w=14u l=14u
+* wire estimate
+c_dummy dummy vss 10f
+* wire estimate
+c_ba ba_out vss 5f
+
+* preset control decode
+xpd_enp pre_enb pre_en vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1
+xpd_enn pre_enb pre_en vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1
+xpd_s1p sel1b pre_sel1 vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1
+xpd_s1n sel1b pre_sel1 vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1
+xpd_s0p sel0b pre_sel0 vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1
+xpd_s0n sel0b pre_sel0 vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1
+* low tap select, pre_en and not sel1 and not sel0
+xlo_p1 low_b pre_en vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1
+xlo_p2 low_b sel1b vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1
+xlo_p3 low_b sel0b vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1
+xlo_n1 low_b pre_en lo_a vss sg13_lv_nmos w=1u l=0.13u ng=1
+xlo_n2 lo_a sel1b lo_b vss sg13_lv_nmos w=1u l=0.13u ng=1
+xlo_n3 lo_b sel0b vss vss sg13_lv_nmos w=1u l=0.13u ng=1
+xlo_ip low low_b vdd vdd sg13_lv_pmos w=2u l=0.13u ng=1
+xlo_in low low_b vss vss sg13_lv_nmos w=1u l=0.13u ng=1
+* middle tap select, pre_en and not sel1 and sel0
+xmi_p1 mid_b pre_en vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1
+xmi_p2 mid_b sel1b vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1
+xmi_p3 mid_b pre_sel0 vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1
+xmi_n1 mid_b pre_en mi_a vss sg13_lv_nmos w=1u l=0.13u ng=1
+xmi_n2 mi_a sel1b mi_b vss sg13_lv_nmos w=1u l=0.13u ng=1
+xmi_n3 mi_b pre_sel0 vss vss sg13_lv_nmos w=1u l=0.13u ng=1
+xmi_ip mid mid_b vdd vdd sg13_lv_pmos w=2u l=0.13u ng=1
+xmi_in mid mid_b vss vss sg13_lv_nmos w=1u l=0.13u ng=1
+* high tap select, pre_en and sel1
+xhi_p1 high_b pre_en vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1
+xhi_p2 high_b pre_sel1 vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1
+xhi_n1 high_b pre_en hi_a vss sg13_lv_nmos w=1u l=0.13u ng=1
+xhi_n2 hi_a pre_sel1 vss vss sg13_lv_nmos w=1u l=0.13u ng=1
+xhi_ip high high_b vdd vdd sg13_lv_pmos w=2u l=0.13u ng=1
+xhi_in high high_b vss vss sg13_lv_nmos w=1u l=0.13u ng=1
+* wire estimate
+c_sel low vss 5f
+* wire estimate
+c_selm mid vss 5f
+* wire estimate
+c_selh high vss 5f
+
+* preset ladder, about 3.2 kOhm, switched at both ends
+xld_top vdd pre_enb ld_top vdd sg13_lv_pmos w=60u l=0.13u ng=12
+xld_r3 ld_top tap_high vss rppd w=2u l=7.72u b=0
+xld_r2 tap_high tap_mid vss rppd w=2u l=4.36u b=0
+xld_r1 tap_mid tap_low vss rppd w=2u l=4.44u b=0
+xld_r0 tap_low ld_bot vss rppd w=2u l=6.75u b=0
+xld_bot ld_bot pre_en vss vss sg13_lv_nmos w=30u l=0.13u ng=6
+* ladder held at the dummy voltage while idle
+* the end switches leak at hot corners, and a floating ladder would drive that leakage through the
+* off tap switches into vctrl
+xld_holdn tap_mid pre_enb dummy vss sg13_lv_nmos w=1u l=0.13u ng=1
+xld_holdp tap_mid pre_en dummy vdd sg13_lv_pmos w=1u l=0.13u ng=1
+* wire estimate
+c_tl tap_low vss 10f
+* wire estimate
+c_tm tap_mid vss 10f
+* wire estimate
+c_th tap_high vss 10f
+
+* preset switches, one pair of transmission gates a tap
+xpl_vn tap_low low vctrl vss sg13_lv_nmos w=10u l=0.13u ng=2
+xpl_vp tap_low low_b vctrl vdd sg13_lv_pmos w=10u l=0.13u ng=2
+xpl_cn tap_low low vc1 vss sg13_lv_nmos w=10u l=0.13u ng=2
+xpl_cp tap_low low_b vc1 vdd sg13_lv_pmos w=10u l=0.13u ng=2
+xpm_vn tap_mid mid vctrl vss sg13_lv_nmos w=16u l=0.13u ng=4
+xpm_vp tap_mid mid_b vctrl vdd sg13_lv_pmos w=32u l=0.13u ng=8
+xpm_cn tap_mid mid vc1 vss sg13_lv_nmos w=16u l=0.13u ng=4
+xpm_cp tap_mid mid_b vc1 vdd sg13_lv_pmos w=32u l=0.13u ng=8
+xph_vn tap_high high vctrl vss sg13_lv_nmos w=4u l=0.13u ng=1
+xph_vp tap_high high_b vctrl vdd sg13_lv_pmos w=20u l=0.13u ng=4
+xph_cn tap_high high vc1 vss sg13_lv_nmos w=4u l=0.13u ng=1
+xph_cp tap_high high_b vc1 vdd sg13_lv_pmos w=20u l=0.13u ng=4
+
+.ends

@@ -1,0 +1,916 @@
+#include "measure/command.hpp"
+#include "measure/figures.hpp"
+#include "tests/measure/signals.hpp"
+
+#include <cmath>
+#include <filesystem>
+#include <functional>
+#include <iostream>
+#include <map>
+#include <regex>
+#include <sstream>
+#include <string>
+#include <vector>
+
+namespace {
+
+// a failing case stays in the run and is listed here with its reason, so it does not fail the run
+const std::map<std::string, std::string> known_misses = {};
+
+const double pi = 3.14159265358979323846;
+
+std::string cases_folder = "tests/cases/measure";
+std::string scratch_folder = "build/tests/measure";
+
+struct Result {
+    int code;
+    std::string out;
+    std::string err;
+};
+
+Result run(const std::vector<std::string>& arguments)
+{
+    std::ostringstream out;
+    std::ostringstream err;
+    int code = measure::run_command(arguments, out, err);
+    return Result{code, out.str(), err.str()};
+}
+
+std::vector<double> figures_named(const Result& result, const std::string& name)
+{
+    std::vector<double> values;
+    std::istringstream lines(result.out);
+    std::string line;
+    std::regex format(R"(([A-Za-z0-9_]+) = (\S+))");
+    while (std::getline(lines, line)) {
+        std::smatch match;
+        if (!std::regex_match(line, match, format))
+            throw std::runtime_error("stdout line is not 'name = number': " + line);
+        if (match[1] == name)
+            values.push_back(measure::parse_number(match[2], "figure " + name));
+    }
+    return values;
+}
+
+double figure(const Result& result, const std::string& name)
+{
+    std::vector<double> values = figures_named(result, name);
+    if (values.size() != 1)
+        throw std::runtime_error("expected one figure " + name + ", got " + std::to_string(values.size()) +
+                                 " (exit " + std::to_string(result.code) + ": " + result.err + ")");
+    return values.front();
+}
+
+std::string case_file(const std::string& name)
+{
+    return cases_folder + "/" + name;
+}
+
+std::string scratch_file(const std::string& name)
+{
+    return scratch_folder + "/" + name;
+}
+
+class Check {
+public:
+    std::vector<std::string> problems;
+
+    void near(const std::string& what, double value, double expected, double tolerance)
+    {
+        if (!(std::fabs(value - expected) <= tolerance))
+            problems.push_back(what + ": " + measure::format_number(value) + ", expected " +
+                               measure::format_number(expected) + " within " + measure::format_number(tolerance));
+    }
+
+    void holds(const std::string& what, bool condition)
+    {
+        if (!condition)
+            problems.push_back(what);
+    }
+
+    void fails(const std::string& what, const Result& result, const std::string& message_part = "")
+    {
+        if (result.code == 0)
+            problems.push_back(what + ": exit 0, expected a failure");
+        if (result.err.empty())
+            problems.push_back(what + ": no message on stderr");
+        if (!result.out.empty())
+            problems.push_back(what + ": printed on stdout: " + result.out);
+        if (!message_part.empty() && result.err.find(message_part) == std::string::npos)
+            problems.push_back(what + ": message lacks '" + message_part + "': " + result.err);
+    }
+};
+
+// clocks
+const double clock_ramp = 40e-12;
+const double clock_period = 1.0 / 600e6;
+
+std::string write_clock_600mhz()
+{
+    std::vector<double> starts = signals::periodic_starts(0.3e-9, clock_period, 60);
+    std::vector<double> busy = starts;
+    for (double s : starts)
+        busy.push_back(s + 0.4 * clock_period);
+    std::vector<double> grid = signals::uneven_grid(0.0, 100e-9, busy, 100e-12, 15e-12, 150e-12, 11);
+    signals::PulseShape shape{0.0, 1.2, clock_ramp, 0.4 * clock_period};
+    std::vector<double> clock = signals::sample(grid, [&](double t) { return signals::pulse_train(starts, shape, t); });
+
+    std::string path = scratch_file("clock_600mhz.txt");
+    signals::write_waveform(path, {"v(clk)"}, grid, {clock});
+    return path;
+}
+
+void clock_frequency_and_duty(Check& check)
+{
+    std::string path = write_clock_600mhz();
+    Result result = run({"frequency", path, "--signal", "v(clk)", "--level", "0.6"});
+    check.near("frequency_mhz", figure(result, "frequency_mhz"), 600.0, 0.6);
+    check.near("frequency_duty_pct", figure(result, "frequency_duty_pct"), 40.0, 0.2);
+
+    Result named = run({"frequency", path, "--signal", "v(clk)", "--level", "0.6", "--prefix", "ring_low"});
+    check.near("ring_low_mhz", figure(named, "ring_low_mhz"), 600.0, 0.6);
+}
+
+void clock_rising_and_falling_edges(Check& check)
+{
+    std::string path = write_clock_600mhz();
+    std::vector<double> rising = figures_named(run({"edges", path, "--signal", "v(clk)", "--level", "0.6"}), "edge");
+    std::vector<double> falling =
+        figures_named(run({"edges", path, "--signal", "v(clk)", "--level", "0.6", "--falling"}), "edge");
+
+    check.holds("60 rising edges, got " + std::to_string(rising.size()), rising.size() == 60);
+    check.holds("60 falling edges, got " + std::to_string(falling.size()), falling.size() == 60);
+    for (std::size_t k = 0; k < rising.size() && k < 60; ++k)
+        check.near("rising edge " + std::to_string(k), rising[k], 0.3e-9 + k * clock_period + 0.5 * clock_ramp, 0.1e-12);
+    for (std::size_t k = 0; k < falling.size() && k < 60; ++k)
+        check.near("falling edge " + std::to_string(k), falling[k],
+                   0.3e-9 + (k + 0.4) * clock_period + 0.5 * clock_ramp, 0.1e-12);
+}
+
+void clock_edges_in_window(Check& check)
+{
+    std::string path = write_clock_600mhz();
+    Result result = run({"edges", path, "--signal", "v(clk)", "--level", "0.6", "--from", "10e-9", "--to", "20e-9"});
+    std::vector<double> edges = figures_named(result, "edge");
+
+    // rising crossings at 0.32 ns + k x 1.6667 ns, k = 6 to 11 inside 10 to 20 ns
+    check.holds("6 edges in 10 to 20 ns, got " + std::to_string(edges.size()), edges.size() == 6);
+    if (!edges.empty())
+        check.near("first edge in window", edges.front(), 0.32e-9 + 6 * clock_period, 0.1e-12);
+}
+
+void frequency_in_window(Check& check)
+{
+    // 20 cycles at 300 MHz, then 30 at 600 MHz with 40 % duty from 67 ns on
+    double slow_period = 2 * clock_period;
+    std::vector<double> starts = signals::periodic_starts(0.3e-9, slow_period, 20);
+    for (double s : signals::periodic_starts(starts.back() + slow_period, clock_period, 30))
+        starts.push_back(s);
+    std::vector<double> busy = starts;
+    for (double s : starts)
+        busy.push_back(s + 0.4 * clock_period);
+    std::vector<double> grid = signals::uneven_grid(0.0, 117e-9, busy, 100e-12, 15e-12, 150e-12, 18);
+    signals::PulseShape shape{0.0, 1.2, clock_ramp, 0.4 * clock_period};
+    std::vector<double> clock = signals::sample(grid, [&](double t) { return signals::pulse_train(starts, shape, t); });
+    std::string path = scratch_file("clock_two_rates.txt");
+    signals::write_waveform(path, {"v(clk)"}, grid, {clock});
+
+    Result fast = run({"frequency", path, "--signal", "v(clk)", "--level", "0.6", "--from", "70e-9"});
+    check.near("frequency_mhz after the change", figure(fast, "frequency_mhz"), 600.0, 0.6);
+    check.near("frequency_duty_pct after the change", figure(fast, "frequency_duty_pct"), 40.0, 0.2);
+
+    Result slow = run({"frequency", path, "--signal", "v(clk)", "--level", "0.6", "--to", "60e-9"});
+    check.near("frequency_mhz before the change", figure(slow, "frequency_mhz"), 300.0, 0.3);
+    check.near("frequency_duty_pct before the change", figure(slow, "frequency_duty_pct"), 20.0, 0.2);
+}
+
+void noisy_edges_counted_once(Check& check)
+{
+    // a 20 mV ripple forty times faster crosses the level several times on every slow edge
+    double frequency = 10e6;
+    std::vector<double> grid = signals::random_grid(0.0, 0.95e-6, 5e-12, 60e-12, 12);
+    std::vector<double> noisy = signals::sample(grid, [&](double t) {
+        return 0.6 + 0.6 * std::sin(2 * pi * frequency * t) + 0.02 * std::sin(2 * pi * 40 * frequency * t);
+    });
+    std::string path = scratch_file("noisy.txt");
+    signals::write_waveform(path, {"v(slow)"}, grid, {noisy});
+
+    std::vector<double> edges = figures_named(run({"edges", path, "--signal", "v(slow)", "--level", "0.6"}), "edge");
+    std::vector<double> bare =
+        figures_named(run({"edges", path, "--signal", "v(slow)", "--level", "0.6", "--hysteresis", "0"}), "edge");
+
+    // the record starts on the level, so no edge is armed at 0; each edge is the first
+    // crossing, which the ripple can move by up to half its own period
+    check.holds("9 rising edges with hysteresis, got " + std::to_string(edges.size()), edges.size() == 9);
+    for (std::size_t k = 0; k < edges.size() && k < 9; ++k)
+        check.near("edge " + std::to_string(k), edges[k], (k + 1) / frequency, 1.25e-9);
+    check.holds("more crossings without hysteresis, got " + std::to_string(bare.size()), bare.size() > 9);
+
+    Result result = run({"frequency", path, "--signal", "v(slow)", "--level", "0.6"});
+    check.near("frequency_mhz", figure(result, "frequency_mhz"), 10.0, 0.01);
+}
+
+void ngspice_written_file(Check& check)
+{
+    // pulse(0 1.2 0 50p 50p 1n 2n) and 1.2 mA drawn from a 1.2 V source
+    std::string path = case_file("ngspice_pulse.txt");
+    Result clock = run({"frequency", path, "--signal", "v(clk)", "--level", "0.6"});
+    check.near("frequency_mhz", figure(clock, "frequency_mhz"), 500.0, 0.05);
+    check.near("frequency_duty_pct", figure(clock, "frequency_duty_pct"), 52.5, 0.1);
+
+    std::vector<double> falling =
+        figures_named(run({"edges", path, "--signal", "v(clk)", "--level", "0.6", "--falling"}), "edge");
+    check.holds("4 falling edges, got " + std::to_string(falling.size()), falling.size() == 4);
+    if (!falling.empty())
+        check.near("first falling edge", falling.front(), 1.075e-9, 0.1e-12);
+
+    Result power = run({"power", path, "--current", "i(vdd)", "--supply", "1.2"});
+    check.near("power_mw", figure(power, "power_mw"), 1.44, 1.44e-3);
+}
+
+// reference and feedback clocks, feedback delayed per cycle
+const double reference_period = 20e-9;
+
+std::string write_clock_pair(const std::string& name, const std::vector<double>& delays)
+{
+    std::vector<double> reference_starts = signals::periodic_starts(1e-9, reference_period, delays.size());
+    std::vector<double> feedback_starts;
+    for (std::size_t k = 0; k < delays.size(); ++k)
+        feedback_starts.push_back(reference_starts[k] + delays[k]);
+
+    // different duty cycles, so a falling edge taken for a rising one shows
+    signals::PulseShape reference_shape{0.0, 1.2, clock_ramp, 0.3 * reference_period};
+    signals::PulseShape feedback_shape{0.0, 1.2, clock_ramp, 0.5 * reference_period};
+
+    std::vector<double> busy;
+    for (double s : reference_starts)
+        busy.insert(busy.end(), {s, s + reference_shape.high_time});
+    for (double s : feedback_starts)
+        busy.insert(busy.end(), {s, s + feedback_shape.high_time});
+    double stop = reference_starts.back() + 0.4 * reference_period;
+    std::vector<double> grid = signals::uneven_grid(0.0, stop, busy, 100e-12, 15e-12, 500e-12, 13);
+
+    std::vector<double> reference =
+        signals::sample(grid, [&](double t) { return signals::pulse_train(reference_starts, reference_shape, t); });
+    std::vector<double> feedback =
+        signals::sample(grid, [&](double t) { return signals::pulse_train(feedback_starts, feedback_shape, t); });
+
+    std::string path = scratch_file(name);
+    signals::write_waveform(path, {"v(ref)", "v(fb)"}, grid, {reference, feedback});
+    return path;
+}
+
+std::vector<double> settling_delays(double before, double after)
+{
+    std::vector<double> delays(60, before);
+    for (std::size_t k = 40; k < delays.size(); ++k)
+        delays[k] = after;
+    return delays;
+}
+
+void phase_error_feedback_late(Check& check)
+{
+    std::string path = write_clock_pair("fb_late.txt", settling_delays(300e-12, 50e-12));
+    Result result = run({"phase-error", path, "--ref", "v(ref)", "--fb", "v(fb)", "--level", "0.6"});
+    check.near("held_error_ps", figure(result, "held_error_ps"), 50.0, 1.0);
+    check.near("mean_error_ps", figure(result, "mean_error_ps"), 50.0, 1.0);
+    check.near("lock_time_us", figure(result, "lock_time_us"), (1e-9 + 40 * reference_period + 20e-12) * 1e6, 1e-6);
+
+    Result loose = run({"phase-error", path, "--ref", "v(ref)", "--fb", "v(fb)", "--level", "0.6", "--lock-ps", "400"});
+    check.near("lock_time_us under 400 ps", figure(loose, "lock_time_us"), 1.02e-3, 1e-6);
+
+    // the hold window reaches back into the 300 ps cycles
+    Result longer = run({"phase-error", path, "--ref", "v(ref)", "--fb", "v(fb)", "--level", "0.6", "--cycles", "30"});
+    check.near("held_error_ps over 30", figure(longer, "held_error_ps"), 300.0, 1.0);
+    check.near("mean_error_ps over 30", figure(longer, "mean_error_ps"), (10 * 300.0 + 20 * 50.0) / 30, 1.0);
+}
+
+void phase_error_feedback_early(Check& check)
+{
+    std::string path = write_clock_pair("fb_early.txt", settling_delays(-300e-12, -50e-12));
+    Result result = run({"phase-error", path, "--ref", "v(ref)", "--fb", "v(fb)", "--level", "0.6"});
+    check.near("held_error_ps", figure(result, "held_error_ps"), 50.0, 1.0);
+    check.near("mean_error_ps", figure(result, "mean_error_ps"), -50.0, 1.0);
+    check.near("lock_time_us", figure(result, "lock_time_us"), (1e-9 + 40 * reference_period + 20e-12) * 1e6, 1e-6);
+}
+
+void phase_error_never_locked(Check& check)
+{
+    std::string path = write_clock_pair("fb_unlocked.txt", std::vector<double>(60, 300e-12));
+    Result result = run({"phase-error", path, "--ref", "v(ref)", "--fb", "v(fb)", "--level", "0.6"});
+    check.fails("lock never reached", result, "not locked");
+}
+
+void phase_error_too_few_cycles(Check& check)
+{
+    std::string path = write_clock_pair("fb_short.txt", std::vector<double>(15, 50e-12));
+    Result result = run({"phase-error", path, "--ref", "v(ref)", "--fb", "v(fb)", "--level", "0.6"});
+    check.fails("15 cycles for 20", result, "need 20");
+}
+
+void phase_partners_at_the_ends(Check& check)
+{
+    std::vector<double> reference = signals::periodic_starts(0.0, reference_period, 10);
+    std::vector<double> feedback;
+    for (std::size_t k = 0; k < 9; ++k)
+        feedback.push_back(reference[k] + 50e-12);
+
+    // last reference edge lost its partner past the record's end
+    std::vector<measure::PhaseSample> samples = measure::phase_samples(reference, feedback);
+    check.holds("9 partnered edges, got " + std::to_string(samples.size()), samples.size() == 9);
+    check.near("held error", measure::held_error(samples, 9), 50e-12, 1e-15);
+
+    // a missing feedback edge in the middle is a slipped cycle and keeps its error
+    feedback.erase(feedback.begin() + 4);
+    samples = measure::phase_samples(reference, feedback);
+    check.holds("9 edges kept, got " + std::to_string(samples.size()), samples.size() == 9);
+    check.near("held error with a slip", measure::held_error(samples, 9), reference_period - 50e-12, 1e-15);
+}
+
+// supply current
+const double pump_period = 20e-9;
+
+std::string write_supply_current(const std::string& name, double sign)
+{
+    // a 10 mA surge in the first period, then 2 mA + 3 mA sin^2 with a mean of 3.5 mA
+    std::vector<double> grid = signals::random_grid(0.0, 14 * pump_period, 5e-12, 50e-12, 14);
+    std::vector<double> current = signals::sample(grid, [&](double t) {
+        double drawn = t < pump_period ? 10e-3 : 2e-3 + 3e-3 * std::pow(std::sin(pi * t / pump_period), 2);
+        return -sign * drawn;
+    });
+    std::string path = scratch_file(name);
+    signals::write_waveform(path, {"i(vdd)"}, grid, {current});
+    return path;
+}
+
+void power_of_known_current(Check& check)
+{
+    std::string path = write_supply_current("supply.txt", 1.0);
+    Result result = run({"power", path, "--current", "i(vdd)", "--supply", "1.2", "--from", "40e-9", "--to", "240e-9"});
+    check.near("power_mw", figure(result, "power_mw"), 4.2, 4.2 * 0.001);
+
+    Result whole = run({"power", path, "--current", "i(vdd)", "--supply", "1.2"});
+    check.near("power_mw over the surge", figure(whole, "power_mw"), 1.2 * (10.0 + 13 * 3.5) / 14, 0.005 * 4.757);
+}
+
+void power_sign(Check& check)
+{
+    std::string path = write_supply_current("supply_absorbing.txt", -1.0);
+    Result result = run({"power", path, "--current", "i(vdd)", "--supply", "1.2", "--from", "40e-9", "--to", "240e-9"});
+    check.near("power_mw of an absorbing source", figure(result, "power_mw"), -4.2, 4.2 * 0.001);
+}
+
+// control voltage ripple
+std::string write_ripple(const std::string& name, double fundamental, double harmonic)
+{
+    std::vector<double> grid = signals::random_grid(0.0, 1e-6, 20e-12, 200e-12, 15);
+    std::vector<double> vctrl = signals::sample(grid, [&](double t) {
+        return 0.6 + fundamental * std::sin(2 * pi * 50e6 * t + 0.7) + harmonic * std::sin(2 * pi * 100e6 * t + 0.3);
+    });
+    std::string path = scratch_file(name);
+    signals::write_waveform(path, {"v(vctrl)"}, grid, {vctrl});
+    return path;
+}
+
+Result run_spur(const std::string& path)
+{
+    return run({"spur", path, "--signal", "v(vctrl)", "--fref", "50e6", "--kvco", "550e6", "--from", "0.13e-6",
+                "--to", "0.973e-6"});
+}
+
+void spur_of_ripple(Check& check)
+{
+    // a harmonic twice the ripple's size at 100 MHz must not leak in
+    Result result = run_spur(write_ripple("ripple.txt", 1.5e-3, 3e-3));
+    check.near("ripple_mv", figure(result, "ripple_mv"), 1.5, 0.015);
+    check.near("spur_dbc", figure(result, "spur_dbc"), -41.7, 0.1);
+}
+
+void spur_in_window(Check& check)
+{
+    // the ripple halves at 0.5 us, on a zero crossing of the tone
+    std::vector<double> grid = signals::random_grid(0.0, 1e-6, 20e-12, 200e-12, 19);
+    std::vector<double> vctrl = signals::sample(grid, [&](double t) {
+        return 0.6 + (t < 0.5e-6 ? 3e-3 : 1.5e-3) * std::sin(2 * pi * 50e6 * t);
+    });
+    std::string path = scratch_file("ripple_settling.txt");
+    signals::write_waveform(path, {"v(vctrl)"}, grid, {vctrl});
+
+    Result settled = run({"spur", path, "--signal", "v(vctrl)", "--fref", "50e6", "--kvco", "550e6", "--from",
+                          "0.52e-6", "--to", "0.98e-6"});
+    check.near("ripple_mv after settling", figure(settled, "ripple_mv"), 1.5, 0.015);
+    check.near("spur_dbc after settling", figure(settled, "spur_dbc"), -41.7, 0.1);
+}
+
+void spur_at_minus_40(Check& check)
+{
+    double amplitude = 2 * 50e6 * std::pow(10.0, -40.0 / 20) / 550e6;
+    Result result = run_spur(write_ripple("tone_40.txt", amplitude, 0.0));
+    check.near("spur_dbc", figure(result, "spur_dbc"), -40.0, 0.05);
+    check.near("spur formula", measure::spur_dbc(550e6, 1.5e-3, 50e6), -41.7, 0.05);
+}
+
+void spur_harmonic_alone(Check& check)
+{
+    Result result = run_spur(write_ripple("harmonic.txt", 0.0, 5e-3));
+    check.holds("ripple_mv below 0.01 mV, got " + std::to_string(figure(result, "ripple_mv")),
+                figure(result, "ripple_mv") < 0.01);
+}
+
+void spur_without_ripple(Check& check)
+{
+    Result flat = run_spur(write_ripple("flat.txt", 0.0, 0.0));
+    check.fails("flat control voltage", flat, "ripple");
+
+    Result short_window = run({"spur", write_ripple("short.txt", 1.5e-3, 0.0), "--signal", "v(vctrl)", "--fref",
+                               "50e6", "--kvco", "550e6", "--from", "0.5e-6", "--to", "0.51e-6"});
+    check.fails("window under one period", short_window, "shorter than one period");
+}
+
+// slopes
+std::string write_slope_case(const std::string& name, double (*shape)(double))
+{
+    std::vector<double> grid = signals::random_grid(0.0, 2e-6, 20e-12, 400e-12, 16);
+    std::string path = scratch_file(name);
+    signals::write_waveform(path, {"v(vctrl)"}, grid, {signals::sample(grid, shape)});
+    return path;
+}
+
+double slope_figure(const std::string& path, const std::string& from, const std::string& to)
+{
+    return figure(run({"slope", path, "--signal", "v(vctrl)", "--from", from, "--to", to}), "slope_v_per_us");
+}
+
+void slope_of_ramps(Check& check)
+{
+    std::string rising = write_slope_case("ramp_up.txt", [](double t) { return 0.4 + 0.25e6 * t; });
+    check.near("rising ramp", slope_figure(rising, "0.3e-6", "1.7e-6"), 0.25, 1e-9);
+
+    std::string falling = write_slope_case("ramp_down.txt", [](double t) { return 1.0 - 0.1e6 * t; });
+    check.near("falling ramp", slope_figure(falling, "0.3e-6", "1.7e-6"), -0.1, 1e-9);
+
+    std::string bent = write_slope_case("ramp_bent.txt", [](double t) {
+        return t < 1e-6 ? 0.2 + 1e6 * t : 1.2 - 0.1e6 * (t - 1e-6);
+    });
+    check.near("window after the bend", slope_figure(bent, "1.2e-6", "2e-6"), -0.1, 1e-9);
+}
+
+void slope_of_pump_steps(Check& check)
+{
+    // 1 mV every 20 ns in 100 ps kicks; a fit over 40 steps is within 3 / 40^2 of the mean slope
+    auto staircase = [](double t) {
+        double since = t - 5e-9;
+        if (since < 0)
+            return 0.5;
+        double steps = std::floor(since / pump_period);
+        double kick = std::min((since - steps * pump_period) / 100e-12, 1.0);
+        return 0.5 + 1e-3 * (steps + kick);
+    };
+    std::vector<double> busy = signals::periodic_starts(5e-9, pump_period, 100);
+    std::vector<double> grid = signals::uneven_grid(0.0, 2e-6, busy, 200e-12, 10e-12, 400e-12, 17);
+    std::string path = scratch_file("pump_steps.txt");
+    signals::write_waveform(path, {"v(vctrl)"}, grid, {signals::sample(grid, staircase)});
+
+    check.near("pump staircase", slope_figure(path, "0.2e-6", "1.0e-6"), 0.05, 0.05 * 0.005);
+}
+
+// picking and overlap
+void worst_in_both_orders(Check& check)
+{
+    check.near("max 3 7", figure(run({"worst", "max", "--name", "n", "3", "7"}), "n"), 7, 0);
+    check.near("max 7 3", figure(run({"worst", "max", "--name", "n", "7", "3"}), "n"), 7, 0);
+    check.near("min 3 7", figure(run({"worst", "min", "--name", "n", "3", "7"}), "n"), 3, 0);
+    check.near("min 7 3", figure(run({"worst", "min", "--name", "n", "7", "3"}), "n"), 3, 0);
+    check.near("min -2 -5", figure(run({"worst", "min", "--name", "n", "-2", "-5"}), "n"), -5, 0);
+    check.near("absmax -9 5", figure(run({"worst", "absmax", "--name", "n", "-9", "5"}), "n"), -9, 0);
+    check.near("absmax 5 -9", figure(run({"worst", "absmax", "--name", "n", "5", "-9"}), "n"), -9, 0);
+    check.near("absmax 9 -3", figure(run({"worst", "absmax", "--name", "n", "9", "-3"}), "n"), 9, 0);
+    check.near("absmax -4 4", figure(run({"worst", "absmax", "--name", "n", "-4", "4"}), "n"), 4, 0);
+    check.near("absmax 4 -4", figure(run({"worst", "absmax", "--name", "n", "4", "-4"}), "n"), 4, 0);
+    check.near("named figure", figure(run({"worst", "max", "--name", "spur_dbc", "-41.2", "-38.5", "-40"}), "spur_dbc"),
+               -38.5, 0);
+
+    check.fails("no values", run({"worst", "max", "--name", "n"}), "no values");
+    check.fails("garbled value", run({"worst", "max", "--name", "n", "3", "7x"}), "7x");
+    check.fails("unknown mode", run({"worst", "largest", "--name", "n", "3"}), "largest");
+}
+
+void band_overlap(Check& check)
+{
+    check.near("overlap 700 over 500", figure(run({"overlap", "--top", "700e6", "--bottom", "500e6"}), "overlap_pct"),
+               40.0, 1e-9);
+    check.near("top below bottom", figure(run({"overlap", "--top", "450", "--bottom", "500"}), "overlap_pct"), -10.0,
+               1e-9);
+    check.fails("zero bottom", run({"overlap", "--top", "450", "--bottom", "0"}), "positive");
+    check.fails("negative top", run({"overlap", "--top", "-450", "--bottom", "500"}), "positive");
+    check.fails("non-numeric top", run({"overlap", "--top", "fast", "--bottom", "500"}), "fast");
+}
+
+// pump charge
+std::string write_pump_current(const std::string& name, double sign)
+{
+    // up: 20 uA for 150 ps every 20 ns from 5 ns; down: 10 uA drawn for 100 ps every 20 ns from 15 ns
+    std::vector<double> up_starts = signals::periodic_starts(5e-9, pump_period, 6);
+    std::vector<double> down_starts = signals::periodic_starts(15e-9, pump_period, 6);
+    signals::PulseShape up_shape{0.0, sign * 20e-6, 30e-12, 150e-12};
+    signals::PulseShape down_shape{0.0, -sign * 10e-6, 30e-12, 100e-12};
+
+    std::vector<double> busy;
+    for (double s : up_starts)
+        busy.insert(busy.end(), {s, s + up_shape.high_time});
+    for (double s : down_starts)
+        busy.insert(busy.end(), {s, s + down_shape.high_time});
+    std::vector<double> grid = signals::uneven_grid(0.0, 120e-9, busy, 100e-12, 10e-12, 500e-12, 20);
+
+    std::vector<double> up = signals::sample(grid, [&](double t) { return signals::pulse_train(up_starts, up_shape, t); });
+    std::vector<double> down =
+        signals::sample(grid, [&](double t) { return signals::pulse_train(down_starts, down_shape, t); });
+    std::string path = scratch_file(name);
+    signals::write_waveform(path, {"i(vup)", "i(vdown)"}, grid, {up, down});
+    return path;
+}
+
+void charge_of_pump_pulses(Check& check)
+{
+    // 4 pulses of each in 20 to 100 ns: 4 x 20 uA x 150 ps = 12 fC up, 4 x 10 uA x 100 ps = 4 fC down
+    std::string path = write_pump_current("pump_current.txt", 1.0);
+    Result up = run({"charge", path, "--current", "i(vup)", "--from", "20e-9", "--to", "100e-9"});
+    check.near("charge_fc up", figure(up, "charge_fc"), 12.0, 12.0 * 0.005);
+
+    Result down = run({"charge", path, "--current", "i(vdown)", "--from", "20e-9", "--to", "100e-9", "--name", "down_fc"});
+    check.near("down_fc", figure(down, "down_fc"), -4.0, 4.0 * 0.005);
+
+    Result both = run({"charge", path, "--current", "i(vup)", "--from", "20e-9", "--to", "100e-9", "--current",
+                       "i(vdown)"});
+    check.near("charge_fc of both", figure(both, "charge_fc"), 8.0, 8.0 * 0.005);
+
+    // 6 up pulses and 6 down pulses over the whole file
+    Result whole = run({"charge", path, "--current", "i(vup)", "--current", "i(vdown)", "--from", "0", "--to", "120e-9"});
+    check.near("charge_fc over the file", figure(whole, "charge_fc"), 12.0, 12.0 * 0.005);
+}
+
+void charge_sign(Check& check)
+{
+    std::string path = write_pump_current("pump_current_reversed.txt", -1.0);
+    Result up = run({"charge", path, "--current", "i(vup)", "--from", "20e-9", "--to", "100e-9"});
+    check.near("charge_fc reversed", figure(up, "charge_fc"), -12.0, 12.0 * 0.005);
+
+    Result both = run({"charge", path, "--current", "i(vup)", "--current", "i(vdown)", "--from", "20e-9", "--to",
+                       "100e-9"});
+    check.near("charge_fc of both reversed", figure(both, "charge_fc"), -8.0, 8.0 * 0.005);
+}
+
+void charge_failures(Check& check)
+{
+    std::string path = case_file("ngspice_pulse.txt");
+    check.fails("missing file",
+                run({"charge", case_file("no_such_file.txt"), "--current", "i(vdd)", "--from", "0", "--to", "1e-9"}),
+                "cannot open");
+    check.fails("missing column", run({"charge", path, "--current", "i(vss)", "--from", "0", "--to", "1e-9"}), "i(vss)");
+    check.fails("window past the end", run({"charge", path, "--current", "i(vdd)", "--from", "0", "--to", "9e-9"}),
+                "outside the data");
+    check.fails("garbled window", run({"charge", path, "--current", "i(vdd)", "--from", "0", "--to", "1ns"}), "1ns");
+    check.fails("no window", run({"charge", path, "--current", "i(vdd)"}), "--from");
+    check.fails("no current", run({"charge", path, "--from", "0", "--to", "1e-9"}), "--current");
+    check.fails("current twice",
+                run({"charge", path, "--current", "i(vdd)", "--current", "i(vdd)", "--from", "0", "--to", "1e-9"}),
+                "twice");
+}
+
+// line crossing
+double crossing_of(const std::string& x1, const std::string& y1, const std::string& x2, const std::string& y2)
+{
+    return figure(run({"crossing", "--at", x1, "--value", y1, "--at", x2, "--value", y2}), "crossing");
+}
+
+void crossing_of_two_points(Check& check)
+{
+    check.near("between the points", crossing_of("-100", "-3", "100", "5"), -25.0, 1e-12);
+    check.near("points swapped", crossing_of("100", "5", "-100", "-3"), -25.0, 1e-12);
+    check.near("extrapolated", crossing_of("10", "2", "20", "1"), 30.0, 1e-12);
+    check.near("extrapolated below", crossing_of("20", "1", "30", "3"), 15.0, 1e-12);
+
+    Result named = run({"crossing", "--name", "vctrl_at_zero_mv", "--at", "0.4", "--value", "-12", "--at", "0.6",
+                        "--value", "28"});
+    check.near("named crossing", figure(named, "vctrl_at_zero_mv"), 0.46, 1e-12);
+}
+
+void crossing_failures(Check& check)
+{
+    check.fails("equal values", run({"crossing", "--at", "1", "--value", "2", "--at", "3", "--value", "2"}), "no zero");
+    check.fails("garbled value", run({"crossing", "--at", "1", "--value", "2mV", "--at", "3", "--value", "4"}), "2mV");
+    check.fails("garbled position", run({"crossing", "--at", "one", "--value", "2", "--at", "3", "--value", "4"}), "one");
+    check.fails("one point", run({"crossing", "--at", "1", "--value", "2"}), "exactly two points");
+    check.fails("three points",
+                run({"crossing", "--at", "1", "--value", "2", "--at", "3", "--value", "4", "--at", "5", "--value", "6"}),
+                "exactly two points");
+    check.fails("value missing", run({"crossing", "--at", "1", "--value", "2", "--at", "3"}), "exactly two points");
+    check.fails("stray value", run({"crossing", "7", "--at", "1", "--value", "2", "--at", "3", "--value", "4"}));
+}
+
+// oscillator gain
+std::string write_oscillator(const std::string& name, double frequency, int cycles)
+{
+    double period = 1.0 / frequency;
+    std::vector<double> starts = signals::periodic_starts(0.2e-9, period, cycles);
+    std::vector<double> busy = starts;
+    for (double s : starts)
+        busy.push_back(s + 0.5 * period);
+    double stop = starts.back() + period;
+    std::vector<double> grid = signals::uneven_grid(0.0, stop, busy, 100e-12, 15e-12, 150e-12, 21);
+    signals::PulseShape shape{0.0, 1.2, clock_ramp, 0.5 * period};
+    std::vector<double> clock = signals::sample(grid, [&](double t) { return signals::pulse_train(starts, shape, t); });
+
+    std::string path = scratch_file(name);
+    signals::write_waveform(path, {"v(out)"}, grid, {clock});
+    return path;
+}
+
+Result run_gain(const std::string& below, const std::string& above)
+{
+    return run({"gain", below, above, "--signal", "v(out)", "--level", "0.6", "--step", "0.04"});
+}
+
+void gain_of_two_runs(Check& check)
+{
+    std::string below = write_oscillator("ring_590mhz.txt", 590e6, 60);
+    std::string above = write_oscillator("ring_610mhz.txt", 610e6, 60);
+
+    Result result = run_gain(below, above);
+    check.near("gain_below_mhz", figure(result, "gain_below_mhz"), 590.0, 0.01);
+    check.near("gain_above_mhz", figure(result, "gain_above_mhz"), 610.0, 0.01);
+    check.near("gain_mhz_per_v", figure(result, "gain_mhz_per_v"), 500.0, 500.0 * 0.002);
+
+    Result swapped = run_gain(above, below);
+    check.near("gain_mhz_per_v swapped", figure(swapped, "gain_mhz_per_v"), -500.0, 500.0 * 0.002);
+
+    Result named = run({"gain", below, above, "--signal", "v(out)", "--level", "0.6", "--step", "0.04", "--from",
+                        "20e-9", "--prefix", "band2"});
+    check.near("band2_mhz_per_v", figure(named, "band2_mhz_per_v"), 500.0, 500.0 * 0.002);
+}
+
+void gain_failures(Check& check)
+{
+    std::string above = write_oscillator("ring_610mhz_long.txt", 610e6, 60);
+    std::string short_run = write_oscillator("ring_590mhz_short.txt", 590e6, 3);
+
+    Result few = run_gain(short_run, above);
+    check.fails("3 edges in the run below", few, "need at least 4");
+    check.fails("short run named", few, "ring_590mhz_short.txt");
+    check.fails("missing file", run_gain(case_file("no_such_file.txt"), above), "cannot open");
+    check.fails("missing column", run({"gain", above, above, "--signal", "v(clk)", "--level", "0.6", "--step", "0.04"}),
+                "v(clk)");
+    check.fails("start before the file",
+                run({"gain", above, above, "--signal", "v(out)", "--level", "0.6", "--step", "0.04", "--from", "-1e-9"}),
+                "outside the data");
+    check.fails("garbled step", run({"gain", above, above, "--signal", "v(out)", "--level", "0.6", "--step", "40mV"}),
+                "40mV");
+    check.fails("zero step", run({"gain", above, above, "--signal", "v(out)", "--level", "0.6", "--step", "0"}),
+                "positive");
+    check.fails("one file", run({"gain", above, "--signal", "v(out)", "--level", "0.6", "--step", "0.04"}), "two");
+}
+
+// settling
+const double rc_tau = 58e-9;
+
+std::string write_step(const std::string& name, double start, double end)
+{
+    // step at 50 ns into an RC of 58 ns, 550 ns to settle
+    std::vector<double> grid = signals::uneven_grid(0.0, 600e-9, {50e-9}, 2e-9, 50e-12, 2e-9, 22);
+    std::vector<double> step = signals::sample(grid, [&](double t) {
+        return t < 50e-9 ? start : end + (start - end) * std::exp(-(t - 50e-9) / rc_tau);
+    });
+    std::string path = scratch_file(name);
+    signals::write_waveform(path, {"v(vctrl)"}, grid, {step});
+    return path;
+}
+
+void settle_of_rc_step(Check& check)
+{
+    std::string rising = write_step("step_rising.txt", 0.0, 0.8);
+    Result result = run({"settle", rising, "--signal", "v(vctrl)", "--tolerance", "0.01", "--from", "50e-9"});
+    check.near("settle_ns to 1 %", figure(result, "settle_ns"), std::log(100.0) * rc_tau * 1e9, 267.1 * 0.01);
+    check.near("settle_final_v", figure(result, "settle_final_v"), 0.8, 1e-3);
+
+    Result loose = run({"settle", rising, "--signal", "v(vctrl)", "--tolerance", "0.1", "--from", "50e-9"});
+    check.near("settle_ns to 10 %", figure(loose, "settle_ns"), std::log(10.0) * rc_tau * 1e9, 133.6 * 0.01);
+
+    // from the file's start, which is 50 ns before the step
+    Result whole = run({"settle", rising, "--signal", "v(vctrl)", "--tolerance", "0.01", "--prefix", "loop"});
+    check.near("loop_ns", figure(whole, "loop_ns"), 50.0 + std::log(100.0) * rc_tau * 1e9, 317.1 * 0.01);
+
+    // 0.6 V away from a final 0.2 V, so 1 % is reached at ln(300) tau
+    std::string falling = write_step("step_falling.txt", 0.8, 0.2);
+    Result down = run({"settle", falling, "--signal", "v(vctrl)", "--tolerance", "0.01", "--from", "50e-9"});
+    check.near("settle_ns falling", figure(down, "settle_ns"), std::log(300.0) * rc_tau * 1e9, 330.8 * 0.01);
+    check.near("settle_final_v falling", figure(down, "settle_final_v"), 0.2, 1e-3);
+}
+
+void settle_of_ringing(Check& check)
+{
+    // 1 - exp(-t / 50 ns) cos(2 pi t / 40 ns) leaves +-5 % last on the overshoot at 140 ns
+    double tau = 50e-9;
+    double omega = 2 * pi / 40e-9;
+    auto ringing = [&](double t) { return 1.0 - std::exp(-t / tau) * std::cos(omega * t); };
+    std::vector<double> grid = signals::random_grid(0.0, 1e-6, 50e-12, 500e-12, 23);
+    std::string path = scratch_file("ringing.txt");
+    signals::write_waveform(path, {"v(vctrl)"}, grid, {signals::sample(grid, ringing)});
+
+    // the overshoot falls back through 1.05 once between its peak and the zero of the cosine at 150 ns
+    double low = 140e-9;
+    double high = 150e-9;
+    for (int k = 0; k < 60; ++k) {
+        double middle = 0.5 * (low + high);
+        (ringing(middle) > 1.05 ? low : high) = middle;
+    }
+
+    Result result = run({"settle", path, "--signal", "v(vctrl)", "--tolerance", "0.05"});
+    check.near("settle_ns at the last entry", figure(result, "settle_ns"), low * 1e9, 0.05);
+    check.near("settle_final_v", figure(result, "settle_final_v"), 1.0, 1e-6);
+}
+
+void settle_inside_from_the_start(Check& check)
+{
+    std::string path = write_step("step_inside.txt", 0.0, 0.8);
+    Result result = run({"settle", path, "--signal", "v(vctrl)", "--tolerance", "0.01", "--from", "400e-9"});
+    check.near("settle_ns after settling", figure(result, "settle_ns"), 0.0, 0.0);
+    check.near("settle_final_v", figure(result, "settle_final_v"), 0.8, 1e-3);
+}
+
+void settle_failures(Check& check)
+{
+    std::vector<double> grid = signals::random_grid(0.0, 1e-6, 1e-9, 5e-9, 24);
+    std::string ramp = scratch_file("ramp_moving.txt");
+    signals::write_waveform(ramp, {"v(vctrl)"}, grid, {signals::sample(grid, [](double t) { return 1e6 * t; })});
+    check.fails("ramp still moving", run({"settle", ramp, "--signal", "v(vctrl)", "--tolerance", "0.01"}),
+                "not settled");
+
+    // a pulse back to exactly 0 V
+    std::string pulse = scratch_file("pulse_to_zero.txt");
+    signals::PulseShape shape{0.0, 0.8, 1e-9, 200e-9};
+    signals::write_waveform(pulse, {"v(vctrl)"}, grid,
+                            {signals::sample(grid, [&](double t) { return signals::pulse_train({50e-9}, shape, t); })});
+    check.fails("final value zero", run({"settle", pulse, "--signal", "v(vctrl)", "--tolerance", "0.01"}), "no width");
+
+    std::string path = write_step("step_checks.txt", 0.0, 0.8);
+    check.fails("missing file",
+                run({"settle", case_file("no_such_file.txt"), "--signal", "v(vctrl)", "--tolerance", "0.01"}),
+                "cannot open");
+    check.fails("missing column", run({"settle", path, "--signal", "v(out)", "--tolerance", "0.01"}), "v(out)");
+    check.fails("start before the file",
+                run({"settle", path, "--signal", "v(vctrl)", "--tolerance", "0.01", "--from", "-1e-9"}),
+                "outside the data");
+    check.fails("garbled tolerance", run({"settle", path, "--signal", "v(vctrl)", "--tolerance", "1%"}), "1%");
+    check.fails("tolerance not a fraction", run({"settle", path, "--signal", "v(vctrl)", "--tolerance", "5"}),
+                "fraction");
+    check.fails("no tolerance", run({"settle", path, "--signal", "v(vctrl)"}), "--tolerance");
+}
+
+// bad input
+void broken_files(Check& check)
+{
+    std::vector<std::string> clock = {"--signal", "v(clk)", "--level", "0.6"};
+    auto frequency_of = [&](const std::string& path) {
+        std::vector<std::string> arguments = {"frequency", path};
+        arguments.insert(arguments.end(), clock.begin(), clock.end());
+        return run(arguments);
+    };
+
+    check.fails("missing file", frequency_of(case_file("no_such_file.txt")), "cannot open");
+    check.fails("empty file", frequency_of(case_file("empty.txt")), "empty");
+    check.fails("header only", frequency_of(case_file("header_only.txt")), "fewer than two data rows");
+    check.fails("garbled row", frequency_of(case_file("garbled_row.txt")), "line 4");
+    check.fails("unparsable field", frequency_of(case_file("bad_field.txt")), "2.40000O0000e-01");
+    check.fails("no time column", frequency_of(case_file("no_time.txt")), "time");
+    check.fails("time going back", frequency_of(case_file("time_backwards.txt")), "does not increase");
+    check.fails("missing column",
+                run({"frequency", case_file("ngspice_pulse.txt"), "--signal", "v(out)", "--level", "0.6"}), "v(out)");
+}
+
+void too_few_edges_and_bad_windows(Check& check)
+{
+    std::string path = case_file("ngspice_pulse.txt");
+    check.fails("3 edges in the window",
+                run({"frequency", path, "--signal", "v(clk)", "--level", "0.6", "--to", "5e-9"}), "need at least 4");
+    check.fails("no edge at all", run({"edges", path, "--signal", "v(clk)", "--level", "1.5"}), "no rising edge");
+    check.fails("window past the end",
+                run({"power", path, "--current", "i(vdd)", "--supply", "1.2", "--to", "9e-9"}), "outside the data");
+    check.fails("window before the start",
+                run({"power", path, "--current", "i(vdd)", "--supply", "1.2", "--from", "-1e-9"}), "outside the data");
+    check.fails("window reversed",
+                run({"slope", path, "--signal", "v(clk)", "--from", "4e-9", "--to", "3e-9"}), "not before");
+}
+
+void usage_errors(Check& check)
+{
+    check.fails("no arguments", run({}));
+    check.fails("unknown command", run({"jitter", case_file("ngspice_pulse.txt")}), "unknown command");
+    check.fails("missing level", run({"edges", case_file("ngspice_pulse.txt"), "--signal", "v(clk)"}), "--level");
+    check.fails("unknown option",
+                run({"edges", case_file("ngspice_pulse.txt"), "--signal", "v(clk)", "--level", "0.6", "--fall"}),
+                "--fall");
+    check.fails("garbled level",
+                run({"edges", case_file("ngspice_pulse.txt"), "--signal", "v(clk)", "--level", "0.6V"}), "0.6V");
+    check.fails("fractional cycles",
+                run({"phase-error", case_file("ngspice_pulse.txt"), "--ref", "v(clk)", "--fb", "v(clk)", "--level",
+                     "0.6", "--cycles", "2.5"}),
+                "--cycles");
+
+    Result help = run({"help"});
+    check.holds("help exits 0", help.code == 0);
+    check.holds("help names every command",
+                help.out.find("phase-error") != std::string::npos && help.out.find("absmax") != std::string::npos &&
+                    help.out.find("charge FILE") != std::string::npos &&
+                    help.out.find("crossing --at") != std::string::npos &&
+                    help.out.find("gain BELOW_FILE") != std::string::npos &&
+                    help.out.find("settle FILE") != std::string::npos);
+}
+
+struct Case {
+    std::string name;
+    std::function<void(Check&)> body;
+};
+
+const std::vector<Case> cases = {
+    {"clock_frequency_and_duty", clock_frequency_and_duty},
+    {"clock_rising_and_falling_edges", clock_rising_and_falling_edges},
+    {"clock_edges_in_window", clock_edges_in_window},
+    {"frequency_in_window", frequency_in_window},
+    {"noisy_edges_counted_once", noisy_edges_counted_once},
+    {"ngspice_written_file", ngspice_written_file},
+    {"phase_error_feedback_late", phase_error_feedback_late},
+    {"phase_error_feedback_early", phase_error_feedback_early},
+    {"phase_error_never_locked", phase_error_never_locked},
+    {"phase_error_too_few_cycles", phase_error_too_few_cycles},
+    {"phase_partners_at_the_ends", phase_partners_at_the_ends},
+    {"power_of_known_current", power_of_known_current},
+    {"power_sign", power_sign},
+    {"spur_of_ripple", spur_of_ripple},
+    {"spur_in_window", spur_in_window},
+    {"spur_at_minus_40", spur_at_minus_40},
+    {"spur_harmonic_alone", spur_harmonic_alone},
+    {"spur_without_ripple", spur_without_ripple},
+    {"slope_of_ramps", slope_of_ramps},
+    {"slope_of_pump_steps", slope_of_pump_steps},
+    {"worst_in_both_orders", worst_in_both_orders},
+    {"band_overlap", band_overlap},
+    {"charge_of_pump_pulses", charge_of_pump_pulses},
+    {"charge_sign", charge_sign},
+    {"charge_failures", charge_failures},
+    {"crossing_of_two_points", crossing_of_two_points},
+    {"crossing_failures", crossing_failures},
+    {"gain_of_two_runs", gain_of_two_runs},
+    {"gain_failures", gain_failures},
+    {"settle_of_rc_step", settle_of_rc_step},
+    {"settle_of_ringing", settle_of_ringing},
+    {"settle_inside_from_the_start", settle_inside_from_the_start},
+    {"settle_failures", settle_failures},
+    {"broken_files", broken_files},
+    {"too_few_edges_and_bad_windows", too_few_edges_and_bad_windows},
+    {"usage_errors", usage_errors},
+};
+
+}
+
+int main(int argc, char** argv)
+{
+    if (argc > 1)
+        cases_folder = argv[1];
+    if (argc > 2)
+        scratch_folder = argv[2];
+    std::filesystem::create_directories(scratch_folder);
+
+    int passed = 0;
+    int failed = 0;
+    int missed = 0;
+    for (const Case& test : cases) {
+        Check check;
+        try {
+            test.body(check);
+        } catch (const std::exception& error) {
+            check.problems.push_back(std::string("exception: ") + error.what());
+        }
+
+        auto miss = known_misses.find(test.name);
+        if (check.problems.empty()) {
+            ++passed;
+            std::cout << "pass        " << test.name << "\n";
+            if (miss != known_misses.end())
+                std::cout << "            listed as a known miss but passes now\n";
+        } else if (miss != known_misses.end()) {
+            ++missed;
+            std::cout << "known miss  " << test.name << " (" << miss->second << ")\n";
+        } else {
+            ++failed;
+            std::cout << "FAIL        " << test.name << "\n";
+        }
+        if (!check.problems.empty())
+            for (const std::string& problem : check.problems)
+                std::cout << "            " << problem << "\n";
+    }
+
+    if (missed > 0)
+        std::cout << missed << " known misses\n";
+    std::cout << passed << " passed, " << failed << " failed\n";
+    return failed == 0 ? 0 : 1;
+}
