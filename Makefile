@@ -1,3 +1,6 @@
+SHELL := /bin/bash
+.SHELLFLAGS := -eo pipefail -c
+
 CXX ?= g++
 CXXFLAGS = -std=c++17 -O2 -Wall -Wextra -Werror
 DEPFLAGS = -MMD -MP
@@ -40,17 +43,23 @@ SIGNOFF = signoff
 CONFIG = signoff/shoclk.toml
 export PDK_ROOT ?= /opt/pdk
 
-.PHONY: test lock-typical ring-typical plots crossings
+.PHONY: setup test lock-typical ring-typical plots crossings
+
+setup:
+	apt-get update -qq
+	DEBIAN_FRONTEND=noninteractive apt-get install -y -qq --no-install-recommends g++ make gawk patch gnuplot-nox >/dev/null
+	@for tool in ngspice signoff; do command -v $$tool >/dev/null || { echo "setup: $$tool is not on PATH" >&2; exit 1; }; done
+	@test -d $(PDK_ROOT)/ihp-sg13g2 || { echo "setup: the IHP SG13G2 kit is not under $(PDK_ROOT)" >&2; exit 1; }
 
 test: measure
 	tests/run
 
 lock-typical: measure
 	$(SIGNOFF) sim $(CONFIG) loop --corner typ | tee $(BUILD)/lock-typical.log
-	bench/plot_lock.sh build/signoff/shoclk.sim.loop/spec/loop/typ/loop.data doc/lock_typical.png
+	doc/plots/lock.sh build/signoff/shoclk.sim.loop/spec/loop/typ/loop.data doc/plots/lock_typical.png
 
 ring-typical: measure
 	$(SIGNOFF) sim $(CONFIG) ring --corner typ | tee $(BUILD)/ring-typical.log
 
 plots: ring-typical lock-typical
-	bench/plot_tuning.sh $(BUILD)/ring-typical.log doc/tuning_curves.png
+	doc/plots/tuning.sh build/signoff/shoclk.sim.ring/spec/ring/typ/post.log doc/plots/tuning_curves.png

@@ -2,9 +2,10 @@ divider counting every ratio and a skewed ratio change
 .include ../spice/shoclk_div.sp
 
 .param fin=1.2e9
+.param keepalive=0
 .param tper={1/fin}
-.param stop_cycles=196
-.param step_cycles=0.1
+.param stop_cycles={keepalive ? 85 : 160}
+.param step_cycles={keepalive ? 0.05 : 0.1}
 
 * supply and clock through two kit inverters
 vsupply vdd 0 {vdd}
@@ -13,109 +14,186 @@ xclock1 clock_mid clock_source vdd 0 sg13g2_inv_1
 xclock2 clk_vco clock_mid vdd 0 sg13g2_inv_1
 
 * control pins, 1 kOhm and 50 ps edges
-* Segments start at cycles 1, 16, 33, 52, 73, 96 and 121 for ratios 6 to 12, each with rst released
-* 1.5 cycles in. At cycle 148 ratio 7 is loaded in reset. The bus then moves to 8 with
-* 100 ps between bits ahead of the clk_vco edge of cycle 156, which also ends an fb
-* period, and load toggles at cycle 158.5.
-vreset reset_source 0 pwl(0 {vdd} {2.5*tper} {vdd} {2.5*tper+50p} 0 {16*tper} 0 {16*tper+50p} {vdd} {17.5*tper} {vdd} {17.5*tper+50p} 0 {33*tper} 0 {33*tper+50p} {vdd} {34.5*tper} {vdd} {34.5*tper+50p} 0 {52*tper} 0 {52*tper+50p} {vdd} {53.5*tper} {vdd} {53.5*tper+50p} 0 {73*tper} 0 {73*tper+50p} {vdd} {74.5*tper} {vdd} {74.5*tper+50p} 0 {96*tper} 0 {96*tper+50p} {vdd} {97.5*tper} {vdd} {97.5*tper+50p} 0 {121*tper} 0 {121*tper+50p} {vdd} {122.5*tper} {vdd} {122.5*tper+50p} 0 {148*tper} 0 {148*tper+50p} {vdd} {149.5*tper} {vdd} {149.5*tper+50p} 0)
+* Each pin has one source for the pass at fin and one for the keep-alive pass, in series, and
+* the keepalive parameter zeroes the other. At fin, segments for ratios 6, 9, 10, 11 and 12
+* start at cycles 1, 16, 37, 60 and 85, with rst released 1.5 cycles in and two fb edges each.
+* At cycle 112 ratio 7 is loaded in reset, the bus moves to 8 with 100 ps between bits ahead of
+* the clk_vco edge of cycle 120, which also ends an fb period, and load toggles at cycle 122.5.
+* At the keep-alive frequency, segments for ratios 6 to 12 start at cycles 1, 10, 20, 31, 43,
+* 56 and 70 and show the first fb edge after rst only.
+vreset_fast reset_source reset_mid pwl(0 {(1-keepalive)*vdd} {2.5*tper} {(1-keepalive)*vdd}
++ {2.5*tper+50p} 0 {16*tper} 0 {16*tper+50p} {(1-keepalive)*vdd} {17.5*tper} {(1-keepalive)*vdd}
++ {17.5*tper+50p} 0 {37*tper} 0 {37*tper+50p} {(1-keepalive)*vdd}
++ {38.5*tper} {(1-keepalive)*vdd} {38.5*tper+50p} 0 {60*tper} 0
++ {60*tper+50p} {(1-keepalive)*vdd} {61.5*tper} {(1-keepalive)*vdd} {61.5*tper+50p} 0
++ {85*tper} 0 {85*tper+50p} {(1-keepalive)*vdd} {86.5*tper} {(1-keepalive)*vdd}
++ {86.5*tper+50p} 0 {112*tper} 0 {112*tper+50p} {(1-keepalive)*vdd}
++ {113.5*tper} {(1-keepalive)*vdd} {113.5*tper+50p} 0)
+vreset_slow reset_mid 0 pwl(0 {keepalive*vdd} {2.5*tper} {keepalive*vdd} {2.5*tper+50p} 0
++ {10*tper} 0 {10*tper+50p} {keepalive*vdd} {11.5*tper} {keepalive*vdd} {11.5*tper+50p} 0
++ {20*tper} 0 {20*tper+50p} {keepalive*vdd} {21.5*tper} {keepalive*vdd} {21.5*tper+50p} 0
++ {31*tper} 0 {31*tper+50p} {keepalive*vdd} {32.5*tper} {keepalive*vdd} {32.5*tper+50p} 0
++ {43*tper} 0 {43*tper+50p} {keepalive*vdd} {44.5*tper} {keepalive*vdd} {44.5*tper+50p} 0
++ {56*tper} 0 {56*tper+50p} {keepalive*vdd} {57.5*tper} {keepalive*vdd} {57.5*tper+50p} 0
++ {70*tper} 0 {70*tper+50p} {keepalive*vdd} {71.5*tper} {keepalive*vdd} {71.5*tper+50p} 0)
 rreset reset_source rst 1k
-vratio3 ratio3_source 0 pwl(0 0 {33.5*tper} 0 {33.5*tper+50p} {vdd} {148.5*tper} {vdd} {148.5*tper+50p} 0 {156*tper-360p} 0 {156*tper-310p} {vdd})
-vratio2 ratio2_source 0 pwl(0 {vdd} {33.5*tper} {vdd} {33.5*tper+50p} 0 {121.5*tper} 0 {121.5*tper+50p} {vdd} {156*tper-260p} {vdd} {156*tper-210p} 0)
-vratio1 ratio1_source 0 pwl(0 {vdd} {33.5*tper} {vdd} {33.5*tper+50p} 0 {73.5*tper} 0 {73.5*tper+50p} {vdd} {121.5*tper} {vdd} {121.5*tper+50p} 0 {148.5*tper} 0 {148.5*tper+50p} {vdd} {156*tper-160p} {vdd} {156*tper-110p} 0)
-vratio0 ratio0_source 0 pwl(0 0 {16.5*tper} 0 {16.5*tper+50p} {vdd} {33.5*tper} {vdd} {33.5*tper+50p} 0 {52.5*tper} 0 {52.5*tper+50p} {vdd} {73.5*tper} {vdd} {73.5*tper+50p} 0 {96.5*tper} 0 {96.5*tper+50p} {vdd} {121.5*tper} {vdd} {121.5*tper+50p} 0 {148.5*tper} 0 {148.5*tper+50p} {vdd} {156*tper-60p} {vdd} {156*tper-10p} 0)
+vratio3_fast ratio3_source ratio3_mid pwl(0 0 {16.5*tper} 0 {16.5*tper+50p} {(1-keepalive)*vdd}
++ {112.5*tper} {(1-keepalive)*vdd} {112.5*tper+50p} 0 {120*tper-360p} 0
++ {120*tper-310p} {(1-keepalive)*vdd})
+vratio3_slow ratio3_mid 0 pwl(0 0 {20.5*tper} 0 {20.5*tper+50p} {keepalive*vdd})
 rratio3 ratio3_source ratio3 1k
+vratio2_fast ratio2_source ratio2_mid pwl(0 {(1-keepalive)*vdd} {16.5*tper} {(1-keepalive)*vdd}
++ {16.5*tper+50p} 0 {85.5*tper} 0 {85.5*tper+50p} {(1-keepalive)*vdd}
++ {120*tper-260p} {(1-keepalive)*vdd} {120*tper-210p} 0)
+vratio2_slow ratio2_mid 0 pwl(0 {keepalive*vdd} {20.5*tper} {keepalive*vdd} {20.5*tper+50p} 0
++ {70.5*tper} 0 {70.5*tper+50p} {keepalive*vdd})
 rratio2 ratio2_source ratio2 1k
+vratio1_fast ratio1_source ratio1_mid pwl(0 {(1-keepalive)*vdd} {16.5*tper} {(1-keepalive)*vdd}
++ {16.5*tper+50p} 0 {37.5*tper} 0 {37.5*tper+50p} {(1-keepalive)*vdd}
++ {85.5*tper} {(1-keepalive)*vdd} {85.5*tper+50p} 0 {112.5*tper} 0
++ {112.5*tper+50p} {(1-keepalive)*vdd} {120*tper-160p} {(1-keepalive)*vdd} {120*tper-110p} 0)
+vratio1_slow ratio1_mid 0 pwl(0 {keepalive*vdd} {20.5*tper} {keepalive*vdd} {20.5*tper+50p} 0
++ {43.5*tper} 0 {43.5*tper+50p} {keepalive*vdd} {70.5*tper} {keepalive*vdd} {70.5*tper+50p} 0)
 rratio1 ratio1_source ratio1 1k
+vratio0_fast ratio0_source ratio0_mid pwl(0 0 {16.5*tper} 0 {16.5*tper+50p} {(1-keepalive)*vdd}
++ {37.5*tper} {(1-keepalive)*vdd} {37.5*tper+50p} 0 {60.5*tper} 0
++ {60.5*tper+50p} {(1-keepalive)*vdd} {85.5*tper} {(1-keepalive)*vdd} {85.5*tper+50p} 0
++ {112.5*tper} 0 {112.5*tper+50p} {(1-keepalive)*vdd} {120*tper-60p} {(1-keepalive)*vdd}
++ {120*tper-10p} 0)
+vratio0_slow ratio0_mid 0 pwl(0 0 {10.5*tper} 0 {10.5*tper+50p} {keepalive*vdd}
++ {20.5*tper} {keepalive*vdd} {20.5*tper+50p} 0 {31.5*tper} 0 {31.5*tper+50p} {keepalive*vdd}
++ {43.5*tper} {keepalive*vdd} {43.5*tper+50p} 0 {56.5*tper} 0 {56.5*tper+50p} {keepalive*vdd}
++ {70.5*tper} {keepalive*vdd} {70.5*tper+50p} 0)
 rratio0 ratio0_source ratio0 1k
-vload load_source 0 pwl(0 0 {158.5*tper} 0 {158.5*tper+50p} {vdd})
+vload load_source 0 pwl(0 0 {122.5*tper} 0 {122.5*tper+50p} {(1-keepalive)*vdd})
 rload load_source load 1k
 
 xdivider vdd 0 clk_vco ratio3 ratio2 ratio1 ratio0 load rst fb shoclk_div
 * phase detector and controller inputs
 cfb fb 0 10f
 
+* The trapezoidal rule rings on the TSPC nodes between keep-alive clock edges and stops the run
+* at a later edge, so gear integration is used, with a step of at most a twentieth of the
+* keep-alive period.
+.option method=gear
 .tran {step_cycles*tper} {stop_cycles*tper}
 
 .control
-compose starts values 1 16 33 52 73 96 121 148
-compose expected values 6 7 8 9 10 11 12
 let errors = 0
-
-* pass 1 at fin, pass 2 at the keep-alive frequency without the change case
 let pass = 1
 while pass <= 2
   if pass = 2
     alterparam fin=20e6
-    alterparam stop_cycles=148
-    alterparam step_cycles=0.067
+    alterparam keepalive=1
     reset
   end
   run
+  if pass = 1
+    compose ratios values 6 9 10 11 12
+    compose starts values 1 16 37 60 85
+    let segments = 5
+  else
+    compose ratios values 6 7 8 9 10 11 12
+    compose starts values 1 10 20 31 43 56 70
+    let segments = 7
+  end
+
   let clock_a = -1
   let clock_b = -1
   meas tran clock_a when v(clk_vco)=0.6 rise=10
-  meas tran clock_b when v(clk_vco)=0.6 rise=110
-  let period = (clock_b - clock_a) / 100
-  if clock_a < 0 or clock_b < 0
-    let period = 1
+  meas tran clock_b when v(clk_vco)=0.6 rise=60
+  let period = 1
+  if clock_a > 0 and clock_b > 0
+    let period = (clock_b - clock_a) / 50
+  else
     let errors = errors + 1000
     echo "clock not seen"
   end
 
-  * each ratio: exactly two fb edges, one period apart
+  * delay from the clk_vco edge that ends a count to the fb edge, from the first segment
+  let release = (starts[0] + 1.5) * period
+  let edge1 = -1
+  let clock_edge = -1
+  let from = release + (ratios[0] - 0.8) * period
+  meas tran edge1 when v(fb)=0.6 rise=1 from=$&release
+  meas tran clock_edge when v(clk_vco)=0.6 rise=1 from=$&from
+  let delay = 0
+  if edge1 > 0 and clock_edge > 0
+    let delay = edge1 - clock_edge
+  else
+    let errors = errors + 1
+  end
+  let delay_ps = delay * 1e12
+  if pass = 1
+    echo "fb_delay_ps = $&delay_ps"
+  else
+    echo "keepalive_fb_delay_ps = $&delay_ps"
+  end
+
+  * each segment: the first fb edge on the N-th clk_vco edge after rst falls, then at fin one
+  * more edge a period later
   let k = 0
-  while k < 7
-    let from = starts[k] * period
-    let to = starts[k + 1] * period
+  while k < segments
+    let n = ratios[k]
+    let release = (starts[k] + 1.5) * period
+    let to = (starts[k] + 2 * n + 3) * period
+    if pass = 2
+      let to = (starts[k] + n + 3) * period
+    end
     let edge1 = -1
     let edge2 = -1
     let edge3 = -1
-    meas tran edge1 when v(fb)=0.6 rise=1 from=$&from to=$&to
-    meas tran edge2 when v(fb)=0.6 rise=2 from=$&from to=$&to
-    meas tran edge3 when v(fb)=0.6 rise=3 from=$&from to=$&to
-    let ratio = 0
-    if edge1 > 0 and edge2 > 0
-      let ratio = (edge2 - edge1) / period
+    meas tran edge1 when v(fb)=0.6 rise=1 from=$&release to=$&to
+    meas tran edge2 when v(fb)=0.6 rise=2 from=$&release to=$&to
+    meas tran edge3 when v(fb)=0.6 rise=3 from=$&release to=$&to
+    let count = -1
+    if edge1 > 0
+      let count = floor((edge1 - delay - release) / period + 0.5 + 0.5)
     end
-    if abs(ratio - expected[k]) > 0.2 or edge3 > 0
+    if count != n
       let errors = errors + 1
     end
-    let first = -1
-    if edge1 > 0
-      let first = (edge1 - (starts[k] + 1.5) * period) / period
-    end
-    let n = expected[k]
     if pass = 1
+      let ratio = 0
+      if edge1 > 0 and edge2 > 0
+        let ratio = (edge2 - edge1) / period
+      end
+      if abs(ratio - n) > 0.2 or edge3 > 0
+        let errors = errors + 1
+      end
       echo "ratio_$&n = $&ratio"
-      echo "start_cycles_$&n = $&first"
     else
-      echo "keepalive_ratio_$&n = $&ratio"
-      echo "keepalive_start_cycles_$&n = $&first"
+      if edge2 > 0
+        let errors = errors + 1
+      end
+      echo "keepalive_count_$&n = $&count"
     end
     let k = k + 1
   end
 
   * ratio change: every period is 7 or 8, and 8 never returns to 7
   if pass = 1
-    let from = starts[7] * period
+    let from = 112 * period
     let previous = -1
-    let count = 0
     let sevens = 0
     let eights = 0
+    let ratio_7 = 0
+    let ratio_8 = 0
     let first_eight = -1
     let j = 1
-    while j <= 10
+    while j <= 8
       let edge = -1
       meas tran edge when v(fb)=0.6 rise=$&j from=$&from
       if edge > 0
-        let count = count + 1
         if previous > 0
           let span = (edge - previous) / period
           if abs(span - 7) < 0.2 and eights = 0
             let sevens = sevens + 1
+            let ratio_7 = span
           else
             if abs(span - 8) < 0.2
               let eights = eights + 1
+              let ratio_8 = span
               if first_eight < 0
                 let first_eight = previous / period
               end
@@ -133,8 +211,10 @@ while pass <= 2
     end
     let latency = -1
     if first_eight > 0
-      let latency = first_eight - 158.5
+      let latency = first_eight - 122.5
     end
+    echo "ratio_7 = $&ratio_7"
+    echo "ratio_8 = $&ratio_8"
     echo "change_periods_7 = $&sevens"
     echo "change_periods_8 = $&eights"
     echo "change_latency_cycles = $&latency"

@@ -28,4 +28,4 @@ fi
 # figures
 "$measure" phase-error loop.data --ref 'v(ref)' --fb 'v(fb)' --level "$half" --cycles 20
 "$measure" power loop.data --current 'i(vsupply)' --supply "$SIGNOFF_VDD" --from 1.9e-6 --to 2.3e-6
-awk '/Total CPU time/ { print "transient_cpu_s = " $NF; found = 1 } END { exit !found }' loop.log
+awk '/^Transient analysis time/ { print "transient_cpu_s = " $NF; found = 1 } END { exit !found }' loop.log

@@ -7,7 +7,7 @@
 
 .param release=100n
 .param band1=1
-.param band0=1
+.param band0=0
 .param pre_sel1=0
 .param pre_sel0=1
 .param trim3=0
@@ -75,7 +75,7 @@ cwin win 0 5f
 .control
 save v(ref) v(fb) v(clk) v(xcore.vctrl) v(xcore.vc1) i(vsupply)
 run
-rusage cputime
+rusage all
 set wr_vecnames
 set wr_singlescale
 wrdata loop.data v(ref) v(fb) v(xcore.vctrl) v(xcore.vc1) i(vsupply)

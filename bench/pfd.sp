@@ -16,7 +16,8 @@ cwin win 0 5f
 vref ref_source 0 pulse(0 {vdd} 1n 50p 50p 9.95n 20n)
 rref ref_source ref 1k
 
-* feedback: two cycles in rst, then 2 ns late, 2 ns early and 0.3 ns late
+* feedback: two cycles in rst, then 2 ns late, 2 ns early, 0.3 ns late
+* and 14 ns late, where up must hold across the fall of ref
 vfb fb_source 0 pwl(0 0
 + 3n 0 3.05n {vdd} 13n {vdd} 13.05n 0
 + 23n 0 23.05n {vdd} 33n {vdd} 33.05n 0
@@ -34,14 +35,16 @@ vfb fb_source 0 pwl(0 0
 + 261.3n 0 261.35n {vdd} 271.3n {vdd} 271.35n 0
 + 281.3n 0 281.35n {vdd} 291.3n {vdd} 291.35n 0
 + 301.3n 0 301.35n {vdd} 311.3n {vdd} 311.35n 0
-+ 321.3n 0 321.35n {vdd} 331.3n {vdd} 331.35n 0)
++ 321.3n 0 321.35n {vdd} 331.3n {vdd} 331.35n 0
++ 355n 0 355.05n {vdd} 365n {vdd} 365.05n 0
++ 375n 0 375.05n {vdd} 385n {vdd} 385.05n 0)
 rfb fb_source fb 1k
 
 * rst released between reference edges
 vrst rst_source 0 pwl(0 {vdd} 35n {vdd} 35.05n 0)
 rrst rst_source rst 1k
 
-.tran 5p 340n 0 15p
+.tran 5p 380n 0 15p
 
 .control
 set noaskquit
@@ -180,6 +183,18 @@ if aligned_ok
   echo "dn_aligned_ps = $&dn_aligned_ps"
 else
   echo pfd bench: an aligned edge is missing
+end
+
+* up held across the fall of ref
+let long_up_rise = -1
+let long_up_fall = -1
+meas tran long_up_rise when v(up)=$&half rise=1 td=360n
+meas tran long_up_fall when v(up)=$&half fall=1 td=360n
+if long_up_rise gt 0 and long_up_fall gt long_up_rise
+  let up_long_ns = (long_up_fall - long_up_rise) * 1e9
+  echo "up_long_ns = $&up_long_ns"
+else
+  echo pfd bench: long up pulse not measured
 end
 
 * supply power over the aligned case

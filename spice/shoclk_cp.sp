@@ -1,27 +1,30 @@
 .subckt shoclk_cp vdd vss up upb dn dnb cp_en trim3 trim2 trim1 trim0 pre_en pre_sel1 pre_sel0 ibn vctrl vc1
 
-* bias input, 10 uA from the bias block
+* bias input, 10 uA drawn by the bias block
 xbias_diode ibn ibn vdd vdd sg13_lv_pmos w=8u l=0.5u ng=2
-* 5 uA legs
+* 5 uA legs for the amplifier tails
 xbias_leg nbias ibn vdd vdd sg13_lv_pmos w=4u l=0.5u ng=1
 xbias_nd nbias nbias vss vss sg13_lv_nmos w=2u l=0.5u ng=1
 * wire estimate
 c_nbias nbias vss 5f
 
-* reference divider, 5/9 of vdd
+* reference divider, 7/12 of vdd
 xdiv1 vdd div_a vss rppd w=2u l=107u b=0
 xdiv2 div_a div_b vss rppd w=2u l=107u b=0
 xdiv3 div_b div_c vss rppd w=2u l=107u b=0
-xdiv4 div_c vref vss rppd w=2u l=107u b=0
-xdiv5 vref div_d vss rppd w=2u l=107u b=0
-xdiv6 div_d div_e vss rppd w=2u l=107u b=0
+xdiv4 div_c div_d vss rppd w=2u l=107u b=0
+xdiv5 div_d vref vss rppd w=2u l=107u b=0
+xdiv6 vref div_e vss rppd w=2u l=107u b=0
 xdiv7 div_e div_f vss rppd w=2u l=107u b=0
 xdiv8 div_f div_g vss rppd w=2u l=107u b=0
-xdiv9 div_g vss vss rppd w=2u l=107u b=0
+xdiv9 div_g div_h vss rppd w=2u l=107u b=0
+xdiv10 div_h div_i vss rppd w=2u l=107u b=0
+xdiv11 div_i div_j vss rppd w=2u l=107u b=0
+xdiv12 div_j vss vss rppd w=2u l=107u b=0
 * wire estimate
 c_vref vref vss 10f
 
-* reference resistor, nine R1 segments, 5.3 uA
+* reference resistor, nine R1 segments, 5.6 uA
 xref0 vx ref_z vss rppd w=2u l=107u b=0
 xref1 ref_z ref_a vss rppd w=2u l=107u b=0
 xref2 ref_a ref_b vss rppd w=2u l=107u b=0
@@ -45,19 +48,19 @@ xva_comp va_out vx cap_cmim w=14u l=14u
 c_va va_out vss 3f
 
 * reference current and its copy into four sink units
-* the sink units run 12 % above the copy at mid-window drain voltage
 xref_fet vx va_out vdd vdd sg13_lv_pmos w=4u l=1u ng=2
 xref_copy nref va_out vdd vdd sg13_lv_pmos w=4u l=1u ng=2
-xref_diode nref nref vss vss sg13_lv_nmos w=8u l=2u ng=4
+xref_diode nref nref vss vss sg13_lv_nmos w=8u l=8u ng=4
 * wire estimate
 c_nref nref vss 10f
 
-* replica sink, eight units plus binary trim legs
-xrs_base rn_sum nref vss vss sg13_lv_nmos w=16u l=2u ng=8
-xrs_leg0 rn_l0 nref vss vss sg13_lv_nmos w=2u l=2u ng=1
-xrs_leg1 rn_l1 nref vss vss sg13_lv_nmos w=4u l=2u ng=2
-xrs_leg2 rn_l2 nref vss vss sg13_lv_nmos w=8u l=2u ng=4
-xrs_leg3 rn_l3 nref vss vss sg13_lv_nmos w=16u l=2u ng=8
+* replica sink, eight 1.5 uA units plus binary trim legs
+* 2u by 8u units, long to keep them out of weak inversion for matching
+xrs_base rn_sum nref vss vss sg13_lv_nmos w=16u l=8u ng=8
+xrs_leg0 rn_l0 nref vss vss sg13_lv_nmos w=2u l=8u ng=1
+xrs_leg1 rn_l1 nref vss vss sg13_lv_nmos w=4u l=8u ng=2
+xrs_leg2 rn_l2 nref vss vss sg13_lv_nmos w=8u l=8u ng=4
+xrs_leg3 rn_l3 nref vss vss sg13_lv_nmos w=16u l=8u ng=8
 xrs_sw0 rn_sum trim0 rn_l0 vss sg13_lv_nmos w=1u l=0.13u ng=1
 xrs_sw1 rn_sum trim1 rn_l1 vss sg13_lv_nmos w=2u l=0.13u ng=1
 xrs_sw2 rn_sum trim2 rn_l2 vss sg13_lv_nmos w=4u l=0.13u ng=2
@@ -66,7 +69,7 @@ xrs_en rn_sum vdd rn_on vss sg13_lv_nmos w=2u l=0.13u ng=1
 xrs_on rn_on vdd rep vss sg13_lv_nmos w=1u l=0.13u ng=1
 xrp_on rep vss rp_on vdd sg13_lv_pmos w=2u l=0.13u ng=1
 xrp_en rp_on vss rp_d vdd sg13_lv_pmos w=4u l=0.13u ng=1
-xrp_src rp_d vbp vdd vdd sg13_lv_pmos w=40u l=1u ng=10
+xrp_src rp_d vbp vdd vdd sg13_lv_pmos w=80u l=2u ng=10
 * wire estimate
 c_rn rn_sum vss 5f
 * wire estimate
@@ -108,12 +111,12 @@ c_vbpm vbpm vss 10f
 * wire estimate
 c_nrefm nrefm vss 10f
 
-* main sink, same as the replica
-xms_base mn_sum nrefm vss vss sg13_lv_nmos w=16u l=2u ng=8
-xms_leg0 mn_l0 nrefm vss vss sg13_lv_nmos w=2u l=2u ng=1
-xms_leg1 mn_l1 nrefm vss vss sg13_lv_nmos w=4u l=2u ng=2
-xms_leg2 mn_l2 nrefm vss vss sg13_lv_nmos w=8u l=2u ng=4
-xms_leg3 mn_l3 nrefm vss vss sg13_lv_nmos w=16u l=2u ng=8
+* main sink, a copy of the replica
+xms_base mn_sum nrefm vss vss sg13_lv_nmos w=16u l=8u ng=8
+xms_leg0 mn_l0 nrefm vss vss sg13_lv_nmos w=2u l=8u ng=1
+xms_leg1 mn_l1 nrefm vss vss sg13_lv_nmos w=4u l=8u ng=2
+xms_leg2 mn_l2 nrefm vss vss sg13_lv_nmos w=8u l=8u ng=4
+xms_leg3 mn_l3 nrefm vss vss sg13_lv_nmos w=16u l=8u ng=8
 xms_sw0 mn_sum trim0 mn_l0 vss sg13_lv_nmos w=1u l=0.13u ng=1
 xms_sw1 mn_sum trim1 mn_l1 vss sg13_lv_nmos w=2u l=0.13u ng=1
 xms_sw2 mn_sum trim2 mn_l2 vss sg13_lv_nmos w=4u l=0.13u ng=2
@@ -121,8 +124,8 @@ xms_sw3 mn_sum trim3 mn_l3 vss sg13_lv_nmos w=8u l=0.13u ng=4
 * wire estimate
 c_mn mn_sum vss 5f
 
-* main source
-xmp_src mp_d vbpm vdd vdd sg13_lv_pmos w=40u l=1u ng=10
+* main source, wide to stay saturated at the high tap, long for matching
+xmp_src mp_d vbpm vdd vdd sg13_lv_pmos w=80u l=2u ng=10
 * wire estimate
 c_mp mp_d vss 5f
 * wire estimate
@@ -134,7 +137,7 @@ c_upoff up_off vss 2f
 * wire estimate
 c_dnoff dn_off vss 2f
 
-* steering switches
+* steering switches, small for low charge injection
 * cp_en opens the vctrl paths as well, because the gated-off sink still leaks 0.3 uA at ff and 125 C
 xsw_upen mp_d cp_enb up_on vdd sg13_lv_pmos w=4u l=0.13u ng=1
 xsw_up up_on upb vctrl vdd sg13_lv_pmos w=2u l=0.13u ng=1
@@ -227,17 +230,19 @@ c_tm tap_mid vss 10f
 c_th tap_high vss 10f
 
 * preset switches, one pair of transmission gates a tap
+* each pmos well sits on its tap, so the off switches see no junction bias while the ladder is held at vctrl
+* the middle tap switches are the widest, because both devices are weak there at ss, 1.14 V and -40 C
 xpl_vn tap_low low vctrl vss sg13_lv_nmos w=10u l=0.13u ng=2
-xpl_vp tap_low low_b vctrl vdd sg13_lv_pmos w=10u l=0.13u ng=2
+xpl_vp tap_low low_b vctrl tap_low sg13_lv_pmos w=10u l=0.13u ng=2
 xpl_cn tap_low low vc1 vss sg13_lv_nmos w=10u l=0.13u ng=2
-xpl_cp tap_low low_b vc1 vdd sg13_lv_pmos w=10u l=0.13u ng=2
+xpl_cp tap_low low_b vc1 tap_low sg13_lv_pmos w=10u l=0.13u ng=2
 xpm_vn tap_mid mid vctrl vss sg13_lv_nmos w=16u l=0.13u ng=4
-xpm_vp tap_mid mid_b vctrl vdd sg13_lv_pmos w=32u l=0.13u ng=8
+xpm_vp tap_mid mid_b vctrl tap_mid sg13_lv_pmos w=32u l=0.13u ng=8
 xpm_cn tap_mid mid vc1 vss sg13_lv_nmos w=16u l=0.13u ng=4
-xpm_cp tap_mid mid_b vc1 vdd sg13_lv_pmos w=32u l=0.13u ng=8
+xpm_cp tap_mid mid_b vc1 tap_mid sg13_lv_pmos w=32u l=0.13u ng=8
 xph_vn tap_high high vctrl vss sg13_lv_nmos w=4u l=0.13u ng=1
-xph_vp tap_high high_b vctrl vdd sg13_lv_pmos w=20u l=0.13u ng=4
+xph_vp tap_high high_b vctrl tap_high sg13_lv_pmos w=20u l=0.13u ng=4
 xph_cn tap_high high vc1 vss sg13_lv_nmos w=4u l=0.13u ng=1
-xph_cp tap_high high_b vc1 vdd sg13_lv_pmos w=20u l=0.13u ng=4
+xph_cp tap_high high_b vc1 tap_high sg13_lv_pmos w=20u l=0.13u ng=4
 
 .ends

@@ -1,6 +1,6 @@
 .subckt shoclk_div vdd vss clk_vco ratio3 ratio2 ratio1 ratio0 load rst fb
 
-* reset buffers
+* reset buffers, 2u output for about thirty gates
 xreset_inv_p rst_n rst vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1
 xreset_inv_n rst_n rst vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1
 xreset_buf_p reset rst_n vdd vdd sg13_lv_pmos w=2u l=0.13u ng=1
@@ -14,6 +14,7 @@ c_reset reset vss 3f
 * to the output node to keep charge sharing off it while the clock is high.
 
 * stage 0 toggle, toggle0 = nor(toggle0, mod0 and ratio0), reset high
+* 1.5u first-stage pmos, three in series, for 1.3 GHz at ff and 125 C
 xt0_s1_pt t0_a toggle0 vdd vdd sg13_lv_pmos w=1.5u l=0.13u ng=1
 xt0_s1_pm t0_b mod0 t0_a vdd sg13_lv_pmos w=1.5u l=0.13u ng=1
 xt0_s1_pr t0_b ratio_word0 t0_a vdd sg13_lv_pmos w=1.5u l=0.13u ng=1
@@ -33,6 +34,7 @@ xt0_s3_nc t0_f clk_vco vss vss sg13_lv_nmos w=1u l=0.13u ng=1
 c_toggle0 toggle0 vss 2f
 
 * stage 0 modulus, mod0 = mod1 and toggle0, reset low
+* 1u, since mod1 arrives late in the input period
 xm0_s1_pm m0_a mod1 vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1
 xm0_s1_pt m0_a toggle0 vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1
 xm0_s1_pc m0_s1 clk_vco m0_a vdd sg13_lv_pmos w=1u l=0.13u ng=1
@@ -56,7 +58,7 @@ xm0_out_n mod0 mod0_n vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1
 xclock1_p toggle0_n toggle0 vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1
 xclock1_n toggle0_n toggle0 vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1
 
-* stage 1 toggle, nor(toggle1, mod1 and ratio1)
+* stage 1 toggle, nor(toggle1, mod1 and ratio1), 0.4u to 1u for 650 MHz
 xt1_next_p1 t1_g toggle1 vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1
 xt1_next_p2 t1_next mod1 t1_g vdd sg13_lv_pmos w=1u l=0.13u ng=1
 xt1_next_p3 t1_next ratio_word1 t1_g vdd sg13_lv_pmos w=1u l=0.13u ng=1
@@ -85,6 +87,7 @@ xt1_keep_n2 toggle1_n toggle0_n t1_f vss sg13_lv_nmos w=0.3u l=0.13u ng=1
 xt1_keep_n1 t1_f toggle1 vss vss sg13_lv_nmos w=0.3u l=0.13u ng=1
 
 * stage 1 modulus, mod1 = mod2 and toggle1, held as its inverse so that reset gives mod1 high
+* 1.2u nor pmos, as mod1 must reach stage 0 within one input period of toggle0 rising
 xm1_next_p1 m1_next mod2 vdd vdd sg13_lv_pmos w=0.6u l=0.13u ng=1
 xm1_next_p2 m1_next toggle1 vdd vdd sg13_lv_pmos w=0.6u l=0.13u ng=1
 xm1_next_n1 m1_next mod2 m1_g vss sg13_lv_nmos w=0.6u l=0.13u ng=1
@@ -125,8 +128,10 @@ xstage2_run_n stage2_reset_n stage2_reset vss vss sg13_lv_nmos w=0.3u l=0.13u ng
 * stage 2 clock
 xclock2_p toggle1_buffer_n toggle1 vdd vdd sg13_lv_pmos w=0.6u l=0.13u ng=1
 xclock2_n toggle1_buffer_n toggle1 vss vss sg13_lv_nmos w=0.3u l=0.13u ng=1
+* wire estimate
+c_toggle1 toggle1 vss 2f
 
-* stage 2 toggle, nor(toggle2, mod2 and ratio2)
+* stage 2 toggle, nor(toggle2, mod2 and ratio2), 0.3u at 325 MHz at most
 xt2_next_p1 t2_g toggle2 vdd vdd sg13_lv_pmos w=0.6u l=0.13u ng=1
 xt2_next_p2 t2_next mod2 t2_g vdd sg13_lv_pmos w=0.6u l=0.13u ng=1
 xt2_next_p3 t2_next ratio_word2 t2_g vdd sg13_lv_pmos w=0.6u l=0.13u ng=1
@@ -183,6 +188,7 @@ xcycle_inv_p cycle_n cycle vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1
 xcycle_inv_n cycle_n cycle vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1
 * wire estimate
 c_cycle cycle vss 3f
+c_cycle_n cycle_n vss 3f
 
 * The first cycle after reset is counted but not shown, so the first fb rising edge comes on
 * the N-th clk_vco rising edge after rst falls.
@@ -195,78 +201,81 @@ xstarted_p4 started_n started started_b vdd sg13_lv_pmos w=0.6u l=0.13u ng=1
 xstarted_n3 started_n cycle_n vss vss sg13_lv_nmos w=0.3u l=0.13u ng=1
 xstarted_n4 started_n started vss vss sg13_lv_nmos w=0.3u l=0.13u ng=1
 
-* output, fb = mod1 and started
+* output, fb = mod1 and started, 2u series pmos for 10 fF
 xfb_p1 fb_a cycle_n vdd vdd sg13_lv_pmos w=2u l=0.13u ng=1
 xfb_p2 fb started_n fb_a vdd sg13_lv_pmos w=2u l=0.13u ng=1
 xfb_n1 fb cycle_n vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1
 xfb_n2 fb started_n vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1
 
-* load toggle synchroniser, two stages on the rising cycle edge and a history stage on the
-* falling one, so the capture window below opens and closes while cycle is high
-xsload_sync1_in_n load_sync1_m cycle_n load vss sg13_lv_nmos w=0.3u l=0.13u ng=1
-xsload_sync1_in_p load_sync1_m cycle load vdd sg13_lv_pmos w=0.3u l=0.13u ng=1
-xsload_sync1_nand_p1 load_sync1_mb load_sync1_m vdd vdd sg13_lv_pmos w=0.3u l=0.13u ng=1
-xsload_sync1_nand_p2 load_sync1_mb rst_n vdd vdd sg13_lv_pmos w=0.3u l=0.13u ng=1
-xsload_sync1_nand_n1 load_sync1_mb load_sync1_m load_sync1_a vss sg13_lv_nmos w=0.3u l=0.13u ng=1
-xsload_sync1_nand_n2 load_sync1_a rst_n vss vss sg13_lv_nmos w=0.3u l=0.13u ng=1
-xsload_sync1_hold_p1 load_sync1_b load_sync1_mb vdd vdd sg13_lv_pmos w=0.3u l=0.13u ng=1
-xsload_sync1_hold_p2 load_sync1_m cycle_n load_sync1_b vdd sg13_lv_pmos w=0.3u l=0.13u ng=1
-xsload_sync1_hold_n2 load_sync1_m cycle load_sync1_c vss sg13_lv_nmos w=0.3u l=0.13u ng=1
-xsload_sync1_hold_n1 load_sync1_c load_sync1_mb vss vss sg13_lv_nmos w=0.3u l=0.13u ng=1
-xsload_sync1_pass_n load_sync1_n cycle load_sync1_mb vss sg13_lv_nmos w=0.3u l=0.13u ng=1
-xsload_sync1_pass_p load_sync1_n cycle_n load_sync1_mb vdd sg13_lv_pmos w=0.3u l=0.13u ng=1
-xsload_sync1_nor_p1 load_sync1_d load_sync1_n vdd vdd sg13_lv_pmos w=0.6u l=0.13u ng=1
-xsload_sync1_nor_p2 load_sync1 reset load_sync1_d vdd sg13_lv_pmos w=0.6u l=0.13u ng=1
-xsload_sync1_nor_n1 load_sync1 load_sync1_n vss vss sg13_lv_nmos w=0.3u l=0.13u ng=1
-xsload_sync1_nor_n2 load_sync1 reset vss vss sg13_lv_nmos w=0.3u l=0.13u ng=1
-xsload_sync1_keep_p1 load_sync1_e load_sync1 vdd vdd sg13_lv_pmos w=0.3u l=0.13u ng=1
-xsload_sync1_keep_p2 load_sync1_n cycle load_sync1_e vdd sg13_lv_pmos w=0.3u l=0.13u ng=1
-xsload_sync1_keep_n2 load_sync1_n cycle_n load_sync1_f vss sg13_lv_nmos w=0.3u l=0.13u ng=1
-xsload_sync1_keep_n1 load_sync1_f load_sync1 vss vss sg13_lv_nmos w=0.3u l=0.13u ng=1
+* The load toggle is synchronised on the divider's own cycle, not on clk_vco. That clock is
+* at most 220 MHz, so small static cells serve, and its rising edge is the only moment at
+* which the word may change. Two stages take load on the rising cycle edge and a history
+* stage takes the second on the falling edge, so the capture window below opens and closes
+* while cycle is high. All are 0.3u.
+xload_sync1_in_n load_sync1_m cycle_n load vss sg13_lv_nmos w=0.3u l=0.13u ng=1
+xload_sync1_in_p load_sync1_m cycle load vdd sg13_lv_pmos w=0.3u l=0.13u ng=1
+xload_sync1_nand_p1 load_sync1_mb load_sync1_m vdd vdd sg13_lv_pmos w=0.3u l=0.13u ng=1
+xload_sync1_nand_p2 load_sync1_mb rst_n vdd vdd sg13_lv_pmos w=0.3u l=0.13u ng=1
+xload_sync1_nand_n1 load_sync1_mb load_sync1_m load_sync1_a vss sg13_lv_nmos w=0.3u l=0.13u ng=1
+xload_sync1_nand_n2 load_sync1_a rst_n vss vss sg13_lv_nmos w=0.3u l=0.13u ng=1
+xload_sync1_hold_p1 load_sync1_b load_sync1_mb vdd vdd sg13_lv_pmos w=0.3u l=0.13u ng=1
+xload_sync1_hold_p2 load_sync1_m cycle_n load_sync1_b vdd sg13_lv_pmos w=0.3u l=0.13u ng=1
+xload_sync1_hold_n2 load_sync1_m cycle load_sync1_c vss sg13_lv_nmos w=0.3u l=0.13u ng=1
+xload_sync1_hold_n1 load_sync1_c load_sync1_mb vss vss sg13_lv_nmos w=0.3u l=0.13u ng=1
+xload_sync1_pass_n load_sync1_n cycle load_sync1_mb vss sg13_lv_nmos w=0.3u l=0.13u ng=1
+xload_sync1_pass_p load_sync1_n cycle_n load_sync1_mb vdd sg13_lv_pmos w=0.3u l=0.13u ng=1
+xload_sync1_nor_p1 load_sync1_d load_sync1_n vdd vdd sg13_lv_pmos w=0.6u l=0.13u ng=1
+xload_sync1_nor_p2 load_sync1 reset load_sync1_d vdd sg13_lv_pmos w=0.6u l=0.13u ng=1
+xload_sync1_nor_n1 load_sync1 load_sync1_n vss vss sg13_lv_nmos w=0.3u l=0.13u ng=1
+xload_sync1_nor_n2 load_sync1 reset vss vss sg13_lv_nmos w=0.3u l=0.13u ng=1
+xload_sync1_keep_p1 load_sync1_e load_sync1 vdd vdd sg13_lv_pmos w=0.3u l=0.13u ng=1
+xload_sync1_keep_p2 load_sync1_n cycle load_sync1_e vdd sg13_lv_pmos w=0.3u l=0.13u ng=1
+xload_sync1_keep_n2 load_sync1_n cycle_n load_sync1_f vss sg13_lv_nmos w=0.3u l=0.13u ng=1
+xload_sync1_keep_n1 load_sync1_f load_sync1 vss vss sg13_lv_nmos w=0.3u l=0.13u ng=1
 
-xsload_sync2_in_n load_sync2_m cycle_n load_sync1 vss sg13_lv_nmos w=0.3u l=0.13u ng=1
-xsload_sync2_in_p load_sync2_m cycle load_sync1 vdd sg13_lv_pmos w=0.3u l=0.13u ng=1
-xsload_sync2_nand_p1 load_sync2_mb load_sync2_m vdd vdd sg13_lv_pmos w=0.3u l=0.13u ng=1
-xsload_sync2_nand_p2 load_sync2_mb rst_n vdd vdd sg13_lv_pmos w=0.3u l=0.13u ng=1
-xsload_sync2_nand_n1 load_sync2_mb load_sync2_m load_sync2_a vss sg13_lv_nmos w=0.3u l=0.13u ng=1
-xsload_sync2_nand_n2 load_sync2_a rst_n vss vss sg13_lv_nmos w=0.3u l=0.13u ng=1
-xsload_sync2_hold_p1 load_sync2_b load_sync2_mb vdd vdd sg13_lv_pmos w=0.3u l=0.13u ng=1
-xsload_sync2_hold_p2 load_sync2_m cycle_n load_sync2_b vdd sg13_lv_pmos w=0.3u l=0.13u ng=1
-xsload_sync2_hold_n2 load_sync2_m cycle load_sync2_c vss sg13_lv_nmos w=0.3u l=0.13u ng=1
-xsload_sync2_hold_n1 load_sync2_c load_sync2_mb vss vss sg13_lv_nmos w=0.3u l=0.13u ng=1
-xsload_sync2_pass_n load_sync2_n cycle load_sync2_mb vss sg13_lv_nmos w=0.3u l=0.13u ng=1
-xsload_sync2_pass_p load_sync2_n cycle_n load_sync2_mb vdd sg13_lv_pmos w=0.3u l=0.13u ng=1
-xsload_sync2_nor_p1 load_sync2_d load_sync2_n vdd vdd sg13_lv_pmos w=0.6u l=0.13u ng=1
-xsload_sync2_nor_p2 load_sync2 reset load_sync2_d vdd sg13_lv_pmos w=0.6u l=0.13u ng=1
-xsload_sync2_nor_n1 load_sync2 load_sync2_n vss vss sg13_lv_nmos w=0.3u l=0.13u ng=1
-xsload_sync2_nor_n2 load_sync2 reset vss vss sg13_lv_nmos w=0.3u l=0.13u ng=1
-xsload_sync2_keep_p1 load_sync2_e load_sync2 vdd vdd sg13_lv_pmos w=0.3u l=0.13u ng=1
-xsload_sync2_keep_p2 load_sync2_n cycle load_sync2_e vdd sg13_lv_pmos w=0.3u l=0.13u ng=1
-xsload_sync2_keep_n2 load_sync2_n cycle_n load_sync2_f vss sg13_lv_nmos w=0.3u l=0.13u ng=1
-xsload_sync2_keep_n1 load_sync2_f load_sync2 vss vss sg13_lv_nmos w=0.3u l=0.13u ng=1
+xload_sync2_in_n load_sync2_m cycle_n load_sync1 vss sg13_lv_nmos w=0.3u l=0.13u ng=1
+xload_sync2_in_p load_sync2_m cycle load_sync1 vdd sg13_lv_pmos w=0.3u l=0.13u ng=1
+xload_sync2_nand_p1 load_sync2_mb load_sync2_m vdd vdd sg13_lv_pmos w=0.3u l=0.13u ng=1
+xload_sync2_nand_p2 load_sync2_mb rst_n vdd vdd sg13_lv_pmos w=0.3u l=0.13u ng=1
+xload_sync2_nand_n1 load_sync2_mb load_sync2_m load_sync2_a vss sg13_lv_nmos w=0.3u l=0.13u ng=1
+xload_sync2_nand_n2 load_sync2_a rst_n vss vss sg13_lv_nmos w=0.3u l=0.13u ng=1
+xload_sync2_hold_p1 load_sync2_b load_sync2_mb vdd vdd sg13_lv_pmos w=0.3u l=0.13u ng=1
+xload_sync2_hold_p2 load_sync2_m cycle_n load_sync2_b vdd sg13_lv_pmos w=0.3u l=0.13u ng=1
+xload_sync2_hold_n2 load_sync2_m cycle load_sync2_c vss sg13_lv_nmos w=0.3u l=0.13u ng=1
+xload_sync2_hold_n1 load_sync2_c load_sync2_mb vss vss sg13_lv_nmos w=0.3u l=0.13u ng=1
+xload_sync2_pass_n load_sync2_n cycle load_sync2_mb vss sg13_lv_nmos w=0.3u l=0.13u ng=1
+xload_sync2_pass_p load_sync2_n cycle_n load_sync2_mb vdd sg13_lv_pmos w=0.3u l=0.13u ng=1
+xload_sync2_nor_p1 load_sync2_d load_sync2_n vdd vdd sg13_lv_pmos w=0.6u l=0.13u ng=1
+xload_sync2_nor_p2 load_sync2 reset load_sync2_d vdd sg13_lv_pmos w=0.6u l=0.13u ng=1
+xload_sync2_nor_n1 load_sync2 load_sync2_n vss vss sg13_lv_nmos w=0.3u l=0.13u ng=1
+xload_sync2_nor_n2 load_sync2 reset vss vss sg13_lv_nmos w=0.3u l=0.13u ng=1
+xload_sync2_keep_p1 load_sync2_e load_sync2 vdd vdd sg13_lv_pmos w=0.3u l=0.13u ng=1
+xload_sync2_keep_p2 load_sync2_n cycle load_sync2_e vdd sg13_lv_pmos w=0.3u l=0.13u ng=1
+xload_sync2_keep_n2 load_sync2_n cycle_n load_sync2_f vss sg13_lv_nmos w=0.3u l=0.13u ng=1
+xload_sync2_keep_n1 load_sync2_f load_sync2 vss vss sg13_lv_nmos w=0.3u l=0.13u ng=1
 
-xsload_sync3_in_n load_sync3_m cycle load_sync2 vss sg13_lv_nmos w=0.3u l=0.13u ng=1
-xsload_sync3_in_p load_sync3_m cycle_n load_sync2 vdd sg13_lv_pmos w=0.3u l=0.13u ng=1
-xsload_sync3_nand_p1 load_sync3_mb load_sync3_m vdd vdd sg13_lv_pmos w=0.3u l=0.13u ng=1
-xsload_sync3_nand_p2 load_sync3_mb rst_n vdd vdd sg13_lv_pmos w=0.3u l=0.13u ng=1
-xsload_sync3_nand_n1 load_sync3_mb load_sync3_m load_sync3_a vss sg13_lv_nmos w=0.3u l=0.13u ng=1
-xsload_sync3_nand_n2 load_sync3_a rst_n vss vss sg13_lv_nmos w=0.3u l=0.13u ng=1
-xsload_sync3_hold_p1 load_sync3_b load_sync3_mb vdd vdd sg13_lv_pmos w=0.3u l=0.13u ng=1
-xsload_sync3_hold_p2 load_sync3_m cycle load_sync3_b vdd sg13_lv_pmos w=0.3u l=0.13u ng=1
-xsload_sync3_hold_n2 load_sync3_m cycle_n load_sync3_c vss sg13_lv_nmos w=0.3u l=0.13u ng=1
-xsload_sync3_hold_n1 load_sync3_c load_sync3_mb vss vss sg13_lv_nmos w=0.3u l=0.13u ng=1
-xsload_sync3_pass_n load_sync3_n cycle_n load_sync3_mb vss sg13_lv_nmos w=0.3u l=0.13u ng=1
-xsload_sync3_pass_p load_sync3_n cycle load_sync3_mb vdd sg13_lv_pmos w=0.3u l=0.13u ng=1
-xsload_sync3_nor_p1 load_sync3_d load_sync3_n vdd vdd sg13_lv_pmos w=0.6u l=0.13u ng=1
-xsload_sync3_nor_p2 load_sync3 reset load_sync3_d vdd sg13_lv_pmos w=0.6u l=0.13u ng=1
-xsload_sync3_nor_n1 load_sync3 load_sync3_n vss vss sg13_lv_nmos w=0.3u l=0.13u ng=1
-xsload_sync3_nor_n2 load_sync3 reset vss vss sg13_lv_nmos w=0.3u l=0.13u ng=1
-xsload_sync3_keep_p1 load_sync3_e load_sync3 vdd vdd sg13_lv_pmos w=0.3u l=0.13u ng=1
-xsload_sync3_keep_p2 load_sync3_n cycle_n load_sync3_e vdd sg13_lv_pmos w=0.3u l=0.13u ng=1
-xsload_sync3_keep_n2 load_sync3_n cycle load_sync3_f vss sg13_lv_nmos w=0.3u l=0.13u ng=1
-xsload_sync3_keep_n1 load_sync3_f load_sync3 vss vss sg13_lv_nmos w=0.3u l=0.13u ng=1
+xload_sync3_in_n load_sync3_m cycle load_sync2 vss sg13_lv_nmos w=0.3u l=0.13u ng=1
+xload_sync3_in_p load_sync3_m cycle_n load_sync2 vdd sg13_lv_pmos w=0.3u l=0.13u ng=1
+xload_sync3_nand_p1 load_sync3_mb load_sync3_m vdd vdd sg13_lv_pmos w=0.3u l=0.13u ng=1
+xload_sync3_nand_p2 load_sync3_mb rst_n vdd vdd sg13_lv_pmos w=0.3u l=0.13u ng=1
+xload_sync3_nand_n1 load_sync3_mb load_sync3_m load_sync3_a vss sg13_lv_nmos w=0.3u l=0.13u ng=1
+xload_sync3_nand_n2 load_sync3_a rst_n vss vss sg13_lv_nmos w=0.3u l=0.13u ng=1
+xload_sync3_hold_p1 load_sync3_b load_sync3_mb vdd vdd sg13_lv_pmos w=0.3u l=0.13u ng=1
+xload_sync3_hold_p2 load_sync3_m cycle load_sync3_b vdd sg13_lv_pmos w=0.3u l=0.13u ng=1
+xload_sync3_hold_n2 load_sync3_m cycle_n load_sync3_c vss sg13_lv_nmos w=0.3u l=0.13u ng=1
+xload_sync3_hold_n1 load_sync3_c load_sync3_mb vss vss sg13_lv_nmos w=0.3u l=0.13u ng=1
+xload_sync3_pass_n load_sync3_n cycle_n load_sync3_mb vss sg13_lv_nmos w=0.3u l=0.13u ng=1
+xload_sync3_pass_p load_sync3_n cycle load_sync3_mb vdd sg13_lv_pmos w=0.3u l=0.13u ng=1
+xload_sync3_nor_p1 load_sync3_d load_sync3_n vdd vdd sg13_lv_pmos w=0.6u l=0.13u ng=1
+xload_sync3_nor_p2 load_sync3 reset load_sync3_d vdd sg13_lv_pmos w=0.6u l=0.13u ng=1
+xload_sync3_nor_n1 load_sync3 load_sync3_n vss vss sg13_lv_nmos w=0.3u l=0.13u ng=1
+xload_sync3_nor_n2 load_sync3 reset vss vss sg13_lv_nmos w=0.3u l=0.13u ng=1
+xload_sync3_keep_p1 load_sync3_e load_sync3 vdd vdd sg13_lv_pmos w=0.3u l=0.13u ng=1
+xload_sync3_keep_p2 load_sync3_n cycle_n load_sync3_e vdd sg13_lv_pmos w=0.3u l=0.13u ng=1
+xload_sync3_keep_n2 load_sync3_n cycle load_sync3_f vss sg13_lv_nmos w=0.3u l=0.13u ng=1
+xload_sync3_keep_n1 load_sync3_f load_sync3 vss vss sg13_lv_nmos w=0.3u l=0.13u ng=1
 
-* ratio inputs
+* ratio inputs, 0.3u at the slow cycle rate
 xratio3_inv_p ratio3_n ratio3 vdd vdd sg13_lv_pmos w=0.6u l=0.13u ng=1
 xratio3_inv_n ratio3_n ratio3 vss vss sg13_lv_nmos w=0.3u l=0.13u ng=1
 xratio2_inv_p ratio2_n ratio2 vdd vdd sg13_lv_pmos w=0.6u l=0.13u ng=1
@@ -347,5 +356,18 @@ xword0_keep_p1 word0_a ratio_word0 vdd vdd sg13_lv_pmos w=0.3u l=0.13u ng=1
 xword0_keep_p2 ratio_word0_n capture word0_a vdd sg13_lv_pmos w=0.3u l=0.13u ng=1
 xword0_keep_n2 ratio_word0_n capture_n word0_b vss sg13_lv_nmos w=0.3u l=0.13u ng=1
 xword0_keep_n1 word0_b ratio_word0 vss vss sg13_lv_nmos w=0.3u l=0.13u ng=1
+
+* wire estimate, word bits run to all three stages
+c_word3 ratio_word3 vss 2f
+c_word2 ratio_word2 vss 2f
+c_word1 ratio_word1 vss 2f
+c_word0 ratio_word0 vss 2f
+c_word3_n ratio_word3_n vss 1f
+c_word2_n ratio_word2_n vss 1f
+c_word1_n ratio_word1_n vss 1f
+c_word0_n ratio_word0_n vss 1f
+* wire estimate, capture window to four latches
+c_capture capture vss 2f
+c_capture_n capture_n vss 2f
 
 .ends

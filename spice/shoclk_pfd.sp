@@ -1,15 +1,16 @@
 .subckt shoclk_pfd vdd vss ref fb rst up upb dn dnb win
 
 * up flip-flop
-* up_arm floats while ref is high, and a reference stopped high lets it leak
-* to a false set in about 0.5 us at ff and 125 C, so rst must cover a lost reference
-* weak keeper holds up_low across ref falling
+* up_arm floats while ref is high, and a reference stopped high lets it leak to a
+* false set after about 0.7 us at ff and 125 C, so rst must cover a lost reference
+* arm pull-down and set pull-up sized for 125 ps shortest pulse at ff, 246 ps at ss
 xup_arm_p1 up_arm_mid reset vdd vdd sg13_lv_pmos w=0.5u l=0.13u
 xup_arm_p2 up_arm ref up_arm_mid vdd sg13_lv_pmos w=0.5u l=0.13u
 xup_arm_n up_arm reset vss vss sg13_lv_nmos w=0.5u l=0.13u
 xup_low_parm up_low up_arm vdd vdd sg13_lv_pmos w=1.2u l=0.13u
 xup_low_nref up_low ref up_low_mid vss sg13_lv_nmos w=0.6u l=0.13u
 xup_low_narm up_low_mid up_arm vss vss sg13_lv_nmos w=0.6u l=0.13u
+* weak keeper holds up_low while ref is low
 xup_keep_p up_low up_mid vdd vdd sg13_lv_pmos w=0.15u l=0.5u
 xup_keep_n up_low up_mid vss vss sg13_lv_nmos w=0.15u l=0.5u
 
@@ -20,11 +21,13 @@ xdn_arm_n dn_arm reset vss vss sg13_lv_nmos w=0.5u l=0.13u
 xdn_low_parm dn_low dn_arm vdd vdd sg13_lv_pmos w=1.2u l=0.13u
 xdn_low_nfb dn_low fb dn_low_mid vss sg13_lv_nmos w=0.6u l=0.13u
 xdn_low_narm dn_low_mid dn_arm vss vss sg13_lv_nmos w=0.6u l=0.13u
+* weak keeper holds dn_low while fb is low
 xdn_keep_p dn_low dn_mid vdd vdd sg13_lv_pmos w=0.15u l=0.5u
 xdn_keep_n dn_low dn_mid vss vss sg13_lv_nmos w=0.15u l=0.5u
 
 * up and upb drivers
-* the pass gate matches the delay of the first inverter on the upb side
+* the pass gate stands in for the first inverter of the upb side, and the four
+* sizes are trimmed for under 6 ps between the mid-rail crossings at typical
 xup_mid_p up_mid up_low vdd vdd sg13_lv_pmos w=0.75u l=0.13u
 xup_mid_n up_mid up_low vss vss sg13_lv_nmos w=0.4u l=0.13u
 xupb_p upb up_mid vdd vdd sg13_lv_pmos w=0.8u l=0.13u
@@ -44,37 +47,40 @@ xdn_pass_p dn_low vss dn_pass vdd sg13_lv_pmos w=0.3u l=0.13u
 xdn_p dn dn_pass vdd vdd sg13_lv_pmos w=0.9u l=0.13u
 xdn_n dn dn_pass vss vss sg13_lv_nmos w=0.55u l=0.13u
 
-* reset set by up and dn together or by rst
-* the series pairs are built in both orders so that up and dn see equal loads
+* rst inverter
 xrst_b_p rst_b rst vdd vdd sg13_lv_pmos w=0.3u l=0.13u
 xrst_b_n rst_b rst vss vss sg13_lv_nmos w=0.15u l=0.13u
-xreset_pa1 reset_mida up_low vdd vdd sg13_lv_pmos w=1u l=0.13u
-xreset_pa2 reset dn_low reset_mida vdd sg13_lv_pmos w=1u l=0.13u
-xreset_pb1 reset_midb dn_low vdd vdd sg13_lv_pmos w=1u l=0.13u
-xreset_pb2 reset up_low reset_midb vdd sg13_lv_pmos w=1u l=0.13u
+* reset by up and dn together or by rst, one and-or-invert gate
+* the series pairs are built in both orders so that up and dn see equal loads
+xreset_pa1 reset_mid1 up_low vdd vdd sg13_lv_pmos w=1u l=0.13u
+xreset_pa2 reset dn_low reset_mid1 vdd sg13_lv_pmos w=1u l=0.13u
+xreset_pb1 reset_mid2 dn_low vdd vdd sg13_lv_pmos w=1u l=0.13u
+xreset_pb2 reset up_low reset_mid2 vdd sg13_lv_pmos w=1u l=0.13u
 xreset_prst reset rst_b vdd vdd sg13_lv_pmos w=0.3u l=0.13u
 xreset_nrst reset rst_b reset_low vss sg13_lv_nmos w=1u l=0.13u
 xreset_n1 reset_low up_low vss vss sg13_lv_nmos w=0.6u l=0.13u
 xreset_n2 reset_low dn_low vss vss sg13_lv_nmos w=0.6u l=0.13u
 
-* pulse, up or dn
+* pulse, up or dn, minimum size off the fast path
 xpulse_p1 pulse up_low vdd vdd sg13_lv_pmos w=0.15u l=0.13u
 xpulse_p2 pulse dn_low vdd vdd sg13_lv_pmos w=0.15u l=0.13u
-xpulse_na1 pulse up_low pulse_mida vss sg13_lv_nmos w=0.15u l=0.13u
-xpulse_na2 pulse_mida dn_low vss vss sg13_lv_nmos w=0.15u l=0.13u
-xpulse_nb1 pulse dn_low pulse_midb vss sg13_lv_nmos w=0.15u l=0.13u
-xpulse_nb2 pulse_midb up_low vss vss sg13_lv_nmos w=0.15u l=0.13u
+xpulse_na1 pulse up_low pulse_mid1 vss sg13_lv_nmos w=0.15u l=0.13u
+xpulse_na2 pulse_mid1 dn_low vss vss sg13_lv_nmos w=0.15u l=0.13u
+xpulse_nb1 pulse dn_low pulse_mid2 vss sg13_lv_nmos w=0.15u l=0.13u
+xpulse_nb2 pulse_mid2 up_low vss vss sg13_lv_nmos w=0.15u l=0.13u
 xpulse_b_p pulse_b pulse vdd vdd sg13_lv_pmos w=0.6u l=0.13u
 xpulse_b_n pulse_b pulse vss vss sg13_lv_nmos w=0.3u l=0.13u
 
-* window delay, about 1 ns
-* rc of rppd and mim keeps the spread near that of the passives
+* window delay
+* 26 kOhm into 26 fF, about 1 ns, and its spread follows the passives rather than
+* the gates: win turns low above a 1.05 ns pulse at typical, 1.40 ns slow, 0.78 ns fast
 xramp_r pulse_b ramp vss rppd w=0.5u l=50u b=0
 xramp_c ramp vss cap_cmim w=4.2u l=4.2u
 xlate_p late ramp vdd vdd sg13_lv_pmos w=0.6u l=0.13u
 xlate_n late ramp vss vss sg13_lv_nmos w=0.3u l=0.13u
 
 * window master, open while pulse is high
+* the flip-flop stores whether the pulse ended before its delayed copy rose
 xmaster_in_n late pulse master vss sg13_lv_nmos w=0.3u l=0.13u
 xmaster_in_p late pulse_b master vdd sg13_lv_pmos w=0.3u l=0.13u
 xmaster_b_p1 master_b_mid master vdd vdd sg13_lv_pmos w=0.6u l=0.13u
@@ -87,6 +93,7 @@ xmaster_fb_n master_keep pulse_b master vss sg13_lv_nmos w=0.15u l=0.13u
 xmaster_fb_p master_keep pulse master vdd sg13_lv_pmos w=0.15u l=0.13u
 
 * window slave, open while pulse is low
+* rst clears win and loads the master so that win stays low after rst falls
 xslave_in_n master pulse_b slave vss sg13_lv_nmos w=0.3u l=0.13u
 xslave_in_p master pulse slave vdd sg13_lv_pmos w=0.3u l=0.13u
 xwin_p1 win_mid slave vdd vdd sg13_lv_pmos w=1u l=0.13u

@@ -4,13 +4,12 @@
 xpdn_p pdb pd vdd vdd sg13_lv_pmos w=0.5u l=0.13u ng=1
 xpdn_n pdb pd vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1
 
-* keep-alive reference, 10 uA from the bias block
-xibp_sw ibp pdb ibias vss sg13_lv_nmos w=2u l=0.13u ng=1
-xibp_d ibias ibias vss vss sg13_lv_nmos w=2u l=1u ng=1
-xibp_off ibias pd vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1
+* reference from the bias block, 10 uA
+xibp_d ibp ibp vss vss sg13_lv_nmos w=2u l=1u ng=1
+xibp_off ibp pd vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1
 
 * amplifier tail, 10 uA
-xtail tail ibias vss vss sg13_lv_nmos w=2u l=1u ng=1
+xtail tail ibp vss vss sg13_lv_nmos w=2u l=1u ng=1
 * input pair in weak inversion, works down to 0.33 V
 xin_ctrl amp_out vctrl tail vss sg13_lv_nmos w=4u l=0.52u ng=2
 xin_fb amp_mirror vtoi tail vss sg13_lv_nmos w=4u l=0.52u ng=2
@@ -18,6 +17,8 @@ xload_d amp_mirror amp_mirror vdd vdd sg13_lv_pmos w=2u l=0.52u ng=1
 xload_o amp_out amp_mirror vdd vdd sg13_lv_pmos w=2u l=0.52u ng=1
 
 * output device, its current is vctrl / 75 kOhm
+* the amplifier holds vtoi at vctrl, because vctrl - Vth on a plain source-degenerated
+* nmos is close to zero at the low tap and the curve would flatten there
 xout vtoi amp_out vdd vdd sg13_lv_pmos w=8u l=0.52u ng=2
 xres vtoi vss vss rppd w=0.5u l=147u b=0
 * loop compensation
@@ -38,7 +39,7 @@ xsw_3a leg3 band1 leg3b vss sg13_lv_nmos w=1u l=0.13u ng=1
 xsw_3b leg3b band0 nsum vss sg13_lv_nmos w=1u l=0.13u ng=1
 
 * keep-alive leg, 1 uA
-xkeep_n keep ibias vss vss sg13_lv_nmos w=0.2u l=1u ng=1
+xkeep_n keep ibp vss vss sg13_lv_nmos w=0.2u l=1u ng=1
 xkeep_d keep keep vdd vdd sg13_lv_pmos w=1u l=1u ng=1
 xkeep_off keep pdb vdd vdd sg13_lv_pmos w=0.5u l=0.13u ng=1
 xkeep_p nsum keep vdd vdd sg13_lv_pmos w=1u l=1u ng=1

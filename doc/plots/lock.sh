@@ -1,0 +1,26 @@
+#!/usr/bin/env bash
+# lock transient plot from the loop bench's waveform
+set -euo pipefail
+cd "$(dirname "$0")/../.."
+
+data=${1:?loop.data of a loop bench run}
+image=${2:-doc/plots/lock_typical.png}
+title=${3:-typical corner, schematic}
+measure=build/bin/shoclk-measure
+work=build/plots
+mkdir -p "$work"
+
+# control voltages, every tenth point
+awk 'NR == 1 { for (k = 1; k <= NF; k++) column[$k] = k; next }
+     NR % 10 == 0 { print $1 * 1e6, $(column["v(xcore.vctrl)"]), $(column["v(xcore.vc1)"]) }' "$data" > "$work/lock_voltages.dat"
+
+# t_fb - t_ref at each reference edge
+level=$(awk 'NR > 1 { if ($2 > top) top = $2 } END { print top / 2 }' "$data")
+"$measure" edges "$data" --signal 'v(ref)' --level "$level" | awk '{ print $3 }' > "$work/lock_ref.txt"
+"$measure" edges "$data" --signal 'v(fb)' --level "$level" | awk '{ print $3 }' > "$work/lock_fb.txt"
+awk 'NR == FNR { fb[++count] = $1; next }
+     { best = 1e9; for (k = 1; k <= count; k++) if ((fb[k] - $1)^2 < best^2) best = fb[k] - $1
+       if (best < 10e-9 && best > -10e-9) print $1 * 1e6, best * 1e9 }' \
+  "$work/lock_fb.txt" "$work/lock_ref.txt" > "$work/lock_error.dat"
+
+gnuplot -e "folder='$work'; image='$image'; caption='$title'" doc/plots/lock.gp

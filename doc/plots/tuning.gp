@@ -1,0 +1,12 @@
+set terminal pngcairo size 800,520 font ",10"
+set output image
+set title "shoclk ring tuning curves, ".caption
+set grid
+set xlabel "vctrl (V)"
+set ylabel "frequency at clk (MHz)"
+set key top left
+set arrow from low, graph 0 to low, graph 1 nohead dashtype 2
+set arrow from high, graph 0 to high, graph 1 nohead dashtype 2
+set label "low tap" at low, graph 0.95 offset 0.5,0
+set label "high tap" at high, graph 0.95 offset 0.5,0
+plot for [band=0:3] folder."/tuning_band".band.".dat" using 1:2 with linespoints pointtype 7 title "band ".band
