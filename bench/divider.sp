@@ -1,16 +1,21 @@
 divider counting every ratio and a skewed ratio change
 .include ../spice/shoclk_div.sp
+.include ../spice/shoclk_vco.sp
+.include ../spice/shoclk_bias.sp
 
 .param fin=1.2e9
+.param ring_pass=0
 .param keepalive=0
 .param tper={1/fin}
-.param stop_cycles={keepalive ? 85 : 160}
-.param step_cycles={keepalive ? 0.05 : 0.1}
+.param stop_cycles={keepalive ? 78 : 160}
+.param step_cycles={keepalive ? 0.02 : 0.1}
 
 * supply and clock through two kit inverters
 vsupply vdd 0 {vdd}
 vclock clock_source 0 pulse(0 {vdd} 0 50p 50p {tper/2-50p} {tper})
 xclock1 clock_mid clock_source vdd 0 sg13g2_inv_1
+* wire estimate, without which the keep-alive pass stops at some corners
+cclock clock_mid 0 5f
 xclock2 clk_vco clock_mid vdd 0 sg13g2_inv_1
 
 * control pins, 1 kOhm and 50 ps edges
@@ -19,8 +24,8 @@ xclock2 clk_vco clock_mid vdd 0 sg13g2_inv_1
 * start at cycles 1, 16, 37, 60 and 85, with rst released 1.5 cycles in and two fb edges each.
 * At cycle 112 ratio 7 is loaded in reset, the bus moves to 8 with 100 ps between bits ahead of
 * the clk_vco edge of cycle 120, which also ends an fb period, and load toggles at cycle 122.5.
-* At the keep-alive frequency, segments for ratios 6 to 12 start at cycles 1, 10, 20, 31, 43,
-* 56 and 70 and show the first fb edge after rst only.
+* At the keep-alive frequency, segments for ratios 6 to 12 start at cycles 1, 9, 18, 28, 39, 51
+* and 64 and show the first fb edge after rst only.
 vreset_fast reset_source reset_mid pwl(0 {(1-keepalive)*vdd} {2.5*tper} {(1-keepalive)*vdd}
 + {2.5*tper+50p} 0 {16*tper} 0 {16*tper+50p} {(1-keepalive)*vdd} {17.5*tper} {(1-keepalive)*vdd}
 + {17.5*tper+50p} 0 {37*tper} 0 {37*tper+50p} {(1-keepalive)*vdd}
@@ -30,63 +35,94 @@ vreset_fast reset_source reset_mid pwl(0 {(1-keepalive)*vdd} {2.5*tper} {(1-keep
 + {86.5*tper+50p} 0 {112*tper} 0 {112*tper+50p} {(1-keepalive)*vdd}
 + {113.5*tper} {(1-keepalive)*vdd} {113.5*tper+50p} 0)
 vreset_slow reset_mid 0 pwl(0 {keepalive*vdd} {2.5*tper} {keepalive*vdd} {2.5*tper+50p} 0
-+ {10*tper} 0 {10*tper+50p} {keepalive*vdd} {11.5*tper} {keepalive*vdd} {11.5*tper+50p} 0
-+ {20*tper} 0 {20*tper+50p} {keepalive*vdd} {21.5*tper} {keepalive*vdd} {21.5*tper+50p} 0
-+ {31*tper} 0 {31*tper+50p} {keepalive*vdd} {32.5*tper} {keepalive*vdd} {32.5*tper+50p} 0
-+ {43*tper} 0 {43*tper+50p} {keepalive*vdd} {44.5*tper} {keepalive*vdd} {44.5*tper+50p} 0
-+ {56*tper} 0 {56*tper+50p} {keepalive*vdd} {57.5*tper} {keepalive*vdd} {57.5*tper+50p} 0
-+ {70*tper} 0 {70*tper+50p} {keepalive*vdd} {71.5*tper} {keepalive*vdd} {71.5*tper+50p} 0)
++ {9*tper} 0 {9*tper+50p} {keepalive*vdd} {10.5*tper} {keepalive*vdd} {10.5*tper+50p} 0
++ {18*tper} 0 {18*tper+50p} {keepalive*vdd} {19.5*tper} {keepalive*vdd} {19.5*tper+50p} 0
++ {28*tper} 0 {28*tper+50p} {keepalive*vdd} {29.5*tper} {keepalive*vdd} {29.5*tper+50p} 0
++ {39*tper} 0 {39*tper+50p} {keepalive*vdd} {40.5*tper} {keepalive*vdd} {40.5*tper+50p} 0
++ {51*tper} 0 {51*tper+50p} {keepalive*vdd} {52.5*tper} {keepalive*vdd} {52.5*tper+50p} 0
++ {64*tper} 0 {64*tper+50p} {keepalive*vdd} {65.5*tper} {keepalive*vdd} {65.5*tper+50p} 0)
 rreset reset_source rst 1k
 vratio3_fast ratio3_source ratio3_mid pwl(0 0 {16.5*tper} 0 {16.5*tper+50p} {(1-keepalive)*vdd}
 + {112.5*tper} {(1-keepalive)*vdd} {112.5*tper+50p} 0 {120*tper-360p} 0
 + {120*tper-310p} {(1-keepalive)*vdd})
-vratio3_slow ratio3_mid 0 pwl(0 0 {20.5*tper} 0 {20.5*tper+50p} {keepalive*vdd})
+vratio3_slow ratio3_mid 0 pwl(0 0 {18.5*tper} 0 {18.5*tper+50p} {keepalive*vdd})
 rratio3 ratio3_source ratio3 1k
 vratio2_fast ratio2_source ratio2_mid pwl(0 {(1-keepalive)*vdd} {16.5*tper} {(1-keepalive)*vdd}
 + {16.5*tper+50p} 0 {85.5*tper} 0 {85.5*tper+50p} {(1-keepalive)*vdd}
 + {120*tper-260p} {(1-keepalive)*vdd} {120*tper-210p} 0)
-vratio2_slow ratio2_mid 0 pwl(0 {keepalive*vdd} {20.5*tper} {keepalive*vdd} {20.5*tper+50p} 0
-+ {70.5*tper} 0 {70.5*tper+50p} {keepalive*vdd})
+vratio2_slow ratio2_mid 0 pwl(0 {keepalive*vdd} {18.5*tper} {keepalive*vdd} {18.5*tper+50p} 0
++ {64.5*tper} 0 {64.5*tper+50p} {keepalive*vdd})
 rratio2 ratio2_source ratio2 1k
 vratio1_fast ratio1_source ratio1_mid pwl(0 {(1-keepalive)*vdd} {16.5*tper} {(1-keepalive)*vdd}
 + {16.5*tper+50p} 0 {37.5*tper} 0 {37.5*tper+50p} {(1-keepalive)*vdd}
 + {85.5*tper} {(1-keepalive)*vdd} {85.5*tper+50p} 0 {112.5*tper} 0
 + {112.5*tper+50p} {(1-keepalive)*vdd} {120*tper-160p} {(1-keepalive)*vdd} {120*tper-110p} 0)
-vratio1_slow ratio1_mid 0 pwl(0 {keepalive*vdd} {20.5*tper} {keepalive*vdd} {20.5*tper+50p} 0
-+ {43.5*tper} 0 {43.5*tper+50p} {keepalive*vdd} {70.5*tper} {keepalive*vdd} {70.5*tper+50p} 0)
+vratio1_slow ratio1_mid 0 pwl(0 {keepalive*vdd} {18.5*tper} {keepalive*vdd} {18.5*tper+50p} 0
++ {39.5*tper} 0 {39.5*tper+50p} {keepalive*vdd} {64.5*tper} {keepalive*vdd} {64.5*tper+50p} 0)
 rratio1 ratio1_source ratio1 1k
 vratio0_fast ratio0_source ratio0_mid pwl(0 0 {16.5*tper} 0 {16.5*tper+50p} {(1-keepalive)*vdd}
 + {37.5*tper} {(1-keepalive)*vdd} {37.5*tper+50p} 0 {60.5*tper} 0
 + {60.5*tper+50p} {(1-keepalive)*vdd} {85.5*tper} {(1-keepalive)*vdd} {85.5*tper+50p} 0
 + {112.5*tper} 0 {112.5*tper+50p} {(1-keepalive)*vdd} {120*tper-60p} {(1-keepalive)*vdd}
 + {120*tper-10p} 0)
-vratio0_slow ratio0_mid 0 pwl(0 0 {10.5*tper} 0 {10.5*tper+50p} {keepalive*vdd}
-+ {20.5*tper} {keepalive*vdd} {20.5*tper+50p} 0 {31.5*tper} 0 {31.5*tper+50p} {keepalive*vdd}
-+ {43.5*tper} {keepalive*vdd} {43.5*tper+50p} 0 {56.5*tper} 0 {56.5*tper+50p} {keepalive*vdd}
-+ {70.5*tper} {keepalive*vdd} {70.5*tper+50p} 0)
+vratio0_slow ratio0_mid 0 pwl(0 0 {9.5*tper} 0 {9.5*tper+50p} {keepalive*vdd}
++ {18.5*tper} {keepalive*vdd} {18.5*tper+50p} 0 {28.5*tper} 0 {28.5*tper+50p} {keepalive*vdd}
++ {39.5*tper} {keepalive*vdd} {39.5*tper+50p} 0 {51.5*tper} 0 {51.5*tper+50p} {keepalive*vdd}
++ {64.5*tper} {keepalive*vdd} {64.5*tper+50p} 0)
 rratio0 ratio0_source ratio0 1k
 vload load_source 0 pwl(0 0 {122.5*tper} 0 {122.5*tper+50p} {(1-keepalive)*vdd})
 rload load_source load 1k
 
 xdivider vdd 0 clk_vco ratio3 ratio2 ratio1 ratio0 load rst fb shoclk_div
+
+* top band at the rail, which sets fin in the first pass and is powered down after it
+xbias vdd 0 0 ibp ibn shoclk_bias
+xpump_bias ibn ibn vdd vdd sg13_lv_pmos w=4u l=1u
+vring_pd ring_pd_source 0 {(1-ring_pass)*vdd}
+rring_pd ring_pd_source ring_pd 1k
+xring vdd 0 vdd vdd vdd ring_pd ibp ring_clk shoclk_vco
+cring ring_clk 0 20f
 * phase detector and controller inputs
 cfb fb 0 10f
 
-* The trapezoidal rule rings on the TSPC nodes between keep-alive clock edges and stops the run
-* at a later edge, so gear integration is used, with a step of at most a twentieth of the
-* keep-alive period.
+* With steps longer than a fiftieth of the keep-alive period the run stops on a time step too
+* small at a clock edge, at some corners, so that pass limits the step and uses gear integration.
 .option method=gear
 .tran {step_cycles*tper} {stop_cycles*tper}
 
 .control
+* fin is 1.2 times the top band's highest frequency at this corner
+alterparam ring_pass=1
+reset
+tran 20p 40n
+let ring_a = -1
+let ring_b = -1
+meas tran ring_a when v(ring_clk)=0.6 rise=10
+meas tran ring_b when v(ring_clk)=0.6 rise=30
+if ring_a > 0 and ring_b > ring_a
+  let highest = 20 / (ring_b - ring_a)
+else
+  let highest = 1.5e9
+  echo "count_errors = 1000"
+end
+let fin_value = 1.2 * highest
+let highest_mhz = highest / 1e6
+echo "ring_highest_mhz = $&highest_mhz"
+let fin_mhz = fin_value / 1e6
+echo "fin_mhz = $&fin_mhz"
+alterparam fin = $&fin_value
+alterparam ring_pass=0
+
+* counts live in the const plot, which every later run can see
+setplot const
 let errors = 0
 let pass = 1
 while pass <= 2
   if pass = 2
     alterparam fin=20e6
     alterparam keepalive=1
-    reset
   end
+  reset
   run
   if pass = 1
     compose ratios values 6 9 10 11 12
@@ -94,7 +130,7 @@ while pass <= 2
     let segments = 5
   else
     compose ratios values 6 7 8 9 10 11 12
-    compose starts values 1 10 20 31 43 56 70
+    compose starts values 1 9 18 28 39 51 64
     let segments = 7
   end
 
@@ -120,7 +156,8 @@ while pass <= 2
   let delay = 0
   if edge1 > 0 and clock_edge > 0
     let delay = edge1 - clock_edge
-  else
+  end
+  if delay <= 0 or delay >= period
     let errors = errors + 1
   end
   let delay_ps = delay * 1e12
@@ -138,7 +175,7 @@ while pass <= 2
     let release = (starts[k] + 1.5) * period
     let to = (starts[k] + 2 * n + 3) * period
     if pass = 2
-      let to = (starts[k] + n + 3) * period
+      let to = (starts[k] + n + 2) * period
     end
     let edge1 = -1
     let edge2 = -1
@@ -150,7 +187,7 @@ while pass <= 2
     if edge1 > 0
       let count = floor((edge1 - delay - release) / period + 0.5 + 0.5)
     end
-    if count != n
+    if count <> n
       let errors = errors + 1
     end
     if pass = 1

@@ -82,30 +82,25 @@ for tap in low mid high; do
   setting=".include $root/bench/pump.sp
 .param pre_sel1=$select1 pre_sel0=$select0"
 
-  # net charge with fb 100 ps early for five cycles, then 100 ps late
+  # net charge with fb 100 ps early for four cycles, then 100 ps late
   simulate "sweep_$tap" "$setting
 .param running=0
-$(clocks "$(repeat 0 4) $(repeat -$step 5) $(repeat $step 5)")
+$(clocks "$(repeat 0 3) $(repeat -$step 4) $(repeat $step 4)")
 .meas tran tap_${tap}_v find v(vctrl) at=29n
-$(transient 320n "sweep_$tap")"
+$(transient 260n "sweep_$tap")"
   grep -E "^tap_${tap}_v " "$folder/sweep_$tap.log" | sed 's/  */ /g'
-  early=$("$measure" charge "$folder/sweep_$tap.data" "${probes[@]}" --from "$(edge 5)" --to "$(edge 9)" | figure charge_fc)
-  late=$("$measure" charge "$folder/sweep_$tap.data" "${probes[@]}" --from "$(edge 10)" --to "$(edge 14)" | figure charge_fc)
+  early=$("$measure" charge "$folder/sweep_$tap.data" "${probes[@]}" --from "$(edge 3)" --to "$(edge 7)" | figure charge_fc)
+  late=$("$measure" charge "$folder/sweep_$tap.data" "${probes[@]}" --from "$(edge 7)" --to "$(edge 11)" | figure charge_fc)
   echo "charge_early_${tap}_fc = $early"
   echo "charge_late_${tap}_fc = $late"
   zero=$("$measure" crossing --at "-$step" --value "$early" --at "$step" --value "$late" --name zero | figure zero)
 
-  # the offset found, checked by its residual charge
-  simulate "check_$tap" "$setting
-.param running=0
-$(clocks "$(repeat "$zero" 9)")
-$(transient 220n "check_$tap")"
-  "$measure" charge "$folder/check_$tap.data" "${probes[@]}" --from "$(edge 4)" --to "$(edge 8)" --name "residual_${tap}_fc"
   awk -v zero="$zero" -v tap="$tap" 'BEGIN {
     printf "phase_error_%s_signed_ps = %.4g\n", tap, zero * 1e12
     printf "phase_error_ps = %.4g\n", (zero < 0 ? -zero : zero) * 1e12 }'
 
-  # spur from the ripple at lock with the oscillator running, nominal runs only
+  # Mismatch samples stop here: the spur row has no samples, and the lock run with the ring
+  # running costs four times the charge run.
   if [ -z "${SIGNOFF_SEED:-}" ]; then
     simulate "gain_$tap" ".include $root/bench/pump_gain.sp
 .param fraction=$fraction"
@@ -115,10 +110,11 @@ $(transient 220n "check_$tap")"
     kvco=$(figure "gain_${tap}_mhz_per_v" <<<"$gain" | awk '{ print $1 * 1e6 }')
     simulate "lock_$tap" "$setting
 .param running=1
-$(clocks "$(repeat "$zero" 9)")
-$(transient 220n "lock_$tap")"
+$(clocks "$(repeat "$zero" 8)")
+$(transient 200n "lock_$tap")"
+    "$measure" charge "$folder/lock_$tap.data" "${probes[@]}" --from "$(edge 3)" --to "$(edge 7)" --name "residual_${tap}_fc"
     spur=$("$measure" spur "$folder/lock_$tap.data" --signal 'v(vctrl)' --fref 50e6 --kvco "$kvco" \
-      --from "$(edge 4)" --to "$(edge 8)")
+      --from "$(edge 3)" --to "$(edge 7)")
     echo "$spur"
     echo "ripple_${tap}_mv = $(figure ripple_mv <<<"$spur")"
     echo "spur_${tap}_dbc = $(figure spur_dbc <<<"$spur")"

@@ -32,7 +32,7 @@ vhold vctrl 0 0.6
 xpump vdd 0 up upb dn dnb cp_en trim3 trim2 trim1 trim0 pre_en sel1 sel0 ibn vctrl vctrl shoclk_cp
 
 * preset instance on the real filter, pump off
-vp_pre p_pre_s 0 dc 0 pulse(0 {vdd} 20n 50p 50p 10u 20u)
+vp_pre p_pre_s 0 dc {vdd} pulse(0 {vdd} 20n 50p 50p 10u 20u)
 rp_pre p_pre_s p_pre_en 1k
 vp_sel1 p_sel1_s 0 {vdd}
 vp_sel0 p_sel0_s 0 0
@@ -69,12 +69,13 @@ alter vp_sel0 dc = 0
 op
 let tmp = v(p_vctrl)
 set tap_high = $&tmp
-alter vp_pre dc = 0
 echo "tap_low_v = $tap_low"
 echo "tap_mid_v = $tap_mid"
 echo "tap_high_v = $tap_high"
 
 * pump currents at each tap for three trim codes
+* the preset instance stays on its high tap, so its filter nodes never float in these operating points
+* every operating point starts from an empty plot list, so a failed one prints no figure
 foreach code 0 6 15
   let c = $code
   let tmp = $vd*floor(c/8)
@@ -91,6 +92,7 @@ foreach code 0 6 15
     alter vupb_s dc = 0
     alter vdn_s dc = 0
     alter vdnb_s dc = $vd
+    destroy all
     op
     let tmp = 1e6*i(vhold)
     set iup = $&tmp
@@ -98,6 +100,7 @@ foreach code 0 6 15
     alter vupb_s dc = $vd
     alter vdn_s dc = $vd
     alter vdnb_s dc = 0
+    destroy all
     op
     let tmp = -1e6*i(vhold)
     set idn = $&tmp
@@ -123,6 +126,7 @@ alter vdn_s dc = 0
 alter vdnb_s dc = $vd
 foreach tap $tap_low $tap_mid $tap_high
   alter vhold dc = $tap
+  destroy all
   op
   let tmp = 1e9*i(vhold)
   set leak = $&tmp
@@ -138,9 +142,33 @@ foreach tap $tap_low $tap_mid $tap_high
   echo "ileak_{$name}_na = $leak"
 end
 
+* current into vctrl and vc1 with cp_en low while up and dn are both high
+alter ven_s dc = 0
+alter vup_s dc = $vd
+alter vupb_s dc = 0
+alter vdn_s dc = $vd
+alter vdnb_s dc = 0
+foreach tap $tap_low $tap_mid $tap_high
+  alter vhold dc = $tap
+  destroy all
+  op
+  let tmp = 1e9*i(vhold)
+  set off = $&tmp
+  if $tap = $tap_low
+    set name = low
+  end
+  if $tap = $tap_mid
+    set name = mid
+  end
+  if $tap = $tap_high
+    set name = high
+  end
+  echo "ioff_{$name}_na = $off"
+end
+
 * preset settling on the high tap from zero
-tran 0.5n 0.8u
-meas tran vc1_final find v(p_vc1) at=0.8u
+tran 1n 0.5u
+meas tran vc1_final find v(p_vc1) at=0.5u
 let target = 0.99*vc1_final
 meas tran t_settle when v(p_vc1)=$&target rise=1
 let settle = (t_settle - 20e-9)*1e9

@@ -24,20 +24,46 @@ xdiv12 div_j vss vss rppd w=2u l=107u b=0
 * wire estimate
 c_vref vref vss 10f
 
-* reference resistor, nine R1 segments, 5.6 uA
-xref0 vx ref_z vss rppd w=2u l=107u b=0
-xref1 ref_z ref_a vss rppd w=2u l=107u b=0
-xref2 ref_a ref_b vss rppd w=2u l=107u b=0
-xref3 ref_b ref_c vss rppd w=2u l=107u b=0
-xref4 ref_c ref_d vss rppd w=2u l=107u b=0
-xref5 ref_d ref_e vss rppd w=2u l=107u b=0
-xref6 ref_e ref_f vss rppd w=2u l=107u b=0
-xref7 ref_f ref_g vss rppd w=2u l=107u b=0
-xref8 ref_g vss vss rppd w=2u l=107u b=0
+* reference resistor, 35 units of the R1 segment, 5.6 uA
+xref1 vx ref_1 vss rppd w=2u l=27u b=0
+xref2 ref_1 ref_2 vss rppd w=2u l=27u b=0
+xref3 ref_2 ref_3 vss rppd w=2u l=27u b=0
+xref4 ref_3 ref_4 vss rppd w=2u l=27u b=0
+xref5 ref_4 ref_5 vss rppd w=2u l=27u b=0
+xref6 ref_5 ref_6 vss rppd w=2u l=27u b=0
+xref7 ref_6 ref_7 vss rppd w=2u l=27u b=0
+xref8 ref_7 ref_8 vss rppd w=2u l=27u b=0
+xref9 ref_8 ref_9 vss rppd w=2u l=27u b=0
+xref10 ref_9 ref_10 vss rppd w=2u l=27u b=0
+xref11 ref_10 ref_11 vss rppd w=2u l=27u b=0
+xref12 ref_11 ref_12 vss rppd w=2u l=27u b=0
+xref13 ref_12 ref_13 vss rppd w=2u l=27u b=0
+xref14 ref_13 ref_14 vss rppd w=2u l=27u b=0
+xref15 ref_14 ref_15 vss rppd w=2u l=27u b=0
+xref16 ref_15 ref_16 vss rppd w=2u l=27u b=0
+xref17 ref_16 ref_17 vss rppd w=2u l=27u b=0
+xref18 ref_17 ref_18 vss rppd w=2u l=27u b=0
+xref19 ref_18 ref_19 vss rppd w=2u l=27u b=0
+xref20 ref_19 ref_20 vss rppd w=2u l=27u b=0
+xref21 ref_20 ref_21 vss rppd w=2u l=27u b=0
+xref22 ref_21 ref_22 vss rppd w=2u l=27u b=0
+xref23 ref_22 ref_23 vss rppd w=2u l=27u b=0
+xref24 ref_23 ref_24 vss rppd w=2u l=27u b=0
+xref25 ref_24 ref_25 vss rppd w=2u l=27u b=0
+xref26 ref_25 ref_26 vss rppd w=2u l=27u b=0
+xref27 ref_26 ref_27 vss rppd w=2u l=27u b=0
+xref28 ref_27 ref_28 vss rppd w=2u l=27u b=0
+xref29 ref_28 ref_29 vss rppd w=2u l=27u b=0
+xref30 ref_29 ref_30 vss rppd w=2u l=27u b=0
+xref31 ref_30 ref_31 vss rppd w=2u l=27u b=0
+xref32 ref_31 ref_32 vss rppd w=2u l=27u b=0
+xref33 ref_32 ref_33 vss rppd w=2u l=27u b=0
+xref34 ref_33 ref_34 vss rppd w=2u l=27u b=0
+xref35 ref_34 vss vss rppd w=2u l=27u b=0
 * wire estimate
 c_vx vx vss 10f
 
-* reference amplifier
+* reference amplifier, nmos input at 0.7 V
 xva_in1 va_d1 vx va_t vss sg13_lv_nmos w=4u l=0.5u ng=2
 xva_in2 va_out vref va_t vss sg13_lv_nmos w=4u l=0.5u ng=2
 xva_ld1 va_d1 va_d1 vdd vdd sg13_lv_pmos w=2u l=2u ng=1
@@ -61,14 +87,17 @@ xrs_leg0 rn_l0 nref vss vss sg13_lv_nmos w=2u l=8u ng=1
 xrs_leg1 rn_l1 nref vss vss sg13_lv_nmos w=4u l=8u ng=2
 xrs_leg2 rn_l2 nref vss vss sg13_lv_nmos w=8u l=8u ng=4
 xrs_leg3 rn_l3 nref vss vss sg13_lv_nmos w=16u l=8u ng=8
+* trim switches, sized with their legs
 xrs_sw0 rn_sum trim0 rn_l0 vss sg13_lv_nmos w=1u l=0.13u ng=1
 xrs_sw1 rn_sum trim1 rn_l1 vss sg13_lv_nmos w=2u l=0.13u ng=1
 xrs_sw2 rn_sum trim2 rn_l2 vss sg13_lv_nmos w=4u l=0.13u ng=2
 xrs_sw3 rn_sum trim3 rn_l3 vss sg13_lv_nmos w=8u l=0.13u ng=4
+* closed copies of the enable and steering switches
 xrs_en rn_sum vdd rn_on vss sg13_lv_nmos w=2u l=0.13u ng=1
 xrs_on rn_on vdd rep vss sg13_lv_nmos w=1u l=0.13u ng=1
 xrp_on rep vss rp_on vdd sg13_lv_pmos w=2u l=0.13u ng=1
 xrp_en rp_on vss rp_d vdd sg13_lv_pmos w=4u l=0.13u ng=1
+* replica source, same as the main source
 xrp_src rp_d vbp vdd vdd sg13_lv_pmos w=80u l=2u ng=10
 * wire estimate
 c_rn rn_sum vss 5f
@@ -95,28 +124,19 @@ xra_comp vbp rep cap_cmim w=20u l=20u
 * wire estimate
 c_vbp vbp vss 10f
 
-* pump enable gating of the bias lines
+* pump enable inverter
 xen_inp cp_enb cp_en vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1
 xen_inn cp_enb cp_en vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1
-xen_pn vbp cp_en vbpm vss sg13_lv_nmos w=1u l=0.13u ng=1
-xen_pp vbp cp_enb vbpm vdd sg13_lv_pmos w=1u l=0.13u ng=1
-xen_pup vbpm cp_en vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1
-xen_nn nref cp_en nrefm vss sg13_lv_nmos w=1u l=0.13u ng=1
-xen_np nref cp_enb nrefm vdd sg13_lv_pmos w=1u l=0.13u ng=1
-xen_ndn nrefm cp_enb vss vss sg13_lv_nmos w=1u l=0.13u ng=1
 * wire estimate
 c_enb cp_enb vss 3f
-* wire estimate
-c_vbpm vbpm vss 10f
-* wire estimate
-c_nrefm nrefm vss 10f
 
 * main sink, a copy of the replica
-xms_base mn_sum nrefm vss vss sg13_lv_nmos w=16u l=8u ng=8
-xms_leg0 mn_l0 nrefm vss vss sg13_lv_nmos w=2u l=8u ng=1
-xms_leg1 mn_l1 nrefm vss vss sg13_lv_nmos w=4u l=8u ng=2
-xms_leg2 mn_l2 nrefm vss vss sg13_lv_nmos w=8u l=8u ng=4
-xms_leg3 mn_l3 nrefm vss vss sg13_lv_nmos w=16u l=8u ng=8
+xms_base mn_sum nref vss vss sg13_lv_nmos w=16u l=8u ng=8
+xms_leg0 mn_l0 nref vss vss sg13_lv_nmos w=2u l=8u ng=1
+xms_leg1 mn_l1 nref vss vss sg13_lv_nmos w=4u l=8u ng=2
+xms_leg2 mn_l2 nref vss vss sg13_lv_nmos w=8u l=8u ng=4
+xms_leg3 mn_l3 nref vss vss sg13_lv_nmos w=16u l=8u ng=8
+* trim switches
 xms_sw0 mn_sum trim0 mn_l0 vss sg13_lv_nmos w=1u l=0.13u ng=1
 xms_sw1 mn_sum trim1 mn_l1 vss sg13_lv_nmos w=2u l=0.13u ng=1
 xms_sw2 mn_sum trim2 mn_l2 vss sg13_lv_nmos w=4u l=0.13u ng=2
@@ -125,7 +145,7 @@ xms_sw3 mn_sum trim3 mn_l3 vss sg13_lv_nmos w=8u l=0.13u ng=4
 c_mn mn_sum vss 5f
 
 * main source, wide to stay saturated at the high tap, long for matching
-xmp_src mp_d vbpm vdd vdd sg13_lv_pmos w=80u l=2u ng=10
+xmp_src mp_d vbp vdd vdd sg13_lv_pmos w=80u l=2u ng=10
 * wire estimate
 c_mp mp_d vss 5f
 * wire estimate
@@ -138,15 +158,18 @@ c_upoff up_off vss 2f
 c_dnoff dn_off vss 2f
 
 * steering switches, small for low charge injection
-* cp_en opens the vctrl paths as well, because the gated-off sink still leaks 0.3 uA at ff and 125 C
+* cp_en low opens the vctrl paths and sends both currents into the dummy node, so the sources keep running
+* and the open switches see no drain-source voltage
 xsw_upen mp_d cp_enb up_on vdd sg13_lv_pmos w=4u l=0.13u ng=1
 xsw_up up_on upb vctrl vdd sg13_lv_pmos w=2u l=0.13u ng=1
 xsw_upden mp_d cp_enb up_off vdd sg13_lv_pmos w=4u l=0.13u ng=1
 xsw_upd up_off up dummy vdd sg13_lv_pmos w=2u l=0.13u ng=1
+xsw_upoff mp_d cp_en dummy vdd sg13_lv_pmos w=2u l=0.13u ng=1
 xsw_dnen mn_sum cp_en dn_on vss sg13_lv_nmos w=2u l=0.13u ng=1
 xsw_dn dn_on dn vctrl vss sg13_lv_nmos w=1u l=0.13u ng=1
 xsw_dnden mn_sum cp_en dn_off vss sg13_lv_nmos w=2u l=0.13u ng=1
 xsw_dnd dn_off dnb dummy vss sg13_lv_nmos w=1u l=0.13u ng=1
+xsw_dnoff mn_sum cp_enb dummy vss sg13_lv_nmos w=1u l=0.13u ng=1
 
 * dummy buffer input stage
 xba_n1 ba_dn dummy ba_tn vss sg13_lv_nmos w=4u l=0.5u ng=2
@@ -211,6 +234,7 @@ c_selm mid vss 5f
 c_selh high vss 5f
 
 * preset ladder, about 3.2 kOhm, switched at both ends
+* segment lengths allow for about 35 ohm in the top switch and 20 ohm in the bottom one
 xld_top vdd pre_enb ld_top vdd sg13_lv_pmos w=60u l=0.13u ng=12
 xld_r3 ld_top tap_high vss rppd w=2u l=7.72u b=0
 xld_r2 tap_high tap_mid vss rppd w=2u l=4.36u b=0

@@ -1,58 +1,94 @@
 .subckt shoclk_vco vdd vss vctrl band1 band0 pd ibp clk_vco
 
 * power-down inverter
-xpdn_p pdb pd vdd vdd sg13_lv_pmos w=0.5u l=0.13u ng=1
-xpdn_n pdb pd vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1
+xpdn_p pdb pd vdd vdd sg13_lv_pmos w=2u l=0.13u ng=1
+xpdn_n pdb pd vss vss sg13_lv_nmos w=1u l=0.13u ng=1
 
 * reference from the bias block, 10 uA
 xibp_d ibp ibp vss vss sg13_lv_nmos w=2u l=1u ng=1
 xibp_off ibp pd vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1
 
-* amplifier tail, 10 uA
-xtail tail ibp vss vss sg13_lv_nmos w=2u l=1u ng=1
-* input pair in weak inversion, works down to 0.33 V
-xin_ctrl amp_out vctrl tail vss sg13_lv_nmos w=4u l=0.52u ng=2
-xin_fb amp_mirror vtoi tail vss sg13_lv_nmos w=4u l=0.52u ng=2
-xload_d amp_mirror amp_mirror vdd vdd sg13_lv_pmos w=2u l=0.52u ng=1
-xload_o amp_out amp_mirror vdd vdd sg13_lv_pmos w=2u l=0.52u ng=1
+* nmos input half, works from about 0.4 V up
+* split tails joined by 60 kOhm: 20 uA to slew with the gain of a 3 uA pair, and both
+* halves fold their output into amp_out through mirrors so that amp_out can sit low
+xtail_ctrl ntail_ctrl ibp vss vss sg13_lv_nmos w=2u l=1u ng=1
+xtail_fb ntail_fb ibp vss vss sg13_lv_nmos w=2u l=1u ng=1
+xdeg_n ntail_ctrl ntail_fb vss rppd w=0.5u l=115u b=0
+xin_ctrl nctrl vctrl ntail_ctrl vss sg13_lv_nmos w=4u l=0.26u ng=2
+xin_fb nfb vtoi ntail_fb vss sg13_lv_nmos w=4u l=0.26u ng=2
+xpd_ctrl nctrl nctrl vdd vdd sg13_lv_pmos w=4u l=0.52u ng=1
+xpd_fb nfb nfb vdd vdd sg13_lv_pmos w=4u l=0.52u ng=1
+xpo_fb amp_out nfb vdd vdd sg13_lv_pmos w=4u l=0.52u ng=1
+xpo_ctrl ncopy nctrl vdd vdd sg13_lv_pmos w=4u l=0.52u ng=1
+xnd_copy ncopy ncopy vss vss sg13_lv_nmos w=2u l=0.52u ng=1
+xno_copy amp_out ncopy vss vss sg13_lv_nmos w=2u l=0.52u ng=1
+
+* pmos input half, works from 0 V to about 0.5 V
+xptail_ref pbias ibp vss vss sg13_lv_nmos w=2u l=1u ng=1
+xpbias_d pbias pbias vdd vdd sg13_lv_pmos w=2u l=0.5u ng=1
+xpbias_off pbias pdb vdd vdd sg13_lv_pmos w=0.5u l=0.13u ng=1
+xptail_ctrl ptail_ctrl pbias vdd vdd sg13_lv_pmos w=2u l=0.5u ng=1
+xptail_fb ptail_fb pbias vdd vdd sg13_lv_pmos w=2u l=0.5u ng=1
+xdeg_p ptail_ctrl ptail_fb vss rppd w=0.5u l=115u b=0
+xpin_ctrl pctrl vctrl ptail_ctrl ptail_ctrl sg13_lv_pmos w=8u l=0.26u ng=2
+xpin_fb pfb vtoi ptail_fb ptail_fb sg13_lv_pmos w=8u l=0.26u ng=2
+xnd_ctrl pctrl pctrl vss vss sg13_lv_nmos w=2u l=0.52u ng=1
+xnd_fb pfb pfb vss vss sg13_lv_nmos w=2u l=0.52u ng=1
+xno_fb amp_out pfb vss vss sg13_lv_nmos w=2u l=0.52u ng=1
+xno_ctrl pcopy pctrl vss vss sg13_lv_nmos w=2u l=0.52u ng=1
+xpd_copy pcopy pcopy vdd vdd sg13_lv_pmos w=4u l=0.52u ng=1
+xpo_copy amp_out pcopy vdd vdd sg13_lv_pmos w=4u l=0.52u ng=1
 
 * output device, its current is vctrl / 75 kOhm
 * the amplifier holds vtoi at vctrl, because vctrl - Vth on a plain source-degenerated
 * nmos is close to zero at the low tap and the curve would flatten there
-xout vtoi amp_out vdd vdd sg13_lv_pmos w=8u l=0.52u ng=2
+* 20 kOhm in the source cuts the stage's gain to about 3, which with the kick capacitor on
+* amp_out gives 55 to 65 degrees; the legs carry the same resistance per unit width
+xout vtoi amp_out out_s vdd sg13_lv_pmos w=8u l=0.52u ng=2
+xout_s vdd out_s vss rppd w=0.5u l=38.5u b=0
 xres vtoi vss vss rppd w=0.5u l=147u b=0
-* loop compensation
-xcomp amp_out vdd cap_cmim w=10u l=10u
 xamp_off amp_out pdb vdd vdd sg13_lv_pmos w=0.5u l=0.13u ng=1
 
-* band legs, 1 : 1.4 : 1.9 : 2.6
+* band legs, 0.78 : 1.21 : 1.98 : 3.21 of the output device
 * band 3 gets an extra leg through two switches in series, because the ring's
 * frequency bends over at its highest currents
-* nmos switches, because nsum sits near 0.45 V
-xleg_base nsum amp_out vdd vdd sg13_lv_pmos w=8u l=0.52u ng=2
-xleg_0 leg0 amp_out vdd vdd sg13_lv_pmos w=3.2u l=0.52u ng=1
-xsw_0 leg0 band0 nsum vss sg13_lv_nmos w=1u l=0.13u ng=1
-xleg_1 leg1 amp_out vdd vdd sg13_lv_pmos w=7.2u l=0.52u ng=2
-xsw_1 leg1 band1 nsum vss sg13_lv_nmos w=1u l=0.13u ng=1
-xleg_3 leg3 amp_out vdd vdd sg13_lv_pmos w=2.4u l=0.52u ng=1
-xsw_3a leg3 band1 leg3b vss sg13_lv_nmos w=1u l=0.13u ng=1
-xsw_3b leg3b band0 nsum vss sg13_lv_nmos w=1u l=0.13u ng=1
+* nmos switches, because nsum sits near 0.45 V, wide enough to keep the legs saturated
+* at ss, 1.14 V and -40 C
+xleg_base nsum amp_out base_s vdd sg13_lv_pmos w=6.2u l=0.52u ng=2
+xbase_s vdd base_s vss rppd w=0.5u l=49.6u b=0
+xleg_0 leg0 amp_out leg0_s vdd sg13_lv_pmos w=3.5u l=0.52u ng=1
+xleg0_s vdd leg0_s vss rppd w=0.5u l=87.9u b=0
+xsw_0 leg0 band0 nsum vss sg13_lv_nmos w=2u l=0.13u ng=1
+xleg_1 leg1 amp_out leg1_s vdd sg13_lv_pmos w=9.6u l=0.52u ng=2
+xleg1_s vdd leg1_s vss rppd w=0.5u l=32.1u b=0
+xsw_1 leg1 band1 nsum vss sg13_lv_nmos w=4u l=0.13u ng=1
+xleg_3 leg3 amp_out leg3_s vdd sg13_lv_pmos w=6.4u l=0.52u ng=2
+xleg3_s vdd leg3_s vss rppd w=0.5u l=48.1u b=0
+xsw_3a leg3 band1 leg3b vss sg13_lv_nmos w=4u l=0.13u ng=1
+xsw_3b leg3b band0 nsum vss sg13_lv_nmos w=4u l=0.13u ng=1
 
-* keep-alive leg, 1 uA
+* keep-alive leg, 0.5 uA
 xkeep_n keep ibp vss vss sg13_lv_nmos w=0.2u l=1u ng=1
 xkeep_d keep keep vdd vdd sg13_lv_pmos w=1u l=1u ng=1
 xkeep_off keep pdb vdd vdd sg13_lv_pmos w=0.5u l=0.13u ng=1
-xkeep_p nsum keep vdd vdd sg13_lv_pmos w=1u l=1u ng=1
+xkeep_p nsum keep vdd vdd sg13_lv_pmos w=0.5u l=1u ng=1
 
 * nmos starving reference
 xnref nsum nsum vss vss sg13_lv_nmos w=8u l=0.52u ng=4
 xnref_off nsum pd vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1
-xnref_dec vss nsum vss vss sg13_lv_nmos w=10u l=5u ng=2
 * pmos starving reference
 xpcopy psum nsum vss vss sg13_lv_nmos w=8u l=0.52u ng=4
 xpref psum psum vdd vdd sg13_lv_pmos w=16u l=0.52u ng=4
 xpref_off psum pdb vdd vdd sg13_lv_pmos w=0.5u l=0.13u ng=1
-xpref_dec vdd psum cap_cmim w=15u l=15u
+
+* start kicks
+* the falling pd edge throws amp_out, pbias, nsum and psum near their running values,
+* because the reference currents alone take 40 to 60 ns to slew these nodes off the rails.
+* nsum and psum land at band 0's low tap, and the kick on amp_out is its compensation.
+xkick_a pd amp_out cap_cmim w=8.5u l=8.5u
+xkick_b pd pbias cap_cmim w=5u l=5u
+xkick_n nsum pdb cap_cmim w=7.5u l=7.5u
+xkick_p pd psum cap_cmim w=12.5u l=12.5u
 
 * ring stage 1
 xs1_ps s1_p psum vdd vdd sg13_lv_pmos w=56u l=0.52u ng=14
@@ -84,6 +120,13 @@ xs3_n1 s3_nm ring2 s3_n vss sg13_lv_nmos w=2u l=0.13u ng=1
 xs3_nf vdd ring3 s3_nm vss sg13_lv_nmos w=0.2u l=0.13u ng=1
 xs3_ns s3_n nsum vss vss sg13_lv_nmos w=28u l=0.52u ng=14
 
+* ring state in power-down
+* ring1 low against a low ring3 leaves stage 1 with a full-rail input to act on when pd
+* falls, so the ring never waits in a balanced state for noise
+xhold_1 ring1 pd vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1
+xhold_2 ring2 pdb vdd vdd sg13_lv_pmos w=0.5u l=0.13u ng=1
+xhold_3 ring3 pd vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1
+
 * squaring inverters
 xsq1_p square ring3 vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1
 xsq1_n square ring3 vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1
@@ -98,6 +141,7 @@ cw_nsum nsum vss 3f
 cw_psum psum vss 3f
 cw_amp amp_out vss 2f
 cw_vtoi vtoi vss 1f
+cw_pbias pbias vss 1f
 cw_clk clk_vco vss 2f
 
 .ends

@@ -1,0 +1,91 @@
+# shoclk design
+
+shoclk is a type II, third-order charge-pump PLL. A tri-state detector compares the 50 MHz
+reference with the divided clock, a current-steering pump charges a passive filter, and the filter
+voltage vctrl tunes a three-stage ring of current-starved Schmitt-trigger inverters through a
+V-to-I converter and current mirrors. A TSPC divider closes the loop with N = 6 to 12. A
+constant-gm reference biases the ring's keep-alive leg and the pump's amplifiers, and a gated
+inverter chain drives the tile's 200 fF clock tree.
+
+The control window is set by three ladder taps that are fixed fractions of vdd: 0.29, 0.48 and
+0.667 (0.35, 0.575 and 0.80 V at 1.2 V). The controller works in taps and counts, never in volts.
+
+## Blocks
+
+| Block | File | Ports | Transistors |
+|---|---|---|---|
+| bias | `spice/shoclk_bias.sp` | vdd vss pd ibp ibn | 17, one rppd, one cap_cmim |
+| detector | `spice/shoclk_pfd.sp` | vdd vss ref fb rst up upb dn dnb win | 72, one rppd, one cap_cmim |
+| pump | `spice/shoclk_cp.sp` | vdd vss up upb dn dnb cp_en trim3 trim2 trim1 trim0 pre_en pre_sel1 pre_sel0 ibn vctrl vc1 | see the file |
+| filter | `spice/shoclk_lpf.sp` | vctrl vc1 vss | four rppd units, five cap_cmim |
+| oscillator | `spice/shoclk_vco.sp` | vdd vss vctrl band1 band0 pd ibp clk_vco | see the file |
+| divider | `spice/shoclk_div.sp` | vdd vss clk_vco ratio3 ratio2 ratio1 ratio0 load rst fb | see the file |
+| clock buffer | `spice/shoclk_clkbuf.sp` | vdd vss clk_vco clk_en clk | 8 and the kit's sg13g2_lgcp_1 |
+
+Buses are split into one port a bit, most significant first. Control pins are at logic levels of
+0 and vdd. Junction areas come from the kit's model, which computes them from w and the number
+of fingers with the drawn end and shared diffusion lengths when they are not given. Every
+internal net with a real wire carries an estimated wire capacitance.
+
+### Oscillator
+
+An amplifier holds an rppd node at vctrl, so the converter's current is vctrl / R and does not
+depend on a threshold voltage. The low tap is only 0.35 V, where a plain source-degenerated NMOS
+would leave almost no overdrive and the tuning curve would flatten. Band legs add to the base
+mirror through NMOS switches driven straight from the band pins, in current steps of about
+1 : 1.4 : 1.9 : 2.6. The steps are wider than the plan's 1 : 1.3 : 1.7 : 2.2 because the ring's
+frequency bends over at high current, and band 3 takes an extra leg through two series switches.
+A keep-alive current from the bias block is added to every stage, so the ring never stops. Each
+stage is a six-transistor Schmitt inverter starved from both rails. The switching devices use the
+minimum length because at 0.26 um the ring topped out near 560 MHz. The starving mirrors, which
+set the current and carry most of the flicker noise, use 0.52 um.
+
+### Detector
+
+Each flip-flop has a precharged arm node cleared by reset and a set node pulled low by its clock
+together with the arm node, held by a weak keeper. One and-or-invert gate combines up and dn with
+rst and drives the reset line, which keeps the shortest pulses above 100 ps at the fast corner and
+under 300 ps at the slow one. upb comes through two inverters and up through a pass gate and one
+inverter, so each pair crosses at the same time.
+
+win is defined by pulse width, not by the time after the reference edge. The plan's definition
+ignored a divided clock that arrives early: a ratio change from 12 to 10 within one band let win
+go high with fb 10 ns ahead. Now pulse = up or dn passes through an RC delay of about 1 ns, and a
+flip-flop clocked on the falling edge of pulse stores the inverted delayed pulse. win is low
+whenever the last up or dn pulse lasted longer than the delay, whichever input was late. rst
+holds it low.
+
+### Pump
+
+The pump's reference current is a fraction of vdd across rppd units of the same width and unit
+length as R1, so Icp x R1 follows vdd alone. A binary DAC sets Icp = (12 + 1.5 x trim) uA. A replica
+branch and an amplifier hold the source current equal to the sink current at the present vctrl,
+and a unity-gain buffer holds the dummy node at vctrl, so the steered currents never collapse.
+cp_en opens switches in series with every steering switch, in the vctrl and dummy paths alike.
+The preset ladder is an rppd divider across vdd, switched off at both ends while pre_en is low,
+and its transmission gates join both vctrl and vc1 to the selected tap.
+
+### Divider
+
+A 2/3 prescaler chain counts N = 6 to 12. Its first stage runs on clk_vco in TSPC, and the later
+stages are static, because their clocks stay low for up to 300 ns at the keep-alive frequency and
+a dynamic node droops through leakage when hot. The plan retimed the ratio bus into the divider,
+but a reviewer showed that a four-bit bus changing asynchronously to clk_vco can still be caught
+as a mixed word such as 1111 or 0000. The divider therefore has a port `load` that the plan did
+not have. The controller sets the ratio, holds it, and toggles load. The divider synchronises the
+toggle, only then latches the bus, and takes the new count at the end of its present cycle. Codes
+outside 6 to 12 are refused. While rst is high the divider is held and takes the bus directly.
+
+### Filter
+
+R1 is four 3.5 kOhm rppd units in series (14 kOhm), C1 four repeated 7.25 pF cap_cmim plates
+(29 pF), and C2 a 0.8 pF plate, which vctrl's own load brings to about 1 pF.
+
+## Where the design departs from the plan
+
+| Plan | Design | Reason |
+|---|---|---|
+| win high when both pulses had ended 1 ns after the reference edge | win low whenever the last up or dn pulse was longer than about 1 ns | early feedback passed the plan's test |
+| ratio retimed into the divider | a load toggle, synchronised, then the bus latched | an asynchronously sampled bus can be a mixed word |
+| band steps of 1 : 1.3 : 1.7 : 2.2 | about 1 : 1.4 : 1.9 : 2.6 in current | the ring's frequency bends over at high current |
+| ring devices at 0.26 um where speed allows | switching devices at 0.13 um, mirrors at 0.52 um | 0.26 um switching devices could not reach 640 MHz at the slow corner |
