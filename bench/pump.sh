@@ -43,8 +43,8 @@ wrdata $2.data v(vctrl) v(vc1) i(vprobe_ctrl) i(vprobe_c1)
 # reference and divided clocks with 50 ps edges, fb moved by one offset a cycle
 clocks() {
   awk -v vdd="$vdd" -v period="$period" -v first="$first" -v offsets="$1" '
-    function source(name, shifted,   text, k, edge) {
-      text = name " " name "_source 0 pwl(0 0"
+    function source(name, node, shifted,   text, k, edge) {
+      text = name " " node " 0 pwl(0 0"
       for (k = 1; k <= count; k++) {
         edge = first + (k - 1) * period + (shifted ? offset[k] : 0)
         text = text sprintf(" %.6e 0 %.6e %g %.6e %g %.6e 0", edge, edge + 50e-12, vdd, edge + 10e-9, vdd, edge + 10.05e-9)
@@ -53,8 +53,8 @@ clocks() {
     }
     BEGIN {
       count = split(offsets, offset, " ")
-      print source("vreference", 0)
-      print source("vfeedback", 1)
+      print source("vreference", "ref_source", 0)
+      print source("vfeedback", "fb_source", 1)
     }'
 }
 
