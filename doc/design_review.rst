@@ -144,3 +144,64 @@ First review
      - Minor
      - The detector and divider are held in rst and released on a reference edge.
      - The loop bench starts that way.
+
+Second review
+-------------
+
+Six cases were found by a second reading of the plan, without simulation. Each was checked with
+the shortest run that shows it, where the part exists.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 8 28 24
+
+   * - Case
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 1
+     - With fb early (ratio 12 to 10 in one band) dn ends one reset delay after the reference
+       edge, so the plan's win was high with fb up to a period ahead, and lock was declared with
+       the output still 0.25 % fast.
+     - Serious
+     - win is defined by pulse width: low whenever the last up or dn pulse lasted longer than
+       about 1 ns, whichever input was late.
+     - ``bench/pfd.sp`` with fb 2 ns late, 2 ns early and 0.3 ns late, rows window_fb_late,
+       window_fb_early and window_aligned at every corner.
+   * - 2
+     - A change to a lower band ran the tile clock at about 670 MHz for 0.5 us with clk_en high,
+       and an upward change within a band overshot to about 620 MHz.
+     - Serious
+     - clk_en is held low from every ratio change or reacquisition until lock, and the sequencer
+       switches to the lower band before the preset.
+     - The controller is not built yet; the rule is in its description in ``doc/design.md``.
+   * - 3
+     - A band search made cold was repeated from its old counts after the part heated, and a
+       ratio write in that state masked loss of lock for good. The ring's middle-tap frequency
+       moves 16 to 30 % from -40 to 125 C, far beyond the 5 % margin.
+     - Serious
+     - On loss of lock, or when lock has not followed a ratio change within a timeout, the bands
+       are measured again with clk_en low before a band is chosen.
+     - The controller is not built yet; the rule is in its description.
+   * - 4
+     - With vctrl at its limit the output sat 0.33 % low, the counts differed by 0 or 1 and loss
+       of lock was never raised.
+     - Serious
+     - While locked, loss of lock is also raised when win stays low for 16 consecutive
+       reference cycles.
+     - The controller is not built yet; the rule is in its description.
+   * - 5
+     - A ratio bus sampled asynchronously could be retimed as a mixed word such as 1111 or 0000.
+     - Serious
+     - The divider has a load toggle. It synchronises the toggle, then latches the stable bus,
+       and takes the new count at the end of a cycle. Codes outside 6 to 12 are refused.
+     - ``bench/divider.sp`` changes 7 to 8 with 100 ps of skew between the bits just before a
+       clock edge, row divider_count at every corner.
+   * - 6
+     - Software that read STATUS 20 to 30 ns after writing a ratio at a 100 MHz pclk saw the old
+       lock and busy low.
+     - Serious
+     - In the pclk domain, the write forces lock low and busy high until the reference domain
+       acknowledges the new ratio.
+     - The controller is not built yet; the rule is in its description.

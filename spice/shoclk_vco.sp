@@ -9,8 +9,8 @@ xibp_d ibp ibp vss vss sg13_lv_nmos w=2u l=1u ng=1
 xibp_off ibp pd vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1
 
 * nmos input half, works from about 0.4 V up
-* split tails joined by 60 kOhm: 20 uA to slew with the gain of a 3 uA pair, and both
-* halves fold their output into amp_out through mirrors so that amp_out can sit low
+* split tails joined by 60 kOhm keep 20 uA for slewing at a third of the pair's
+* transconductance, and both halves fold into amp_out through mirrors so that amp_out can sit low
 xtail_ctrl ntail_ctrl ibp vss vss sg13_lv_nmos w=2u l=1u ng=1
 xtail_fb ntail_fb ibp vss vss sg13_lv_nmos w=2u l=1u ng=1
 xdeg_n ntail_ctrl ntail_fb vss rppd w=0.5u l=115u b=0
@@ -24,6 +24,7 @@ xnd_copy ncopy ncopy vss vss sg13_lv_nmos w=2u l=0.52u ng=1
 xno_copy amp_out ncopy vss vss sg13_lv_nmos w=2u l=0.52u ng=1
 
 * pmos input half, works from 0 V to about 0.5 V
+* pair bulks on their tails, which keeps the threshold down at ss and -40 C
 xptail_ref pbias ibp vss vss sg13_lv_nmos w=2u l=1u ng=1
 xpbias_d pbias pbias vdd vdd sg13_lv_pmos w=2u l=0.5u ng=1
 xpbias_off pbias pdb vdd vdd sg13_lv_pmos w=0.5u l=0.13u ng=1

@@ -16,10 +16,10 @@ The control window is set by three ladder taps that are fixed fractions of vdd: 
 |---|---|---|---|
 | bias | `spice/shoclk_bias.sp` | vdd vss pd ibp ibn | 17, one rppd, one cap_cmim |
 | detector | `spice/shoclk_pfd.sp` | vdd vss ref fb rst up upb dn dnb win | 72, one rppd, one cap_cmim |
-| pump | `spice/shoclk_cp.sp` | vdd vss up upb dn dnb cp_en trim3 trim2 trim1 trim0 pre_en pre_sel1 pre_sel0 ibn vctrl vc1 | see the file |
+| pump | `spice/shoclk_cp.sp` | vdd vss up upb dn dnb cp_en trim3 trim2 trim1 trim0 pre_en pre_sel1 pre_sel0 ibn vctrl vc1 | 117, 51 rppd, three cap_cmim |
 | filter | `spice/shoclk_lpf.sp` | vctrl vc1 vss | four rppd units, five cap_cmim |
-| oscillator | `spice/shoclk_vco.sp` | vdd vss vctrl band1 band0 pd ibp clk_vco | see the file |
-| divider | `spice/shoclk_div.sp` | vdd vss clk_vco ratio3 ratio2 ratio1 ratio0 load rst fb | see the file |
+| oscillator | `spice/shoclk_vco.sp` | vdd vss vctrl band1 band0 pd ibp clk_vco | 77, eight rppd, four cap_cmim |
+| divider | `spice/shoclk_div.sp` | vdd vss clk_vco ratio3 ratio2 ratio1 ratio0 load rst fb | 292 |
 | clock buffer | `spice/shoclk_clkbuf.sp` | vdd vss clk_vco clk_en clk | 8 and the kit's sg13g2_lgcp_1 |
 
 Buses are split into one port a bit, most significant first. Control pins are at logic levels of
@@ -31,14 +31,20 @@ internal net with a real wire carries an estimated wire capacitance.
 
 An amplifier holds an rppd node at vctrl, so the converter's current is vctrl / R and does not
 depend on a threshold voltage. The low tap is only 0.35 V, where a plain source-degenerated NMOS
-would leave almost no overdrive and the tuning curve would flatten. Band legs add to the base
-mirror through NMOS switches driven straight from the band pins, in current steps of about
-1 : 1.4 : 1.9 : 2.6. The steps are wider than the plan's 1 : 1.3 : 1.7 : 2.2 because the ring's
-frequency bends over at high current, and band 3 takes an extra leg through two series switches.
-A keep-alive current from the bias block is added to every stage, so the ring never stops. Each
+would leave almost no overdrive and the tuning curve would flatten. The amplifier has an NMOS and
+a PMOS input half folded into one output, so it works from 0 V to above the high tap at every
+corner, and source resistors on its output device and legs keep it stable. Band legs add to the
+base mirror through NMOS switches driven straight from the band pins, in current steps wider than
+the plan's 1 : 1.3 : 1.7 : 2.2, because the ring's frequency bends over at high current. A
+keep-alive current from the bias block is added to every stage, so the ring never stops. Each
 stage is a six-transistor Schmitt inverter starved from both rails. The switching devices use the
 minimum length because at 0.26 um the ring topped out near 560 MHz. The starving mirrors, which
 set the current and carry most of the flicker noise, use 0.52 um.
+
+While pd is high the ring's nodes are held at a state that is not a rest point once pd falls, and
+small kick capacitors throw the bias nodes near their running values, so the ring starts within
+5 ns of pd falling (11 ns at slow and cold) in every band and at vctrl = 0. Without this the three
+stages got current together from a balanced state and some points never started.
 
 ### Detector
 
@@ -87,5 +93,16 @@ R1 is four 3.5 kOhm rppd units in series (14 kOhm), C1 four repeated 7.25 pF cap
 |---|---|---|
 | win high when both pulses had ended 1 ns after the reference edge | win low whenever the last up or dn pulse was longer than about 1 ns | early feedback passed the plan's test |
 | ratio retimed into the divider | a load toggle, synchronised, then the bus latched | an asynchronously sampled bus can be a mixed word |
-| band steps of 1 : 1.3 : 1.7 : 2.2 | about 1 : 1.4 : 1.9 : 2.6 in current | the ring's frequency bends over at high current |
+| band steps of 1 : 1.3 : 1.7 : 2.2 | wider steps, with an extra leg for band 3 | the ring's frequency bends over at high current |
 | ring devices at 0.26 um where speed allows | switching devices at 0.13 um, mirrors at 0.52 um | 0.26 um switching devices could not reach 640 MHz at the slow corner |
+
+## Controller rules not yet built
+
+The controller is not built yet. These rules come from the design review and bind it:
+
+- clk_en is held low from every ratio change or reacquisition until lock, and a change to a lower band switches the band before the preset.
+- On loss of lock, or when lock has not followed a ratio change within a timeout, the bands are measured again with clk_en low before a band is chosen.
+- While locked, loss of lock is also raised when win stays low for 16 consecutive reference cycles.
+- A ratio change sets the ratio bus, holds it, and then toggles the divider's load input. The bus stays stable until the divider has taken it, about three fb periods.
+- A ratio write forces lock low and busy high in the pclk domain at once, and holds them until the reference domain acknowledges the new ratio.
+- rst is raised after four fb edges without a reference edge. A reference that stops high lets the detector's arm node leak to a false set after about 0.7 us at ff and 125 C.

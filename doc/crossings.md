@@ -1,0 +1,21 @@
+# Corner crossings
+
+Each block's shortest bench was run once by hand, outside CI, at the crossings that the
+specification's ranges allow beyond the three sign-off corners: slow and cold (ss, 1.14 V,
+-40 C) and fast and hot at low supply (ff, 1.14 V, 125 C). The figures are from the schematic
+with wire estimates. Where a block missed there, the case is listed in `signoff/pending` or
+below with its cause.
+
+| Block | Bench | Slow and cold | Fast and hot, 1.14 V | Result |
+|---|---|---|---|---|
+| bias | `bench/bias.sp` | ibp 6.36 uA, starts in 8.4 us on a 10 us ramp | ibp 17.2 uA, starts in 8.3 us | starts at both; current spread 2.7 to 1 over all corners |
+| detector | `bench/pfd.sp` | shortest pulse 255 ps, win correct in all three cases | shortest pulse 144 ps, win correct | met |
+| pump | `bench/pump_currents.sp` | Icp 17.5 uA at trim 6, mismatch 0.02 %, preset settles in 200 ns, ladder 1.64 kOhm | Icp 21.6 uA, mismatch 0.06 %, idle leakage 0.6 nA | met |
+| divider | `bench/divider.sp` at 1.0 and 1.3 GHz and 20 MHz | every ratio 6 to 12 exact, count_errors 0 | every ratio exact, count_errors 0 | met |
+| oscillator | `bench/ring.sp` through `signoff sim ... --at` | every band starts (first edge 8 to 11 ns after pd); band 0 at the low tap 100 MHz, band 3 at the high tap 652 MHz, overlaps 47, 38 and 32 % | band 0 at the low tap 272 MHz, band 3 at the high tap 1039 MHz, overlaps 26, 21 and 17 %; band 3 tunes 1.46 : 1 | rows met; band 3's tuning and the 2/3 overlap miss the plan's design targets |
+
+Band 3 tunes 1.51 : 1 at the slow corner and 1.46 : 1 at the fast-hot crossing, against the plan's
+1.55, and its overlap with band 2 is 19.8 % and 16.9 % there against the plan's 20 % design target
+(the specification's row is 10 %, which is met). The ring's frequency bends over at band 3's
+currents, and the V-to-I amplifier reads the low tap 12 to 22 mV high, which lifts the bottom of
+every band. Both stand in `signoff/pending` as the project's own item `band3_design_target`.
