@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan was reviewed before any design work by reviewers who had no part in it, and a second
+The plan went through a design review before any design work, and a second
 reading of the plan added six cases. Each row gives the failing case, its severity, the fix, and
 the test or run that covers it. Where the part that carries the fix is not built yet, the row says
 so, and the item stands in ``signoff/pending``.
@@ -92,8 +92,10 @@ First review
    * - R11
      - The CI estimate counted 30 of about 170 to 205 CPU-minutes.
      - Serious
-     - A 2.2 us loop run, short block benches, and planted circuit faults on the ring bench.
-     - The loop bench prints ``transient_cpu_s``; CI time is recorded for each landing.
+     - A 2.2 us loop run, short block benches, planted circuit faults on the ring bench, and
+       mismatch samples of the pump bench that skip the oscillator's lock run.
+     - The loop bench prints ``transient_cpu_s``: 1262 s typical, 999 s slow and 1219 s fast in
+       the CI run of commit b71c983, whose whole ``.ci/run`` took 32 minutes on 8 cores.
    * - Minor
      - The spur arithmetic left out the factor of 2.
      - Minor

@@ -29,9 +29,59 @@ design failure met on the way.
 
 <!-- results start -->
 
-No table has been written yet.
+Made by doc/results_table.sh from the spec table of `signoff run signoff/shoclk.toml in .ci/run on a clean clone of commit b71c983, 2026-12-21`. Figures are from the schematic with wire estimates, as each row's status says.
+
+| Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
+|---|---|---|---|---|---|---|---|
+| Lowest band at the low tap (0.29 vdd) | at most 300 | 198.77 | MHz | slow | 166.2 | 198.77 | met on the schematic |
+| Highest band at the high tap (0.667 vdd) | at least 600 | 710.32 | MHz | slow | 710.32 | 1102.1 | met on the schematic |
+| Overlap of adjacent bands between the low and high taps | at least 10 | 19.787 | % | slow | 19.787 | 43.597 | met on the schematic |
+| Integrated random jitter, 10 kHz to 25 MHz, at 600 MHz (model estimate) | at most 15 |  | ps |  |  |  | not measured |
+| Integrated random jitter, stretch goal (model estimate) | at most 12 |  | ps |  |  |  | not measured (stretch) |
+| Oscillator figure of merit at 1 MHz offset, stretch goal | at most -140 |  | dBc/Hz |  |  |  | not measured (stretch) |
+| Power at 600 MHz in lock, whole loop on transistors | at most 9 | 1.161 | mW | typ | 1.161 | 1.161 | met on the schematic |
+| Loop bandwidth after trim, every ratio (model) | at least 1.5, at most 3 |  | MHz |  |  |  | not measured |
+| Phase margin after trim, every ratio (model) | at least 55 |  | deg |  |  |  | not measured |
+| Reference spur at each tap, detector-and-pump bench with the oscillator's gain | at most -35 | -52.369 | dBc | typ | -74.247 | -52.369 | met on the schematic |
+| Static phase error at lock at each tap, before trim, with mismatch | at most 100 | 82.92 | ps | typ sample 4 | 0.2704 | 82.92 | met on the schematic |
+| Relock to 0.1% of frequency after a ratio change within a band (model) | at most 4 |  | us |  |  |  | not measured |
+| Relock to 0.1% of frequency after a ratio change across bands (model) | at most 10 |  | us |  |  |  | not measured |
+| Largest \|t_fb - t_ref\| over the last 20 reference cycles, typical corner | at most 100 | 42.029 | ps | typ | 42.029 | 42.029 | met on the schematic |
+| Largest \|t_fb - t_ref\| over the last 20 reference cycles, every corner | at most 100 | 90.309 | ps | slow | 34.569 | 90.309 | met on the schematic |
+| Model against transistors on the response to a phase and frequency step | at most 20 |  | % |  |  |  | not measured |
+| Failed cases of the controller's self-checking bench | at most 0 |  |  |  |  |  | not measured |
+| Unknown outputs after reset in Icarus | at most 0 |  |  |  |  |  | not measured |
+| Worst setup slack of the routed controller, slow and fast corners | at least 0 |  | ns |  |  |  | not measured |
+| Worst hold slack of the routed controller, slow and fast corners | at least 0 |  | ns |  |  |  | not measured |
+| Detailed-route violations of the controller | at most 0 |  |  |  |  |  | not measured |
+| Lock window low with fb 2 ns late, as a fraction of vdd | at most 0.1 | 2.7363e-06 |  | slow | 6.1858e-07 | 2.7363e-06 | met on the schematic |
+| Lock window low with fb 2 ns early, as a fraction of vdd | at most 0.1 | 1.9869e-06 |  | slow | 3.2616e-07 | 1.9869e-06 | met on the schematic |
+| Lock window high with fb 0.3 ns late, as a fraction of vdd | at least 0.9 | 1 |  | typ | 1 | 1 | met on the schematic |
+| Shortest up pulse, so the pump has no dead zone | at least 100 | 125.1 | ps | fast | 125.1 | 246 | met on the schematic |
+| Shortest dn pulse, so the pump has no dead zone | at least 100 | 125.1 | ps | fast | 125.1 | 246 | met on the schematic |
+| Divider periods that differ from the ratio in force, 6 to 12 and a skewed ratio change | at most 0 | 0 |  | typ | 0 | 0 | met on the schematic |
 
 <!-- results end -->
+
+The whole loop on transistors, from the loop bench in the same run (schematic with wire estimates,
+ratio 12, trim 6, 2.2 us after release from the preset):
+
+| Corner | Band, preset tap | held_error_ps | Mean t_fb - t_ref | Lock time | Power | Transient CPU time |
+|---|---|---|---|---|---|---|
+| typ | 2, middle | 42.0 ps | -33.6 ps | 1.42 us | 1.16 mW | 1262 s |
+| slow | 3, middle | 90.3 ps | -85.2 ps | 1.66 us | 1.07 mW | 999 s |
+| fast | 2, middle | 34.6 ps | -30.5 ps | 1.16 us | 1.31 mW | 1219 s |
+
+Lock time is the first reference edge after which every |t_fb - t_ref| stays under 100 ps. The
+mean error is the loop's static phase error, fb early. No random jitter or phase noise is given
+yet: the runs are noiseless, and the estimate from device noise comes with the loop model.
+
+![Lock transient at the typical corner](doc/plots/lock_typical.png)
+
+![Tuning curves at the typical corner](doc/plots/tuning_curves.png)
+
+The plots come from `doc/plots/lock.sh` and `doc/plots/tuning.sh` (gnuplot scripts beside them),
+run on the waveforms and figures of the same CI run.
 
 ## Running it
 
