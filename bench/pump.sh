@@ -99,8 +99,8 @@ $(transient 260n "sweep_$tap")"
     printf "phase_error_%s_signed_ps = %.4g\n", tap, zero * 1e12
     printf "phase_error_ps = %.4g\n", (zero < 0 ? -zero : zero) * 1e12 }'
 
-  # Mismatch samples stop here: the spur row has no samples, and the lock run with the ring
-  # running costs four times the charge run.
+  # Mismatch samples stop here. The spur row has no samples, so the gain runs and the lock run
+  # with the ring running are left to the nominal run of each corner.
   if [ -z "${SIGNOFF_SEED:-}" ]; then
     simulate "gain_$tap" ".include $root/bench/pump_gain.sp
 .param fraction=$fraction"
