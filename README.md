@@ -100,7 +100,10 @@ needs root.
 typical, slow and fast corners and holds each figure to the specification's limits in
 `signoff/shoclk.limits.toml`, a locked copy that is never edited here. Its last line is the
 verdict, and only SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is on
-the list of open items in `signoff/pending`, which the test command prints.
+the list of open items in `signoff/pending`, which the test command prints. The present state
+ends SIGNOFF OPEN: the seven analog blocks and the closed loop are built and meet their rows at
+every corner on the schematic, while the controller, the loop model, the ring's layout and the
+rows that rest on them are still open.
 
 ## Layout of the repository
 
