@@ -10,6 +10,9 @@ inverter chain drives the tile's 200 fF clock tree.
 The control window is set by three ladder taps that are fixed fractions of vdd: 0.29, 0.48 and
 0.667 (0.35, 0.575 and 0.80 V at 1.2 V). The controller works in taps and counts, never in volts.
 
+Figures here are from the schematic with wire estimates, in the CI run of commit b71c983, unless a
+hand run of one bench is named beside them.
+
 ## Blocks
 
 | Block | File | Ports | Transistors |
@@ -38,12 +41,13 @@ base mirror through NMOS switches driven straight from the band pins, in current
 the plan's 1 : 1.3 : 1.7 : 2.2, because the ring's frequency bends over at high current. A
 keep-alive current from the bias block is added to every stage, so the ring never stops. Each
 stage is a six-transistor Schmitt inverter starved from both rails. The switching devices use the
-minimum length because at 0.26 um the ring topped out near 560 MHz. The starving mirrors, which
+minimum length because at 0.26 um the ring topped out near 560 MHz in a hand run at typical. The starving mirrors, which
 set the current and carry most of the flicker noise, use 0.52 um.
 
 While pd is high the ring's nodes are held at a state that is not a rest point once pd falls, and
 small kick capacitors throw the bias nodes near their running values, so the ring starts within
-5 ns of pd falling (11 ns at slow and cold) in every band and at vctrl = 0. Without this the three
+5 ns of pd falling in every band and at vctrl = 0 (11 ns at slow and cold), in hand runs of the
+ring bench through `signoff sim` at each corner and crossing. Without this the three
 stages got current together from a balanced state and some points never started.
 
 ### Detector
@@ -105,4 +109,4 @@ The controller is not built yet. These rules come from the design review and bin
 - While locked, loss of lock is also raised when win stays low for 16 consecutive reference cycles.
 - A ratio change sets the ratio bus, holds it, and then toggles the divider's load input. The bus stays stable until the divider has taken it, about three fb periods.
 - A ratio write forces lock low and busy high in the pclk domain at once, and holds them until the reference domain acknowledges the new ratio.
-- rst is raised after four fb edges without a reference edge. A reference that stops high lets the detector's arm node leak to a false set after about 0.7 us at ff and 125 C.
+- rst is raised after four fb edges without a reference edge. A reference that stops high lets the detector's arm node leak to a false set after about 0.7 us at ff and 125 C (a hand run of the detector).
