@@ -39,8 +39,9 @@ First review
      - The ring rows were judged over a wider window than the controller uses, so a ring that met
        its rows could fail calibration at ratio 12.
      - Serious
-     - The ring rows are measured at the low and high taps, with band steps near 1.3 and design
-       targets of 20 % overlap, 280 MHz and 640 MHz.
+     - The ring rows are measured at the low and high taps, against design targets of 20 %
+       overlap, 280 MHz and 640 MHz. The band steps are wider than the plan's 1.3, because the
+       ring's frequency bends over at high current (``doc/design.md``).
      - The ring bench at every corner (rows range_low, range_high, band_overlap).
    * - R4
      - The band search ran once, so a part calibrated cold lost lock hot and nothing chose the
@@ -180,8 +181,9 @@ the shortest run that shows it, where the part exists.
      - The controller is not built yet; the rule is in its description in ``doc/design.md``.
    * - 3
      - A band search made cold was repeated from its old counts after the part heated, and a
-       ratio write in that state masked loss of lock for good. The ring's middle-tap frequency
-       moves 16 to 30 % from -40 to 125 C, far beyond the 5 % margin.
+       ratio write in that state masked loss of lock for good. In a hand run of the ring bench
+       on the schematic (tt, 1.2 V, an earlier version of the oscillator), the middle-tap
+       frequency moved 16 to 30 % from -40 to 125 C, far beyond the 5 % margin.
      - Serious
      - On loss of lock, or when lock has not followed a ratio change within a timeout, the bands
        are measured again with clk_en low before a band is chosen.
