@@ -7,7 +7,7 @@ divider counting every ratio and a skewed ratio change
 .param ring_pass=0
 .param keepalive=0
 .param tper={1/fin}
-.param stop_cycles={keepalive ? 78 : 160}
+.param stop_cycles={keepalive ? 78 : 215}
 .param step_cycles={keepalive ? 0.02 : 0.1}
 
 * supply and clock through two kit inverters
@@ -24,6 +24,7 @@ xclock2 clk_vco clock_mid vdd 0 sg13g2_inv_1
 * start at cycles 1, 16, 37, 60 and 85, with rst released 1.5 cycles in and two fb edges each.
 * At cycle 112 ratio 7 is loaded in reset, the bus moves to 8 with 100 ps between bits ahead of
 * the clk_vco edge of cycle 120, which also ends an fb period, and load toggles at cycle 122.5.
+* Codes 15 (bus at cycle 150, load at 152.5) and 5 (bus at 175, load at 177.5) must be refused.
 * At the keep-alive frequency, segments for ratios 6 to 12 start at cycles 1, 9, 18, 28, 39, 51
 * and 64 and show the first fb edge after rst only.
 vreset_fast reset_source reset_mid pwl(0 {(1-keepalive)*vdd} {2.5*tper} {(1-keepalive)*vdd}
@@ -44,19 +45,20 @@ vreset_slow reset_mid 0 pwl(0 {keepalive*vdd} {2.5*tper} {keepalive*vdd} {2.5*tp
 rreset reset_source rst 1k
 vratio3_fast ratio3_source ratio3_mid pwl(0 0 {16.5*tper} 0 {16.5*tper+50p} {(1-keepalive)*vdd}
 + {112.5*tper} {(1-keepalive)*vdd} {112.5*tper+50p} 0 {120*tper-360p} 0
-+ {120*tper-310p} {(1-keepalive)*vdd})
++ {120*tper-310p} {(1-keepalive)*vdd} {175*tper} {(1-keepalive)*vdd} {175*tper+50p} 0)
 vratio3_slow ratio3_mid 0 pwl(0 0 {18.5*tper} 0 {18.5*tper+50p} {keepalive*vdd})
 rratio3 ratio3_source ratio3 1k
 vratio2_fast ratio2_source ratio2_mid pwl(0 {(1-keepalive)*vdd} {16.5*tper} {(1-keepalive)*vdd}
 + {16.5*tper+50p} 0 {85.5*tper} 0 {85.5*tper+50p} {(1-keepalive)*vdd}
-+ {120*tper-260p} {(1-keepalive)*vdd} {120*tper-210p} 0)
++ {120*tper-260p} {(1-keepalive)*vdd} {120*tper-210p} 0 {150*tper} 0 {150*tper+50p} {(1-keepalive)*vdd})
 vratio2_slow ratio2_mid 0 pwl(0 {keepalive*vdd} {18.5*tper} {keepalive*vdd} {18.5*tper+50p} 0
 + {64.5*tper} 0 {64.5*tper+50p} {keepalive*vdd})
 rratio2 ratio2_source ratio2 1k
 vratio1_fast ratio1_source ratio1_mid pwl(0 {(1-keepalive)*vdd} {16.5*tper} {(1-keepalive)*vdd}
 + {16.5*tper+50p} 0 {37.5*tper} 0 {37.5*tper+50p} {(1-keepalive)*vdd}
 + {85.5*tper} {(1-keepalive)*vdd} {85.5*tper+50p} 0 {112.5*tper} 0
-+ {112.5*tper+50p} {(1-keepalive)*vdd} {120*tper-160p} {(1-keepalive)*vdd} {120*tper-110p} 0)
++ {112.5*tper+50p} {(1-keepalive)*vdd} {120*tper-160p} {(1-keepalive)*vdd} {120*tper-110p} 0
++ {150*tper} 0 {150*tper+50p} {(1-keepalive)*vdd} {175*tper} {(1-keepalive)*vdd} {175*tper+50p} 0)
 vratio1_slow ratio1_mid 0 pwl(0 {keepalive*vdd} {18.5*tper} {keepalive*vdd} {18.5*tper+50p} 0
 + {39.5*tper} 0 {39.5*tper+50p} {keepalive*vdd} {64.5*tper} {keepalive*vdd} {64.5*tper+50p} 0)
 rratio1 ratio1_source ratio1 1k
@@ -64,13 +66,14 @@ vratio0_fast ratio0_source ratio0_mid pwl(0 0 {16.5*tper} 0 {16.5*tper+50p} {(1-
 + {37.5*tper} {(1-keepalive)*vdd} {37.5*tper+50p} 0 {60.5*tper} 0
 + {60.5*tper+50p} {(1-keepalive)*vdd} {85.5*tper} {(1-keepalive)*vdd} {85.5*tper+50p} 0
 + {112.5*tper} 0 {112.5*tper+50p} {(1-keepalive)*vdd} {120*tper-60p} {(1-keepalive)*vdd}
-+ {120*tper-10p} 0)
++ {120*tper-10p} 0 {150*tper} 0 {150*tper+50p} {(1-keepalive)*vdd})
 vratio0_slow ratio0_mid 0 pwl(0 0 {9.5*tper} 0 {9.5*tper+50p} {keepalive*vdd}
 + {18.5*tper} {keepalive*vdd} {18.5*tper+50p} 0 {28.5*tper} 0 {28.5*tper+50p} {keepalive*vdd}
 + {39.5*tper} {keepalive*vdd} {39.5*tper+50p} 0 {51.5*tper} 0 {51.5*tper+50p} {keepalive*vdd}
 + {64.5*tper} {keepalive*vdd} {64.5*tper+50p} 0)
 rratio0 ratio0_source ratio0 1k
-vload load_source 0 pwl(0 0 {122.5*tper} 0 {122.5*tper+50p} {(1-keepalive)*vdd})
+vload load_source 0 pwl(0 0 {122.5*tper} 0 {122.5*tper+50p} {(1-keepalive)*vdd}
++ {152.5*tper} {(1-keepalive)*vdd} {152.5*tper+50p} 0 {177.5*tper} 0 {177.5*tper+50p} {(1-keepalive)*vdd})
 rload load_source load 1k
 
 xdivider vdd 0 clk_vco ratio3 ratio2 ratio1 ratio0 load rst fb shoclk_div
@@ -255,6 +258,32 @@ while pass <= 2
     echo "change_periods_7 = $&sevens"
     echo "change_periods_8 = $&eights"
     echo "change_latency_cycles = $&latency"
+
+    * refused codes: every period after the writes of 15 and 5 stays 8
+    let from = 146 * period
+    let previous = -1
+    let kept = 0
+    let j = 1
+    while j <= 9
+      let edge = -1
+      meas tran edge when v(fb)=0.6 rise=$&j from=$&from
+      if edge > 0
+        if previous > 0
+          let span = (edge - previous) / period
+          if abs(span - 8) < 0.2
+            let kept = kept + 1
+          else
+            let errors = errors + 1
+          end
+        end
+        let previous = edge
+      end
+      let j = j + 1
+    end
+    if kept < 7
+      let errors = errors + 1
+    end
+    echo "refused_periods_8 = $&kept"
   end
   let pass = pass + 1
 end

@@ -39,3 +39,16 @@ done
 # extremes of the ring
 frequency ring_highest 8e-9 highest
 frequency ring_keepalive 50e-9 keepalive
+
+# start-up, first clock edge after pd falls at 0.55 ns
+first_edge() {
+  "$measure" edges "$folder/$1.data" --signal 'v(clk)' --level "$level" | awk 'NR == 1 { printf "%.4g\n", ($3 - 0.55e-9) * 1e9; found = 1 } END { exit !found }'
+}
+starts=()
+for band in 0 1 2 3; do
+  for point in 0 1 2 3 4 5 6; do
+    starts+=("$(first_edge "ring_band${band}_point${point}")")
+  done
+done
+starts+=("$(first_edge ring_keepalive)")
+"$measure" worst max --name startup_ns "${starts[@]}"

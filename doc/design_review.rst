@@ -97,52 +97,52 @@ First review
        mismatch samples of the pump bench that skip the oscillator's lock run.
      - The loop bench prints ``transient_cpu_s``: 1262 s typical, 999 s slow and 1219 s fast in
        the CI run of commit b71c983, whose whole ``.ci/run`` took 32 minutes on 8 cores.
-   * - Minor
+   * - M1
      - The spur arithmetic left out the factor of 2.
      - Minor
      - -35 dBc allows 3.2 mV of ripple at 550 MHz/V.
      - The spur measurement's test (1.5 mV at 550 MHz/V is -41.7 dBc).
-   * - Minor
+   * - M2
      - One cap_cmim is at most 8.4 pF.
      - Minor
      - C1 is four repeated instances.
      - ``spice/shoclk_lpf.sp``.
-   * - Minor
+   * - M3
      - rppd's temperature coefficient widens R1 x C1 to -20 % and +24 %.
      - Minor
      - Budgeted in the loop design.
      - The corners of every bench use the kit's resistor and capacitor corners.
-   * - Minor
+   * - M4
      - A 150 to 300 ps reset delay cannot hold over the gate-delay spread.
      - Minor
      - At least 100 ps at the fast corner; spur and static error budgeted at the slow value.
      - Rows reset_pulse_up and reset_pulse_dn on the detector bench at every corner.
-   * - Minor
+   * - M5
      - Lock can sit anywhere between the taps.
      - Minor
      - The pump rows are printed at all three taps.
      - The pump bench.
-   * - Minor
+   * - M6
      - The in-band slew of the largest step takes about 0.9 us.
      - Minor
      - The 4 us total still holds.
      - The model, not built yet.
-   * - Minor
+   * - M7
      - A start bit set for one pclk cycle can be missed by ref.
      - Minor
      - A toggle handshake.
      - The controller is not built yet.
-   * - Minor
+   * - M8
      - A wait on fb must time out.
      - Minor
      - Every wait on another domain times out in its own clock's cycles.
      - The controller is not built yet.
-   * - Minor
+   * - M9
      - During the open-loop search the ring reaches about 800 MHz.
      - Minor
      - clk_en holds the tile's clock low.
      - The clock buffer's gate is built. Its use belongs to the controller, not built yet.
-   * - Minor
+   * - M10
      - The detector ran while the pump was off, so the loop restarted from an arbitrary phase.
      - Minor
      - The detector and divider are held in rst and released on a reference edge.
