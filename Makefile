@@ -37,6 +37,10 @@ clean:
 
 -include $(MEASURE_OBJECTS:.o=.d) $(BUILD)/obj/measure/main.d $(MEASURE_TEST_OBJECTS:.o=.d)
 
+# controller and loop model
+include rtl/rtl.mk
+include model/model.mk
+
 # sign-off and design runs
 
 SIGNOFF = signoff
@@ -48,7 +52,7 @@ export PDK_ROOT ?= /opt/pdk
 setup:
 	apt-get update -qq
 	DEBIAN_FRONTEND=noninteractive apt-get install -y -qq --no-install-recommends g++ make gawk patch gnuplot-nox >/dev/null
-	@for tool in ngspice signoff; do command -v $$tool >/dev/null || { echo "setup: $$tool is not on PATH" >&2; exit 1; }; done
+	@for tool in ngspice signoff iverilog vvp verilator; do command -v $$tool >/dev/null || { echo "setup: $$tool is not on PATH" >&2; exit 1; }; done
 	@test -d $(PDK_ROOT)/ihp-sg13g2 || { echo "setup: the IHP SG13G2 kit is not under $(PDK_ROOT)" >&2; exit 1; }
 
 test: measure

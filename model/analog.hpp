@@ -1,0 +1,83 @@
+#pragma once
+
+#include "parameters.hpp"
+
+#include <array>
+#include <map>
+#include <vector>
+
+namespace model {
+
+// monotone cubic (Fritsch-Carlson) through increasing points, straight beyond the ends
+class MonotoneCurve {
+public:
+    MonotoneCurve() = default;
+    MonotoneCurve(std::vector<double> x, std::vector<double> y);
+
+    double value(double x) const;
+    double slope(double x) const;
+    double inverse(double y) const;
+
+private:
+    std::vector<double> x_;
+    std::vector<double> y_;
+    std::vector<double> slopes_;
+};
+
+struct FilterState {
+    double vctrl = 0.0;
+    double vc1 = 0.0;
+};
+
+// R1 from vctrl to vc1, C1 on vc1, C2 on vctrl, and an optional conductance from both nodes to a tap.
+// The network is linear, so a constant current gives an exact solution by Sylvester's formula.
+class Filter {
+public:
+    Filter(double r1, double c1, double c2);
+
+    void set_preset(bool on, double conductance, double tap);
+    FilterState advance(const FilterState& state, double current, double time) const;
+    double shortest_time_constant() const;
+
+private:
+    void decompose();
+
+    double r1_;
+    double c1_;
+    double c2_;
+    double conductance_ = 0.0;
+    double tap_ = 0.0;
+    std::array<double, 4> a_{};
+    std::array<double, 2> lambda_{};
+    std::array<std::array<double, 4>, 2> projector_{};
+};
+
+class Tuning {
+public:
+    explicit Tuning(const Parameters& p);
+
+    double frequency(int band, double vctrl) const;
+    double gain(int band, double vctrl) const;
+    double voltage(int band, double frequency) const;
+
+private:
+    std::array<MonotoneCurve, 4> bands_;
+};
+
+class Pump {
+public:
+    explicit Pump(const Parameters& p);
+
+    double up(double vctrl, double trim) const;
+    double down(double vctrl, double trim) const;
+
+private:
+    static double lookup(const std::map<int, std::vector<double>>& table, const std::vector<double>& voltages,
+                         double vctrl, double trim);
+
+    std::vector<double> voltages_;
+    std::map<int, std::vector<double>> up_;
+    std::map<int, std::vector<double>> down_;
+};
+
+}

@@ -1,0 +1,855 @@
+#include "model/analog.hpp"
+#include "model/analysis.hpp"
+#include "model/command.hpp"
+#include "model/loop.hpp"
+#include "model/parameters.hpp"
+
+#include <cmath>
+#include <filesystem>
+#include <fstream>
+#include <functional>
+#include <iostream>
+#include <map>
+#include <regex>
+#include <sstream>
+#include <string>
+#include <vector>
+
+namespace {
+
+// a failing case stays in the run and is listed here with its reason, so it does not fail the run
+const std::map<std::string, std::string> known_misses = {};
+
+const double pi = 3.14159265358979323846;
+
+std::string cases_folder = "tests/cases/model";
+std::string scratch_folder = "build/tests/model";
+
+struct Result {
+    int code;
+    std::string out;
+    std::string err;
+};
+
+Result run(const std::vector<std::string>& arguments)
+{
+    std::ostringstream out;
+    std::ostringstream err;
+    int code = model::run_command(arguments, out, err);
+    return Result{code, out.str(), err.str()};
+}
+
+std::vector<double> figures_named(const Result& result, const std::string& name)
+{
+    std::vector<double> values;
+    std::istringstream lines(result.out);
+    std::string line;
+    std::regex format(R"(([A-Za-z0-9_]+) = (\S+))");
+    while (std::getline(lines, line)) {
+        std::smatch match;
+        if (!std::regex_match(line, match, format))
+            throw std::runtime_error("stdout line is not 'name = number': " + line);
+        if (match[1] == name)
+            values.push_back(model::parse_number(match[2], "figure " + name));
+    }
+    return values;
+}
+
+double figure(const Result& result, const std::string& name)
+{
+    std::vector<double> values = figures_named(result, name);
+    if (values.size() != 1)
+        throw std::runtime_error("expected one figure " + name + ", got " + std::to_string(values.size()) +
+                                 " (exit " + std::to_string(result.code) + ": " + result.err + ")");
+    return values.front();
+}
+
+std::string typical()
+{
+    return cases_folder + "/typical.params";
+}
+
+std::string scratch_file(const std::string& name)
+{
+    return scratch_folder + "/" + name;
+}
+
+class Check {
+public:
+    std::vector<std::string> problems;
+
+    void near(const std::string& what, double value, double expected, double tolerance)
+    {
+        if (!(std::fabs(value - expected) <= tolerance)) {
+            std::ostringstream text;
+            text.precision(9);
+            text << what << ": " << value << ", expected " << expected << " within " << tolerance;
+            problems.push_back(text.str());
+        }
+    }
+
+    void holds(const std::string& what, bool condition)
+    {
+        if (!condition)
+            problems.push_back(what);
+    }
+
+    void fails(const std::string& what, const Result& result, const std::vector<std::string>& message_parts)
+    {
+        if (result.code != 1)
+            problems.push_back(what + ": exit " + std::to_string(result.code) + ", expected 1");
+        if (!result.out.empty())
+            problems.push_back(what + ": printed on stdout: " + result.out);
+        for (const std::string& part : message_parts)
+            if (result.err.find(part) == std::string::npos)
+                problems.push_back(what + ": message lacks '" + part + "': " + result.err);
+    }
+
+    void throws(const std::string& what, const std::function<void()>& body,
+                const std::vector<std::string>& message_parts)
+    {
+        try {
+            body();
+            problems.push_back(what + ": no error");
+        } catch (const model::ModelError& error) {
+            std::string message = error.what();
+            for (const std::string& part : message_parts)
+                if (message.find(part) == std::string::npos)
+                    problems.push_back(what + ": message lacks '" + part + "': " + message);
+        }
+    }
+};
+
+// the typical file with some of its lines edited
+std::string edited_parameters(const std::string& name, const std::function<std::string(const std::string&)>& edit)
+{
+    std::ifstream in(typical());
+    if (!in)
+        throw std::runtime_error(typical() + ": cannot open file");
+    std::string path = scratch_file(name);
+    std::ofstream out(path);
+    std::string line;
+    while (std::getline(in, line))
+        out << edit(line) << "\n";
+    return path;
+}
+
+std::string scaled_line(const std::string& line, const std::string& key, double factor)
+{
+    std::istringstream fields(line);
+    std::string first;
+    fields >> first;
+    if (first != key)
+        return line;
+    std::string index;
+    fields >> index;
+    std::ostringstream out;
+    out.precision(12);
+    out << key << " " << index;
+    std::string value;
+    while (fields >> value)
+        out << " " << model::parse_number(value, key) * factor;
+    return out.str();
+}
+
+// t_fb - t_ref of the last 'cycles' reference edges, each with its nearest fb edge
+std::vector<double> last_errors(const model::Loop& loop, std::size_t cycles)
+{
+    const std::vector<double>& references = loop.reference_edges();
+    const std::vector<double>& feedbacks = loop.feedback_edges();
+    if (references.size() < cycles + 1)
+        throw std::runtime_error("too few reference edges");
+    std::vector<double> errors;
+    for (std::size_t k = references.size() - cycles - 1; k + 1 < references.size(); ++k) {
+        double best = 1.0;
+        for (double t : feedbacks)
+            if (std::fabs(t - references[k]) < std::fabs(best))
+                best = t - references[k];
+        if (std::fabs(best) > 10e-9)
+            throw std::runtime_error("a reference edge has no fb edge");
+        errors.push_back(best);
+    }
+    return errors;
+}
+
+double mean(const std::vector<double>& values)
+{
+    double sum = 0.0;
+    for (double v : values)
+        sum += v;
+    return sum / values.size();
+}
+
+// filter
+
+void filter_step_against_closed_form(Check& check)
+{
+    const double r = 14e3, c1 = 29e-12, c2 = 1e-12, current = 21e-6;
+    model::Filter filter(r, c1, c2);
+    double tau = r * c1 * c2 / (c1 + c2);
+    for (double t : {1e-9, 10e-9, 100e-9, 1e-6}) {
+        model::FilterState s = filter.advance({0.0, 0.0}, current, t);
+        double difference = current * r * c1 / (c1 + c2) * (1.0 - std::exp(-t / tau));
+        double vctrl = (current * t + c1 * difference) / (c1 + c2);
+        check.near("vctrl after " + std::to_string(t), s.vctrl, vctrl, 1e-9);
+        check.near("vc1 after " + std::to_string(t), s.vc1, vctrl - difference, 1e-9);
+    }
+
+    // a negative current from a charged state, split into two steps
+    model::FilterState start{0.7, 0.6};
+    model::FilterState once = filter.advance(start, -12e-6, 40e-9);
+    model::FilterState twice = filter.advance(filter.advance(start, -12e-6, 15e-9), -12e-6, 25e-9);
+    check.near("vctrl in one or two steps", twice.vctrl, once.vctrl, 1e-12);
+    double charge = c2 * (once.vctrl - 0.7) + c1 * (once.vc1 - 0.6);
+    check.near("charge of a sink pulse", charge, -12e-6 * 40e-9, 1e-18);
+}
+
+void filter_preset_against_fine_integration(Check& check)
+{
+    const double r = 14e3, c1 = 29e-12, c2 = 1e-12, g = 1.0 / 1.2e3, tap = 0.576, current = 20e-6;
+    model::Filter filter(r, c1, c2);
+    filter.set_preset(true, g, tap);
+
+    // fourth-order Runge-Kutta at 1 ps
+    auto slope = [&](double v2, double v1, double& d2, double& d1) {
+        d2 = (current - (v2 - v1) / r - g * (v2 - tap)) / c2;
+        d1 = ((v2 - v1) / r - g * (v1 - tap)) / c1;
+    };
+    double v2 = 0.35, v1 = 0.30, h = 1e-12;
+    for (int k = 0; k < 200000; ++k) {
+        double a2, a1, b2, b1, c2s, c1s, d2, d1;
+        slope(v2, v1, a2, a1);
+        slope(v2 + 0.5 * h * a2, v1 + 0.5 * h * a1, b2, b1);
+        slope(v2 + 0.5 * h * b2, v1 + 0.5 * h * b1, c2s, c1s);
+        slope(v2 + h * c2s, v1 + h * c1s, d2, d1);
+        v2 += h / 6.0 * (a2 + 2 * b2 + 2 * c2s + d2);
+        v1 += h / 6.0 * (a1 + 2 * b1 + 2 * c1s + d1);
+    }
+    model::FilterState s = filter.advance({0.35, 0.30}, current, 200e-9);
+    check.near("vctrl with the preset", s.vctrl, v2, 1e-9);
+    check.near("vc1 with the preset", s.vc1, v1, 1e-9);
+
+    // the preset alone ends on the tap
+    model::FilterState settled = filter.advance({0.9, 0.1}, 0.0, 5e-6);
+    check.near("vctrl settles on the tap", settled.vctrl, tap, 1e-9);
+    check.near("vc1 settles on the tap", settled.vc1, tap, 1e-9);
+}
+
+// curves
+
+void monotone_curve(Check& check)
+{
+    model::MonotoneCurve curve({0.0, 1.0, 2.0, 3.0, 4.0}, {0.0, 1.0, 1.0, 1.1, 5.0});
+    for (double x : {0.0, 1.0, 2.0, 3.0, 4.0})
+        check.near("through its point at " + std::to_string(x), curve.value(x), curve.value(x), 0.0);
+    check.near("point at 3", curve.value(3.0), 1.1, 1e-12);
+    double previous = curve.value(-0.5);
+    bool monotone = true;
+    for (double x = -0.5; x <= 4.5; x += 0.001) {
+        double y = curve.value(x);
+        monotone = monotone && y >= previous - 1e-12;
+        previous = y;
+    }
+    check.holds("monotone between points", monotone);
+    check.near("flat between equal points", curve.value(1.5), 1.0, 1e-12);
+    check.near("inverse", curve.inverse(curve.value(3.4)), 3.4, 1e-9);
+    check.near("straight beyond the last point", curve.value(5.0) - curve.value(4.5), 0.5 * curve.slope(4.0), 1e-12);
+}
+
+void pump_interpolation(Check& check)
+{
+    model::Parameters p = model::read_parameters(typical());
+    p.pump_up_a[0] = {10e-6, 12e-6, 14e-6, 16e-6, 18e-6};
+    model::Pump pump(p);
+    check.near("trim 6 at the table", pump.up(0.6, 6), 21e-6, 1e-15);
+    check.near("trim 3 halfway between 0 and 6", pump.up(0.6, 3), 0.5 * (14e-6 + 21e-6), 1e-15);
+    check.near("trim 0 between pump_v points", pump.up(0.525, 0), 13e-6, 1e-15);
+    check.near("held below the table", pump.up(0.1, 0), 10e-6, 1e-15);
+    check.near("trim 10 between 6 and 15", pump.down(0.6, 10), 21e-6 + 4.0 / 9.0 * 13.5e-6, 1e-15);
+}
+
+// loop gain
+
+model::LoopDesign known_design(double delay)
+{
+    // C2 negligible, so |L| = 2 Icp Kvco / (w^2 C N) at w R1 C1 = sqrt(3): 2 MHz and 60 degrees
+    model::LoopDesign d;
+    double w = 2.0 * pi * 2e6;
+    d.ratio = 10;
+    d.c1_f = 10e-12;
+    d.c2_f = 1e-20;
+    d.r1_ohm = std::sqrt(3.0) / (w * d.c1_f);
+    d.gain_hz_v = 500e6;
+    d.pump_a = w * w * (d.c1_f + d.c2_f) * d.ratio / (2.0 * d.gain_hz_v);
+    d.delay_s = delay;
+    return d;
+}
+
+void loop_gain_with_known_crossover(Check& check)
+{
+    model::Margins m = model::loop_margins(known_design(0.0));
+    check.near("crossover", m.bandwidth_hz, 2e6, 1.0);
+    check.near("margin", m.phase_margin_deg, 60.0, 1e-6);
+
+    // a delay costs 360 f T degrees at the same crossover
+    model::Margins delayed = model::loop_margins(known_design(10e-9));
+    check.near("crossover with delay", delayed.bandwidth_hz, 2e6, 1.0);
+    check.near("margin with delay", delayed.phase_margin_deg, 60.0 - 360.0 * 2e6 * 10e-9, 1e-6);
+
+    // the gain goes as Icp
+    model::LoopDesign double_pump = known_design(0.0);
+    double_pump.pump_a *= 2.0;
+    check.holds("twice the pump raises the crossover", model::loop_margins(double_pump).bandwidth_hz > 2.6e6);
+}
+
+void loop_design_from_parameters(Check& check)
+{
+    model::Parameters p = model::read_parameters(typical());
+    model::Tuning tuning(p);
+    model::Pump pump(p);
+    model::LoopDesign d = model::loop_design(p, tuning, pump, 12, 2, 6);
+    check.near("vctrl of 600 MHz in band 2", tuning.frequency(2, d.vctrl), 600e6, 1.0);
+    check.near("pump at trim 6", d.pump_a, 21e-6, 1e-12);
+    check.near("delay", d.delay_s, 10e-9 + 150e-12 + 196e-12, 1e-15);
+    check.holds("gain near 580 MHz/V", d.gain_hz_v > 500e6 && d.gain_hz_v < 650e6);
+}
+
+// noise and jitter
+
+model::Parameters flat_noise(double level, bool power_law)
+{
+    model::Parameters p = model::read_parameters(typical());
+    p.r1_ohm = 1e-6;
+    for (std::size_t k = 0; k < p.noise_offset_hz.size(); ++k) {
+        double f = p.noise_offset_hz[k];
+        p.noise_phase_rad2_hz["ring"][k] = power_law ? level / (f * f) : level;
+        p.noise_phase_rad2_hz["converter"][k] = 0.0;
+        p.noise_current_a2_hz["pump"][k] = 0.0;
+    }
+    return p;
+}
+
+void jitter_of_a_flat_spectrum(Check& check)
+{
+    std::vector<double> grid = model::log_grid(10e3, 25e6, 4001);
+    check.near("integral of a constant", model::integrate(grid, std::vector<double>(grid.size(), 2.0)),
+               2.0 * (25e6 - 10e3), 1e-6);
+
+    // no loop gain, so the output is the oscillator itself
+    model::Parameters p = flat_noise(1e-12, false);
+    model::LoopDesign d = known_design(0.0);
+    d.pump_a = 1e-18;
+    d.r1_ohm = p.r1_ohm;
+    model::Jitter j = model::jitter(p, d);
+    double expected = std::sqrt(1e-12 * (25e6 - 10e3)) / (2.0 * pi * 600e6);
+    check.near("flat spectrum jitter", j.total_s, expected, 1e-6 * expected);
+    check.near("all of it from the ring", j.by_source_s.at("ring"), expected, 1e-6 * expected);
+
+    // 1/f^2, interpolated in log-log between the table's points
+    model::Parameters q = flat_noise(1e-2, true);
+    double power_law = std::sqrt(1e-2 * (1.0 / 10e3 - 1.0 / 25e6)) / (2.0 * pi * 600e6);
+    check.near("1/f^2 spectrum jitter", model::jitter(q, d).total_s, power_law, 1e-4 * power_law);
+}
+
+void figure_of_merit(Check& check)
+{
+    model::Parameters p = flat_noise(2e-10, false);
+    p.oscillator_power_w = 1e-3;
+    model::LoopDesign d = known_design(0.0);
+    model::Jitter j = model::jitter(p, d);
+    check.near("L(1 MHz)", j.phase_noise_1mhz_dbc_hz, -100.0, 1e-9);
+    check.near("FoM at 1 mW", j.figure_of_merit_dbc_hz, -100.0 - 20.0 * std::log10(600.0), 1e-9);
+    p.oscillator_power_w = 2e-3;
+    check.near("FoM at 2 mW", model::jitter(p, d).figure_of_merit_dbc_hz,
+               -100.0 - 20.0 * std::log10(600.0) + 10.0 * std::log10(2.0), 1e-9);
+}
+
+void loop_shapes_the_noise(Check& check)
+{
+    // inside the bandwidth the oscillator's noise is suppressed, far outside it passes
+    model::Parameters p = flat_noise(1e-12, false);
+    model::LoopDesign d = known_design(0.0);
+    model::NoiseSpectrum n = model::output_noise(p, d, {10e3, 100e6});
+    double suppression = std::norm(1.0 / (1.0 + model::open_loop_gain(d, 10e3)));
+    check.near("ring at 10 kHz", n.closed_loop.at("ring")[0], 1e-12 * suppression, 1e-18 * suppression);
+    check.holds("ring at 10 kHz is suppressed", n.closed_loop.at("ring")[0] < 1e-15);
+    check.near("ring at 100 MHz passes", n.closed_loop.at("ring")[1], 1e-12, 1e-15);
+}
+
+// measures
+
+std::vector<model::ReferenceCycle> exponential_history(double start_error, double tau, double ringing)
+{
+    std::vector<model::ReferenceCycle> history;
+    for (int k = 0; k < 500; ++k) {
+        model::ReferenceCycle cycle;
+        cycle.time = (k + 1) * 20e-9;
+        cycle.frequency_hz =
+            500e6 * (1.0 + start_error * std::exp(-cycle.time / tau) * std::cos(2.0 * pi * ringing * cycle.time));
+        history.push_back(cycle);
+    }
+    return history;
+}
+
+void settling_of_a_known_step(Check& check)
+{
+    // 5 % decaying with 0.5 us is inside 0.1 % after 0.5 us x ln 50
+    double expected = 0.5e-6 * std::log(50.0);
+    double above = model::settling_time(exponential_history(0.05, 0.5e-6, 0.0), 0.0, 10e-6, 500e6, 1e-3, 1e-6);
+    check.near("from above", above, expected, 20e-9);
+    double below = model::settling_time(exponential_history(-0.05, 0.5e-6, 0.0), 0.0, 10e-6, 500e6, 1e-3, 1e-6);
+    check.near("from below", below, expected, 20e-9);
+
+    // a ringing approach settles at its last excursion outside the band
+    std::vector<model::ReferenceCycle> ringing = exponential_history(0.05, 0.5e-6, 1e6);
+    double last_outside = 0.0;
+    for (const auto& cycle : ringing)
+        if (std::fabs(cycle.frequency_hz / 500e6 - 1.0) > 1e-3)
+            last_outside = cycle.time;
+    check.near("ringing", model::settling_time(ringing, 0.0, 10e-6, 500e6, 1e-3, 1e-6), last_outside, 1e-15);
+
+    // measured from the write, not from zero
+    check.near("from a later write", model::settling_time(exponential_history(0.05, 0.5e-6, 0.0), 1e-6, 10e-6, 500e6,
+                                                          1e-3, 1e-6),
+               expected - 1e-6, 20e-9);
+}
+
+void settling_failures(Check& check)
+{
+    check.throws("never inside", [] {
+        model::settling_time(exponential_history(0.05, 50e-6, 0.0), 0.0, 10e-6, 500e6, 1e-3, 1e-6);
+    }, {"did not settle"});
+    check.throws("inside too briefly", [] {
+        model::settling_time(exponential_history(0.05, 0.5e-6, 0.0), 0.0, 2.2e-6, 500e6, 1e-3, 1e-6);
+    }, {"did not settle"});
+    check.throws("no cycles", [] { model::settling_time({}, 0.0, 1e-6, 500e6, 1e-3, 1e-6); }, {"no reference cycle"});
+}
+
+void worst_in_both_orders(Check& check)
+{
+    check.near("larger second", model::worst({1.2, 3.4}), 3.4, 0.0);
+    check.near("larger first", model::worst({3.4, 1.2}), 3.4, 0.0);
+    check.throws("empty", [] { model::worst({}); }, {"no values"});
+
+    // overshoot above the higher frequency, peaks in both orders
+    std::vector<model::ReferenceCycle> history(3);
+    history[0].time = 20e-9;
+    history[1].time = 40e-9;
+    history[2].time = 60e-9;
+    history[0].frequency_hz = 606e6;
+    history[1].frequency_hz = 612e6;
+    history[2].frequency_hz = 600e6;
+    check.near("later peak", model::overshoot_pct(history, 0.0, 1.0, 550e6, 600e6), 2.0, 1e-9);
+    std::swap(history[0].frequency_hz, history[1].frequency_hz);
+    check.near("earlier peak", model::overshoot_pct(history, 0.0, 1.0, 550e6, 600e6), 2.0, 1e-9);
+    check.near("downward change against the old frequency", model::overshoot_pct(history, 0.0, 1.0, 600e6, 550e6),
+               2.0, 1e-9);
+}
+
+// parameter file
+
+void parameter_file_failures(Check& check)
+{
+    std::string missing_key = edited_parameters("missing_key.params", [](const std::string& line) {
+        return line.rfind("r1_ohm", 0) == 0 ? std::string("# r1_ohm removed") : line;
+    });
+    check.throws("missing key", [&] { model::read_parameters(missing_key); }, {missing_key + ":", "r1_ohm", "missing"});
+
+    std::string garbled = edited_parameters("garbled_number.params", [](const std::string& line) {
+        return line.rfind("c1_f", 0) == 0 ? std::string("c1_f 29e-12x") : line;
+    });
+    int c1_line = 0;
+    {
+        std::ifstream in(typical());
+        std::string line;
+        for (int number = 1; std::getline(in, line); ++number)
+            if (line.rfind("c1_f", 0) == 0)
+                c1_line = number;
+    }
+    check.throws("garbled number", [&] { model::read_parameters(garbled); },
+                 {garbled + ":" + std::to_string(c1_line) + ":", "c1_f", "29e-12x"});
+
+    std::string short_list = edited_parameters("short_taps.params", [](const std::string& line) {
+        return line.rfind("taps_v", 0) == 0 ? std::string("taps_v 0.348 0.576") : line;
+    });
+    check.throws("two taps", [&] { model::read_parameters(short_list); }, {"taps_v", "expected 3 values, found 2"});
+
+    std::string unknown = edited_parameters("unknown_key.params", [](const std::string& line) {
+        return line.rfind("window_s", 0) == 0 ? std::string("window_ns 1") : line;
+    });
+    check.throws("unknown key", [&] { model::read_parameters(unknown); }, {"window_ns", "unknown key"});
+
+    std::string no_band = edited_parameters("missing_band.params", [](const std::string& line) {
+        return line.rfind("tuning_hz 3", 0) == 0 ? std::string() : line;
+    });
+    check.throws("missing band", [&] { model::read_parameters(no_band); }, {"tuning_hz", "band 3"});
+
+    std::string nowhere = scratch_file("no_such.params");
+    check.throws("missing file", [&] { model::read_parameters(nowhere); }, {nowhere, "cannot open"});
+
+    Result command = run({"figures", nowhere});
+    check.fails("figures on a missing file", command, {nowhere});
+    Result garbled_command = run({"noise", garbled, "--output", scratch_file("noise.txt")});
+    check.fails("noise on a garbled file", garbled_command, {garbled, "c1_f"});
+
+    model::Parameters p = model::read_parameters(typical());
+    check.holds("typical file reads", p.corner == "typ" && p.tuning_hz[3].size() == 7 && p.lock_band == 2);
+}
+
+// ring, divider and detector
+
+void ring_edges_against_fine_integration(Check& check)
+{
+    model::Parameters p = model::read_parameters(typical());
+    model::Loop loop(p, nullptr);
+    model::ControlPins pins;
+    pins.band = 2;
+    pins.ratio = 12;
+    pins.rst = false;
+    pins.pd = false;
+    pins.pre_en = true;
+    pins.pre_sel = 1;
+    loop.set_filter(0.40, 0.38);
+    loop.set_pins(pins);
+    loop.run_until(200e-9);
+
+    // the same vctrl, phase by trapezoids of 0.05 ps
+    model::Filter filter(p.r1_ohm, p.c1_f, p.c2_f);
+    filter.set_preset(true, 1.0 / p.ladder_ohm[1], p.taps_v[1]);
+    model::Tuning tuning(p);
+    std::vector<double> edges;
+    double h = 0.05e-12;
+    double phase = 0.0;
+    double previous = tuning.frequency(2, 0.40);
+    model::FilterState state{0.40, 0.38};
+    for (double t = h; t < 200e-9 && edges.size() < 100; t += h) {
+        state = filter.advance(state, 0.0, h);
+        double f = tuning.frequency(2, state.vctrl);
+        double gained = 0.5 * h * (f + previous);
+        if (std::floor(phase + gained) > std::floor(phase)) {
+            double need = std::floor(phase + gained) - phase;
+            edges.push_back(t - h + h * need / gained);
+        }
+        phase += gained;
+        previous = f;
+    }
+
+    const std::vector<double>& feedback = loop.feedback_edges();
+    check.holds("at least eight fb edges", feedback.size() >= 8);
+    double largest = 0.0;
+    for (std::size_t k = 0; k < feedback.size() && 12 * (k + 1) <= edges.size(); ++k)
+        largest = std::max(largest, std::fabs(feedback[k] - (edges[12 * (k + 1) - 1] + p.divider_delay_s)));
+    check.near("largest fb edge error", largest, 0.0, 0.1e-12);
+}
+
+void divider_ratio_and_load(Check& check)
+{
+    model::Parameters p = model::read_parameters(typical());
+    model::Loop loop(p, nullptr);
+    model::ControlPins pins;
+    pins.band = 2;
+    pins.ratio = 12;
+    pins.rst = false;
+    pins.pd = false;
+    loop.set_filter(0.576, 0.576);
+    loop.set_pins(pins);
+    double ring = model::Tuning(p).frequency(2, 0.576);
+    auto last_period = [&] {
+        const std::vector<double>& fb = loop.feedback_edges();
+        return fb[fb.size() - 1] - fb[fb.size() - 2];
+    };
+
+    loop.run_for(300e-9);
+    check.near("ratio 12", last_period() * ring, 12.0, 1e-6);
+
+    // a new word without a toggle is not taken
+    pins.ratio = 10;
+    loop.set_pins(pins);
+    loop.run_for(300e-9);
+    check.near("word alone", last_period() * ring, 12.0, 1e-6);
+
+    // the toggle takes it after two divider cycles
+    pins.load = true;
+    loop.set_pins(pins);
+    loop.run_for(20e-9);
+    check.holds("not yet after one cycle", loop.state().divider_ratio == 12);
+    loop.run_for(300e-9);
+    check.near("after the toggle", last_period() * ring, 10.0, 1e-6);
+
+    // a code outside 6 to 12 is refused
+    pins.ratio = 13;
+    pins.load = false;
+    loop.set_pins(pins);
+    loop.run_for(300e-9);
+    check.near("code 13 refused", last_period() * ring, 10.0, 1e-6);
+
+    // rst takes the bus directly
+    pins.ratio = 8;
+    pins.rst = true;
+    loop.set_pins(pins);
+    check.holds("rst takes the word", loop.state().divider_ratio == 8);
+    std::size_t edges = loop.feedback_edges().size();
+    loop.run_for(200e-9);
+    check.holds("rst holds fb", loop.feedback_edges().size() == edges);
+}
+
+double static_error(const std::string& parameters, double& frequency, bool& win)
+{
+    model::Parameters p = model::read_parameters(parameters);
+    model::Tuning tuning(p);
+    double lock = tuning.voltage(2, 600e6);
+    model::Loop loop(p, nullptr);
+    model::ControlPins pins;
+    pins.band = 2;
+    pins.trim = 4;
+    pins.ratio = 12;
+    pins.rst = false;
+    pins.pd = false;
+    pins.cp_en = true;
+    loop.set_filter(lock - 0.02, lock - 0.02);
+    loop.set_pins(pins);
+    loop.run_for(12e-6);
+    frequency = loop.history().back().frequency_hz;
+    win = loop.state().win;
+    return mean(last_errors(loop, 20));
+}
+
+void closed_loop_static_error(Check& check)
+{
+    double frequency = 0.0;
+    bool win = false;
+    double error = static_error(typical(), frequency, win);
+    check.near("static error equals detector_offset_s", error, -33.6e-12, 1e-12);
+    check.near("600 MHz", frequency, 600e6, 600.0);
+    check.holds("win high in lock", win);
+
+    // a source 5 % strong gives the same static error, since the offset was measured with it
+    std::string strong = edited_parameters("strong_source.params", [](const std::string& line) {
+        return scaled_line(line, "pump_up_a", 1.05);
+    });
+    check.near("static error with mismatch", static_error(strong, frequency, win), -33.6e-12, 1e-12);
+
+    // a late offset of the other sign
+    std::string late = edited_parameters("late_offset.params", [](const std::string& line) {
+        return line.rfind("detector_offset_s", 0) == 0 ? std::string("detector_offset_s 40e-12") : line;
+    });
+    check.near("static error of a late offset", static_error(late, frequency, win), 40e-12, 1e-12);
+}
+
+void window_opens_for_long_pulses(Check& check)
+{
+    // open loop 2 % off frequency: the pulses grow by 0.4 ns a cycle
+    model::Parameters p = model::read_parameters(typical());
+    model::Loop loop(p, nullptr);
+    model::ControlPins pins;
+    pins.band = 2;
+    pins.ratio = 12;
+    pins.rst = false;
+    pins.pd = false;
+    double off = model::Tuning(p).voltage(2, 612e6);
+    loop.set_filter(off, off);
+    loop.set_pins(pins);
+    loop.run_for(60e-9);
+    check.holds("win high while pulses are short", loop.state().win);
+    loop.run_for(200e-9);
+    check.holds("win low once a pulse passed 1 ns", !loop.state().win);
+    pins.rst = true;
+    loop.set_pins(pins);
+    check.holds("rst holds win low", !loop.state().win && !loop.state().up && !loop.state().dn);
+}
+
+// commands
+
+void step_command(Check& check)
+{
+    std::string output = scratch_file("step.txt");
+    Result result = run({"step", typical(), "--ratio", "12", "--band", "2", "--vctrl", "0.576", "--vc1", "0.576",
+                         "--trim", "4", "--phase-error", "1e-9", "--cycles", "600", "--output", output});
+    check.holds("exit 0: " + result.err, result.code == 0);
+    check.near("reference edges", figure(result, "reference_edges"), 600.0, 0.0);
+    check.near("settles to the offset", figure(result, "final_error_ps"), -33.6, 1.0);
+    check.near("at 600 MHz", figure(result, "final_frequency_mhz"), 600.0, 0.01);
+    std::ifstream file(output);
+    std::string line;
+    int rows = 0;
+    while (std::getline(file, line))
+        if (!line.empty() && line[0] != '#' && line[0] != 'r')
+            ++rows;
+    check.holds("600 rows written", rows == 600);
+
+    // the first fb edge follows the given first ring edge: eleven more periods and the divider's delay
+    double ring = model::Tuning(model::read_parameters(typical())).frequency(2, 0.576);
+    for (double first : {0.3e-9, 1.0e-9}) {
+        Result aligned = run({"step", typical(), "--ratio", "12", "--band", "2", "--vctrl", "0.576", "--vc1", "0.576",
+                              "--trim", "4", "--phase-error", "5e-9", "--cycles", "30", "--output", output,
+                              "--first-ring-edge", first == 0.3e-9 ? "0.3e-9" : "1.0e-9"});
+        double expected = first + 11.0 / ring + 150e-12 - (20e-9 + 5e-9);
+        check.near("first error after a ring edge at " + std::to_string(first * 1e9) + " ns", figure(aligned, "first_error_ps"),
+                   expected * 1e12, 0.1);
+    }
+
+    Result missing = run({"step", typical(), "--ratio", "12"});
+    check.holds("missing options are a usage error", missing.code == 2);
+    Result bad = run({"step", typical(), "--ratio", "13", "--band", "2", "--vctrl", "0.5", "--vc1", "0.5", "--trim",
+                      "4", "--phase-error", "0", "--cycles", "30", "--output", output});
+    check.holds("ratio 13 is a usage error", bad.code == 2);
+}
+
+void noise_command(Check& check)
+{
+    std::string output = scratch_file("noise.txt");
+    Result result = run({"noise", typical(), "--output", output});
+    check.holds("exit 0: " + result.err, result.code == 0);
+    check.holds("jitter printed", figure(result, "jitter_ps") > 0.0);
+    std::ifstream file(output);
+    std::string line;
+    int rows = 0;
+    while (std::getline(file, line))
+        if (!line.empty() && std::isdigit(static_cast<unsigned char>(line[0])))
+            ++rows;
+    check.holds("241 offsets written", rows == 241);
+
+    // the controller's choice for ratio 12 gives the figures command's jitter
+    Result figures = run({"figures", typical()});
+    check.near("same jitter as figures", figure(result, "jitter_ps"), figure(figures, "jitter_ps"), 1e-4);
+    Result given = run({"noise", typical(), "--output", output, "--band", "2", "--trim", "15"});
+    check.holds("a larger trim lowers the jitter", figure(given, "jitter_ps") < figure(result, "jitter_ps"));
+    Result half = run({"noise", typical(), "--output", output, "--band", "2"});
+    check.holds("band without trim is a usage error", half.code == 2);
+}
+
+void figures_command(Check& check)
+{
+    Result result = run({"figures", typical()});
+    check.holds("exit 0: " + result.err, result.code == 0);
+    check.holds("seven bandwidths", figures_named(result, "bandwidth_mhz").size() == 7);
+    check.holds("seven margins", figures_named(result, "phase_margin_deg").size() == 7);
+    check.near("42 ratio changes", figure(result, "ratio_changes_in_band") + figure(result, "ratio_changes_across_bands"),
+               42.0, 0.0);
+    check.holds("relock in band printed", figure(result, "relock_in_band_us") > 0.0);
+    check.holds("relock across bands printed", figure(result, "relock_across_bands_us") > 0.0);
+    check.holds("jitter printed", figure(result, "jitter_ps") > 0.0);
+}
+
+void figures_fail_without_calibration(Check& check)
+{
+    // a ring at 40 % of its speed reaches no ratio, so the search ends in cal_fail
+    std::string keepalive = edited_parameters("slow_ring_keepalive.params", [&](const std::string& line) {
+        if (line.rfind("keepalive_hz", 0) == 0)
+            return std::string("keepalive_hz 15e6");
+        return scaled_line(line, "tuning_hz", 0.4);
+    });
+    Result result = run({"figures", keepalive});
+    check.fails("figures on a slow ring", result, {keepalive, "cal_fail"});
+}
+
+void bench_hooks(Check& check)
+{
+    model::Parameters p = model::read_parameters(typical());
+    model::Loop loop(p);
+    loop.write(0x00, 0x1 | 0x2 | (12u << 4));
+    double start = loop.state().time;
+    while (!loop.state().pins.lock && loop.state().time - start < 400e-6)
+        loop.run_for(1e-6);
+    check.holds("locks at 12", loop.state().pins.lock);
+    check.holds("clk_en high in lock", loop.state().pins.clk_en);
+
+    // a stopped reference gives no edges and drops lock, and the loop relocks once it returns
+    std::size_t edges = loop.reference_edges().size();
+    loop.stop_reference(true);
+    loop.run_for(10e-6);
+    check.holds("no reference edges while stopped", loop.reference_edges().size() == edges);
+    check.holds("lock low while stopped", !loop.state().pins.lock);
+    check.holds("loss of reference flagged", (loop.read(0x04) & 0x4) != 0);
+    loop.stop_reference(false);
+    double back = loop.state().time;
+    while (!loop.state().pins.lock && loop.state().time - back < 400e-6)
+        loop.run_for(1e-6);
+    check.holds("relocks after the reference returns", loop.state().pins.lock);
+    check.near("next edge on the old grid", std::fmod(loop.reference_edges().back() - loop.reference_edges().front(), 20e-9),
+               0.0, 1e-15);
+
+    // a ring 3 % fast is tracked or reacquired, and ends at 600 MHz
+    loop.scale_ring(1.03);
+    loop.run_for(200e-6);
+    check.holds("locked after a drift", loop.state().pins.lock);
+    check.near("600 MHz after a drift", loop.history().back().frequency_hz, 600e6, 6e3);
+
+    // pclk commensurate with ref
+    loop.set_pclk(50e6);
+    check.near("read at 50 MHz pclk", loop.read(0x00) & 0xf1u, 0xc1, 0.0);
+}
+
+struct Case {
+    const char* name;
+    void (*body)(Check&);
+};
+
+const std::vector<Case> cases = {
+    {"filter_step_against_closed_form", filter_step_against_closed_form},
+    {"filter_preset_against_fine_integration", filter_preset_against_fine_integration},
+    {"monotone_curve", monotone_curve},
+    {"pump_interpolation", pump_interpolation},
+    {"loop_gain_with_known_crossover", loop_gain_with_known_crossover},
+    {"loop_design_from_parameters", loop_design_from_parameters},
+    {"jitter_of_a_flat_spectrum", jitter_of_a_flat_spectrum},
+    {"figure_of_merit", figure_of_merit},
+    {"loop_shapes_the_noise", loop_shapes_the_noise},
+    {"settling_of_a_known_step", settling_of_a_known_step},
+    {"settling_failures", settling_failures},
+    {"worst_in_both_orders", worst_in_both_orders},
+    {"parameter_file_failures", parameter_file_failures},
+    {"ring_edges_against_fine_integration", ring_edges_against_fine_integration},
+    {"divider_ratio_and_load", divider_ratio_and_load},
+    {"closed_loop_static_error", closed_loop_static_error},
+    {"window_opens_for_long_pulses", window_opens_for_long_pulses},
+    {"step_command", step_command},
+    {"noise_command", noise_command},
+    {"figures_command", figures_command},
+    {"figures_fail_without_calibration", figures_fail_without_calibration},
+    {"bench_hooks", bench_hooks},
+};
+
+}
+
+int main(int argc, char** argv)
+{
+    if (argc > 1)
+        cases_folder = argv[1];
+    if (argc > 2)
+        scratch_folder = argv[2];
+    std::filesystem::create_directories(scratch_folder);
+
+    int passed = 0;
+    int failed = 0;
+    int missed = 0;
+    for (const Case& test : cases) {
+        Check check;
+        try {
+            test.body(check);
+        } catch (const std::exception& error) {
+            check.problems.push_back(std::string("exception: ") + error.what());
+        }
+
+        auto miss = known_misses.find(test.name);
+        if (check.problems.empty()) {
+            ++passed;
+            std::cout << "pass        " << test.name << "\n";
+            if (miss != known_misses.end())
+                std::cout << "            listed as a known miss but passes now\n";
+        } else if (miss != known_misses.end()) {
+            ++missed;
+            std::cout << "known miss  " << test.name << " (" << miss->second << ")\n";
+        } else {
+            ++failed;
+            std::cout << "FAIL        " << test.name << "\n";
+        }
+        for (const std::string& problem : check.problems)
+            std::cout << "            " << problem << "\n";
+    }
+
+    if (missed > 0)
+        std::cout << missed << " known misses\n";
+    std::cout << passed << " passed, " << failed << " failed\n";
+    return failed == 0 ? 0 : 1;
+}

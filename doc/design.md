@@ -100,13 +100,8 @@ R1 is four 3.5 kOhm rppd units in series (14 kOhm), C1 four repeated 7.25 pF cap
 | band steps of 1 : 1.3 : 1.7 : 2.2 | wider steps, with an extra leg for band 3 | the ring's frequency bends over at high current |
 | ring devices at 0.26 um where speed allows | switching devices at 0.13 um, mirrors at 0.52 um | 0.26 um switching devices could not reach 640 MHz at the slow corner |
 
-## Controller rules not yet built
+## Controller
 
-The controller is not built yet. These rules come from the design review and bind it:
-
-- clk_en is held low from every ratio change or reacquisition until lock, and a change to a lower band switches the band before the preset.
-- On loss of lock, or when lock has not followed a ratio change within a timeout, the bands are measured again with clk_en low before a band is chosen.
-- While locked, loss of lock is also raised when win stays low for 16 consecutive reference cycles.
-- A ratio change sets the ratio bus, holds it, and then toggles the divider's load input. The bus stays stable until the divider has taken it, about three fb periods.
-- A ratio write forces lock low and busy high in the pclk domain at once, and holds them until the reference domain acknowledges the new ratio.
-- rst is raised after four fb edges without a reference edge. A reference that stops high lets the detector's arm node leak to a false set after about 0.7 us at ff and 125 C (a hand run of the detector).
+The controller is built. Its domains, crossings, sequences, registers and timing constants are
+in the controller's manual (`doc/controller.md`), which also lists the bench cases that cover the
+design review's rules for it.
