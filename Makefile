@@ -47,7 +47,7 @@ SIGNOFF = signoff
 CONFIG = signoff/shoclk.toml
 export PDK_ROOT ?= /opt/pdk
 
-.PHONY: setup test lock-typical ring-typical plots crossings
+.PHONY: setup test lock-typical ring-typical blocks-typical phase-noise plots crossings
 
 setup:
 	apt-get update -qq
@@ -65,5 +65,12 @@ lock-typical: measure
 ring-typical: measure
 	$(SIGNOFF) sim $(CONFIG) ring --corner typ | tee $(BUILD)/ring-typical.log
 
-plots: ring-typical lock-typical
-	doc/plots/tuning.sh build/signoff/shoclk.sim.ring/spec/ring/typ/post.log doc/plots/tuning_curves.png
+blocks-typical: measure model
+	$(SIGNOFF) sim $(CONFIG) blocks --corner typ | tee $(BUILD)/blocks-typical.log
+
+phase-noise: measure model
+	$(SIGNOFF) sim $(CONFIG) blocks --corner fast | tee $(BUILD)/blocks-fast.log
+	doc/plots/phase_noise.sh build/signoff/shoclk.sim.blocks/spec/blocks/fast/shoclk.params doc/plots/phase_noise.png "fast corner (ff, 1.26 V, -40 C), schematic, model estimate"
+
+plots: blocks-typical lock-typical phase-noise
+	doc/plots/tuning.sh build/signoff/shoclk.sim.blocks/spec/blocks/typ/shoclk.params doc/plots/tuning_curves.png

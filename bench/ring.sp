@@ -1,4 +1,4 @@
-* shoclk ring: each band across the control window, clock buffer and tile load as its load
+* shoclk ring: each band at the window's taps, clock buffer and tile load as its load
 
 .include ../spice/shoclk_bias.sp
 .include ../spice/shoclk_vco.sp
@@ -37,14 +37,10 @@ cload clk 0 200f
 .control
 set wr_vecnames
 set wr_singlescale
-let fractions = vector(7)
-let fractions[0] = 0.25
-let fractions[1] = 0.29
-let fractions[2] = 0.38
-let fractions[3] = 0.48
-let fractions[4] = 0.58
-let fractions[5] = 0.667
-let fractions[6] = 0.75
+* the window's taps only; the blocks bench measures the whole tuning table
+let fractions = vector(2)
+let fractions[0] = 0.29
+let fractions[1] = 0.667
 let band = 0
 while band < 4
   let bit1 = floor(band/2)
@@ -53,7 +49,7 @@ while band < 4
   alterparam band0 = $&bit0
   set band_text = "$&band"
   let point = 0
-  while point < 7
+  while point < 2
     let value = fractions[point]
     alterparam fraction = $&value
     reset

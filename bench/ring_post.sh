@@ -11,29 +11,25 @@ frequency() {
 }
 
 value() {
-  awk -v name="$1" '$1 == name { print $3 }'
+  awk -v name="$1" '$1 == name { print $3; found = 1 } END { exit !found }'
 }
 
-# tuning curves, every band at every point
-curves=$(for band in 0 1 2 3; do
-  for point in 0 1 2 3 4 5 6; do
-    frequency "ring_band${band}_point${point}" 8e-9 "band${band}_point${point}"
-  done
+# every band at the low and high taps
+taps=$(for band in 0 1 2 3; do
+  frequency "ring_band${band}_point0" 8e-9 "band${band}_low"
+  frequency "ring_band${band}_point1" 8e-9 "band${band}_high"
 done)
-echo "$curves"
-
-# window taps
-for band in 0 1 2 3; do
-  echo "band${band}_low_mhz = $(value "band${band}_point1_mhz" <<<"$curves")"
-  echo "band${band}_high_mhz = $(value "band${band}_point5_mhz" <<<"$curves")"
-done
-echo "f_low_mhz = $(value band0_point1_mhz <<<"$curves")"
-echo "f_high_mhz = $(value band3_point5_mhz <<<"$curves")"
+echo "$taps"
+lowest=$(value band0_low_mhz <<<"$taps")
+highest=$(value band3_high_mhz <<<"$taps")
+echo "f_low_mhz = $lowest"
+echo "f_high_mhz = $highest"
 
 # overlap of adjacent bands
 for band in 0 1 2; do
-  "$measure" overlap --top "$(value "band${band}_point5_mhz" <<<"$curves")" \
-    --bottom "$(value "band$((band + 1))_point1_mhz" <<<"$curves")"
+  top=$(value "band${band}_high_mhz" <<<"$taps")
+  bottom=$(value "band$((band + 1))_low_mhz" <<<"$taps")
+  "$measure" overlap --top "$top" --bottom "$bottom"
 done
 
 # extremes of the ring
@@ -46,7 +42,7 @@ first_edge() {
 }
 starts=()
 for band in 0 1 2 3; do
-  for point in 0 1 2 3 4 5 6; do
+  for point in 0 1; do
     starts+=("$(first_edge "ring_band${band}_point${point}")")
   done
 done

@@ -30,19 +30,38 @@ usage error).
       falling edge in the window.
 
   frequency FILE --signal NAME --level V [--from T] [--to T] [--prefix P] [--hysteresis V]
+            [--target HZ [--within PCT]]
       Mean frequency over the whole cycles from the first to the last rising
       edge in the window (at least 4 edges), and the duty cycle as mean high
       time over mean period. Prints P_mhz and P_duty_pct (P is 'frequency'
-      unless given).
+      unless given). With --target, also P_error_pct, 100 (f - target) /
+      target; with --within as well, fails unless |P_error_pct| <= PCT.
 
-  phase-error FILE --ref NAME --fb NAME --level V [--cycles 20] [--lock-ps 100] [--hysteresis V]
+  pulses FILE --signal NAME --level V [--from T] [--to T] [--prefix P] [--hysteresis V]
+      Every whole high pulse in the window, from a rising edge to the next
+      falling edge. Prints P_count, P_points_min (the fewest time points of
+      the file from the rising to the falling crossing of any pulse, which
+      says whether the time step resolved it), P_width_min_ps and
+      P_width_max_ps (P is 'pulse' unless given). Fails when no whole pulse
+      lies in the window.
+
+  phase-error FILE --ref NAME --fb NAME --level V --release T [--cycles 20] [--lock-ps 100]
+              [--hysteresis V]
       t_fb - t_ref from each rising reference edge to the nearest rising
-      feedback edge. Reference edges at either end of the record without a
-      feedback edge within half a reference period are left out. Prints
+      feedback edge. Every edge of either clock must have a partner within
+      half a reference period; only an edge whose half period reaches past
+      the start or the end of the record, where its partner may lie, is left
+      without one. Any other edge without a partner (a feedback that stops
+      or slips a cycle, an extra feedback edge, a reference that stops)
+      fails. Prints first_error_ps (the error at the first partnered
+      reference edge, the phase step a loop run starts from),
       held_error_ps (largest magnitude over the last N reference edges),
       mean_error_ps (signed mean over the same edges, positive when the
-      feedback is late) and lock_time_us (the first reference edge from which
-      every error stays below --lock-ps; fails if the last one does not).
+      feedback is late), settle_drift_ps (magnitude of the change of the
+      mean over the last 10 reference edges from the mean over the 10
+      before) and lock_time_us (from the release T to the first reference
+      edge from which every error stays below --lock-ps; fails if the last
+      one does not).
 
   power FILE --current NAME --supply V [--from T] [--to T]
       Average power delivered by a supply source connected from its node to
@@ -53,7 +72,8 @@ usage error).
 
   spur FILE --signal NAME --fref HZ --kvco HZ_PER_V [--from T] [--to T]
       Peak amplitude A1 of the fref tone of a control voltage over the last
-      whole reference periods in the window, and the reference spur it makes
+      whole reference periods in the window, after the least-squares line
+      over those periods is taken off, and the reference spur it makes
       on an oscillator of gain Kvco by narrow-band FM,
       20 log10(Kvco x A1 / (2 fref)). Prints ripple_mv and spur_dbc.
 
@@ -191,6 +211,22 @@ Waveform file_argument(const Options& options)
     return read_waveform(options.positional.front());
 }
 
+// a failure in measuring a file names the file, as a failure in reading it does
+template <typename Body>
+Figures on_file(const std::string& path, Body body)
+{
+    try {
+        return body();
+    } catch (const UsageError&) {
+        throw;
+    } catch (const MeasureError& error) {
+        std::string message = error.what();
+        if (message.rfind(path, 0) == 0)
+            throw;
+        throw MeasureError(path + ": " + message);
+    }
+}
+
 std::pair<double, double> window_of(const Options& options, const Trace& trace)
 {
     double from = options.number_or("--from", trace.time.front());
@@ -219,43 +255,85 @@ Figures edges_command(const std::vector<std::string>& words)
     Trace trace = waveform.trace(signal);
     double level = options.number("--level");
     Direction direction = options.flag("--falling") ? Direction::falling : Direction::rising;
-    auto [from, to] = window_of(options, trace);
 
-    std::vector<double> edges =
-        edges_within(find_edges(trace, level, direction, hysteresis_of(options, level)), from, to);
-    if (edges.empty())
-        throw MeasureError(std::string("no ") + (options.flag("--falling") ? "falling" : "rising") +
-                           " edge of " + signal + " through " + format_number(level) + " V in the window");
+    return on_file(waveform.path, [&]() -> Figures {
+        auto [from, to] = window_of(options, trace);
+        std::vector<double> edges =
+            edges_within(find_edges(trace, level, direction, hysteresis_of(options, level)), from, to);
+        if (edges.empty())
+            throw MeasureError(std::string("no ") + (options.flag("--falling") ? "falling" : "rising") +
+                               " edge of " + signal + " through " + format_number(level) + " V in the window");
 
-    Figures figures;
-    for (double t : edges)
-        figures.emplace_back("edge", t);
-    return figures;
+        Figures figures;
+        for (double t : edges)
+            figures.emplace_back("edge", t);
+        return figures;
+    });
 }
 
 Figures frequency_command(const std::vector<std::string>& words)
+{
+    Options options(words, {"--signal", "--level", "--from", "--to", "--prefix", "--hysteresis", "--target", "--within"},
+                    {});
+    Waveform waveform = file_argument(options);
+    Trace trace = waveform.trace(options.text("--signal"));
+    double level = options.number("--level");
+    double hysteresis = hysteresis_of(options, level);
+    std::string prefix = figure_name(options.has("--prefix") ? options.text("--prefix") : "frequency");
+    if (options.has("--within") && !options.has("--target"))
+        throw UsageError("--within needs --target");
+    double target = options.number_or("--target", 1.0);
+    if (!(target > 0.0))
+        throw UsageError("--target must be positive");
+    double within = options.number_or("--within", 0.0);
+    if (options.has("--within") && !(within > 0.0))
+        throw UsageError("--within must be positive");
+
+    return on_file(waveform.path, [&]() -> Figures {
+        auto [from, to] = window_of(options, trace);
+        ClockFigures clock = clock_of(trace, level, hysteresis, from, to);
+        Figures figures{{prefix + "_mhz", clock.frequency_hz * 1e-6}, {prefix + "_duty_pct", clock.duty_pct}};
+        if (!options.has("--target"))
+            return figures;
+
+        double error = 100.0 * (clock.frequency_hz - target) / target;
+        if (options.has("--within") && !(std::fabs(error) <= within))
+            throw MeasureError(prefix + " runs at " + format_number(clock.frequency_hz * 1e-6) + " MHz, " +
+                               format_number(error) + " % from " + format_number(target * 1e-6) +
+                               " MHz, outside +-" + format_number(within) + " %");
+        figures.emplace_back(prefix + "_error_pct", error);
+        return figures;
+    });
+}
+
+Figures pulses_command(const std::vector<std::string>& words)
 {
     Options options(words, {"--signal", "--level", "--from", "--to", "--prefix", "--hysteresis"}, {});
     Waveform waveform = file_argument(options);
     Trace trace = waveform.trace(options.text("--signal"));
     double level = options.number("--level");
     double hysteresis = hysteresis_of(options, level);
-    std::string prefix = figure_name(options.has("--prefix") ? options.text("--prefix") : "frequency");
-    auto [from, to] = window_of(options, trace);
+    std::string prefix = figure_name(options.has("--prefix") ? options.text("--prefix") : "pulse");
 
-    ClockFigures clock = clock_of(trace, level, hysteresis, from, to);
-
-    return {{prefix + "_mhz", clock.frequency_hz * 1e-6}, {prefix + "_duty_pct", clock.duty_pct}};
+    return on_file(waveform.path, [&]() -> Figures {
+        auto [from, to] = window_of(options, trace);
+        PulseFigures pulses = pulse_figures(trace, level, hysteresis, from, to);
+        return {{prefix + "_count", static_cast<double>(pulses.count)},
+                {prefix + "_points_min", static_cast<double>(pulses.fewest_points)},
+                {prefix + "_width_min_ps", pulses.shortest * 1e12},
+                {prefix + "_width_max_ps", pulses.longest * 1e12}};
+    });
 }
 
 Figures phase_error_command(const std::vector<std::string>& words)
 {
-    Options options(words, {"--ref", "--fb", "--level", "--cycles", "--lock-ps", "--hysteresis"}, {});
+    Options options(words, {"--ref", "--fb", "--level", "--release", "--cycles", "--lock-ps", "--hysteresis"}, {});
     Waveform waveform = file_argument(options);
     Trace reference = waveform.trace(options.text("--ref"));
     Trace feedback = waveform.trace(options.text("--fb"));
     double level = options.number("--level");
     double hysteresis = hysteresis_of(options, level);
+    double release = options.number("--release");
     double cycles = options.number_or("--cycles", 20.0);
     if (cycles < 1.0 || cycles != std::floor(cycles) || cycles > 1e9)
         throw UsageError("--cycles must be a positive whole number");
@@ -263,14 +341,20 @@ Figures phase_error_command(const std::vector<std::string>& words)
     if (!(lock_limit > 0.0))
         throw UsageError("--lock-ps must be positive");
 
-    std::vector<PhaseSample> samples =
-        phase_samples(find_edges(reference, level, Direction::rising, hysteresis),
-                      find_edges(feedback, level, Direction::rising, hysteresis));
-    std::size_t count = static_cast<std::size_t>(cycles);
+    return on_file(waveform.path, [&]() -> Figures {
+        std::vector<PhaseSample> samples =
+            phase_samples(find_edges(reference, level, Direction::rising, hysteresis),
+                          find_edges(feedback, level, Direction::rising, hysteresis), waveform.time.front(),
+                          waveform.time.back());
+        std::size_t count = static_cast<std::size_t>(cycles);
 
-    return {{"held_error_ps", held_error(samples, count) * 1e12},
-            {"mean_error_ps", mean_error(samples, count) * 1e12},
-            {"lock_time_us", lock_time(samples, lock_limit) * 1e6}};
+        // the plan's settling test: the last 10 reference cycles against the 10 before
+        return {{"first_error_ps", samples.front().error * 1e12},
+                {"held_error_ps", held_error(samples, count) * 1e12},
+                {"mean_error_ps", mean_error(samples, count) * 1e12},
+                {"settle_drift_ps", settle_drift(samples, 10) * 1e12},
+                {"lock_time_us", lock_time(samples, lock_limit, release) * 1e6}};
+    });
 }
 
 Figures power_command(const std::vector<std::string>& words)
@@ -279,9 +363,11 @@ Figures power_command(const std::vector<std::string>& words)
     Waveform waveform = file_argument(options);
     Trace current = waveform.trace(options.text("--current"));
     double supply = options.number("--supply");
-    auto [from, to] = window_of(options, current);
 
-    return {{"power_mw", average_power(window(current, from, to), supply) * 1e3}};
+    return on_file(waveform.path, [&]() -> Figures {
+        auto [from, to] = window_of(options, current);
+        return {{"power_mw", average_power(window(current, from, to), supply) * 1e3}};
+    });
 }
 
 Figures spur_command(const std::vector<std::string>& words)
@@ -291,10 +377,12 @@ Figures spur_command(const std::vector<std::string>& words)
     Trace trace = waveform.trace(options.text("--signal"));
     double reference_frequency = options.number("--fref");
     double kvco = options.number("--kvco");
-    auto [from, to] = window_of(options, trace);
 
-    double amplitude = tone_amplitude(window(trace, from, to), reference_frequency);
-    return {{"ripple_mv", amplitude * 1e3}, {"spur_dbc", spur_dbc(kvco, amplitude, reference_frequency)}};
+    return on_file(waveform.path, [&]() -> Figures {
+        auto [from, to] = window_of(options, trace);
+        double amplitude = tone_amplitude(window(trace, from, to), reference_frequency);
+        return {{"ripple_mv", amplitude * 1e3}, {"spur_dbc", spur_dbc(kvco, amplitude, reference_frequency)}};
+    });
 }
 
 Figures slope_command(const std::vector<std::string>& words)
@@ -305,7 +393,8 @@ Figures slope_command(const std::vector<std::string>& words)
     double from = options.number("--from");
     double to = options.number("--to");
 
-    return {{"slope_v_per_us", slope(window(trace, from, to)) * 1e-6}};
+    return on_file(waveform.path,
+                   [&]() -> Figures { return {{"slope_v_per_us", slope(window(trace, from, to)) * 1e-6}}; });
 }
 
 Figures charge_command(const std::vector<std::string>& words)
@@ -323,10 +412,15 @@ Figures charge_command(const std::vector<std::string>& words)
     double from = options.number("--from");
     double to = options.number("--to");
 
-    std::vector<Trace> currents;
+    std::vector<Trace> traces;
     for (const std::string& current : names)
-        currents.push_back(window(waveform.trace(current), from, to));
-    return {{name, charge(currents) * 1e15}};
+        traces.push_back(waveform.trace(current));
+    return on_file(waveform.path, [&]() -> Figures {
+        std::vector<Trace> currents;
+        for (const Trace& trace : traces)
+            currents.push_back(window(trace, from, to));
+        return {{name, charge(currents) * 1e15}};
+    });
 }
 
 Figures crossing_command(const std::vector<std::string>& words)
@@ -387,8 +481,10 @@ Figures settle_command(const std::vector<std::string>& words)
     double from = options.number_or("--from", trace.time.front());
     std::string prefix = figure_name(options.has("--prefix") ? options.text("--prefix") : "settle");
 
-    Settling step = settling(trace, from, tolerance);
-    return {{prefix + "_ns", step.time * 1e9}, {prefix + "_final_v", step.final_value}};
+    return on_file(waveform.path, [&]() -> Figures {
+        Settling step = settling(trace, from, tolerance);
+        return {{prefix + "_ns", step.time * 1e9}, {prefix + "_final_v", step.final_value}};
+    });
 }
 
 Figures overlap_command(const std::vector<std::string>& words)
@@ -436,6 +532,8 @@ int run_command(const std::vector<std::string>& arguments, std::ostream& out, st
             figures = edges_command(arguments);
         else if (command == "frequency")
             figures = frequency_command(arguments);
+        else if (command == "pulses")
+            figures = pulses_command(arguments);
         else if (command == "phase-error")
             figures = phase_error_command(arguments);
         else if (command == "power")

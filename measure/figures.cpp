@@ -87,39 +87,68 @@ ClockFigures clock_figures(const std::vector<double>& rising, const std::vector<
     return ClockFigures{1.0 / period, 100.0 * (high / cycles) / period};
 }
 
-std::vector<PhaseSample> phase_samples(const std::vector<double>& reference, const std::vector<double>& feedback)
+std::vector<PhaseSample> phase_samples(const std::vector<double>& reference, const std::vector<double>& feedback,
+                                       double record_start, double record_end)
 {
     if (reference.size() < 2)
         throw MeasureError("found " + std::to_string(reference.size()) + " reference edges, need at least 2");
     if (feedback.empty())
         throw MeasureError("found no feedback edges");
     double period = (reference.back() - reference.front()) / (reference.size() - 1);
+    double reach = 0.5 * period;
+    auto inside = [&](double t) { return t - reach >= record_start && t + reach <= record_end; };
 
     // nearest feedback edge to each reference edge
     std::vector<PhaseSample> samples;
+    std::vector<bool> taken(feedback.size(), false);
     for (double t : reference) {
         auto after = std::lower_bound(feedback.begin(), feedback.end(), t);
-        double error = after == feedback.end() ? feedback.back() - t : *after - t;
-        if (after != feedback.begin() && std::fabs(*(after - 1) - t) < std::fabs(error))
-            error = *(after - 1) - t;
-        samples.push_back(PhaseSample{t, error});
+        auto nearest = after;
+        if (after == feedback.end() || (after != feedback.begin() && t - *(after - 1) < *after - t))
+            nearest = after - 1;
+        double error = *nearest - t;
+        if (std::fabs(error) <= reach) {
+            taken[nearest - feedback.begin()] = true;
+            samples.push_back(PhaseSample{t, error});
+        } else if (inside(t)) {
+            throw MeasureError("reference edge at " + format_number(t) +
+                               " s has no feedback edge within half a reference period (nearest at " +
+                               format_number(*nearest) + " s)");
+        }
     }
 
-    // an edge near either end of the record whose partner lies outside it has no partner,
-    // but one between partnered edges keeps its large error, since it is a slipped cycle
-    auto partnered = [period](const PhaseSample& sample) { return std::fabs(sample.error) <= 0.5 * period; };
-    auto first = std::find_if(samples.begin(), samples.end(), partnered);
-    auto last = std::find_if(samples.rbegin(), samples.rend(), partnered);
-    if (first == samples.end())
+    // a feedback edge that no reference edge took is an extra or a lone edge
+    for (std::size_t k = 0; k < feedback.size(); ++k)
+        if (!taken[k] && inside(feedback[k]))
+            throw MeasureError("feedback edge at " + format_number(feedback[k]) +
+                               " s is not the nearest to any reference edge within half a reference period");
+    if (samples.empty())
         throw MeasureError("no reference edge has a feedback edge within half a reference period");
-    return std::vector<PhaseSample>(first, last.base());
+    return samples;
 }
 
-double held_error(const std::vector<PhaseSample>& samples, std::size_t cycles)
+namespace {
+
+double mean_over(const std::vector<PhaseSample>& samples, std::size_t first, std::size_t count)
+{
+    double sum = 0.0;
+    for (std::size_t k = first; k < first + count; ++k)
+        sum += samples[k].error;
+    return sum / count;
+}
+
+void need_samples(const std::vector<PhaseSample>& samples, std::size_t cycles)
 {
     if (cycles == 0 || samples.size() < cycles)
         throw MeasureError(std::to_string(samples.size()) + " reference edges have a feedback partner, need " +
                            std::to_string(cycles));
+}
+
+}
+
+double held_error(const std::vector<PhaseSample>& samples, std::size_t cycles)
+{
+    need_samples(samples, cycles);
     double held = 0.0;
     for (std::size_t k = samples.size() - cycles; k < samples.size(); ++k)
         held = std::max(held, std::fabs(samples[k].error));
@@ -128,30 +157,64 @@ double held_error(const std::vector<PhaseSample>& samples, std::size_t cycles)
 
 double mean_error(const std::vector<PhaseSample>& samples, std::size_t cycles)
 {
-    if (cycles == 0 || samples.size() < cycles)
-        throw MeasureError(std::to_string(samples.size()) + " reference edges have a feedback partner, need " +
-                           std::to_string(cycles));
-    double sum = 0.0;
-    for (std::size_t k = samples.size() - cycles; k < samples.size(); ++k)
-        sum += samples[k].error;
-    return sum / cycles;
+    need_samples(samples, cycles);
+    return mean_over(samples, samples.size() - cycles, cycles);
 }
 
-double lock_time(const std::vector<PhaseSample>& samples, double lock_limit)
+double settle_drift(const std::vector<PhaseSample>& samples, std::size_t cycles)
+{
+    need_samples(samples, 2 * cycles);
+    std::size_t last = samples.size() - cycles;
+    return std::fabs(mean_over(samples, last, cycles) - mean_over(samples, last - cycles, cycles));
+}
+
+double lock_time(const std::vector<PhaseSample>& samples, double lock_limit, double release)
 {
     if (samples.empty())
         throw MeasureError("no reference edge has a feedback partner");
     auto above = [lock_limit](const PhaseSample& sample) { return std::fabs(sample.error) >= lock_limit; };
 
     auto last_above = std::find_if(samples.rbegin(), samples.rend(), above);
-    if (last_above == samples.rend())
-        return samples.front().reference_time;
     if (last_above == samples.rbegin())
         throw MeasureError("not locked: phase error at the last reference edge (" +
                            format_number(samples.back().reference_time) + " s) is " +
                            format_number(samples.back().error * 1e12) + " ps, limit " +
                            format_number(lock_limit * 1e12) + " ps");
-    return (last_above.base())->reference_time;
+    double locked = last_above == samples.rend() ? samples.front().reference_time : last_above.base()->reference_time;
+    if (locked < release)
+        throw MeasureError("lock at " + format_number(locked) + " s comes before the release at " +
+                           format_number(release) + " s");
+    return locked - release;
+}
+
+PulseFigures pulse_figures(const Trace& trace, double level, double hysteresis, double from, double to)
+{
+    std::vector<double> rising = edges_within(find_edges(trace, level, Direction::rising, hysteresis), from, to);
+    std::vector<double> falling = edges_within(find_edges(trace, level, Direction::falling, hysteresis), from, to);
+
+    // a pulse is a rising edge and the next falling edge, both in the window
+    PulseFigures figures{0, 0, 0.0, 0.0};
+    for (double rise : rising) {
+        auto fall = std::upper_bound(falling.begin(), falling.end(), rise);
+        if (fall == falling.end())
+            break;
+        auto first = std::lower_bound(trace.time.begin(), trace.time.end(), rise);
+        auto last = std::upper_bound(trace.time.begin(), trace.time.end(), *fall);
+        std::size_t points = static_cast<std::size_t>(last - first);
+        double width = *fall - rise;
+        if (figures.count == 0) {
+            figures = PulseFigures{1, points, width, width};
+        } else {
+            ++figures.count;
+            figures.fewest_points = std::min(figures.fewest_points, points);
+            figures.shortest = std::min(figures.shortest, width);
+            figures.longest = std::max(figures.longest, width);
+        }
+    }
+    if (figures.count == 0)
+        throw MeasureError("no whole pulse above " + format_number(level) + " V in the window " +
+                           format_number(from) + " to " + format_number(to) + " s");
+    return figures;
 }
 
 double average_power(const Trace& current, double supply)
@@ -178,13 +241,18 @@ double tone_amplitude(const Trace& trace, double frequency)
     Trace whole = window(trace, start, end);
     double duration = end - start;
 
+    // a settling control voltage ramps, and a ramp leaks slope / (pi f) into the tone, so the
+    // least-squares line comes off first
     double mean = integrate(whole.time, whole.value) / duration;
+    double ramp = slope(whole);
+    double centre = 0.5 * (start + end);
     std::vector<double> in_phase;
     std::vector<double> quadrature;
     for (std::size_t k = 0; k < whole.time.size(); ++k) {
         double angle = 2.0 * pi * frequency * (whole.time[k] - start);
-        in_phase.push_back((whole.value[k] - mean) * std::cos(angle));
-        quadrature.push_back((whole.value[k] - mean) * std::sin(angle));
+        double rest = whole.value[k] - mean - ramp * (whole.time[k] - centre);
+        in_phase.push_back(rest * std::cos(angle));
+        quadrature.push_back(rest * std::sin(angle));
     }
     double a = 2.0 / duration * integrate(whole.time, in_phase);
     double b = 2.0 / duration * integrate(whole.time, quadrature);

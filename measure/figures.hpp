@@ -28,13 +28,29 @@ struct PhaseSample {
     double error;
 };
 
-std::vector<PhaseSample> phase_samples(const std::vector<double>& reference, const std::vector<double>& feedback);
+// every edge of either clock needs a partner within half a reference period, unless that
+// half period reaches past the record's start or end, where its partner may lie
+std::vector<PhaseSample> phase_samples(const std::vector<double>& reference, const std::vector<double>& feedback,
+                                       double record_start, double record_end);
 
 double held_error(const std::vector<PhaseSample>& samples, std::size_t cycles);
 
 double mean_error(const std::vector<PhaseSample>& samples, std::size_t cycles);
 
-double lock_time(const std::vector<PhaseSample>& samples, double lock_limit);
+// change of the mean error from the cycles before the last ones to the last ones, in magnitude
+double settle_drift(const std::vector<PhaseSample>& samples, std::size_t cycles);
+
+double lock_time(const std::vector<PhaseSample>& samples, double lock_limit, double release);
+
+struct PulseFigures {
+    std::size_t count;
+    std::size_t fewest_points;
+    double shortest;
+    double longest;
+};
+
+// whole high pulses in the window, and the fewest time points any of them holds
+PulseFigures pulse_figures(const Trace& trace, double level, double hysteresis, double from, double to);
 
 double average_power(const Trace& current, double supply);
 

@@ -23,4 +23,7 @@ awk 'NR == FNR { fb[++count] = $1; next }
        if (best < 10e-9 && best > -10e-9) print $1 * 1e6, best * 1e9 }' \
   "$work/lock_fb.txt" "$work/lock_ref.txt" > "$work/lock_error.dat"
 
+# the last 20 cycles, where the lock and settling figures are read, in ps
+tail -n 20 "$work/lock_error.dat" | awk '{ print $1, $2 * 1e3 }' > "$work/lock_tail.dat"
+
 gnuplot -e "folder='$work'; image='$image'; caption='$title'" doc/plots/lock.gp

@@ -3,7 +3,7 @@ set output image
 set title "shoclk ring tuning curves, ".caption
 set grid
 set xlabel "vctrl (V)"
-set ylabel "frequency at clk (MHz)"
+set ylabel "ring frequency, loaded as in the loop (MHz)"
 set key top left
 set arrow from low, graph 0 to low, graph 1 nohead dashtype 2
 set arrow from high, graph 0 to high, graph 1 nohead dashtype 2

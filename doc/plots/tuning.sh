@@ -1,23 +1,26 @@
 #!/usr/bin/env bash
-# tuning curves from the figures the ring bench printed
+# tuning curves from the tuning table of a blocks bench parameter file
 set -euo pipefail
 cd "$(dirname "$0")/../.."
 
-figures=${1:?post.log of a ring bench run}
+parameters=${1:?shoclk.params of a blocks bench run}
 image=${2:-doc/plots/tuning_curves.png}
 title=${3:-typical corner, schematic}
-vdd=${4:-1.2}
 work=build/plots
 mkdir -p "$work"
 
-# fractions of vdd that bench/ring.sp sets, in its order
-fractions=(0.25 0.29 0.38 0.48 0.58 0.667 0.75)
+# one file a band, vctrl against MHz
 for band in 0 1 2 3; do
-  for point in "${!fractions[@]}"; do
-    frequency=$(awk -v name="band${band}_point${point}_mhz" '$1 == name { print $3 }' "$figures")
-    [ -n "$frequency" ] || { echo "tuning: $figures has no band${band}_point${point}_mhz" >&2; exit 1; }
-    echo "$(awk -v f="${fractions[$point]}" -v vdd="$vdd" 'BEGIN { print f * vdd }') $frequency"
-  done > "$work/tuning_band$band.dat"
+  awk -v band="$band" -v file="$parameters" '
+    $1 == "tuning_v" { count = NF - 1; for (k = 2; k <= NF; k++) volts[k - 1] = $k }
+    $1 == "tuning_hz" && $2 == band { found = NF - 2; for (k = 3; k <= NF; k++) hertz[k - 2] = $k }
+    $1 == "taps_v" { low = $2; high = $4 }
+    END {
+      if (!count || found != count) { print "tuning: " file " has no tuning table for band " band > "/dev/stderr"; exit 1 }
+      for (k = 1; k <= count; k++) print volts[k], hertz[k] / 1e6
+    }' "$parameters" > "$work/tuning_band$band.dat"
 done
+low=$(awk '$1 == "taps_v" { print $2; found = 1 } END { exit !found }' "$parameters")
+high=$(awk '$1 == "taps_v" { print $4; found = 1 } END { exit !found }' "$parameters")
 
-gnuplot -e "folder='$work'; image='$image'; caption='$title'; low=0.29*$vdd; high=0.667*$vdd" doc/plots/tuning.gp
+gnuplot -e "folder='$work'; image='$image'; caption='$title'; low=$low; high=$high" doc/plots/tuning.gp

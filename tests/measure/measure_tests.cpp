@@ -184,6 +184,89 @@ void frequency_in_window(Check& check)
     check.near("frequency_duty_pct before the change", figure(slow, "frequency_duty_pct"), 20.0, 0.2);
 }
 
+void frequency_against_target(Check& check)
+{
+    std::string path = write_clock_600mhz();
+    auto against = [&](const std::string& target, const std::string& within) {
+        std::vector<std::string> arguments = {"frequency", path, "--signal", "v(clk)", "--level", "0.6", "--prefix",
+                                              "clk", "--target", target};
+        if (!within.empty())
+            arguments.insert(arguments.end(), {"--within", within});
+        return run(arguments);
+    };
+
+    // 600 MHz against targets 0.083 % below and above it
+    Result below = against("599.5e6", "0.1");
+    check.near("clk_mhz", figure(below, "clk_mhz"), 600.0, 0.6);
+    check.near("clk_duty_pct", figure(below, "clk_duty_pct"), 40.0, 0.2);
+    check.near("clk_error_pct above its target", figure(below, "clk_error_pct"), 100.0 * 0.5 / 599.5, 0.002);
+    Result above = against("600.5e6", "0.1");
+    check.near("clk_error_pct below its target", figure(above, "clk_error_pct"), -100.0 * 0.5 / 600.5, 0.002);
+    Result unjudged = against("700e6", "");
+    check.near("clk_error_pct without a limit", figure(unjudged, "clk_error_pct"), -100.0 / 7.0, 0.01);
+
+    // 0.17 % off either way fails, and names the file
+    check.fails("target 601 MHz", against("601e6", "0.1"), "outside");
+    check.fails("target 599 MHz", against("599e6", "0.1"), "clock_600mhz.txt");
+    check.fails("limit without target",
+                run({"frequency", path, "--signal", "v(clk)", "--level", "0.6", "--within", "0.1"}), "--target");
+    check.fails("garbled target", against("600MHz", "0.1"), "600MHz");
+    check.fails("zero limit", against("600e6", "0"), "positive");
+}
+
+std::string write_pulses(const std::string& name, double step)
+{
+    // up pulses of 120 and 470 ps, alternately, with 20 ps ramps every 20 ns from 1 ns, on a uniform grid
+    std::vector<double> grid;
+    for (int k = 0; k * step < 100e-9; ++k)
+        grid.push_back(k * step);
+    auto up = [](double t) {
+        double since = t - 1e-9;
+        if (since < 0.0)
+            return 0.0;
+        int count = static_cast<int>(std::floor(since / 20e-9));
+        double phase = since - count * 20e-9;
+        double high = count % 2 == 0 ? 120e-12 : 470e-12;
+        if (phase < 20e-12)
+            return 1.2 * phase / 20e-12;
+        if (phase < high)
+            return 1.2;
+        if (phase < high + 20e-12)
+            return 1.2 * (1.0 - (phase - high) / 20e-12);
+        return 0.0;
+    };
+    std::string path = scratch_file(name);
+    signals::write_waveform(path, {"v(up)"}, grid, {signals::sample(grid, up)});
+    return path;
+}
+
+void pulse_resolution(Check& check)
+{
+    // crossings at 1.01 ns + 20k ns and 120 or 470 ps later; 20 ps steps put 6 points in a short
+    // pulse (1.02 to 1.12 ns), 50 ps steps miss the ramps and put 2 (1.05 and 1.10 ns)
+    std::string fine_path = write_pulses("pulses_fine.txt", 20e-12);
+    Result fine = run({"pulses", fine_path, "--signal", "v(up)", "--level", "0.6"});
+    check.near("pulse_count", figure(fine, "pulse_count"), 5.0, 0.0);
+    check.near("pulse_points_min at 20 ps", figure(fine, "pulse_points_min"), 6.0, 0.0);
+    check.near("pulse_width_min_ps", figure(fine, "pulse_width_min_ps"), 120.0, 0.01);
+    check.near("pulse_width_max_ps", figure(fine, "pulse_width_max_ps"), 470.0, 0.01);
+
+    std::string coarse_path = write_pulses("pulses_coarse.txt", 50e-12);
+    Result coarse = run({"pulses", coarse_path, "--signal", "v(up)", "--level", "0.6", "--prefix", "up"});
+    check.near("up_points_min at 50 ps", figure(coarse, "up_points_min"), 2.0, 0.0);
+
+    // a window that cuts the short pulses at 41 and 81 ns keeps the long one at 61 ns alone
+    Result window = run({"pulses", fine_path, "--signal", "v(up)", "--level", "0.6", "--from", "41.05e-9", "--to",
+                         "81.1e-9"});
+    check.near("pulses in the window", figure(window, "pulse_count"), 1.0, 0.0);
+    check.near("shortest pulse in the window", figure(window, "pulse_width_min_ps"), 470.0, 0.01);
+
+    check.fails("no pulse", run({"pulses", coarse_path, "--signal", "v(up)", "--level", "0.6", "--to", "1e-9"}),
+                "pulses_coarse.txt: no whole pulse");
+    check.fails("missing column", run({"pulses", coarse_path, "--signal", "v(dn)", "--level", "0.6"}), "v(dn)");
+    check.fails("missing level", run({"pulses", coarse_path, "--signal", "v(up)"}), "--level");
+}
+
 void noisy_edges_counted_once(Check& check)
 {
     // a 20 mV ripple forty times faster crosses the level several times on every slow edge
@@ -231,11 +314,13 @@ void ngspice_written_file(Check& check)
 // reference and feedback clocks, feedback delayed per cycle
 const double reference_period = 20e-9;
 
-std::string write_clock_pair(const std::string& name, const std::vector<double>& delays)
+// feedback edges past feedback_count are left out, as from a divider that stops
+std::string write_clock_pair(const std::string& name, const std::vector<double>& delays,
+                             std::size_t feedback_count = 1000000)
 {
     std::vector<double> reference_starts = signals::periodic_starts(1e-9, reference_period, delays.size());
     std::vector<double> feedback_starts;
-    for (std::size_t k = 0; k < delays.size(); ++k)
+    for (std::size_t k = 0; k < delays.size() && k < feedback_count; ++k)
         feedback_starts.push_back(reference_starts[k] + delays[k]);
 
     // different duty cycles, so a falling edge taken for a rising one shows
@@ -260,27 +345,45 @@ std::string write_clock_pair(const std::string& name, const std::vector<double>&
     return path;
 }
 
-std::vector<double> settling_delays(double before, double after)
+// the reference crosses 0.6 V 20 ps into its ramp, so edge k lies at 1.02 ns + k x 20 ns
+const double first_crossing = 1e-9 + 0.5 * clock_ramp;
+
+Result run_phase(const std::string& path, const std::vector<std::string>& extra = {})
+{
+    std::vector<std::string> arguments = {"phase-error", path, "--ref", "v(ref)", "--fb", "v(fb)", "--level", "0.6",
+                                          "--release", "0"};
+    arguments.insert(arguments.end(), extra.begin(), extra.end());
+    return run(arguments);
+}
+
+std::vector<double> step_delays(std::size_t at, double before, double after)
 {
     std::vector<double> delays(60, before);
-    for (std::size_t k = 40; k < delays.size(); ++k)
+    for (std::size_t k = at; k < delays.size(); ++k)
         delays[k] = after;
     return delays;
+}
+
+std::vector<double> settling_delays(double before, double after)
+{
+    return step_delays(40, before, after);
 }
 
 void phase_error_feedback_late(Check& check)
 {
     std::string path = write_clock_pair("fb_late.txt", settling_delays(300e-12, 50e-12));
-    Result result = run({"phase-error", path, "--ref", "v(ref)", "--fb", "v(fb)", "--level", "0.6"});
+    Result result = run_phase(path);
+    check.near("first_error_ps", figure(result, "first_error_ps"), 300.0, 1.0);
     check.near("held_error_ps", figure(result, "held_error_ps"), 50.0, 1.0);
     check.near("mean_error_ps", figure(result, "mean_error_ps"), 50.0, 1.0);
-    check.near("lock_time_us", figure(result, "lock_time_us"), (1e-9 + 40 * reference_period + 20e-12) * 1e6, 1e-6);
+    check.near("settle_drift_ps", figure(result, "settle_drift_ps"), 0.0, 0.5);
+    check.near("lock_time_us", figure(result, "lock_time_us"), (first_crossing + 40 * reference_period) * 1e6, 1e-6);
 
-    Result loose = run({"phase-error", path, "--ref", "v(ref)", "--fb", "v(fb)", "--level", "0.6", "--lock-ps", "400"});
-    check.near("lock_time_us under 400 ps", figure(loose, "lock_time_us"), 1.02e-3, 1e-6);
+    Result loose = run_phase(path, {"--lock-ps", "400"});
+    check.near("lock_time_us under 400 ps", figure(loose, "lock_time_us"), first_crossing * 1e6, 1e-6);
 
     // the hold window reaches back into the 300 ps cycles
-    Result longer = run({"phase-error", path, "--ref", "v(ref)", "--fb", "v(fb)", "--level", "0.6", "--cycles", "30"});
+    Result longer = run_phase(path, {"--cycles", "30"});
     check.near("held_error_ps over 30", figure(longer, "held_error_ps"), 300.0, 1.0);
     check.near("mean_error_ps over 30", figure(longer, "mean_error_ps"), (10 * 300.0 + 20 * 50.0) / 30, 1.0);
 }
@@ -288,24 +391,93 @@ void phase_error_feedback_late(Check& check)
 void phase_error_feedback_early(Check& check)
 {
     std::string path = write_clock_pair("fb_early.txt", settling_delays(-300e-12, -50e-12));
-    Result result = run({"phase-error", path, "--ref", "v(ref)", "--fb", "v(fb)", "--level", "0.6"});
+    Result result = run_phase(path);
+    check.near("first_error_ps", figure(result, "first_error_ps"), -300.0, 1.0);
     check.near("held_error_ps", figure(result, "held_error_ps"), 50.0, 1.0);
     check.near("mean_error_ps", figure(result, "mean_error_ps"), -50.0, 1.0);
-    check.near("lock_time_us", figure(result, "lock_time_us"), (1e-9 + 40 * reference_period + 20e-12) * 1e6, 1e-6);
+    check.near("settle_drift_ps", figure(result, "settle_drift_ps"), 0.0, 0.5);
+    check.near("lock_time_us", figure(result, "lock_time_us"), (first_crossing + 40 * reference_period) * 1e6, 1e-6);
+}
+
+void phase_error_lock_time_from_release(Check& check)
+{
+    std::string path = write_clock_pair("fb_release.txt", settling_delays(300e-12, 50e-12));
+    Result released = run({"phase-error", path, "--ref", "v(ref)", "--fb", "v(fb)", "--level", "0.6", "--release",
+                           "0.3e-6"});
+    check.near("lock_time_us from 0.3 us", figure(released, "lock_time_us"),
+               (first_crossing + 40 * reference_period - 0.3e-6) * 1e6, 1e-6);
+
+    check.fails("no release", run({"phase-error", path, "--ref", "v(ref)", "--fb", "v(fb)", "--level", "0.6"}),
+                "--release");
+    check.fails("release after the lock",
+                run({"phase-error", path, "--ref", "v(ref)", "--fb", "v(fb)", "--level", "0.6", "--release", "0.9e-6"}),
+                "before the release");
+    check.fails("garbled release",
+                run({"phase-error", path, "--ref", "v(ref)", "--fb", "v(fb)", "--level", "0.6", "--release", "0.3us"}),
+                "0.3us");
 }
 
 void phase_error_never_locked(Check& check)
 {
     std::string path = write_clock_pair("fb_unlocked.txt", std::vector<double>(60, 300e-12));
-    Result result = run({"phase-error", path, "--ref", "v(ref)", "--fb", "v(fb)", "--level", "0.6"});
-    check.fails("lock never reached", result, "not locked");
+    check.fails("lock never reached", run_phase(path), "not locked");
 }
 
 void phase_error_too_few_cycles(Check& check)
 {
     std::string path = write_clock_pair("fb_short.txt", std::vector<double>(15, 50e-12));
-    Result result = run({"phase-error", path, "--ref", "v(ref)", "--fb", "v(fb)", "--level", "0.6"});
-    check.fails("15 cycles for 20", result, "need 20");
+    check.fails("15 cycles for 20", run_phase(path), "need 20");
+
+    // 15 cycles hold 10, but not the 20 the settling test compares
+    check.fails("15 cycles for the settling test", run_phase(path, {"--cycles", "10"}), "need 20");
+}
+
+void phase_error_feedback_stops(Check& check)
+{
+    // settled at 50 ps, then the divider stops 35 reference edges before the end
+    std::string path = write_clock_pair("fb_stops.txt", std::vector<double>(60, 50e-12), 25);
+    Result result = run_phase(path);
+    check.fails("feedback stopped", result, "no feedback edge");
+    check.fails("feedback stopped, edge named", result, "reference edge at 5.01");
+    check.fails("feedback stopped, file named", result, "fb_stops.txt");
+
+    // only the last edge without a partner, which lies past the record's end
+    std::string last = write_clock_pair("fb_stops_at_end.txt", std::vector<double>(60, 50e-12), 59);
+    Result kept = run_phase(last);
+    check.near("held_error_ps, last edge left out", figure(kept, "held_error_ps"), 50.0, 1.0);
+}
+
+void phase_error_steady_drift(Check& check)
+{
+    // 9.5 ps a cycle through zero: every error of the last 20 within 95 ps, but far from settled
+    std::vector<double> later(60);
+    std::vector<double> earlier(60);
+    for (std::size_t k = 0; k < 60; ++k) {
+        later[k] = 9.5e-12 * (static_cast<double>(k) - 50.0);
+        earlier[k] = -later[k];
+    }
+
+    Result rising = run_phase(write_clock_pair("fb_drift_later.txt", later), {"--lock-ps", "400"});
+    check.near("held_error_ps drifting later", figure(rising, "held_error_ps"), 95.0, 1.0);
+    check.near("mean_error_ps drifting later", figure(rising, "mean_error_ps"), -4.75, 1.0);
+    check.near("settle_drift_ps drifting later", figure(rising, "settle_drift_ps"), 95.0, 0.5);
+
+    Result falling = run_phase(write_clock_pair("fb_drift_earlier.txt", earlier), {"--lock-ps", "400"});
+    check.near("held_error_ps drifting earlier", figure(falling, "held_error_ps"), 95.0, 1.0);
+    check.near("mean_error_ps drifting earlier", figure(falling, "mean_error_ps"), 4.75, 1.0);
+    check.near("settle_drift_ps drifting earlier", figure(falling, "settle_drift_ps"), 95.0, 0.5);
+}
+
+void phase_error_settling_in_both_orders(Check& check)
+{
+    // a step between the two halves of the last 20 cycles, down and then up
+    Result down = run_phase(write_clock_pair("fb_step_down.txt", step_delays(50, 300e-12, 50e-12)), {"--lock-ps", "400"});
+    check.near("settle_drift_ps 300 to 50 ps", figure(down, "settle_drift_ps"), 250.0, 0.5);
+    check.near("held_error_ps 300 to 50 ps", figure(down, "held_error_ps"), 300.0, 1.0);
+
+    Result up = run_phase(write_clock_pair("fb_step_up.txt", step_delays(50, 50e-12, 300e-12)), {"--lock-ps", "400"});
+    check.near("settle_drift_ps 50 to 300 ps", figure(up, "settle_drift_ps"), 250.0, 0.5);
+    check.near("held_error_ps 50 to 300 ps", figure(up, "held_error_ps"), 300.0, 1.0);
 }
 
 void phase_partners_at_the_ends(Check& check)
@@ -316,15 +488,38 @@ void phase_partners_at_the_ends(Check& check)
         feedback.push_back(reference[k] + 50e-12);
 
     // last reference edge lost its partner past the record's end
-    std::vector<measure::PhaseSample> samples = measure::phase_samples(reference, feedback);
+    double end = reference.back() + 0.4 * reference_period;
+    std::vector<measure::PhaseSample> samples = measure::phase_samples(reference, feedback, -1e-9, end);
     check.holds("9 partnered edges, got " + std::to_string(samples.size()), samples.size() == 9);
     check.near("held error", measure::held_error(samples, 9), 50e-12, 1e-15);
 
-    // a missing feedback edge in the middle is a slipped cycle and keeps its error
-    feedback.erase(feedback.begin() + 4);
-    samples = measure::phase_samples(reference, feedback);
-    check.holds("9 edges kept, got " + std::to_string(samples.size()), samples.size() == 9);
-    check.near("held error with a slip", measure::held_error(samples, 9), reference_period - 50e-12, 1e-15);
+    // the same edge with its whole half period inside the record
+    auto fails = [&](const std::string& what, const std::vector<double>& fb, double record_end,
+                     const std::string& part) {
+        try {
+            measure::phase_samples(reference, fb, -1e-9, record_end);
+            check.holds(what + ": no failure", false);
+        } catch (const measure::MeasureError& error) {
+            check.holds(what + ": message lacks '" + part + "': " + error.what(),
+                        std::string(error.what()).find(part) != std::string::npos);
+        }
+    };
+    fails("last edge inside the record", feedback, reference.back() + 0.6 * reference_period, "reference edge at");
+
+    // a feedback edge missing in the middle is a slipped cycle
+    std::vector<double> slipped = feedback;
+    slipped.erase(slipped.begin() + 4);
+    fails("slipped cycle", slipped, end, "reference edge at 8e-08 s");
+
+    // an extra feedback edge, and a lone one after the reference stops
+    std::vector<double> extra = feedback;
+    extra.insert(extra.begin() + 5, reference[4] + 5e-9);
+    fails("extra feedback edge", extra, end, "feedback edge at 8.5e-08 s");
+
+    std::vector<double> longer = feedback;
+    longer.push_back(reference.back() + 50e-12);
+    longer.push_back(reference.back() + reference_period + 50e-12);
+    fails("reference stopped", longer, reference.back() + 1.6 * reference_period, "feedback edge at 2.0005e-07 s");
 }
 
 // supply current
@@ -402,12 +597,60 @@ void spur_in_window(Check& check)
     check.near("spur_dbc after settling", figure(settled, "spur_dbc"), -41.7, 0.1);
 }
 
-void spur_at_minus_40(Check& check)
+// sideband over carrier of a clock whose frequency swings by Kvco x A1 at 50 MHz, from its spectrum
+double spectrum_spur_dbc(double kvco, double amplitude)
 {
-    double amplitude = 2 * 50e6 * std::pow(10.0, -40.0 / 20) / 550e6;
-    Result result = run_spur(write_ripple("tone_40.txt", amplitude, 0.0));
-    check.near("spur_dbc", figure(result, "spur_dbc"), -40.0, 0.05);
-    check.near("spur formula", measure::spur_dbc(550e6, 1.5e-3, 50e6), -41.7, 0.05);
+    // cos of the integrated frequency on a 40 ps grid for 1 us, so 550, 600 and 650 MHz are whole bins
+    double carrier = 600e6;
+    double modulation = 50e6;
+    double index = kvco * amplitude / modulation;
+    auto bin = [&](double frequency) {
+        double real = 0.0;
+        double imaginary = 0.0;
+        for (int k = 0; k < 25000; ++k) {
+            double t = k * 40e-12;
+            double phase = 2 * pi * carrier * t - index * std::cos(2 * pi * modulation * t + 0.7);
+            real += std::cos(phase) * std::cos(2 * pi * frequency * t);
+            imaginary -= std::cos(phase) * std::sin(2 * pi * frequency * t);
+        }
+        return std::hypot(real, imaginary);
+    };
+    double sidebands = 0.5 * (bin(carrier - modulation) + bin(carrier + modulation));
+    return 20.0 * std::log10(sidebands / bin(carrier));
+}
+
+void spur_against_spectrum(Check& check)
+{
+    // the control-voltage tone against the spectrum of the clock it modulates, 1.5 and 5 mV
+    for (double amplitude : {1.5e-3, 5e-3}) {
+        std::string label = measure::format_number(amplitude * 1e3) + " mV";
+        Result result = run_spur(write_ripple("tone_" + label.substr(0, 3) + ".txt", amplitude, 0.0));
+        double expected = spectrum_spur_dbc(550e6, amplitude);
+        check.near("spectrum of the clock at " + label, expected, 20 * std::log10(550e6 * amplitude / 100e6), 0.5);
+        check.near("spur_dbc against the spectrum at " + label, figure(result, "spur_dbc"), expected, 0.1);
+        check.near("ripple_mv at " + label, figure(result, "ripple_mv"), amplitude * 1e3, amplitude * 1e3 * 0.01);
+    }
+}
+
+void spur_on_a_ramp(Check& check)
+{
+    // a ramp of 0.1 V/us leaks 0.64 mV into the 50 MHz tone unless it is taken off first
+    for (double ramp : {0.1e6, -0.1e6}) {
+        std::string label = ramp > 0 ? "rising" : "falling";
+        std::vector<double> grid = signals::random_grid(0.0, 1e-6, 20e-12, 200e-12, 25);
+        std::vector<double> vctrl = signals::sample(
+            grid, [&](double t) { return 0.6 + ramp * t + 1.5e-3 * std::sin(2 * pi * 50e6 * t + 0.7); });
+        std::string path = scratch_file("ripple_on_" + label + "_ramp.txt");
+        signals::write_waveform(path, {"v(vctrl)"}, grid, {vctrl});
+        Result result = run_spur(path);
+        check.near("ripple_mv on a " + label + " ramp", figure(result, "ripple_mv"), 1.5, 0.015);
+        check.near("spur_dbc on a " + label + " ramp", figure(result, "spur_dbc"), -41.7, 0.1);
+
+        std::vector<double> bare = signals::sample(grid, [&](double t) { return 0.6 + ramp * t; });
+        std::string bare_path = scratch_file("bare_" + label + "_ramp.txt");
+        signals::write_waveform(bare_path, {"v(vctrl)"}, grid, {bare});
+        check.fails("a " + label + " ramp alone", run_spur(bare_path), "below the resolution");
+    }
 }
 
 void spur_harmonic_alone(Check& check)
@@ -801,6 +1044,33 @@ void too_few_edges_and_bad_windows(Check& check)
                 run({"slope", path, "--signal", "v(clk)", "--from", "4e-9", "--to", "3e-9"}), "not before");
 }
 
+void errors_name_the_file(Check& check)
+{
+    std::string pulse = case_file("ngspice_pulse.txt");
+    check.fails("frequency", run({"frequency", pulse, "--signal", "v(clk)", "--level", "0.6", "--to", "5e-9"}),
+                pulse + ": found 3 rising edges");
+    check.fails("edges", run({"edges", pulse, "--signal", "v(clk)", "--level", "1.5"}), pulse + ": no rising edge");
+    check.fails("power", run({"power", pulse, "--current", "i(vdd)", "--supply", "1.2", "--to", "9e-9"}),
+                pulse + ": window");
+    check.fails("slope", run({"slope", pulse, "--signal", "v(clk)", "--from", "4e-9", "--to", "3e-9"}),
+                pulse + ": window");
+    check.fails("charge", run({"charge", pulse, "--current", "i(vdd)", "--from", "0", "--to", "9e-9"}),
+                pulse + ": window");
+    check.fails("pulses", run({"pulses", pulse, "--signal", "v(clk)", "--level", "1.5"}), pulse + ": no whole pulse");
+
+    std::string flat = write_ripple("flat_named.txt", 0.0, 0.0);
+    check.fails("spur", run_spur(flat), flat + ": ripple");
+
+    std::string unlocked = write_clock_pair("fb_unlocked_named.txt", std::vector<double>(60, 300e-12));
+    check.fails("phase-error", run_phase(unlocked), unlocked + ": not locked");
+
+    std::vector<double> grid = signals::random_grid(0.0, 1e-6, 1e-9, 5e-9, 26);
+    std::string ramp = scratch_file("ramp_named.txt");
+    signals::write_waveform(ramp, {"v(vctrl)"}, grid, {signals::sample(grid, [](double t) { return 1e6 * t; })});
+    check.fails("settle", run({"settle", ramp, "--signal", "v(vctrl)", "--tolerance", "0.01"}),
+                ramp + ": not settled");
+}
+
 void usage_errors(Check& check)
 {
     check.fails("no arguments", run({}));
@@ -813,7 +1083,7 @@ void usage_errors(Check& check)
                 run({"edges", case_file("ngspice_pulse.txt"), "--signal", "v(clk)", "--level", "0.6V"}), "0.6V");
     check.fails("fractional cycles",
                 run({"phase-error", case_file("ngspice_pulse.txt"), "--ref", "v(clk)", "--fb", "v(clk)", "--level",
-                     "0.6", "--cycles", "2.5"}),
+                     "0.6", "--release", "0", "--cycles", "2.5"}),
                 "--cycles");
 
     Result help = run({"help"});
@@ -823,7 +1093,8 @@ void usage_errors(Check& check)
                     help.out.find("charge FILE") != std::string::npos &&
                     help.out.find("crossing --at") != std::string::npos &&
                     help.out.find("gain BELOW_FILE") != std::string::npos &&
-                    help.out.find("settle FILE") != std::string::npos);
+                    help.out.find("settle FILE") != std::string::npos &&
+                    help.out.find("pulses FILE") != std::string::npos && help.out.find("--release") != std::string::npos);
 }
 
 struct Case {
@@ -836,18 +1107,25 @@ const std::vector<Case> cases = {
     {"clock_rising_and_falling_edges", clock_rising_and_falling_edges},
     {"clock_edges_in_window", clock_edges_in_window},
     {"frequency_in_window", frequency_in_window},
+    {"frequency_against_target", frequency_against_target},
+    {"pulse_resolution", pulse_resolution},
     {"noisy_edges_counted_once", noisy_edges_counted_once},
     {"ngspice_written_file", ngspice_written_file},
     {"phase_error_feedback_late", phase_error_feedback_late},
     {"phase_error_feedback_early", phase_error_feedback_early},
+    {"phase_error_lock_time_from_release", phase_error_lock_time_from_release},
     {"phase_error_never_locked", phase_error_never_locked},
     {"phase_error_too_few_cycles", phase_error_too_few_cycles},
+    {"phase_error_feedback_stops", phase_error_feedback_stops},
+    {"phase_error_steady_drift", phase_error_steady_drift},
+    {"phase_error_settling_in_both_orders", phase_error_settling_in_both_orders},
     {"phase_partners_at_the_ends", phase_partners_at_the_ends},
     {"power_of_known_current", power_of_known_current},
     {"power_sign", power_sign},
     {"spur_of_ripple", spur_of_ripple},
     {"spur_in_window", spur_in_window},
-    {"spur_at_minus_40", spur_at_minus_40},
+    {"spur_against_spectrum", spur_against_spectrum},
+    {"spur_on_a_ramp", spur_on_a_ramp},
     {"spur_harmonic_alone", spur_harmonic_alone},
     {"spur_without_ripple", spur_without_ripple},
     {"slope_of_ramps", slope_of_ramps},
@@ -867,6 +1145,7 @@ const std::vector<Case> cases = {
     {"settle_failures", settle_failures},
     {"broken_files", broken_files},
     {"too_few_edges_and_bad_windows", too_few_edges_and_bad_windows},
+    {"errors_name_the_file", errors_name_the_file},
     {"usage_errors", usage_errors},
 };
 

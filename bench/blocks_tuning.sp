@@ -1,0 +1,124 @@
+* shoclk tuning table: bands first_band to last_band across the control window, and the keep-alive
+
+* The ring starts from its operating point with pd low and one charge kick on ring1, so the
+* converter and mirrors are already settled and only the ring's own start-up is waited for.
+* clk_vco carries 20 fF for the divider and clock buffer inputs. The ring sees clk_vco only
+* through its two squaring inverters, and the load deck checks the frequency at the lock point
+* against the real divider, clock buffer and 200 fF.
+
+.param fraction=0.48
+.param band1=0
+.param band0=0
+
+* supply
+vsupply vdd 0 {vdd}
+
+* control voltage through the pump's output resistance, on the real filter
+vtune tune 0 {fraction*vdd}
+rtune tune vctrl 1k
+xfilter vctrl vc1 0 shoclk_lpf
+
+* controls through 1 kOhm
+vband1 band1_source 0 {band1*vdd}
+rband1 band1_source band1 1k
+vband0 band0_source 0 {band0*vdd}
+rband0 band0_source band0 1k
+vpd pd_source 0 0
+rpd pd_source pd 1k
+
+* bias with the pump's input diode, oscillator and its load
+xbias vdd 0 0 ibp ibn shoclk_bias
+xpump_bias ibn ibn vdd vdd sg13_lv_pmos w=4u l=1u
+xvco vdd 0 vctrl band1 band0 pd ibp clk_vco shoclk_vco
+cinputs clk_vco 0 20f
+
+* start kick, 5 fC into ring1
+ikick 0 xvco.ring1 pwl(0 0 0.1n 0 0.11n 100u 0.15n 100u 0.16n 0)
+
+.csparam vdd_value={vdd}
+.option method=trap
+.control
+set wr_vecnames
+set wr_singlescale
+let half = vdd_value / 2
+compose fractions values 0.25 0.29 0.38 0.48 0.58 0.667 0.75
+
+* first guess of each band's lowest frequency, from the typical ring
+compose guesses values 150e6 220e6 330e6 470e6
+
+let band = first_band
+while band <= last_band
+  let bit1 = floor(band/2)
+  let bit0 = band - 2*bit1
+  alterparam band1 = $&bit1
+  alterparam band0 = $&bit0
+  set band_text = "$&band"
+  let previous = 0.8 * guesses[band]
+  let highest = 1.35 * guesses[band]
+  let point = 0
+  while point < 7
+    let value = fractions[point]
+    alterparam fraction = $&value
+
+    * The ring runs 13 cycles of the last point's frequency or more, and takes about ten to settle
+    * from its operating point, because its starving drains hold a different mean than at DC.
+    * f(v)/v falls along every band, so the last frequency scaled by the voltage bounds this one.
+    if point > 0
+      let highest = previous * fractions[point] / fractions[point - 1]
+    end
+    let step = 1 / (55 * highest)
+    let stop = 13.5 / previous
+    if point = 0
+      let stop = 16 / previous
+    end
+    set point_text = "$&point"
+
+    * a first guess that was too high gives too few cycles, so the point runs once more on the
+    * frequency found, which is taken from cycles 3 to 7 while the record is still settling
+    let tries = 0
+    while tries < 2
+      reset
+      tran $&step $&stop 0 $&step
+      wrdata tuning_band{$band_text}_point{$point_text}.data v(clk_vco)
+      let first_edge = -1
+      let last_edge = -1
+      meas tran first_edge when v(clk_vco)=$&half rise=3
+      meas tran last_edge when v(clk_vco)=$&half rise=7
+      set estimate = "$&previous"
+      set retry = 1
+      if first_edge > 0 and last_edge > first_edge
+        let found = 4 / (last_edge - first_edge)
+        set estimate = "$&found"
+        if found > 0.97 * previous
+          set retry = 0
+        end
+      end
+      if first_edge <= 0
+        let shorter = previous / 2
+        set estimate = "$&shorter"
+      end
+      destroy all
+      let previous = $estimate
+      let tries = tries + 1
+      if $retry = 0
+        let tries = 2
+      end
+      let highest = 1.1 * previous
+      let step = 1 / (55 * highest)
+      let stop = 16 / previous
+    end
+    let point = point + 1
+  end
+  let band = band + 1
+end
+
+* lowest band on keep-alive alone, in one process only
+if run_keepalive = 1
+  alterparam band1 = 0
+  alterparam band0 = 0
+  alterparam fraction = 0
+  reset
+  tran $&keepalive_step $&keepalive_stop 0 $&keepalive_step
+  wrdata tuning_keepalive.data v(clk_vco)
+end
+.endc

@@ -10,9 +10,10 @@ below with its cause.
 |---|---|---|---|---|
 | bias | `bench/bias.sp` | ibp 6.36 uA, starts in 8.4 us on a 10 us ramp | ibp 17.2 uA, starts in 8.3 us | starts at both; current spread 2.7 to 1 over all corners |
 | detector | `bench/pfd.sp` | shortest pulse 255 ps, win correct in all three cases | shortest pulse 144 ps, win correct | met |
-| pump | `bench/pump_currents.sp` | Icp 17.5 uA at trim 6, mismatch 0.02 %, preset settles in 200 ns, ladder 1.64 kOhm | Icp 21.6 uA, mismatch 0.06 %, idle leakage 0.6 nA | met |
+| pump | `bench/blocks.sh` through `signoff sim ... --at` | Icp 17.4 uA at trim 6, mismatch 0.00 %, ladder 1.21 kOhm at the middle tap | Icp 22.0 uA, mismatch 0.04 %, leakage 0.69 nA idle and 1.29 nA with cp_en low | met |
 | divider | `bench/divider.sp` at 1.0 and 1.3 GHz and 20 MHz | every ratio 6 to 12 exact, count_errors 0 | every ratio exact, count_errors 0 | met |
 | oscillator | `bench/ring.sp` through `signoff sim ... --at` | every band starts (first edge 8 to 11 ns after pd); band 0 at the low tap 100 MHz, band 3 at the high tap 652 MHz, overlaps 47, 38 and 32 % | band 0 at the low tap 272 MHz, band 3 at the high tap 1039 MHz, overlaps 26, 21 and 17 %; band 3 tunes 1.46 : 1 | rows met; band 3's tuning and the 2/3 overlap miss the plan's design targets |
+| blocks (model parameters) | `bench/blocks.sh` through `signoff sim ... --at` | keep-alive 14.0 MHz, lock band 3 at 0.658 V, reset delay 289 ps, window 1.55 ns, divider delay 765 ps, converter 153 nV/sqrt(Hz) at 1 MHz, model jitter 27.6 ps (estimate) | keep-alive 99.0 MHz, lock band 2 at 0.416 V, reset delay 176 ps, window 0.84 ns, divider delay 500 ps, converter 192 nV/sqrt(Hz), model jitter 41.2 ps (estimate) | every deck runs; jitter misses 15 ps at both, from the converter |
 
 Band 3 tunes 1.51 : 1 at the slow corner and 1.46 : 1 at the fast-hot crossing, against the plan's
 1.55, and its overlap with band 2 is 19.8 % and 16.9 % there against the plan's 20 % design target
