@@ -2,9 +2,11 @@ Design review
 =============
 
 The plan went through a design review before any design work, and a second
-reading of the plan added six cases. Each row gives the failing case, its severity, the fix, and
-the test or run that covers it. Where the part that carries the fix is not built yet, the row says
-so, and the item stands in ``signoff/pending``.
+reading of the plan added six cases. The first transistor loop was then reviewed block by block,
+and the plan amended after it was read once more. Each row gives the failing case, its severity,
+the fix, and the test or run that covers it. Where the part that carries the fix is not built yet,
+the row says so, and the item stands in ``signoff/pending``. The controller's cases are those of
+its self-checking bench (bench logic, row logic_bench), named as the bench prints them.
 
 First review
 ------------
@@ -209,3 +211,112 @@ the shortest run that shows it, where the part exists.
      - In the pclk domain, the write forces lock low and busy high until the reference domain
        acknowledges the new ratio.
      - The controller is not built yet; the rule is in its description.
+
+Review of the first loop
+------------------------
+
+The first transistor loop (CI run of commit 62dae25) was read block by block, with short
+single-block runs. The amended plan was read once more by a reader who got only the
+specification and the plan, and found P1, P2, P4 and P5.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 8 28 24
+
+   * - Finding
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - L1
+     - ``shoclk-measure phase-error`` dropped every trailing reference edge without an fb
+       partner, so a feedback clock that stopped 35 edges before the end gave 50 ps and exit 0,
+       and a drift of 9.5 ps a cycle passed at 95 ps. v(clk) was never written.
+     - Serious
+     - An edge of either clock with no partner within half a reference period fails the
+       measurement, unless that half period reaches past the end of the record. The loop bench
+       writes v(clk) and fails unless it runs at N x 50 MHz within 0.1 %.
+     - Measurement tests ``phase_error_feedback_stops`` and ``phase_error_steady_drift``; row
+       output_frequency at every corner.
+   * - L2
+     - The loop had not settled when the run ended: t_fb - t_ref still moved 0.58 ps a cycle at
+       slow and 17 ps over 20 cycles at typical.
+     - Serious
+     - The loop starts with vctrl and vc1 at the corner's lock voltage and a reference phase
+       error of about 1 ns, and runs 2 us after release with a step of at most about 10 ps
+       through every pump pulse.
+     - Row loop_settled (settle_drift_ps at most 5 ps) at every corner.
+   * - L3
+     - The pump bench ran at a 100 ps step through 200 to 470 ps pulses, so the charge per cycle
+       was not monotonic in the offset.
+     - Serious
+     - Breakpoints hold the step at 10 ps through every pulse, only settled cycles are
+       integrated, the zero must be bracketed by a monotonic sweep, and trims 0 and 15 are run
+       beside 6. The spur runs use the same step.
+     - Rows static_phase_error (10 samples at each corner) and reference_spur.
+   * - L4
+     - The pump bench put the static error 20 to 60 ps later than the loop, because fb reached
+       the detector from a source through 1 kOhm in the bench and from the divider's slower
+       output stage in the loop.
+     - Serious
+     - ref and fb enter the detector through equal two-inverter stages that halve its
+       dependence on edge rate, and the bench drives fb through a copy of the divider's output
+       stage (``doc/failures/pfd-input-edge-rate.md``).
+     - The pump bench fails when its lock run puts the zero more than 10 ps from its sweep's;
+       row static_phase_error.
+   * - L5
+     - The V-to-I converter and its mirrors alone give about -85 dBc/Hz at 1 MHz from 600 MHz,
+       about 21 ps of jitter through the plan's loop.
+     - Serious
+     - Not fixed here. The converter is redesigned with the ring for its layout.
+     - The blocks bench prints the phase noise by source at every corner; row jitter stands in
+       ``signoff/pending`` with the converter's share.
+   * - L6
+     - Crossing cases that were mended were not kept as rows: band 3 at the high tap at ss,
+       1.14 V, -40 C, and band 0 at the low tap at ff, 1.14 V, 125 C.
+     - Serious
+     - The project's own ring rows at both crossings.
+     - Rows range_high_slow_cold, band_overlap_slow_cold, range_low_fast_hot and
+       band_overlap_fast_hot.
+   * - L7
+     - The ring has no room for its layout's wire.
+     - Serious
+     - Floorplan-based wire estimates before the ring is drawn.
+     - Not built yet; the ring's redesign for its layout.
+   * - P1
+     - A type II loop overshoots a frequency step by about 14 % of the step, so no sequencing
+       keeps an ungated clock within 2 %.
+     - Serious
+     - clk_en holds the tile's clock low from every ratio write until lock.
+     - Logic-bench case ``ratio_changes``, which fails on any cycle with clk_en high more than
+       0.1 % off frequency and prints the overshoot and shortest clk_vco period of every change.
+   * - P2
+     - A change to a lower band preset the middle tap while the higher band still ran, giving
+       543 MHz on the way from 500 to 450 MHz.
+     - Serious
+     - For a lower band the band switches first and the preset follows.
+     - Logic-bench case ``ratio_changes`` (every change from 6 to 12 in both directions).
+   * - P4
+     - With the divider at 6 the band search sees four fb edges in one reference period above
+       900 MHz, which tripped the fast loss-of-reference path.
+     - Serious
+     - The fast path acts only while cp_en is high.
+     - Logic-bench case ``fast_ring_search`` (band 3 at 1.1 GHz).
+   * - P5
+     - The static phase error budget of 60 ps lay below the loop's own -70 ps at slow.
+     - Serious
+     - Matched detector inputs (L4), and the reset delay spreads under 3 to 1.
+     - Row static_phase_error, and the loop bench's mean error at every corner.
+   * - M11
+     - Minor items: the pump currents bench ran outside CI, the spur was not detrended, codes
+       outside 6 to 12 were never loaded in the divider bench, the bias bench ran under no row,
+       the behavioural decks could not run, the first clock edge after pd was not measured,
+       lock time counted from t = 0, and measurement errors did not name their file.
+     - Minor
+     - The blocks bench measures the pump currents at every corner; the spur removes a straight
+       line first; the divider bench loads 15 and 5 after 8; rows bias_startup, bias_restart and
+       bias_current; the behavioural decks were removed, since the loop model stands in for
+       them; row ring_startup; lock time counts from release; every file error names the file.
+     - Measurement tests ``spur_against_spectrum``, ``spur_on_a_ramp``,
+       ``phase_error_lock_time_from_release`` and ``errors_name_the_file``; rows divider_count,
+       bias_startup, bias_restart, bias_current and ring_startup.

@@ -1,14 +1,28 @@
 .subckt shoclk_pfd vdd vss ref fb rst up upb dn dnb win
 
+* ref and fb input stages, equal
+* The flip-flops respond later to a slow edge than to a fast one, about 0.3 ps for each ps of
+* rise time through plain gates, and fb from the divider rises two to four times slower than a
+* 50 ps reference. A wide nmos against a minimum pmos trips the first stage near 0.4 V, early
+* on a slow edge, which halves that dependence, and the second stage tips the other way.
+xref_inverted_n ref_inverted ref vss vss sg13_lv_nmos w=1u l=0.13u
+xref_inverted_p ref_inverted ref vdd vdd sg13_lv_pmos w=0.15u l=0.13u
+xref_buffered_n ref_buffered ref_inverted vss vss sg13_lv_nmos w=0.15u l=0.13u
+xref_buffered_p ref_buffered ref_inverted vdd vdd sg13_lv_pmos w=0.6u l=0.13u
+xfb_inverted_n fb_inverted fb vss vss sg13_lv_nmos w=1u l=0.13u
+xfb_inverted_p fb_inverted fb vdd vdd sg13_lv_pmos w=0.15u l=0.13u
+xfb_buffered_n fb_buffered fb_inverted vss vss sg13_lv_nmos w=0.15u l=0.13u
+xfb_buffered_p fb_buffered fb_inverted vdd vdd sg13_lv_pmos w=0.6u l=0.13u
+
 * up flip-flop
 * up_arm floats while ref is high, and a reference stopped high lets it leak to a
 * false set after about 0.7 us at ff and 125 C, so rst must cover a lost reference
 * arm pull-down and set pull-up sized for 125 ps shortest pulse at ff, 246 ps at ss
 xup_arm_p1 up_arm_mid reset vdd vdd sg13_lv_pmos w=0.5u l=0.13u
-xup_arm_p2 up_arm ref up_arm_mid vdd sg13_lv_pmos w=0.5u l=0.13u
+xup_arm_p2 up_arm ref_buffered up_arm_mid vdd sg13_lv_pmos w=0.5u l=0.13u
 xup_arm_n up_arm reset vss vss sg13_lv_nmos w=0.5u l=0.13u
 xup_low_parm up_low up_arm vdd vdd sg13_lv_pmos w=1.2u l=0.13u
-xup_low_nref up_low ref up_low_mid vss sg13_lv_nmos w=0.6u l=0.13u
+xup_low_nref up_low ref_buffered up_low_mid vss sg13_lv_nmos w=0.6u l=0.13u
 xup_low_narm up_low_mid up_arm vss vss sg13_lv_nmos w=0.6u l=0.13u
 * weak keeper holds up_low while ref is low
 xup_keep_p up_low up_mid vdd vdd sg13_lv_pmos w=0.15u l=0.5u
@@ -16,10 +30,10 @@ xup_keep_n up_low up_mid vss vss sg13_lv_nmos w=0.15u l=0.5u
 
 * dn flip-flop, a copy of the up side
 xdn_arm_p1 dn_arm_mid reset vdd vdd sg13_lv_pmos w=0.5u l=0.13u
-xdn_arm_p2 dn_arm fb dn_arm_mid vdd sg13_lv_pmos w=0.5u l=0.13u
+xdn_arm_p2 dn_arm fb_buffered dn_arm_mid vdd sg13_lv_pmos w=0.5u l=0.13u
 xdn_arm_n dn_arm reset vss vss sg13_lv_nmos w=0.5u l=0.13u
 xdn_low_parm dn_low dn_arm vdd vdd sg13_lv_pmos w=1.2u l=0.13u
-xdn_low_nfb dn_low fb dn_low_mid vss sg13_lv_nmos w=0.6u l=0.13u
+xdn_low_nfb dn_low fb_buffered dn_low_mid vss sg13_lv_nmos w=0.6u l=0.13u
 xdn_low_narm dn_low_mid dn_arm vss vss sg13_lv_nmos w=0.6u l=0.13u
 * weak keeper holds dn_low while fb is low
 xdn_keep_p dn_low dn_mid vdd vdd sg13_lv_pmos w=0.15u l=0.5u
@@ -106,6 +120,10 @@ xslave_fb_n slave_keep pulse slave vss sg13_lv_nmos w=0.15u l=0.13u
 xslave_fb_p slave_keep pulse_b slave vdd sg13_lv_pmos w=0.15u l=0.13u
 
 * wire estimate
+cw_ref_inverted ref_inverted vss 0.5f
+cw_fb_inverted fb_inverted vss 0.5f
+cw_ref_buffered ref_buffered vss 1f
+cw_fb_buffered fb_buffered vss 1f
 cw_up_arm up_arm vss 1f
 cw_dn_arm dn_arm vss 1f
 cw_up_low up_low vss 2f

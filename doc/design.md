@@ -18,7 +18,7 @@ hand run of one bench is named beside them.
 | Block | File | Ports | Transistors |
 |---|---|---|---|
 | bias | `spice/shoclk_bias.sp` | vdd vss pd ibp ibn | 17, one rppd, one cap_cmim |
-| detector | `spice/shoclk_pfd.sp` | vdd vss ref fb rst up upb dn dnb win | 72, one rppd, one cap_cmim |
+| detector | `spice/shoclk_pfd.sp` | vdd vss ref fb rst up upb dn dnb win | 80, one rppd, one cap_cmim |
 | pump | `spice/shoclk_cp.sp` | vdd vss up upb dn dnb cp_en trim3 trim2 trim1 trim0 pre_en pre_sel1 pre_sel0 ibn vctrl vc1 | 117, 51 rppd, three cap_cmim |
 | filter | `spice/shoclk_lpf.sp` | vctrl vc1 vss | four rppd units, five cap_cmim |
 | oscillator | `spice/shoclk_vco.sp` | vdd vss vctrl band1 band0 pd ibp clk_vco | 77, eight rppd, four cap_cmim |
@@ -51,6 +51,11 @@ ring bench through `signoff sim` at each corner and crossing. Without this the t
 stages got current together from a balanced state and some points never started.
 
 ### Detector
+
+ref and fb enter through equal two-inverter stages. The first is a 1 um nmos against a 0.15 um
+pmos and trips near 0.4 V, and the second is skewed the other way, which halves the detector's
+dependence on the edge rate of what drives each input (17 to 11 ps at typical for the divider's
+output stage against a 50 ps reference, in a hand run of two detectors sharing one reference).
 
 Each flip-flop has a precharged arm node cleared by reset and a set node pulled low by its clock
 together with the arm node, held by a weak keeper. One and-or-invert gate combines up and dn with
