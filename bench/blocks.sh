@@ -109,6 +109,53 @@ sensitivity() {
     }' "$1" "$2"
 }
 
+# Pump table from the trims deck's path: rows 17 code + j, j = 0 to 12, hold the output at point j
+# (or 12 - j for odd codes), and every such row must show the code on its four bits. Writes the
+# pump_v line, a pump_up_a and a pump_down_a line for each code 0 to 15, and figures at half of vdd
+# (point 6), where the plan has (12 + 1.5 trim) uA, and 0.1 V from the rails (points 1 and 11).
+trim_table() {
+  awk -v vdd="$2" '
+    NR == 1 { next }
+    {
+      if (NF != 8) { print "blocks: garbled row in the trim sweep: " $0 > "/dev/stderr"; exit 1 }
+      for (k = 1; k <= 8; k++) if ($k + 0 != $k) { print "blocks: garbled row in the trim sweep: " $0 > "/dev/stderr"; exit 1 }
+      row = int($1 + 0.5); code = int(row / 17); j = row % 17
+      if (j > 12 || $1 - row > 1e-6 || row - $1 > 1e-6) next
+      point = code % 2 ? 12 - j : j
+      bits = 0
+      for (bit = 0; bit < 4; bit++) {
+        level = $(8 - bit) / vdd
+        if (level > 0.02 && level < 0.98) { print "blocks: trim bit " bit " at " $(8 - bit) " V in row " row > "/dev/stderr"; exit 1 }
+        if (level >= 0.98) bits += 2 ^ bit
+      }
+      if (bits != code) { print "blocks: bits give code " bits " in row " row " of code " code > "/dev/stderr"; exit 1 }
+      if ((code, point) in up) { print "blocks: row " row " repeats code " code " point " point > "/dev/stderr"; exit 1 }
+      up[code, point] = $2; down[code, point] = -$3; held[code, point] = $4
+    }
+    END {
+      for (code = 0; code < 16; code++)
+        for (point = 0; point <= 12; point++) {
+          if (!((code, point) in up)) { print "blocks: no row for code " code " point " point > "/dev/stderr"; exit 1 }
+          if (held[code, point] - held[0, point] > 1e-6 || held[0, point] - held[code, point] > 1e-6) { print "blocks: code " code " point " point " held at another voltage" > "/dev/stderr"; exit 1 }
+        }
+      line = "pump_v"
+      for (point = 0; point <= 12; point++) line = line sprintf(" %.6g", held[0, point])
+      print line
+      for (code = 0; code < 16; code++) {
+        source = "pump_up_a " code; sink = "pump_down_a " code
+        for (point = 0; point <= 12; point++) { source = source sprintf(" %.6e", up[code, point]); sink = sink sprintf(" %.6e", down[code, point]) }
+        print source; print sink
+      }
+      for (code = 0; code < 16; code++) {
+        mean = (up[code, 6] + down[code, 6]) / 2
+        printf "pump_t%d_half_vdd_vs_plan_pct = %.2f\n", code, 100 * (mean / ((12 + 1.5 * code) * 1e-6) - 1)
+        printf "pump_t%d_half_vdd_mismatch_pct = %.3f\n", code, 100 * (up[code, 6] - down[code, 6]) / mean
+        printf "pump_t%d_up_near_top_pct = %.2f\n", code, 100 * up[code, 11] / up[code, 6]
+        printf "pump_t%d_down_near_bottom_pct = %.2f\n", code, 100 * down[code, 1] / down[code, 6]
+      }
+    }' "$1"
+}
+
 # Phase noise by source, an estimate: ngspice has no periodic noise analysis, so the ring's
 # cyclostationary noise is built from the impulse sensitivity h (rad/C) at each bias point
 # and the short-circuit current noise S of stage 1 there. The white part, S at 100 MHz, adds
@@ -244,6 +291,39 @@ check() {
   expect "aligned pulse" "$(awk '$1 == 2 { print $2 }' <<<"$result")" 200e-12 1e-6
   expect "long pulse" "$(awk '$1 == 12 { print $2 }' <<<"$result")" 1.2e-9 1e-6
   refuse "unpartnered rising edge" pulses "$work/rise_open.txt" "$work/fall.txt"
+
+  # trim table: up (12 + 1.5 code) uA, down 1 % more, the source at half of that 0.1 V from the
+  # top; then a row dropped, a bit flipped and a row garbled must each fail
+  awk -v vdd=1.2 'BEGIN {
+    print " v-sweep i(vprobe_source) i(vprobe_sink) v(held) v(trim3_path) v(trim2_path) v(trim1_path) v(trim0_path)"
+    for (row = 0; row <= 267; row++) {
+      code = int(row / 17); j = row % 17; point = code % 2 ? 12 - j : j; level = -1
+      if (j > 12) { point = code % 2 ? 0 : 12; level = 0.5 * vdd }
+      current = (12 + 1.5 * code) * 1e-6
+      held = point == 0 ? 0 : point == 12 ? vdd : 0.1 + (point - 1) * 0.1
+      printf "%d %.9e %.9e %.6g", row, current * (point == 11 ? 0.5 : 1), -1.01 * current, held
+      for (bit = 3; bit >= 0; bit--) printf " %.6g", level < 0 ? int(code / 2 ^ bit) % 2 * vdd : level
+      printf "\n%.1f 1e-3 1e-3 0.05 0.6 0.6 0.6 0.6\n", row + 0.5
+    }
+  }' > "$work/trims.data"
+  result=$(trim_table "$work/trims.data" 1.2) || true
+  expect "trim table span" "$(awk '$1 == "pump_v" { print $14 - $2 }' <<<"$result")" 1.2 1e-6
+  expect "trim table half vdd" "$(awk '$1 == "pump_v" { print $8 }' <<<"$result")" 0.6 1e-6
+  expect "trim 11 up at half vdd" "$(awk '$1 == "pump_up_a" && $2 == 11 { print $9 }' <<<"$result")" 28.5e-6 1e-6
+  expect "trim 11 down at half vdd" "$(awk '$1 == "pump_down_a" && $2 == 11 { print $9 }' <<<"$result")" 28.785e-6 1e-6
+  expect "trim 5 up near the top" "$(awk '$1 == "pump_up_a" && $2 == 5 { print $14 }' <<<"$result")" 9.75e-6 1e-6
+  expect "trim 4 up at the bottom" "$(awk '$1 == "pump_up_a" && $2 == 4 { print $3 }' <<<"$result")" 18e-6 1e-6
+  expect "trim 9 mismatch" "$(figure pump_t9_half_vdd_mismatch_pct <<<"$result")" -0.995025 1e-4
+  expect "trim 2 against the plan" "$(figure pump_t2_half_vdd_vs_plan_pct <<<"$result")" 0.5 1e-4
+  expect "trim 7 source near the top" "$(figure pump_t7_up_near_top_pct <<<"$result")" 50 1e-6
+  expect "sixteen codes" "$(grep -c '^pump_down_a ' <<<"$result")" 16 0
+  sed '78d' "$work/trims.data" > "$work/trims_short.data"
+  awk 'NR == 88 { $6 = 1.2 } { print }' "$work/trims.data" > "$work/trims_flipped.data"
+  awk 'NR == 152 { $3 = "nan" } { print }' "$work/trims.data" > "$work/trims_garbled.data"
+  refuse "trim sweep with a row missing" trim_table "$work/trims_short.data" 1.2
+  refuse "trim sweep with a bit flipped" trim_table "$work/trims_flipped.data" 1.2
+  refuse "trim sweep with a garbled row" trim_table "$work/trims_garbled.data" 1.2
+  refuse "missing trim sweep" trim_table "$work/absent.data" 1.2
 
   # window: pulses of 0.9, 1.0, 1.1 and 1.2 ns in cycles 10 to 13, win falls after cycle 12's,
   # and a win that rises again for a longer pulse must fail
@@ -422,16 +502,19 @@ clocks() {
     }'
 }
 
-# Breakpoints every 10 ps from 60 ps before to 640 ps after reference edges 2 to 8, for the
+# Breakpoints every 25 ps from 75 ps before to 650 ps after reference edges 2 to 8, for the
 # charge, and every 50 ps from 100 ps before to 2.3 ns after edges 9 to 17, for the window.
-# With 300 ps steps there the window's latch fell at typical for a 1.27 ns pulse, rose again
-# for 1.42 ns and fell for 1.57 ns; with 50 ps steps it falls once, above 1.05 ns.
+# ngspice restarts at a tenth of the spacing after each breakpoint and at most doubles its step,
+# so no step exceeds 10 ps through the charge pulses; breakpoints 10 ps apart gave steps of 1 to
+# 4 ps there and twice the points. With 300 ps steps the window's latch fell at typical for a
+# 1.27 ns pulse, rose again for 1.42 ns and fell for 1.57 ns; with breakpoints 50 ps apart it
+# falls once, above 1.05 ns, and 125 ps apart moved it a cycle earlier, so those stay.
 grid() {
   awk -v period="$period" -v first="$first" 'BEGIN {
     text = "vgrid grid 0 pwl(0 0"
     for (k = 2; k <= 8; k++)
-      for (step = -6; step <= 64; step++)
-        text = text sprintf(" %.5e %g", first + k * period + step * 10e-12, (step % 2) * 1e-3)
+      for (step = -3; step <= 26; step++)
+        text = text sprintf(" %.5e %g", first + k * period + step * 25e-12, (step % 2) * 1e-3)
     for (k = 9; k <= 17; k++)
       for (step = -2; step <= 46; step++)
         text = text sprintf(" %.5e %g", first + k * period + step * 50e-12, (step % 2) * 1e-3)
@@ -444,10 +527,39 @@ offsets="0 0 0 -100e-12 -100e-12 -100e-12 100e-12 100e-12 100e-12"
 for step in 3 4 5 6 7 8 9 10 11; do
   offsets+=" $(awk -v step="$step" 'BEGIN { printf "%.3e", step * 1.5e-10 }')"
 done
+# Path of the trim sweep: 17 steps a code, the output at 13 points (0, 0.1 V to vdd - 0.1 V in
+# ten steps, and vdd), up for even codes and down for odd ones, then the bits ramp to the next
+# code in four steps. The rails are in the table because the pump still gives two thirds of its
+# current 0.1 V from them, and the model holds the table's end values beyond it. The sweep takes
+# half steps of the path, because whole steps onto and off the rails needed gmin stepping.
+trim_path() {
+  awk -v vdd="$vdd" 'BEGIN {
+    for (code = 0; code < 16; code++)
+      for (j = 0; j <= 12; j++) {
+        point = code % 2 ? 12 - j : j
+        hold = hold sprintf(", %d, %.6g", 17 * code + j, point == 0 ? 0 : point == 12 ? vdd : 0.1 + (point - 1) * (vdd - 0.2) / 10)
+        for (bit = 0; bit < 4; bit++)
+          if (j == 0 || j == 12)
+            level[bit] = level[bit] sprintf(", %d, %.6g", 17 * code + j, int(code / 2 ^ bit) % 2 * vdd)
+      }
+    print "bhold held 0 v = pwl(v(path)" hold ")"
+    for (bit = 3; bit >= 0; bit--)
+      print "btrim" bit " trim" bit "_path 0 v = pwl(v(path)" level[bit] ")"
+    print ".control"
+    print "set wr_vecnames"
+    print "set wr_singlescale"
+    print "dc vpath 0 267 0.5"
+    print "wrdata trims.data i(vprobe_source) i(vprobe_sink) v(held) v(trim3_path) v(trim2_path) v(trim1_path) v(trim0_path)"
+    print ".endc"
+  }'
+}
+
 write_deck pump blocks_pump.sp ""
+write_deck trims blocks_trims.sp "$(trim_path)"
 write_deck detector blocks_detector.sp "$(clocks "$offsets")
 $(grid)"
-simulate pump detector
+simulate pump trims
+simulate detector
 
 # taps and ladder
 ladder=""
@@ -460,19 +572,12 @@ for index in 0 1 2; do
 done
 echo -n "$ladder"
 
-# pump currents, their mismatch, and their deviation from (12 + 1.5 trim) uA at half of vdd
-pump_table=""
-for trim in 0 6 15; do
-  up=$(awk 'NR > 1 { printf " %.6e", $2 }' "$folder/pump_up_$trim.data")
-  down=$(awk 'NR > 1 { printf " %.6e", -$2 }' "$folder/pump_down_$trim.data")
-  [ "$(wc -w <<<"$up")" = 7 ] && [ "$(wc -w <<<"$down")" = 7 ] || fail "pump sweep of trim $trim incomplete"
-  pump_table+="pump_up_a $trim$up"$'\n'"pump_down_a $trim$down"$'\n'
-  paste "$folder/pump_up_$trim.data" "$folder/pump_down_$trim.data" | awk -v trim="$trim" -v vdd="$vdd" '
-    NR > 1 { up = $2; down = -$4; point = NR - 2
-      printf "pump_t%d_%d_up_ua = %.4f\npump_t%d_%d_down_ua = %.4f\npump_t%d_%d_mismatch_pct = %.3f\n", trim, point, up * 1e6, trim, point, down * 1e6, trim, point, 200 * (up - down) / (up + down)
-      if (point == 3) printf "pump_t%d_half_vdd_vs_plan_pct = %.2f\n", trim, 100 * ((up + down) / 2 / ((12 + 1.5 * trim) * 1e-6) - 1) }'
-done
-pump_v=$(awk 'NR > 1 { printf " %.6g", $1 }' "$folder/pump_up_0.data")
+# pump currents of every trim code from rail to rail, their mismatch, their deviation from
+# (12 + 1.5 trim) uA at half of vdd, and what is left 0.1 V from the rails
+trims=$(trim_table "$folder/trims.data" "$vdd") || fail "trim sweep unreadable"
+grep -E '^pump_t[0-9]+_' <<<"$trims"
+pump_v=$(grep '^pump_v ' <<<"$trims" | cut -d' ' -f2-)
+pump_table=$(grep -E '^pump_(up|down)_a ' <<<"$trims")$'\n'
 
 # largest idle current into the outputs, pump on and idle, and pump off with up and dn on
 for state in idle disabled; do
@@ -741,7 +846,7 @@ awk '$1 == "noise_offset_hz" { for (k = 2; k <= NF; k++) if ($k > 0.99e6 && $k <
     echo "tuning_hz $band $(for point in 0 1 2 3 4 5 6; do figure "tuning_band${band}_point${point}_hz" <<<"$tuning"; done | xargs)"
   done
   echo "keepalive_hz $keepalive"
-  echo "pump_v$pump_v"
+  echo "pump_v $pump_v"
   echo -n "$pump_table"
   echo "reset_delay_s $reset_delay"
   echo "detector_offset_s $zero"

@@ -1,7 +1,8 @@
-* shoclk pump currents, ladder and pump noise
+* shoclk pump ladder, idle currents and pump noise, at trim 6
 
-* Two copies of the pump, each with its own bias block: one with its output held for the
-* currents and the noise, and one with the preset on and both outputs held for the ladder.
+* Two copies of the pump, each with its own bias block: one with its output held for the idle
+* currents and the noise, and one with the preset on and both outputs held for the ladder. The
+* currents of every trim code come from the trims deck.
 * Controls are set by altering their sources, because a reset reloads the kit's models, and the
 * sweeps are dc sweeps, because each new operating point needs gmin stepping.
 
@@ -19,9 +20,13 @@ vdnb dnb_source 0 {vdd}
 rdnb dnb_source dnb 1k
 ven en_source 0 {vdd}
 ren en_source cp_en 1k
+vtrim3 trim3_source 0 0
 rtrim3 trim3_source trim3 1k
+vtrim2 trim2_source 0 {vdd}
 rtrim2 trim2_source trim2 1k
+vtrim1 trim1_source 0 {vdd}
 rtrim1 trim1_source trim1 1k
+vtrim0 trim0_source 0 0
 rtrim0 trim0_source trim0 1k
 voff off 0 0
 roff off off_pin 1k
@@ -30,13 +35,6 @@ ron on on_pin 1k
 vhold held 0 {0.48*vdd}
 xbias_main vdd 0 0 ibp_main ibn_main shoclk_bias
 xpump vdd 0 up upb dn dnb cp_en trim3 trim2 trim1 trim0 off_pin off_pin off_pin ibn_main held held shoclk_cp
-
-* trim bits from one code voltage, so that a nested dc sweep steps every code after one operating point
-vcode code 0 6
-btrim3 trim3_source 0 v = {vdd} * floor((floor(v(code) + 0.5)) / 8)
-btrim2 trim2_source 0 v = {vdd} * (floor((floor(v(code) + 0.5)) / 4) - 2 * floor((floor(v(code) + 0.5)) / 8))
-btrim1 trim1_source 0 v = {vdd} * (floor((floor(v(code) + 0.5)) / 2) - 2 * floor((floor(v(code) + 0.5)) / 4))
-btrim0 trim0_source 0 v = {vdd} * (floor(v(code) + 0.5) - 2 * floor((floor(v(code) + 0.5)) / 2))
 
 * pump output current as a voltage for .noise, 1 V/A
 hprobe probe 0 vhold 1
@@ -85,28 +83,10 @@ while index < 3
   let index = index + 1
 end
 
-* up and dn currents of every trim code from 0.1 V to vdd - 0.1 V, so the table carries the compliance
+* leakage sweeps across the window
 let lowest = 0.25 * vdd_value
 let highest = 0.75 * vdd_value
 let increment = (highest - lowest) / 6
-let rail_low = 0.1
-let rail_high = vdd_value - 0.1
-let rail_increment = (rail_high - rail_low) / 10
-alter vup dc = $high_text
-alter vupb dc = 0
-alter vdn dc = 0
-alter vdnb dc = $high_text
-dc vhold $&rail_low $&rail_high $&rail_increment vcode 0 15 1
-wrdata pump_up.data i(vhold) v(code)
-destroy all
-alter vup dc = 0
-alter vupb dc = $high_text
-alter vdn dc = $high_text
-alter vdnb dc = 0
-dc vhold $&rail_low $&rail_high $&rail_increment vcode 0 15 1
-wrdata pump_down.data i(vhold) v(code)
-destroy all
-alter vcode dc = 6
 
 * idle current into the outputs, trim 6, with up and dn off and then with cp_en low while both are on
 alter vup dc = 0

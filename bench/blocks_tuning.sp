@@ -60,14 +60,18 @@ while band <= last_band
     let value = fractions[point]
     alterparam fraction = $&value
 
-    * The ring runs 13 cycles of the last point's frequency or more, and takes about ten to settle
-    * from its operating point, because its starving drains hold a different mean than at DC.
-    * f(v)/v falls along every band, so the last frequency scaled by the voltage bounds this one.
+    * The ring runs 14 cycles of an estimate of this point's frequency, and takes about ten to
+    * settle from its operating point, because its starving drains hold a different mean than at
+    * DC. f(v)/v falls along nearly every band, so the last frequency scaled by the voltage bounds
+    * this one for the step. The estimate takes 0.6 of that rise, which gave 13.4 cycles or more
+    * at every corner and crossing; a point that shows fewer than 13.2 runs again.
+    let expected = previous
     if point > 0
       let highest = previous * fractions[point] / fractions[point - 1]
+      let expected = previous * (1 + 0.6 * (fractions[point] / fractions[point - 1] - 1))
     end
     let step = 1 / (55 * highest)
-    let stop = 13.5 / previous
+    let stop = 14 / expected
     if point = 0
       let stop = 16 / previous
     end
@@ -89,7 +93,7 @@ while band <= last_band
       if first_edge > 0 and last_edge > first_edge
         let found = 4 / (last_edge - first_edge)
         set estimate = "$&found"
-        if found > 0.97 * previous
+        if found * stop >= 13.2
           set retry = 0
         end
       end

@@ -359,8 +359,9 @@ std::uint32_t Loop::transfer(bool write, unsigned address, std::uint32_t value, 
     if (!controller_)
         throw ModelError("the loop has no controller, so its bus cannot be used");
 
-    // setup phase
-    wait_pclk_rise();
+    // setup phase, at once when the last access closed at this instant (APB3 back to back)
+    if (time_ != bus_closed_)
+        wait_pclk_rise();
     inputs_.psel = true;
     inputs_.penable = false;
     inputs_.pwrite = write;
@@ -378,6 +379,7 @@ std::uint32_t Loop::transfer(bool write, unsigned address, std::uint32_t value, 
     if (!reply.pready)
         throw ModelError("pready low: the controller inserted a wait state");
     wait_pclk_rise();
+    bus_closed_ = time_;
 
     // idle
     inputs_.psel = false;

@@ -43,10 +43,12 @@ struct LoopState {
 //   bool locked = loop.read(0x04) & 1;
 //   loop.history();                              // ring frequency per reference cycle
 //
-// write and read take three pclk cycles (40 MHz unless set_pclk) and advance the loop with
-// them; read throws on pslverr, write returns it. state().pins holds lock, clk_en, irq and the
-// analog controls. Errors throw ModelError. Without a controller (Loop(p, nullptr)) the pins are
-// set by set_pins and the bus functions throw.
+// write and read wait for a pclk rising edge (40 MHz unless set_pclk), take a setup and an access
+// cycle and advance the loop with them; read throws on pslverr, write returns it. A transfer
+// called straight after another, with no time run between them, starts its setup phase at the
+// edge that closed the other, as APB3 allows, so a read follows a write by two cycles.
+// state().pins holds lock, clk_en, irq and the analog controls. Errors throw ModelError. Without
+// a controller (Loop(p, nullptr)) the pins are set by set_pins and the bus functions throw.
 class Loop {
 public:
     explicit Loop(const Parameters& parameters);
@@ -143,6 +145,7 @@ private:
     double pclk_period_ = 25e-9;
     double next_pclk_rise_ = 0.0;
     bool pclk_ = false;
+    double bus_closed_ = -1.0;
 
     // divider
     unsigned count_ = 0;

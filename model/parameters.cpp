@@ -116,7 +116,8 @@ public:
 
     // records of the form 'key index v1 .. vn', one per index
     std::map<std::string, std::pair<std::size_t, std::vector<double>>> indexed(const std::string& key,
-                                                                               std::size_t width) const
+                                                                               std::size_t width,
+                                                                               bool signed_values = false) const
     {
         std::map<std::string, std::pair<std::size_t, std::vector<double>>> table;
         for (const Record& record : all(key)) {
@@ -126,7 +127,7 @@ public:
                 fail(record.line, key, "'" + index + "' given more than once");
             std::vector<double> values = numbers(record, key, 1);
             for (double value : values)
-                if (value < 0.0)
+                if (value < 0.0 && !signed_values)
                     fail(record.line, key, "values must not be negative");
             table[index] = {record.line, values};
         }
@@ -153,7 +154,8 @@ int code_index(const Reader& reader, std::size_t line, const std::string& key, c
 std::map<int, std::vector<double>> pump_table(const Reader& reader, const std::string& key, std::size_t width)
 {
     std::map<int, std::vector<double>> table;
-    for (const auto& [index, entry] : reader.indexed(key, width))
+    // leakage runs the other way at a rail (0.13 uA at slow, 125 C), so pump values may be negative
+    for (const auto& [index, entry] : reader.indexed(key, width, true))
         table[code_index(reader, entry.first, key, index, 15)] = entry.second;
     for (int trim : {0, 6, 15})
         if (!table.count(trim))

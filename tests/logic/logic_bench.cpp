@@ -341,7 +341,8 @@ int main(int argc, char** argv)
         bench.check(!(status & reg::loss_of_lock), "loss of lock raised by a routine ratio change");
     });
 
-    // STATUS read 20 ns after a ratio write at pclk 100 MHz
+    // STATUS read 20 ns after a ratio write at pclk 100 MHz: the read follows the write back to
+    // back, so its data is sampled two pclk cycles after the edge that took the write's data
     bench.run("status_after_write", [&] {
         Loop loop(typical);
         loop.set_pclk(100e6);
@@ -350,7 +351,9 @@ int main(int argc, char** argv)
         loop.write(reg::control, control(10, false));
         double written = loop.state().time;
         std::uint32_t status = loop.read(reg::status);
-        bench.figure("status_read_after_write_ns", (loop.state().time - written) * 1e9);
+        double after = loop.state().time - written;
+        bench.figure("status_read_after_write_ns", after * 1e9);
+        bench.check(std::fabs(after - 20e-9) < 1e-15, "STATUS not sampled 20 ns after the write");
         bench.check(!(status & reg::lock), "STATUS lock high just after a ratio write");
         bench.check(status & reg::busy, "STATUS busy low just after a ratio write");
     });
@@ -430,9 +433,33 @@ int main(int argc, char** argv)
         check_table(loop, typical, 1.0);
     });
 
+    // The same drift on the pump as measured: its source current holds to within 0.1 V of vdd, so
+    // band 2 follows the ring to 0.7 times with vctrl near 1.0 V, on the straight line beyond the
+    // tuning table's top, and the loop keeps its lock.
+    bench.run("drift_within_compliance", [&] {
+        const unsigned margin = 5;
+        Loop loop(typical);
+        loop.write(reg::timing, margin | (256u << 8));
+        if (start_up(loop, 12) < 0.0)
+            return;
+        unsigned band_before = reg::band_of(loop.read(reg::bands), 12);
+        for (int step = 1; step <= 50; ++step) {
+            loop.scale_ring(1.0 - 0.3 * step / 50.0);
+            loop.run_for(4e-6);
+            bench.check(loop.state().pins.lock, "lock lost during a drift the pump can follow");
+        }
+        loop.run_for(2e-6);
+        std::uint32_t status = loop.read(reg::status);
+        bench.check(!(status & reg::loss_of_lock), "loss of lock flagged during a drift the pump can follow");
+        bench.check(reg::band_of(loop.read(reg::bands), 12) == band_before, "the band changed during a drift the pump can follow");
+        bench.check(loop.state().vctrl < typical.vdd_v - 0.1, "vctrl beyond the pump's table");
+        check_locked(loop, 12);
+        bench.figure("drift_held_vctrl_v", loop.state().vctrl);
+    });
+
     // A slow drift that the present band cannot hold, so a new search must follow. The ring slows
-    // to 0.7 times over 200 us, where band 2 would need vctrl beyond the pump's compliance. Band 3
-    // then reaches 600 MHz only 4% inside its high tap, so the drift margin is set to 2%.
+    // to 0.7 times over 200 us, and the source current is cut to zero from 1.0 V, so band 2 cannot
+    // follow. Band 3 then reaches 600 MHz only 4% inside its high tap, so the drift margin is 2%.
     bench.run("drift_beyond_band", [&] {
         const unsigned margin = 5;
         Loop loop(drift);

@@ -266,6 +266,34 @@ void pump_interpolation(Check& check)
     check.near("trim 0 between pump_v points", pump.up(0.525, 0), 13e-6, 1e-15);
     check.near("held below the table", pump.up(0.1, 0), 10e-6, 1e-15);
     check.near("trim 10 between 6 and 15", pump.down(0.6, 10), 21e-6 + 4.0 / 9.0 * 13.5e-6, 1e-15);
+    check.near("held above the table", pump.up(1.1, 0), 18e-6, 1e-15);
+
+    // a measured code is taken as it is, even off the line through its neighbours
+    p.pump_up_a[3] = {1e-6, 2e-6, 3e-6, 4e-6, 5e-6};
+    model::Pump measured(p);
+    check.near("trim 3 measured", measured.up(0.6, 3), 3e-6, 1e-15);
+    check.near("trim 2 between 0 and the measured 3", measured.up(0.6, 2), 14e-6 + 2.0 / 3.0 * (3e-6 - 14e-6), 1e-15);
+    check.near("trim 4 between the measured 3 and 6", measured.up(0.6, 4), 3e-6 + (21e-6 - 3e-6) / 3.0, 1e-15);
+    check.near("trim 3 dn untouched", measured.down(0.6, 3), pump.down(0.6, 3), 1e-18);
+}
+
+void pump_table_to_the_rails(Check& check)
+{
+    // a compliance in the table: the source current falls to zero at the top, the sink at the bottom
+    model::Parameters p = model::read_parameters(typical());
+    p.pump_v = {0.1, 0.3, 0.9, 1.1};
+    for (int trim = 0; trim <= 15; ++trim) {
+        double current = (12.0 + 1.5 * trim) * 1e-6;
+        p.pump_up_a[trim] = {current, current, current, 0.0};
+        p.pump_down_a[trim] = {0.0, current, current, current};
+    }
+    model::Pump pump(p);
+    check.near("source halfway down its compliance", pump.up(1.0, 4), 9e-6, 1e-15);
+    check.near("source off beyond the table", pump.up(1.15, 4), 0.0, 0.0);
+    check.near("sink halfway down its compliance", pump.down(0.2, 4), 9e-6, 1e-15);
+    check.near("sink off below the table", pump.down(0.05, 4), 0.0, 0.0);
+    check.near("sink on at the top", pump.down(1.15, 15), 34.5e-6, 1e-15);
+    check.near("every code its own", pump.up(0.6, 11), 28.5e-6, 1e-15);
 }
 
 // loop gain
@@ -494,6 +522,39 @@ void parameter_file_failures(Check& check)
 
     model::Parameters p = model::read_parameters(typical());
     check.holds("typical file reads", p.corner == "typ" && p.tuning_hz[3].size() == 7 && p.lock_band == 2);
+
+    // every code, with a few nA of leakage the other way at the top of the source's table
+    std::string every_code = edited_parameters("every_code.params", [](const std::string& line) {
+        if (line.rfind("pump_up_a 0 ", 0) == 0) {
+            std::string text;
+            for (int trim = 0; trim <= 15; ++trim) {
+                std::string current = std::to_string((12.0 + 1.5 * trim) * 1e-6);
+                text += "pump_up_a " + std::to_string(trim) + " " + current + " " + current + " " + current + " " +
+                        current + " -7e-9\n";
+                text += "pump_down_a " + std::to_string(trim) + " 0 " + current + " " + current + " " + current + " " +
+                        current + (trim < 15 ? "\n" : "");
+            }
+            return text;
+        }
+        return line.rfind("pump_", 0) == 0 && line.rfind("pump_v", 0) != 0 ? std::string() : line;
+    });
+    model::Parameters codes = model::read_parameters(every_code);
+    check.holds("sixteen codes read", codes.pump_up_a.size() == 16 && codes.pump_down_a.size() == 16);
+    check.near("leakage at the top read", model::Pump(codes).up(0.9, 9), -7e-9, 1e-20);
+
+    std::string no_top_code = edited_parameters("no_trim15.params", [](const std::string& line) {
+        return line.rfind("pump_down_a 15", 0) == 0 ? std::string() : line;
+    });
+    check.throws("no line for trim 15", [&] { model::read_parameters(no_top_code); }, {"pump_down_a", "trim 15"});
+
+    std::string negative_noise = edited_parameters("negative_noise.params", [](const std::string& line) {
+        if (line.rfind("noise_current_a2_hz pump", 0) != 0)
+            return line;
+        std::string text = line;
+        text.insert(std::string("noise_current_a2_hz pump ").size(), "-");
+        return text;
+    });
+    check.throws("negative noise", [&] { model::read_parameters(negative_noise); }, {"noise_current_a2_hz", "negative"});
 }
 
 // ring, divider and detector
@@ -780,6 +841,31 @@ void bench_hooks(Check& check)
     check.near("read at 50 MHz pclk", loop.read(0x00) & 0xf1u, 0xc1, 0.0);
 }
 
+void back_to_back_transfers(Check& check)
+{
+    model::Loop loop(model::read_parameters(typical()));
+    loop.set_pclk(100e6);
+    loop.run_for(1e-6);
+
+    // a read straight after a write samples its data two cycles after the write's
+    std::uint32_t timing = (300u << 8) | 20u;
+    check.holds("TIMING write accepted", !loop.write(0x14, timing));
+    double written = loop.state().time;
+    check.near("read back at once", loop.read(0x14), timing, 0.0);
+    check.near("read 20 ns after the write", loop.state().time - written, 20e-9, 1e-15);
+
+    // a transfer after time has run waits for the next rising edge first
+    double read = loop.state().time;
+    loop.run_for(1e-9);
+    check.near("OVERRIDE read after a pause", loop.read(0x18), 0.0, 0.0);
+    check.near("read 30 ns after the last one", loop.state().time - read, 30e-9, 1e-15);
+
+    // an illegal ratio straight after a legal write changes nothing
+    check.holds("ratio 12 accepted", !loop.write(0x00, 12u << 4));
+    check.holds("ratio 13 refused", loop.write(0x00, 13u << 4));
+    check.near("ratio still 12", (loop.read(0x00) >> 4) & 0xfu, 12.0, 0.0);
+}
+
 struct Case {
     const char* name;
     void (*body)(Check&);
@@ -790,6 +876,7 @@ const std::vector<Case> cases = {
     {"filter_preset_against_fine_integration", filter_preset_against_fine_integration},
     {"monotone_curve", monotone_curve},
     {"pump_interpolation", pump_interpolation},
+    {"pump_table_to_the_rails", pump_table_to_the_rails},
     {"loop_gain_with_known_crossover", loop_gain_with_known_crossover},
     {"loop_design_from_parameters", loop_design_from_parameters},
     {"jitter_of_a_flat_spectrum", jitter_of_a_flat_spectrum},
@@ -808,6 +895,7 @@ const std::vector<Case> cases = {
     {"figures_command", figures_command},
     {"figures_fail_without_calibration", figures_fail_without_calibration},
     {"bench_hooks", bench_hooks},
+    {"back_to_back_transfers", back_to_back_transfers},
 };
 
 }

@@ -277,31 +277,33 @@ counts x or z bits on every output at 23 moments, from within reset through the 
 | start_up_ratio6 to 12 | lock within 200 us of start, clk_en low until the first lock, 0.1% frequency, BANDS and TRIMS against the tuning table worked in floating point (trim within one code), no loss or cal_fail flag |
 | fast_ring_search | ring 1.234 times faster, band 3 at 1.1 GHz at the high tap: band 3's high-tap count within two of the expected 939, lock at 12, no loss of reference |
 | ratio_changes | all 42 changes between 6 and 12 in both directions: clk_en and lock low just after the write and in every cycle to the new lock, lock within 20 us, the ring within 0.1% in every cycle with clk_en high, no period after lock more than 2% short, no loss of lock; overshoot and shortest clk_vco period printed for each |
-| status_after_write | pclk 100 MHz: STATUS read after a ratio write shows lock 0 and busy 1 |
+| status_after_write | pclk 100 MHz: STATUS read back to back after a ratio write, its data sampled 20 ns (two pclk cycles) after the write's, shows lock 0 and busy 1 |
 | reference_loss_in_lock | reference stopped for 10 us: pump off and rst high within 0.2 us, lock low, loss of reference flagged with irq, C1 moves less than 100 mV, relock within 40 us, the flag and irq clear on a write of 1 |
 | back_to_back_writes | ratio 7 and then 11 written before the first was taken: lock at 550 MHz with the divider at 11 |
 | reference_loss_in_search | reference stopped for 10 us 30 us into the search: flagged, search repeated, lock at 12 with a correct table |
-| drift_beyond_band | ring slowed to 0.7 times over 200 us with a pump compliance of 0.1 to 0.95 V and a 2% margin: loss of lock, new search, band 3 chosen, lock at 600 MHz |
+| drift_within_compliance | ring slowed to 0.7 times over 200 us on the pump as measured: lock held in every step, no loss of lock, band kept, vctrl below vdd - 0.1 V, 600 MHz |
+| drift_beyond_band | the same drift with the source current cut to zero from 1.0 V and a 2% margin: loss of lock, new search, band 3 chosen, lock at 600 MHz |
 | pclk_10mhz, pclk_25mhz, pclk_50mhz | pclk commensurate with ref: no loss of reference over 100 us of lock |
 | uncovered_ratio | ring at 0.65 times: cal_fail and ratio_unavailable set, HOLD, not busy, clk_en and lock low; ratio 10 then locks |
 | runaway | ring 1.6 times faster in lock: loss of lock, new search, lock at 600 MHz, table against the faster ring |
 | bus | ratios 5 and 13 refused with pslverr and CTRL unchanged, writes to BANDS and to 0x1C refused, TIMING reads back |
 
 Results of the model with the controller, from the logic bench run through `signoff sim` on the
-parameter files in `tests/cases/logic/` (typical ring from the schematic's ring bench, with nominal
-pump currents):
+parameter files in `tests/cases/logic/`, which are derived from the blocks bench's typical file
+(schematic with wire estimates; every trim code and the pump's compliance from rail to rail):
 
 | Figure | Value |
 |---|---|
 | failures | 0 |
 | reset_unknowns | 0 |
-| lock after start, every ratio | 79.7 to 80.4 us |
-| lock flag after a ratio change | 2.3 to 3.2 us |
-| worst frequency error in a cycle with clk_en high after a change | 42 ppm |
-| C1 movement during a 10 us reference loss in lock | -64 mV |
-| relock after the reference returns | 4.3 us |
-| largest overshoot above the higher frequency, clock gated | 3.2% (6 to 7) |
-| bench CPU time | 4 to 6 s, and about 40 s to build |
+| lock after start, every ratio | 79.4 to 80.1 us |
+| lock flag after a ratio change | 2.3 to 3.1 us |
+| worst frequency error in a cycle with clk_en high after a change | 50 ppm |
+| C1 movement during a 10 us reference loss in lock | -61 mV |
+| relock after the reference returns | 4.4 us |
+| vctrl holding 600 MHz after the drift to 0.7 times on the measured pump | 1.009 V |
+| largest overshoot above the higher frequency, clock gated | 3.1% (9 to 12) |
+| bench CPU time | about 9 s, and about 40 s to build |
 
 The planted fault `tests/faults/logic_lock_count.patch` declares lock after 6 cycles of win instead
 of 64, and the ratio-change case then fails with the ring up to 0.15% off in cycles with clk_en high.

@@ -19,11 +19,11 @@ and the Verilated logic is evaluated, and its outputs act on the analog part at 
 |---|---|
 | Detector | Tri-state. up is set by ref and dn by fb, and both clear reset_delay_s after the second is set. win goes low when the last pulse (up or dn, from the first set to the reset) lasted longer than window_s, and high when one did not. rst clears both and holds win low. |
 | Static offset | The measured detector_offset_s is split. The pump's own mismatch already gives reset_delay_s x (Idn / Iup - 1), taken at the middle tap and trim 6, and the rest delays ref into the detector (or fb, when negative). The loop therefore locks with t_fb - t_ref = detector_offset_s at that point. |
-| Pump | up adds the source current and dn subtracts the sink current, both looked up in vctrl (linear, held at the end values outside pump_v) and in trim (linear between the measured codes). cp_en low or pd high gives no current. |
+| Pump | up adds the source current and dn subtracts the sink current, both looked up in vctrl (linear, held at the end values outside pump_v) and in trim (the measured code itself, or linear between the nearest measured codes when a file lacks it). The blocks bench measures every code from rail to rail, so the table carries the pump's compliance. cp_en low or pd high gives no current. |
 | Filter | R1 from vctrl to vc1, C1 on vc1, C2 on vctrl, and with pre_en a conductance 1 / ladder_ohm from both nodes to the selected tap. The network is linear and the current is constant between events, so it is solved exactly with Sylvester's formula for the 2 x 2 matrix exponential. |
 | Ring | The frequency of the present band is a monotone cubic through the tuning table, with the keep-alive frequency added at vctrl = 0 for every band and straight lines beyond the ends. The phase is Simpson's rule on the exact vctrl over steps of at most 0.5 ns and a quarter of the filter's fastest time constant, and each rising edge is found by Newton's method on that phase. pd high stops the ring, which restarts at once when pd falls. |
 | Divider | Counts clk_vco rising edges while rst is low, so the first fb edge comes on the N-th edge after rst falls. fb rises divider_delay_s after the completing edge and stays high for two clk_vco cycles. The load toggle passes two stages clocked by the divider's own cycle, and the word is then taken for the next cycle if it is a code from 6 to 12. While rst is high the divider takes a valid word directly. |
-| Controller | shoclk_ctrl from `rtl/`, with pclk at 40 MHz unless a bench sets it. presetn is released after four pclk cycles. An APB transfer waits for a pclk rising edge and then takes a setup and an access cycle. pready low stops the run, because the controller has no wait states. |
+| Controller | shoclk_ctrl from `rtl/`, with pclk at 40 MHz unless a bench sets it. presetn is released after four pclk cycles. An APB transfer waits for a pclk rising edge and then takes a setup and an access cycle. A transfer that follows another with no time run between them starts its setup phase at the edge that closed the other, as APB3 allows, so a read's data is sampled two pclk cycles after the write's. pready low stops the run, because the controller has no wait states. |
 
 The model records every reference and fb rising edge and, for each reference cycle, the ring's
 frequency averaged over the cycle, the shortest clk_vco period that ended in it, vctrl, vc1, lock and
@@ -78,8 +78,8 @@ that is not a finite number stops the model with the file, the line and the key 
 | tuning_v | K >= 7 | increasing control voltages, covering 0.25 to 0.75 vdd at least |
 | tuning_hz | band, then K | ring frequency of that band at each tuning_v, loaded as in the loop; one line for each band 0 to 3, each increasing |
 | keepalive_hz | 1 | band 0 at vctrl = 0, below every band's first point |
-| pump_v | M >= 3 | increasing vctrl of the pump measurements |
-| pump_up_a, pump_down_a | trim, then M | source and sink current magnitudes; lines for trims 0, 6 and 15 at least |
+| pump_v | M >= 3 | increasing vctrl of the pump measurements; the blocks bench gives 13, at 0, 0.1 V to vdd - 0.1 V in ten steps, and vdd |
+| pump_up_a, pump_down_a | trim, then M | source current into vctrl and sink current out of it; one line for every trim 0 to 15 from the blocks bench, and at least 0, 6 and 15 in any file. Values may be negative by the leakage at a rail, up to 0.13 uA at slow and 125 C |
 | reset_delay_s | 1 | shortest up and dn pulse with coincident edges |
 | detector_offset_s | 1 | static phase error at the middle tap, positive when fb is late; within a quarter of the reference period |
 | window_s | 1 | pulse width above which win goes low |
@@ -146,6 +146,25 @@ so the figures come from the model on a parameter file that no bench wrote.
 | Power-up to lock at 12 | 85.5 us simulated, 0.18 s CPU |
 | Whole run (334 us simulated) | 0.43 s CPU |
 
+## Results on the blocks bench's files
+
+From `signoff sim signoff/shoclk.toml blocks --corner C`, which writes the parameter file from the
+schematic with wire estimates and runs `shoclk-model figures` on it. The jitter and the figure of
+merit rest on estimated noise tables.
+
+| Figure | typ | slow | fast |
+|---|---|---|---|
+| Bandwidth, ratios 6 to 12 | 1.84 to 2.29 MHz | 1.86 to 2.35 MHz | 1.92 to 2.53 MHz |
+| Phase margin, ratios 6 to 12 | 61.3 to 62.7 deg | 60.3 to 62.9 deg | 60.4 to 61.6 deg |
+| Relock to 0.1 % within a band, worst | 1.86 us | 1.99 us | 1.70 us |
+| Relock to 0.1 % across bands, worst | 2.16 us | 2.36 us | 1.94 us |
+| Lock flag after a change, worst | 3.30 us | 3.33 us | 3.15 us |
+| Overshoot above the higher frequency, worst | 3.1 % | 2.1 % | 4.4 % |
+| Jitter at 600 MHz (model estimate) | 31.5 ps | 29.3 ps | 39.8 ps |
+| Figure of merit | -142.3 dBc/Hz | -142.8 dBc/Hz | -138.9 dBc/Hz |
+| Power-up to lock at 12 | 85.0 us | 86.1 us | 85.5 us |
+| Blocks bench CPU time (bench_cpu_s) | 228 s | 210 s | 224 s |
+
 ## C++ interface
 
 Benches that drive the loop from C++ include `model/loop.hpp` and link `$(MODEL_LIBRARY)` from
@@ -154,7 +173,7 @@ Benches that drive the loop from C++ include `model/loop.hpp` and link `$(MODEL_
 | Call | Effect |
 |---|---|
 | `Loop loop(read_parameters(path))` | the loop with the Verilated controller, out of reset |
-| `loop.write(address, value)`, `loop.read(address)` | an APB transfer of three pclk cycles; write returns pslverr, read throws on it |
+| `loop.write(address, value)`, `loop.read(address)` | an APB transfer: a wait for the next pclk rising edge, then setup and access; back to back after another transfer, without the wait. write returns pslverr, read throws on it |
 | `loop.run_for(seconds)`, `loop.run_until(time)` | advance the loop |
 | `loop.state()` | time, vctrl, vc1, ring frequency, the controller's pins (lock, clk_en, irq, band, trim and the rest), up, dn, win and the divider's ratio in force |
 | `loop.history()` | one record a reference cycle, as above |
