@@ -74,3 +74,16 @@ phase-noise: measure model
 
 plots: blocks-typical lock-typical phase-noise
 	doc/plots/tuning.sh build/signoff/shoclk.sim.blocks/spec/blocks/typ/shoclk.params doc/plots/tuning_curves.png
+
+# each block's shortest bench at the crossings of the specification's ranges, recorded in
+# doc/crossings.md by hand; about 40 CPU-minutes, outside CI
+CROSSING_BENCHES = bias pfd divider ring blocks
+
+crossings: measure model
+	@mkdir -p $(BUILD)/crossings
+	for bench in $(CROSSING_BENCHES); do \
+	  $(SIGNOFF) sim $(CONFIG) $$bench --corner slow --at temp=-40 --out $(BUILD)/crossings/$$bench-slow-cold \
+	    | tee $(BUILD)/crossings/$$bench-slow-cold.log; \
+	  $(SIGNOFF) sim $(CONFIG) $$bench --corner fast --at vdd=1.14 --at temp=125 --out $(BUILD)/crossings/$$bench-fast-hot \
+	    | tee $(BUILD)/crossings/$$bench-fast-hot.log; \
+	done

@@ -97,7 +97,7 @@ cfb fb 0 10f
 * fin is 1.2 times the top band's highest frequency at this corner
 alterparam ring_pass=1
 reset
-tran 20p 40n
+tran 20p 60n
 let ring_a = -1
 let ring_b = -1
 meas tran ring_a when v(ring_clk)=0.6 rise=10

@@ -9,8 +9,22 @@ vdd=${SIGNOFF_VDD:?}
 half=$(awk -v vdd="$vdd" 'BEGIN { print vdd / 2 }')
 period=20e-9
 first=40e-9
-step=100e-12
 probes=(--current 'i(vprobe_ctrl)' --current 'i(vprobe_c1)')
+started=$SECONDS
+
+# fb offsets at the detector's pins, in ps
+# Two lead cycles at the first offset let the pump and filter settle from the preset, then each
+# offset holds for two cycles, whose mean is used. A third lead cycle moves no zero by more than
+# 1 ps at any corner. Two cycles of a pair that differ by more than 75 ps of offset mean a bias
+# loop in the pump that rings from cycle to cycle, and fail the bench.
+targets=(-100 0 100)
+lead_cycles=2
+group_cycles=2
+
+fail() {
+  echo "pump: $*" >&2
+  exit 1
+}
 
 # deck around a body, run in the bench's folder
 simulate() {
@@ -24,38 +38,64 @@ simulate() {
   } > "$folder/$name.sp"
   if ! (cd "$folder" && ngspice -b "$name.sp" > "$name.log" 2>&1) ||
      grep -qiE '^(error|fatal)|simulation\(s\) aborted|timestep too small' "$folder/$name.log"; then
-    echo "pump: ngspice failed in $name, see $folder/$name.log" >&2
-    exit 1
+    fail "ngspice failed in $name, see $folder/$name.log"
   fi
+  awk -v name="$name" '/^Transient analysis time/ { cpu += $NF; found = 1 }
+    END {
+      if (!found) { print "pump: no transient time in " name ".log" > "/dev/stderr"; exit 1 }
+      printf "cpu_%s_s = %.1f\n", name, cpu
+    }' \
+    "$folder/$name.log"
 }
 
-# transient that writes the filter's nodes and the pump's charge probes
+# transient that writes the clocks, the detector's outputs and the pump's charge probes
+# 1 ns at most between pulses; the clock sources' extra points hold 10 ps through them
 transient() {
-  echo ".tran 100p $1
+  echo ".tran 10p $1 0 1n
 .control
 run
+rusage all
 set wr_vecnames
 set wr_singlescale
-wrdata $2.data v(vctrl) v(vc1) i(vprobe_ctrl) i(vprobe_c1)
+wrdata $2.data v(ref) v(fb) v(up) v(dn) v(vctrl) v(vc1) i(vprobe_ctrl) i(vprobe_c1)
 .endc"
 }
 
-# reference and divided clocks with 50 ps edges, fb moved by one offset a cycle
+# reference and fb_source with 50 ps edges, fb offset by one value in ps a cycle
+# Points 25 ps apart on the flat part from 0.1 to 1 ns after each reference edge, where every
+# pump pulse lies, are breakpoints. ngspice restarts at a tenth of the spacing after each one and
+# at most doubles its step, so no step there exceeds 10 ps.
 clocks() {
-  awk -v vdd="$vdd" -v period="$period" -v first="$first" -v offsets="$1" '
-    function source(name, node, shifted,   text, k, edge) {
-      text = name " " node " 0 pwl(0 0"
-      for (k = 1; k <= count; k++) {
-        edge = first + (k - 1) * period + (shifted ? offset[k] : 0)
-        text = text sprintf(" %.6e 0 %.6e %g %.6e %g %.6e 0", edge, edge + 50e-12, vdd, edge + 10e-9, vdd, edge + 10.05e-9)
-      }
-      return text ")"
-    }
-    BEGIN {
-      count = split(offsets, offset, " ")
-      print source("vreference", "ref_source", 0)
-      print source("vfeedback", "fb_source", 1)
-    }'
+  local source
+  for source in vreference vfeedback; do
+    awk -v vdd="$vdd" -v period="$period" -v first="$first" -v stage="$stage_ps" -v offsets="$1" -v source="$source" '
+      function point(t, v) { text = text sprintf(" %.6e %g", t, v) }
+      function flat(from, to, v,   t) { for (t = from; t < to - 1e-13; t += 25e-12) point(t, v) }
+      BEGIN {
+        count = split(offsets, offset, " ")
+        if (source == "vreference") {
+          text = "vreference ref_source 0 pwl(0 0"
+          for (k = 1; k <= count; k++) {
+            edge = first + (k - 1) * period
+            point(edge, 0)
+            point(edge + 50e-12, vdd)
+            flat(edge + 100e-12, edge + 1e-9, vdd)
+            point(edge + 10e-9, vdd)
+            point(edge + 10.05e-9, 0)
+          }
+        } else {
+          text = "vfeedback fb_source 0 pwl(0 " vdd
+          for (k = 1; k <= count; k++) {
+            edge = first + (k - 1) * period + (offset[k] - stage) * 1e-12
+            point(edge, vdd)
+            point(edge + 50e-12, 0)
+            point(edge + 10e-9, 0)
+            point(edge + 10.05e-9, vdd)
+          }
+        }
+        print text ")"
+      }' | fold -w 100 -s | sed '2,$s/^/+ /'
+  done
 }
 
 repeat() {
@@ -73,50 +113,177 @@ figure() {
   awk -v name="$1" '$1 == name { print $3; found = 1 } END { exit !found }'
 }
 
+# rising edges at vdd/2, one a line
+edges() {
+  "$measure" edges "$1" --signal "$2" --level "$half" | awk '$1 == "edge" { print $3 }'
+}
+
+# t_fb - t_ref in ps at the pins over cycles from..to-1, one a line, each reference edge paired
+# with the nearest fb edge
+offsets_at_pins() {
+  local data=$1 from=$2 to=$3
+  { edges "$data" 'v(ref)' | sed 's/^/ref /'; edges "$data" 'v(fb)' | sed 's/^/fb /'; } |
+    awk -v from="$from" -v to="$to" -v first="$first" -v period="$period" -v name="$data" '
+      $1 == "ref" { k = int(($2 - first) / period + 0.5); if (k >= from && k < to) reference[k] = $2 }
+      $1 == "fb" { feedback[++count] = $2 }
+      END {
+        for (k = from; k < to; k++) {
+          if (!(k in reference)) { printf "pump: %s: no reference edge in cycle %d\n", name, k > "/dev/stderr"; exit 1 }
+          best = -1
+          for (j = 1; j <= count; j++) {
+            d = feedback[j] - reference[k]
+            if ((d < 0 ? -d : d) < period / 2 && (best < 0 || (d < 0 ? -d : d) < (nearest < 0 ? -nearest : nearest))) {
+              best = j; nearest = d
+            }
+          }
+          if (best < 0) { printf "pump: %s: no fb edge near the reference in cycle %d\n", name, k > "/dev/stderr"; exit 1 }
+          print nearest * 1e12
+        }
+      }'
+}
+
+# every up and dn pulse in the window resolved by five points or more, and no step over 10 ps
+# With steps of 10 ps at most, no pulse has fewer than width / 10 ps - 1 points, and the pulse
+# with the fewest points is at least as wide as the narrowest one.
+resolved() {
+  local data=$1 from=$2 to=$3 signal pulses
+  for signal in up dn; do
+    pulses=$("$measure" pulses "$data" --signal "v($signal)" --level "$half" --from "$from" --to "$to" --prefix pulse)
+    awk -v n="$(figure pulse_points_min <<<"$pulses")" -v w="$(figure pulse_width_min_ps <<<"$pulses")" \
+      'BEGIN { exit !(n >= 5 && n >= w / 10 - 1) }' ||
+      fail "$data: a $signal pulse is not resolved by 10 ps steps ($(tr '\n' ' ' <<<"$pulses"))"
+  done
+}
+
+# delay from fb_source to fb less that from ref_source to ref, both at vdd/2, detector in reset
+stage() {
+  simulate stage ".include $root/bench/pump.sp
+.param running=0 release=1u
+$(stage_ps=0 clocks "0 0 0")
+$(transient 90n stage)" > "$folder/stage.figures"
+  offsets_at_pins "$folder/stage.data" 1 3 | awk '{ s += $1 } END { printf "%.4f", s / NR }'
+}
+
+# sweep of fb about the pins' zero: charge per pair of cycles against the measured offset
+# Prints the zero in ps at the pins, and fails unless the charge rises with the offset through
+# every point and changes sign between two of them.
+sweep() {
+  local tap=$1 trim=$2 setting=$3 name="sweep_${1}_trim$2"
+  local offsets k group points="" charge pin alternation=0
+  offsets="$(repeat "${targets[0]}" $lead_cycles)"
+  for group in "${targets[@]}"; do offsets+="$(repeat "$group" $group_cycles)"; done
+  local cycles=$((lead_cycles + ${#targets[@]} * group_cycles))
+  simulate "$name" "$setting
+.param running=0
+$(clocks "$offsets")
+$(transient "$(awk -v f="$first" -v p="$period" -v n="$cycles" 'BEGIN { printf "%.6e", f + n * p - p / 4 + 1e-9 }')" "$name")" >&2
+  resolved "$folder/$name.data" "$(edge $lead_cycles)" "$(edge $cycles)"
+
+  for ((group = 0; group < ${#targets[@]}; group++)); do
+    k=$((lead_cycles + group * group_cycles))
+    charge=$("$measure" charge "$folder/$name.data" "${probes[@]}" --from "$(edge $k)" --to "$(edge $((k + 2)))" |
+      figure charge_fc | awk '{ printf "%.6f", $1 / 2 }')
+    first_half=$("$measure" charge "$folder/$name.data" "${probes[@]}" --from "$(edge $k)" --to "$(edge $((k + 1)))" |
+      figure charge_fc)
+    alternation=$(awk -v a="$alternation" -v c="$charge" -v f="$first_half" 'BEGIN {
+      d = 2 * (f - c); if (d < 0) d = -d; print (d > a ? d : a) }')
+    pin=$(offsets_at_pins "$folder/$name.data" "$k" $((k + 2)) | awk '{ s += $1 } END { printf "%.4f", s / NR }')
+    points+="$pin $charge"$'\n'
+  done
+  echo "$points" | awk -v tap="$tap" -v trim="$trim" 'NF == 2 {
+    printf "charge_%s_trim%s_at_%+.0fps_fc = %.4g\n", tap, trim, $1, $2 }' >&2
+  echo "alternation_${tap}_trim${trim}_fc = $alternation" >&2
+
+  # monotonic, bracketed zero, interpolated between its two neighbours
+  echo "$points" | awk -v name="$name" 'NF == 2 {
+      n++; x[n] = $1; y[n] = $2
+      if (n > 1 && !(x[n] > x[n - 1] && y[n] > y[n - 1])) {
+        printf "pump: %s: charge not rising with the offset between %.1f and %.1f ps\n", name, x[n - 1], x[n] > "/dev/stderr"
+        bad = 1
+      }
+    }
+    END {
+      if (bad) exit 1
+      for (k = 1; k < n; k++) if (y[k] <= 0 && y[k + 1] > 0) { print x[k], y[k], x[k + 1], y[k + 1]; exit 0 }
+      printf "pump: %s: no zero between %.1f and %.1f ps\n", name, x[1], x[n] > "/dev/stderr"
+      exit 1
+    }' > "$folder/$name.bracket" || exit 1
+  read -r x1 y1 x2 y2 < "$folder/$name.bracket"
+  "$measure" crossing --at "$x1" --value "$y1" --at "$x2" --value "$y2" --name zero | figure zero
+  awk -v y1="$y1" -v y2="$y2" -v x1="$x1" -v x2="$x2" -v a="$alternation" -v tap="$tap" -v trim="$trim" 'BEGIN {
+    slope = (y2 - y1) / (x2 - x1)
+    printf "charge_slope_%s_trim%s_fc_per_ps = %.4g\n", tap, trim, slope
+    printf "alternation_%s_trim%s_ps = %.4g\n", tap, trim, a / slope }' >&2
+}
+
+unsettled=""
+stage_ps=$(stage)
+cat "$folder/stage.figures"
+echo "stage_delay_ps = $stage_ps"
+
+# trims 0 and 15 at the middle tap of the nominal run only, to hold the bench near 40 CPU-minutes
+
 for tap in low mid high; do
   case $tap in
     low) select1=0 select0=0 fraction=0.29 ;;
     mid) select1=0 select0=1 fraction=0.48 ;;
     high) select1=1 select0=0 fraction=0.667 ;;
   esac
-  setting=".include $root/bench/pump.sp
-.param pre_sel1=$select1 pre_sel0=$select0"
 
-  # net charge with fb 100 ps early for four cycles, then 100 ps late
-  simulate "sweep_$tap" "$setting
-.param running=0
-$(clocks "$(repeat 0 3) $(repeat -$step 4) $(repeat $step 4)")
-.meas tran tap_${tap}_v find v(vctrl) at=29n
-$(transient 260n "sweep_$tap")"
-  grep -E "^tap_${tap}_v " "$folder/sweep_$tap.log" | sed 's/  */ /g'
-  early=$("$measure" charge "$folder/sweep_$tap.data" "${probes[@]}" --from "$(edge 3)" --to "$(edge 7)" | figure charge_fc)
-  late=$("$measure" charge "$folder/sweep_$tap.data" "${probes[@]}" --from "$(edge 7)" --to "$(edge 11)" | figure charge_fc)
-  echo "charge_early_${tap}_fc = $early"
-  echo "charge_late_${tap}_fc = $late"
-  zero=$("$measure" crossing --at "-$step" --value "$early" --at "$step" --value "$late" --name zero | figure zero)
+  trims=6
+  [ "$tap" != mid ] || [ -n "${SIGNOFF_SEED:-}" ] || trims="6 0 15"
+  for trim in $trims; do
+    setting=".include $root/bench/pump.sp
+.param pre_sel1=$select1 pre_sel0=$select0
+.param trim3=$((trim >> 3 & 1)) trim2=$((trim >> 2 & 1)) trim1=$((trim >> 1 & 1)) trim0=$((trim & 1))"
+    zero=$(sweep "$tap" "$trim" "$setting" 2> "$folder/sweep_${tap}_trim$trim.figures") ||
+      { cat "$folder/sweep_${tap}_trim$trim.figures" >&2; exit 1; }
+    cat "$folder/sweep_${tap}_trim$trim.figures"
 
-  awk -v zero="$zero" -v tap="$tap" 'BEGIN {
-    printf "phase_error_%s_signed_ps = %.4g\n", tap, zero * 1e12
-    printf "phase_error_ps = %.4g\n", (zero < 0 ? -zero : zero) * 1e12 }'
+    # A settled pump leaves the two cycles of a pair within about 2 ps of offset of each other.
+    # Beyond 75 ps the pair's mean is no static error.
+    swing=$(figure "alternation_${tap}_trim${trim}_ps" < "$folder/sweep_${tap}_trim$trim.figures")
+    awk -v d="$swing" 'BEGIN { exit !(d <= 75) }' ||
+      unsettled+="sweep_${tap}_trim$trim: the charge swings by $swing ps of offset from cycle to cycle"$'\n'
+    awk -v zero="$zero" -v tap="$tap" -v trim="$trim" 'BEGIN {
+      printf "phase_error_%s_trim%s_signed_ps = %.4g\n", tap, trim, zero
+      printf "phase_error_ps = %.4g\n", (zero < 0 ? -zero : zero) }'
+    [ "$trim" != 6 ] || zero6=$zero
+  done
 
   # Mismatch samples stop here. The spur row has no samples, so the gain runs and the lock run
   # with the ring running are left to the nominal run of each corner.
   if [ -z "${SIGNOFF_SEED:-}" ]; then
+    setting=".include $root/bench/pump.sp
+.param pre_sel1=$select1 pre_sel0=$select0"
     simulate "gain_$tap" ".include $root/bench/pump_gain.sp
 .param fraction=$fraction"
     gain=$("$measure" gain "$folder/gain_below.data" "$folder/gain_above.data" --signal 'v(clk_vco)' \
       --level "$half" --step 0.04 --from 8e-9 --prefix "gain_$tap")
     echo "$gain"
     kvco=$(figure "gain_${tap}_mhz_per_v" <<<"$gain" | awk '{ print $1 * 1e6 }')
+
+    # lock at the trim 6 zero with the ring running, the same 10 ps through every pulse
     simulate "lock_$tap" "$setting
 .param running=1
-$(clocks "$(repeat "$zero" 8)")
-$(transient 200n "lock_$tap")"
-    "$measure" charge "$folder/lock_$tap.data" "${probes[@]}" --from "$(edge 3)" --to "$(edge 7)" --name "residual_${tap}_fc"
+$(clocks "$(repeat "$zero6" 6)")
+$(transient 145n "lock_$tap")"
+    resolved "$folder/lock_$tap.data" "$(edge 3)" "$(edge 5)"
+    pins=$(offsets_at_pins "$folder/lock_$tap.data" 3 5 | awk '{ s += $1 } END { printf "%.4g", s / NR }')
+    echo "lock_offset_${tap}_ps = $pins"
+    residual=$("$measure" charge "$folder/lock_$tap.data" "${probes[@]}" --from "$(edge 3)" --to "$(edge 5)" |
+      figure charge_fc | awk '{ print $1 / 2 }')
+    echo "residual_${tap}_fc = $residual"
+    # the zero that the lock run implies must agree with the sweep's within 10 ps
+    slope=$(figure "charge_slope_${tap}_trim6_fc_per_ps" < "$folder/sweep_${tap}_trim6.figures")
+    check=$(awk -v r="$residual" -v s="$slope" -v pins="$pins" -v zero="$zero6" 'BEGIN { printf "%.4g", pins - r / s - zero }')
+    echo "lock_zero_shift_${tap}_ps = $check"
+    awk -v d="$check" 'BEGIN { exit !(d <= 10 && d >= -10) }' ||
+      unsettled+="lock_$tap: the residual charge puts the zero $check ps from the sweep's"$'\n'
     spur=$("$measure" spur "$folder/lock_$tap.data" --signal 'v(vctrl)' --fref 50e6 --kvco "$kvco" \
-      --from "$(edge 3)" --to "$(edge 7)")
-    echo "$spur"
+      --from "$(edge 3)" --to "$(edge 5)")
     echo "ripple_${tap}_mv = $(figure ripple_mv <<<"$spur")"
+    echo "spur_dbc = $(figure spur_dbc <<<"$spur")"
     echo "spur_${tap}_dbc = $(figure spur_dbc <<<"$spur")"
   fi
 done
@@ -127,7 +294,22 @@ if [ -z "${SIGNOFF_SEED:-}" ]; then
 .param pre_sel1=1 pre_sel0=0 running=0 release=2u
 $(clocks "$(repeat 0 2)")
 .ic v(vctrl)=0 v(vc1)=0
-$(transient 1u preset)"
+.tran 1n 400n
+.control
+run
+rusage all
+set wr_vecnames
+set wr_singlescale
+wrdata preset.data v(vctrl) v(vc1)
+.endc"
   "$measure" settle "$folder/preset.data" --signal 'v(vctrl)' --tolerance 0.01 --prefix preset_vctrl
   "$measure" settle "$folder/preset.data" --signal 'v(vc1)' --tolerance 0.01 --prefix preset_vc1
 fi
+
+# CPU of the whole bench, the shell's children included
+times > "$folder/times.txt"
+awk 'NR == 2 { for (k = 1; k <= 2; k++) { split($k, part, "m"); sub("s", "", part[2]); cpu += part[1] * 60 + part[2] } }
+  END { printf "bench_cpu_s = %.1f\n", cpu }' "$folder/times.txt"
+echo "bench_wall_s = $((SECONDS - started))"
+[ -z "$unsettled" ] || fail "no static error read
+$unsettled"

@@ -1,8 +1,9 @@
 * shoclk detector and pump at lock, on the real filter with the oscillator on vctrl
 
-* The reference and divided clocks come from sources that bench/pump.sh writes (ref_source,
-* fb_source). The preset holds vctrl and vc1 on the tap in the operating point and lets go at
-* release, with the detector out of reset and the pump on.
+* The reference and the divider's clock come from sources that bench/pump.sh writes (ref_source,
+* fb_source). fb_source stands for mod1_n inside the divider and is inverted: fb rises when it
+* falls. The preset holds vctrl and vc1 on the tap in the operating point and lets go at release,
+* with the detector out of reset and the pump on.
 
 * The oscillator is powered down (running = 0) in the charge runs. Its ring would set the time
 * step for nothing there, because it draws no direct current from vctrl either way. The lock
@@ -12,13 +13,38 @@
 .param pre_sel1=0
 .param pre_sel0=1
 .param running=1
+.param trim3=0
+.param trim2=1
+.param trim1=1
+.param trim0=0
 
 * supply
 vsupply vdd 0 {vdd}
 
-* clocks through 1 kOhm
+* reference through 1 kOhm
 rreference ref_source ref 1k
-rfeedback fb_source fb 1k
+
+* divider output stage, copied from shoclk_div
+* fb rises two to four times slower than the reference through this stage, and the detector's
+* zero still moves with that edge by up to 20 ps at slow, so the bench drives fb as the loop does
+rfeedback fb_source fb_mod 1k
+xfb_cycle_p fb_cycle fb_mod vdd vdd sg13_lv_pmos w=1u l=0.13u
+xfb_cycle_n fb_cycle fb_mod 0 0 sg13_lv_nmos w=0.5u l=0.13u
+xfb_cycle_inv_p fb_cycle_n fb_cycle vdd vdd sg13_lv_pmos w=1u l=0.13u
+xfb_cycle_inv_n fb_cycle_n fb_cycle 0 0 sg13_lv_nmos w=0.5u l=0.13u
+xfb_p1 fb_a fb_cycle_n vdd vdd sg13_lv_pmos w=2u l=0.13u
+xfb_p2 fb 0 fb_a vdd sg13_lv_pmos w=2u l=0.13u
+xfb_n1 fb fb_cycle_n 0 0 sg13_lv_nmos w=0.5u l=0.13u
+xfb_n2 fb 0 0 0 sg13_lv_nmos w=0.5u l=0.13u
+* load synchroniser, capture and started gates on cycle and cycle_n
+xfb_cycle_load_p fb_cycle_load fb_cycle vdd vdd sg13_lv_pmos w=3u l=0.13u
+xfb_cycle_load_n fb_cycle_load fb_cycle 0 0 sg13_lv_nmos w=0.6u l=0.13u
+xfb_cycle_n_load_p fb_cycle_n_load fb_cycle_n vdd vdd sg13_lv_pmos w=1.5u l=0.13u
+xfb_cycle_n_load_n fb_cycle_n_load fb_cycle_n 0 0 sg13_lv_nmos w=1.2u l=0.13u
+* wire estimates of the divider and the core
+c_fb_cycle fb_cycle 0 3f
+c_fb_cycle_n fb_cycle_n 0 3f
+c_fb fb 0 8f
 
 * controller pins through 1 kOhm
 vrst rst_source 0 pwl(0 {vdd} {release} {vdd} {release+50p} 0)
@@ -31,12 +57,15 @@ vpre_sel1 pre_sel1_source 0 {pre_sel1*vdd}
 rpre_sel1 pre_sel1_source pre_sel1 1k
 vpre_sel0 pre_sel0_source 0 {pre_sel0*vdd}
 rpre_sel0 pre_sel0_source pre_sel0 1k
-vlow low 0 0
+vtrim3 trim3_source 0 {trim3*vdd}
+rtrim3 trim3_source trim3 1k
+vtrim2 trim2_source 0 {trim2*vdd}
+rtrim2 trim2_source trim2 1k
+vtrim1 trim1_source 0 {trim1*vdd}
+rtrim1 trim1_source trim1 1k
+vtrim0 trim0_source 0 {trim0*vdd}
+rtrim0 trim0_source trim0 1k
 vhigh high 0 {vdd}
-rtrim3 low trim3 1k
-rtrim2 high trim2 1k
-rtrim1 high trim1 1k
-rtrim0 low trim0 1k
 rband1 high band1 1k
 rband0 high band0 1k
 vpd pd_source 0 pwl(0 {vdd} 1n {vdd} 1.05n {(1-running)*vdd})
@@ -52,6 +81,12 @@ vprobe_c1 pump_c1 vc1 0
 xlpf vctrl vc1 0 shoclk_lpf
 xvco vdd 0 vctrl band1 band0 pd ibp clk_vco shoclk_vco
 cwin win 0 5f
+
+* wire estimates between blocks, as in shoclk_core
+c_up up 0 3f
+c_upb upb 0 3f
+c_dn dn 0 3f
+c_dnb dnb 0 3f
 
 * clock buffer and divider inputs
 cclk_vco clk_vco 0 20f

@@ -31,10 +31,12 @@ set wr_vecnames
 set wr_singlescale
 alterparam offset = -0.02
 reset
-tran 20p 40n
+tran 20p 30n
+rusage all
 wrdata gain_below.data v(clk_vco)
 alterparam offset = 0.02
 reset
-tran 20p 40n
+tran 20p 30n
+rusage all
 wrdata gain_above.data v(clk_vco)
 .endc

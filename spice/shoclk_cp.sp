@@ -119,8 +119,15 @@ xra_pm1 vbp ra_d1 vss vss sg13_lv_nmos w=1u l=2u ng=1
 xra_pd2 ra_d2 ra_d2 vss vss sg13_lv_nmos w=1u l=2u ng=1
 xra_pm2 ra_dn ra_d2 vss vss sg13_lv_nmos w=1u l=2u ng=1
 xra_ptail ra_tp ibn vdd vdd sg13_lv_pmos w=4u l=0.5u ng=1
-* miller capacitor around the replica source
-xra_comp vbp rep cap_cmim w=20u l=20u
+* miller capacitor around the replica source, with a nulling resistor
+* vbp carries both 80u sources' gates, about 2.6 pF, which puts the second pole near 20 MHz at trim 0; a
+* 0.6 pF plate alone put the crossing there too, and the loop limit-cycled at 19 MHz.
+* 1.7 pF brings the crossing to 6 to 23 MHz, and 10.5 kOhm turns the right-half-plane zero into a
+* left-half-plane one near the second pole: 72 to 100 degrees over corners, taps and trims 0, 6 and 15
+xra_comp vbp ra_null cap_cmim w=34u l=34u
+xra_null1 ra_null ra_null_a vss rppd w=2u l=27u b=0
+xra_null2 ra_null_a ra_null_b vss rppd w=2u l=27u b=0
+xra_null3 ra_null_b rep vss rppd w=2u l=27u b=0
 * wire estimate
 c_vbp vbp vss 10f
 

@@ -18,5 +18,5 @@ below with its cause.
 Band 3 tunes 1.51 : 1 at the slow corner and 1.46 : 1 at the fast-hot crossing, against the plan's
 1.55, and its overlap with band 2 is 19.8 % and 16.9 % there against the plan's 20 % design target
 (the specification's row is 10 %, which is met). The ring's frequency bends over at band 3's
-currents, and the V-to-I amplifier reads the low tap 12 to 22 mV high, which lifts the bottom of
-every band. Both stand in `signoff/pending` as the project's own item `band3_design_target`.
+currents, and the V-to-I amplifier reads the low tap high (19 mV at slow, and 35 mV at ff, 1.14 V,
+125 C in an operating point of the ring deck with band 0), which lifts the bottom of every band. Both stand in `signoff/pending` as the project's own item `band3_design_target`.

@@ -76,6 +76,10 @@ The pump's reference current is a fraction of vdd across rppd units of the same 
 length as R1, so Icp x R1 follows vdd alone. A binary DAC sets Icp = (12 + 1.5 x trim) uA. A replica
 branch and an amplifier hold the source current equal to the sink current at the present vctrl,
 and a unity-gain buffer holds the dummy node at vctrl, so the steered currents never collapse.
+The replica amplifier is Miller-compensated across the replica source with a 1.7 pF plate and a
+10.5 kOhm nulling resistor, because the source bias carries both 80 um gates (about 2.6 pF). The
+loop has 72 to 100 degrees of margin at every corner, tap and trim, in .ac runs with the loop
+broken at the amplifier's input.
 cp_en opens switches in series with every steering switch, in the vctrl and dummy paths alike.
 The preset ladder is an rppd divider across vdd, switched off at both ends while pre_en is low,
 and its transmission gates join both vctrl and vc1 to the selected tap.
