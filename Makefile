@@ -58,7 +58,7 @@ setup:
 test: measure
 	tests/run
 
-lock-typical: measure
+lock-typical: measure model
 	$(SIGNOFF) sim $(CONFIG) loop --corner typ | tee $(BUILD)/lock-typical.log
 	doc/plots/lock.sh build/signoff/shoclk.sim.loop/spec/loop/typ/loop.data doc/plots/lock_typical.png
 
@@ -66,14 +66,14 @@ ring-typical: measure
 	$(SIGNOFF) sim $(CONFIG) ring --corner typ | tee $(BUILD)/ring-typical.log
 
 blocks-typical: measure model
-	$(SIGNOFF) sim $(CONFIG) blocks --corner typ | tee $(BUILD)/blocks-typical.log
+	$(SIGNOFF) sim $(CONFIG) blocks --corner typ --out $(BUILD)/blocks-typical | tee $(BUILD)/blocks-typical.log
 
 phase-noise: measure model
-	$(SIGNOFF) sim $(CONFIG) blocks --corner fast | tee $(BUILD)/blocks-fast.log
-	doc/plots/phase_noise.sh build/signoff/shoclk.sim.blocks/spec/blocks/fast/shoclk.params doc/plots/phase_noise.png "fast corner (ff, 1.26 V, -40 C), schematic, model estimate"
+	$(SIGNOFF) sim $(CONFIG) blocks --corner fast --out $(BUILD)/blocks-fast | tee $(BUILD)/blocks-fast.log
+	doc/plots/phase_noise.sh $(BUILD)/blocks-fast/spec/blocks/fast/shoclk.params doc/plots/phase_noise.png "fast corner (ff, 1.26 V, -40 C), schematic, model estimate"
 
 plots: blocks-typical lock-typical phase-noise
-	doc/plots/tuning.sh build/signoff/shoclk.sim.blocks/spec/blocks/typ/shoclk.params doc/plots/tuning_curves.png
+	doc/plots/tuning.sh $(BUILD)/blocks-typical/spec/blocks/typ/shoclk.params doc/plots/tuning_curves.png
 
 # each block's shortest bench at the crossings of the specification's ranges, recorded in
 # doc/crossings.md by hand; about 40 CPU-minutes, outside CI

@@ -63,6 +63,27 @@ usage error).
       edge from which every error stays below --lock-ps; fails if the last
       one does not).
 
+  compare FILE --ref NAME --fb NAME --level V --release T --model MODEL --model-release T
+          [--hysteresis V]
+      The model against the transistors on the response to a phase step.
+      The transistors' t_fb - t_ref for each reference edge after the
+      release T is found as phase-error finds it, failing on any edge
+      without a partner. MODEL is the file that shoclk-model step writes:
+      '#' comments, the header 'reference_time_s error_s', then one row per
+      reference edge. Each run's times are counted from its own release, and
+      the two runs' edges are paired in order; different counts, or a pair
+      more than a quarter of the reference period apart, fail. The peak is
+      the largest |t_fb - t_ref| of a run (the first on a tie), and a run
+      settles when it enters, for good, its final value (the mean over the
+      last 10 edges) +- 10 % of its peak, the entry interpolated between
+      edges; a run that ends outside fails. Prints compare_edges,
+      transistor_ and model_ peak_ps, peak_time_ns and settle_time_ns,
+      cycle_difference_ps (the largest |model - transistor| over all
+      edges), cycle_error_pct (that over the transistors' |peak|),
+      peak_time_error_pct and settle_time_error_pct (|model - transistor|
+      over the transistors' time), and model_error_pct, the worst of the
+      three.
+
   power FILE --current NAME --supply V [--from T] [--to T]
       Average power delivered by a supply source connected from its node to
       ground, over the window. ngspice counts a source's current as flowing
@@ -357,6 +378,54 @@ Figures phase_error_command(const std::vector<std::string>& words)
     });
 }
 
+Figures compare_command(const std::vector<std::string>& words)
+{
+    Options options(words, {"--ref", "--fb", "--level", "--release", "--model", "--model-release", "--hysteresis"}, {});
+    Waveform waveform = file_argument(options);
+    Trace reference = waveform.trace(options.text("--ref"));
+    Trace feedback = waveform.trace(options.text("--fb"));
+    double level = options.number("--level");
+    double hysteresis = hysteresis_of(options, level);
+    double release = options.number("--release");
+    std::string model_path = options.text("--model");
+    double model_release = options.number("--model-release");
+    ErrorTable table = read_error_table(model_path);
+
+    // transistors' edges after release, then the model's, each from its own release
+    std::vector<PhaseSample> transistor;
+    on_file(waveform.path, [&]() -> Figures {
+        for (const PhaseSample& sample :
+             phase_samples(find_edges(reference, level, Direction::rising, hysteresis),
+                           find_edges(feedback, level, Direction::rising, hysteresis), waveform.time.front(),
+                           waveform.time.back()))
+            if (sample.reference_time >= release)
+                transistor.push_back(PhaseSample{sample.reference_time - release, sample.error});
+        return {};
+    });
+    std::vector<PhaseSample> model;
+    for (std::size_t k = 0; k < table.reference_time.size(); ++k)
+        model.push_back(PhaseSample{table.reference_time[k] - model_release, table.error[k]});
+
+    StepComparison comparison;
+    try {
+        comparison = compare_steps(transistor, model);
+    } catch (const MeasureError& error) {
+        throw MeasureError(waveform.path + " against " + model_path + ": " + error.what());
+    }
+    return {{"compare_edges", static_cast<double>(comparison.edges)},
+            {"transistor_peak_ps", comparison.transistor.peak * 1e12},
+            {"model_peak_ps", comparison.model.peak * 1e12},
+            {"transistor_peak_time_ns", comparison.transistor.peak_time * 1e9},
+            {"model_peak_time_ns", comparison.model.peak_time * 1e9},
+            {"transistor_settle_time_ns", comparison.transistor.settle_time * 1e9},
+            {"model_settle_time_ns", comparison.model.settle_time * 1e9},
+            {"cycle_difference_ps", comparison.cycle_difference * 1e12},
+            {"cycle_error_pct", comparison.cycle_pct},
+            {"peak_time_error_pct", comparison.peak_time_pct},
+            {"settle_time_error_pct", comparison.settle_time_pct},
+            {"model_error_pct", comparison.worst_pct}};
+}
+
 Figures power_command(const std::vector<std::string>& words)
 {
     Options options(words, {"--current", "--supply", "--from", "--to"}, {});
@@ -536,6 +605,8 @@ int run_command(const std::vector<std::string>& arguments, std::ostream& out, st
             figures = pulses_command(arguments);
         else if (command == "phase-error")
             figures = phase_error_command(arguments);
+        else if (command == "compare")
+            figures = compare_command(arguments);
         else if (command == "power")
             figures = power_command(arguments);
         else if (command == "spur")

@@ -187,6 +187,86 @@ double lock_time(const std::vector<PhaseSample>& samples, double lock_limit, dou
     return locked - release;
 }
 
+StepShape step_shape(const std::vector<PhaseSample>& samples)
+{
+    const std::size_t last = 10;
+    if (samples.size() < 2 * last)
+        throw MeasureError(std::to_string(samples.size()) + " reference edges, need " + std::to_string(2 * last) +
+                           " for a step response");
+
+    // peak
+    std::size_t peak = 0;
+    for (std::size_t k = 1; k < samples.size(); ++k)
+        if (std::fabs(samples[k].error) > std::fabs(samples[peak].error))
+            peak = k;
+    StepShape shape{samples[peak].error, samples[peak].reference_time, mean_over(samples, samples.size() - last, last),
+                    0.0};
+    double band = 0.1 * std::fabs(shape.peak);
+    if (!(band > 0.0))
+        throw MeasureError("every error is 0, so the step has no peak");
+
+    // last edge outside the band
+    auto outside = [&](std::size_t k) { return std::fabs(samples[k].error - shape.final_value) > band; };
+    if (outside(samples.size() - 1))
+        throw MeasureError("not settled: the error at the last reference edge (" +
+                           format_number(samples.back().reference_time) + " s) is " +
+                           format_number(samples.back().error) + " s, outside " + format_number(shape.final_value) +
+                           " +- " + format_number(band) + " s");
+    std::size_t k = samples.size() - 1;
+    while (k > 0 && !outside(k - 1))
+        --k;
+    if (k == 0) {
+        shape.settle_time = samples.front().reference_time;
+        return shape;
+    }
+
+    // entry through the near side of the band
+    const PhaseSample& before = samples[k - 1];
+    const PhaseSample& after = samples[k];
+    double edge = shape.final_value + (before.error > shape.final_value ? band : -band);
+    shape.settle_time = before.reference_time + (edge - before.error) * (after.reference_time - before.reference_time) /
+                                                    (after.error - before.error);
+    return shape;
+}
+
+StepComparison compare_steps(const std::vector<PhaseSample>& transistor, const std::vector<PhaseSample>& model)
+{
+    if (transistor.size() != model.size())
+        throw MeasureError("the transistor run has " + std::to_string(transistor.size()) +
+                           " reference edges and the model " + std::to_string(model.size()));
+    if (transistor.size() < 2)
+        throw MeasureError("fewer than two reference edges to compare");
+    double period = (transistor.back().reference_time - transistor.front().reference_time) / (transistor.size() - 1);
+
+    // edge by edge
+    StepComparison comparison{};
+    comparison.edges = transistor.size();
+    for (std::size_t k = 0; k < transistor.size(); ++k) {
+        double shift = model[k].reference_time - transistor[k].reference_time;
+        if (!(std::fabs(shift) <= 0.25 * period))
+            throw MeasureError("reference edge " + std::to_string(k + 1) + " lies at " +
+                               format_number(transistor[k].reference_time) + " s after release on transistors and " +
+                               format_number(model[k].reference_time) +
+                               " s in the model, more than a quarter period apart");
+        comparison.cycle_difference =
+            std::max(comparison.cycle_difference, std::fabs(model[k].error - transistor[k].error));
+    }
+
+    // peak and settling of each
+    comparison.transistor = step_shape(transistor);
+    comparison.model = step_shape(model);
+    if (!(comparison.transistor.peak_time > 0.0 && comparison.transistor.settle_time > 0.0))
+        throw MeasureError("the transistor run peaks or settles at or before its release");
+
+    comparison.cycle_pct = 100.0 * comparison.cycle_difference / std::fabs(comparison.transistor.peak);
+    comparison.peak_time_pct = 100.0 * std::fabs(comparison.model.peak_time - comparison.transistor.peak_time) /
+                               comparison.transistor.peak_time;
+    comparison.settle_time_pct = 100.0 * std::fabs(comparison.model.settle_time - comparison.transistor.settle_time) /
+                                 comparison.transistor.settle_time;
+    comparison.worst_pct = std::max({comparison.cycle_pct, comparison.peak_time_pct, comparison.settle_time_pct});
+    return comparison;
+}
+
 PulseFigures pulse_figures(const Trace& trace, double level, double hysteresis, double from, double to)
 {
     std::vector<double> rising = edges_within(find_edges(trace, level, Direction::rising, hysteresis), from, to);

@@ -42,6 +42,33 @@ double settle_drift(const std::vector<PhaseSample>& samples, std::size_t cycles)
 
 double lock_time(const std::vector<PhaseSample>& samples, double lock_limit, double release);
 
+// the response to a phase step of one run, its times counted from the release
+struct StepShape {
+    double peak;
+    double peak_time;
+    double final_value;
+    double settle_time;
+};
+
+// The peak is the largest |error| (the first on a tie). The run settles when it enters, for good,
+// final +- 10 % of |peak|, the final value being the mean of the last 10 edges; the entry is
+// interpolated between the last edge outside and the next.
+StepShape step_shape(const std::vector<PhaseSample>& samples);
+
+struct StepComparison {
+    std::size_t edges;
+    StepShape transistor;
+    StepShape model;
+    double cycle_difference;
+    double cycle_pct;
+    double peak_time_pct;
+    double settle_time_pct;
+    double worst_pct;
+};
+
+// both runs' reference edges paired in order, each pair within a quarter of the reference period
+StepComparison compare_steps(const std::vector<PhaseSample>& transistor, const std::vector<PhaseSample>& model);
+
 struct PulseFigures {
     std::size_t count;
     std::size_t fewest_points;

@@ -108,6 +108,48 @@ Waveform read_waveform(const std::string& path)
     return waveform;
 }
 
+ErrorTable read_error_table(const std::string& path)
+{
+    std::ifstream file(path);
+    if (!file)
+        throw MeasureError(path + ": cannot open file");
+
+    ErrorTable table;
+    table.path = path;
+    std::string line;
+    std::size_t line_number = 0;
+    bool header = false;
+    while (std::getline(file, line)) {
+        ++line_number;
+        std::vector<std::string> fields = split_fields(line);
+        if (fields.empty() || fields.front().front() == '#')
+            continue;
+        std::string where = path + " line " + std::to_string(line_number);
+
+        // header first
+        if (!header) {
+            if (fields != std::vector<std::string>{"reference_time_s", "error_s"})
+                throw MeasureError(where + ": header is '" + line + "', expected 'reference_time_s error_s'");
+            header = true;
+            continue;
+        }
+
+        // rows
+        if (fields.size() != 2)
+            throw MeasureError(where + ": " + std::to_string(fields.size()) + " fields, expected 2");
+        double time = parse_number(fields[0], where);
+        if (!table.reference_time.empty() && time <= table.reference_time.back())
+            throw MeasureError(where + ": reference time " + fields[0] + " does not increase");
+        table.reference_time.push_back(time);
+        table.error.push_back(parse_number(fields[1], where));
+    }
+    if (!header)
+        throw MeasureError(path + ": no header 'reference_time_s error_s'");
+    if (table.reference_time.size() < 2)
+        throw MeasureError(path + ": fewer than two reference edges");
+    return table;
+}
+
 Trace Waveform::trace(const std::string& name) const
 {
     for (std::size_t k = 1; k < names.size(); ++k)

@@ -27,6 +27,15 @@ struct Waveform {
 
 Waveform read_waveform(const std::string& path);
 
+// t_fb - t_ref per reference edge, as shoclk-model step writes it
+struct ErrorTable {
+    std::string path;
+    std::vector<double> reference_time;
+    std::vector<double> error;
+};
+
+ErrorTable read_error_table(const std::string& path);
+
 double parse_number(const std::string& text, const std::string& what);
 
 std::string format_number(double number);

@@ -2,8 +2,10 @@
 #include "measure/figures.hpp"
 #include "tests/measure/signals.hpp"
 
+#include <algorithm>
 #include <cmath>
 #include <filesystem>
+#include <fstream>
 #include <functional>
 #include <iostream>
 #include <map>
@@ -478,6 +480,196 @@ void phase_error_settling_in_both_orders(Check& check)
     Result up = run_phase(write_clock_pair("fb_step_up.txt", step_delays(50, 50e-12, 300e-12)), {"--lock-ps", "400"});
     check.near("settle_drift_ps 50 to 300 ps", figure(up, "settle_drift_ps"), 250.0, 0.5);
     check.near("held_error_ps 50 to 300 ps", figure(up, "held_error_ps"), 300.0, 1.0);
+}
+
+// a phase step: -800 ps peak at the second edge, entering 0 +- 80 ps 8 ns after the fifth
+std::vector<double> step_response()
+{
+    std::vector<double> errors(60, 0.0);
+    std::vector<double> start = {-300e-12, -800e-12, -400e-12, -200e-12, -100e-12, -50e-12};
+    std::copy(start.begin(), start.end(), errors.begin());
+    return errors;
+}
+
+// The transistor side releases 20 ps before the first reference edge's ramp and the model at
+// 100 ns, so edge k lies 1 ns + k x 20 ns after either release.
+const std::string step_release = "0.02e-9";
+const std::string model_release = "100e-9";
+
+std::string write_model_step(const std::string& name, const std::vector<double>& errors, double shift = 0.0)
+{
+    std::string path = scratch_file(name);
+    std::ofstream file(path);
+    file << "# t_fb - t_ref of a test sequence\nreference_time_s error_s\n";
+    for (std::size_t k = 0; k < errors.size(); ++k)
+        file << measure::format_number(101e-9 + k * reference_period + shift) << " "
+             << measure::format_number(errors[k]) << "\n";
+    return path;
+}
+
+Result run_compare(const std::string& waveform, const std::string& model,
+                   const std::vector<std::string>& extra = {})
+{
+    std::vector<std::string> arguments = {"compare", waveform, "--ref", "v(ref)", "--fb", "v(fb)", "--level", "0.6",
+                                          "--release", step_release, "--model", model};
+    if (extra.empty())
+        arguments.insert(arguments.end(), {"--model-release", model_release});
+    arguments.insert(arguments.end(), extra.begin(), extra.end());
+    return run(arguments);
+}
+
+struct StepAnswer {
+    double cycle_pct;
+    double peak_time_pct;
+    double settle_time_pct;
+    double worst_pct;
+};
+
+void check_answer(Check& check, const std::string& what, const Result& result, const StepAnswer& answer)
+{
+    check.near(what + " cycle_error_pct", figure(result, "cycle_error_pct"), answer.cycle_pct, 0.2);
+    check.near(what + " peak_time_error_pct", figure(result, "peak_time_error_pct"), answer.peak_time_pct, 0.2);
+    check.near(what + " settle_time_error_pct", figure(result, "settle_time_error_pct"), answer.settle_time_pct, 0.2);
+    check.near(what + " model_error_pct", figure(result, "model_error_pct"), answer.worst_pct, 0.2);
+}
+
+void compare_same_step(Check& check)
+{
+    std::vector<double> errors = step_response();
+    Result result = run_compare(write_clock_pair("step.txt", errors), write_model_step("step_model.txt", errors));
+    check.near("compare_edges", figure(result, "compare_edges"), 60.0, 0.0);
+    check.near("transistor_peak_ps", figure(result, "transistor_peak_ps"), -800.0, 1.0);
+    check.near("model_peak_ps", figure(result, "model_peak_ps"), -800.0, 1.0);
+    check.near("transistor_peak_time_ns", figure(result, "transistor_peak_time_ns"), 21.0, 0.01);
+    check.near("transistor_settle_time_ns", figure(result, "transistor_settle_time_ns"), 89.0, 0.05);
+    check.near("model_settle_time_ns", figure(result, "model_settle_time_ns"), 89.0, 0.05);
+    check_answer(check, "same", result, {0.0, 0.0, 0.0, 0.0});
+
+    // fb late by as much settles alike, and against the early run differs by twice the peak
+    std::vector<double> late = errors;
+    for (double& e : late)
+        e = -e;
+    Result flipped = run_compare(write_clock_pair("step_late.txt", late), write_model_step("step_late_model.txt", late));
+    check.near("late transistor_peak_ps", figure(flipped, "transistor_peak_ps"), 800.0, 1.0);
+    check_answer(check, "late", flipped, {0.0, 0.0, 0.0, 0.0});
+    Result opposite = run_compare(write_clock_pair("step.txt", errors), write_model_step("step_late_model.txt", late));
+    check.near("opposite cycle_difference_ps", figure(opposite, "cycle_difference_ps"), 1600.0, 2.0);
+    check.near("opposite cycle_error_pct", figure(opposite, "cycle_error_pct"), 200.0, 0.3);
+}
+
+void compare_cycle_difference(Check& check)
+{
+    // the third edge 60 ps further out in the model: 7.5 % of the 800 ps peak
+    std::vector<double> errors = step_response();
+    std::vector<double> model = errors;
+    model[2] = -460e-12;
+    Result result = run_compare(write_clock_pair("step.txt", errors), write_model_step("step_cycle.txt", model));
+    check.near("cycle_difference_ps", figure(result, "cycle_difference_ps"), 60.0, 1.0);
+    check_answer(check, "cycle", result, {7.5, 0.0, 0.0, 7.5});
+
+    // in the other order the transistors' peak is the same, and so is the answer
+    Result swapped = run_compare(write_clock_pair("step_cycle_wave.txt", model), write_model_step("step_model.txt", errors));
+    check_answer(check, "cycle swapped", swapped, {7.5, 0.0, 0.0, 7.5});
+
+    // a model at half the response differs by 400 ps at the peak, a share of the transistors' peak
+    std::vector<double> half = errors;
+    for (double& e : half)
+        e *= 0.5;
+    Result smaller = run_compare(write_clock_pair("step.txt", errors), write_model_step("step_half.txt", half));
+    check.near("half model_peak_ps", figure(smaller, "model_peak_ps"), -400.0, 1.0);
+    check_answer(check, "half", smaller, {50.0, 0.0, 0.0, 50.0});
+    Result larger = run_compare(write_clock_pair("step_half_wave.txt", half), write_model_step("step_model.txt", errors));
+    check_answer(check, "double", larger, {100.0, 0.0, 0.0, 100.0});
+}
+
+void compare_peak_time(Check& check)
+{
+    // the peak a cycle earlier in the model: 20 ns of the transistors' 21 ns
+    std::vector<double> errors = step_response();
+    std::vector<double> model = errors;
+    model[0] = -800e-12;
+    model[1] = -780e-12;
+    errors[0] = -780e-12;
+    Result result = run_compare(write_clock_pair("step_late_peak.txt", errors), write_model_step("step_early_peak.txt", model));
+    check.near("model_peak_time_ns", figure(result, "model_peak_time_ns"), 1.0, 0.01);
+    check_answer(check, "peak", result, {2.5, 100.0 * 20.0 / 21.0, 0.0, 100.0 * 20.0 / 21.0});
+
+    // and the other way round, 20 ns of 1 ns
+    Result swapped =
+        run_compare(write_clock_pair("step_early_peak_wave.txt", model), write_model_step("step_late_peak_model.txt", errors));
+    check_answer(check, "peak swapped", swapped, {2.5, 2000.0, 0.0, 2000.0});
+}
+
+void compare_settle_time(Check& check)
+{
+    // The fifth edge at -70 ps is inside the band, so the model enters it between the fourth and
+    // the fifth at 61 + 20 x 120 / 130 ns against the transistors' 89 ns.
+    std::vector<double> errors = step_response();
+    std::vector<double> model = errors;
+    model[4] = -70e-12;
+    double early = 61.0 + 20.0 * 120.0 / 130.0;
+    Result result = run_compare(write_clock_pair("step.txt", errors), write_model_step("step_settle.txt", model));
+    check.near("model_settle_time_ns", figure(result, "model_settle_time_ns"), early, 0.05);
+    check_answer(check, "settle", result, {3.75, 0.0, 100.0 * (89.0 - early) / 89.0, 100.0 * (89.0 - early) / 89.0});
+
+    Result swapped = run_compare(write_clock_pair("step_settle_wave.txt", model), write_model_step("step_model.txt", errors));
+    check_answer(check, "settle swapped", swapped, {3.75, 0.0, 100.0 * (89.0 - early) / early, 100.0 * (89.0 - early) / early});
+
+    // settled around a final offset, not around zero
+    std::vector<double> offset = errors;
+    for (std::size_t k = 6; k < offset.size(); ++k)
+        offset[k] = -40e-12;
+    offset[5] = -40e-12;
+    Result held = run_compare(write_clock_pair("step_offset.txt", offset), write_model_step("step_offset_model.txt", offset));
+    check.near("offset settle_time_ns", figure(held, "transistor_settle_time_ns"), 61.0 + 20.0 * 80.0 / 100.0, 0.05);
+}
+
+void compare_failures(Check& check)
+{
+    std::vector<double> errors = step_response();
+    std::string wave = write_clock_pair("step.txt", errors);
+    std::string model = write_model_step("step_model.txt", errors);
+
+    // alignment
+    Result aligned = run_compare(wave, write_model_step("step_shifted_4ns.txt", errors, 4e-9));
+    check_answer(check, "shifted 4 ns", aligned, {0.0, 20.0 * 100.0 / 21.0 * 0.2, 100.0 * 4.0 / 89.0, 100.0 * 20.0 / 21.0 * 0.2});
+    check.fails("shifted 6 ns", run_compare(wave, write_model_step("step_shifted_6ns.txt", errors, 6e-9)), "quarter");
+    check.fails("release 6 ns off", run_compare(wave, model, {"--model-release", "94e-9"}), "quarter");
+    std::vector<double> shorter(errors.begin(), errors.end() - 1);
+    check.fails("one edge fewer", run_compare(wave, write_model_step("step_short.txt", shorter)), "59");
+
+    // transistor side
+    check.fails("feedback stops", run_compare(write_clock_pair("step_stops.txt", errors, 30), model), "no feedback edge");
+    std::vector<double> unsettled = errors;
+    unsettled.back() = -300e-12;
+    check.fails("not settled", run_compare(write_clock_pair("step_unsettled.txt", unsettled), model), "not settled");
+    check.fails("model not settled", run_compare(wave, write_model_step("step_unsettled_model.txt", unsettled)),
+                "not settled");
+    check.fails("no such waveform", run_compare(case_file("no_such_file.txt"), model), "cannot open");
+    check.fails("no fb column", run({"compare", wave, "--ref", "v(ref)", "--fb", "v(fbx)", "--level", "0.6", "--release",
+                                     step_release, "--model", model, "--model-release", model_release}),
+                "v(fbx)");
+
+    // model file
+    check.fails("no such model file", run_compare(wave, case_file("no_such_model.txt")), "cannot open");
+    check.fails("garbled model row", run_compare(wave, case_file("step_garbled_row.txt")), "line 4");
+    check.fails("model field no number", run_compare(wave, case_file("step_bad_number.txt")), "-8.0O-10");
+    check.fails("model without header", run_compare(wave, case_file("step_no_header.txt")), "header");
+    check.fails("model columns swapped", run_compare(wave, case_file("step_swapped_header.txt")), "header");
+    check.fails("model time going back", run_compare(wave, case_file("step_backwards.txt")), "does not increase");
+    check.fails("model header only", run_compare(wave, case_file("step_header_only.txt")), "fewer than two");
+    check.fails("model empty", run_compare(wave, case_file("empty.txt")), "header");
+
+    // options
+    check.fails("no model", run({"compare", wave, "--ref", "v(ref)", "--fb", "v(fb)", "--level", "0.6", "--release",
+                                 step_release, "--model-release", model_release}),
+                "--model");
+    check.fails("no model release", run({"compare", wave, "--ref", "v(ref)", "--fb", "v(fb)", "--level", "0.6",
+                                         "--release", step_release, "--model", model}),
+                "--model-release");
+    check.fails("no release", run({"compare", wave, "--ref", "v(ref)", "--fb", "v(fb)", "--level", "0.6", "--model",
+                                   model, "--model-release", model_release}),
+                "--release");
 }
 
 void phase_partners_at_the_ends(Check& check)
@@ -1120,6 +1312,11 @@ const std::vector<Case> cases = {
     {"phase_error_steady_drift", phase_error_steady_drift},
     {"phase_error_settling_in_both_orders", phase_error_settling_in_both_orders},
     {"phase_partners_at_the_ends", phase_partners_at_the_ends},
+    {"compare_same_step", compare_same_step},
+    {"compare_cycle_difference", compare_cycle_difference},
+    {"compare_peak_time", compare_peak_time},
+    {"compare_settle_time", compare_settle_time},
+    {"compare_failures", compare_failures},
     {"power_of_known_current", power_of_known_current},
     {"power_sign", power_sign},
     {"spur_of_ripple", spur_of_ripple},

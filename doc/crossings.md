@@ -1,6 +1,7 @@
 # Corner crossings
 
-Each block's shortest bench was run once by hand, outside CI, at the crossings that the
+Each block's shortest bench was run once outside CI (`make crossings` for the detector and divider
+as they now are, hand runs through `signoff sim ... --at` for the rest), at the crossings that the
 specification's ranges allow beyond the three sign-off corners: slow and cold (ss, 1.14 V,
 -40 C) and fast and hot at low supply (ff, 1.14 V, 125 C). The figures are from the schematic
 with wire estimates. Where a block missed there, the case is listed in `signoff/pending` or
@@ -9,9 +10,10 @@ below with its cause.
 | Block | Bench | Slow and cold | Fast and hot, 1.14 V | Result |
 |---|---|---|---|---|
 | bias | `bench/bias.sp` | ibp 6.36 uA, starts in 8.4 us on a 10 us ramp | ibp 17.2 uA, starts in 8.3 us | starts at both; current spread 2.7 to 1 over all corners |
-| detector | `bench/pfd.sp` | shortest pulse 255 ps, win correct in all three cases | shortest pulse 144 ps, win correct | met |
+| detector | `bench/pfd.sp` through `make crossings`, with the matched input stages | shortest pulse 255 ps, win correct in all three cases | shortest pulse 144 ps, win correct | met |
 | pump | `bench/blocks.sh` through `signoff sim ... --at` | Icp 17.4 uA at trim 6, mismatch 0.00 %, ladder 1.21 kOhm at the middle tap | Icp 22.0 uA, mismatch 0.04 %, leakage 0.69 nA idle and 1.29 nA with cp_en low | met |
-| divider | `bench/divider.sp` at 1.0 and 1.3 GHz and 20 MHz | every ratio 6 to 12 exact, count_errors 0 | every ratio exact, count_errors 0 | met |
+| detector and pump | `bench/pump.sh` through `signoff sim ... --at --samples 0`, nominal devices | static phase error 22 to 35 ps over the taps and trims, spur -62.9 dBc worst | static phase error 15 to 53 ps, spur -67.0 dBc worst | met |
+| divider | `bench/divider.sp` through `make crossings`, at 1.2 times the top band's highest frequency and at 20 MHz | fin 1040 MHz, every ratio 6 to 12 exact, codes 15 and 5 refused, count_errors 0, after the bench's record was lengthened (row divider_count_slow_cold) | fin 1528 MHz, every ratio exact, codes 15 and 5 refused, count_errors 0 | met |
 | oscillator | `bench/ring.sp` through `signoff sim ... --at` | every band starts (first edge 8 to 11 ns after pd); band 0 at the low tap 100 MHz, band 3 at the high tap 652 MHz, overlaps 47, 38 and 32 % | band 0 at the low tap 272 MHz, band 3 at the high tap 1039 MHz, overlaps 26, 21 and 17 %; band 3 tunes 1.46 : 1 | rows met; band 3's tuning and the 2/3 overlap miss the plan's design targets |
 | blocks (model parameters) | `bench/blocks.sh` through `signoff sim ... --at` | keep-alive 14.0 MHz, lock band 3 at 0.658 V, reset delay 289 ps, window 1.55 ns, divider delay 765 ps, converter 153 nV/sqrt(Hz) at 1 MHz, model jitter 27.6 ps (estimate) | keep-alive 99.0 MHz, lock band 2 at 0.416 V, reset delay 176 ps, window 0.84 ns, divider delay 500 ps, converter 192 nV/sqrt(Hz), model jitter 41.2 ps (estimate) | every deck runs; jitter misses 15 ps at both, from the converter |
 
