@@ -91,10 +91,10 @@ the IHP SG13G2 kit under `$PDK_ROOT` and `signoff`) and run the work:
 | Command | What it does |
 |---|---|
 | `make setup lock-typical` | The main job: the whole loop on transistors at the typical corner, locking at 600 MHz from a preset band and control voltage with a 1 ns reference phase error, and its plot in `doc/plots/lock_typical.png`. |
-| `make setup test` | The tests: the measurement program's tests, then `signoff run` on every configuration in `signoff/`, the list of open items, and a closing count. CI runs this command. |
+| `make setup test` | The tests: the measurement program's and the loop model's tests and the blocks bench's own arithmetic, then `signoff run` on every configuration in `signoff/`, the list of open items, and a closing count. CI runs this command. |
 
 `make setup` installs the Debian packages the project uses (g++, make, gawk, patch, gnuplot) and
-needs root.
+needs root. Icarus Verilog and Verilator come with the machine, and `make setup` checks for them.
 
 `signoff` is the project's sign-off tool and is needed. It runs the benches in `bench/` at the
 typical, slow and fast corners and holds each figure to the specification's limits in
@@ -110,11 +110,13 @@ rows that rest on them are still open.
 | Folder | Contents |
 |---|---|
 | `spice/` | the seven blocks and the top level that joins them |
-| `bench/` | ngspice decks and bench scripts; `bench/behavioural/` holds the behavioural blocks the loop was first closed on |
+| `rtl/` | the controller shoclk_ctrl in SystemVerilog, described in `doc/controller.md` |
+| `model/` | the C++17 loop model around the Verilated controller (`build/bin/shoclk-model`), described in `doc/model.md` |
+| `bench/` | ngspice decks and bench scripts, and the controller's bench driver |
 | `measure/` | the C++17 measurement program that the benches call (`build/bin/shoclk-measure`) |
-| `tests/` | the measurement tests, their inputs in `tests/cases/`, and planted faults in `tests/faults/` |
+| `tests/` | the measurement and model tests, the controller's self-checking bench and reset test, their inputs in `tests/cases/`, and planted faults in `tests/faults/` |
 | `signoff/` | the sign-off configuration, the locked limits and the open items |
-| `doc/` | design description, review table, failure notes, plots and their scripts |
+| `doc/` | design description, controller and model manuals, review table, failure notes, plots and their scripts |
 
 All packages the project uses come from Debian's archive or with the machine; nothing is fetched
 from elsewhere.
