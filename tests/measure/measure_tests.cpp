@@ -1,5 +1,6 @@
 #include "measure/command.hpp"
 #include "measure/figures.hpp"
+#include "tests/harness.hpp"
 #include "tests/measure/signals.hpp"
 
 #include <algorithm>
@@ -24,11 +25,7 @@ const double pi = 3.14159265358979323846;
 std::string cases_folder = "tests/cases/measure";
 std::string scratch_folder = "build/tests/measure";
 
-struct Result {
-    int code;
-    std::string out;
-    std::string err;
-};
+using harness::Result;
 
 Result run(const std::vector<std::string>& arguments)
 {
@@ -40,27 +37,12 @@ Result run(const std::vector<std::string>& arguments)
 
 std::vector<double> figures_named(const Result& result, const std::string& name)
 {
-    std::vector<double> values;
-    std::istringstream lines(result.out);
-    std::string line;
-    std::regex format(R"(([A-Za-z0-9_]+) = (\S+))");
-    while (std::getline(lines, line)) {
-        std::smatch match;
-        if (!std::regex_match(line, match, format))
-            throw std::runtime_error("stdout line is not 'name = number': " + line);
-        if (match[1] == name)
-            values.push_back(measure::parse_number(match[2], "figure " + name));
-    }
-    return values;
+    return harness::figures_named(result, name, measure::parse_number);
 }
 
 double figure(const Result& result, const std::string& name)
 {
-    std::vector<double> values = figures_named(result, name);
-    if (values.size() != 1)
-        throw std::runtime_error("expected one figure " + name + ", got " + std::to_string(values.size()) +
-                                 " (exit " + std::to_string(result.code) + ": " + result.err + ")");
-    return values.front();
+    return harness::figure(result, name, measure::parse_number);
 }
 
 std::string case_file(const std::string& name)
@@ -1289,10 +1271,7 @@ void usage_errors(Check& check)
                     help.out.find("pulses FILE") != std::string::npos && help.out.find("--release") != std::string::npos);
 }
 
-struct Case {
-    std::string name;
-    std::function<void(Check&)> body;
-};
+using Case = harness::Case<Check>;
 
 const std::vector<Case> cases = {
     {"clock_frequency_and_duty", clock_frequency_and_duty},
@@ -1356,37 +1335,5 @@ int main(int argc, char** argv)
         scratch_folder = argv[2];
     std::filesystem::create_directories(scratch_folder);
 
-    int passed = 0;
-    int failed = 0;
-    int missed = 0;
-    for (const Case& test : cases) {
-        Check check;
-        try {
-            test.body(check);
-        } catch (const std::exception& error) {
-            check.problems.push_back(std::string("exception: ") + error.what());
-        }
-
-        auto miss = known_misses.find(test.name);
-        if (check.problems.empty()) {
-            ++passed;
-            std::cout << "pass        " << test.name << "\n";
-            if (miss != known_misses.end())
-                std::cout << "            listed as a known miss but passes now\n";
-        } else if (miss != known_misses.end()) {
-            ++missed;
-            std::cout << "known miss  " << test.name << " (" << miss->second << ")\n";
-        } else {
-            ++failed;
-            std::cout << "FAIL        " << test.name << "\n";
-        }
-        if (!check.problems.empty())
-            for (const std::string& problem : check.problems)
-                std::cout << "            " << problem << "\n";
-    }
-
-    if (missed > 0)
-        std::cout << missed << " known misses\n";
-    std::cout << passed << " passed, " << failed << " failed\n";
-    return failed == 0 ? 0 : 1;
+    return harness::run_cases(cases, known_misses);
 }

@@ -3,6 +3,7 @@
 #include "model/command.hpp"
 #include "model/loop.hpp"
 #include "model/parameters.hpp"
+#include "tests/harness.hpp"
 
 #include <cmath>
 #include <filesystem>
@@ -25,11 +26,7 @@ const double pi = 3.14159265358979323846;
 std::string cases_folder = "tests/cases/model";
 std::string scratch_folder = "build/tests/model";
 
-struct Result {
-    int code;
-    std::string out;
-    std::string err;
-};
+using harness::Result;
 
 Result run(const std::vector<std::string>& arguments)
 {
@@ -41,27 +38,12 @@ Result run(const std::vector<std::string>& arguments)
 
 std::vector<double> figures_named(const Result& result, const std::string& name)
 {
-    std::vector<double> values;
-    std::istringstream lines(result.out);
-    std::string line;
-    std::regex format(R"(([A-Za-z0-9_]+) = (\S+))");
-    while (std::getline(lines, line)) {
-        std::smatch match;
-        if (!std::regex_match(line, match, format))
-            throw std::runtime_error("stdout line is not 'name = number': " + line);
-        if (match[1] == name)
-            values.push_back(model::parse_number(match[2], "figure " + name));
-    }
-    return values;
+    return harness::figures_named(result, name, model::parse_number);
 }
 
 double figure(const Result& result, const std::string& name)
 {
-    std::vector<double> values = figures_named(result, name);
-    if (values.size() != 1)
-        throw std::runtime_error("expected one figure " + name + ", got " + std::to_string(values.size()) +
-                                 " (exit " + std::to_string(result.code) + ": " + result.err + ")");
-    return values.front();
+    return harness::figure(result, name, model::parse_number);
 }
 
 std::string typical()
@@ -866,10 +848,7 @@ void back_to_back_transfers(Check& check)
     check.near("ratio still 12", (loop.read(0x00) >> 4) & 0xfu, 12.0, 0.0);
 }
 
-struct Case {
-    const char* name;
-    void (*body)(Check&);
-};
+using Case = harness::Case<Check>;
 
 const std::vector<Case> cases = {
     {"filter_step_against_closed_form", filter_step_against_closed_form},
@@ -908,36 +887,5 @@ int main(int argc, char** argv)
         scratch_folder = argv[2];
     std::filesystem::create_directories(scratch_folder);
 
-    int passed = 0;
-    int failed = 0;
-    int missed = 0;
-    for (const Case& test : cases) {
-        Check check;
-        try {
-            test.body(check);
-        } catch (const std::exception& error) {
-            check.problems.push_back(std::string("exception: ") + error.what());
-        }
-
-        auto miss = known_misses.find(test.name);
-        if (check.problems.empty()) {
-            ++passed;
-            std::cout << "pass        " << test.name << "\n";
-            if (miss != known_misses.end())
-                std::cout << "            listed as a known miss but passes now\n";
-        } else if (miss != known_misses.end()) {
-            ++missed;
-            std::cout << "known miss  " << test.name << " (" << miss->second << ")\n";
-        } else {
-            ++failed;
-            std::cout << "FAIL        " << test.name << "\n";
-        }
-        for (const std::string& problem : check.problems)
-            std::cout << "            " << problem << "\n";
-    }
-
-    if (missed > 0)
-        std::cout << missed << " known misses\n";
-    std::cout << passed << " passed, " << failed << " failed\n";
-    return failed == 0 ? 0 : 1;
+    return harness::run_cases(cases, known_misses);
 }
