@@ -50,48 +50,51 @@ First review
        band again.
      - Serious
      - A drift-margin register, and loss of lock reruns the band choice.
-     - The controller is not built yet.
+     - Logic-bench cases ``drift_within_compliance`` and ``drift_beyond_band``.
    * - R5
      - One trim code per band let Icp x Kvco / N move 1.43 times across the ratios of a band.
      - Serious
      - Seven trim codes, one a ratio.
-     - The controller and the blocks bench are not built yet.
+     - The blocks bench prints the model's bandwidth and phase margin for every ratio after trim
+       at every corner (rows bandwidth and phase_margin).
    * - R6
      - The pump reference followed the constant-gm bias, about 1.26 times nominal at the slow
        corner, which took the bandwidth and margin out of their rows.
      - Serious
      - The pump reference is a fraction of vdd across rppd units matched to R1, so Icp x R1
        follows vdd alone.
-     - ``bench/pump_currents.sp`` prints the pump currents at every tap and trim. The bandwidth
-       and margin rows need the model, which is not built yet.
+     - The blocks bench measures the pump currents for every trim code from rail to rail at every
+       corner, and its rows bandwidth and phase_margin hold at every corner.
    * - R7
      - Lock needed 256 agreeing cycles (5.12 us), and a routine ratio change set the sticky loss
        of lock.
      - Serious
      - Lock is a phase test on win, a ratio write clears lock and masks loss of lock.
-     - The controller is not built yet. The detector's win is built and tested (see the second
-       review, case 1).
+     - Logic-bench case ``ratio_changes`` (no loss of lock on any of the 42 changes, lock from
+       win), and the detector's window rows (second review, case 1).
    * - R8
      - The pclk watchdog aliased with a commensurate pclk, and a real loss of reference ran C1 to
        the rail before the watchdog acted.
      - Serious
      - Four fb edges without a reference edge stop the pump and hold rst, and the watchdog sees
        ref/32 with a timeout register.
-     - The controller is not built yet.
+     - Logic-bench cases ``reference_loss_in_lock`` (C1 moves less than 100 mV),
+       ``reference_loss_in_search``, ``pclk_10mhz``, ``pclk_25mhz`` and ``pclk_50mhz``.
    * - R9
      - Switching the band at the old vctrl jumped 550 MHz to about 825 MHz.
      - Serious
      - Preset to the tap at or below the predicted voltage before the band switches, with the
        pump off and the detector and divider held.
-     - The controller is not built yet.
+     - Logic-bench case ``ratio_changes``, which prints the overshoot and shortest clk_vco
+       period of every change.
    * - R10
      - A TSPC divider with little margin at the fast-hot crossing drops edges, and a ratio bus
        that changes on the load edge loads 0 or 15.
      - Serious
      - Retimed ratio loading, codes outside 6 to 12 refused, counting from the keep-alive
        frequency to 1.2 times the ring's highest.
-     - The divider bench (row divider_count) at every corner. Runaway recovery belongs to the
-       controller, which is not built yet.
+     - The divider bench (rows divider_count and divider_count_slow_cold), which loads 15 and 5
+       after 8 and keeps counting 8. Logic-bench case ``runaway``.
    * - R11
      - The CI estimate counted 30 of about 170 to 205 CPU-minutes.
      - Serious
@@ -128,22 +131,25 @@ First review
      - The in-band slew of the largest step takes about 0.9 us.
      - Minor
      - The 4 us total still holds.
-     - The model, not built yet.
+     - The blocks bench's row relock_in_band at every corner.
    * - M7
      - A start bit set for one pclk cycle can be missed by ref.
      - Minor
      - A toggle handshake.
-     - The controller is not built yet.
+     - Built as the controller's crossing table gives it. Every start-up case of the logic bench
+       starts by one write, at a 40 MHz pclk.
    * - M8
      - A wait on fb must time out.
      - Minor
      - Every wait on another domain times out in its own clock's cycles.
-     - The controller is not built yet.
+     - Built as the controller's manual gives it. No bench case stops fb alone, so the timeout
+       itself is not exercised.
    * - M9
      - During the open-loop search the ring reaches about 800 MHz.
      - Minor
      - clk_en holds the tile's clock low.
-     - The clock buffer's gate is built. Its use belongs to the controller, not built yet.
+     - Logic-bench cases ``start_up_ratio6`` to ``start_up_ratio12`` (clk_en low until the first
+       lock).
    * - M10
      - The detector ran while the pump was off, so the loop restarted from an arbitrary phase.
      - Minor
@@ -180,7 +186,8 @@ the shortest run that shows it, where the part exists.
      - Serious
      - clk_en is held low from every ratio change or reacquisition until lock, and the sequencer
        switches to the lower band before the preset.
-     - The controller is not built yet; the rule is in its description in ``doc/design.md``.
+     - Logic-bench case ``ratio_changes`` (every change in both directions, clk_en low from the
+       write until lock).
    * - 3
      - A band search made cold was repeated from its old counts after the part heated, and a
        ratio write in that state masked loss of lock for good. In a hand run of the ring bench
@@ -189,28 +196,32 @@ the shortest run that shows it, where the part exists.
      - Serious
      - On loss of lock, or when lock has not followed a ratio change within a timeout, the bands
        are measured again with clk_en low before a band is chosen.
-     - The controller is not built yet; the rule is in its description.
+     - Logic-bench cases ``drift_beyond_band`` and ``runaway`` (loss of lock, a new search, lock
+       on the new table). No case lets a ratio change go without lock until the timeout.
    * - 4
      - With vctrl at its limit the output sat 0.33 % low, the counts differed by 0 or 1 and loss
        of lock was never raised.
      - Serious
      - While locked, loss of lock is also raised when win stays low for 16 consecutive
        reference cycles.
-     - The controller is not built yet; the rule is in its description.
+     - Logic-bench case ``drift_beyond_band``, where the pump's source is cut at 1.0 V and the
+       output sits low; the case checks that loss of lock is raised, not which of the two tests
+       raised it.
    * - 5
      - A ratio bus sampled asynchronously could be retimed as a mixed word such as 1111 or 0000.
      - Serious
      - The divider has a load toggle. It synchronises the toggle, then latches the stable bus,
        and takes the new count at the end of a cycle. Codes outside 6 to 12 are refused.
      - ``bench/divider.sp`` changes 7 to 8 with 100 ps of skew between the bits just before a
-       clock edge, row divider_count at every corner.
+       clock edge and then loads 15 and 5, row divider_count at every corner.
    * - 6
      - Software that read STATUS 20 to 30 ns after writing a ratio at a 100 MHz pclk saw the old
        lock and busy low.
      - Serious
      - In the pclk domain, the write forces lock low and busy high until the reference domain
        acknowledges the new ratio.
-     - The controller is not built yet; the rule is in its description.
+     - Logic-bench case ``status_after_write`` (pclk 100 MHz, STATUS sampled 20 ns after the
+       write).
 
 Review of the first loop
 ------------------------
