@@ -29,59 +29,85 @@ design failure met on the way.
 
 <!-- results start -->
 
-Made by doc/results_table.sh from the spec table of `signoff run signoff/shoclk.toml in .ci/run on a clean clone of commit b71c983, 2026-12-21`. Figures are from the schematic with wire estimates, as each row's status says.
+Made by doc/results_table.sh from the spec table of `signoff run signoff/shoclk.toml in .ci/run on a clean clone of commit ae0174e, 2026-12-22`. Figures are from the schematic with wire estimates, as each row's status says.
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|
-| Lowest band at the low tap (0.29 vdd) | at most 300 | 198.77 | MHz | slow | 166.2 | 198.77 | met on the schematic |
-| Highest band at the high tap (0.667 vdd) | at least 600 | 710.32 | MHz | slow | 710.32 | 1102.1 | met on the schematic |
-| Overlap of adjacent bands between the low and high taps | at least 10 | 19.787 | % | slow | 19.787 | 43.597 | met on the schematic |
-| Integrated random jitter, 10 kHz to 25 MHz, at 600 MHz (model estimate) | at most 15 |  | ps |  |  |  | not measured |
-| Integrated random jitter, stretch goal (model estimate) | at most 12 |  | ps |  |  |  | not measured (stretch) |
-| Oscillator figure of merit at 1 MHz offset, stretch goal | at most -140 |  | dBc/Hz |  |  |  | not measured (stretch) |
-| Power at 600 MHz in lock, whole loop on transistors | at most 9 | 1.161 | mW | typ | 1.161 | 1.161 | met on the schematic |
-| Loop bandwidth after trim, every ratio (model) | at least 1.5, at most 3 |  | MHz |  |  |  | not measured |
-| Phase margin after trim, every ratio (model) | at least 55 |  | deg |  |  |  | not measured |
-| Reference spur at each tap, detector-and-pump bench with the oscillator's gain | at most -35 | -52.369 | dBc | typ | -74.247 | -52.369 | met on the schematic |
-| Static phase error at lock at each tap, before trim, with mismatch | at most 100 | 82.92 | ps | typ sample 4 | 0.2704 | 82.92 | met on the schematic |
-| Relock to 0.1% of frequency after a ratio change within a band (model) | at most 4 |  | us |  |  |  | not measured |
-| Relock to 0.1% of frequency after a ratio change across bands (model) | at most 10 |  | us |  |  |  | not measured |
-| Largest \|t_fb - t_ref\| over the last 20 reference cycles, typical corner | at most 100 | 42.029 | ps | typ | 42.029 | 42.029 | met on the schematic |
-| Largest \|t_fb - t_ref\| over the last 20 reference cycles, every corner | at most 100 | 90.309 | ps | slow | 34.569 | 90.309 | met on the schematic |
-| Model against transistors on the response to a phase and frequency step | at most 20 |  | % |  |  |  | not measured |
-| Failed cases of the controller's self-checking bench | at most 0 |  |  |  |  |  | not measured |
-| Unknown outputs after reset in Icarus | at most 0 |  |  |  |  |  | not measured |
+| Largest \|t_fb - t_ref\| over the last 20 reference cycles, typical corner | at most 100 | 42.333 | ps | typ | 42.333 | 42.333 | met on the schematic |
+| Largest \|t_fb - t_ref\| over the last 20 reference cycles, every corner | at most 100 | 50.995 | ps | slow | 24.749 | 50.995 | met on the schematic |
+| Model against transistors on the response to a phase and frequency step | at most 20 | 260.97 | % | typ | 4.786 | 260.97 | missed on the schematic |
+| Power at 600 MHz in lock, whole loop on transistors | at most 9 | 1.1617 | mW | typ | 1.1617 | 1.1617 | met on the schematic |
+| Failed cases of the controller's self-checking bench | at most 0 | 0 |  | typ | 0 | 0 | met |
+| Unknown outputs after reset in Icarus | at most 0 | 0 |  | typ | 0 | 0 | met |
 | Worst setup slack of the routed controller, slow and fast corners | at least 0 |  | ns |  |  |  | not measured |
 | Worst hold slack of the routed controller, slow and fast corners | at least 0 |  | ns |  |  |  | not measured |
 | Detailed-route violations of the controller | at most 0 |  |  |  |  |  | not measured |
-| Lock window low with fb 2 ns late, as a fraction of vdd | at most 0.1 | 2.7363e-06 |  | slow | 6.1858e-07 | 2.7363e-06 | met on the schematic |
-| Lock window low with fb 2 ns early, as a fraction of vdd | at most 0.1 | 1.9869e-06 |  | slow | 3.2616e-07 | 1.9869e-06 | met on the schematic |
+| Integrated random jitter, 10 kHz to 25 MHz, at 600 MHz (model estimate) | at most 15 | 39.798 | ps | fast | 29.323 | 39.798 | missed on the schematic |
+| Integrated random jitter, stretch goal (model estimate) | at most 12 | 39.798 | ps | fast | 29.323 | 39.798 | missed on the schematic (stretch) |
+| Oscillator figure of merit at 1 MHz offset, stretch goal | at most -140 | -138.92 | dBc/Hz | fast | -142.77 | -138.92 | missed on the schematic (stretch) |
+| Loop bandwidth after trim, every ratio (model) | at least 1.5, at most 3 | 1.8428 | MHz | typ | 1.8428 | 2.5284 | met on the schematic |
+| Phase margin after trim, every ratio (model) | at least 55 | 60.296 | deg | slow | 60.296 | 62.856 | met on the schematic |
+| Relock to 0.1% of frequency after a ratio change within a band (model) | at most 4 | 1.9925 | us | slow | 1.6975 | 1.9925 | met on the schematic |
+| Relock to 0.1% of frequency after a ratio change across bands (model) | at most 10 | 2.3575 | us | slow | 1.9375 | 2.3575 | met on the schematic |
+| Lowest band at the low tap (0.29 vdd) | at most 300 | 198.77 | MHz | slow | 166.2 | 198.77 | met on the schematic |
+| Highest band at the high tap (0.667 vdd) | at least 600 | 710.32 | MHz | slow | 710.32 | 1102.1 | met on the schematic |
+| Overlap of adjacent bands between the low and high taps | at least 10 | 19.787 | % | slow | 19.787 | 43.597 | met on the schematic |
+| Reference spur at each tap, detector-and-pump bench with the oscillator's gain | at most -35 | -63.34 | dBc | typ | -74.105 | -63.34 | met on the schematic |
+| Static phase error at lock at each tap, before trim, with mismatch | at most 100 | 69.35 | ps | slow sample 10 | 0.461 | 69.35 | met on the schematic |
+| Change of the mean t_fb - t_ref from the 10 reference cycles before the last 10 to the last 10 | at most 5 | 0.76103 | ps | slow | 0.13283 | 0.76103 | met on the schematic |
+| clk against N x 50 MHz over the last 20 reference cycles of the loop run | at least -0.1, at most 0.1 | 0.00075128 | % | typ | 0.00010185 | 0.00075128 | met on the schematic |
+| Lock window low with fb 2 ns late, as a fraction of vdd | at most 0.1 | 2.7363e-06 |  | slow | 6.187e-07 | 2.7363e-06 | met on the schematic |
+| Lock window low with fb 2 ns early, as a fraction of vdd | at most 0.1 | 1.9869e-06 |  | slow | 3.2617e-07 | 1.9869e-06 | met on the schematic |
 | Lock window high with fb 0.3 ns late, as a fraction of vdd | at least 0.9 | 1 |  | typ | 1 | 1 | met on the schematic |
-| Shortest up pulse, so the pump has no dead zone | at least 100 | 125.1 | ps | fast | 125.1 | 246 | met on the schematic |
-| Shortest dn pulse, so the pump has no dead zone | at least 100 | 125.1 | ps | fast | 125.1 | 246 | met on the schematic |
+| Shortest up pulse, so the pump has no dead zone | at least 100 | 125.2 | ps | fast | 125.2 | 246 | met on the schematic |
+| Shortest dn pulse, so the pump has no dead zone | at least 100 | 125.2 | ps | fast | 125.2 | 246 | met on the schematic |
 | Divider periods that differ from the ratio in force, 6 to 12 and a skewed ratio change | at most 0 | 0 |  | typ | 0 | 0 | met on the schematic |
+| Lowest band at the low tap, ff, 1.14 V, 125 C | at most 300 | 271.99 | MHz | fast temp=125 vdd=1.14 | 271.99 | 271.99 | met on the schematic |
+| Overlap of adjacent bands, ff, 1.14 V, 125 C | at least 10 | 16.941 | % | fast temp=125 vdd=1.14 | 16.941 | 25.459 | met on the schematic |
+| Highest band at the high tap, ss, 1.14 V, -40 C | at least 600 | 652.42 | MHz | slow temp=-40 | 652.42 | 652.42 | met on the schematic |
+| Overlap of adjacent bands, ss, 1.14 V, -40 C | at least 10 | 31.643 | % | slow temp=-40 | 31.643 | 47.254 | met on the schematic |
+| First clock edge after pd falls, worst of every band and tap and of keep-alive alone | at most 20 | 4.782 | ns | fast | 4.011 | 4.782 | met on the schematic |
+| Divider periods that differ from the ratio in force, ss, 1.14 V, -40 C | at most 0 | 0 |  | slow temp=-40 | 0 | 0 | met on the schematic |
+| Bias at 90% of its current by the end of a 10 us supply ramp | at most 10 | 8.4441 | us | slow | 7.9986 | 8.4441 | met on the schematic |
+| Bias at 90% of its current within 1 us after pd falls | at most 1 | 0.02034 | us | slow | 0.01038 | 0.02034 | met on the schematic |
+| Keep-alive reference current, 10 uA nominal, within a factor of 2 | at least 5, at most 20 | 9.3046 | uA | fast | 9.3046 | 12.357 | met on the schematic |
 
 <!-- results end -->
 
 The whole loop on transistors, from the loop bench in the same run (schematic with wire estimates,
-ratio 12, trim 6, 2.2 us after release from the preset):
+ratio 12, trim 6, band and control voltage preset at the corner's lock voltage, fb about 1 ns early
+at the first edge, 2 us after release). The model runs the same step from the blocks measured
+beside the transient, and model_error_pct compares the two.
 
-| Corner | Band, preset tap | held_error_ps | Mean t_fb - t_ref | Lock time | Power | Transient CPU time |
-|---|---|---|---|---|---|---|
-| typ | 2, middle | 42.0 ps | -33.6 ps | 1.42 us | 1.16 mW | 1262 s |
-| slow | 3, middle | 90.3 ps | -85.2 ps | 1.66 us | 1.07 mW | 999 s |
-| fast | 2, middle | 34.6 ps | -30.5 ps | 1.16 us | 1.31 mW | 1219 s |
+| Corner | Band | held_error_ps | Mean t_fb - t_ref | settle_drift_ps | Lock time | clk | Power | model_error_pct | Transient CPU time |
+|---|---|---|---|---|---|---|---|---|---|
+| typ | 2 | 42.3 ps | -39.0 ps | 0.13 ps | 0.14 us | 600.005 MHz, 51.1 % duty | 1.16 mW | 261 % | 2431 s |
+| slow | 3 | 51.0 ps | -50.0 ps | 0.76 ps | 0.16 us | 600.003 MHz, 48.9 % duty | 1.07 mW | 212 % | 2229 s |
+| fast | 2 | 24.7 ps | -22.2 ps | 0.23 ps | 0.14 us | 600.001 MHz, 52.3 % duty | 1.31 mW | 4.8 % | 2526 s |
 
-Lock time is the first reference edge after which every |t_fb - t_ref| stays under 100 ps. The
-mean error is the loop's static phase error, fb early. No random jitter or phase noise is given
-yet: the runs are noiseless, and the estimate from device noise comes with the loop model.
+Lock time counts from the release to the first reference edge after which every |t_fb - t_ref|
+stays under 100 ps. The mean error is the loop's static phase error, fb early, and the drift
+figure shows that it has settled. These runs are noiseless, so they give no random jitter.
+
+The model's figures come from the blocks bench at each corner in the same run: bandwidth 1.84 to
+2.53 MHz and phase margin at least 60.3 degrees over every ratio after trim, relock within a band
+in at most 1.99 us and across bands in at most 2.36 us. Its jitter at 600 MHz is an estimate from
+the impulse sensitivity function and .noise of each source, 29 to 40 ps against the 15 ps row,
+and most of it comes from the V-to-I converter and its mirrors (plot below, fast corner). The
+converter is redesigned with the ring for its layout.
 
 ![Lock transient at the typical corner](doc/plots/lock_typical.png)
 
 ![Tuning curves at the typical corner](doc/plots/tuning_curves.png)
 
-The plots come from `doc/plots/lock.sh` and `doc/plots/tuning.sh` (gnuplot scripts beside them),
-run on the waveforms and figures of the same CI run.
+![Phase noise by source at the fast corner, model estimate](doc/plots/phase_noise.png)
+
+The plots come from `doc/plots/lock.sh`, `doc/plots/tuning.sh` and `doc/plots/phase_noise.sh`
+(gnuplot scripts beside them), run on the waveforms and parameter files of the same CI run. The
+tuning curves are the blocks bench's table, with the ring loaded as in the loop.
+
+The whole `.ci/run` took 48 minutes on 8 cores and 243 CPU-minutes, over the aims of 40 minutes and
+200 CPU-minutes, mostly in the three loop transients; this stands in `signoff/pending`.
 
 ## Running it
 
@@ -101,9 +127,10 @@ typical, slow and fast corners and holds each figure to the specification's limi
 `signoff/shoclk.limits.toml`, a locked copy that is never edited here. Its last line is the
 verdict, and only SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is on
 the list of open items in `signoff/pending`, which the test command prints. The present state
-ends SIGNOFF OPEN: the seven analog blocks and the closed loop are built and meet their rows at
-every corner on the schematic, while the controller, the loop model, the ring's layout and the
-rows that rest on them are still open.
+ends SIGNOFF OPEN. The seven analog blocks, the closed loop, the controller and the loop model
+are built, and every row met before is met at every corner on the schematic. The model's jitter
+estimate, its agreement with the transistors at typical and slow, the controller's flow, the
+ring's layout, the bring-up code and the datasheet are still open.
 
 ## Layout of the repository
 
