@@ -75,9 +75,12 @@ Made by doc/results_table.sh from the spec table of `signoff run signoff/shoclk.
 <!-- results end -->
 
 The whole loop on transistors, from the loop bench in the same run (schematic with wire estimates,
-ratio 12, trim 6, band and control voltage preset at the corner's lock voltage, fb about 1 ns early
-at the first edge, 2 us after release). The model runs the same step from the blocks measured
-beside the transient, and model_error_pct compares the two.
+ratio 12, trim 6, the band preset and vctrl and vc1 started at the corner's lock voltage by an
+initial condition, fb about 1 ns early at the first edge, 2 us after release). The model runs the
+same step from the blocks measured beside the transient, and model_error_pct compares the two. It
+misses at typical and slow because the model is started at the nominal preset rather than at the
+voltages the transistors hold at release, and because its tuning table is read only to about
+0.3 %; `signoff/pending` gives the figures of both causes.
 
 | Corner | Band | held_error_ps | Mean t_fb - t_ref | settle_drift_ps | Lock time | clk | Power | model_error_pct | Transient CPU time |
 |---|---|---|---|---|---|---|---|---|---|
