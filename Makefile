@@ -60,7 +60,8 @@ test: measure
 
 lock-typical: measure model
 	$(SIGNOFF) sim $(CONFIG) loop --corner typ | tee $(BUILD)/lock-typical.log
-	doc/plots/lock.sh build/signoff/shoclk.sim.loop/spec/loop/typ/loop.data doc/plots/lock_typical.png
+	doc/plots/lock.sh build/signoff/shoclk.sim.loop/spec/loop/typ/settling.data doc/plots/lock_typical.png \
+	  "typical corner, settling run (behavioural oscillator and divider)"
 
 ring-typical: measure
 	$(SIGNOFF) sim $(CONFIG) ring --corner typ | tee $(BUILD)/ring-typical.log

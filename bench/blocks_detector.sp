@@ -1,4 +1,4 @@
-* shoclk detector and pump: reset delay, net charge around zero offset, and the lock window
+* shoclk detector and pump: reset delay, net charge against the fb offset, and the lock window
 
 * bench/blocks.sh writes the clocks (ref_source, fb_source) and a grid of breakpoints (grid)
 * that holds the step at 10 ps through each pump pulse of the charge cycles and at 50 ps through
@@ -48,6 +48,6 @@ cinput vctrl 0 50f
 .control
 set wr_vecnames
 set wr_singlescale
-tran 10p 400n 0 300p
+tran 10p 640n 0 300p
 wrdata detector.data v(ref) v(fb) v(up) v(dn) v(win) i(vprobe_ctrl) i(vprobe_c1)
 .endc

@@ -1,5 +1,5 @@
 #!/usr/bin/env bash
-# whole loop on transistors at the corner that signoff gives
+# whole loop at the corner that signoff gives, in the specification's two runs
 set -euo pipefail
 
 root=$PWD
@@ -9,10 +9,26 @@ model=$root/build/bin/shoclk-model
 vdd=${SIGNOFF_VDD:?}
 half=$(awk -v vdd="$vdd" 'BEGIN { print vdd / 2 }')
 release=100e-9
-stop=2.1e-6
 period=20e-9
 ratio=12
-trim=6
+
+# The whole deck on transistors took 2230 to 2530 s of CPU a corner for 2 us (CI run of commit
+# ae0174e), over the specification's 30 minutes, so two runs take its place. The lock run puts
+# every block on transistors for 26 reference cycles, started in lock with fb 80 ps early, about
+# 20 to 60 ps from the static error: it gives held_error_ps over the last 20, the output clock,
+# the power and the first correction's sign. Started 100 ps early, 22 cycles still held 17 ps of
+# that approach in their window at typical and slow (hand runs). The settling
+# run keeps bias, detector, pump and filter on transistors, with the oscillator and divider
+# behavioural and fitted to the blocks measured beside it, from the plan's 1 ns phase step for
+# 2 us: it gives settle_drift_ps and the model's comparison.
+lock_stop=$(awk -v r="$release" -v p="$period" 'BEGIN { printf "%.6e", r + 27 * p }')
+settling_stop=2.1e-6
+settling_first=20.55e-9
+
+# one figure from name = value lines
+figure() {
+  awk -v name="$1" '$1 == name && $2 == "=" { print $3; found = 1 } END { exit !found }'
+}
 
 # release
 # The ring starts about 20 ns after pd falls and, held at the typical preset, still ran 1 % fast
@@ -20,126 +36,236 @@ trim=6
 # took that drift as a phase error the model never sees. At 100 ns the release also falls where
 # shoclk-model step puts it.
 
-# band and preset for 600 MHz at each corner
-# The band is the one whose 600 MHz voltage lies nearest the middle tap, as the controller's
-# band search chooses it. The preset is the corner's lock voltage, so the run is the plan's
-# phase step with little frequency error left to settle through C1. In hand runs of this bench
-# vc1 ended at 0.6802 V (typ), 0.5270 V (slow) and 0.5618 V (fast, preset from the blocks
-# bench's lock_vctrl_v); set them again when the ring or the band choice changes.
+# band, trim, preset and first fb edge at each corner
+# The band and trim are those the controller chooses for ratio 12 from the blocks measured at that
+# corner, and the bench fails below when the blocks run beside it chooses others. The preset is
+# the corner's lock voltage: in 2 us runs of the whole deck vc1 ended at 0.6802 V (typ), 0.5270 V
+# (slow) and 0.5618 V (fast), and the first fb edge came 19.770 and 20.205 ns after release at
+# typ and slow (CI run of commit ae0174e) and 20.041 ns at fast from 0.562 V (hand run). At fast a
+# preset 2 mV high left the lock run's mean error at -190 ps after 26 cycles with trim 1 (hand
+# run). Set them again when the ring, the divider or the band choice changes.
 case $SIGNOFF_CORNER in
-  typ) band1=1 band0=0 preset=0.680 ;;
-  slow) band1=1 band0=1 preset=0.527 ;;
-  fast) band1=1 band0=0 preset=0.564 ;;
+  typ) band1=1 band0=0 trim=5 preset=0.680 first_fb=19.770e-9 ;;
+  slow) band1=1 band0=1 trim=7 preset=0.527 first_fb=20.205e-9 ;;
+  fast) band1=1 band0=0 trim=1 preset=0.562 first_fb=20.041e-9 ;;
   *) echo "loop: no band chosen for corner $SIGNOFF_CORNER" >&2; exit 1 ;;
 esac
+band=$((band1 * 2 + band0))
+lock_first=$(awk -v f="$first_fb" 'BEGIN { printf "%.6e", f + 80e-12 }')
 
-# reference with 50 ps edges through 1 kOhm
+# reference with 50 ps edges through 1 kOhm, first edge FIRST after release, until STOP
 # Extra points on its flat parts, 40 ps apart from 300 ps before each rising edge to 700 ps
 # after it, are breakpoints; ngspice cuts the step after each, which holds it near 10 ps through
 # the pump pulses (120 to 470 ps in lock). Elsewhere the step is up to 33 ps, which leaves four
 # points across a 120 ps pulse, and in the first hand runs, fine only over the last 22 cycles,
 # the static error moved by 8 ps where the step changed, so every cycle has them.
-reference=$(awk -v vdd="$vdd" -v first="$release" -v stop="$stop" -v period="$period" '
-  function point(t, v) { text = text sprintf(" %.6e %g", t, v) }
-  BEGIN {
-    text = "vreference ref_source 0 pwl(0 0"
-    for (edge = first + 21e-9; edge + 10.05e-9 < stop; edge += period) {
-      for (t = edge - 300e-12; t < edge - 1e-13; t += 40e-12)
-        point(t, 0)
-      point(edge, 0)
-      point(edge + 50e-12, vdd)
-      for (t = edge + 90e-12; t < edge + 700e-12 + 1e-13; t += 40e-12)
-        point(t, vdd)
-      point(edge + 10e-9, vdd)
-      point(edge + 10.05e-9, 0)
-    }
-    print text ")"
-  }' | fold -w 100 -s | sed '2,$s/^/+ /')
+reference() {
+  awk -v vdd="$vdd" -v release="$release" -v first="$1" -v stop="$2" -v period="$period" '
+    function point(t, v) { text = text sprintf(" %.6e %g", t, v) }
+    BEGIN {
+      text = "vreference ref_source 0 pwl(0 0"
+      for (edge = release + first; edge + 10.05e-9 < stop; edge += period) {
+        for (t = edge - 300e-12; t < edge - 1e-13; t += 40e-12)
+          point(t, 0)
+        point(edge, 0)
+        point(edge + 50e-12, vdd)
+        for (t = edge + 90e-12; t < edge + 700e-12 + 1e-13; t += 40e-12)
+          point(t, vdd)
+        point(edge + 10e-9, vdd)
+        point(edge + 10.05e-9, 0)
+      }
+      print text ")"
+    }' | fold -w 100 -s | sed '2,$s/^/+ /'
+}
 
-# deck
-cat > "$folder/loop.sp" <<DECK
-* shoclk loop at the $SIGNOFF_CORNER corner
+controls() {
+  local prefix=${1:-}
+  echo ".param release=$release band1=$band1 band0=$band0"
+  echo ".param ratio3=$((ratio >> 3 & 1)) ratio2=$((ratio >> 2 & 1)) ratio1=$((ratio >> 1 & 1)) ratio0=$((ratio & 1))"
+  echo ".param trim3=$((trim >> 3 & 1)) trim2=$((trim >> 2 & 1)) trim1=$((trim >> 1 & 1)) trim0=$((trim & 1))"
+  echo ".ic v(${prefix}vctrl)=$preset v(${prefix}vc1)=$preset"
+}
+
+# ngspice in the bench's folder; the log must be clean
+simulate() {
+  local name=$1
+  if ! (cd "$folder" && ngspice -b "$name.sp" > "$name.log" 2>&1) ||
+     grep -qiE '^(error|fatal)|simulation\(s\) aborted|timestep too small' "$folder/$name.log"; then
+    echo "loop: ngspice failed in $name, see $folder/$name.log" >&2
+    grep -iE 'error|fatal|aborted|too small' "$folder/$name.log" | head -5 >&2
+    return 1
+  fi
+}
+
+# lock run deck
+# Each part is made before the deck, so that a failure stops the bench rather than the deck.
+lock_controls=$(controls xcore.)
+lock_reference=$(reference "$lock_first" "$lock_stop")
+settling_controls=$(controls)
+settling_reference=$(reference "$settling_first" "$settling_stop")
+cat > "$folder/lock.sp" <<DECK
+* shoclk loop at the $SIGNOFF_CORNER corner, every block on transistors, started in lock
 .include $SIGNOFF_HEADER
 .include $SIGNOFF_NETLIST
 .include $root/spice/shoclk_core.sp
 .include $root/bench/loop.sp
-.param release=$release band1=$band1 band0=$band0
-.param ratio3=$((ratio >> 3 & 1)) ratio2=$((ratio >> 2 & 1)) ratio1=$((ratio >> 1 & 1)) ratio0=$((ratio & 1))
-.param trim3=$((trim >> 3 & 1)) trim2=$((trim >> 2 & 1)) trim1=$((trim >> 1 & 1)) trim0=$((trim & 1))
-$reference
-.ic v(xcore.vctrl)=$preset v(xcore.vc1)=$preset
-.tran 33p $stop 0 33p
+$lock_controls
+$lock_reference
+.tran 33p $lock_stop 0 33p
 .control
 save v(ref) v(fb) v(clk) v(xcore.clk_vco) v(xcore.vctrl) v(xcore.vc1) v(xcore.up) v(xcore.dn) i(vsupply)
 run
 rusage all
 set wr_vecnames
 set wr_singlescale
-wrdata loop.data v(ref) v(fb) v(clk) v(xcore.clk_vco) v(xcore.vctrl) v(xcore.vc1) v(xcore.up) v(xcore.dn) i(vsupply)
+wrdata lock.data v(ref) v(fb) v(clk) v(xcore.clk_vco) v(xcore.vctrl) v(xcore.vc1) v(xcore.up) v(xcore.dn) i(vsupply)
 .endc
 .end
 DECK
 
-# blocks at this corner for the model, beside the transient
-# Benches share no results, so the model's parameters are measured again here. The blocks bench
-# takes a few minutes of the transient's half hour; its figures stay in its own log.
+# blocks at this corner for the oscillator's fit and the model, and the lock run, side by side
+# Benches share no results, so the model's parameters are measured again here.
 mkdir -p "$folder/blocks"
 SIGNOFF_DIR=$folder/blocks bash "$root/bench/blocks.sh" > "$folder/blocks/blocks.log" 2>&1 &
 blocks=$!
-
-blocks_done() {
-  if ! wait "$blocks"; then
-    echo "loop: the blocks bench failed, see $folder/blocks/blocks.log" >&2
-    tail -5 "$folder/blocks/blocks.log" >&2
-    exit 1
-  fi
-}
-
-# transient
-cd "$folder"
-if ! ngspice -b loop.sp > loop.log 2>&1 || grep -qiE '^(error|fatal)|simulation\(s\) aborted|timestep too small' loop.log; then
-  echo "loop: ngspice failed, see $folder/loop.log" >&2
-  grep -iE 'error|fatal|aborted|too small' loop.log | head -5 >&2
-  wait "$blocks" || true
+simulate lock &
+lock=$!
+if ! wait "$blocks"; then
+  echo "loop: the blocks bench failed, see $folder/blocks/blocks.log" >&2
+  tail -5 "$folder/blocks/blocks.log" >&2
+  wait "$lock" || true
   exit 1
 fi
-blocks_done
 
-# figures over the last 20 reference cycles
-window=$(awk -v stop="$stop" -v period="$period" 'BEGIN { printf "%.6e", stop - 20 * period }')
+# the controller's own band and trim for this ratio
+chosen_band=$(figure "band_ratio$ratio" < "$folder/blocks/blocks.log") || { echo "loop: no band_ratio$ratio in the blocks log" >&2; exit 1; }
+chosen_trim=$(figure "trim_ratio$ratio" < "$folder/blocks/blocks.log") || { echo "loop: no trim_ratio$ratio in the blocks log" >&2; exit 1; }
+echo "controller_band = $chosen_band"
+echo "controller_trim = $chosen_trim"
+if [ "$chosen_band" != "$band" ] || [ "$chosen_trim" != "$trim" ]; then
+  echo "loop: runs band $band and trim $trim, but the controller chooses band $chosen_band and trim $chosen_trim at this corner" >&2
+  wait "$lock" || true
+  exit 1
+fi
+
+# settling run deck: the oscillator's table is the model's curve of this band every 5 mV
+"$model" tuning "$folder/blocks/shoclk.params" --band "$band" --points "$(awk -v vdd="$vdd" 'BEGIN { printf "%d", vdd / 0.005 + 1.5 }')" \
+  > "$folder/oscillator.txt"
+oscillator=$(awk 'NR > 1 { control = control " " $1; frequency = frequency " " $2 }
+  END { if (NR < 3) exit 1; print ".model oscillator d_osc(cntl_array=[" control " ] freq_array=[" frequency " ]"
+        print "+ duty_cycle=0.5 init_phase=0 rise_delay=1e-12 fall_delay=1e-12)" }' "$folder/oscillator.txt" |
+  fold -w 100 -s | sed '2,$s/^\([^+]\)/+ \1/') || { echo "loop: no tuning curve for band $band" >&2; exit 1; }
+cat > "$folder/settling.sp" <<DECK
+* shoclk loop settling run at the $SIGNOFF_CORNER corner, oscillator and divider behavioural
+.include $SIGNOFF_HEADER
+.include $SIGNOFF_NETLIST
+.include $root/bench/loop_settling.sp
+$settling_controls
+$oscillator
+.model divider d_fdiv(div_factor=$ratio high_cycles=2 i_count=1 rise_delay=1e-12 fall_delay=1e-12)
+.model fb_bridge dac_bridge(out_low=0 out_high=$vdd t_rise=50e-12 t_fall=50e-12)
+$settling_reference
+.tran 33p $settling_stop 0 33p
+.control
+save v(ref) v(fb) v(vctrl) v(vc1) v(up) v(dn)
+run
+rusage all
+set wr_vecnames
+set wr_singlescale
+wrdata settling.data v(ref) v(fb) v(vctrl) v(vc1) v(up) v(dn)
+eprint counted > counted.txt
+.endc
+.end
+DECK
+simulate settling || { wait "$lock" || true; exit 1; }
+if ! wait "$lock"; then
+  exit 1
+fi
+cd "$folder"
+
+# every pump pulse of a run's window resolved by five points or more
+resolved() {
+  local data=$1 from=$2 to=$3 up=$4 dn=$5 prefix=$6 pulses side
+  for side in up dn; do
+    pulses=$("$measure" pulses "$data" --signal "$([ $side = up ] && echo "$up" || echo "$dn")" --level "$half" \
+      --from "$from" --to "$to" --prefix "$prefix$side") || return 1
+    echo "$pulses"
+    awk '/_points_min =/ && $3 < 5 { print "loop: " $1 " is " $3 ", under five points across a pump pulse" > "/dev/stderr"; bad = 1 }
+         END { exit bad }' <<<"$pulses" || return 1
+  done
+}
+
+# lock run: held error, output clock and power over the last 20 reference cycles
+lock_window=$(awk -v stop="$lock_stop" -v period="$period" 'BEGIN { printf "%.6e", stop - 20 * period }')
 echo "preset_v = $preset"
-"$measure" phase-error loop.data --ref 'v(ref)' --fb 'v(fb)' --level "$half" --release "$release" --cycles 20
-"$measure" frequency loop.data --signal 'v(clk)' --level "$half" --from "$window" --to "$stop" --prefix clk \
+"$measure" phase-error lock.data --ref 'v(ref)' --fb 'v(fb)' --level "$half" --release "$release" --cycles 20 \
+  | sed 's/^settle_drift_ps /lock_run_settle_drift_ps /; s/^lock_time_us /lock_run_lock_time_us /'
+"$measure" frequency lock.data --signal 'v(clk)' --level "$half" --from "$lock_window" --to "$lock_stop" --prefix clk \
   --target "$((ratio * 50))e6" --within 0.1
-"$measure" power loop.data --current 'i(vsupply)' --supply "$vdd" --from "$window" --to "$stop"
+"$measure" power lock.data --current 'i(vsupply)' --supply "$vdd" --from "$lock_window" --to "$lock_stop"
+resolved lock.data "$lock_window" "$lock_stop" 'v(xcore.up)' 'v(xcore.dn)' ""
+awk '/^Transient analysis time/ { print "transient_cpu_s = " $NF; found = 1 } END { exit !found }' "$folder/lock.log"
 
-# every pump pulse there resolved by five points or more
-pulses=$("$measure" pulses loop.data --signal 'v(xcore.up)' --level "$half" --from "$window" --to "$stop" --prefix up
-         "$measure" pulses loop.data --signal 'v(xcore.dn)' --level "$half" --from "$window" --to "$stop" --prefix dn)
-echo "$pulses"
-echo "$pulses" | awk '/_points_min =/ && $3 < 5 { print "loop: " $1 " is " $3 ", under five points across a pump pulse" > "/dev/stderr"; bad = 1 }
-                      END { exit bad }'
-awk '/^Transient analysis time/ { print "transient_cpu_s = " $NF; found = 1 } END { exit !found }' loop.log
+# the first correction's sign: fb early at the first edge, so vctrl must fall across its pulses
+first_reference=$("$measure" edges lock.data --signal 'v(ref)' --level "$half" --from "$release" | awk 'NR == 1 { print $3 }')
+[ -n "$first_reference" ] || { echo "loop: no reference edge after release in the lock run" >&2; exit 1; }
+before=$(awk -v t="$first_reference" 'BEGIN { printf "%.6e", t - 2e-9 }')
+after=$(awk -v t="$first_reference" 'BEGIN { printf "%.6e", t + 2e-9 }')
+vctrl_before=$("$measure" value lock.data --signal 'v(xcore.vctrl)' --at "$before" --prefix before | figure before_v)
+vctrl_after=$("$measure" value lock.data --signal 'v(xcore.vctrl)' --at "$after" --prefix after | figure after_v)
+first_error=$("$measure" phase-error lock.data --ref 'v(ref)' --fb 'v(fb)' --level "$half" --release "$release" --cycles 20 | figure first_error_ps)
+awk -v e="$first_error" -v b="$vctrl_before" -v a="$vctrl_after" 'BEGIN {
+  printf "first_correction_mv = %.4g\n", (a - b) * 1e3
+  printf "first_correction_sign_errors = %d\n", (e < 0 && a < b) || (e > 0 && a > b) ? 0 : 1 }'
 
-# model on the same step
+# settling run: drift over the last 20 cycles and the pulses there
+settling_window=$(awk -v stop="$settling_stop" -v period="$period" 'BEGIN { printf "%.6e", stop - 20 * period }')
+"$measure" phase-error settling.data --ref 'v(ref)' --fb 'v(fb)' --level "$half" --release "$release" --cycles 20 \
+  | sed 's/^settle_drift_ps /settle_drift_ps /; t; s/^/settling_/'
+resolved settling.data "$settling_window" "$settling_stop" 'v(up)' 'v(dn)' settling_
+awk '/^Transient analysis time/ { print "settling_transient_cpu_s = " $NF; found = 1 } END { exit !found }' "$folder/settling.log"
+
+# model on the settling run's step
 # shoclk-model step releases at 100 ns, as this bench does, and puts its first reference edge one
-# reference period plus S after release. S is taken from the transistor run's first reference edge on v(ref) and
-# its first clk_vco edge after release gives --first-ring-edge, both counted from the middle of
-# the 50 ps release edge, so the model starts from the same ring and reference phases. The
-# model's fb, and so its first error, is its own. The comparison pairs the two runs' reference
-# edges by their times from each run's release.
+# reference period plus S after release. S is taken from the settling run's first reference edge
+# and its first counted clk_vco edge after release gives --first-ring-edge, both counted from the
+# middle of the 50 ps release edge, so the model starts from the same oscillator and reference
+# phases. The model's fb, and so its first error, is its own. The comparison pairs the two runs'
+# reference edges by their times from each run's release.
 released=$(awk -v t="$release" 'BEGIN { printf "%.6e", t + 25e-12 }')
 model_release=100e-9
-first_reference=$("$measure" edges loop.data --signal 'v(ref)' --level "$half" --from "$released" | awk 'NR == 1 { print $3 }')
-references=$("$measure" edges loop.data --signal 'v(ref)' --level "$half" --from "$released" | wc -l)
-first_ring=$("$measure" edges loop.data --signal 'v(xcore.clk_vco)' --level "$half" --from "$released" | awk 'NR == 1 { print $3 }')
-[ -n "$first_reference" ] && [ -n "$first_ring" ] || { echo "loop: no reference or clk_vco edge after release" >&2; exit 1; }
+first_reference=$("$measure" edges settling.data --signal 'v(ref)' --level "$half" --from "$released" | awk 'NR == 1 { print $3 }')
+references=$("$measure" edges settling.data --signal 'v(ref)' --level "$half" --from "$released" | wc -l)
+first_ring=$(awk -v r="$released" '$1 + 0 == $1 && $1 > r && $2 == "1s" { print $1; exit }' "$folder/counted.txt")
+[ -n "$first_reference" ] && [ -n "$first_ring" ] || { echo "loop: no reference or counted edge after release in the settling run" >&2; exit 1; }
 reference_offset=$(awk -v t="$first_reference" -v r="$released" -v period="$period" 'BEGIN { printf "%.6e", t - r - period }')
 ring_offset=$(awk -v t="$first_ring" -v r="$released" 'BEGIN { printf "%.6e", t - r }')
 echo "model_reference_offset_ps = $(awk -v x="$reference_offset" 'BEGIN { print x * 1e12 }')"
 echo "model_first_ring_edge_ps = $(awk -v x="$ring_offset" 'BEGIN { print x * 1e12 }')"
-"$model" step blocks/shoclk.params --ratio "$ratio" --band $((band1 * 2 + band0)) --vctrl "$preset" --vc1 "$preset" \
+
+# start voltages
+# The initial condition sets the preset at t = 0, but vctrl and vc1 move by 0.3 to 0.5 mV while
+# the blocks start, before release. At 570 MHz/V that is a frequency step of 0.03 %, so the model
+# starts where the settling run stands at release.
+start_vctrl=$("$measure" value settling.data --signal 'v(vctrl)' --at "$release" --prefix start_vctrl | figure start_vctrl_v)
+start_vc1=$("$measure" value settling.data --signal 'v(vc1)' --at "$release" --prefix start_vc1 | figure start_vc1_v)
+echo "start_vctrl_v = $start_vctrl"
+echo "start_vc1_v = $start_vc1"
+
+# the model from the settling run's first phase error
+# Its fb passes the divider's measured delay, the settling run's a d_fdiv and the output stage's
+# copy, 200 to 430 ps apart in hand runs, so a first model run gives its own first error and the
+# second moves its reference edges by the difference from the settling run's.
+settling_first_error=$("$measure" phase-error settling.data --ref 'v(ref)' --fb 'v(fb)' --level "$half" --release "$release" \
+  --cycles 20 | figure first_error_ps)
+model_first_error=$("$model" step blocks/shoclk.params --ratio "$ratio" --band "$band" --vctrl "$start_vctrl" --vc1 "$start_vc1" \
+  --trim "$trim" --phase-error "$reference_offset" --cycles "$references" --output model_step.txt \
+  --first-ring-edge "$ring_offset" | figure first_error_ps)
+reference_offset=$(awk -v o="$reference_offset" -v m="$model_first_error" -v s="$settling_first_error" \
+  'BEGIN { printf "%.6e", o + (m - s) * 1e-12 }')
+echo "model_reference_shift_ps = $(awk -v m="$model_first_error" -v s="$settling_first_error" 'BEGIN { print m - s }')"
+"$model" step blocks/shoclk.params --ratio "$ratio" --band "$band" --vctrl "$start_vctrl" --vc1 "$start_vc1" \
   --trim "$trim" --phase-error "$reference_offset" --cycles "$references" --output model_step.txt \
   --first-ring-edge "$ring_offset" | sed 's/^model_//; s/^/model_/'
-"$measure" compare loop.data --ref 'v(ref)' --fb 'v(fb)' --level "$half" --release "$released" \
-  --model model_step.txt --model-release "$model_release"
+"$measure" compare settling.data --ref 'v(ref)' --fb 'v(fb)' --level "$half" --release "$released" \
+  --model model_step.txt --model-release "$model_release" | sed 's/^transistor_/settling_/'

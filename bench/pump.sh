@@ -113,33 +113,11 @@ figure() {
   awk -v name="$1" '$1 == name { print $3; found = 1 } END { exit !found }'
 }
 
-# rising edges at vdd/2, one a line
-edges() {
-  "$measure" edges "$1" --signal "$2" --level "$half" | awk '$1 == "edge" { print $3 }'
-}
-
-# t_fb - t_ref in ps at the pins over cycles from..to-1, one a line, each reference edge paired
-# with the nearest fb edge
-offsets_at_pins() {
-  local data=$1 from=$2 to=$3
-  { edges "$data" 'v(ref)' | sed 's/^/ref /'; edges "$data" 'v(fb)' | sed 's/^/fb /'; } |
-    awk -v from="$from" -v to="$to" -v first="$first" -v period="$period" -v name="$data" '
-      $1 == "ref" { k = int(($2 - first) / period + 0.5); if (k >= from && k < to) reference[k] = $2 }
-      $1 == "fb" { feedback[++count] = $2 }
-      END {
-        for (k = from; k < to; k++) {
-          if (!(k in reference)) { printf "pump: %s: no reference edge in cycle %d\n", name, k > "/dev/stderr"; exit 1 }
-          best = -1
-          for (j = 1; j <= count; j++) {
-            d = feedback[j] - reference[k]
-            if ((d < 0 ? -d : d) < period / 2 && (best < 0 || (d < 0 ? -d : d) < (nearest < 0 ? -nearest : nearest))) {
-              best = j; nearest = d
-            }
-          }
-          if (best < 0) { printf "pump: %s: no fb edge near the reference in cycle %d\n", name, k > "/dev/stderr"; exit 1 }
-          print nearest * 1e12
-        }
-      }'
+# mean t_fb - t_ref in ps at the pins over the two cycles from reference edge k, each reference
+# edge paired with the nearest fb edge
+pins=(--ref 'v(ref)' --fb 'v(fb)' --level "$half" --first "$first" --period "$period")
+offset_at_pins() {
+  "$measure" offset "$1" "${pins[@]}" --cycle "$2" --count 2 --name "$3"
 }
 
 # every up and dn pulse in the window resolved by five points or more, and no step over 10 ps
@@ -161,65 +139,35 @@ stage() {
 .param running=0 release=1u
 $(stage_ps=0 clocks "0 0 0")
 $(transient 90n stage)" > "$folder/stage.figures"
-  offsets_at_pins "$folder/stage.data" 1 3 | awk '{ s += $1 } END { printf "%.4f", s / NR }'
+  offset_at_pins "$folder/stage.data" 1 stage_delay_ps
 }
 
-# sweep of fb about the pins' zero: charge per pair of cycles against the measured offset
-# Prints the zero in ps at the pins, and fails unless the charge rises with the offset through
-# every point and changes sign between two of them.
+# sweep of fb about the pins' zero: charge per cycle of each pair against the measured offset
+# Prints the figures, among them the zero at the pins, and fails unless the charge rises with the
+# offset through every point and changes sign between two of them.
 sweep() {
   local tap=$1 trim=$2 setting=$3 name="sweep_${1}_trim$2"
-  local offsets k group points="" charge pin alternation=0
+  local offsets group pairs=()
   offsets="$(repeat "${targets[0]}" $lead_cycles)"
   for group in "${targets[@]}"; do offsets+="$(repeat "$group" $group_cycles)"; done
   local cycles=$((lead_cycles + ${#targets[@]} * group_cycles))
   simulate "$name" "$setting
 .param running=0
 $(clocks "$offsets")
-$(transient "$(awk -v f="$first" -v p="$period" -v n="$cycles" 'BEGIN { printf "%.6e", f + n * p - p / 4 + 1e-9 }')" "$name")" >&2
+$(transient "$(awk -v f="$first" -v p="$period" -v n="$cycles" 'BEGIN { printf "%.6e", f + n * p - p / 4 + 1e-9 }')" "$name")"
   resolved "$folder/$name.data" "$(edge $lead_cycles)" "$(edge $cycles)"
 
   for ((group = 0; group < ${#targets[@]}; group++)); do
-    k=$((lead_cycles + group * group_cycles))
-    charge=$("$measure" charge "$folder/$name.data" "${probes[@]}" --from "$(edge $k)" --to "$(edge $((k + 2)))" |
-      figure charge_fc | awk '{ printf "%.6f", $1 / 2 }')
-    first_half=$("$measure" charge "$folder/$name.data" "${probes[@]}" --from "$(edge $k)" --to "$(edge $((k + 1)))" |
-      figure charge_fc)
-    alternation=$(awk -v a="$alternation" -v c="$charge" -v f="$first_half" 'BEGIN {
-      d = 2 * (f - c); if (d < 0) d = -d; print (d > a ? d : a) }')
-    pin=$(offsets_at_pins "$folder/$name.data" "$k" $((k + 2)) | awk '{ s += $1 } END { printf "%.4f", s / NR }')
-    points+="$pin $charge"$'\n'
+    pairs+=(--pair $((lead_cycles + group * group_cycles)))
   done
-  echo "$points" | awk -v tap="$tap" -v trim="$trim" 'NF == 2 {
-    printf "charge_%s_trim%s_at_%+.0fps_fc = %.4g\n", tap, trim, $1, $2 }' >&2
-  echo "alternation_${tap}_trim${trim}_fc = $alternation" >&2
-
-  # monotonic, bracketed zero, interpolated between its two neighbours
-  echo "$points" | awk -v name="$name" 'NF == 2 {
-      n++; x[n] = $1; y[n] = $2
-      if (n > 1 && !(x[n] > x[n - 1] && y[n] > y[n - 1])) {
-        printf "pump: %s: charge not rising with the offset between %.1f and %.1f ps\n", name, x[n - 1], x[n] > "/dev/stderr"
-        bad = 1
-      }
-    }
-    END {
-      if (bad) exit 1
-      for (k = 1; k < n; k++) if (y[k] <= 0 && y[k + 1] > 0) { print x[k], y[k], x[k + 1], y[k + 1]; exit 0 }
-      printf "pump: %s: no zero between %.1f and %.1f ps\n", name, x[1], x[n] > "/dev/stderr"
-      exit 1
-    }' > "$folder/$name.bracket" || exit 1
-  read -r x1 y1 x2 y2 < "$folder/$name.bracket"
-  "$measure" crossing --at "$x1" --value "$y1" --at "$x2" --value "$y2" --name zero | figure zero
-  awk -v y1="$y1" -v y2="$y2" -v x1="$x1" -v x2="$x2" -v a="$alternation" -v tap="$tap" -v trim="$trim" 'BEGIN {
-    slope = (y2 - y1) / (x2 - x1)
-    printf "charge_slope_%s_trim%s_fc_per_ps = %.4g\n", tap, trim, slope
-    printf "alternation_%s_trim%s_ps = %.4g\n", tap, trim, a / slope }' >&2
+  "$measure" pump-zero "$folder/$name.data" "${pins[@]}" "${probes[@]}" "${pairs[@]}" --name "${tap}_trim$trim"
 }
 
 unsettled=""
-stage_ps=$(stage)
+stage_delay=$(stage)
 cat "$folder/stage.figures"
-echo "stage_delay_ps = $stage_ps"
+echo "$stage_delay"
+stage_ps=$(figure stage_delay_ps <<<"$stage_delay")
 
 # trims 0 and 15 at the middle tap of the nominal run only, to hold the bench near 40 CPU-minutes
 
@@ -236,18 +184,16 @@ for tap in low mid high; do
     setting=".include $root/bench/pump.sp
 .param pre_sel1=$select1 pre_sel0=$select0
 .param trim3=$((trim >> 3 & 1)) trim2=$((trim >> 2 & 1)) trim1=$((trim >> 1 & 1)) trim0=$((trim & 1))"
-    zero=$(sweep "$tap" "$trim" "$setting" 2> "$folder/sweep_${tap}_trim$trim.figures") ||
-      { cat "$folder/sweep_${tap}_trim$trim.figures" >&2; exit 1; }
+    sweep "$tap" "$trim" "$setting" > "$folder/sweep_${tap}_trim$trim.figures" ||
+      fail "no static error read from sweep_${tap}_trim$trim"
     cat "$folder/sweep_${tap}_trim$trim.figures"
+    zero=$(figure "phase_error_${tap}_trim${trim}_signed_ps" < "$folder/sweep_${tap}_trim$trim.figures")
 
     # A settled pump leaves the two cycles of a pair within about 2 ps of offset of each other.
     # Beyond 75 ps the pair's mean is no static error.
     swing=$(figure "alternation_${tap}_trim${trim}_ps" < "$folder/sweep_${tap}_trim$trim.figures")
     awk -v d="$swing" 'BEGIN { exit !(d <= 75) }' ||
       unsettled+="sweep_${tap}_trim$trim: the charge swings by $swing ps of offset from cycle to cycle"$'\n'
-    awk -v zero="$zero" -v tap="$tap" -v trim="$trim" 'BEGIN {
-      printf "phase_error_%s_trim%s_signed_ps = %.4g\n", tap, trim, zero
-      printf "phase_error_ps = %.4g\n", (zero < 0 ? -zero : zero) }'
     [ "$trim" != 6 ] || zero6=$zero
   done
 
@@ -269,14 +215,15 @@ for tap in low mid high; do
 $(clocks "$(repeat "$zero6" 6)")
 $(transient 145n "lock_$tap")"
     resolved "$folder/lock_$tap.data" "$(edge 3)" "$(edge 5)"
-    pins=$(offsets_at_pins "$folder/lock_$tap.data" 3 5 | awk '{ s += $1 } END { printf "%.4g", s / NR }')
-    echo "lock_offset_${tap}_ps = $pins"
+    lock_offset=$(offset_at_pins "$folder/lock_$tap.data" 3 "lock_offset_${tap}_ps")
+    echo "$lock_offset"
+    lock_offset=$(figure "lock_offset_${tap}_ps" <<<"$lock_offset")
     residual=$("$measure" charge "$folder/lock_$tap.data" "${probes[@]}" --from "$(edge 3)" --to "$(edge 5)" |
       figure charge_fc | awk '{ print $1 / 2 }')
     echo "residual_${tap}_fc = $residual"
     # the zero that the lock run implies must agree with the sweep's within 10 ps
     slope=$(figure "charge_slope_${tap}_trim6_fc_per_ps" < "$folder/sweep_${tap}_trim6.figures")
-    check=$(awk -v r="$residual" -v s="$slope" -v pins="$pins" -v zero="$zero6" 'BEGIN { printf "%.4g", pins - r / s - zero }')
+    check=$(awk -v r="$residual" -v s="$slope" -v pins="$lock_offset" -v zero="$zero6" 'BEGIN { printf "%.4g", pins - r / s - zero }')
     echo "lock_zero_shift_${tap}_ps = $check"
     awk -v d="$check" 'BEGIN { exit !(d <= 10 && d >= -10) }' ||
       unsettled+="lock_$tap: the residual charge puts the zero $check ps from the sweep's"$'\n'

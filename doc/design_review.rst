@@ -331,3 +331,64 @@ specification and the plan, and found P1, P2, P4 and P5.
      - Measurement tests ``spur_against_spectrum``, ``spur_on_a_ramp``,
        ``phase_error_lock_time_from_release`` and ``errors_name_the_file``; rows divider_count,
        bias_startup, bias_restart, bias_current and ring_startup.
+
+Review of the loop model
+------------------------
+
+The model's step was compared cycle by cycle with the transistor loops of the CI run of commit
+ae0174e, on that run's waveforms and parameter files, and the detector was run alone at nine fb
+offsets from -150 to 150 ps at each corner.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 8 28 24
+
+   * - Finding
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - D1
+     - Near its zero the detector's net charge rises 1.26 (typ), 1.31 (slow) and 1.30 (fast)
+       times faster with the fb offset than the pump's current times the offset, while far from
+       it the slope is the current's. The model took the pulse widths as offset plus reset
+       delay, so its bandwidth read 1.84 to 2.53 MHz where the loop's was 2.29 to 3.24 MHz:
+       3.24 MHz at fast, ratio 7, with the trim already at code 0.
+     - Serious
+     - The blocks bench measures the detector's charge at nine offsets at every corner, and the
+       model takes the pulse widths from that table and the loop gain from its slope at the
+       zero. The pump's reference resistor went from 35 to 47 units, so the pump runs at 35/47
+       of the plan's (12 + 1.5 trim) uA, and the trim's design centre is 16.15 uA, 21 uA over
+       the detector's gain (``doc/failures/loop-detector-gain.md``).
+     - Model test ``detector_transfer``; rows bandwidth and phase_margin at every corner.
+   * - D2
+     - The loop bench ran trim 6 at every corner, while the controller chooses another code for
+       ratio 12 (4, 7 and 1 at typ, slow and fast before D1).
+     - Moderate
+     - The bench runs the controller's band and trim for each corner and fails when the blocks
+       measured beside it choose others.
+     - Loop bench at every corner (controller_band, controller_trim).
+   * - D3
+     - The model started at the nominal preset, while the transistors' vctrl and vc1 stood 0.3 to
+       0.5 mV higher at release.
+     - Moderate
+     - The loop bench reads both at release from its waveform (``shoclk-measure value``) and
+       starts the model there.
+     - Measurement tests of ``value``; row model_agreement.
+   * - D4
+     - The pump's dummy-node buffer has 38.5 to 60.2 degrees of loop margin over the corners,
+       taps and trims 0 and 15 (hand .ac runs, loop broken at its dummy input), below the 60
+       degrees the replica loop keeps; it was the same with the former reference.
+     - Minor
+     - Not changed. 7 kOhm in series with its 14 um plate gives 66 to 84 degrees, but on the
+       pump bench it halved the pair swing at fast and doubled it at slow and typical.
+     - Listed in ``signoff/pending``.
+   * - D5
+     - The whole loop on transistors took 37 to 42 CPU-minutes a corner, over the
+       specification's 30, and a larger time step did not make it cheaper.
+     - Serious
+     - The specification's two runs: a lock run of every block on transistors for 22 cycles
+       from lock, and a settling run with the oscillator and divider behavioural
+       (``doc/failures/loop-run-cost.md``).
+     - Rows lock_typical, lock_corners, output_frequency, power and loop_first_correction (lock
+       run); loop_settled and model_agreement (settling run).

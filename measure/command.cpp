@@ -3,10 +3,15 @@
 #include "figures.hpp"
 #include "waveform.hpp"
 
+#include <algorithm>
+#include <cctype>
 #include <cmath>
+#include <cstdio>
+#include <fstream>
 #include <map>
 #include <ostream>
 #include <set>
+#include <sstream>
 #include <utility>
 
 namespace measure {
@@ -130,6 +135,114 @@ usage error).
       0 when the signal stays inside from --from on. Fails if the last 5 % of
       the record is not inside the band. Prints P_ns and P_final_v (P is
       'settle' unless given).
+
+  value FILE --signal NAME --at T [--prefix P]
+      The signal at time T, linearly interpolated between samples. Fails
+      when T lies outside the record. Prints P_v (P is the name inside v()
+      or i(), every other character than a letter or digit turned into '_'
+      and those at either end dropped, so v(xcore.vctrl) gives xcore_vctrl,
+      unless given).
+
+  tuning FILE --signal NAME --level V [--prefix P] [--hysteresis V]
+      Settled frequency of a clock record from its rising edges: the mean
+      period over the last five whole cycles. The five cycles before them
+      must agree within 0.5 % and the last five must hold 50 time points a
+      cycle, or the run had not settled or the step was too coarse; 12 edges
+      at least. Prints P_hz, P_drift_pct (100 (T_before - T_last) / T_last)
+      and P_samples (time points a cycle); P is 'tuning' unless given.
+
+  ladder FILE --ctrl NAME --c1 NAME --tap NAME
+      Tap voltage and Thevenin resistance of the preset ladder from a DC
+      sweep (any first column, such as v-sweep) of vctrl whose first point
+      holds vctrl and vc1 at the tap and whose second moves vctrl alone.
+      With the ctrl and c1 currents i = (V - Vtap) / (Rs + 2 Rt) at the
+      first point, a = -di_ctrl/dV and b = di_c1/dV over the first step,
+      Vtap = V1 + i_ctrl1 / (a - b) and R = 1 / a. Fails unless a > 0 and
+      a > b. Prints tap_NAME_v and ladder_NAME_ohm.
+
+  reset FILE --up NAME --dn NAME --level V --first T --period T [--cycle K] [--hysteresis V]
+      Reset pulses of the detector. Reference edge k lies at first + k x
+      period, and reference cycle k runs from a quarter period before it.
+      Every rising edge of up and of dn must be followed by a falling edge
+      before the next rising edge, every falling edge must follow a rising
+      edge, and no cycle may hold two pulses. Prints reset_up_ps and
+      reset_dn_ps, the widths of the pulses in cycle K (2 unless given),
+      where ref and fb are aligned, and reset_delay_s, their mean.
+
+  window FILE --win NAME --up NAME --level V --first T --period T --from-cycle K --to-cycle L
+         [--hysteresis V]
+      Width of the phase window from cycles whose up pulses grow. The up
+      pulses are paired as reset pairs them. The first falling edge of win
+      after reference edge K must lie in cycle K + 1 to L (counted from
+      the reference edge before it), and win must not rise again before
+      reference edge L + 1. The window is the mean of the up pulses of that
+      cycle and the one before. Prints window_ns and window_s.
+
+  sensitivity PLAIN KICKED --signal NAME --level V --kicks N --spacing S --settle E --charge Q
+              [--hysteresis V]
+      Impulse sensitivity of the ring from two records started alike, the
+      second with a charge Q injected at kick k = 0 to N - 1 in cycle
+      E + S k (edges counted from 1). The records' rising edges must agree
+      within 5 fs at edge E. The period T is the plain record's mean over
+      edges E to E + S N, and h_k = -2 pi dt_k / (T Q), dt_k being the
+      change of the kicked record's lag over the S cycles of kick k, so a
+      late edge is a phase lag. Prints isf_baseline_fs (the lag at edge
+      E), oscillator_period_ps, oscillator_mhz, isf_dc_rad_per_fc and
+      isf_rms_rad_per_fc (mean and rms of h) and isf_kickK_rad_per_c for
+      each kick.
+
+  trims FILE --source NAME --sink NAME --held NAME --bit NAME --bit NAME --bit NAME --bit NAME
+        --vdd V --table OUT
+      Pump currents of the trim codes from the trims deck's DC path (any
+      first column): the rows at whole steps 17 c + j, j = 0 to 12, hold
+      the output at point j (12 - j for odd codes c) and carry c on the
+      four bits, given most significant first, each within 2 % of a rail.
+      Every code 0 to 15 needs every point once, held where code 0 was.
+      Writes the parameter lines pump_v, and pump_up_a and pump_down_a
+      (sink magnitude) for each code, to OUT. Prints, for each code c,
+      pump_tc_half_vdd_vs_design_pct (the mean of both at point 6 against
+      (35/47)(12 + 1.5 c) uA), pump_tc_half_vdd_mismatch_pct (100 (up - down) /
+      mean there), pump_tc_up_near_top_pct (up at point 11 over point 6)
+      and pump_tc_down_near_bottom_pct (down at point 1 over point 6).
+
+  noise FOLDER --kvco HZ_PER_V --duty D --sensitivity FILE --table OUT
+      Phase noise tables by source, an estimate. FILE holds the figures
+      that sensitivity printed; its isf_kickK_rad_per_c lines give h_k for
+      K = 0 to N - 1. FOLDER holds ring_noise_K.data (stage 1's current
+      noise at the bias point of kick K), converter_noise.data (noise at
+      vctrl) and pump_noise.data (the pump's current noise with up and dn
+      on), each a noise spectrum whose onoise_spectrum column is squared, all
+      on one grid of offsets. The ring gives 3 (mean(h^2 S_white) +
+      mean(h sqrt(S - S_white))^2) / (2 pi f)^2, S_white being S at
+      100 MHz; the converter Kvco^2 S / f^2; the pump D S. Writes the
+      parameter lines noise_offset_hz, noise_phase_rad2_hz ring and
+      converter, and noise_current_a2_hz pump to OUT. Prints
+      converter_nv_per_rthz_1mhz, pump_duty, and open_loop_ring_dbc_hz_1mhz
+      and open_loop_converter_dbc_hz_1mhz, L = S_phi / 2 at 1 MHz.
+
+  offset FILE --ref NAME --fb NAME --level V --first T --period T --cycle K [--count N]
+         [--name N] [--hysteresis V]
+      Mean t_fb - t_ref at the pins over reference edges K to K + N - 1 (N
+      is 2 unless given), reference edge k being the one nearest first + k
+      x period, each with its nearest rising fb edge less than half a period
+      away (the earlier on a tie). Fails on a cycle without a reference
+      edge, with two, or without such an fb edge. Prints N (offset_ps unless
+      given).
+
+  pump-zero FILE --ref NAME --fb NAME --level V --first T --period T --current NAME
+            [--current NAME ...] --pair K --pair K [--pair K ...] --name N [--hysteresis V]
+      Static phase error from a sweep of fb offsets held for pairs of
+      reference cycles, each pair K being cycles K and K + 1 from a quarter
+      period before reference edge K to a quarter period before edge K + 2.
+      For each pair, the offset at the pins as offset finds it, and the net
+      charge per cycle as charge finds it over the pair, halved. The charge
+      must rise with the offset from pair to pair, and the zero lies on the
+      line between the first two pairs that bracket it. Prints
+      charge_N_at_Xps_fc (X the pair's offset, rounded and signed) for each
+      pair, alternation_N_fc (the largest difference between the two cycles
+      of a pair), charge_slope_N_fc_per_ps (between the bracketing pairs),
+      alternation_N_ps (the alternation over that slope),
+      phase_error_N_signed_ps and phase_error_ps (its magnitude).
 
   overlap --top F_TOP --bottom F_BOTTOM
       Band overlap 100 x (f_top - f_bottom) / f_bottom, any frequency unit.
@@ -580,6 +693,459 @@ Figures worst_command(const std::vector<std::string>& words)
     return {{name, worst(mode, values)}};
 }
 
+std::string signal_prefix(const std::string& signal)
+{
+    // the node inside v() or i()
+    std::string inner = signal;
+    std::size_t open = signal.find('(');
+    if (open != std::string::npos && open > 0 && signal.back() == ')')
+        inner = signal.substr(open + 1, signal.size() - open - 2);
+
+    std::string word;
+    for (char c : inner)
+        word += std::isalnum(static_cast<unsigned char>(c)) ? c : '_';
+    std::size_t begin = word.find_first_not_of('_');
+    if (begin == std::string::npos)
+        throw UsageError("signal " + signal + " gives no figure name, so --prefix is needed");
+    return word.substr(begin, word.find_last_not_of('_') - begin + 1);
+}
+
+long whole_number(const Options& options, const std::string& name, long fallback, long least)
+{
+    double number = options.number_or(name, static_cast<double>(fallback));
+    if (number != std::floor(number) || number < least || number > 1e9)
+        throw UsageError("option " + name + " must be a whole number, at least " + std::to_string(least));
+    return static_cast<long>(number);
+}
+
+ReferenceGrid grid_of(const Options& options)
+{
+    ReferenceGrid grid{options.number("--first"), options.number("--period")};
+    if (!(grid.period > 0.0))
+        throw UsageError("--period must be positive");
+    return grid;
+}
+
+std::vector<double> rising_edges(const Trace& trace, double level, double hysteresis)
+{
+    return find_edges(trace, level, Direction::rising, hysteresis);
+}
+
+// pulses of one signal by reference cycle, a failure naming the signal
+std::map<long, double> signal_pulses(const Trace& trace, const std::string& name, double level, double hysteresis,
+                                     const ReferenceGrid& grid)
+{
+    try {
+        return cycle_pulses(rising_edges(trace, level, hysteresis),
+                            find_edges(trace, level, Direction::falling, hysteresis), grid);
+    } catch (const MeasureError& error) {
+        throw MeasureError(name + ": " + error.what());
+    }
+}
+
+void write_text(const std::string& path, const std::string& text)
+{
+    std::ofstream file(path);
+    file << text;
+    file.close();
+    if (!file)
+        throw MeasureError(path + ": cannot write the table");
+}
+
+std::string formatted(const char* format, double number)
+{
+    char text[48];
+    std::snprintf(text, sizeof text, format, number);
+    return text;
+}
+
+Figures value_command(const std::vector<std::string>& words)
+{
+    Options options(words, {"--signal", "--at", "--prefix"}, {});
+    Waveform waveform = file_argument(options);
+    std::string signal = options.text("--signal");
+    std::string prefix = figure_name(options.has("--prefix") ? options.text("--prefix") : signal_prefix(signal));
+    double at = options.number("--at");
+    Trace trace = waveform.trace(signal);
+
+    return on_file(waveform.path, [&]() -> Figures { return {{prefix + "_v", value_at(trace, at)}}; });
+}
+
+Figures tuning_command(const std::vector<std::string>& words)
+{
+    Options options(words, {"--signal", "--level", "--prefix", "--hysteresis"}, {});
+    Waveform waveform = file_argument(options);
+    Trace trace = waveform.trace(options.text("--signal"));
+    double level = options.number("--level");
+    double hysteresis = hysteresis_of(options, level);
+    std::string prefix = figure_name(options.has("--prefix") ? options.text("--prefix") : "tuning");
+
+    return on_file(waveform.path, [&]() -> Figures {
+        TuningPoint point = tuning_point(rising_edges(trace, level, hysteresis), trace.time);
+        return {{prefix + "_hz", point.frequency},
+                {prefix + "_drift_pct", point.drift_pct},
+                {prefix + "_samples", point.samples_per_cycle}};
+    });
+}
+
+Figures ladder_command(const std::vector<std::string>& words)
+{
+    Options options(words, {"--ctrl", "--c1", "--tap"}, {});
+    if (options.positional.size() != 1)
+        throw UsageError("expected exactly one sweep file");
+    Waveform sweep = read_sweep(options.positional.front());
+    Trace control = sweep.trace(options.text("--ctrl"));
+    Trace c1 = sweep.trace(options.text("--c1"));
+    std::string tap = figure_name(options.text("--tap"));
+
+    return on_file(sweep.path, [&]() -> Figures {
+        LadderPoint point = ladder_point(control, c1);
+        return {{"tap_" + tap + "_v", point.tap}, {"ladder_" + tap + "_ohm", point.resistance}};
+    });
+}
+
+Figures reset_command(const std::vector<std::string>& words)
+{
+    Options options(words, {"--up", "--dn", "--level", "--first", "--period", "--cycle", "--hysteresis"}, {});
+    Waveform waveform = file_argument(options);
+    std::string up_name = options.text("--up");
+    std::string dn_name = options.text("--dn");
+    Trace up = waveform.trace(up_name);
+    Trace dn = waveform.trace(dn_name);
+    double level = options.number("--level");
+    double hysteresis = hysteresis_of(options, level);
+    ReferenceGrid grid = grid_of(options);
+    long cycle = whole_number(options, "--cycle", 2, 0);
+
+    return on_file(waveform.path, [&]() -> Figures {
+        auto width = [&](const Trace& trace, const std::string& name) {
+            std::map<long, double> widths = signal_pulses(trace, name, level, hysteresis, grid);
+            if (!widths.count(cycle))
+                throw MeasureError("no " + name + " pulse in reference cycle " + std::to_string(cycle));
+            return widths.at(cycle);
+        };
+        double up_width = width(up, up_name);
+        double dn_width = width(dn, dn_name);
+        return {{"reset_up_ps", up_width * 1e12},
+                {"reset_dn_ps", dn_width * 1e12},
+                {"reset_delay_s", (up_width + dn_width) / 2.0}};
+    });
+}
+
+Figures window_command(const std::vector<std::string>& words)
+{
+    Options options(words,
+                    {"--win", "--up", "--level", "--first", "--period", "--from-cycle", "--to-cycle", "--hysteresis"},
+                    {});
+    Waveform waveform = file_argument(options);
+    std::string up_name = options.text("--up");
+    Trace win = waveform.trace(options.text("--win"));
+    Trace up = waveform.trace(up_name);
+    double level = options.number("--level");
+    double hysteresis = hysteresis_of(options, level);
+    ReferenceGrid grid = grid_of(options);
+    if (!options.has("--from-cycle") || !options.has("--to-cycle"))
+        throw UsageError("options --from-cycle and --to-cycle are required");
+    long from_cycle = whole_number(options, "--from-cycle", 0, 0);
+    long to_cycle = whole_number(options, "--to-cycle", 0, from_cycle + 1);
+
+    return on_file(waveform.path, [&]() -> Figures {
+        std::map<long, double> widths = signal_pulses(up, up_name, level, hysteresis, grid);
+        double width = window_width(find_edges(win, level, Direction::falling, hysteresis),
+                                    rising_edges(win, level, hysteresis), widths, grid, from_cycle, to_cycle);
+        return {{"window_ns", width * 1e9}, {"window_s", width}};
+    });
+}
+
+Figures sensitivity_command(const std::vector<std::string>& words)
+{
+    Options options(words, {"--signal", "--level", "--kicks", "--spacing", "--settle", "--charge", "--hysteresis"}, {});
+    if (options.positional.size() != 2)
+        throw UsageError("expected two waveform files, the plain record and then the kicked one");
+    Waveform plain = read_waveform(options.positional[0]);
+    Waveform kicked = read_waveform(options.positional[1]);
+    std::string signal = options.text("--signal");
+    Trace plain_clock = plain.trace(signal);
+    Trace kicked_clock = kicked.trace(signal);
+    double level = options.number("--level");
+    double hysteresis = hysteresis_of(options, level);
+    if (!options.has("--kicks") || !options.has("--spacing") || !options.has("--settle"))
+        throw UsageError("options --kicks, --spacing and --settle are required");
+    KickPlan plan{static_cast<std::size_t>(whole_number(options, "--kicks", 0, 1)),
+                  static_cast<std::size_t>(whole_number(options, "--spacing", 0, 1)),
+                  static_cast<std::size_t>(whole_number(options, "--settle", 0, 1)), options.number("--charge")};
+    if (!(plan.charge > 0.0))
+        throw UsageError("--charge must be positive");
+
+    Sensitivity result;
+    try {
+        result = impulse_sensitivity(rising_edges(plain_clock, level, hysteresis),
+                                     rising_edges(kicked_clock, level, hysteresis), plan);
+    } catch (const MeasureError& error) {
+        throw MeasureError(plain.path + " against " + kicked.path + ": " + error.what());
+    }
+
+    // mean and rms of h, then h at each kick
+    double sum = 0.0;
+    double square = 0.0;
+    for (double h : result.isf) {
+        sum += h;
+        square += h * h;
+    }
+    double kicks = static_cast<double>(result.isf.size());
+    Figures figures{{"isf_baseline_fs", result.baseline * 1e15},
+                    {"oscillator_period_ps", result.period * 1e12},
+                    {"oscillator_mhz", 1e-6 / result.period},
+                    {"isf_dc_rad_per_fc", sum / kicks * 1e-15},
+                    {"isf_rms_rad_per_fc", std::sqrt(square / kicks) * 1e-15}};
+    for (std::size_t k = 0; k < result.isf.size(); ++k)
+        figures.emplace_back("isf_kick" + std::to_string(k) + "_rad_per_c", result.isf[k]);
+    return figures;
+}
+
+Figures trims_command(const std::vector<std::string>& words)
+{
+    Options options(words, {"--source", "--sink", "--held", "--vdd", "--table"}, {}, {"--bit"});
+    if (options.positional.size() != 1)
+        throw UsageError("expected exactly one sweep file");
+    std::vector<std::string> bit_names = options.texts("--bit");
+    if (bit_names.size() != 4)
+        throw UsageError("trims needs four --bit signals, most significant first");
+    double vdd = options.number("--vdd");
+    if (!(vdd > 0.0))
+        throw UsageError("--vdd must be positive");
+    std::string table_path = options.text("--table");
+    Waveform sweep = read_sweep(options.positional.front());
+
+    TrimRows rows{sweep.time, sweep.trace(options.text("--source")).value, sweep.trace(options.text("--sink")).value,
+                  sweep.trace(options.text("--held")).value, {}};
+    for (auto name = bit_names.rbegin(); name != bit_names.rend(); ++name)
+        rows.bits.push_back(sweep.trace(*name).value);
+
+    return on_file(sweep.path, [&]() -> Figures {
+        TrimTable table = trim_table(rows, vdd);
+
+        // parameter lines
+        std::string text = "pump_v";
+        for (double v : table.held)
+            text += " " + formatted("%.6g", v);
+        text += "\n";
+        for (int code = 0; code < trim_codes; ++code) {
+            std::string source = "pump_up_a " + std::to_string(code);
+            std::string sink = "pump_down_a " + std::to_string(code);
+            for (int point = 0; point < trim_points; ++point) {
+                source += " " + formatted("%.6e", table.up[code][point]);
+                sink += " " + formatted("%.6e", table.down[code][point]);
+            }
+            text += source + "\n" + sink + "\n";
+        }
+
+        Figures figures;
+        for (int code = 0; code < trim_codes; ++code) {
+            TrimFigures trim = trim_figures(table, code);
+            std::string name = "pump_t" + std::to_string(code);
+            figures.emplace_back(name + "_half_vdd_vs_design_pct", trim.against_design_pct);
+            figures.emplace_back(name + "_half_vdd_mismatch_pct", trim.mismatch_pct);
+            figures.emplace_back(name + "_up_near_top_pct", trim.up_near_top_pct);
+            figures.emplace_back(name + "_down_near_bottom_pct", trim.down_near_bottom_pct);
+        }
+        write_text(table_path, text);
+        return figures;
+    });
+}
+
+Spectrum read_spectrum(const std::string& path)
+{
+    Waveform sweep = read_sweep(path);
+    Trace noise = sweep.trace("onoise_spectrum");
+    Spectrum spectrum{path, noise.time, {}};
+    for (double v : noise.value)
+        spectrum.density.push_back(v * v);
+    return spectrum;
+}
+
+// h at each kick from the figures that sensitivity printed
+std::vector<double> read_kicks(const std::string& path)
+{
+    std::ifstream file(path);
+    if (!file)
+        throw MeasureError(path + ": cannot open file");
+    std::map<long, double> kicks;
+    std::string line;
+    std::size_t line_number = 0;
+    while (std::getline(file, line)) {
+        ++line_number;
+        std::istringstream words(line);
+        std::string name;
+        std::string equals;
+        std::string number;
+        std::string rest;
+        if (!(words >> name))
+            continue;
+        std::string where = path + " line " + std::to_string(line_number);
+        if (!(words >> equals >> number) || equals != "=" || (words >> rest))
+            throw MeasureError(where + ": '" + line + "' is not 'name = number'");
+        double value = parse_number(number, where);
+        const std::string head = "isf_kick";
+        const std::string tail = "_rad_per_c";
+        if (name.size() <= head.size() + tail.size() || name.compare(0, head.size(), head) != 0 ||
+            name.compare(name.size() - tail.size(), tail.size(), tail) != 0)
+            continue;
+        std::string index = name.substr(head.size(), name.size() - head.size() - tail.size());
+        if (index.find_first_not_of("0123456789") != std::string::npos || index.size() > 6)
+            throw MeasureError(where + ": '" + name + "' names no kick");
+        long k = std::stol(index);
+        if (kicks.count(k))
+            throw MeasureError(where + ": kick " + index + " given twice");
+        kicks[k] = value;
+    }
+    if (kicks.empty())
+        throw MeasureError(path + ": no isf_kickK_rad_per_c figure");
+    std::vector<double> isf;
+    for (const auto& [k, h] : kicks) {
+        if (k != static_cast<long>(isf.size()))
+            throw MeasureError(path + ": no sensitivity at kick " + std::to_string(isf.size()));
+        isf.push_back(h);
+    }
+    return isf;
+}
+
+Figures noise_command(const std::vector<std::string>& words)
+{
+    Options options(words, {"--kvco", "--duty", "--sensitivity", "--table"}, {});
+    if (options.positional.size() != 1)
+        throw UsageError("expected exactly one folder of noise spectra");
+    std::string folder = options.positional.front();
+    double kvco = options.number("--kvco");
+    double duty = options.number("--duty");
+    if (!(kvco > 0.0) || !(duty > 0.0 && duty <= 1.0))
+        throw UsageError("--kvco must be positive and --duty between 0 and 1");
+    std::string table_path = options.text("--table");
+
+    std::vector<double> isf = read_kicks(options.text("--sensitivity"));
+    std::vector<Spectrum> ring;
+    for (std::size_t k = 0; k < isf.size(); ++k)
+        ring.push_back(read_spectrum(folder + "/ring_noise_" + std::to_string(k) + ".data"));
+    Spectrum converter = read_spectrum(folder + "/converter_noise.data");
+    Spectrum pump = read_spectrum(folder + "/pump_noise.data");
+    NoiseTables tables = noise_tables(ring, isf, converter, pump, kvco, duty);
+
+    // parameter lines
+    auto line = [](std::string text, const std::vector<double>& values) {
+        for (double v : values)
+            text += " " + formatted("%.5g", v);
+        return text + "\n";
+    };
+    std::string text = line("noise_offset_hz", tables.offset) + line("noise_phase_rad2_hz ring", tables.ring) +
+                       line("noise_phase_rad2_hz converter", tables.converter) +
+                       line("noise_current_a2_hz pump", tables.pump);
+
+    // open-loop figures at 1 MHz, L = S_phi / 2
+    Figures figures;
+    try {
+        figures = {{"converter_nv_per_rthz_1mhz",
+                    std::sqrt(table_value(converter.frequency, converter.density, 1e6)) * 1e9},
+                   {"pump_duty", duty},
+                   {"open_loop_ring_dbc_hz_1mhz", 10.0 * std::log10(table_value(tables.offset, tables.ring, 1e6) / 2)},
+                   {"open_loop_converter_dbc_hz_1mhz",
+                    10.0 * std::log10(table_value(tables.offset, tables.converter, 1e6) / 2)}};
+    } catch (const MeasureError& error) {
+        throw MeasureError(folder + ": " + error.what());
+    }
+    write_text(table_path, text);
+    return figures;
+}
+
+Figures offset_command(const std::vector<std::string>& words)
+{
+    Options options(words, {"--ref", "--fb", "--level", "--first", "--period", "--cycle", "--count", "--name",
+                            "--hysteresis"},
+                    {});
+    Waveform waveform = file_argument(options);
+    Trace reference = waveform.trace(options.text("--ref"));
+    Trace feedback = waveform.trace(options.text("--fb"));
+    double level = options.number("--level");
+    double hysteresis = hysteresis_of(options, level);
+    ReferenceGrid grid = grid_of(options);
+    if (!options.has("--cycle"))
+        throw UsageError("option --cycle is required");
+    long cycle = whole_number(options, "--cycle", 0, 0);
+    long count = whole_number(options, "--count", 2, 1);
+    std::string name = figure_name(options.has("--name") ? options.text("--name") : "offset_ps");
+
+    return on_file(waveform.path, [&]() -> Figures {
+        return {{name, pin_offset(rising_edges(reference, level, hysteresis), rising_edges(feedback, level, hysteresis),
+                                  grid, cycle, count) *
+                           1e12}};
+    });
+}
+
+Figures pump_zero_command(const std::vector<std::string>& words)
+{
+    Options options(words, {"--ref", "--fb", "--level", "--first", "--period", "--name", "--hysteresis"}, {},
+                    {"--current", "--pair"});
+    Waveform waveform = file_argument(options);
+    Trace reference = waveform.trace(options.text("--ref"));
+    Trace feedback = waveform.trace(options.text("--fb"));
+    double level = options.number("--level");
+    double hysteresis = hysteresis_of(options, level);
+    ReferenceGrid grid = grid_of(options);
+    std::string name = figure_name(options.text("--name"));
+    std::vector<std::string> names = options.texts("--current");
+    if (names.empty())
+        throw UsageError("option --current is required");
+    std::vector<Trace> traces;
+    for (const std::string& current : names)
+        traces.push_back(waveform.trace(current));
+    std::vector<long> pairs;
+    for (const std::string& text : options.texts("--pair")) {
+        double k = parse_number(text, "option --pair");
+        if (k != std::floor(k) || k < 0.0 || k > 1e9)
+            throw UsageError("option --pair must be a whole number");
+        pairs.push_back(static_cast<long>(k));
+    }
+    if (pairs.size() < 2)
+        throw UsageError("pump-zero needs two --pair options or more");
+
+    return on_file(waveform.path, [&]() -> Figures {
+        std::vector<double> ref_edges = rising_edges(reference, level, hysteresis);
+        std::vector<double> fb_edges = rising_edges(feedback, level, hysteresis);
+        auto edge = [&](long k) { return grid.first + k * grid.period - grid.period / 4; };
+        auto charge_between = [&](long from, long to) {
+            std::vector<Trace> currents;
+            for (const Trace& trace : traces)
+                currents.push_back(window(trace, edge(from), edge(to)));
+            return charge(currents) * 1e15;
+        };
+
+        // offset at the pins and charge per cycle of each pair
+        std::vector<double> offsets;
+        std::vector<double> charges;
+        double alternation = 0.0;
+        for (long k : pairs) {
+            offsets.push_back(pin_offset(ref_edges, fb_edges, grid, k, 2) * 1e12);
+            charges.push_back(charge_between(k, k + 2) / 2.0);
+            alternation = std::max(alternation, std::fabs(2.0 * (charge_between(k, k + 1) - charges.back())));
+        }
+        BracketedZero zero;
+        try {
+            zero = bracketed_zero(offsets, charges);
+        } catch (const MeasureError& error) {
+            throw MeasureError(std::string("charge per cycle against the offset at the pins in ps: ") + error.what());
+        }
+
+        Figures figures;
+        for (std::size_t k = 0; k < pairs.size(); ++k)
+            figures.emplace_back("charge_" + name + "_at_" + formatted("%+.0f", offsets[k]) + "ps_fc", charges[k]);
+        figures.emplace_back("alternation_" + name + "_fc", alternation);
+        figures.emplace_back("charge_slope_" + name + "_fc_per_ps", zero.slope);
+        figures.emplace_back("alternation_" + name + "_ps", alternation / zero.slope);
+        figures.emplace_back("phase_error_" + name + "_signed_ps", zero.zero);
+        figures.emplace_back("phase_error_ps", std::fabs(zero.zero));
+        return figures;
+    });
+}
+
 }
 
 int run_command(const std::vector<std::string>& arguments, std::ostream& out, std::ostream& err)
@@ -625,6 +1191,26 @@ int run_command(const std::vector<std::string>& arguments, std::ostream& out, st
             figures = overlap_command(arguments);
         else if (command == "worst")
             figures = worst_command(arguments);
+        else if (command == "value")
+            figures = value_command(arguments);
+        else if (command == "tuning")
+            figures = tuning_command(arguments);
+        else if (command == "ladder")
+            figures = ladder_command(arguments);
+        else if (command == "reset")
+            figures = reset_command(arguments);
+        else if (command == "window")
+            figures = window_command(arguments);
+        else if (command == "sensitivity")
+            figures = sensitivity_command(arguments);
+        else if (command == "trims")
+            figures = trims_command(arguments);
+        else if (command == "noise")
+            figures = noise_command(arguments);
+        else if (command == "offset")
+            figures = offset_command(arguments);
+        else if (command == "pump-zero")
+            figures = pump_zero_command(arguments);
         else
             throw UsageError("unknown command '" + command + "'");
 

@@ -481,3 +481,346 @@ Settling settling(const Trace& trace, double from, double tolerance)
 }
 
 }
+
+namespace measure {
+
+double value_at(const Trace& trace, double at)
+{
+    if (trace.time.size() < 2)
+        throw MeasureError("trace has fewer than two samples");
+    if (!(at >= trace.time.front() && at <= trace.time.back()))
+        throw MeasureError("time " + format_number(at) + " s lies outside the data, " +
+                           format_number(trace.time.front()) + " to " + format_number(trace.time.back()) + " s");
+
+    // sample on or after the time, then the line from the one before
+    std::size_t k = std::lower_bound(trace.time.begin(), trace.time.end(), at) - trace.time.begin();
+    if (trace.time[k] == at)
+        return trace.value[k];
+    double t0 = trace.time[k - 1];
+    double t1 = trace.time[k];
+    return trace.value[k - 1] + (trace.value[k] - trace.value[k - 1]) * (at - t0) / (t1 - t0);
+}
+
+TuningPoint tuning_point(const std::vector<double>& rising, const std::vector<double>& time)
+{
+    const std::size_t cycles = 5;
+    std::size_t n = rising.size();
+    if (n < 2 * cycles + 2)
+        throw MeasureError("found " + std::to_string(n) + " rising edges, 12 needed");
+
+    // last five cycles against the five before
+    double last = (rising[n - 1] - rising[n - 1 - cycles]) / cycles;
+    double before = (rising[n - 1 - cycles] - rising[n - 1 - 2 * cycles]) / cycles;
+    double drift = 100.0 * (before - last) / last;
+
+    // time points over the last five cycles
+    std::size_t samples = 0;
+    for (double t : time)
+        if (t >= rising[n - 1 - cycles] && t <= rising[n - 1])
+            ++samples;
+    TuningPoint point{1.0 / last, drift, static_cast<double>(samples) / cycles};
+
+    if (std::fabs(drift) > 0.5)
+        throw MeasureError("not settled, " + format_number(drift) + " % between the last ten cycles");
+    if (point.samples_per_cycle < 50.0)
+        throw MeasureError(format_number(point.samples_per_cycle) + " samples a cycle, 50 needed");
+    return point;
+}
+
+LadderPoint ladder_point(const Trace& control_current, const Trace& c1_current)
+{
+    if (control_current.time.size() < 2 || c1_current.time.size() < 2)
+        throw MeasureError("the sweep has fewer than two points");
+
+    // slopes of both currents from the first point to the second
+    double v0 = control_current.time[0];
+    double delta = control_current.time[1] - v0;
+    double a = -(control_current.value[1] - control_current.value[0]) / delta;
+    double b = (c1_current.value[1] - c1_current.value[0]) / delta;
+    if (!(delta > 0.0 && a > 0.0 && a - b > 0.0))
+        throw MeasureError("the currents' slopes (" + format_number(a) + " and " + format_number(b) +
+                           " A/V) give no ladder resistance");
+    return LadderPoint{v0 + control_current.value[0] / (a - b), 1.0 / a};
+}
+
+std::map<long, double> cycle_pulses(const std::vector<double>& rising, const std::vector<double>& falling,
+                                    const ReferenceGrid& grid)
+{
+    std::map<long, double> widths;
+    std::size_t k = 0;
+    for (std::size_t r = 0; r < rising.size(); ++r) {
+        // a fall before this rise that no rise took
+        if (k < falling.size() && falling[k] <= rising[r])
+            throw MeasureError("unpartnered falling edge at " + format_number(falling[k]) + " s");
+        if (k == falling.size() || (r + 1 < rising.size() && falling[k] > rising[r + 1]))
+            throw MeasureError("unpartnered rising edge at " + format_number(rising[r]) + " s");
+
+        long cycle = static_cast<long>(std::floor((rising[r] - grid.first + grid.period / 4) / grid.period));
+        if (widths.count(cycle))
+            throw MeasureError("a second pulse in reference cycle " + std::to_string(cycle) + ", at " +
+                               format_number(rising[r]) + " s");
+        widths[cycle] = falling[k] - rising[r];
+        ++k;
+    }
+    if (k < falling.size())
+        throw MeasureError("unpartnered falling edge at " + format_number(falling[k]) + " s");
+    return widths;
+}
+
+double window_width(const std::vector<double>& win_falling, const std::vector<double>& win_rising,
+                    const std::map<long, double>& widths, const ReferenceGrid& grid, long from_cycle, long to_cycle)
+{
+    // first fall after reference edge from_cycle
+    double start = grid.first + from_cycle * grid.period;
+    auto fall = std::upper_bound(win_falling.begin(), win_falling.end(), start);
+    if (fall == win_falling.end())
+        throw MeasureError("win does not fall after reference edge " + std::to_string(from_cycle));
+    long cycle = static_cast<long>(std::floor((*fall - grid.first) / grid.period));
+    if (cycle < from_cycle + 1 || cycle > to_cycle)
+        throw MeasureError("win falls at " + format_number(*fall) + " s in reference cycle " + std::to_string(cycle) +
+                           ", outside cycles " + std::to_string(from_cycle + 1) + " to " + std::to_string(to_cycle));
+    if (!widths.count(cycle) || !widths.count(cycle - 1))
+        throw MeasureError("no up pulse in reference cycle " + std::to_string(widths.count(cycle) ? cycle - 1 : cycle) +
+                           ", where win falls");
+
+    // low through the longer pulses that follow
+    double end = grid.first + (to_cycle + 1) * grid.period;
+    for (double rise : win_rising)
+        if (rise > *fall && rise < end)
+            throw MeasureError("win rose again at " + format_number(rise) + " s after falling at " +
+                               format_number(*fall) + " s");
+    return (widths.at(cycle) + widths.at(cycle - 1)) / 2.0;
+}
+
+Sensitivity impulse_sensitivity(const std::vector<double>& plain, const std::vector<double>& kicked,
+                                const KickPlan& plan)
+{
+    if (plan.kicks == 0 || plan.spacing == 0 || plan.settle == 0 || !(plan.charge != 0.0))
+        throw MeasureError("kicks, spacing, settling edge and charge must be positive");
+    std::size_t last = plan.settle + plan.spacing * plan.kicks;
+    if (plain.size() < last || kicked.size() < last)
+        throw MeasureError("the plain record has " + std::to_string(plain.size()) + " edges and the kicked " +
+                           std::to_string(kicked.size()) + ", " + std::to_string(last) + " needed");
+    auto edge = [](const std::vector<double>& edges, std::size_t n) { return edges[n - 1]; };
+    auto shift = [&](std::size_t n) { return edge(kicked, n) - edge(plain, n); };
+
+    // period over the kicked cycles, and the records alike before the first kick
+    Sensitivity result;
+    result.period = (edge(plain, last) - edge(plain, plan.settle)) / (last - plan.settle);
+    result.baseline = shift(plan.settle);
+    if (std::fabs(result.baseline) > 5e-15)
+        throw MeasureError("the records differ by " + format_number(result.baseline * 1e15) +
+                           " fs before the first kick");
+
+    // h = -2 pi dt / (T q) for each kick
+    for (std::size_t k = 0; k < plan.kicks; ++k) {
+        std::size_t n = plan.settle + plan.spacing * k;
+        double delay = shift(n + plan.spacing) - shift(n);
+        result.isf.push_back(-2.0 * pi * delay / result.period / plan.charge);
+    }
+    return result;
+}
+
+TrimTable trim_table(const TrimRows& rows, double vdd)
+{
+    if (!(vdd > 0.0))
+        throw MeasureError("vdd must be positive");
+    if (rows.bits.size() != 4)
+        throw MeasureError("the trim sweep needs four bits");
+
+    // rows on whole steps of the path, points 0 to 12 of each code
+    std::vector<std::vector<bool>> seen(trim_codes, std::vector<bool>(trim_points, false));
+    TrimTable table;
+    table.up.assign(trim_codes, std::vector<double>(trim_points, 0.0));
+    table.down = table.up;
+    std::vector<std::vector<double>> held = table.up;
+    for (std::size_t i = 0; i < rows.path.size(); ++i) {
+        double x = rows.path[i];
+        long row = static_cast<long>(std::floor(x + 0.5));
+        if (std::fabs(x - row) > 1e-6 || row < 0 || row % 17 > 12)
+            continue;
+        int code = static_cast<int>(row / 17);
+        int j = static_cast<int>(row % 17);
+        std::string where = "row " + std::to_string(row);
+        if (code >= trim_codes)
+            throw MeasureError(where + " lies beyond code 15");
+        int point = code % 2 ? 12 - j : j;
+
+        // the code on the bits, each at a rail
+        int bits = 0;
+        for (int bit = 0; bit < 4; ++bit) {
+            double level = rows.bits[bit][i] / vdd;
+            if (level > 0.02 && level < 0.98)
+                throw MeasureError("trim bit " + std::to_string(bit) + " at " + format_number(rows.bits[bit][i]) +
+                                   " V in " + where);
+            if (level >= 0.98)
+                bits += 1 << bit;
+        }
+        if (bits != code)
+            throw MeasureError("bits give code " + std::to_string(bits) + " in " + where + " of code " +
+                               std::to_string(code));
+        if (seen[code][point])
+            throw MeasureError(where + " repeats code " + std::to_string(code) + " point " + std::to_string(point));
+        seen[code][point] = true;
+        table.up[code][point] = rows.source[i];
+        table.down[code][point] = -rows.sink[i];
+        held[code][point] = rows.held[i];
+    }
+
+    // every code at every point, all held where code 0 was
+    for (int code = 0; code < trim_codes; ++code)
+        for (int point = 0; point < trim_points; ++point) {
+            if (!seen[code][point])
+                throw MeasureError("no row for code " + std::to_string(code) + " point " + std::to_string(point));
+            if (std::fabs(held[code][point] - held[0][point]) > 1e-6)
+                throw MeasureError("code " + std::to_string(code) + " point " + std::to_string(point) +
+                                   " held at another voltage");
+        }
+    table.held = held[0];
+    return table;
+}
+
+TrimFigures trim_figures(const TrimTable& table, int code)
+{
+    const std::vector<double>& up = table.up.at(code);
+    const std::vector<double>& down = table.down.at(code);
+    double mean = (up[6] + down[6]) / 2.0;
+    double design = 35.0 / 47.0 * (12.0 + 1.5 * code) * 1e-6;
+    return TrimFigures{100.0 * (mean / design - 1.0), 100.0 * (up[6] - down[6]) / mean, 100.0 * up[11] / up[6],
+                       100.0 * down[1] / down[6]};
+}
+
+namespace {
+
+void same_grid(const Spectrum& spectrum, const std::vector<double>& offset)
+{
+    bool same = spectrum.frequency.size() == offset.size();
+    for (std::size_t j = 0; same && j < offset.size(); ++j)
+        same = std::fabs(spectrum.frequency[j] - offset[j]) <= 1e-9 * offset[j];
+    if (!same)
+        throw MeasureError(spectrum.path + ": noise on another grid of offsets than " + std::to_string(offset.size()) +
+                           " points from " + format_number(offset.front()) + " Hz");
+}
+
+}
+
+double table_value(const std::vector<double>& offset, const std::vector<double>& values, double at)
+{
+    std::size_t found = offset.size();
+    for (std::size_t j = 0; j < offset.size() && j < values.size(); ++j) {
+        if (!(offset[j] > 0.99 * at && offset[j] < 1.01 * at))
+            continue;
+        if (found != offset.size())
+            throw MeasureError("two offsets within 1 % of " + format_number(at) + " Hz");
+        found = j;
+    }
+    if (found == offset.size())
+        throw MeasureError("no offset within 1 % of " + format_number(at) + " Hz");
+    return values[found];
+}
+
+NoiseTables noise_tables(const std::vector<Spectrum>& ring, const std::vector<double>& isf, const Spectrum& converter,
+                         const Spectrum& pump, double kvco, double duty)
+{
+    if (ring.empty() || ring.size() != isf.size())
+        throw MeasureError(std::to_string(ring.size()) + " ring spectra for " + std::to_string(isf.size()) + " kicks");
+    NoiseTables tables;
+    tables.offset = ring.front().frequency;
+    if (tables.offset.empty())
+        throw MeasureError(ring.front().path + ": no noise");
+    std::size_t points = tables.offset.size();
+    double kicks = static_cast<double>(isf.size());
+
+    // white and flicker sums over the kick phases
+    std::vector<double> white_sum(points, 0.0);
+    std::vector<double> flicker_sum(points, 0.0);
+    for (std::size_t k = 0; k < ring.size(); ++k) {
+        same_grid(ring[k], tables.offset);
+        double white;
+        try {
+            white = table_value(ring[k].frequency, ring[k].density, 100e6);
+        } catch (const MeasureError& error) {
+            throw MeasureError(ring[k].path + ": " + error.what());
+        }
+        double h = isf[k];
+        for (std::size_t j = 0; j < points; ++j) {
+            double flicker = std::max(ring[k].density[j] - white, 0.0);
+            white_sum[j] += h * h * white / kicks;
+            flicker_sum[j] += h * std::sqrt(flicker) / kicks;
+        }
+    }
+
+    // three stages in power, converter through Kvco, pump by its share of the cycle
+    same_grid(converter, tables.offset);
+    same_grid(pump, tables.offset);
+    for (std::size_t j = 0; j < points; ++j) {
+        double f = tables.offset[j];
+        double omega = 2.0 * pi * f;
+        tables.ring.push_back(3.0 * (white_sum[j] + flicker_sum[j] * flicker_sum[j]) / (omega * omega));
+        tables.converter.push_back(kvco * kvco * converter.density[j] / (f * f));
+        tables.pump.push_back(duty * pump.density[j]);
+    }
+    return tables;
+}
+
+double pin_offset(const std::vector<double>& reference, const std::vector<double>& feedback, const ReferenceGrid& grid,
+                  long from_cycle, long count)
+{
+    if (count < 1)
+        throw MeasureError("no reference cycle to average");
+
+    // reference edges by their nearest nominal edge
+    std::map<long, double> edges;
+    for (double t : reference) {
+        long k = static_cast<long>(std::floor((t - grid.first) / grid.period + 0.5));
+        if (k < from_cycle || k >= from_cycle + count)
+            continue;
+        if (edges.count(k))
+            throw MeasureError("two reference edges in cycle " + std::to_string(k) + ", at " +
+                               format_number(edges[k]) + " and " + format_number(t) + " s");
+        edges[k] = t;
+    }
+
+    // nearest fb edge to each, the earlier on a tie
+    double sum = 0.0;
+    for (long k = from_cycle; k < from_cycle + count; ++k) {
+        auto found = edges.find(k);
+        if (found == edges.end())
+            throw MeasureError("no reference edge in cycle " + std::to_string(k));
+        bool paired = false;
+        double nearest = 0.0;
+        for (double t : feedback) {
+            double d = t - found->second;
+            if (std::fabs(d) < grid.period / 2 && (!paired || std::fabs(d) < std::fabs(nearest))) {
+                paired = true;
+                nearest = d;
+            }
+        }
+        if (!paired)
+            throw MeasureError("no fb edge within half a period of the reference edge of cycle " + std::to_string(k) +
+                               ", at " + format_number(found->second) + " s");
+        sum += nearest;
+    }
+    return sum / count;
+}
+
+BracketedZero bracketed_zero(const std::vector<double>& x, const std::vector<double>& y)
+{
+    if (x.size() != y.size() || x.size() < 2)
+        throw MeasureError("a zero needs two points or more");
+
+    // rising in both through every point
+    for (std::size_t n = 1; n < x.size(); ++n)
+        if (!(x[n] > x[n - 1] && y[n] > y[n - 1]))
+            throw MeasureError("not rising between " + format_number(x[n - 1]) + " (" + format_number(y[n - 1]) +
+                               ") and " + format_number(x[n]) + " (" + format_number(y[n]) + ")");
+
+    // first pair that brackets zero
+    for (std::size_t k = 0; k + 1 < x.size(); ++k)
+        if (y[k] <= 0.0 && y[k + 1] > 0.0)
+            return BracketedZero{k, zero_crossing(x[k], y[k], x[k + 1], y[k + 1]),
+                                 (y[k + 1] - y[k]) / (x[k + 1] - x[k])};
+    throw MeasureError("no zero between " + format_number(x.front()) + " and " + format_number(x.back()));
+}
+
+}

@@ -2,6 +2,7 @@
 
 #include "waveform.hpp"
 
+#include <map>
 #include <string>
 #include <vector>
 
@@ -107,5 +108,139 @@ struct Settling {
 };
 
 Settling settling(const Trace& trace, double from, double tolerance);
+
+}
+
+namespace measure {
+
+// value of a signal at a time, linearly interpolated between samples
+double value_at(const Trace& trace, double at);
+
+// The last five whole cycles give the frequency; the five before them must agree within
+// 0.5 %, or the run had not settled, and the last five must hold 50 samples a cycle.
+struct TuningPoint {
+    double frequency;
+    double drift_pct;
+    double samples_per_cycle;
+};
+
+TuningPoint tuning_point(const std::vector<double>& rising, const std::vector<double>& time);
+
+// Tap and Thevenin resistance from the first two points of a sweep of vctrl, both outputs
+// starting at the tap: i_ctrl = i_c1 = (V - Vtap) / (Rs + 2 Rt) at the first point, and
+// 1 / (Rs + 2 Rt) is the difference of the two currents' slopes.
+struct LadderPoint {
+    double tap;
+    double resistance;
+};
+
+LadderPoint ladder_point(const Trace& control_current, const Trace& c1_current);
+
+// reference edge k at first + k period
+struct ReferenceGrid {
+    double first;
+    double period;
+};
+
+// width of the one pulse starting in each reference cycle, cycle k running from a quarter period
+// before reference edge k; every rising edge is partnered by a falling edge before the next
+// rising edge, and every falling edge by a rising edge before it
+std::map<long, double> cycle_pulses(const std::vector<double>& rising, const std::vector<double>& falling,
+                                    const ReferenceGrid& grid);
+
+// The first fall of win after reference edge from_cycle, in cycle from_cycle + 1 to to_cycle
+// counted from the reference edge before it, lies after
+// the first pulse too long for it; win stays low up to reference edge to_cycle + 1. The window is
+// the mean of that cycle's pulse and the one before.
+double window_width(const std::vector<double>& win_falling, const std::vector<double>& win_rising,
+                    const std::map<long, double>& widths, const ReferenceGrid& grid, long from_cycle, long to_cycle);
+
+// impulse sensitivity h (rad/C) at each kick: the shift of the kicked record's edges against the
+// plain record's over the cycles of each kick, a late edge being a phase lag; edges count from 1
+struct KickPlan {
+    std::size_t kicks;
+    std::size_t spacing;
+    std::size_t settle;
+    double charge;
+};
+
+struct Sensitivity {
+    double baseline;
+    double period;
+    std::vector<double> isf;
+};
+
+Sensitivity impulse_sensitivity(const std::vector<double>& plain, const std::vector<double>& kicked,
+                                const KickPlan& plan);
+
+// pump currents of every trim code from the trims deck's path: rows 17 code + j, j = 0 to 12,
+// hold the output at point j (12 - j for odd codes), with the code on the four bits
+struct TrimRows {
+    std::vector<double> path;
+    std::vector<double> source;
+    std::vector<double> sink;
+    std::vector<double> held;
+    std::vector<std::vector<double>> bits;  // bit 0 first
+};
+
+struct TrimTable {
+    std::vector<double> held;                // at each point, code 0
+    std::vector<std::vector<double>> up;     // [code][point]
+    std::vector<std::vector<double>> down;   // [code][point], sink magnitude
+};
+
+const int trim_codes = 16;
+const int trim_points = 13;
+
+TrimTable trim_table(const TrimRows& rows, double vdd);
+
+// at half of vdd (point 6), where the design has (35/47)(12 + 1.5 trim) uA, and 0.1 V from the rails
+// (points 11 and 1)
+struct TrimFigures {
+    double against_design_pct;
+    double mismatch_pct;
+    double up_near_top_pct;
+    double down_near_bottom_pct;
+};
+
+TrimFigures trim_figures(const TrimTable& table, int code);
+
+// one noise spectrum as ngspice writes it, the density squared
+struct Spectrum {
+    std::string path;
+    std::vector<double> frequency;
+    std::vector<double> density;
+};
+
+struct NoiseTables {
+    std::vector<double> offset;
+    std::vector<double> ring;       // rad^2/Hz
+    std::vector<double> converter;  // rad^2/Hz
+    std::vector<double> pump;       // A^2/Hz
+};
+
+// Phase noise by source, an estimate: the ring's cyclostationary noise from h at each kick
+// phase and the stage's current noise there, white (at 100 MHz) as mean(h^2 S), flicker as
+// mean(h sqrt(S - S_white))^2, three stages in power; the converter through Kvco; the pump
+// scaled by the share of the cycle it is on.
+NoiseTables noise_tables(const std::vector<Spectrum>& ring, const std::vector<double>& isf, const Spectrum& converter,
+                         const Spectrum& pump, double kvco, double duty);
+
+// a table's value at an offset within 1 %
+double table_value(const std::vector<double>& offset, const std::vector<double>& values, double at);
+
+// mean t_fb - t_ref over reference edges from_cycle to from_cycle + count - 1, each reference
+// edge with its nearest fb edge within half a period (the earlier on a tie)
+double pin_offset(const std::vector<double>& reference, const std::vector<double>& feedback, const ReferenceGrid& grid,
+                  long from_cycle, long count);
+
+// the zero of points rising in both x and y, between the first two that bracket it
+struct BracketedZero {
+    std::size_t below;
+    double zero;
+    double slope;
+};
+
+BracketedZero bracketed_zero(const std::vector<double>& x, const std::vector<double>& y);
 
 }

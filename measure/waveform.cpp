@@ -57,7 +57,9 @@ double parse_number(const std::string& text, const std::string& what)
     return number;
 }
 
-Waveform read_waveform(const std::string& path)
+namespace {
+
+Waveform read_columns(const std::string& path, bool time_scale)
 {
     std::ifstream file(path);
     if (!file)
@@ -75,7 +77,7 @@ Waveform read_waveform(const std::string& path)
     }
     if (waveform.names.empty())
         throw MeasureError(path + ": file is empty");
-    if (lower(waveform.names.front()) != "time")
+    if (time_scale && lower(waveform.names.front()) != "time")
         throw MeasureError(path + ": first column of the header is '" + waveform.names.front() +
                            "', expected 'time' (wrdata needs wr_vecnames and wr_singlescale)");
     for (std::size_t i = 0; i < waveform.names.size(); ++i)
@@ -98,7 +100,7 @@ Waveform read_waveform(const std::string& path)
                                std::to_string(width));
         double time = parse_number(fields[0], where);
         if (!waveform.time.empty() && time <= waveform.time.back())
-            throw MeasureError(where + ": time " + fields[0] + " does not increase");
+            throw MeasureError(where + ": " + waveform.names.front() + " " + fields[0] + " does not increase");
         waveform.time.push_back(time);
         for (std::size_t k = 1; k < width; ++k)
             waveform.columns[k - 1].push_back(parse_number(fields[k], where));
@@ -106,6 +108,18 @@ Waveform read_waveform(const std::string& path)
     if (waveform.time.size() < 2)
         throw MeasureError(path + ": fewer than two data rows");
     return waveform;
+}
+
+}
+
+Waveform read_waveform(const std::string& path)
+{
+    return read_columns(path, true);
+}
+
+Waveform read_sweep(const std::string& path)
+{
+    return read_columns(path, false);
 }
 
 ErrorTable read_error_table(const std::string& path)

@@ -27,6 +27,9 @@ struct Waveform {
 
 Waveform read_waveform(const std::string& path);
 
+// a DC sweep or a noise spectrum: any increasing first column, such as v-sweep or frequency
+Waveform read_sweep(const std::string& path);
+
 // t_fb - t_ref per reference edge, as shoclk-model step writes it
 struct ErrorTable {
     std::string path;

@@ -221,4 +221,62 @@ double Pump::down(double vctrl, double trim) const
     return lookup(down_, voltages_, vctrl, trim);
 }
 
+Detector::Detector(const Parameters& p, const Pump& pump)
+    : offsets_(p.detector_offsets_s), charges_(p.detector_charge_c), reset_(p.reset_delay_s), file_(p.file)
+{
+    // pump at the bench's middle tap and trim 6
+    double middle = p.taps_v[1];
+    up_ = pump.up(middle, 6.0);
+    down_ = pump.down(middle, 6.0);
+    if (!(up_ > 0.0 && down_ > 0.0))
+        throw ModelError(file_ + ": pump currents at the middle tap and trim 6 must be positive");
+    zero();
+}
+
+double Detector::charge(double offset) const
+{
+    // straight beyond the ends, with the early side's current
+    if (offset <= offsets_.front())
+        return charges_.front() + down_ * (offset - offsets_.front());
+    if (offset >= offsets_.back())
+        return charges_.back() + up_ * (offset - offsets_.back());
+    std::size_t k = std::upper_bound(offsets_.begin(), offsets_.end(), offset) - offsets_.begin() - 1;
+    double t = (offset - offsets_[k]) / (offsets_[k + 1] - offsets_[k]);
+    return charges_[k] + t * (charges_[k + 1] - charges_[k]);
+}
+
+PulseWidths Detector::widths(double offset) const
+{
+    // Q = Iup w_up - Idn w_dn with the late side at the reset delay
+    double mismatch = (up_ - down_) * reset_;
+    double net = charge(offset) - mismatch;
+    PulseWidths w{reset_, reset_};
+    if (offset >= 0.0)
+        w.up = reset_ + net / up_;
+    else
+        w.down = reset_ - net / down_;
+    if (!(w.up >= 0.0 && w.down >= 0.0))
+        throw ModelError(file_ + ": the detector table gives a negative pulse width at an offset of " +
+                         std::to_string(offset * 1e12) + " ps");
+    return w;
+}
+
+double Detector::zero() const
+{
+    for (std::size_t k = 0; k + 1 < offsets_.size(); ++k)
+        if (charges_[k] <= 0.0 && charges_[k + 1] > 0.0)
+            return offsets_[k] - charges_[k] * (offsets_[k + 1] - offsets_[k]) / (charges_[k + 1] - charges_[k]);
+    throw ModelError(file_ + ": detector_charge_c does not change sign");
+}
+
+double Detector::gain() const
+{
+    // slope of the charge through its zero, over the mean current
+    double x = zero();
+    std::size_t k = std::upper_bound(offsets_.begin(), offsets_.end(), x) - offsets_.begin() - 1;
+    k = std::min(k, offsets_.size() - 2);
+    double slope = (charges_[k + 1] - charges_[k]) / (offsets_[k + 1] - offsets_[k]);
+    return slope / (0.5 * (up_ + down_));
+}
+
 }

@@ -4,6 +4,7 @@
 
 #include <array>
 #include <map>
+#include <string>
 #include <vector>
 
 namespace model {
@@ -78,6 +79,33 @@ private:
     std::vector<double> voltages_;
     std::map<int, std::vector<double>> up_;
     std::map<int, std::vector<double>> down_;
+};
+
+struct PulseWidths {
+    double up = 0.0;
+    double down = 0.0;
+};
+
+// The detector with the pump: net charge per reference cycle against the fb offset at the pins
+// (t_fb - t_ref), measured at the middle tap and trim 6. Each pulse starts at its own edge; the
+// late side lasts the reset delay and the early side as long as gives the measured charge with
+// the pump's currents there. Beyond the table the early pulse grows one for one with the offset.
+class Detector {
+public:
+    Detector(const Parameters& p, const Pump& pump);
+
+    PulseWidths widths(double offset) const;
+    double charge(double offset) const;
+    double zero() const;
+    double gain() const;
+
+private:
+    std::vector<double> offsets_;
+    std::vector<double> charges_;
+    double up_ = 0.0;
+    double down_ = 0.0;
+    double reset_ = 0.0;
+    std::string file_;
 };
 
 }

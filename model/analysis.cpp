@@ -12,8 +12,8 @@ const double boltzmann = 1.380649e-23;
 
 }
 
-LoopDesign loop_design(const Parameters& p, const Tuning& tuning, const Pump& pump, unsigned ratio, int band,
-                       unsigned trim)
+LoopDesign loop_design(const Parameters& p, const Tuning& tuning, const Pump& pump, const Detector& detector,
+                       unsigned ratio, int band, unsigned trim)
 {
     LoopDesign d;
     d.ratio = ratio;
@@ -21,6 +21,7 @@ LoopDesign loop_design(const Parameters& p, const Tuning& tuning, const Pump& pu
     d.trim = trim;
     d.vctrl = tuning.voltage(band, ratio * p.reference_hz);
     d.pump_a = 0.5 * (pump.up(d.vctrl, trim) + pump.down(d.vctrl, trim));
+    d.detector_gain = detector.gain();
     d.gain_hz_v = tuning.gain(band, d.vctrl);
     d.r1_ohm = p.r1_ohm;
     d.c1_f = p.c1_f;
@@ -46,7 +47,7 @@ std::complex<double> filter_impedance(const LoopDesign& d, double frequency)
 std::complex<double> open_loop_gain(const LoopDesign& d, double frequency)
 {
     std::complex<double> s(0.0, 2.0 * pi * frequency);
-    return d.pump_a / (2.0 * pi) * filter_impedance(d, frequency) * (2.0 * pi * d.gain_hz_v / s) /
+    return d.detector_gain * d.pump_a / (2.0 * pi) * filter_impedance(d, frequency) * (2.0 * pi * d.gain_hz_v / s) /
            static_cast<double>(d.ratio) * std::exp(-s * d.delay_s);
 }
 

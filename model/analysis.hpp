@@ -18,6 +18,7 @@ struct LoopDesign {
     unsigned trim = 0;
     double vctrl = 0.0;
     double pump_a = 0.0;
+    double detector_gain = 1.0;  // charge slope at the detector's zero over pump_a's current
     double gain_hz_v = 0.0;
     double r1_ohm = 0.0;
     double c1_f = 0.0;
@@ -26,8 +27,8 @@ struct LoopDesign {
     double temperature_c = 27.0;
 };
 
-LoopDesign loop_design(const Parameters& p, const Tuning& tuning, const Pump& pump, unsigned ratio, int band,
-                       unsigned trim);
+LoopDesign loop_design(const Parameters& p, const Tuning& tuning, const Pump& pump, const Detector& detector,
+                       unsigned ratio, int band, unsigned trim);
 
 std::complex<double> filter_impedance(const LoopDesign& d, double frequency);
 

@@ -27,7 +27,8 @@ const char* usage =
     "usage: shoclk-model figures PARAMETERS\n"
     "       shoclk-model step PARAMETERS --ratio N --band B --vctrl V --vc1 V --trim T\n"
     "                         --phase-error S --cycles K --output FILE [--first-ring-edge S]\n"
-    "       shoclk-model noise PARAMETERS --output FILE [--band B --trim T]\n";
+    "       shoclk-model noise PARAMETERS --output FILE [--band B --trim T]\n"
+    "       shoclk-model tuning PARAMETERS --band B --points K\n";
 
 std::string format(double value)
 {
@@ -200,6 +201,10 @@ int figures(const Options& options, std::ostream& out)
     if (status & registers::calibration_failed)
         throw ModelError(p.file + ": cal_fail after the band search, status " + std::to_string(status));
 
+    // detector's zero and small-signal gain from its charge table
+    figure.print("detector_zero_ps", loop.detector().zero() * 1e12);
+    figure.print("detector_gain", loop.detector().gain());
+
     // bandwidth and margin of every ratio after trim
     std::map<unsigned, LoopDesign> designs;
     std::vector<double> bandwidths;
@@ -207,8 +212,8 @@ int figures(const Options& options, std::ostream& out)
     for (unsigned n = 6; n <= 12; ++n) {
         if (!registers::available(bands, n))
             throw ModelError(p.file + ": ratio " + std::to_string(n) + " is unavailable after the band search");
-        LoopDesign d = loop_design(p, loop.tuning(), loop.pump(), n, static_cast<int>(registers::band_of(bands, n)),
-                                   registers::trim_of(trims, n));
+        LoopDesign d = loop_design(p, loop.tuning(), loop.pump(), loop.detector(), n,
+                                   static_cast<int>(registers::band_of(bands, n)), registers::trim_of(trims, n));
         Margins m = loop_margins(d);
         designs[n] = d;
         bandwidths.push_back(m.bandwidth_hz * 1e-6);
@@ -393,7 +398,8 @@ int noise(const Options& options, std::ostream& out)
 
     Tuning tuning(p);
     Pump pump(p);
-    LoopDesign d = loop_design(p, tuning, pump, 12, band, trim);
+    Detector detector(p, pump);
+    LoopDesign d = loop_design(p, tuning, pump, detector, 12, band, trim);
     NoiseSpectrum n = output_noise(p, d, log_grid(p.noise_offset_hz.front(), p.noise_offset_hz.back(), 241));
 
     // L(f) = S_phi / 2 in dBc/Hz
@@ -425,6 +431,29 @@ int noise(const Options& options, std::ostream& out)
 
 }
 
+// one band's tuning curve as the model runs it, at K evenly spaced voltages from 0 to vdd
+int tuning(const Options& options, std::ostream& out)
+{
+    Parameters p = read_parameters(options.positional.front());
+    int band = static_cast<int>(options.integer("band", 0, 3));
+    long points = options.integer("points", 2, 100000);
+    Tuning curve(p);
+    std::ostringstream text;
+    text << "vctrl_v frequency_hz\n";
+    for (long k = 0; k < points; ++k) {
+        double v = p.vdd_v * static_cast<double>(k) / static_cast<double>(points - 1);
+        double f = curve.frequency(band, v);
+        if (!(f > 0.0))
+            throw ModelError(p.file + ": band " + std::to_string(band) + " has no positive frequency at " + format(v) +
+                             " V");
+        char row[64];
+        std::snprintf(row, sizeof row, "%.6f %.9e\n", v, f);
+        text << row;
+    }
+    out << text.str();
+    return 0;
+}
+
 int run_command(const std::vector<std::string>& arguments, std::ostream& out, std::ostream& err)
 {
     if (arguments.empty()) {
@@ -442,6 +471,8 @@ int run_command(const std::vector<std::string>& arguments, std::ostream& out, st
                         out);
         if (command == "noise")
             return noise(parse_options(arguments, {"output", "band", "trim"}), out);
+        if (command == "tuning")
+            return tuning(parse_options(arguments, {"band", "points"}), out);
         err << "shoclk-model: unknown command '" << command << "'\n" << usage;
         return 2;
     } catch (const UsageError& error) {

@@ -27,21 +27,11 @@ Loop::Loop(const Parameters& parameters, std::unique_ptr<Controller> controller)
     : parameters_(parameters),
       tuning_(parameters),
       pump_(parameters),
+      detector_(parameters, pump_),
       filter_(parameters.r1_ohm, parameters.c1_f, parameters.c2_f),
       controller_(std::move(controller)),
       reference_period_(1.0 / parameters.reference_hz)
 {
-    // The pump's own mismatch already gives a static error of reset_delay x (Idn / Iup - 1), so
-    // the shift takes only the rest of the measured offset (middle tap, trim 6, as the pump bench).
-    double middle = parameters_.taps_v[1];
-    double up = pump_.up(middle, 6.0);
-    double down = pump_.down(middle, 6.0);
-    if (!(up > 0.0 && down > 0.0))
-        throw ModelError(parameters_.file + ": pump currents at the middle tap and trim 6 must be positive");
-    detector_shift_ = parameters_.detector_offset_s - parameters_.reset_delay_s * (down / up - 1.0);
-    if (std::fabs(detector_shift_) > 0.25 * reference_period_)
-        throw ModelError(parameters_.file + ": detector_offset_s is beyond a quarter of the reference period");
-
     // reference
     next_reference_rise_ = reference_period_;
     schedule(next_reference_rise_, Kind::reference, true, reference_generation_);
@@ -220,10 +210,7 @@ void Loop::handle(const Event& event)
             next_reference_rise_ = time_ + reference_period_;
             schedule(time_ + 0.5 * reference_period_, Kind::reference, false, reference_generation_);
             schedule(next_reference_rise_, Kind::reference, true, reference_generation_);
-            if (detector_shift_ > 0.0)
-                schedule(time_ + detector_shift_, Kind::detector_up, true, detector_generation_);
-            else
-                detector_set(true);
+            detector_set(true);
         }
         evaluate_controller();
         return;
@@ -245,23 +232,14 @@ void Loop::handle(const Event& event)
         feedback_ = event.level;
         if (event.level) {
             feedback_edges_.push_back(time_);
-            if (detector_shift_ < 0.0)
-                schedule(time_ - detector_shift_, Kind::detector_down, true, detector_generation_);
-            else
-                detector_set(false);
+            detector_set(false);
         }
         evaluate_controller();
         return;
 
-    case Kind::detector_up:
-    case Kind::detector_down:
+    case Kind::detector_end:
         if (event.generation == detector_generation_)
-            detector_set(event.kind == Kind::detector_up);
-        return;
-
-    case Kind::detector_reset:
-        if (event.generation == detector_generation_)
-            detector_reset();
+            detector_end(event.level);
         return;
     }
 }
@@ -275,16 +253,22 @@ void Loop::detector_set(bool up_side)
         return;
     side = true;
     (up_side ? up_since_ : dn_since_) = time_;
-    if (up_ && dn_)
-        schedule(time_ + parameters_.reset_delay_s, Kind::detector_reset, false, detector_generation_);
+    if (!(up_ && dn_))
+        return;
+
+    // both on: each pulse ends after its measured width, never before now
+    PulseWidths widths = detector_.widths(dn_since_ - up_since_);
+    longest_pulse_ = std::max(widths.up, widths.down);
+    schedule(std::max(up_since_ + widths.up, time_), Kind::detector_end, true, detector_generation_);
+    schedule(std::max(dn_since_ + widths.down, time_), Kind::detector_end, false, detector_generation_);
 }
 
-void Loop::detector_reset()
+void Loop::detector_end(bool up_side)
 {
-    double longest = time_ - std::min(up_since_, dn_since_);
-    up_ = false;
-    dn_ = false;
-    bool win = longest <= parameters_.window_s;
+    (up_side ? up_ : dn_) = false;
+    if (up_ || dn_)
+        return;
+    bool win = longest_pulse_ <= parameters_.window_s;
     if (win != win_) {
         win_ = win;
         evaluate_controller();

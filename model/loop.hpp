@@ -84,9 +84,10 @@ public:
     const Parameters& parameters() const { return parameters_; }
     const Tuning& tuning() const { return tuning_; }
     const Pump& pump() const { return pump_; }
+    const Detector& detector() const { return detector_; }
 
 private:
-    enum class Kind { reference, pclk, feedback, detector_up, detector_down, detector_reset };
+    enum class Kind { reference, pclk, feedback, detector_end };
 
     struct Event {
         double time;
@@ -108,7 +109,7 @@ private:
     void ring_edge();
     void divider_cycle_end();
     void detector_set(bool up_side);
-    void detector_reset();
+    void detector_end(bool up_side);
     void clear_detector();
     void evaluate_controller();
     void apply_pins(const ControlPins& pins);
@@ -119,6 +120,7 @@ private:
     Parameters parameters_;
     Tuning tuning_;
     Pump pump_;
+    Detector detector_;
     Filter filter_;
     std::unique_ptr<Controller> controller_;
 
@@ -132,7 +134,6 @@ private:
     double phase_ = 0.0;
     double last_ring_edge_ = -1.0;
     double ring_scale_ = 1.0;
-    double detector_shift_ = 0.0;
 
     // reference
     double reference_period_;
@@ -162,6 +163,7 @@ private:
     bool dn_ = false;
     double up_since_ = 0.0;
     double dn_since_ = 0.0;
+    double longest_pulse_ = 0.0;
     bool win_ = false;
     std::uint64_t detector_generation_ = 1;
 

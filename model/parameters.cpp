@@ -29,7 +29,7 @@ public:
         static const std::set<std::string> known = {
             "corner", "vdd_v", "temperature_c", "reference_hz", "taps_v", "ladder_ohm", "r1_ohm", "c1_f",
             "c2_f", "tuning_v", "tuning_hz", "keepalive_hz", "pump_v", "pump_up_a", "pump_down_a",
-            "reset_delay_s", "detector_offset_s", "window_s", "divider_delay_s", "noise_offset_hz",
+            "reset_delay_s", "detector_offsets_s", "detector_charge_c", "window_s", "divider_delay_s", "noise_offset_hz",
             "noise_phase_rad2_hz", "noise_current_a2_hz", "oscillator_power_w", "lock_band", "lock_vctrl_v"};
         if (!known.count(key))
             fail(line, key, "unknown key");
@@ -215,7 +215,6 @@ Parameters parse_parameters(std::istream& in, const std::string& name)
     p.c2_f = reader.positive("c2_f");
     p.keepalive_hz = reader.positive("keepalive_hz");
     p.reset_delay_s = reader.positive("reset_delay_s");
-    p.detector_offset_s = reader.scalar("detector_offset_s");
     p.window_s = reader.positive("window_s");
     p.divider_delay_s = reader.positive("divider_delay_s");
     p.oscillator_power_w = reader.positive("oscillator_power_w");
@@ -259,6 +258,19 @@ Parameters parse_parameters(std::istream& in, const std::string& name)
     reader.increasing("pump_v", p.pump_v);
     p.pump_up_a = pump_table(reader, "pump_up_a", p.pump_v.size());
     p.pump_down_a = pump_table(reader, "pump_down_a", p.pump_v.size());
+
+    // detector transfer: charge per cycle rising through zero, over at least +-100 ps
+    p.detector_offsets_s = reader.list("detector_offsets_s", 5);
+    reader.increasing("detector_offsets_s", p.detector_offsets_s);
+    if (p.detector_offsets_s.front() > -100e-12 || p.detector_offsets_s.back() < 100e-12)
+        reader.fail(reader.single("detector_offsets_s").line, "detector_offsets_s", "must cover -100 to 100 ps");
+    p.detector_charge_c = reader.list("detector_charge_c", 5);
+    if (p.detector_charge_c.size() != p.detector_offsets_s.size())
+        reader.fail(reader.single("detector_charge_c").line, "detector_charge_c",
+                    "expected one value per offset, " + std::to_string(p.detector_offsets_s.size()));
+    reader.increasing("detector_charge_c", p.detector_charge_c);
+    if (!(p.detector_charge_c.front() < 0.0 && p.detector_charge_c.back() > 0.0))
+        reader.fail(reader.single("detector_charge_c").line, "detector_charge_c", "must change sign");
 
     // noise
     p.noise_offset_hz = reader.list("noise_offset_hz", 2);

@@ -33,7 +33,8 @@ struct Parameters {
     std::map<int, std::vector<double>> pump_up_a;
     std::map<int, std::vector<double>> pump_down_a;
     double reset_delay_s = 0.0;
-    double detector_offset_s = 0.0;
+    std::vector<double> detector_offsets_s;
+    std::vector<double> detector_charge_c;
     double window_s = 0.0;
     double divider_delay_s = 0.0;
     std::vector<double> noise_offset_hz;

@@ -24,8 +24,8 @@ module shoclk_band_table (
     TRIM
   } step_t;
 
-  // Icp = 12 + 1.5 k uA against 21 uA x 550 MHz/V / 12, in counts (shoclk controller, Trim)
-  localparam logic [10:0] TRIM_SCALE = 11'd1982;
+  // Icp = (35/47)(12 + 1.5 k) uA against 16.15 uA x 550 MHz/V / 12, in counts (shoclk controller, Trim)
+  localparam logic [10:0] TRIM_SCALE = 11'd2047;
 
   step_t       step;
   logic [10:0] counts [4][3];

@@ -24,7 +24,9 @@ xdiv12 div_j vss vss rppd w=2u l=107u b=0
 * wire estimate
 c_vref vref vss 10f
 
-* reference resistor, 35 units of the R1 segment, 5.6 uA
+* reference resistor, 47 units of the R1 segment, 4.2 uA
+* The detector's charge rises 1.3 times faster than its pulse widths near its zero, so the pump
+* runs at 35/47 of the plan's (12 + 1.5 trim) uA and the trim range still centres the bandwidth.
 xref1 vx ref_1 vss rppd w=2u l=27u b=0
 xref2 ref_1 ref_2 vss rppd w=2u l=27u b=0
 xref3 ref_2 ref_3 vss rppd w=2u l=27u b=0
@@ -59,7 +61,19 @@ xref31 ref_30 ref_31 vss rppd w=2u l=27u b=0
 xref32 ref_31 ref_32 vss rppd w=2u l=27u b=0
 xref33 ref_32 ref_33 vss rppd w=2u l=27u b=0
 xref34 ref_33 ref_34 vss rppd w=2u l=27u b=0
-xref35 ref_34 vss vss rppd w=2u l=27u b=0
+xref35 ref_34 ref_35 vss rppd w=2u l=27u b=0
+xref36 ref_35 ref_36 vss rppd w=2u l=27u b=0
+xref37 ref_36 ref_37 vss rppd w=2u l=27u b=0
+xref38 ref_37 ref_38 vss rppd w=2u l=27u b=0
+xref39 ref_38 ref_39 vss rppd w=2u l=27u b=0
+xref40 ref_39 ref_40 vss rppd w=2u l=27u b=0
+xref41 ref_40 ref_41 vss rppd w=2u l=27u b=0
+xref42 ref_41 ref_42 vss rppd w=2u l=27u b=0
+xref43 ref_42 ref_43 vss rppd w=2u l=27u b=0
+xref44 ref_43 ref_44 vss rppd w=2u l=27u b=0
+xref45 ref_44 ref_45 vss rppd w=2u l=27u b=0
+xref46 ref_45 ref_46 vss rppd w=2u l=27u b=0
+xref47 ref_46 vss vss rppd w=2u l=27u b=0
 * wire estimate
 c_vx vx vss 10f
 
@@ -80,7 +94,7 @@ xref_diode nref nref vss vss sg13_lv_nmos w=8u l=8u ng=4
 * wire estimate
 c_nref nref vss 10f
 
-* replica sink, eight 1.5 uA units plus binary trim legs
+* replica sink, eight 1.12 uA units plus binary trim legs
 * 2u by 8u units, long to keep them out of weak inversion for matching
 xrs_base rn_sum nref vss vss sg13_lv_nmos w=16u l=8u ng=8
 xrs_leg0 rn_l0 nref vss vss sg13_lv_nmos w=2u l=8u ng=1
@@ -122,8 +136,8 @@ xra_ptail ra_tp ibn vdd vdd sg13_lv_pmos w=4u l=0.5u ng=1
 * miller capacitor around the replica source, with a nulling resistor
 * vbp carries both 80u sources' gates, about 2.6 pF, which puts the second pole near 20 MHz at trim 0; a
 * 0.6 pF plate alone put the crossing there too, and the loop limit-cycled at 19 MHz.
-* 1.7 pF brings the crossing to 6 to 23 MHz, and 10.5 kOhm turns the right-half-plane zero into a
-* left-half-plane one near the second pole: 72 to 100 degrees over corners, taps and trims 0, 6 and 15
+* 1.7 pF brings the crossing to 6 to 21 MHz, and 10.5 kOhm turns the right-half-plane zero into a
+* left-half-plane one near the second pole: 62 to 92 degrees over corners, taps and trims 0, 6 and 15
 xra_comp vbp ra_null cap_cmim w=34u l=34u
 xra_null1 ra_null ra_null_a vss rppd w=2u l=27u b=0
 xra_null2 ra_null_a ra_null_b vss rppd w=2u l=27u b=0

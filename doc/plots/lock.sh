@@ -1,9 +1,9 @@
 #!/usr/bin/env bash
-# lock transient plot from the loop bench's waveform
+# lock transient plot from the loop bench's settling run
 set -euo pipefail
 cd "$(dirname "$0")/../.."
 
-data=${1:?loop.data of a loop bench run}
+data=${1:?settling.data of a loop bench run}
 image=${2:-doc/plots/lock_typical.png}
 title=${3:-typical corner, schematic}
 measure=build/bin/shoclk-measure
@@ -11,8 +11,9 @@ work=build/plots
 mkdir -p "$work"
 
 # control voltages, every tenth point
-awk 'NR == 1 { for (k = 1; k <= NF; k++) column[$k] = k; next }
-     NR % 10 == 0 { print $1 * 1e6, $(column["v(xcore.vctrl)"]), $(column["v(xcore.vc1)"]) }' "$data" > "$work/lock_voltages.dat"
+awk 'NR == 1 { for (k = 1; k <= NF; k++) { if ($k ~ /vctrl\)$/) vctrl = k; if ($k ~ /vc1\)$/) vc1 = k }
+               if (!vctrl || !vc1) { print "lock.sh: no vctrl or vc1 column" > "/dev/stderr"; exit 1 }; next }
+     NR % 10 == 0 { print $1 * 1e6, $vctrl, $vc1 }' "$data" > "$work/lock_voltages.dat"
 
 # t_fb - t_ref at each reference edge
 level=$(awk 'NR > 1 { if ($2 > top) top = $2 } END { print top / 2 }' "$data")

@@ -1271,6 +1271,756 @@ void usage_errors(Check& check)
                     help.out.find("pulses FILE") != std::string::npos && help.out.find("--release") != std::string::npos);
 }
 
+// bench arithmetic
+
+template <typename Body>
+void refuses(Check& check, const std::string& what, Body body, const std::string& message_part)
+{
+    try {
+        body();
+        check.problems.push_back(what + ": no failure");
+    } catch (const measure::MeasureError& error) {
+        if (std::string(error.what()).find(message_part) == std::string::npos)
+            check.problems.push_back(what + ": message lacks '" + message_part + "': " + error.what());
+    }
+}
+
+// a figure whose name may hold signs, as pump-zero's do
+double named_figure(const Result& result, const std::string& name)
+{
+    std::istringstream lines(result.out);
+    std::string line;
+    std::vector<double> values;
+    while (std::getline(lines, line))
+        if (line.rfind(name + " = ", 0) == 0)
+            values.push_back(measure::parse_number(line.substr(name.size() + 3), name));
+    if (values.size() != 1)
+        throw std::runtime_error("expected one figure " + name + ", got " + std::to_string(values.size()) + " (exit " +
+                                 std::to_string(result.code) + ": " + result.err + ")");
+    return values.front();
+}
+
+// the numbers after a parameter line's name
+std::vector<double> table_line(const std::string& path, const std::string& name)
+{
+    std::ifstream file(path);
+    std::string line;
+    while (std::getline(file, line)) {
+        if (line.rfind(name + " ", 0) != 0)
+            continue;
+        std::istringstream words(line.substr(name.size() + 1));
+        std::vector<double> values;
+        std::string word;
+        while (words >> word)
+            values.push_back(measure::parse_number(word, name));
+        return values;
+    }
+    throw std::runtime_error(path + ": no line " + name);
+}
+
+// rising crossings at each time and falling crossings a width later, 50 ps ramps through 0.6 V
+struct Pulse {
+    double rise;
+    double width;
+};
+
+double pulse_level(const std::vector<Pulse>& pulses, double t)
+{
+    const double ramp = 50e-12;
+    double level = 0.0;
+    for (const Pulse& pulse : pulses) {
+        double up = (t - (pulse.rise - ramp / 2)) / ramp;
+        double down = ((pulse.rise + pulse.width + ramp / 2) - t) / ramp;
+        level = std::max(level, std::min({up, down, 1.0}));
+    }
+    return 1.2 * level;
+}
+
+// 10 ps steps, so every crossing lies between two points of its ramp and interpolates exactly
+std::vector<double> even_grid(double stop)
+{
+    std::vector<double> grid;
+    for (long k = 0; k * 10e-12 <= stop * (1 + 1e-12); ++k)
+        grid.push_back(k * 10e-12);
+    return grid;
+}
+
+std::vector<double> sample_pulses(const std::vector<double>& grid, const std::vector<Pulse>& pulses)
+{
+    return signals::sample(grid, [&](double t) { return pulse_level(pulses, t); });
+}
+
+// sine about 0.6 V: samples a cycle, cycles, and the relative rise of the frequency over the record
+std::string write_sine_clock(const std::string& name, double frequency, int samples, int cycles, double rise)
+{
+    double step = 1.0 / (frequency * samples);
+    double stop = cycles / frequency;
+    std::vector<double> time;
+    std::vector<double> clock;
+    double phase = 0.0;
+    for (long k = 0; k * step <= stop; ++k) {
+        double t = k * step;
+        phase += 2 * pi * frequency * (1 + rise * t / stop) * step;
+        time.push_back(t);
+        clock.push_back(0.6 + 0.6 * std::sin(phase));
+    }
+    std::string path = scratch_file(name);
+    signals::write_waveform(path, {"v(clk_vco)"}, time, {clock});
+    return path;
+}
+
+Result tuning_of(const std::string& path)
+{
+    return run({"tuning", path, "--signal", "v(clk_vco)", "--level", "0.6", "--prefix", "point"});
+}
+
+void tuning_of_clock_records(Check& check)
+{
+    Result steady = tuning_of(write_sine_clock("steady.txt", 500e6, 60, 14, 0.0));
+    check.near("steady clock frequency", figure(steady, "point_hz"), 500e6, 500e6 * 1e-4);
+    check.near("steady clock samples a cycle", figure(steady, "point_samples"), 60.0, 0.5);
+    check.near("steady clock drift", figure(steady, "point_drift_pct"), 0.0, 0.005);
+
+    // a rise or fall of 0.2 % over 14 cycles moves the last five against the five before by 5/14 of it
+    Result rising = tuning_of(write_sine_clock("rising.txt", 500e6, 60, 14, 0.002));
+    check.near("drift of a rising clock", figure(rising, "point_drift_pct"), 100 * 0.002 * 5 / 14, 0.004);
+    Result falling = tuning_of(write_sine_clock("falling.txt", 500e6, 60, 14, -0.002));
+    check.near("drift of a falling clock", figure(falling, "point_drift_pct"), -100 * 0.002 * 5 / 14, 0.004);
+
+    check.fails("clock rising 3 %", tuning_of(write_sine_clock("drifting.txt", 500e6, 60, 14, 0.03)), "not settled");
+    check.fails("clock falling 3 %", tuning_of(write_sine_clock("sinking.txt", 500e6, 60, 14, -0.03)), "not settled");
+    check.fails("40 samples a cycle", tuning_of(write_sine_clock("coarse.txt", 500e6, 40, 14, 0.0)), "50 needed");
+    check.fails("nine cycles", tuning_of(write_sine_clock("short.txt", 500e6, 60, 9, 0.0)), "12 needed");
+    check.fails("empty record", tuning_of(case_file("empty.txt")), "empty.txt");
+    check.fails("garbled record", tuning_of(case_file("bad_field.txt")), "bad_field.txt");
+    check.fails("missing record", tuning_of(case_file("no_such_file.txt")), "no_such_file.txt");
+}
+
+// 0.5 V tap behind 100 Ohm and 200 Ohm switches, so 266.7 Ohm from vctrl with vc1 held at 0.49 V
+std::string write_ladder(const std::string& name, int points, double sign, bool swapped)
+{
+    auto node = [](double control, double c1) {
+        return (0.5 / 100 + control / 200 + c1 / 200) / (1.0 / 100 + 2.0 / 200);
+    };
+    std::vector<double> sweep;
+    std::vector<double> control_current;
+    std::vector<double> c1_current;
+    for (int k = 0; k < points; ++k) {
+        double control = 0.49 + 0.02 * k;
+        sweep.push_back(control);
+        control_current.push_back(-sign * (control - node(control, 0.49)) / 200);
+        c1_current.push_back(-sign * (0.49 - node(control, 0.49)) / 200);
+    }
+    std::string path = scratch_file(name);
+    std::vector<std::vector<double>> columns = {control_current, c1_current};
+    if (swapped)
+        std::swap(columns[0], columns[1]);
+    signals::write_table(path, "v-sweep", {"i(vladder_ctrl)", "i(vladder_c1)"}, sweep, columns);
+    return path;
+}
+
+Result ladder_of(const std::string& path)
+{
+    return run({"ladder", path, "--ctrl", "i(vladder_ctrl)", "--c1", "i(vladder_c1)", "--tap", "mid"});
+}
+
+void ladder_tap_and_resistance(Check& check)
+{
+    Result result = ladder_of(write_ladder("ladder.txt", 2, 1.0, false));
+    check.near("ladder tap", figure(result, "tap_mid_v"), 0.5, 0.5e-4);
+    check.near("ladder resistance", figure(result, "ladder_mid_ohm"), 800.0 / 3, 0.03);
+
+    check.fails("ctrl and c1 swapped", ladder_of(write_ladder("ladder_swapped.txt", 2, 1.0, true)), "slopes");
+    check.fails("currents of the other sign", ladder_of(write_ladder("ladder_negated.txt", 2, -1.0, false)), "slopes");
+    check.fails("ladder with one point", ladder_of(write_ladder("ladder_short.txt", 1, 1.0, false)), "fewer than two");
+    check.fails("garbled ladder", ladder_of(case_file("bad_field.txt")), "bad_field.txt");
+    check.fails("missing ladder", ladder_of(case_file("no_such_file.txt")), "no_such_file.txt");
+    check.fails("no c1 column", run({"ladder", write_ladder("ladder.txt", 2, 1.0, false), "--ctrl", "i(vladder_ctrl)",
+                                     "--c1", "i(vladder_c2)", "--tap", "mid"}),
+                "i(vladder_c2)");
+}
+
+void pulses_paired_by_cycle(Check& check)
+{
+    // 200 ps in cycle 2 and 1.2 ns in cycle 12, reference edges from 40 ns every 20 ns
+    measure::ReferenceGrid grid{40e-9, 20e-9};
+    std::map<long, double> widths = measure::cycle_pulses({80e-9, 280e-9}, {80.2e-9, 281.2e-9}, grid);
+    check.holds("two pulses", widths.size() == 2);
+    check.near("aligned pulse", widths.count(2) ? widths.at(2) : 0.0, 200e-12, 1e-18);
+    check.near("long pulse", widths.count(12) ? widths.at(12) : 0.0, 1.2e-9, 1e-18);
+
+    refuses(check, "unpartnered rising edge",
+            [&] { measure::cycle_pulses({80e-9, 280e-9, 300e-9}, {80.2e-9, 281.2e-9}, grid); }, "unpartnered rising");
+    refuses(check, "rising edges without a fall between",
+            [&] { measure::cycle_pulses({80e-9, 80.1e-9}, {80.2e-9, 80.3e-9}, grid); }, "unpartnered rising");
+    refuses(check, "falling edge before any rise",
+            [&] { measure::cycle_pulses({80e-9, 280e-9}, {79e-9, 80.2e-9, 281.2e-9}, grid); }, "unpartnered falling");
+    refuses(check, "falling edge after the last pulse",
+            [&] { measure::cycle_pulses({80e-9}, {80.2e-9, 90e-9}, grid); }, "unpartnered falling");
+    refuses(check, "two pulses in a cycle",
+            [&] { measure::cycle_pulses({80e-9, 81e-9}, {80.2e-9, 81.2e-9}, grid); }, "second pulse");
+}
+
+// up and dn pulses from 250 ps and 240 ps after each reference edge, widening by 10 ps a cycle
+std::string write_detector(const std::string& name, int cycles, bool open_end)
+{
+    std::vector<Pulse> up;
+    std::vector<Pulse> dn;
+    for (int k = 0; k < cycles; ++k) {
+        double edge = 40e-9 + k * 20e-9;
+        up.push_back(Pulse{edge + 250e-12, 200e-12 + k * 10e-12});
+        dn.push_back(Pulse{edge + 240e-12, 230e-12 + k * 10e-12});
+    }
+    double stop = 40e-9 + cycles * 20e-9;
+    if (open_end)
+        up.push_back(Pulse{stop - 1e-9, 1.0});
+    std::vector<double> grid = even_grid(stop);
+    std::string path = scratch_file(name);
+    signals::write_waveform(path, {"v(up)", "v(dn)"}, grid, {sample_pulses(grid, up), sample_pulses(grid, dn)});
+    return path;
+}
+
+Result reset_of(const std::string& path, const std::vector<std::string>& extra = {})
+{
+    std::vector<std::string> arguments = {"reset", path, "--up", "v(up)", "--dn", "v(dn)", "--level", "0.6",
+                                          "--first", "40e-9", "--period", "20e-9"};
+    arguments.insert(arguments.end(), extra.begin(), extra.end());
+    return run(arguments);
+}
+
+void reset_pulses_of_detector(Check& check)
+{
+    std::string path = write_detector("detector.txt", 6, false);
+    Result aligned = reset_of(path, {"--cycle", "2"});
+    check.near("reset_up_ps", figure(aligned, "reset_up_ps"), 220.0, 0.01);
+    check.near("reset_dn_ps", figure(aligned, "reset_dn_ps"), 250.0, 0.01);
+    check.near("reset_delay_s", figure(aligned, "reset_delay_s"), 235e-12, 0.01e-12);
+    Result fourth = reset_of(path, {"--cycle", "4"});
+    check.near("reset_up_ps in cycle 4", figure(fourth, "reset_up_ps"), 240.0, 0.01);
+    check.near("reset_dn_ps in cycle 4", figure(fourth, "reset_dn_ps"), 270.0, 0.01);
+    check.near("cycle 2 by default", figure(reset_of(path), "reset_up_ps"), 220.0, 0.01);
+
+    check.fails("up pulse without its end", reset_of(write_detector("detector_open.txt", 6, true)), "unpartnered rising");
+    check.fails("no pulse in the cycle", reset_of(path, {"--cycle", "40"}), "no v(up) pulse in reference cycle 40");
+    check.fails("garbled detector record", reset_of(case_file("garbled_row.txt")), "garbled_row.txt");
+    check.fails("missing detector record", reset_of(case_file("no_such_file.txt")), "no_such_file.txt");
+    check.fails("no dn column", run({"reset", path, "--up", "v(up)", "--dn", "v(down)", "--level", "0.6", "--first",
+                                     "40e-9", "--period", "20e-9"}),
+                "v(down)");
+    check.fails("no period", run({"reset", path, "--up", "v(up)", "--dn", "v(dn)", "--level", "0.6", "--first", "40e-9"}),
+                "--period");
+}
+
+void window_from_growing_pulses(Check& check)
+{
+    // pulses of 0.9, 1.0, 1.1 and 1.2 ns in cycles 10 to 13, and win falling after cycle 12's
+    measure::ReferenceGrid grid{40e-9, 20e-9};
+    std::map<long, double> widths = {{10, 0.9e-9}, {11, 1.0e-9}, {12, 1.1e-9}, {13, 1.2e-9}};
+    check.near("window threshold", measure::window_width({298e-9}, {41e-9}, widths, grid, 9, 17), 1.05e-9, 1e-18);
+    refuses(check, "win that never falls in the window cycles",
+            [&] { measure::window_width({465e-9}, {41e-9}, widths, grid, 9, 17); }, "outside cycles");
+    refuses(check, "win that rises again",
+            [&] { measure::window_width({298e-9}, {41e-9, 323e-9}, widths, grid, 9, 17); }, "rose again");
+    std::map<long, double> gap = {{10, 0.9e-9}, {12, 1.1e-9}, {13, 1.2e-9}};
+    refuses(check, "no pulse in the cycle before the fall",
+            [&] { measure::window_width({298e-9}, {41e-9}, gap, grid, 9, 17); }, "no up pulse in reference cycle 11");
+
+    // the same from a record: 0.2 ns pulses in cycles 0 to 9, then 0.9 ns growing by 0.1 ns a cycle
+    auto record = [&](const std::string& name, bool rises_again) {
+        std::vector<Pulse> up;
+        for (int k = 0; k < 18; ++k)
+            up.push_back(Pulse{40e-9 + k * 20e-9 + 250e-12, k < 10 ? 0.2e-9 : 0.9e-9 + (k - 10) * 0.1e-9});
+        std::vector<Pulse> win = {Pulse{41e-9, 298e-9 - 41e-9}};
+        if (rises_again)
+            win.push_back(Pulse{323e-9, 10e-9});
+        std::vector<double> grid = even_grid(420e-9);
+        std::string path = scratch_file(name);
+        signals::write_waveform(path, {"v(up)", "v(win)"}, grid, {sample_pulses(grid, up), sample_pulses(grid, win)});
+        return path;
+    };
+    auto window_of = [&](const std::string& path) {
+        return run({"window", path, "--win", "v(win)", "--up", "v(up)", "--level", "0.6", "--first", "40e-9",
+                    "--period", "20e-9", "--from-cycle", "9", "--to-cycle", "17"});
+    };
+    Result result = window_of(record("window.txt", false));
+    check.near("window_ns", figure(result, "window_ns"), 1.05, 1e-6);
+    check.near("window_s", figure(result, "window_s"), 1.05e-9, 1e-15);
+    check.fails("win rising again in the record", window_of(record("window_again.txt", true)), "rose again");
+    check.fails("garbled window record", window_of(case_file("bad_field.txt")), "bad_field.txt");
+    check.fails("missing window record", window_of(case_file("no_such_file.txt")), "no_such_file.txt");
+}
+
+// edges every 1.6 ns from 1.6 ns; kick k moves the kicked record's edges from n = 8 + 2 k + 1 on
+std::vector<double> clock_edges(const std::function<double(int)>& shift)
+{
+    std::vector<double> edges;
+    for (int n = 1; n <= 8 + 2 * 20 + 2; ++n)
+        edges.push_back(n * 1.6e-9 + shift(n));
+    return edges;
+}
+
+double kick_sum(int n, const std::function<double(int)>& delay)
+{
+    double shift = 0.0;
+    for (int k = 0; k < 20; ++k)
+        if (n >= 8 + 2 * k + 1)
+            shift += delay(k);
+    return shift;
+}
+
+void impulse_sensitivity_of_kicks(Check& check)
+{
+    // kick k delays the edges by k ps, which is -2 pi k ps / (T q) rad/C
+    const double q = 0.5e-15;
+    const measure::KickPlan plan{20, 2, 8, q};
+    std::vector<double> plain = clock_edges([](int) { return 0.0; });
+    std::vector<double> kicked = clock_edges([](int n) { return kick_sum(n, [](int k) { return k * 1e-12; }); });
+    measure::Sensitivity result = measure::impulse_sensitivity(plain, kicked, plan);
+    check.near("sensitivity of kick 3", result.isf.at(3), -2 * pi * 3e-12 / 1.6e-9 / q, 1e-6 * 2 * pi * 3e-12 / 1.6e-9 / q);
+    check.near("oscillator period", result.period, 1.6e-9, 1e-18);
+    std::vector<double> offset = clock_edges([](int) { return 1e-12; });
+    refuses(check, "records apart before the first kick", [&] { measure::impulse_sensitivity(plain, offset, plan); },
+            "before the first kick");
+    plain.resize(40);
+    refuses(check, "plain record too short", [&] { measure::impulse_sensitivity(plain, kicked, plan); }, "48 needed");
+
+    // from records: kicks alternately delay and advance the ring, by (k + 1) ps
+    auto delay = [](int k) { return (k % 2 ? -1.0 : 1.0) * (k + 1) * 1e-12; };
+    auto record = [&](const std::string& name, const std::vector<double>& edges) {
+        std::vector<Pulse> pulses;
+        for (double t : edges)
+            pulses.push_back(Pulse{t, 0.8e-9});
+        std::vector<double> grid = even_grid(82e-9);
+        std::string path = scratch_file(name);
+        signals::write_waveform(path, {"v(clk_vco)"}, grid, {sample_pulses(grid, pulses)});
+        return path;
+    };
+    std::string plain_path = record("ring_plain.txt", clock_edges([](int) { return 0.0; }));
+    std::string kicked_path =
+        record("ring_kicked.txt", clock_edges([&](int n) { return kick_sum(n, delay); }));
+    auto sensitivity_of = [&](const std::string& first, const std::string& second) {
+        return run({"sensitivity", first, second, "--signal", "v(clk_vco)", "--level", "0.6", "--kicks", "20",
+                    "--spacing", "2", "--settle", "8", "--charge", "0.5e-15"});
+    };
+    Result figures = sensitivity_of(plain_path, kicked_path);
+    double unit = 2 * pi * 1e-12 / 1.6e-9 / q;
+    check.near("delaying kick 2", figure(figures, "isf_kick2_rad_per_c"), -3 * unit, 1e-6 * unit);
+    check.near("advancing kick 3", figure(figures, "isf_kick3_rad_per_c"), 4 * unit, 1e-6 * unit);
+    check.near("oscillator_period_ps", figure(figures, "oscillator_period_ps"), 1600.0, 1e-6);
+    check.near("oscillator_mhz", figure(figures, "oscillator_mhz"), 625.0, 1e-6);
+    check.near("isf_baseline_fs", figure(figures, "isf_baseline_fs"), 0.0, 1e-3);
+    // h_k = -(-1)^k (k + 1) units: mean 0.5 unit, rms sqrt(mean (k + 1)^2) = sqrt(143.5) units
+    check.near("isf_dc_rad_per_fc", figure(figures, "isf_dc_rad_per_fc"), 0.5 * unit * 1e-15, 1e-6 * unit * 1e-15);
+    check.near("isf_rms_rad_per_fc", figure(figures, "isf_rms_rad_per_fc"), std::sqrt(143.5) * unit * 1e-15,
+               1e-6 * unit * 1e-15);
+    check.holds("twenty kicks", figures_named(figures, "isf_kick19_rad_per_c").size() == 1 &&
+                                    figures_named(figures, "isf_kick20_rad_per_c").empty());
+
+    check.fails("records apart", sensitivity_of(plain_path, record("ring_late.txt", clock_edges([](int) {
+                                                                      return 1e-12;
+                                                                  }))),
+                "before the first kick");
+    check.fails("garbled kicked record", sensitivity_of(plain_path, case_file("bad_field.txt")), "bad_field.txt");
+    check.fails("missing plain record", sensitivity_of(case_file("no_such_file.txt"), kicked_path), "no_such_file.txt");
+}
+
+// the trims deck's path at vdd 1.2 V: up (12 + 1.5 code) uA, down 1 % more, the source at half
+// of that 0.1 V from the top, and half steps between with the bits part way
+std::string write_trims(const std::string& name, const std::function<void(int, std::string&)>& edit)
+{
+    std::string text = " v-sweep i(vprobe_source) i(vprobe_sink) v(held) v(trim3_path) v(trim2_path) "
+                       "v(trim1_path) v(trim0_path)\n";
+    int line = 1;
+    char buffer[256];
+    for (int row = 0; row <= 267; ++row) {
+        int code = row / 17;
+        int j = row % 17;
+        int point = code % 2 ? 12 - j : j;
+        double level = -1.0;
+        if (j > 12) {
+            point = code % 2 ? 0 : 12;
+            level = 0.6;
+        }
+        double current = (12 + 1.5 * code) * 1e-6;
+        double held = point == 0 ? 0.0 : point == 12 ? 1.2 : 0.1 + (point - 1) * 0.1;
+        std::string row_text;
+        std::snprintf(buffer, sizeof buffer, "%d %.9e %.9e %.6g", row, current * (point == 11 ? 0.5 : 1.0),
+                      -1.01 * current, held);
+        row_text = buffer;
+        for (int bit = 3; bit >= 0; --bit) {
+            std::snprintf(buffer, sizeof buffer, " %.6g", level < 0 ? ((code >> bit) & 1) * 1.2 : level);
+            row_text += buffer;
+        }
+        edit(++line, row_text);
+        text += row_text + "\n";
+        std::snprintf(buffer, sizeof buffer, "%.1f 1e-3 1e-3 0.05 0.6 0.6 0.6 0.6", row + 0.5);
+        row_text = buffer;
+        edit(++line, row_text);
+        text += row_text + "\n";
+    }
+    std::string path = scratch_file(name);
+    std::ofstream(path) << text;
+    return path;
+}
+
+Result trims_of(const std::string& path, const std::string& table)
+{
+    return run({"trims", path, "--source", "i(vprobe_source)", "--sink", "i(vprobe_sink)", "--held", "v(held)", "--bit",
+                "v(trim3_path)", "--bit", "v(trim2_path)", "--bit", "v(trim1_path)", "--bit", "v(trim0_path)",
+                "--vdd", "1.2", "--table", table});
+}
+
+void trim_table_of_sweep(Check& check)
+{
+    auto plain = [](int, std::string&) {};
+    std::string table = scratch_file("trims.table");
+    std::remove(table.c_str());
+    Result result = trims_of(write_trims("trims.txt", plain), table);
+    check.holds("trims ran: " + result.err, result.code == 0);
+
+    std::vector<double> held = table_line(table, "pump_v");
+    check.holds("13 points", held.size() == 13);
+    check.near("trim table span", held.back() - held.front(), 1.2, 1e-9);
+    check.near("trim table half vdd", held.at(6), 0.6, 1e-9);
+    check.near("trim 11 up at half vdd", table_line(table, "pump_up_a 11").at(6), 28.5e-6, 1e-12);
+    check.near("trim 11 down at half vdd", table_line(table, "pump_down_a 11").at(6), 28.785e-6, 1e-12);
+    check.near("trim 5 up near the top", table_line(table, "pump_up_a 5").at(11), 9.75e-6, 1e-12);
+    check.near("trim 4 up at the bottom", table_line(table, "pump_up_a 4").at(0), 18e-6, 1e-12);
+    check.near("trim 15 down near the bottom", table_line(table, "pump_down_a 15").at(1), 1.01 * 34.5e-6, 1e-12);
+    check.near("trim 9 mismatch", figure(result, "pump_t9_half_vdd_mismatch_pct"), -100 * 0.01 / 1.005, 1e-4);
+    // the signal carries the plan's currents, 47/35 of the design's
+    check.near("trim 2 against the design", figure(result, "pump_t2_half_vdd_vs_design_pct"),
+               100.0 * (1.005 * 47.0 / 35.0 - 1.0), 1e-5);
+    check.near("trim 7 source near the top", figure(result, "pump_t7_up_near_top_pct"), 50.0, 1e-6);
+    check.near("trim 0 sink near the bottom", figure(result, "pump_t0_down_near_bottom_pct"), 100.0, 1e-6);
+    check.holds("sixteen codes", figures_named(result, "pump_t15_up_near_top_pct").size() == 1);
+    std::ifstream lines(table);
+    int sinks = 0;
+    for (std::string line; std::getline(lines, line);)
+        sinks += line.rfind("pump_down_a ", 0) == 0;
+    check.holds("sixteen sink lines, got " + std::to_string(sinks), sinks == 16);
+
+    // lines as the file counts them, the header being line 1
+    auto dropped = [](int line, std::string& text) {
+        if (line == 78)
+            text.clear();
+    };
+    auto flipped = [](int line, std::string& text) {
+        if (line == 88)
+            text = text.substr(0, text.find(' ', text.find(' ', text.find(' ', text.find(' ') + 1) + 1) + 1)) +
+                   " 0 1.2 1.2 0";
+    };
+    auto garbled = [](int line, std::string& text) {
+        if (line == 152)
+            text = text.substr(0, text.find(' ')) + " 1e-6 nan 0.5 0 0 0 0";
+    };
+    // row 43 again just after itself, and row 40 held away from code 0's point 6
+    auto repeated = [](int line, std::string& text) {
+        if (line == 89)
+            text = "43.0000005 1e-6 -1e-6 0.9 0 0 1.2 0";
+    };
+    auto moved = [](int line, std::string& text) {
+        if (line == 82)
+            text = "40 2.1e-05 -2.121e-05 0.77 0 0 1.2 0";
+    };
+    auto halfway = [](int line, std::string& text) {
+        if (line == 40)
+            text = text.substr(0, text.rfind(' ')) + " 0.6";
+    };
+    check.fails("trim sweep with a row missing", trims_of(write_trims("trims_short.txt", dropped), table),
+                "no row for code 2 point 4");
+    check.fails("trim sweep with a bit flipped", trims_of(write_trims("trims_flipped.txt", flipped), table),
+                "bits give code");
+    check.fails("trim sweep with a garbled row", trims_of(write_trims("trims_garbled.txt", garbled), table),
+                "trims_garbled.txt line 152");
+    check.fails("trim sweep with a row repeated", trims_of(write_trims("trims_repeated.txt", repeated), table),
+                "row 43 repeats code 2 point 9");
+    check.fails("trim sweep held elsewhere", trims_of(write_trims("trims_moved.txt", moved), table),
+                "held at another voltage");
+    check.fails("trim bit half way", trims_of(write_trims("trims_halfway.txt", halfway), table), "trim bit 0");
+    check.fails("missing trim sweep", trims_of(case_file("no_such_file.txt"), table), "no_such_file.txt");
+    check.fails("empty trim sweep", trims_of(case_file("empty.txt"), table), "empty.txt");
+    check.fails("three bits", run({"trims", write_trims("trims.txt", plain), "--source", "i(vprobe_source)", "--sink",
+                                   "i(vprobe_sink)", "--held", "v(held)", "--bit", "v(trim3_path)", "--bit",
+                                   "v(trim2_path)", "--bit", "v(trim1_path)", "--vdd", "1.2", "--table", table}),
+                "four --bit");
+}
+
+// every ring point 1e-24 A^2/Hz white plus flicker with a 1 MHz corner, the converter
+// 100 nV/sqrt(Hz), the pump 10 pA/sqrt(Hz), on offsets 1 kHz to 1 GHz four a decade
+void write_noise_folder(const std::string& folder, double ring_top)
+{
+    std::filesystem::create_directories(folder);
+    std::vector<double> offset;
+    for (int e = 0; e <= 24; ++e)
+        offset.push_back(std::pow(10.0, 3 + 0.25 * e));
+    offset.back() = ring_top;
+    auto column = [&](const std::function<double(double)>& density) {
+        std::vector<double> values;
+        for (double f : offset)
+            values.push_back(density(f));
+        return values;
+    };
+    for (int k = 0; k < 20; ++k)
+        signals::write_table(folder + "/ring_noise_" + std::to_string(k) + ".data", "frequency", {"onoise_spectrum"},
+                             offset, {column([](double f) { return std::sqrt(1e-24 * (1 + 1e6 / f)); })});
+    offset.back() = 1e9;
+    signals::write_table(folder + "/converter_noise.data", "frequency", {"onoise_spectrum"}, offset,
+                         {column([](double) { return 100e-9; })});
+    signals::write_table(folder + "/pump_noise.data", "frequency", {"onoise_spectrum"}, offset,
+                         {column([](double) { return 10e-12; })});
+}
+
+std::string write_kicks(const std::string& name, const std::function<std::string(int)>& value, int kicks)
+{
+    std::string path = scratch_file(name);
+    std::ofstream file(path);
+    file << "isf_baseline_fs = 0\n";
+    for (int k = 0; k < kicks; ++k)
+        file << "isf_kick" << k << "_rad_per_c = " << value(k) << "\n";
+    return path;
+}
+
+void noise_tables_by_source(Check& check)
+{
+    std::string folder = scratch_file("noise");
+    write_noise_folder(folder, 1e9);
+    std::string same = write_kicks("same.figures", [](int) { return "1e13"; }, 20);
+    std::string alternating = write_kicks("alternating.figures", [](int k) { return k % 2 ? "-1e13" : "1e13"; }, 20);
+    std::string table = scratch_file("noise.table");
+    auto noise_of = [&](const std::string& from, const std::string& kicks) {
+        return run({"noise", from, "--kvco", "500e6", "--duty", "0.01", "--sensitivity", kicks, "--table", table});
+    };
+    auto at_1mhz = [&](const std::string& name) {
+        return measure::table_value(table_line(table, "noise_offset_hz"), table_line(table, name), 1e6);
+    };
+    double omega = 2 * pi * 1e6;
+
+    // one h everywhere: 3 h^2 S(f) / (2 pi f)^2, with S = 2e-24 at 1 MHz
+    Result result = noise_of(folder, same);
+    double ring = 3 * 1e26 * 2e-24 / (omega * omega);
+    check.near("ring noise, one sensitivity", at_1mhz("noise_phase_rad2_hz ring"), ring, 1e-4 * ring);
+    check.near("open-loop ring noise", figure(result, "open_loop_ring_dbc_hz_1mhz"), 10 * std::log10(ring / 2), 1e-3);
+
+    // alternating signs: the flicker part cancels and the white part stays
+    result = noise_of(folder, alternating);
+    ring = 3 * 1e26 * (1e-24 * (1 + 1e6 / 1e8)) / (omega * omega);
+    check.near("ring noise, alternating sensitivity", at_1mhz("noise_phase_rad2_hz ring"), ring, 1e-4 * ring);
+    double converter = 500e6 * 500e6 * 1e-14 / 1e12;
+    check.near("converter noise", at_1mhz("noise_phase_rad2_hz converter"), converter, 1e-4 * converter);
+    check.near("open-loop converter noise", figure(result, "open_loop_converter_dbc_hz_1mhz"),
+               10 * std::log10(converter / 2), 1e-3);
+    check.near("converter density", figure(result, "converter_nv_per_rthz_1mhz"), 100.0, 1e-6);
+    check.near("pump noise", at_1mhz("noise_current_a2_hz pump"), 1e-24, 1e-28);
+    check.near("pump_duty", figure(result, "pump_duty"), 0.01, 0.0);
+    check.near("offsets", table_line(table, "noise_offset_hz").size(), 25, 0);
+
+    // broken inputs
+    std::string garbled = scratch_file("noise_garbled");
+    write_noise_folder(garbled, 1e9);
+    {
+        std::ifstream in(garbled + "/ring_noise_3.data");
+        std::string text;
+        std::string line;
+        for (int n = 1; std::getline(in, line); ++n)
+            text += (n == 5 ? line.substr(0, line.rfind(' ', line.find_last_not_of(' '))) : line) + "\n";
+        in.close();
+        std::ofstream(garbled + "/ring_noise_3.data") << text;
+    }
+    check.fails("garbled ring noise", noise_of(garbled, same), "ring_noise_3.data line 5");
+    check.fails("missing ring noise", noise_of(scratch_file("noise_absent"), same), "ring_noise_0.data");
+    std::string regridded = scratch_file("noise_regridded");
+    write_noise_folder(regridded, 2e9);
+    check.fails("ring noise on another grid", noise_of(regridded, same), "another grid");
+    check.fails("a kick without its sensitivity",
+                noise_of(folder, write_kicks("gap.figures", [](int k) { return k == 7 ? "x" : "1e13"; }, 20)), "x");
+    std::string gap = scratch_file("skipped.figures");
+    std::ofstream(gap) << "isf_kick0_rad_per_c = 1e13\nisf_kick2_rad_per_c = 1e13\n";
+    check.fails("a kick skipped", noise_of(folder, gap), "no sensitivity at kick 1");
+    check.fails("missing sensitivity", noise_of(folder, case_file("no_such_file.txt")), "no_such_file.txt");
+    check.fails("empty sensitivity", noise_of(folder, case_file("empty.txt")), "empty.txt");
+}
+
+void pin_offset_nearest_edge(Check& check)
+{
+    measure::ReferenceGrid grid{40e-9, 20e-9};
+    auto offset = [&](const std::vector<double>& feedback) {
+        return measure::pin_offset({40e-9}, feedback, grid, 0, 1);
+    };
+
+    // the nearer fb edge late, then early, and the earlier of two as near
+    check.near("nearer fb edge late", offset({39.7e-9, 40.1e-9}), 100e-12, 1e-18);
+    check.near("nearer fb edge early", offset({39.9e-9, 40.3e-9}), -100e-12, 1e-18);
+    check.near("nearer fb edge late, far one later", offset({40.1e-9, 40.3e-9}), 100e-12, 1e-18);
+    check.near("tie to the earlier", offset({39.9e-9, 40.1e-9}), -100e-12, 1e-18);
+    check.near("mean over two cycles", measure::pin_offset({40e-9, 60e-9}, {40.1e-9, 60.3e-9}, grid, 0, 2), 200e-12,
+               1e-18);
+
+    refuses(check, "reference cycle without an fb edge",
+            [&] { measure::pin_offset({40e-9, 60e-9}, {40.1e-9}, grid, 0, 2); }, "no fb edge");
+    refuses(check, "fb edge beyond half a period", [&] { offset({50.5e-9}); }, "no fb edge");
+    refuses(check, "cycle without a reference edge", [&] { measure::pin_offset({40e-9}, {40.1e-9}, grid, 0, 2); },
+            "no reference edge in cycle 1");
+    refuses(check, "two reference edges in a cycle",
+            [&] { measure::pin_offset({40e-9, 41e-9}, {40.1e-9}, grid, 0, 1); }, "two reference edges");
+}
+
+void bracketed_zero_of_points(Check& check)
+{
+    measure::BracketedZero zero = measure::bracketed_zero({-100, 0, 100}, {-2.4, 0.6, 3.6});
+    check.near("zero between the first two", zero.zero, -20.0, 1e-9);
+    check.near("slope between them", zero.slope, 0.03, 1e-12);
+    zero = measure::bracketed_zero({-100, 0, 100}, {-4.2, -1.2, 1.8});
+    check.near("zero between the last two", zero.zero, 40.0, 1e-9);
+    // a point on zero starts the bracketing pair rather than ending it
+    zero = measure::bracketed_zero({-100, 0, 100}, {-2, 0, 1});
+    check.near("zero on a point", zero.zero, 0.0, 1e-12);
+    check.near("slope from a point on zero", zero.slope, 0.01, 1e-12);
+
+    refuses(check, "charge not rising", [] { measure::bracketed_zero({-100, 0, 100}, {-2.4, 0.6, 0.5}); },
+            "not rising");
+    refuses(check, "offset not rising", [] { measure::bracketed_zero({-100, 10, 0}, {-2.4, 0.6, 3.6}); },
+            "not rising");
+    refuses(check, "no zero above", [] { measure::bracketed_zero({-100, 0, 100}, {0.5, 1, 2}); }, "no zero");
+    refuses(check, "no zero below", [] { measure::bracketed_zero({-100, 0, 100}, {-3, -2, -1}); }, "no zero");
+}
+
+// ref edges every 20 ns from 40 ns, fb offset by a value in ps a cycle, and a pump current
+// pulse in each cycle carrying charge_fc(cycle) fC, 0.7 of it in i(a) and 0.3 in i(b)
+std::string write_pump(const std::string& name, const std::vector<double>& offsets_ps,
+                       const std::function<double(int)>& charge_fc)
+{
+    std::vector<Pulse> reference;
+    std::vector<Pulse> feedback;
+    for (std::size_t k = 0; k < offsets_ps.size(); ++k) {
+        double edge = 40e-9 + k * 20e-9;
+        reference.push_back(Pulse{edge, 10e-9});
+        feedback.push_back(Pulse{edge + offsets_ps[k] * 1e-12, 10e-9});
+    }
+    double stop = 40e-9 + offsets_ps.size() * 20e-9;
+    std::vector<double> grid = even_grid(stop);
+
+    // 400 ps pulses with 50 ps ramps from 1 ns after each reference edge carry I x 400 ps
+    auto current = [&](double t) {
+        double k = std::floor((t - 40e-9 + 5e-9) / 20e-9);
+        if (k < 0 || k >= static_cast<double>(offsets_ps.size()))
+            return 0.0;
+        double s = t - (40e-9 + k * 20e-9 + 1e-9);
+        double shape = std::max(0.0, std::min({s / 50e-12, (450e-12 - s) / 50e-12, 1.0}));
+        return shape * charge_fc(static_cast<int>(k)) * 1e-15 / 400e-12;
+    };
+    std::vector<double> a = signals::sample(grid, [&](double t) { return 0.7 * current(t); });
+    std::vector<double> b = signals::sample(grid, [&](double t) { return 0.3 * current(t); });
+    std::string path = scratch_file(name);
+    signals::write_waveform(path, {"v(ref)", "v(fb)", "i(a)", "i(b)"}, grid,
+                            {sample_pulses(grid, reference), sample_pulses(grid, feedback), a, b});
+    return path;
+}
+
+const std::vector<double> sweep_offsets = {-100, -100, -100, -100, 0, 0, 100, 100};
+
+Result pump_zero_of(const std::string& path)
+{
+    return run({"pump-zero", path, "--ref", "v(ref)", "--fb", "v(fb)", "--level", "0.6", "--first", "40e-9", "--period",
+                "20e-9", "--current", "i(a)", "--current", "i(b)", "--pair", "2", "--pair", "4", "--pair", "6",
+                "--name", "mid_trim6"});
+}
+
+void pump_zero_of_sweep(Check& check)
+{
+    // 0.03 fC/ps through a zero at -20 ps, the pair at 0 ps split 0.65 and 0.55 fC between its cycles
+    auto linear = [](double slope, double zero) {
+        return [slope, zero](int k) {
+            double charge = slope * (sweep_offsets.at(k) - zero);
+            return k == 4 ? charge + 0.05 : k == 5 ? charge - 0.05 : charge;
+        };
+    };
+    Result result = pump_zero_of(write_pump("pump_sweep.txt", sweep_offsets, linear(0.03, -20)));
+    check.near("charge before", named_figure(result, "charge_mid_trim6_at_-100ps_fc"), -2.4, 1e-6);
+    check.near("charge at 0 ps", named_figure(result, "charge_mid_trim6_at_+0ps_fc"), 0.6, 1e-6);
+    check.near("charge after", named_figure(result, "charge_mid_trim6_at_+100ps_fc"), 3.6, 1e-6);
+    check.near("alternation_fc", named_figure(result, "alternation_mid_trim6_fc"), 0.1, 1e-6);
+    check.near("charge slope", named_figure(result, "charge_slope_mid_trim6_fc_per_ps"), 0.03, 1e-8);
+    check.near("alternation_ps", named_figure(result, "alternation_mid_trim6_ps"), 0.1 / 0.03, 1e-4);
+    check.near("signed zero", named_figure(result, "phase_error_mid_trim6_signed_ps"), -20.0, 1e-4);
+    check.near("zero magnitude", named_figure(result, "phase_error_ps"), 20.0, 1e-4);
+
+    // zero between the last two pairs, and offsets measured at the pins, not as set
+    Result later = pump_zero_of(write_pump("pump_sweep_later.txt", sweep_offsets, linear(0.02, 40)));
+    check.near("zero between the last two", named_figure(later, "phase_error_mid_trim6_signed_ps"), 40.0, 1e-4);
+    std::vector<double> shifted = sweep_offsets;
+    for (double& offset : shifted)
+        offset += 7;
+    Result moved = pump_zero_of(write_pump("pump_sweep_moved.txt", shifted, [](int k) {
+        return 0.03 * (sweep_offsets.at(k) - 10);
+    }));
+    check.near("zero at the pins", named_figure(moved, "phase_error_mid_trim6_signed_ps"), 17.0, 1e-4);
+    check.near("offset named at the pins", named_figure(moved, "charge_mid_trim6_at_+107ps_fc"), 2.7, 1e-6);
+
+    check.fails("charge not rising", pump_zero_of(write_pump("pump_falling.txt", sweep_offsets, [](int k) {
+                    return k >= 6 ? 0.3 : 0.03 * (sweep_offsets.at(k) + 20);
+                })),
+                "not rising");
+    check.fails("no zero", pump_zero_of(write_pump("pump_positive.txt", sweep_offsets, linear(0.03, -200))), "no zero");
+
+    // fb stops after cycle 4
+    std::vector<double> stopped = sweep_offsets;
+    stopped[5] = 15000;
+    check.fails("reference cycle with no fb edge", pump_zero_of(write_pump("pump_stopped.txt", stopped, linear(0.03, -20))),
+                "no fb edge");
+    check.fails("garbled sweep", pump_zero_of(case_file("bad_field.txt")), "bad_field.txt");
+    check.fails("missing sweep", pump_zero_of(case_file("no_such_file.txt")), "no_such_file.txt");
+    check.fails("one pair", run({"pump-zero", write_pump("pump_sweep.txt", sweep_offsets, linear(0.03, -20)), "--ref",
+                                 "v(ref)", "--fb", "v(fb)", "--level", "0.6", "--first", "40e-9", "--period", "20e-9",
+                                 "--current", "i(a)", "--pair", "2", "--name", "x"}),
+                "two --pair");
+}
+
+void offset_at_the_pins(Check& check)
+{
+    std::string path = write_pump("pins.txt", {230, 230, 250, 210, -40, -60}, [](int) { return 0.0; });
+    auto offset_of = [&](const std::string& file, const std::string& cycle) {
+        return run({"offset", file, "--ref", "v(ref)", "--fb", "v(fb)", "--level", "0.6", "--first", "40e-9",
+                    "--period", "20e-9", "--cycle", cycle, "--name", "stage_delay_ps"});
+    };
+    check.near("stage delay over cycles 1 and 2", figure(offset_of(path, "1"), "stage_delay_ps"), 240.0, 1e-6);
+    check.near("fb early over cycles 4 and 5", figure(offset_of(path, "4"), "stage_delay_ps"), -50.0, 1e-6);
+    check.near("one cycle", figure(run({"offset", path, "--ref", "v(ref)", "--fb", "v(fb)", "--level", "0.6", "--first",
+                                        "40e-9", "--period", "20e-9", "--cycle", "3", "--count", "1"}),
+                                   "offset_ps"),
+               210.0, 1e-6);
+    check.fails("cycles past the record", offset_of(path, "5"), "no reference edge in cycle 6");
+    check.fails("garbled record", offset_of(case_file("bad_field.txt"), "1"), "bad_field.txt");
+    check.fails("missing record", offset_of(case_file("no_such_file.txt"), "1"), "no_such_file.txt");
+}
+
+void value_at_a_time(Check& check)
+{
+    // t^2 sampled at 0, 1, 2 and 3 us, so 1.5 us lies on the chord from 1 to 4
+    std::string path = scratch_file("square.txt");
+    signals::write_waveform(path, {"v(xcore.vctrl)"}, {0.0, 1e-6, 2e-6, 3e-6}, {{0.0, 1.0, 4.0, 9.0}});
+    auto value_of = [&](const std::string& at) {
+        return run({"value", path, "--signal", "v(xcore.vctrl)", "--at", at});
+    };
+    check.near("between samples", figure(value_of("1.5e-6"), "xcore_vctrl_v"), 2.5, 1e-12);
+    check.near("on a sample", figure(value_of("2e-6"), "xcore_vctrl_v"), 4.0, 0.0);
+    check.near("first sample", figure(value_of("0"), "xcore_vctrl_v"), 0.0, 0.0);
+    check.near("last sample", figure(value_of("3e-6"), "xcore_vctrl_v"), 9.0, 0.0);
+    check.near("named", figure(run({"value", path, "--signal", "v(xcore.vctrl)", "--at", "2.25e-6", "--prefix", "held"}),
+                               "held_v"),
+               5.25, 1e-12);
+
+    check.fails("before the first sample", value_of("-1e-9"), "outside the data");
+    check.fails("after the last sample", value_of("3.001e-6"), "square.txt");
+    check.fails("missing signal", run({"value", path, "--signal", "v(vctrl)", "--at", "1e-6"}), "v(vctrl)");
+    check.fails("garbled time", value_of("1us"), "1us");
+    check.fails("garbled record", run({"value", case_file("bad_field.txt"), "--signal", "v(clk)", "--at", "1e-10"}),
+                "bad_field.txt");
+    check.fails("missing record", run({"value", case_file("no_such_file.txt"), "--signal", "v(clk)", "--at", "0"}),
+                "no_such_file.txt");
+    check.fails("signal with no name", run({"value", path, "--signal", "v(.)", "--at", "0"}), "--prefix");
+}
+
 using Case = harness::Case<Check>;
 
 const std::vector<Case> cases = {
@@ -1323,6 +2073,19 @@ const std::vector<Case> cases = {
     {"too_few_edges_and_bad_windows", too_few_edges_and_bad_windows},
     {"errors_name_the_file", errors_name_the_file},
     {"usage_errors", usage_errors},
+    {"tuning_of_clock_records", tuning_of_clock_records},
+    {"ladder_tap_and_resistance", ladder_tap_and_resistance},
+    {"pulses_paired_by_cycle", pulses_paired_by_cycle},
+    {"reset_pulses_of_detector", reset_pulses_of_detector},
+    {"window_from_growing_pulses", window_from_growing_pulses},
+    {"impulse_sensitivity_of_kicks", impulse_sensitivity_of_kicks},
+    {"trim_table_of_sweep", trim_table_of_sweep},
+    {"noise_tables_by_source", noise_tables_by_source},
+    {"pin_offset_nearest_edge", pin_offset_nearest_edge},
+    {"bracketed_zero_of_points", bracketed_zero_of_points},
+    {"pump_zero_of_sweep", pump_zero_of_sweep},
+    {"offset_at_the_pins", offset_at_the_pins},
+    {"value_at_a_time", value_at_a_time},
 };
 
 }

@@ -86,12 +86,19 @@ std::vector<double> periodic_starts(double delay, double period, int count)
 void write_waveform(const std::string& path, const std::vector<std::string>& names, const std::vector<double>& time,
                     const std::vector<std::vector<double>>& columns)
 {
+    write_table(path, "time", names, time, columns);
+}
+
+void write_table(const std::string& path, const std::string& scale, const std::vector<std::string>& names,
+                 const std::vector<double>& scale_values, const std::vector<std::vector<double>>& columns)
+{
+    const std::vector<double>& time = scale_values;
     std::FILE* file = std::fopen(path.c_str(), "w");
     if (!file)
         throw std::runtime_error("cannot write " + path);
 
     // same layout as ngspice wrdata with wr_vecnames and wr_singlescale
-    std::fprintf(file, " %-17s", "time");
+    std::fprintf(file, " %-17s", scale.c_str());
     for (const std::string& name : names)
         std::fprintf(file, " %-17s", name.c_str());
     std::fprintf(file, "\n");

@@ -35,4 +35,8 @@ std::vector<double> sample(const std::vector<double>& grid, Shape shape)
 void write_waveform(const std::string& path, const std::vector<std::string>& names, const std::vector<double>& time,
                     const std::vector<std::vector<double>>& columns);
 
+// a DC sweep or a noise spectrum, its first column named scale
+void write_table(const std::string& path, const std::string& scale, const std::vector<std::string>& names,
+                 const std::vector<double>& scale_values, const std::vector<std::vector<double>>& columns);
+
 }

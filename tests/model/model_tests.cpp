@@ -306,10 +306,15 @@ void loop_gain_with_known_crossover(Check& check)
     check.near("crossover with delay", delayed.bandwidth_hz, 2e6, 1.0);
     check.near("margin with delay", delayed.phase_margin_deg, 60.0 - 360.0 * 2e6 * 10e-9, 1e-6);
 
-    // the gain goes as Icp
+    // the gain goes as Icp, and as the detector's gain
     model::LoopDesign double_pump = known_design(0.0);
     double_pump.pump_a *= 2.0;
-    check.holds("twice the pump raises the crossover", model::loop_margins(double_pump).bandwidth_hz > 2.6e6);
+    double doubled = model::loop_margins(double_pump).bandwidth_hz;
+    check.holds("twice the pump raises the crossover", doubled > 2.6e6);
+    model::LoopDesign double_detector = known_design(0.0);
+    double_detector.detector_gain = 2.0;
+    check.near("twice the detector's gain as twice the pump", model::loop_margins(double_detector).bandwidth_hz,
+               doubled, 1.0);
 }
 
 void loop_design_from_parameters(Check& check)
@@ -317,9 +322,11 @@ void loop_design_from_parameters(Check& check)
     model::Parameters p = model::read_parameters(typical());
     model::Tuning tuning(p);
     model::Pump pump(p);
-    model::LoopDesign d = model::loop_design(p, tuning, pump, 12, 2, 6);
+    model::Detector detector(p, pump);
+    model::LoopDesign d = model::loop_design(p, tuning, pump, detector, 12, 2, 6);
     check.near("vctrl of 600 MHz in band 2", tuning.frequency(2, d.vctrl), 600e6, 1.0);
     check.near("pump at trim 6", d.pump_a, 21e-6, 1e-12);
+    check.near("ideal detector's gain", d.detector_gain, 1.0, 1e-9);
     check.near("delay", d.delay_s, 10e-9 + 150e-12 + 196e-12, 1e-15);
     check.holds("gain near 580 MHz/V", d.gain_hz_v > 500e6 && d.gain_hz_v < 650e6);
 }
@@ -657,12 +664,86 @@ double static_error(const std::string& parameters, double& frequency, bool& win)
     return mean(last_errors(loop, 20));
 }
 
+// detector_charge_c over the offsets of the typical file, -150 to 150 ps: current x offset from
+// the zero, with the slope times gain within 50 ps of the zero and continuous outside
+std::string charge_line(double current, double gain, double zero)
+{
+    std::string line = "detector_charge_c";
+    for (double offset : {-150e-12, -100e-12, -60e-12, -30e-12, 0.0, 30e-12, 60e-12, 100e-12, 150e-12}) {
+        double x = offset - zero;
+        double inner = std::max(-50e-12, std::min(50e-12, x));
+        char text[32];
+        std::snprintf(text, sizeof text, " %.9e", current * (gain * inner + (x - inner)));
+        line += text;
+    }
+    return line;
+}
+
+void detector_transfer(Check& check)
+{
+    // ideal detector at 21 uA with its zero at -33.6 ps, reset delay 196 ps
+    model::Parameters p = model::read_parameters(typical());
+    model::Pump pump(p);
+    model::Detector ideal(p, pump);
+    check.near("zero", ideal.zero(), -33.6e-12, 1e-15);
+    check.near("gain", ideal.gain(), 1.0, 1e-9);
+    check.near("fb late: up grows by offset less zero", ideal.widths(50e-12).up, 196e-12 + 83.6e-12, 1e-16);
+    check.near("fb late: dn at the reset delay", ideal.widths(50e-12).down, 196e-12, 1e-16);
+    check.near("fb early: dn grows", ideal.widths(-80e-12).down, 196e-12 + 46.4e-12, 1e-16);
+    check.near("fb early: up at the reset delay", ideal.widths(-80e-12).up, 196e-12, 1e-16);
+    check.near("fb early inside the zero: dn shorter", ideal.widths(-10e-12).down, 196e-12 - 23.6e-12, 1e-16);
+    check.near("beyond the table, one for one", ideal.widths(400e-12).up, 196e-12 + 433.6e-12, 1e-16);
+    check.near("charge beyond the table", ideal.charge(-400e-12), 21e-6 * (-400e-12 + 33.6e-12), 1e-21);
+
+    // 1.5 times the current's slope within 50 ps of a zero at +20 ps
+    std::string steep = edited_parameters("steep_detector.params", [](const std::string& line) {
+        return line.rfind("detector_charge_c", 0) == 0 ? charge_line(21e-6, 1.5, 20e-12) : line;
+    });
+    model::Parameters q = model::read_parameters(steep);
+    model::Detector detector(q, model::Pump(q));
+    check.near("steep zero", detector.zero(), 20e-12, 1e-15);
+    check.near("steep gain", detector.gain(), 1.5, 1e-6);
+    model::LoopDesign d = model::loop_design(q, model::Tuning(q), model::Pump(q), detector, 12, 2, 6);
+    check.near("design takes the gain", d.detector_gain, 1.5, 1e-6);
+
+    // falling, one-sided or short tables, and a table that gives a negative pulse
+    auto replaced = [](const std::string& name, const std::string& key, const std::string& text) {
+        return edited_parameters(name, [key, text](const std::string& line) {
+            return line.rfind(key + " ", 0) == 0 ? text : line;
+        });
+    };
+    std::string falling = replaced("falling_detector.params", "detector_charge_c",
+                                   "detector_charge_c 4e-15 3e-15 2e-15 1e-15 0 -1e-15 -2e-15 -3e-15 -4e-15");
+    check.throws("charge falling with the offset", [&] { model::read_parameters(falling); },
+                 {"falling_detector.params", "detector_charge_c", "increase"});
+    std::string positive = replaced("positive_detector.params", "detector_charge_c",
+                                    "detector_charge_c 1e-16 2e-16 3e-16 4e-16 5e-16 6e-16 7e-16 8e-16 9e-16");
+    check.throws("charge of one sign", [&] { model::read_parameters(positive); }, {"detector_charge_c", "sign"});
+    std::string short_table = replaced("short_detector.params", "detector_charge_c",
+                                       "detector_charge_c -2e-15 -1e-15 0 1e-15 2e-15 3e-15");
+    check.throws("one charge short", [&] { model::read_parameters(short_table); },
+                 {"detector_charge_c", "one value per offset"});
+    std::string narrow = replaced("narrow_detector.params", "detector_offsets_s",
+                                  "detector_offsets_s -90e-12 -60e-12 -30e-12 0 30e-12 60e-12 90e-12 120e-12 150e-12");
+    check.throws("offsets inside +-100 ps", [&] { model::read_parameters(narrow); },
+                 {"detector_offsets_s", "-100 to 100 ps"});
+    std::string removed = edited_parameters("no_detector.params", [](const std::string& line) {
+        return line.rfind("detector_offsets_s", 0) == 0 ? std::string() : line;
+    });
+    check.throws("no offsets", [&] { model::read_parameters(removed); }, {"detector_offsets_s", "missing"});
+    std::string wide = replaced("wide_zero.params", "detector_charge_c",
+                                "detector_charge_c -9e-15 -8e-15 -7e-15 5e-15 6e-15 7e-15 8e-15 9e-15 10e-15");
+    model::Parameters w = model::read_parameters(wide);
+    model::Detector far(w, model::Pump(w));
+    check.throws("negative pulse", [&] { far.widths(-31e-12); }, {"wide_zero.params", "negative pulse width"});
+}
+
 void closed_loop_static_error(Check& check)
 {
     double frequency = 0.0;
     bool win = false;
     double error = static_error(typical(), frequency, win);
-    check.near("static error equals detector_offset_s", error, -33.6e-12, 1e-12);
+    check.near("static error at the detector's zero", error, -33.6e-12, 1e-12);
     check.near("600 MHz", frequency, 600e6, 600.0);
     check.holds("win high in lock", win);
 
@@ -672,9 +753,9 @@ void closed_loop_static_error(Check& check)
     });
     check.near("static error with mismatch", static_error(strong, frequency, win), -33.6e-12, 1e-12);
 
-    // a late offset of the other sign
+    // a late zero of the other sign
     std::string late = edited_parameters("late_offset.params", [](const std::string& line) {
-        return line.rfind("detector_offset_s", 0) == 0 ? std::string("detector_offset_s 40e-12") : line;
+        return line.rfind("detector_charge_c", 0) == 0 ? charge_line(21e-6, 1.0, 40e-12) : line;
     });
     check.near("static error of a late offset", static_error(late, frequency, win), 40e-12, 1e-12);
 }
@@ -759,6 +840,40 @@ void noise_command(Check& check)
     check.holds("a larger trim lowers the jitter", figure(given, "jitter_ps") < figure(result, "jitter_ps"));
     Result half = run({"noise", typical(), "--output", output, "--band", "2"});
     check.holds("band without trim is a usage error", half.code == 2);
+}
+
+void tuning_command(Check& check)
+{
+    // typical file, band 2: the table's own points and the keep-alive at 0 V
+    Result result = run({"tuning", typical(), "--band", "2", "--points", "241"});
+    check.holds("exit 0", result.code == 0);
+    std::istringstream rows(result.out);
+    std::string header;
+    std::getline(rows, header);
+    check.holds("header", header == "vctrl_v frequency_hz");
+    std::vector<std::pair<double, double>> curve;
+    double v = 0.0;
+    double f = 0.0;
+    while (rows >> v >> f)
+        curve.push_back({v, f});
+    check.near("241 rows", static_cast<double>(curve.size()), 241.0, 0.0);
+    model::Parameters p = model::read_parameters(typical());
+    model::Tuning table(p);
+    check.near("0 V", curve.front().first, 0.0, 0.0);
+    check.near("vdd", curve.back().first, p.vdd_v, 1e-9);
+    check.near("keep-alive at 0 V", curve.front().second, p.keepalive_hz, 1.0);
+    // row 60 lies at 0.3 V, the table's first point
+    check.near("0.3 V", curve[60].second, p.tuning_hz[2][0], 1.0);
+    bool rising = true;
+    for (std::size_t k = 1; k < curve.size(); ++k)
+        rising = rising && curve[k].second > curve[k - 1].second;
+    check.holds("rising", rising);
+    Result band = run({"tuning", typical(), "--band", "4", "--points", "10"});
+    check.holds("band 4 refused", band.code == 2 && band.err.find("--band") != std::string::npos);
+    Result one = run({"tuning", typical(), "--band", "1", "--points", "1"});
+    check.holds("one point refused", one.code == 2);
+    Result missing = run({"tuning", scratch_file("absent.params"), "--band", "1", "--points", "5"});
+    check.holds("missing file", missing.code == 1 && missing.err.find("absent.params") != std::string::npos);
 }
 
 void figures_command(Check& check)
@@ -854,6 +969,8 @@ const std::vector<Case> cases = {
     {"filter_step_against_closed_form", filter_step_against_closed_form},
     {"filter_preset_against_fine_integration", filter_preset_against_fine_integration},
     {"monotone_curve", monotone_curve},
+    {"tuning_command", tuning_command},
+    {"detector_transfer", detector_transfer},
     {"pump_interpolation", pump_interpolation},
     {"pump_table_to_the_rails", pump_table_to_the_rails},
     {"loop_gain_with_known_crossover", loop_gain_with_known_crossover},

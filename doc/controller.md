@@ -107,21 +107,25 @@ tap, which names the tap at or below the predicted voltage for a preset.
 
 ## Trim
 
-The trim holds Icp x Kvco / N at the design centre of 21 uA x 550 MHz/V / 12. Kvco comes from the
-chosen band's counts between the outer taps, S = c_high - c_low, over the tap span of 0.377 vdd:
+The trim holds Icp x Kvco / N at the design centre of 16.15 uA x 550 MHz/V / 12. The plan's centre
+is 21 uA, but the detector's charge rises about 1.3 times faster with the offset than its pulses
+near its zero (blocks bench, detector transfer, 1.26 to 1.31 over the corners), so the loop sees
+1.3 x Icp and the centre in pump current is 21 / 1.3 uA. Kvco comes from the chosen band's counts
+between the outer taps, S = c_high - c_low, over the tap span of 0.377 vdd:
 
     Kvco = S x (6 x 50 MHz / 256) / (0.377 x 1.2 V) = 2.590 MHz/V per count
-    Icp  = 21 uA x 550 MHz/V x N / (12 x Kvco) = 371.6 uA x N / S
+    Icp  = 16.15 uA x 550 MHz/V x N / (12 x Kvco) = 285.8 uA x N / S
 
 The tap span and the pump's reference current both scale with vdd, so vdd cancels from the loop
-gain and the nominal 1.2 V is used. The code is rounded to the nearest step of 1.5 uA: code k is
-taken when Icp lies above the midpoint 11.25 + 1.5 k uA, that is when
+gain and the nominal 1.2 V is used. The pump's codes give (35/47)(12 + 1.5 k) uA. The code is
+rounded to the nearest step: code k is taken when Icp lies above the midpoint
+(35/47)(11.25 + 1.5 k) uA, that is when
 
-    4 (15 + 2 k) S <= 1982 N
+    4 (15 + 2 k) S <= 2047 N
 
-with 1982 = 4 x 495.4. The band table steps k from 1 to 15 with an accumulator of (15 + 2 k) S, so
+with 2047 = 4 x 511.7. The band table steps k from 1 to 15 with an accumulator of (15 + 2 k) S, so
 it needs no multiplier, and the code saturates at 0 and 15. At 600 MHz in a band of 550 MHz/V,
-S = 212 and the code is 6, which gives 21 uA.
+S = 212 and the code is 6, which gives 15.6 uA.
 
 ## Ratio change
 

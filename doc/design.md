@@ -73,7 +73,8 @@ holds it low.
 ### Pump
 
 The pump's reference current is a fraction of vdd across rppd units of the same width and unit
-length as R1, so Icp x R1 follows vdd alone. A binary DAC sets Icp = (12 + 1.5 x trim) uA. A replica
+length as R1, so Icp x R1 follows vdd alone. A binary DAC sets Icp = (35/47)(12 + 1.5 x trim) uA, 8.9 to
+25.7 uA, because the detector's charge rises about 1.3 times faster than its pulses near lock. A replica
 branch and an amplifier hold the source current equal to the sink current at the present vctrl,
 and a unity-gain buffer holds the dummy node at vctrl, so the steered currents never collapse.
 The replica amplifier is Miller-compensated across the replica source with a 1.7 pF plate and a
@@ -108,6 +109,8 @@ R1 is four 3.5 kOhm rppd units in series (14 kOhm), C1 four repeated 7.25 pF cap
 | ratio retimed into the divider | a load toggle, synchronised, then the bus latched | an asynchronously sampled bus can be a mixed word |
 | band steps of 1 : 1.3 : 1.7 : 2.2 | wider steps, with an extra leg for band 3 | the ring's frequency bends over at high current |
 | ring devices at 0.26 um where speed allows | switching devices at 0.13 um, mirrors at 0.52 um | 0.26 um switching devices could not reach 640 MHz at the slow corner |
+| Icp 21 uA at the design centre, 12 to 34.5 uA | 15.6 uA at the centre, 8.9 to 25.7 uA, and a trim centre of 16.15 uA | near its zero the detector's charge rises 1.26 to 1.31 times faster than Icp times the offset, which put the loop's bandwidth at up to 3.24 MHz (`doc/failures/loop-detector-gain.md`) |
+| the whole loop on transistors from a 1 ns phase step for 2 us | a lock run of every block on transistors, 22 cycles from lock, and a settling run of the plan's step for 2 us with the oscillator and divider behavioural | the whole deck took 37 to 41 CPU-minutes a corner, over the specification's 30, and a larger time step did not make it cheaper (`doc/failures/loop-run-cost.md`) |
 
 ## Controller
 

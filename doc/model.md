@@ -17,8 +17,8 @@ and the Verilated logic is evaluated, and its outputs act on the analog part at 
 
 | Part | Model |
 |---|---|
-| Detector | Tri-state. up is set by ref and dn by fb, and both clear reset_delay_s after the second is set. win goes low when the last pulse (up or dn, from the first set to the reset) lasted longer than window_s, and high when one did not. rst clears both and holds win low. |
-| Static offset | The measured detector_offset_s is split. The pump's own mismatch already gives reset_delay_s x (Idn / Iup - 1), taken at the middle tap and trim 6, and the rest delays ref into the detector (or fb, when negative). The loop therefore locks with t_fb - t_ref = detector_offset_s at that point. |
+| Detector | Tri-state. up is set by ref and dn by fb, each at its own edge. When the second is set, the offset t_fb - t_ref gives both pulse widths from the measured transfer: the late side lasts reset_delay_s, and the early side as long as gives the table's charge with the pump's currents at the middle tap and trim 6 (Q = Iup w_up - Idn w_dn), linear between the table's offsets and one for one beyond them. Near its zero the transistors' charge rises 1.26 to 1.31 times faster than Icp times the offset, which a fixed reset delay would miss. win goes low when the longer pulse of the pair lasted longer than window_s, and high when it did not. rst clears both and holds win low. |
+| Static offset | The table's zero, where the measured charge changes sign. At other voltages and trims the pump's own mismatch moves the lock point from it, through the pump tables. |
 | Pump | up adds the source current and dn subtracts the sink current, both looked up in vctrl (linear, held at the end values outside pump_v) and in trim (the measured code itself, or linear between the nearest measured codes when a file lacks it). The blocks bench measures every code from rail to rail, so the table carries the pump's compliance. cp_en low or pd high gives no current. |
 | Filter | R1 from vctrl to vc1, C1 on vc1, C2 on vctrl, and with pre_en a conductance 1 / ladder_ohm from both nodes to the selected tap. The network is linear and the current is constant between events, so it is solved exactly with Sylvester's formula for the 2 x 2 matrix exponential. |
 | Ring | The frequency of the present band is a monotone cubic through the tuning table, with the keep-alive frequency added at vctrl = 0 for every band and straight lines beyond the ends. The phase is Simpson's rule on the exact vctrl over steps of at most 0.5 ns and a quarter of the filter's fastest time constant, and each rising edge is found by Newton's method on that phase. pd high stops the ring, which restarts at once when pd falls. |
@@ -35,9 +35,10 @@ clk_en. The clk_vco edge that completes a count lies within 0.1 ps of a trapezoi
 
 The small-signal figures come from the same parameter file. For each ratio N the band and trim
 are those the controller chose, vctrl is the voltage of N x 50 MHz on that band's tuning curve,
-Kvco is the curve's slope there and Icp is the mean of the source and sink currents there.
+Kvco is the curve's slope there, Icp is the mean of the source and sink currents there, and g is the
+slope of the detector's charge at its zero over the mean current at the middle tap and trim 6.
 
-L(s) = (Icp / 2 pi) Z(s) (2 pi Kvco / s) / N exp(-s T)
+L(s) = (g Icp / 2 pi) Z(s) (2 pi Kvco / s) / N exp(-s T)
 
 with Z(s) = (1 + s R1 C1) / (s (C1 + C2) (1 + s R1 C1 C2 / (C1 + C2))) and T the detector's sampling
 delay (half a reference period) plus divider_delay_s and reset_delay_s. The bandwidth is the unity-gain
@@ -81,7 +82,8 @@ that is not a finite number stops the model with the file, the line and the key 
 | pump_v | M >= 3 | increasing vctrl of the pump measurements; the blocks bench gives 13, at 0, 0.1 V to vdd - 0.1 V in ten steps, and vdd |
 | pump_up_a, pump_down_a | trim, then M | source current into vctrl and sink current out of it; one line for every trim 0 to 15 from the blocks bench, and at least 0, 6 and 15 in any file. Values may be negative by the leakage at a rail, up to 0.13 uA at slow and 125 C |
 | reset_delay_s | 1 | shortest up and dn pulse with coincident edges |
-| detector_offset_s | 1 | static phase error at the middle tap, positive when fb is late; within a quarter of the reference period |
+| detector_offsets_s | D >= 5 | increasing fb offsets t_fb - t_ref at the detector's pins, covering -100 to 100 ps at least |
+| detector_charge_c | D | net charge per reference cycle into vctrl at each offset, middle tap and trim 6; increasing, and changing sign |
 | window_s | 1 | pulse width above which win goes low |
 | divider_delay_s | 1 | completing clk_vco edge to the fb edge |
 | noise_offset_hz | P | increasing offsets, 10 kHz to 100 MHz at least |
@@ -97,6 +99,13 @@ from the controller's search and the locked vctrl from the tuning curve.
 `tests/cases/model/typical.params` is written by hand for the tests and says in its comments where
 each figure comes from. Its noise rows are the plan's budget, not a measurement.
 
+The blocks bench measures with shoclk-measure, whose commands are tested on signals with known
+answers: tuning (the mean period of the last five cycles, settled within 0.5 % of the five before
+and 50 points a cycle), ladder, trims (every code from rail to rail), reset and window (up and dn
+pulses paired cycle by cycle), sensitivity (impulse sensitivity from a kicked and a plain record)
+and noise (the phase-noise tables, an estimate). The detector's transfer is the net charge of the
+second cycle at each of nine fb offsets, from the pump's probes.
+
 ## Commands
 
 Each command prints `name = number` lines on stdout. It exits 1 with a message that names the
@@ -105,7 +114,8 @@ parameter file when a run fails, and 2 for a usage error.
 | Command | What it does |
 |---|---|
 | `figures PARAMETERS` | Power-up, band search and trim through the controller with ratio 12, then every ordered pair of ratios 6 to 12 once (42 changes, a closed walk from 12), then the loop analysis and the jitter estimate. |
-| `step PARAMETERS --ratio N --band B --vctrl V --vc1 V --trim T --phase-error S --cycles K --output FILE [--first-ring-edge S]` | The loop without the controller, held in rst with the pump off from the preset vctrl and vc1 and released at 100 ns, as in the transistor loop bench. The first reference edge comes one reference period plus S after release. The first clk_vco edge comes a whole ring period after release, or S after it when --first-ring-edge is given from the transistor run. FILE gets t_fb - t_ref for each of the K reference edges, and a reference edge with no fb edge within half a period fails the run. |
+| `step PARAMETERS --ratio N --band B --vctrl V --vc1 V --trim T --phase-error S --cycles K --output FILE [--first-ring-edge S]` | The loop without the controller, held in rst with the pump off from the preset vctrl and vc1 and released at 100 ns, as in the loop bench's settling run. The first reference edge comes one reference period plus S after release. The first clk_vco edge comes a whole ring period after release, or S after it when --first-ring-edge is given from the settling run. FILE gets t_fb - t_ref for each of the K reference edges, and a reference edge with no fb edge within half a period fails the run. |
+| `tuning PARAMETERS --band B --points K` | One band's tuning curve as the model runs it, at K evenly spaced voltages from 0 to vdd, as `vctrl_v frequency_hz` rows. The loop bench's settling run takes its behavioural oscillator from it. |
 | `noise PARAMETERS --output FILE [--band B --trim T]` | Closed-loop phase noise at 600 MHz by source against offset, in dBc/Hz, for a plot. The band and trim are those the controller chooses for ratio 12 after its search, unless both are given. The file's columns are offset_hz, ring, converter, pump, r1, total and free_running. |
 
 ## Figures
@@ -114,6 +124,7 @@ parameter file when a run fails, and 2 for a usage error.
 |---|---|---|
 | bandwidth_mhz, phase_margin_deg | figures | one line for each ratio 6 to 12, after trim |
 | bandwidth_ratioN_mhz, phase_margin_ratioN_deg, band_ratioN, trim_ratioN, vctrl_ratioN_v | figures | the same by ratio, with the band, trim and locked vctrl behind them |
+| detector_zero_ps, detector_gain | figures | the offset of zero charge in the detector's table, and the charge's slope there over the pump's current at the middle tap and trim 6 |
 | relock_in_band_us, relock_across_bands_us | figures | worst over the changes within a band, and across bands, of the time from the start of the CTRL write until every later reference cycle's averaged frequency stays within 0.1 % of N x 50 MHz (for 1 us at least) |
 | relock_A_to_B_us, lock_flag_A_to_B_us | figures | each change, to 0.1 % and to the lock flag |
 | lock_flag_in_band_us, lock_flag_across_bands_us | figures | worst time from the write to the lock flag |
@@ -131,20 +142,21 @@ parameter file when a run fails, and 2 for a usage error.
 
 ## Results on the hand-written typical file
 
-From `shoclk-model figures tests/cases/model/typical.params` with the first complete controller,
-so the figures come from the model on a parameter file that no bench wrote.
+From `shoclk-model figures tests/cases/model/typical.params` with the controller's trim centre at
+16.15 uA, so the figures come from the model on a parameter file that no bench wrote. Its pump
+and detector are ideal, so the detector's gain is 1.
 
 | Figure | Value |
 |---|---|
 | Bandwidth, ratios 6 to 12 | 1.87 to 2.32 MHz |
 | Phase margin, ratios 6 to 12 | 60.6 to 62.2 deg |
 | Relock to 0.1 % within a band, worst | 1.84 us |
-| Relock to 0.1 % across bands, worst | 2.16 us |
+| Relock to 0.1 % across bands, worst | 2.17 us |
 | Lock flag after a change, worst | 3.33 us |
 | Overshoot above the higher frequency, worst | 3.2 % (6 to 7) |
 | Jitter at 600 MHz (model estimate on the plan's noise budget) | 8.2 ps |
-| Power-up to lock at 12 | 85.5 us simulated, 0.18 s CPU |
-| Whole run (334 us simulated) | 0.43 s CPU |
+| Power-up to lock at 12 | 85.5 us simulated, 0.12 s CPU |
+| Whole run (333 us simulated) | 0.36 s CPU |
 
 ## Results on the blocks bench's files
 
