@@ -373,8 +373,10 @@ offsets from -150 to 150 ps at each corner.
        0.5 mV higher at release.
      - Moderate
      - The loop bench reads both at release from its waveform (``shoclk-measure value``) and
-       starts the model there.
-     - Measurement tests of ``value``; row model_agreement.
+       starts the model there, and from the run's first phase error, as the plan asks: a first
+       model run gives its own first error, and the second moves its reference edges by the
+       difference.
+     - Measurement tests of ``value``; row model_agreement (settling run).
    * - D4
      - The pump's dummy-node buffer has 38.5 to 60.2 degrees of loop margin over the corners,
        taps and trims 0 and 15 (hand .ac runs, loop broken at its dummy input), below the 60

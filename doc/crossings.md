@@ -16,6 +16,8 @@ below with its cause.
 | divider | `bench/divider.sp` through `make crossings`, at 1.2 times the top band's highest frequency and at 20 MHz | fin 1040 MHz, every ratio 6 to 12 exact, codes 15 and 5 refused, count_errors 0, after the bench's record was lengthened (row divider_count_slow_cold) | fin 1528 MHz, every ratio exact, codes 15 and 5 refused, count_errors 0 | met |
 | oscillator | `bench/ring.sp` through `signoff sim ... --at` | every band starts (first edge 8 to 11 ns after pd); band 0 at the low tap 100 MHz, band 3 at the high tap 652 MHz, overlaps 47, 38 and 32 % | band 0 at the low tap 272 MHz, band 3 at the high tap 1039 MHz, overlaps 26, 21 and 17 %; band 3 tunes 1.46 : 1 | rows met; band 3's tuning and the 2/3 overlap miss the plan's design targets |
 | blocks (model parameters) | `bench/blocks.sh` through `signoff sim ... --at` | keep-alive 14.0 MHz, lock band 3 at 0.658 V, reset delay 289 ps, window 1.55 ns, divider delay 765 ps, converter 153 nV/sqrt(Hz) at 1 MHz, model jitter 27.6 ps (estimate) | keep-alive 99.0 MHz, lock band 2 at 0.416 V, reset delay 176 ps, window 0.84 ns, divider delay 500 ps, converter 192 nV/sqrt(Hz), model jitter 41.2 ps (estimate) | every deck runs; jitter misses 15 ps at both, from the converter |
+| blocks, after the detector's transfer and the pump at 35/47 | `bench/blocks.sh` through `signoff sim ... --at` (commit 1d39b38) | detector gain 1.27, zero -14.3 ps, trim 4 at 600 MHz, bandwidth 1.70 to 2.11 MHz, margin at least 61.6 degrees, relock 2.53 us within a band and 2.57 us across, model jitter 28.2 ps (estimate) | stops at the tuning table: band 0 at 0.29 vdd drifts 0.56 % between its last ten cycles, over the bench's 0.5 % settle test | missed at the fast-hot crossing; listed in `signoff/pending` |
+| loop | `bench/loop.sh` | not run: its band, trim, preset and first fb edge are set for the three sign-off corners only | not run, as at slow and cold | open |
 
 Band 3 tunes 1.51 : 1 at the slow corner and 1.46 : 1 at the fast-hot crossing, against the plan's
 1.55, and its overlap with band 2 is 19.8 % and 16.9 % there against the plan's 20 % design target

@@ -160,22 +160,23 @@ and detector are ideal, so the detector's gain is 1.
 
 ## Results on the blocks bench's files
 
-From `signoff sim signoff/shoclk.toml blocks --corner C`, which writes the parameter file from the
-schematic with wire estimates and runs `shoclk-model figures` on it. The jitter and the figure of
+From the blocks bench in the CI run of commit 1d39b38 (`signoff run`), which writes the parameter
+file from the schematic with wire estimates and runs `shoclk-model figures` on it. The jitter and the figure of
 merit rest on estimated noise tables.
 
 | Figure | typ | slow | fast |
 |---|---|---|---|
-| Bandwidth, ratios 6 to 12 | 1.84 to 2.29 MHz | 1.86 to 2.35 MHz | 1.92 to 2.53 MHz |
-| Phase margin, ratios 6 to 12 | 61.3 to 62.7 deg | 60.3 to 62.9 deg | 60.4 to 61.6 deg |
-| Relock to 0.1 % within a band, worst | 1.86 us | 1.99 us | 1.70 us |
-| Relock to 0.1 % across bands, worst | 2.16 us | 2.36 us | 1.94 us |
-| Lock flag after a change, worst | 3.30 us | 3.33 us | 3.15 us |
-| Overshoot above the higher frequency, worst | 3.1 % | 2.1 % | 4.4 % |
-| Jitter at 600 MHz (model estimate) | 31.5 ps | 29.3 ps | 39.8 ps |
+| Bandwidth, ratios 6 to 12 | 1.83 to 2.20 MHz | 1.98 to 2.41 MHz | 1.91 to 2.50 MHz |
+| Phase margin, ratios 6 to 12 | 61.6 to 62.7 deg | 59.9 to 62.3 deg | 60.5 to 61.6 deg |
+| Detector gain at its zero, and the zero | 1.27, -18.5 ps | 1.31, -27.4 ps | 1.31, -14.8 ps |
+| Relock to 0.1 % within a band, worst | 2.15 us | 2.16 us | 1.89 us |
+| Relock to 0.1 % across bands, worst | 2.19 us | 2.45 us | 2.10 us |
+| Lock flag after a change, worst | 3.33 us | 3.33 us | 3.33 us |
+| Overshoot above the higher frequency, worst | 3.6 % | 2.5 % | 4.1 % |
+| Jitter at 600 MHz (model estimate) | 30.9 ps | 29.4 ps | 40.0 ps |
 | Figure of merit | -142.3 dBc/Hz | -142.8 dBc/Hz | -138.9 dBc/Hz |
-| Power-up to lock at 12 | 85.0 us | 86.1 us | 85.5 us |
-| Blocks bench CPU time (bench_cpu_s) | 228 s | 210 s | 224 s |
+| Power-up to lock at 12 | 85.5 us | 86.1 us | 85.5 us |
+| Blocks bench CPU time (bench_cpu_s) | 374 s | 364 s | 372 s |
 
 ## C++ interface
 
