@@ -119,7 +119,8 @@ The plots come from `doc/plots/lock.sh`, `doc/plots/tuning.sh` and `doc/plots/ph
 tuning curves are the blocks bench's table, with the ring loaded as in the loop.
 
 The whole `.ci/run` took 34 minutes on 8 cores and 218 CPU-minutes (CI run of commit 1d39b38),
-over the aim of 200 CPU-minutes; this stands in `signoff/pending`.
+and 32 minutes and 199 CPU-minutes on the next commit, which changed text alone; at the aim of
+200 CPU-minutes it stays in `signoff/pending`.
 
 ## Running it
 
