@@ -47,16 +47,25 @@ SIGNOFF = signoff
 CONFIG = signoff/shoclk.toml
 export PDK_ROOT ?= /opt/pdk
 
-.PHONY: setup test lock-typical ring-typical blocks-typical phase-noise plots crossings
+.PHONY: setup test layout lock-typical ring-typical blocks-typical phase-noise plots crossings
 
 setup:
 	apt-get update -qq
 	DEBIAN_FRONTEND=noninteractive apt-get install -y -qq --no-install-recommends g++ make gawk patch gnuplot-nox >/dev/null
-	@for tool in ngspice signoff iverilog vvp verilator; do command -v $$tool >/dev/null || { echo "setup: $$tool is not on PATH" >&2; exit 1; }; done
+	@for tool in ngspice signoff iverilog vvp verilator klayout; do command -v $$tool >/dev/null || { echo "setup: $$tool is not on PATH" >&2; exit 1; }; done
 	@test -d $(PDK_ROOT)/ihp-sg13g2 || { echo "setup: the IHP SG13G2 kit is not under $(PDK_ROOT)" >&2; exit 1; }
 
-test: measure
+test: measure layout
 	tests/run
+
+# drawn ring, built and never committed
+KLAYOUT_PATH = $(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout
+
+layout: $(BUILD)/gds/shoclk_ring.gds
+
+$(BUILD)/gds/shoclk_ring.gds: layout/shoclk_ring.py spice/shoclk_ring.sp
+	@mkdir -p $(@D)
+	KLAYOUT_PATH=$(KLAYOUT_PATH) klayout -zz -r layout/shoclk_ring.py -rd output=$@
 
 lock-typical: measure model
 	$(SIGNOFF) sim $(CONFIG) loop --corner typ | tee $(BUILD)/lock-typical.log

@@ -42,6 +42,7 @@ write_deck() {
     echo "* shoclk blocks bench, $name, at the $corner corner"
     echo ".include $SIGNOFF_HEADER"
     echo ".include $SIGNOFF_NETLIST"
+    echo ".include $root/spice/shoclk_core.sp"
     echo ".include $root/bench/$file"
     echo "$extra"
     echo ".end"
@@ -287,7 +288,7 @@ record() {
 set wr_vecnames
 set wr_singlescale
 tran $step $stop 0 $step
-wrdata $1.data v(clk_vco) v(xvco.ring1) v(xvco.ring2) v(xvco.ring3) v(xvco.nsum) v(xvco.psum) i(voscillator)
+wrdata $1.data v(clk_vco) v(xvco.xring.ring1) v(xvco.xring.ring2) v(xvco.xring.ring3) v(xvco.nsum) v(xvco.psum) i(voscillator)
 .endc"
 }
 write_deck reference blocks_oscillator.sp "$band_params
@@ -303,7 +304,7 @@ kick_source=$(awk -v kicks="$kicks" -v spacing="$spacing" -v settle="$settle" -v
   { edge[NR] = $1 }
   END {
     amplitude = charge / 25e-12
-    text = "ikick 0 xvco.ring1 pwl(0 0"
+    text = "ikick 0 xvco.xring.ring1 pwl(0 0"
     for (k = 0; k < kicks; k++) {
       n = settle + spacing * k
       t = edge[n] + (k + 0.5) / kicks * (edge[n + 1] - edge[n])
@@ -324,7 +325,7 @@ bias_points=$(awk -v kicks="$kicks" -v settle="$settle" '
       while (row < rows && time[row + 1] < t) row++
       w = (t - time[row]) / (time[row + 1] - time[row])
       printf "%d", k
-      split("v(xvco.ring1) v(xvco.ring2) v(xvco.ring3) v(xvco.nsum) v(xvco.psum)", names, " ")
+      split("v(xvco.xring.ring1) v(xvco.xring.ring2) v(xvco.xring.ring3) v(xvco.nsum) v(xvco.psum)", names, " ")
       for (j = 1; j <= 5; j++) { c = column[names[j]]; printf " %.6f", value[row, c] + w * (value[row + 1, c] - value[row, c]) }
       printf "\n"
     }

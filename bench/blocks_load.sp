@@ -39,7 +39,7 @@ cfb fb 0 10f
 c_clk_vco clk_vco 0 8f
 
 * start kick, 5 fC into ring1
-istart 0 xvco.ring1 pwl(0 0 0.1n 0 0.11n 100u 0.15n 100u 0.16n 0)
+istart 0 xvco.xring.ring1 pwl(0 0 0.1n 0 0.11n 100u 0.15n 100u 0.16n 0)
 
 .option method=trap
 .control

@@ -50,9 +50,9 @@ cinputs clk_vco 0 20f
 
 * ring nodes forced, stage 1's current read
 vforce1 force1 0 {vdd/2}
-vsense1 force1 xvco.ring1 0
-vforce2 xvco.ring2 0 {vdd/2}
-vforce3 xvco.ring3 0 {vdd/2}
+vsense1 force1 xvco.xring.ring1 0
+vforce2 xvco.xring.ring2 0 {vdd/2}
+vforce3 xvco.xring.ring3 0 {vdd/2}
 hprobe probe 0 vsense1 1
 
 * mirror gates held or let go

@@ -1,7 +1,7 @@
 * shoclk oscillator at 600 MHz: a record at 200 steps a cycle, plain or with charge kicks on ring1
 
 * bench/blocks.sh sets the band and the control voltage of 600 MHz, and for the kicked record
-* writes the kick source (ikick from 0 into xvco.ring1). The ring starts from its operating
+* writes the kick source (ikick from 0 into xvco.xring.ring1). The ring starts from its operating
 * point as in the tuning deck, and the oscillator has its own supply for its power.
 
 .param band1=1
@@ -32,6 +32,6 @@ xvco oscillator_vdd 0 vctrl band1 band0 pd ibp clk_vco shoclk_vco
 cinputs clk_vco 0 20f
 
 * start kick, 5 fC into ring1
-istart 0 xvco.ring1 pwl(0 0 0.1n 0 0.11n 100u 0.15n 100u 0.16n 0)
+istart 0 xvco.xring.ring1 pwl(0 0 0.1n 0 0.11n 100u 0.15n 100u 0.16n 0)
 
 .option method=trap

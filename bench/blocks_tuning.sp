@@ -33,7 +33,7 @@ xvco vdd 0 vctrl band1 band0 pd ibp clk_vco shoclk_vco
 cinputs clk_vco 0 20f
 
 * start kick, 5 fC into ring1
-ikick 0 xvco.ring1 pwl(0 0 0.1n 0 0.11n 100u 0.15n 100u 0.16n 0)
+ikick 0 xvco.xring.ring1 pwl(0 0 0.1n 0 0.11n 100u 0.15n 100u 0.16n 0)
 
 .csparam vdd_value={vdd}
 .option method=trap

@@ -1,6 +1,8 @@
 divider counting every ratio and a skewed ratio change
 .include ../spice/shoclk_div.sp
-.include ../spice/shoclk_vco.sp
+.include ../spice/shoclk_vtoi.sp
+.include ../spice/shoclk_ring.sp
+.include ../spice/shoclk_core.sp
 .include ../spice/shoclk_bias.sp
 
 .param fin=1.2e9

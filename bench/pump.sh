@@ -33,6 +33,7 @@ simulate() {
     echo "* shoclk pump bench, $name, at the $SIGNOFF_CORNER corner"
     echo ".include $SIGNOFF_HEADER"
     echo ".include $SIGNOFF_NETLIST"
+    echo ".include $root/spice/shoclk_core.sp"
     echo "$body"
     echo ".end"
   } > "$folder/$name.sp"

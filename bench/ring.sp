@@ -1,7 +1,9 @@
 * shoclk ring: each band at the window's taps, clock buffer and tile load as its load
 
 .include ../spice/shoclk_bias.sp
-.include ../spice/shoclk_vco.sp
+.include ../spice/shoclk_vtoi.sp
+.include ../spice/shoclk_ring.sp
+.include ../spice/shoclk_core.sp
 .include ../spice/shoclk_clkbuf.sp
 
 .param fraction=0.48
