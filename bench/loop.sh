@@ -207,16 +207,8 @@ resolved lock.data "$lock_window" "$lock_stop" 'v(xcore.up)' 'v(xcore.dn)' ""
 awk '/^Transient analysis time/ { print "transient_cpu_s = " $NF; found = 1 } END { exit !found }' "$folder/lock.log"
 
 # the first correction's sign: fb early at the first edge, so vctrl must fall across its pulses
-first_reference=$("$measure" edges lock.data --signal 'v(ref)' --level "$half" --from "$release" | awk 'NR == 1 { print $3 }')
-[ -n "$first_reference" ] || { echo "loop: no reference edge after release in the lock run" >&2; exit 1; }
-before=$(awk -v t="$first_reference" 'BEGIN { printf "%.6e", t - 2e-9 }')
-after=$(awk -v t="$first_reference" 'BEGIN { printf "%.6e", t + 2e-9 }')
-vctrl_before=$("$measure" value lock.data --signal 'v(xcore.vctrl)' --at "$before" --prefix before | figure before_v)
-vctrl_after=$("$measure" value lock.data --signal 'v(xcore.vctrl)' --at "$after" --prefix after | figure after_v)
-first_error=$("$measure" phase-error lock.data --ref 'v(ref)' --fb 'v(fb)' --level "$half" --release "$release" --cycles 20 | figure first_error_ps)
-awk -v e="$first_error" -v b="$vctrl_before" -v a="$vctrl_after" 'BEGIN {
-  printf "first_correction_mv = %.4g\n", (a - b) * 1e3
-  printf "first_correction_sign_errors = %d\n", (e < 0 && a < b) || (e > 0 && a > b) ? 0 : 1 }'
+"$measure" correction lock.data --ref 'v(ref)' --fb 'v(fb)' --signal 'v(xcore.vctrl)' --level "$half" \
+  --release "$release" --span 2e-9
 
 # settling run: drift over the last 20 cycles and the pulses there
 settling_window=$(awk -v stop="$settling_stop" -v period="$period" 'BEGIN { printf "%.6e", stop - 20 * period }')

@@ -143,6 +143,14 @@ usage error).
       and those at either end dropped, so v(xcore.vctrl) gives xcore_vctrl,
       unless given).
 
+  correction FILE --ref NAME --fb NAME --signal NAME --level V --release T --span T
+      Sign of a loop's first correction: the phase error t_fb - t_ref at the
+      first reference edge after T (paired as phase-error pairs them), and
+      the signal --span before and after that edge. fb
+      early must lower the signal and fb late raise it; a zero error or no
+      change counts as a wrong sign. Prints first_correction_error_ps,
+      first_correction_mv and first_correction_sign_errors (0 or 1).
+
   tuning FILE --signal NAME --level V [--prefix P] [--hysteresis V]
       Settled frequency of a clock record from its rising edges: the mean
       period over the last five whole cycles. The five cycles before them
@@ -771,6 +779,40 @@ Figures value_command(const std::vector<std::string>& words)
     return on_file(waveform.path, [&]() -> Figures { return {{prefix + "_v", value_at(trace, at)}}; });
 }
 
+Figures correction_command(const std::vector<std::string>& words)
+{
+    Options options(words, {"--ref", "--fb", "--signal", "--level", "--release", "--span", "--hysteresis"}, {});
+    Waveform waveform = file_argument(options);
+    Trace reference = waveform.trace(options.text("--ref"));
+    Trace feedback = waveform.trace(options.text("--fb"));
+    Trace control = waveform.trace(options.text("--signal"));
+    double level = options.number("--level");
+    double hysteresis = hysteresis_of(options, level);
+    double release = options.number("--release");
+    double span = options.number("--span");
+    if (!(span > 0.0))
+        throw UsageError("--span must be positive");
+
+    return on_file(waveform.path, [&]() -> Figures {
+        std::vector<PhaseSample> samples =
+            phase_samples(find_edges(reference, level, Direction::rising, hysteresis),
+                          find_edges(feedback, level, Direction::rising, hysteresis), waveform.time.front(),
+                          waveform.time.back());
+        auto first = std::find_if(samples.begin(), samples.end(),
+                                  [&](const PhaseSample& sample) { return sample.reference_time > release; });
+        if (first == samples.end())
+            throw MeasureError("no reference edge after the release at " + format_number(release) + " s");
+
+        // vctrl on either side of the first reference edge, where the first pulses act
+        double before = value_at(control, first->reference_time - span);
+        double after = value_at(control, first->reference_time + span);
+        return {{"first_correction_error_ps", first->error * 1e12},
+                {"first_correction_mv", (after - before) * 1e3},
+                {"first_correction_sign_errors",
+                 static_cast<double>(correction_sign_errors(first->error, before, after))}};
+    });
+}
+
 Figures tuning_command(const std::vector<std::string>& words)
 {
     Options options(words, {"--signal", "--level", "--prefix", "--hysteresis"}, {});
@@ -1193,6 +1235,8 @@ int run_command(const std::vector<std::string>& arguments, std::ostream& out, st
             figures = worst_command(arguments);
         else if (command == "value")
             figures = value_command(arguments);
+        else if (command == "correction")
+            figures = correction_command(arguments);
         else if (command == "tuning")
             figures = tuning_command(arguments);
         else if (command == "ladder")

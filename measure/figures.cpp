@@ -484,6 +484,15 @@ Settling settling(const Trace& trace, double from, double tolerance)
 
 namespace measure {
 
+int correction_sign_errors(double first_error, double before, double after)
+{
+    if (first_error < 0.0 && after < before)
+        return 0;
+    if (first_error > 0.0 && after > before)
+        return 0;
+    return 1;
+}
+
 double value_at(const Trace& trace, double at)
 {
     if (trace.time.size() < 2)

@@ -116,6 +116,10 @@ namespace measure {
 // value of a signal at a time, linearly interpolated between samples
 double value_at(const Trace& trace, double at);
 
+// fb early (a negative error) must lower vctrl across the first pulses, fb late raise it;
+// no change, or a zero error, counts as a wrong sign
+int correction_sign_errors(double first_error, double before, double after);
+
 // The last five whole cycles give the frequency; the five before them must agree within
 // 0.5 %, or the run had not settled, and the last five must hold 50 samples a cycle.
 struct TuningPoint {

@@ -2021,6 +2021,70 @@ void value_at_a_time(Check& check)
     check.fails("signal with no name", run({"value", path, "--signal", "v(.)", "--at", "0"}), "--prefix");
 }
 
+// a clock pair with a control voltage that steps by STEP volts 0.4 ns after the first reference edge
+std::string write_correction(const std::string& name, double delay, double step)
+{
+    std::string pair = write_clock_pair(name + "_pair.txt", std::vector<double>(10, delay));
+    measure::Waveform clocks = measure::read_waveform(pair);
+    double edge = first_crossing;
+    std::vector<double> control;
+    for (double t : clocks.time)
+        control.push_back(t < edge + 0.4e-9 ? 0.6 : 0.6 + step);
+    std::string path = scratch_file(name);
+    signals::write_waveform(path, {"v(ref)", "v(fb)", "v(xcore.vctrl)"}, clocks.time,
+                            {clocks.trace("v(ref)").value, clocks.trace("v(fb)").value, control});
+    return path;
+}
+
+Result run_correction(const std::string& path, const std::string& release = "0")
+{
+    return run({"correction", path, "--ref", "v(ref)", "--fb", "v(fb)", "--signal", "v(xcore.vctrl)", "--level",
+                "0.6", "--release", release, "--span", "0.8e-9"});
+}
+
+void correction_of_first_edge(Check& check)
+{
+    // fb 300 ps early, vctrl down 4 mV: the right sign
+    Result early_down = run_correction(write_correction("early_down.txt", -300e-12, -4e-3));
+    check.near("early error", figure(early_down, "first_correction_error_ps"), -300.0, 1.0);
+    check.near("early change", figure(early_down, "first_correction_mv"), -4.0, 1e-9);
+    check.near("early down", figure(early_down, "first_correction_sign_errors"), 0.0, 0.0);
+
+    // each wrong sign, and no change at all
+    check.near("early up", figure(run_correction(write_correction("early_up.txt", -300e-12, 4e-3)),
+                                  "first_correction_sign_errors"), 1.0, 0.0);
+    Result late_down = run_correction(write_correction("late_down.txt", 200e-12, -2e-3));
+    check.near("late error", figure(late_down, "first_correction_error_ps"), 200.0, 1.0);
+    check.near("late down", figure(late_down, "first_correction_sign_errors"), 1.0, 0.0);
+    check.near("late up", figure(run_correction(write_correction("late_up.txt", 200e-12, 2e-3)),
+                                 "first_correction_sign_errors"), 0.0, 0.0);
+    check.near("no change", figure(run_correction(write_correction("still.txt", -300e-12, 0.0)),
+                                   "first_correction_sign_errors"), 1.0, 0.0);
+
+    // the first edge after the release, not the record's first
+    std::string path = write_correction("released.txt", -300e-12, -4e-3);
+    Result later = run_correction(path, "10e-9");
+    check.near("after release", figure(later, "first_correction_mv"), 0.0, 1e-9);
+    check.near("after release sign", figure(later, "first_correction_sign_errors"), 1.0, 0.0);
+
+    check.fails("release past the last edge", run_correction(path, "1e-6"), "no reference edge");
+    check.fails("missing signal", run({"correction", path, "--ref", "v(ref)", "--fb", "v(fb)", "--signal", "v(vc1)",
+                                       "--level", "0.6", "--release", "0", "--span", "0.8e-9"}),
+                "v(vc1)");
+    check.fails("no release", run({"correction", path, "--ref", "v(ref)", "--fb", "v(fb)", "--signal",
+                                   "v(xcore.vctrl)", "--level", "0.6", "--span", "0.8e-9"}),
+                "--release");
+    check.fails("garbled span", run({"correction", path, "--ref", "v(ref)", "--fb", "v(fb)", "--signal",
+                                     "v(xcore.vctrl)", "--level", "0.6", "--release", "0", "--span", "2ns"}),
+                "2ns");
+    check.fails("garbled record", run({"correction", case_file("bad_field.txt"), "--ref", "v(clk)", "--fb", "v(clk)",
+                                       "--signal", "v(clk)", "--level", "0.6", "--release", "0", "--span", "0.8e-9"}),
+                "bad_field.txt");
+    check.fails("span outside the record", run({"correction", path, "--ref", "v(ref)", "--fb", "v(fb)", "--signal",
+                                                "v(xcore.vctrl)", "--level", "0.6", "--release", "0", "--span", "2e-9"}),
+                "outside the data");
+}
+
 using Case = harness::Case<Check>;
 
 const std::vector<Case> cases = {
@@ -2086,6 +2150,7 @@ const std::vector<Case> cases = {
     {"pump_zero_of_sweep", pump_zero_of_sweep},
     {"offset_at_the_pins", offset_at_the_pins},
     {"value_at_a_time", value_at_a_time},
+    {"correction_of_first_edge", correction_of_first_edge},
 };
 
 }
