@@ -47,7 +47,7 @@ SIGNOFF = signoff
 CONFIG = signoff/shoclk.toml
 export PDK_ROOT ?= /opt/pdk
 
-.PHONY: setup test layout lock-typical ring-typical blocks-typical phase-noise plots crossings
+.PHONY: setup test layout ring-extracted lock-typical ring-typical blocks-typical phase-noise plots crossings
 
 setup:
 	apt-get update -qq
@@ -71,6 +71,22 @@ lock-typical: measure model
 	$(SIGNOFF) sim $(CONFIG) loop --corner typ | tee $(BUILD)/lock-typical.log
 	doc/plots/lock.sh build/signoff/shoclk.sim.loop/spec/loop/typ/settling.data doc/plots/lock_typical.png \
 	  "typical corner, settling run (behavioural oscillator and divider)"
+
+# the extracted ring against its schematic, every band and tap at each corner and at the rows'
+# supplies and temperatures; recorded in doc/layout.md by hand, about 20 CPU-minutes, outside CI
+RING_RUNS = $(BUILD)/ring-extracted
+
+ring-extracted: measure layout
+	@mkdir -p $(RING_RUNS)
+	for corner in typ slow fast; do \
+	  $(SIGNOFF) sim $(CONFIG) ring --corner $$corner --out $(RING_RUNS)/extracted-$$corner > $(RING_RUNS)/extracted-$$corner.log; \
+	  $(SIGNOFF) sim $(CONFIG) ring --corner $$corner --schematic --out $(RING_RUNS)/schematic-$$corner > $(RING_RUNS)/schematic-$$corner.log; \
+	  for run in $(RING_RUNS)/extracted-$$corner/spec/ring/*/; do \
+	    name=$$(basename $$run); \
+	    echo "# $$name, extracted over schematic"; \
+	    $(BIN)/shoclk-measure ratio $$run/post.log $(RING_RUNS)/schematic-$$corner/spec/ring/$$name/post.log --suffix _mhz; \
+	  done; \
+	done | tee $(RING_RUNS)/ratios.txt
 
 ring-typical: measure
 	$(SIGNOFF) sim $(CONFIG) ring --corner typ | tee $(BUILD)/ring-typical.log

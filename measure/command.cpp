@@ -151,6 +151,12 @@ usage error).
       change counts as a wrong sign. Prints first_correction_error_ps,
       first_correction_mv and first_correction_sign_errors (0 or 1).
 
+  ratio NUMERATOR_FILE DENOMINATOR_FILE --suffix S
+      For every figure whose name ends in S, in two files of 'name = number'
+      lines (a bench's post.log), the first file's value over the second's.
+      Both files must hold the same such names, each once, and the
+      denominators must be positive. Prints NAME_ratio, with S taken off.
+
   tuning FILE --signal NAME --level V [--prefix P] [--hysteresis V]
       Settled frequency of a clock record from its rising edges: the mean
       period over the last five whole cycles. The five cycles before them
@@ -1006,6 +1012,71 @@ Spectrum read_spectrum(const std::string& path)
     return spectrum;
 }
 
+// every 'name = number' line of a figures file, in order; any other line that is not blank fails
+std::vector<std::pair<std::string, double>> read_figures(const std::string& path)
+{
+    std::ifstream file(path);
+    if (!file)
+        throw MeasureError(path + ": cannot open file");
+    std::vector<std::pair<std::string, double>> figures;
+    std::string line;
+    std::size_t line_number = 0;
+    while (std::getline(file, line)) {
+        ++line_number;
+        std::istringstream words(line);
+        std::string name;
+        std::string equals;
+        std::string number;
+        std::string rest;
+        if (!(words >> name))
+            continue;
+        std::string where = path + " line " + std::to_string(line_number);
+        if (!(words >> equals >> number) || equals != "=" || (words >> rest))
+            throw MeasureError(where + ": '" + line + "' is not 'name = number'");
+        figures.emplace_back(name, parse_number(number, where));
+    }
+    return figures;
+}
+
+// the figures ending in SUFFIX, each once
+std::map<std::string, double> figures_ending(const std::string& path, const std::string& suffix)
+{
+    std::map<std::string, double> chosen;
+    for (const auto& [name, value] : read_figures(path)) {
+        if (name.size() <= suffix.size() || name.compare(name.size() - suffix.size(), suffix.size(), suffix) != 0)
+            continue;
+        if (!chosen.emplace(name, value).second)
+            throw MeasureError(path + ": " + name + " given twice");
+    }
+    if (chosen.empty())
+        throw MeasureError(path + ": no figure ending in " + suffix);
+    return chosen;
+}
+
+Figures ratio_command(const std::vector<std::string>& words)
+{
+    Options options(words, {"--suffix"}, {});
+    if (options.positional.size() != 2)
+        throw UsageError("expected a numerator and a denominator file");
+    std::string suffix = options.text("--suffix");
+    std::map<std::string, double> numerator = figures_ending(options.positional[0], suffix);
+    std::map<std::string, double> denominator = figures_ending(options.positional[1], suffix);
+
+    Figures ratios;
+    for (const auto& [name, value] : numerator) {
+        auto match = denominator.find(name);
+        if (match == denominator.end())
+            throw MeasureError(options.positional[1] + ": no " + name);
+        if (!(match->second > 0.0))
+            throw MeasureError(options.positional[1] + ": " + name + " is not positive");
+        ratios.push_back({name.substr(0, name.size() - suffix.size()) + "_ratio", value / match->second});
+    }
+    for (const auto& entry : denominator)
+        if (!numerator.count(entry.first))
+            throw MeasureError(options.positional[0] + ": no " + entry.first);
+    return ratios;
+}
+
 // h at each kick from the figures that sensitivity printed
 std::vector<double> read_kicks(const std::string& path)
 {
@@ -1237,6 +1308,8 @@ int run_command(const std::vector<std::string>& arguments, std::ostream& out, st
             figures = value_command(arguments);
         else if (command == "correction")
             figures = correction_command(arguments);
+        else if (command == "ratio")
+            figures = ratio_command(arguments);
         else if (command == "tuning")
             figures = tuning_command(arguments);
         else if (command == "ladder")

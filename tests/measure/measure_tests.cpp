@@ -2085,6 +2085,45 @@ void correction_of_first_edge(Check& check)
                 "outside the data");
 }
 
+std::string write_text(const std::string& name, const std::string& text)
+{
+    std::string path = scratch_file(name);
+    std::FILE* file = std::fopen(path.c_str(), "w");
+    if (!file)
+        throw std::runtime_error("cannot write " + path);
+    std::fputs(text.c_str(), file);
+    std::fclose(file);
+    return path;
+}
+
+void ratio_of_two_runs(Check& check)
+{
+    std::string extracted = write_text("extracted.log", "band0_low_mhz = 150\nband0_low_duty_pct = 52\n"
+                                                        "overlap_pct = 20\noverlap_pct = 21\nband3_high_mhz = 700\n");
+    std::string schematic = write_text("schematic.log", "band3_high_mhz = 1000\nband0_low_mhz = 200\n\n"
+                                                        "band0_low_duty_pct = 50\n");
+    Result ratios = run({"ratio", extracted, schematic, "--suffix", "_mhz"});
+    check.near("band0_low", figure(ratios, "band0_low_ratio"), 0.75, 1e-12);
+    check.near("band3_high", figure(ratios, "band3_high_ratio"), 0.7, 1e-12);
+    check.near("inverse", figure(run({"ratio", schematic, extracted, "--suffix", "_mhz"}), "band3_high_ratio"),
+               1000.0 / 700.0, 1e-9);
+    check.near("only the suffix's figures", static_cast<double>(ratios.out.find("duty")), static_cast<double>(std::string::npos), 0.0);
+
+    std::string short_run = write_text("short.log", "band0_low_mhz = 200\n");
+    check.fails("name missing below", run({"ratio", extracted, short_run, "--suffix", "_mhz"}), "no band3_high_mhz");
+    check.fails("name missing above", run({"ratio", short_run, extracted, "--suffix", "_mhz"}), "no band3_high_mhz");
+    check.fails("given twice", run({"ratio", extracted, schematic, "--suffix", "_pct"}), "given twice");
+    std::string zero = write_text("zero.log", "band0_low_mhz = 0\nband3_high_mhz = 1000\n");
+    check.fails("zero denominator", run({"ratio", extracted, zero, "--suffix", "_mhz"}), "not positive");
+    std::string garbled = write_text("garbled.log", "band0_low_mhz = 200 MHz\nband3_high_mhz = 1000\n");
+    check.fails("garbled line", run({"ratio", extracted, garbled, "--suffix", "_mhz"}), "garbled.log line 1");
+    std::string none = write_text("none.log", "startup_ns = 4\n");
+    check.fails("no such figures", run({"ratio", none, schematic, "--suffix", "_mhz"}), "no figure ending in _mhz");
+    check.fails("missing file", run({"ratio", extracted, case_file("no_such_file.txt"), "--suffix", "_mhz"}),
+                "no_such_file.txt");
+    check.fails("one file", run({"ratio", extracted, "--suffix", "_mhz"}), "numerator and a denominator");
+}
+
 using Case = harness::Case<Check>;
 
 const std::vector<Case> cases = {
@@ -2151,6 +2190,7 @@ const std::vector<Case> cases = {
     {"offset_at_the_pins", offset_at_the_pins},
     {"value_at_a_time", value_at_a_time},
     {"correction_of_first_edge", correction_of_first_edge},
+    {"ratio_of_two_runs", ratio_of_two_runs},
 };
 
 }
