@@ -47,7 +47,7 @@ SIGNOFF = signoff
 CONFIG = signoff/shoclk.toml
 export PDK_ROOT ?= /opt/pdk
 
-.PHONY: setup test layout ring-extracted lock-typical ring-typical blocks-typical phase-noise plots crossings
+.PHONY: setup test layout layout-plot ring-extracted lock-typical ring-typical blocks-typical phase-noise plots crossings
 
 setup:
 	apt-get update -qq
@@ -65,7 +65,13 @@ layout: $(BUILD)/gds/shoclk_ring.gds
 
 $(BUILD)/gds/shoclk_ring.gds: layout/shoclk_ring.py spice/shoclk_ring.sp
 	@mkdir -p $(@D)
+	@rm -f $@
 	KLAYOUT_PATH=$(KLAYOUT_PATH) klayout -zz -r layout/shoclk_ring.py -rd output=$@
+
+# picture of the drawn ring, committed
+layout-plot: $(BUILD)/gds/shoclk_ring.gds
+	KLAYOUT_PATH=$(KLAYOUT_PATH) klayout -zz -r layout/plot.py -rd gds=$< \
+	  -rd layers=$(KLAYOUT_PATH)/tech/sg13g2.lyp -rd output=doc/plots/ring_layout.png -rd width=1400 -rd height=840
 
 lock-typical: measure model
 	$(SIGNOFF) sim $(CONFIG) loop --corner typ | tee $(BUILD)/lock-typical.log
