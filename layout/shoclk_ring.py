@@ -2,39 +2,39 @@ import pya
 
 # device sizes: kind, w and l in um, fingers
 SIZES = {
-    "xsw_0": ("nmos", 2, 0.13, 1),
-    "xsw_1": ("nmos", 4, 0.13, 1),
-    "xsw_3a": ("nmos", 4, 0.13, 1),
-    "xsw_3b": ("nmos", 4, 0.13, 1),
-    "xnref": ("nmos", 8, 0.52, 4),
+    "xsw_0": ("nmos", 24, 0.13, 1),
+    "xsw_1": ("nmos", 48, 0.13, 1),
+    "xsw_3a": ("nmos", 64, 0.13, 1),
+    "xsw_3b": ("nmos", 64, 0.13, 1),
+    "xnref": ("nmos", 224, 0.52, 56),
     "xnref_off": ("nmos", 0.5, 0.13, 1),
-    "xpcopy": ("nmos", 8, 0.52, 4),
-    "xpref": ("pmos", 16, 0.52, 4),
+    "xpcopy": ("nmos", 112, 0.52, 28),
+    "xpref": ("pmos", 224, 0.52, 56),
     "xpref_off": ("pmos", 0.5, 0.13, 1),
-    "xs1_ps": ("pmos", 56, 0.52, 14),
-    "xs1_p1": ("pmos", 4, 0.13, 1),
-    "xs1_p2": ("pmos", 4, 0.13, 1),
-    "xs1_pf": ("pmos", 0.3, 0.13, 1),
-    "xs1_n2": ("nmos", 2, 0.13, 1),
-    "xs1_n1": ("nmos", 2, 0.13, 1),
-    "xs1_nf": ("nmos", 0.2, 0.13, 1),
-    "xs1_ns": ("nmos", 28, 0.52, 14),
-    "xs2_ps": ("pmos", 56, 0.52, 14),
-    "xs2_p1": ("pmos", 4, 0.13, 1),
-    "xs2_p2": ("pmos", 4, 0.13, 1),
-    "xs2_pf": ("pmos", 0.3, 0.13, 1),
-    "xs2_n2": ("nmos", 2, 0.13, 1),
-    "xs2_n1": ("nmos", 2, 0.13, 1),
-    "xs2_nf": ("nmos", 0.2, 0.13, 1),
-    "xs2_ns": ("nmos", 28, 0.52, 14),
-    "xs3_ps": ("pmos", 56, 0.52, 14),
-    "xs3_p1": ("pmos", 4, 0.13, 1),
-    "xs3_p2": ("pmos", 4, 0.13, 1),
-    "xs3_pf": ("pmos", 0.3, 0.13, 1),
-    "xs3_n2": ("nmos", 2, 0.13, 1),
-    "xs3_n1": ("nmos", 2, 0.13, 1),
-    "xs3_nf": ("nmos", 0.2, 0.13, 1),
-    "xs3_ns": ("nmos", 28, 0.52, 14),
+    "xs1_ps": ("pmos", 112, 0.52, 28),
+    "xs1_p1": ("pmos", 12, 0.13, 3),
+    "xs1_p2": ("pmos", 12, 0.13, 3),
+    "xs1_pf": ("pmos", 2, 0.13, 1),
+    "xs1_n2": ("nmos", 6, 0.13, 2),
+    "xs1_n1": ("nmos", 6, 0.13, 2),
+    "xs1_nf": ("nmos", 1.6, 0.13, 1),
+    "xs1_ns": ("nmos", 56, 0.52, 14),
+    "xs2_ps": ("pmos", 112, 0.52, 28),
+    "xs2_p1": ("pmos", 12, 0.13, 3),
+    "xs2_p2": ("pmos", 12, 0.13, 3),
+    "xs2_pf": ("pmos", 2, 0.13, 1),
+    "xs2_n2": ("nmos", 6, 0.13, 2),
+    "xs2_n1": ("nmos", 6, 0.13, 2),
+    "xs2_nf": ("nmos", 1.6, 0.13, 1),
+    "xs2_ns": ("nmos", 56, 0.52, 14),
+    "xs3_ps": ("pmos", 112, 0.52, 28),
+    "xs3_p1": ("pmos", 12, 0.13, 3),
+    "xs3_p2": ("pmos", 12, 0.13, 3),
+    "xs3_pf": ("pmos", 2, 0.13, 1),
+    "xs3_n2": ("nmos", 6, 0.13, 2),
+    "xs3_n1": ("nmos", 6, 0.13, 2),
+    "xs3_nf": ("nmos", 1.6, 0.13, 1),
+    "xs3_ns": ("nmos", 56, 0.52, 14),
     "xhold_1": ("nmos", 0.5, 0.13, 1),
     "xhold_2": ("pmos", 0.5, 0.13, 1),
     "xhold_3": ("nmos", 0.5, 0.13, 1),
@@ -51,8 +51,9 @@ PAD = 0.29          # via landing: 0.19 cut, 0.05 all round
 TRACK = 0.22        # metal2 track
 PITCH = 0.5         # leaves 0.21 between landings
 RAIL = 2.0          # supply rails carry up to about 2 mA
-STAGE = 0.4         # a whole stage current runs here
+STRAP = 1.0         # a starving drain carries up to about 1 mA, at 1 mA per um of metal1 or metal2
 SPINE = 0.6         # supply risers at the right
+SWITCHES = ["xsw_0", "xsw_1", "xsw_3b", "xsw_3a"]
 
 layout = pya.Layout()
 layout.dbu = 0.001
@@ -65,6 +66,44 @@ ACTIV, POLY, CONT, M1, M1PIN, M1TEXT, VIA1, M2, VIA2, M3, NWELL, PSD = (
 
 def snap(v):
     return round(v / 0.005) * 0.005
+
+
+def on_grid(finger):
+    return abs(finger * 100 - round(finger * 100)) < 1e-6
+
+
+def fingers(w, ng, limit):
+    """The fewest fingers, a multiple of ng, no taller than limit and on the 10 nm grid."""
+    count = ng
+    while count < round(w * 100) and (w / count > limit + 1e-9 or not on_grid(w / count)):
+        count += ng
+    return count
+
+
+def drawn(name):
+    """Kind, total w, l and fingers as drawn; LVS merges the parallel fingers back."""
+    if name.endswith("12"):
+        # the series pair of a stage shares its diffusions, so both devices must agree
+        first, second = SIZES[name[:-2] + "1"], SIZES[name[:-2] + "2"]
+        assert first == second, f"{name[:-2]}: the series pair differs in size"
+        kind, w, l, ng = first
+        return kind, 2 * w, l, 2 * ng
+    kind, w, l, ng = SIZES[name]
+    if name in SWITCHES:
+        # no taller than the stage nmos, so the switches never widen the side channel
+        limit = max(SIZES[f"xs{s}_n{k}"][1] / SIZES[f"xs{s}_n{k}"][3] for s in (1, 2, 3) for k in "12")
+        ng = fingers(w, ng, limit)
+    return kind, w, l, ng
+
+
+cells = {}
+
+
+def pcell(kind, w, l, ng):
+    key = (kind, w, l, ng)
+    if key not in cells:
+        cells[key] = layout.create_cell(kind, "SG13_dev", {"w": f"{w:g}u", "l": f"{l:g}u", "ng": str(ng)})
+    return cells[key]
 
 
 def rect(layer, x0, y0, x1, y1):
@@ -114,13 +153,16 @@ class Half:
         via1(x, self.y(u), landing)
 
 
+def active_of(name):
+    return pcell(*drawn(name)).bbox_per_layer(ACTIV).to_dtype(layout.dbu)
+
+
 class Device:
     """A kit PCell with its active's inner edge at u = edge."""
 
     def __init__(self, half, name, x, edge):
-        kind, w, l, ng = SIZES[name]
-        cell = layout.create_cell(kind, "SG13_dev", {"w": f"{w:g}u", "l": f"{l:g}u", "ng": str(ng)})
-        active = cell.bbox_per_layer(ACTIV).to_dtype(layout.dbu)
+        cell = pcell(*drawn(name))
+        active = active_of(name)
         self.half, self.name, self.edge = half, name, edge
         self.left, self.right = x, x + active.width()
         self.height = active.height()
@@ -145,6 +187,12 @@ class Device:
     def column(self, i):
         return self.columns[i][0]
 
+    def even(self):
+        return range(0, len(self.columns), 2)
+
+    def odd(self):
+        return range(1, len(self.columns), 2)
+
     def extend(self, i, u, width=0.16):
         x, inner, outer = self.columns[i]
         self.half.vertical(x, min(inner, u), max(outer, u), width)
@@ -167,7 +215,7 @@ class Device:
         u = self.edge + self.height / 2
         for i in columns:
             self.half.via1(self.column(i), u)
-        self.half.rect(M2, self.left, u - STAGE / 2, self.right, u + STAGE / 2)
+        self.half.rect(M2, self.left, u - STRAP / 2, self.right, u + STRAP / 2)
         return u
 
 
@@ -180,18 +228,20 @@ def row(half, names, x, edge, gap):
 
 
 def width(name):
-    kind, w, l, ng = SIZES[name]
-    cell = layout.create_cell(kind, "SG13_dev", {"w": f"{w:g}u", "l": f"{l:g}u", "ng": str(ng)})
-    return cell.bbox_per_layer(ACTIV).to_dtype(layout.dbu).width()
+    return active_of(name).width()
+
+
+def row_width(names, gap):
+    return sum(width(n) for n in names) + gap * (len(names) - 1)
 
 
 def tallest(names):
-    return max(SIZES[n][1] / SIZES[n][3] for n in names) + 0.1
+    return max(drawn(n)[1] / drawn(n)[3] for n in names) + 0.1
 
 
 # the PCells draw fingers that are no multiple of 10 nm without contacts
 for name, (kind, w, l, ng) in SIZES.items():
-    assert abs(w / ng * 100 - round(w / ng * 100)) < 1e-6, f"{name}: finger of {w / ng} um"
+    assert on_grid(w / ng), f"{name}: finger of {w / ng} um"
 
 
 # floorplan
@@ -199,9 +249,9 @@ N, P = Half(0.0, -1), Half(0.0, 1)
 # ring tracks 0.8 apart: each fF on a ring node costs about 3 % of frequency
 tracks = {"ring12": -0.4, "ring3": 0.4}
 STACK_EDGE = 1.17  # ring track, via landing, 0.18 to the gate pads, 0.44 of gate contact
-stack_n = [f"xs{s}_n{k}" for s in (1, 2, 3) for k in ("1", "2", "f")] + ["xhold_1", "xhold_3", "xsq1_n", "xsq2_n"]
-switches_n = ["xsw_0", "xsw_1", "xsw_3b", "xsw_3a"]
-stack_p = [f"xs{s}_p{k}" for s in (1, 2, 3) for k in ("1", "2", "f")] + ["xhold_2", "xsq1_p", "xsq2_p"]
+# each stage's series pair is one device of 2 ng fingers, drawn under the name xs*_p12 or xs*_n12
+stack_n = [f"xs{s}_n{k}" for s in (1, 2, 3) for k in ("12", "f")] + ["xhold_1", "xhold_3", "xsq1_n", "xsq2_n"]
+stack_p = [f"xs{s}_p{k}" for s in (1, 2, 3) for k in ("12", "f")] + ["xhold_2", "xsq1_p", "xsq2_p"]
 starve_n = ["xnref_off", "xnref", "xpcopy"] + [f"xs{s}_ns" for s in (1, 2, 3)]
 starve_p = ["xpref_off", "xpref"] + [f"xs{s}_ps" for s in (1, 2, 3)]
 
@@ -211,55 +261,86 @@ class Side:
 
     def __init__(self, stack, starve, switches=()):
         self.stack_outer = STACK_EDGE + tallest(stack)
-        # bridges and tracks
-        self.bridge = (self.stack_outer + 0.18, self.stack_outer + 0.38)
+        # source bars, then tracks
+        self.source_bar = self.stack_outer + 0.18
         self.opposite = self.stack_outer + 0.735
         self.own = self.opposite + PITCH
         self.power_down = self.own + PITCH
-        self.starve_track = self.power_down + PITCH + 0.1
+        self.starve_track = self.power_down + PAD / 2 + 0.21 + STRAP / 2
         # the band switches may reach further out than the stages
         self.switch_bridge = STACK_EDGE + tallest(switches or stack) + 0.18
         self.switch_bridge = (self.switch_bridge, self.switch_bridge + 0.2)
-        self.starve_edge = max(self.starve_track + PITCH / 2 + 0.04, self.switch_bridge[1] + 0.18) + 0.18 + 0.44
+        # M1.e asks 0.22 beside the wide source bars
+        self.starve_edge = max(self.starve_track + STRAP / 2 + 0.22, self.switch_bridge[1] + 0.18) + 0.44
         self.starve_outer = self.starve_edge + tallest(starve)
         self.rail = (self.starve_outer + 0.5, self.starve_outer + 0.5 + RAIL)
 
 
-sides = {"n": Side(stack_n, starve_n, switches_n), "p": Side(stack_p, starve_p)}
-
-# starving rows
-x_left = 0.6
-left_n = row(N, ["xnref_off", "xnref", "xpcopy"], x_left, sides["n"].starve_edge, GAP)
-left_p = row(P, ["xpref_off", "xpref"], x_left, sides["p"].starve_edge, GAP)
-x_stages = max(max(d.right for d in left_n.values()), max(d.right for d in left_p.values())) + GAP
-starve = {}
-starve.update(row(N, [f"xs{s}_ns" for s in (1, 2, 3)], x_stages, sides["n"].starve_edge, GAP))
-starve.update(row(P, [f"xs{s}_ps" for s in (1, 2, 3)], x_stages, sides["p"].starve_edge, GAP))
-starve.update(left_n)
-starve.update(left_p)
+sides = {"n": Side(stack_n, starve_n, SWITCHES), "p": Side(stack_p, starve_p)}
 
 # stack rows in shared slots, so gate and output wires cross straight
 slots = []
 for s in (1, 2, 3):
-    slots += [(f"xs{s}_p1", f"xs{s}_n1"), (f"xs{s}_p2", f"xs{s}_n2"), (f"xs{s}_pf", f"xs{s}_nf")]
+    slots += [(f"xs{s}_p12", f"xs{s}_n12"), (f"xs{s}_pf", f"xs{s}_nf")]
     slots += [[(None, "xhold_1"), ("xhold_2", None), (None, "xhold_3")][s - 1]]
 slots += [("xsq1_p", "xsq1_n"), ("xsq2_p", "xsq2_n")]
-slot_widths = [max(width(n) for n in pair if n) for pair in slots]
-stage_2 = starve["xs2_ns"]
-x = snap((stage_2.left + stage_2.right - sum(slot_widths) - STACK_GAP * (len(slots) - 1)) / 2)
+
+
+def metal_columns(name):
+    """Centres of a device's metal1 columns, from its active's left edge."""
+    cell, active = pcell(*drawn(name)), active_of(name)
+    found = set()
+    shapes = cell.begin_shapes_rec(M1)
+    while not shapes.at_end():
+        box = shapes.shape().dbbox().transformed(shapes.dtrans())
+        found.add(round((box.left + box.right) / 2 - active.left, 4))
+        shapes.next()
+    return sorted(found)
+
+
+def offsets(pair):
+    """Shifts that line up the first outputs of a stage's two halves, whose pitches differ if l does."""
+    if not all(pair) or not pair[0].endswith("12"):
+        return {n: 0.0 for n in pair if n}
+    spots = {name: metal_columns(name)[2] for name in pair}
+    return {name: max(spots.values()) - spot for name, spot in spots.items()}
+
+
+slot_widths = [max(offsets(pair)[n] + width(n) for n in pair if n) for pair in slots]
+# starving rows: the second stages one above the other, the references against the first stages
+x_left = 0.6
+cluster_width = sum(slot_widths) + STACK_GAP * (len(slots) - 1)
+rows = ((N, "n", ["xnref_off", "xnref", "xpcopy"]), (P, "p", ["xpref_off", "xpref"]))
+# each row's reach from its left end to the middle of the second stage
+reach = {k: row_width(refs + [f"xs1_{k}s"], GAP) + GAP + width(f"xs2_{k}s") / 2 for _, k, refs in rows}
+# the band switches stand over the nmos references, and end 1 um short of the tie before the stages
+switch_reach = width("xnref_off") + GAP + 0.3 + row_width(SWITCHES, STACK_GAP) + STACK_GAP + 2.6 + cluster_width / 2
+spare = {"n": max(0.0, switch_reach - reach["n"]), "p": 0.0}
+x_middle = max(x_left + reach[k] + spare[k] for _, k, _ in rows)
+starve = {}
+for half, k, refs in rows:
+    starve.update(row(half, refs, x_middle - reach[k] - spare[k], sides[k].starve_edge, GAP))
+    stages = [f"xs{s}_{k}s" for s in (1, 2, 3)]
+    x = x_middle - width(stages[1]) / 2 - GAP - width(stages[0])
+    starve.update(row(half, stages, x, sides[k].starve_edge, GAP))
+
+x = snap(x_middle - cluster_width / 2)
 x_cluster = x
 stack = {}
-# the stack wiring takes one finger a device; w and l are free
-assert all(SIZES[name][3] == 1 for pair in slots for name in pair if name)
 for pair, slot_width in zip(slots, slot_widths):
+    shift = offsets(pair)
     for name, half in zip(pair, (P, N)):
         if name:
-            stack[name] = Device(half, name, x, STACK_EDGE)
+            stack[name] = Device(half, name, x + shift[name], STACK_EDGE)
     x += slot_width + STACK_GAP
+# one pSD over the PMOS stack row: a slot as wide as its nmos device leaves gaps under pSD.b
+p_stack = [stack[pair[0]] for pair in slots if pair[0]]
+P.rect(PSD, min(d.left for d in p_stack) - 0.18, STACK_EDGE - 0.3, max(d.right for d in p_stack) + 0.18,
+       STACK_EDGE + max(d.height for d in p_stack) + 0.3)
 # ties at the stack rows' ends, for LU.a once the rows grow
 x_ties = (x_cluster - STACK_GAP - 1.6, x - STACK_GAP + 0.6)
 x_right = max(x_ties[1] + 1.0, max(d.right for d in starve.values())) + 0.6
-stack.update(row(N, switches_n, starve["xnref"].left + 0.3, STACK_EDGE, STACK_GAP))
+stack.update(row(N, SWITCHES, starve["xnref"].left + 0.3, STACK_EDGE, STACK_GAP))
 x_vss, x_vdd = x_right + SPINE / 2, x_right + SPINE * 1.5 + 0.6
 x_end = x_vdd + SPINE / 2 + 0.6
 
@@ -274,6 +355,11 @@ def track(name, x0, x1, vias=()):
 def cross(x, u_n, u_p):
     """Metal1 across the middle channel."""
     rect(M1, x - 0.11, N.y(u_n), x + 0.11, P.y(u_p))
+
+
+def inner(device, i):
+    """Just inside a column's inner end: under 0.3 um the kit draws the finger's metal short of its active."""
+    return device.columns[i][1] + 0.05
 
 
 PAD_IN, PAD_OUT = STACK_EDGE - 0.44, STACK_EDGE - 0.18
@@ -291,9 +377,9 @@ rect(NWELL, 0, P.y(STACK_EDGE - 0.6), x_end, P.y(sides["p"].rail[1] + 0.4))
 for half, side, names, bar_net in ((N, sides["n"], starve_n, "nsum"), (P, sides["p"], starve_p, "psum")):
     for name in names:
         device = starve[name]
-        for i in range(0, len(device.columns), 2):
+        for i in device.even():
             device.extend(i, side.rail[0] + 0.1)
-        device.strap(range(1, len(device.columns), 2))
+        device.strap(device.odd())
         device.gate_contact()
     first, last = starve[names[1]], starve[names[-1]]
     if half is P:
@@ -348,41 +434,65 @@ rect(M1, x_vss - SPINE / 2, N.y(sides["n"].rail[0]), x_vss + SPINE / 2, P.y(side
 rect(M1, x_vdd - SPINE / 2, P.y(sides["p"].rail[0]), x_vdd + SPINE / 2, N.y(sides["n"].opposite))
 
 # ring stages
+# a pair's columns repeat source, middle, output, middle: its first device's fingers lie between
+# source and middle, its second's between middle and output, and each output column serves two
 x_in, x_out = {}, {}
+drains = {"n": [], "p": []}
 for s in (1, 2, 3):
+    pairs = {kind: stack[f"xs{s}_{kind}12"] for kind in "pn"}
+    x_in[s] = min(pair.column(0) for pair in pairs.values())
     for half, side, kind in ((N, sides["n"], "n"), (P, sides["p"], "p")):
-        first, second, feedback = (stack[f"xs{s}_{kind}{k}"] for k in ("1", "2", "f"))
+        pair, feedback = pairs[kind], stack[f"xs{s}_{kind}f"]
         starving = starve[f"xs{s}_{kind}s"]
-        # starving drain
-        x_source = first.column(0)
-        first.extend(0, side.starve_track, 0.3)
-        half.via1(x_source, side.starve_track)
-        x_drop = x_source if s == 2 else (starving.right - 0.4 if s == 1 else starving.left + 0.4)
+        count = len(pair.columns)
+        sources = [i for i in range(count) if i % 4 == 0]
+        middles = [i for i in range(count) if i % 2 == 1]
+        outputs = [i for i in range(count) if i % 4 == 2]
+        # starving drain: the source columns out into one wide metal1 bar, on to the 1 mA track
+        x0 = pair.column(0) - 0.08
+        x1 = max(pair.column(sources[-1]) + 0.08, x0 + STRAP)
+        for i in sources:
+            pair.extend(i, side.source_bar + 0.1)
+        half.rect(M1, x0, side.source_bar, x1, side.starve_track + STRAP / 2)
+        vias = max(1, int((x1 - x0 - 0.1) / 0.48))
+        for k in range(vias):
+            half.via1(x0 + (x1 - x0) * (k + 0.5) / vias, side.starve_track)
+        inside = (starving.left + STRAP / 2 + 0.1, starving.right - STRAP / 2 - 0.1)
+        x_drop = {1: inside[1], 2: min(max((x0 + x1) / 2, inside[0]), inside[1]), 3: inside[0]}[s]
+        drains[kind].append((min(x_drop - STRAP / 2, x0), max(x_drop + STRAP / 2, x1)))
         u_strap = starving.edge + starving.height / 2
-        half.vertical(x_drop, side.starve_track, u_strap, STAGE, M2)
-        half.rect(M2, min(x_drop, x_source) - STAGE / 2, side.starve_track - STAGE / 2,
-                  max(x_drop, x_source) + STAGE / 2, side.starve_track + STAGE / 2)
-        # stack node bridge
-        for device, i in ((first, 1), (second, 0), (feedback, 0)):
-            device.extend(i, side.bridge[1])
-        half.rect(M1, first.column(1) - 0.08, side.bridge[0], feedback.column(0) + 0.08, side.bridge[1])
-        # feedback drain
-        feedback.extend(1, side.opposite)
-        half.via1(feedback.column(1), side.opposite)
-        # input gates
-        x_gate = (first.gates[0][1] + second.gates[0][0]) / 2
-        half.rect(POLY, first.gates[0][0], STACK_EDGE - 0.16, second.gates[0][1], STACK_EDGE - 0.46)
-        half.rect(CONT, x_gate - 0.08, STACK_EDGE - 0.39, x_gate + 0.08, STACK_EDGE - 0.23)
-        half.rect(M1, x_gate - 0.13, PAD_IN, x_gate + 0.13, PAD_OUT)
-        # feedback gate
+        half.vertical(x_drop, side.starve_track, u_strap, STRAP, M2)
+        half.rect(M2, min(x_drop - STRAP / 2, x0), side.starve_track - STRAP / 2,
+                  max(x_drop + STRAP / 2, x1), side.starve_track + STRAP / 2)
+        # stack node on metal2 across the middle columns and the feedback sources
+        # landings 0.33 long meet M1.d on a short feedback device's column
+        u_middle = STACK_EDGE + max(min(pair.height, feedback.height) / 2, 0.19)
+        joined = [pair.column(i) for i in middles] + [feedback.column(i) for i in feedback.even()]
+        for x_node in joined:
+            half.via1(x_node, u_middle)
+            half.rect(M1, x_node - PAD / 2, u_middle - 0.165, x_node + PAD / 2, u_middle + 0.165)
+        half.rect(M2, min(joined) - PAD / 2, u_middle - PAD / 2, max(joined) + PAD / 2, u_middle + PAD / 2)
+        # feedback drains
+        for i in feedback.odd():
+            feedback.extend(i, side.opposite)
+            half.via1(feedback.column(i), side.opposite)
+        # input gates, contacted left of the first output
+        pair.gate_contact(x_in[s])
+        # outputs to the feedback gate
         feedback.gate_contact()
-        half.rect(M1, second.column(1) - 0.11, PAD_IN, (feedback.gates[0][0] + feedback.gates[0][1]) / 2, PAD_OUT)
+        for i in outputs:
+            pair.extend(i, PAD_IN)
+        x_fb = (feedback.gates[0][0] + feedback.gates[0][1]) / 2
+        half.rect(M1, pair.column(outputs[0]) - 0.11, PAD_IN, x_fb, PAD_OUT)
         # both halves must meet the same crossing wires
-        x_output = second.column(1)
-        assert abs(x_in.setdefault(s, x_gate) - x_gate) < 1e-6, f"stage {s}: inputs apart"
+        x_output = pair.column(outputs[0])
         assert abs(x_out.setdefault(s, x_output) - x_output) < 1e-6, f"stage {s}: outputs apart"
+        assert x_output - x_in[s] > 0.42, f"stage {s}: input contact too near the output"
     cross(x_in[s], PAD_OUT, PAD_OUT)
-    cross(x_out[s], STACK_EDGE, STACK_EDGE)
+    cross(x_out[s], inner(pairs["n"], 2), inner(pairs["p"], 2))
+# the three drain tracks share one height
+for spans in drains.values():
+    assert all(a[1] + 0.21 <= b[0] for a, b in zip(spans, spans[1:])), "starving drain tracks meet"
 track("ring12", x_out[1], x_in[2], (x_out[1], x_in[2]))
 track("ring12", x_out[2], x_in[3], (x_out[2], x_in[3]))
 
@@ -390,27 +500,33 @@ track("ring12", x_out[2], x_in[3], (x_out[2], x_in[3]))
 for name, half, side, ring in (("xhold_1", N, sides["n"], "ring12"), ("xhold_2", P, sides["p"], "ring12"),
                                ("xhold_3", N, sides["n"], "ring3")):
     hold = stack[name]
-    rect(M1, hold.column(0) - 0.11, half.y(STACK_EDGE), hold.column(0) + 0.11, tracks[ring])
-    via1(hold.column(0), tracks[ring])
-    hold.extend(1, side.own)
-    half.via1(hold.column(1), side.own)
+    for i in hold.even():
+        rect(M1, hold.column(i) - 0.11, half.y(inner(hold, i)), hold.column(i) + 0.11, tracks[ring])
+        via1(hold.column(i), tracks[ring])
+    for i in hold.odd():
+        hold.extend(i, side.own)
+        half.via1(hold.column(i), side.own)
     pad = hold.gate_contact(hold.column(0), outer=True)
     half.vertical(hold.column(0), pad, side.power_down)
     half.via1(hold.column(0), side.power_down)
 
 # squaring inverters
 for half, side, kind in ((N, sides["n"], "n"), (P, sides["p"], "p")):
-    for name in (f"xsq1_{kind}", f"xsq2_{kind}"):
-        device = stack[name]
-        device.extend(0, side.own)
-        half.via1(device.column(0), side.own)
-        device.gate_contact(device.column(0))
     first, second = stack[f"xsq1_{kind}"], stack[f"xsq2_{kind}"]
-    half.rect(M1, first.column(1) - 0.11, PAD_IN, second.column(0), PAD_OUT)
+    for device in (first, second):
+        for i in device.even():
+            device.extend(i, side.own)
+            half.via1(device.column(i), side.own)
+        device.gate_contact(device.column(0))
+        for i in device.odd():
+            device.extend(i, PAD_IN)
+    half.rect(M1, first.column(1) - 0.11, PAD_IN, max(first.column(max(first.odd())), second.column(0)), PAD_OUT)
+    if len(second.columns) > 2:
+        half.rect(M1, second.column(1) - 0.11, PAD_IN, second.column(max(second.odd())) + 0.11, PAD_OUT)
 first, second = stack["xsq1_n"], stack["xsq2_n"]
 cross(first.column(0), PAD_OUT, PAD_OUT)
-cross(first.column(1), STACK_EDGE, STACK_EDGE)
-cross(second.column(1), STACK_EDGE, STACK_EDGE)
+cross(first.column(1), inner(first, 1), inner(stack["xsq1_p"], 1))
+cross(second.column(1), inner(second, 1), inner(stack["xsq2_p"], 1))
 track("ring3", x_in[1], first.column(0), (x_in[1], x_out[3], stack["xhold_3"].column(0), first.column(0)))
 label(second.column(1), 0, "clk_vco")
 
@@ -426,8 +542,11 @@ bar = sides["n"].starve_edge - 0.31
 x_gates = []
 for name, leg, band in switches:
     switch = stack[name]
+    # sources on nsum straight out to the bar, drains on a metal2 strap
     if name != "xsw_3a":
-        switch.extend(0, bar)
+        for i in switch.even():
+            switch.extend(i, bar)
+        switch.strap(switch.odd())
     if leg:
         label(switch.column(1), N.y(STACK_EDGE + switch.height / 2), leg)
     switch.gate_contact()
@@ -439,10 +558,16 @@ for band, name in (("band0", "xsw_0"), ("band1", "xsw_3a")):
     track(band_line[band], min(x_gates), max(x_gates))
     x_gate = x_gates[[s[0] for s in switches].index(name)]
     label(x_gate, N.y(PAD_IN) + 0.1, band, h=0.2)
+# leg3b: xsw_3b's drain strap runs on over xsw_3a's sources; xsw_3a's drains meet on a metal1 bridge
 sw_3b, sw_3a = stack["xsw_3b"], stack["xsw_3a"]
-sw_3b.extend(1, sides["n"].switch_bridge[1])
-sw_3a.extend(0, sides["n"].switch_bridge[1])
-N.rect(M1, sw_3b.column(1) - 0.08, sides["n"].switch_bridge[0], sw_3a.column(0) + 0.08, sides["n"].switch_bridge[1])
+u_strap = sw_3a.edge + sw_3a.height / 2
+for i in sw_3a.even():
+    N.via1(sw_3a.column(i), u_strap)
+N.rect(M2, sw_3b.right, u_strap - STRAP / 2, sw_3a.column(max(sw_3a.even())) + PAD / 2, u_strap + STRAP / 2)
+for i in sw_3a.odd():
+    sw_3a.extend(i, sides["n"].switch_bridge[1])
+N.rect(M1, sw_3a.column(1) - 0.08, sides["n"].switch_bridge[0], sw_3a.column(max(sw_3a.odd())) + 0.08,
+       sides["n"].switch_bridge[1])
 
 # ports
 label(1.0, N.y(sum(sides["n"].rail) / 2), "vss")

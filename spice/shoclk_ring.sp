@@ -3,48 +3,48 @@
 * band switches
 * nmos, because nsum sits near 0.45 V, wide enough to keep the legs saturated at ss,
 * 1.14 V and -40 C; band 3's leg goes through two in series
-xsw_0 leg0 band0 nsum vss sg13_lv_nmos w=2u l=0.13u ng=1
-xsw_1 leg1 band1 nsum vss sg13_lv_nmos w=4u l=0.13u ng=1
-xsw_3a leg3 band1 leg3b vss sg13_lv_nmos w=4u l=0.13u ng=1
-xsw_3b leg3b band0 nsum vss sg13_lv_nmos w=4u l=0.13u ng=1
+xsw_0 leg0 band0 nsum vss sg13_lv_nmos w=24u l=0.13u ng=1
+xsw_1 leg1 band1 nsum vss sg13_lv_nmos w=48u l=0.13u ng=1
+xsw_3a leg3 band1 leg3b vss sg13_lv_nmos w=64u l=0.13u ng=1
+xsw_3b leg3b band0 nsum vss sg13_lv_nmos w=64u l=0.13u ng=1
 
 * nmos starving reference
-xnref nsum nsum vss vss sg13_lv_nmos w=8u l=0.52u ng=4
+xnref nsum nsum vss vss sg13_lv_nmos w=224u l=0.52u ng=56
 xnref_off nsum pd vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1
 * pmos starving reference
-xpcopy psum nsum vss vss sg13_lv_nmos w=8u l=0.52u ng=4
-xpref psum psum vdd vdd sg13_lv_pmos w=16u l=0.52u ng=4
+xpcopy psum nsum vss vss sg13_lv_nmos w=112u l=0.52u ng=28
+xpref psum psum vdd vdd sg13_lv_pmos w=224u l=0.52u ng=56
 xpref_off psum pdb vdd vdd sg13_lv_pmos w=0.5u l=0.13u ng=1
 
 * ring stage 1
-xs1_ps s1_p psum vdd vdd sg13_lv_pmos w=56u l=0.52u ng=14
-xs1_p1 s1_pm ring3 s1_p vdd sg13_lv_pmos w=4u l=0.13u ng=1
-xs1_p2 ring1 ring3 s1_pm vdd sg13_lv_pmos w=4u l=0.13u ng=1
-xs1_pf vss ring1 s1_pm vdd sg13_lv_pmos w=0.3u l=0.13u ng=1
-xs1_n2 ring1 ring3 s1_nm vss sg13_lv_nmos w=2u l=0.13u ng=1
-xs1_n1 s1_nm ring3 s1_n vss sg13_lv_nmos w=2u l=0.13u ng=1
-xs1_nf vdd ring1 s1_nm vss sg13_lv_nmos w=0.2u l=0.13u ng=1
-xs1_ns s1_n nsum vss vss sg13_lv_nmos w=28u l=0.52u ng=14
+xs1_ps s1_p psum vdd vdd sg13_lv_pmos w=112u l=0.52u ng=28
+xs1_p1 s1_pm ring3 s1_p vdd sg13_lv_pmos w=12u l=0.13u ng=3
+xs1_p2 ring1 ring3 s1_pm vdd sg13_lv_pmos w=12u l=0.13u ng=3
+xs1_pf vss ring1 s1_pm vdd sg13_lv_pmos w=2u l=0.13u ng=1
+xs1_n2 ring1 ring3 s1_nm vss sg13_lv_nmos w=6u l=0.13u ng=2
+xs1_n1 s1_nm ring3 s1_n vss sg13_lv_nmos w=6u l=0.13u ng=2
+xs1_nf vdd ring1 s1_nm vss sg13_lv_nmos w=1.6u l=0.13u ng=1
+xs1_ns s1_n nsum vss vss sg13_lv_nmos w=56u l=0.52u ng=14
 
 * ring stage 2
-xs2_ps s2_p psum vdd vdd sg13_lv_pmos w=56u l=0.52u ng=14
-xs2_p1 s2_pm ring1 s2_p vdd sg13_lv_pmos w=4u l=0.13u ng=1
-xs2_p2 ring2 ring1 s2_pm vdd sg13_lv_pmos w=4u l=0.13u ng=1
-xs2_pf vss ring2 s2_pm vdd sg13_lv_pmos w=0.3u l=0.13u ng=1
-xs2_n2 ring2 ring1 s2_nm vss sg13_lv_nmos w=2u l=0.13u ng=1
-xs2_n1 s2_nm ring1 s2_n vss sg13_lv_nmos w=2u l=0.13u ng=1
-xs2_nf vdd ring2 s2_nm vss sg13_lv_nmos w=0.2u l=0.13u ng=1
-xs2_ns s2_n nsum vss vss sg13_lv_nmos w=28u l=0.52u ng=14
+xs2_ps s2_p psum vdd vdd sg13_lv_pmos w=112u l=0.52u ng=28
+xs2_p1 s2_pm ring1 s2_p vdd sg13_lv_pmos w=12u l=0.13u ng=3
+xs2_p2 ring2 ring1 s2_pm vdd sg13_lv_pmos w=12u l=0.13u ng=3
+xs2_pf vss ring2 s2_pm vdd sg13_lv_pmos w=2u l=0.13u ng=1
+xs2_n2 ring2 ring1 s2_nm vss sg13_lv_nmos w=6u l=0.13u ng=2
+xs2_n1 s2_nm ring1 s2_n vss sg13_lv_nmos w=6u l=0.13u ng=2
+xs2_nf vdd ring2 s2_nm vss sg13_lv_nmos w=1.6u l=0.13u ng=1
+xs2_ns s2_n nsum vss vss sg13_lv_nmos w=56u l=0.52u ng=14
 
 * ring stage 3
-xs3_ps s3_p psum vdd vdd sg13_lv_pmos w=56u l=0.52u ng=14
-xs3_p1 s3_pm ring2 s3_p vdd sg13_lv_pmos w=4u l=0.13u ng=1
-xs3_p2 ring3 ring2 s3_pm vdd sg13_lv_pmos w=4u l=0.13u ng=1
-xs3_pf vss ring3 s3_pm vdd sg13_lv_pmos w=0.3u l=0.13u ng=1
-xs3_n2 ring3 ring2 s3_nm vss sg13_lv_nmos w=2u l=0.13u ng=1
-xs3_n1 s3_nm ring2 s3_n vss sg13_lv_nmos w=2u l=0.13u ng=1
-xs3_nf vdd ring3 s3_nm vss sg13_lv_nmos w=0.2u l=0.13u ng=1
-xs3_ns s3_n nsum vss vss sg13_lv_nmos w=28u l=0.52u ng=14
+xs3_ps s3_p psum vdd vdd sg13_lv_pmos w=112u l=0.52u ng=28
+xs3_p1 s3_pm ring2 s3_p vdd sg13_lv_pmos w=12u l=0.13u ng=3
+xs3_p2 ring3 ring2 s3_pm vdd sg13_lv_pmos w=12u l=0.13u ng=3
+xs3_pf vss ring3 s3_pm vdd sg13_lv_pmos w=2u l=0.13u ng=1
+xs3_n2 ring3 ring2 s3_nm vss sg13_lv_nmos w=6u l=0.13u ng=2
+xs3_n1 s3_nm ring2 s3_n vss sg13_lv_nmos w=6u l=0.13u ng=2
+xs3_nf vdd ring3 s3_nm vss sg13_lv_nmos w=1.6u l=0.13u ng=1
+xs3_ns s3_n nsum vss vss sg13_lv_nmos w=56u l=0.52u ng=14
 
 * ring state in power-down
 * ring1 low against a low ring3 leaves stage 1 with a full-rail input to act on when pd

@@ -44,9 +44,32 @@ stage is a six-transistor Schmitt inverter starved from both rails. The switchin
 minimum length because at 0.26 um the ring topped out near 560 MHz in a hand run at typical. The starving mirrors, which
 set the current and carry most of the flicker noise, use 0.52 um.
 
+The converter and its mirrors are sized for noise, because their noise at vctrl reaches the ring
+unfiltered by the loop above its bandwidth. Every source of current noise counts against the
+current it rides on, so the converter runs 150 uA through a 4 kOhm resistor at 0.6 V, the legs
+give 1.6 : 2.65 : 4.35 : 7.2 times that, and the reference mirror nref is four times a stage's
+starving device, so the ring's mirrors carry several times the stage current. The input pairs
+have no degeneration and 80 uA tails, which keeps the noise of their loads low against the pairs'
+transconductance and lets amp_out slew at about 40 mV/ns.
+
+| Figure | Value | Run |
+|---|---|---|
+| Noise at vctrl, 1 MHz, band 2 at 0.6 V | 35 nV/sqrt(Hz) | noise deck of the blocks bench by hand, typical, schematic |
+| Largest shares (nref, pref, pcopy, output device) | 16, 13, 11, 11 nV/sqrt(Hz) | same |
+| Noise at vctrl, 1 MHz, lock point (band 2, 0.51 V) | 40 nV/sqrt(Hz) | blocks bench, slow, schematic |
+| Converter's share of the jitter, estimate | 6.8 of 11.3 ps | same |
+| Converter loop phase margin, worst | 45 degrees (ff, band 3, low tap) | hand .ac runs, every corner and crossing, bands 0 to 3, 0 V to 0.7 vdd |
+| vtoi - vctrl at the low tap | 7 mV or less | same |
+
+The stages were sized with wire estimates of 5 fF on each ring node, 1.5 fF on each stack node,
+3 fF on each starving drain and 10 fF on nsum and psum. Band 3 at the high tap is then 826 MHz at
+ss, 1.14 V and -40 C, and band 0 at the low tap is 270 MHz at ff, 1.14 V and 125 C, in hand runs
+of the ring bench's points measured from 8 ns.
+
 While pd is high the ring's nodes are held at a state that is not a rest point once pd falls, and
-small kick capacitors throw the bias nodes near their running values, so the ring starts within
-5 ns of pd falling in every band and at vctrl = 0 (11 ns at slow and cold), in hand runs of the
+kick capacitors, driven by an inverter inside the converter rather than by the pd pin, throw the
+bias nodes near their running values, so the ring starts within
+5 ns of pd falling in every band and at vctrl = 0 (7 ns at slow and cold), in hand runs of the
 ring bench through `signoff sim` at each corner and crossing. Without this the three
 stages got current together from a balanced state and some points never started.
 

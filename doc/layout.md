@@ -4,7 +4,7 @@ The drawn cell shoclk_ring holds the ring of `spice/shoclk_ring.sp`: the three S
 their starving devices, the starving reference mirrors, the band switches, the power-down holds
 and the squaring inverters. The converter and its legs stay schematic. `layout/shoclk_ring.py`
 places the kit's nmos, pmos, ntap1 and ptap1 PCells and draws every wire as shapes on metal1,
-metal2 and one metal3 strap. The cell is 53.01 by 26.63 um, 1411.7 um2.
+metal2 and one metal3 strap. The cell is 140.31 by 30.64 um, 4299.1 um2.
 
 ![ring cell](plots/ring_layout.png)
 
@@ -14,26 +14,50 @@ supply rails, 2 um of metal1 over a substrate tie strip (vss) and an NWell tie s
 PMOS sit in one NWell tied to vdd, all NMOS in the substrate tied to vss, and vss is the only
 substrate net.
 
-- Starving rows: from the left, the power-down offs and the references (xnref_off, xnref, xpcopy
-  below, xpref_off, xpref above), then the three starving devices. Sources run straight out to
-  the rail, drains share a 0.4 um metal2 strap across each device, and every gate of a row sits
-  on one metal1 bar on its inner side, which is nsum below and psum above. xpcopy's drain reaches
-  psum on metal3.
-- Stack rows: the three stages side by side in the middle of the cell, over the second starving
-  device, then the holds and the squaring inverters. In each stage the two series devices share
-  one poly bar, contacted between them, and the output is the second device's drain. The P and N
-  rows share their slots, so each stage's input and output wires cross the 2.3 um middle channel
-  straight. The band switches stand at the left of the NMOS stack row, their nsum sources dropped
-  straight onto the nsum bar.
+- Starving rows: the second stage's starving devices sit one above the other under the stack
+  cluster, the first and third beside them, and the references against the first: xnref_off,
+  xnref and xpcopy below, xpref_off and xpref above. The pmos row is the longer, since its
+  starving devices have twice the fingers. Sources run straight out to the rail, drains share a
+  1 um metal2 strap across each device, and every gate of a row sits on one metal1 bar on its
+  inner side, which is nsum below and psum above. xpcopy's drain reaches psum on metal3.
+- Stack rows: the three stages side by side over the second starving devices, then the holds and
+  the squaring inverters. The two series devices of a stage have the same gate, so they are drawn
+  as one device of twice the fingers whose columns repeat source, middle, output, middle: the
+  first device's fingers lie between a source and a middle column, the second's between a middle
+  and an output column, and each output column inside the device serves two fingers. The middle
+  columns and the feedback device's sources meet on a metal2 strap through the row (s*_pm,
+  s*_nm). The gate bar is contacted left of the first output, the outputs run in to a metal1 bar
+  that also takes the feedback gate, and the P and N rows share their slots, so each stage's
+  input and output wires cross the 2.3 um middle channel straight. The band switches stand at
+  the left of the NMOS stack row, over the references, their nsum sources dropped straight onto
+  the nsum bar and their drains on metal2 straps.
 - Middle channel: only the ring tracks. ring1 and ring2 go from each output to the next stage's
   input on one metal2 track; ring3 returns to stage 1 and on to the first squaring inverter on a
   second track 0.8 um away. The band lines use the same two heights at the left.
-- Side channels: the stack-node bridges (s*_pm, s*_nm) in metal1 at the stack row's outer edge,
-  then metal2 tracks for the other supply (the feedback drains), the own supply (hold and squaring
-  sources, and the well and substrate ties at both ends of each stack row), the power-down line,
-  and the 0.4 um tracks that bring the first and third starving drains in. The second starving
-  drain drops straight down from its strap. Two metal1 risers at the right join the supply tracks
-  to the rails.
+- Side channels: each stage's source columns run out into a metal1 source bar that reaches the
+  drain track of its starving device, crossing metal2 tracks for the other supply (the feedback
+  drains), the own supply (hold and squaring sources, and the well and substrate ties at both
+  ends of each stack row) and the power-down line. The first and third stages' drain tracks run
+  out to the near end of their starving devices; the second drops straight onto its strap. Two
+  metal1 risers at the right join the supply tracks to the rails.
+
+## Currents
+
+A stage's starving drain carries up to about 1 mA. Every wire of that path outside the devices
+is drawn at 1 mA per um of width or better:
+
+| Wire | Layer | Width (um) |
+|---|---|---:|
+| drain strap across each starving device | metal2 | 1.0 |
+| drain track and drop to the starving device | metal2 | 1.0 |
+| source bar from a stage's source columns to the track | metal1 | 2.2 (at least 1.0) |
+| supply rails | metal1 | 2.0 |
+
+The source bar meets the track through four via1 cuts. Inside the devices, the current runs in
+the kit's contacted columns, 0.16 um of metal1: a starving device's drain column carries two
+fingers' share, 71 uA in the pmos, while a stage's source column carries one or two fingers of
+its series device, up to 0.67 mA at its outer end in the pmos and 0.5 mA in the nmos, falling to
+nothing along the column.
 
 ## Ports
 
@@ -55,35 +79,41 @@ holds them; signoff's LVS takes them as wires.
 
 Figures from an extraction of the drawn cell: `signoff extract signoff/shoclk_ring.toml
 shoclk_ring` (signoff 1.6c, Magic, capacitance only) on the GDS that `make layout` built from the
-working tree on commit 56fbcba, summed by `layout/net_capacitance.sh`. Each figure is every
-capacitor on the net, to the supplies and to the other nets; the junctions of the drawn
-diffusions are not in it, since the netlist gives them to the device models as ad, as, pd and ps.
+working tree on commit 7b07c9a with the scaled schematic, summed by `layout/net_capacitance.sh`.
+Each figure is every capacitor on the net, to the supplies and to the other nets; the junctions
+of the drawn diffusions are not in it, since the netlist gives them to the device models as ad,
+as, pd and ps.
 
 | Net | Wiring (fF) | Of it to vdd and vss (fF) |
 |---|---:|---:|
-| ring1 | 3.60 | 1.31 |
-| ring2 | 3.64 | 1.34 |
-| ring3 | 5.10 | 2.08 |
-| s1_pm | 2.23 | 0.72 |
-| s2_pm | 2.24 | 0.71 |
-| s3_pm | 2.24 | 0.71 |
-| s1_nm | 1.24 | 0.40 |
-| s2_nm | 1.25 | 0.40 |
-| s3_nm | 1.25 | 0.40 |
-| s1_p | 7.03 | 4.11 |
-| s2_p | 7.06 | 4.05 |
-| s3_p | 8.06 | 5.17 |
-| s1_n | 4.62 | 2.52 |
-| s2_n | 4.90 | 2.72 |
-| s3_n | 5.62 | 3.02 |
-| nsum | 25.86 | 18.93 |
-| psum | 33.19 | 25.97 |
+| ring1 | 6.82 | 2.26 |
+| ring2 | 6.86 | 2.28 |
+| ring3 | 8.93 | 3.02 |
+| s1_pm | 3.51 | 0.23 |
+| s2_pm | 3.51 | 0.22 |
+| s3_pm | 3.51 | 0.23 |
+| s1_nm | 2.03 | 0.19 |
+| s2_nm | 2.03 | 0.18 |
+| s3_nm | 1.95 | 0.20 |
+| s1_p | 17.39 | 8.80 |
+| s2_p | 15.71 | 8.53 |
+| s3_p | 17.00 | 10.34 |
+| s1_n | 8.99 | 4.63 |
+| s2_n | 9.17 | 4.78 |
+| s3_n | 9.80 | 5.00 |
+| nsum | 109.07 | 77.40 |
+| psum | 112.16 | 92.07 |
 | clk_vco | 1.02 | 0.84 |
 
-ring3 carries more than the other two ring nodes: the return track across all three stages, the
-third hold and the first squaring inverter. Of each ring node, 1.27 to 1.29 fF is coupling to its
-own stage's stack nodes, most of it between the output drain and the source beside it in the
-second device of each stack, and 0.55 to 0.58 fF is coupling between ring3 and the other two.
+The ring nodes carry about twice the wiring of the first sizes (3.6, 3.6 and 5.1 fF), for stage
+devices three times as wide. Of each ring node, 2.5 to 2.7 fF is coupling to its own stage's
+stack nodes, whose middle columns stand beside every output column, and 0.84 to 0.87 fF is
+coupling between ring3 and each of the other two (0.55 to 0.58 fF with the first sizes). ring1
+and ring2 share only 0.38 fF, so most of that lies along the return track, which runs beside the
+stage-to-stage track across a wider cluster. ring3 carries more than the other two: the return
+track across all three stages, the third hold and the first squaring inverter. The starving
+drains (s*_p, s*_n) grew two to two and a half times with their 1 um straps, and nsum and psum
+grew with the gate bars, which now run the whole length of the starving rows.
 
 ## Build and check
 
@@ -96,18 +126,32 @@ second device of each stack, and 0.55 to 0.58 fF is coupling between ring3 and t
 | picture | `make layout-plot` rewrites doc/plots/ring_layout.png |
 | layout fault | `signoff run signoff/shoclk_ring.toml --only faults` |
 
-In the working tree on commit 56fbcba, DRC finds no error in the kit's deck (antenna and density
-rules are not run for this cell), LVS matches 40 devices and the 12 ports in the schematic's order,
-the extraction holds 125.4 fF of wiring in all, and the fault layout_band_gate, which takes
-xsw_1's gate to the band0 line, fails LVS.
+In the working tree on commit 7b07c9a with the scaled schematic, `signoff run
+signoff/shoclk_ring.toml --only drc,lvs,pex,faults` finds no DRC error in the kit's deck (antenna
+and density rules are not run for this cell), LVS matches 40 devices and the 12 ports in the
+schematic's order, the extraction holds 357.9 fF of wiring in all, and the fault
+layout_band_gate, which takes xsw_1's gate to the band0 line, fails LVS.
 
-A change of w, l or ng in the schematic is an edit of the size table at the top of the script.
-The stage devices, holds, squaring inverters and band switches must stay single fingers, while w
-and l are free; the starving devices and the references take any number of fingers; every
-finger must be a multiple of 10 nm, since the PCells draw a broken device otherwise, and the
-script stops on either. Two scaled copies of the schematic and the table were drawn DRC and LVS
-clean in the same way: the stage and starving devices at three times their widths, the starving
-devices on twice the fingers and the references at 1.5 times on six (3930 um2); and the stage,
-starving and reference devices at 1.5 times their widths, with the lengths of the stages, the
-squaring inverters, the starving devices and the references doubled and the starving devices on
-15 fingers (2758 um2).
+## Sizes
+
+A change of w, l or ng in the schematic is an edit of the size table at the top of the script,
+and any device may have several fingers. The limits, on which the script stops:
+
+- every finger is a multiple of 10 nm, since the PCells draw a broken device otherwise;
+- the two series devices of a stage (xs*_p1 and xs*_p2, xs*_n1 and xs*_n2) have the same size,
+  since they share their diffusions.
+
+The band switches are drawn in the fewest equal fingers no taller than the stages' nmos fingers,
+so they never widen the side channel: today 24, 48 and 64 um as 8, 16 and 25 fingers. LVS merges
+them back into the schematic's single devices. When the P and N series devices differ in l, the
+script shifts one of them so that their first output columns meet the same crossing wire. If the
+switches are longer than the nmos references, the references move left to make room. Five
+scaled copies of the schematic and the table were drawn DRC and LVS clean in the same way:
+
+| Copy | Area (um2) |
+|---|---:|
+| every width 1.5 times | 5351.4 |
+| stages, starving devices, references and switches at about two thirds of their widths, starving devices and references on 25 and 50 fingers | 3952.8 |
+| stages on 4 and 3 fingers, feedback devices and holds on 2, squaring inverters twice as wide on 2, starving devices on 16 and references on 32 | 3355.2 |
+| pmos stages, holds, squaring inverters and nmos feedback devices at twice the length, starving devices at 1.5 times | 4801.0 |
+| nmos stages 1.5 times as wide at twice the length on 3 fingers; nmos squaring inverters, pmos feedback devices and xhold_2 at twice the length | 4299.1 |
