@@ -47,7 +47,7 @@ SIGNOFF = signoff
 CONFIG = signoff/shoclk.toml
 export PDK_ROOT ?= /opt/pdk
 
-.PHONY: setup test layout layout-plot ring-extracted lock-typical ring-typical blocks-typical phase-noise plots crossings
+.PHONY: setup test layout layout-plot ring-extracted ring-prelayout lock-typical ring-typical blocks-typical phase-noise plots crossings
 
 setup:
 	apt-get update -qq
@@ -94,18 +94,31 @@ ring-extracted: measure layout
 	  done; \
 	done | tee $(RING_RUNS)/ratios.txt
 
+# the extracted ring with the kit's overlap allowance kept, a bound on what the extraction leaves
+# out; recorded in doc/layout.md by hand, about 15 CPU-minutes, outside CI
+ring-prelayout: measure layout
+	@mkdir -p $(RING_RUNS)
+	for corner in typ slow fast; do \
+	  $(SIGNOFF) sim $(CONFIG) ring --corner $$corner --out $(RING_RUNS)/extracted-$$corner > $(RING_RUNS)/extracted-$$corner.log; \
+	  bench/ring_prelayout.sh $(RING_RUNS)/extracted-$$corner/spec/ring $(RING_RUNS)/prelayout-$$corner; \
+	done | tee $(RING_RUNS)/prelayout.txt
+
 ring-typical: measure
 	$(SIGNOFF) sim $(CONFIG) ring --corner typ | tee $(BUILD)/ring-typical.log
 
-blocks-typical: measure model
+blocks-typical: measure model layout
 	$(SIGNOFF) sim $(CONFIG) blocks --corner typ --out $(BUILD)/blocks-typical | tee $(BUILD)/blocks-typical.log
+	$(SIGNOFF) sim $(CONFIG) blocks --corner typ --schematic --out $(BUILD)/blocks-typical-schematic \
+	  | tee $(BUILD)/blocks-typical-schematic.log
 
 phase-noise: measure model
 	$(SIGNOFF) sim $(CONFIG) blocks --corner fast --out $(BUILD)/blocks-fast | tee $(BUILD)/blocks-fast.log
-	doc/plots/phase_noise.sh $(BUILD)/blocks-fast/spec/blocks/fast/shoclk.params doc/plots/phase_noise.png "fast corner (ff, 1.26 V, -40 C), schematic, model estimate"
+	doc/plots/phase_noise.sh $(BUILD)/blocks-fast/spec/blocks/fast/shoclk.params doc/plots/phase_noise.png "fast corner (ff, 1.26 V, -40 C), extracted ring, model estimate"
 
 plots: blocks-typical lock-typical phase-noise
-	doc/plots/tuning.sh $(BUILD)/blocks-typical/spec/blocks/typ/shoclk.params doc/plots/tuning_curves.png
+	doc/plots/tuning.sh $(BUILD)/blocks-typical/spec/blocks/typ/shoclk.params doc/plots/tuning_curves.png \
+	  "typical corner, extracted ring (solid) against its schematic (dashed)" \
+	  $(BUILD)/blocks-typical-schematic/spec/blocks/typ/shoclk.params
 
 # each block's shortest bench at the crossings of the specification's ranges, recorded in
 # doc/crossings.md by hand; about 40 CPU-minutes, outside CI

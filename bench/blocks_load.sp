@@ -45,6 +45,6 @@ istart 0 xvco.xring.ring1 pwl(0 0 0.1n 0 0.11n 100u 0.15n 100u 0.16n 0)
 .control
 set wr_vecnames
 set wr_singlescale
-tran 30p 15n 0 30p
+tran 30p 25n 0 30p
 wrdata load.data v(clk_vco) v(clk) v(fb)
 .endc

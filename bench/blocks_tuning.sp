@@ -44,7 +44,7 @@ let half = vdd_value / 2
 compose fractions values 0.25 0.29 0.38 0.48 0.58 0.667 0.75
 
 * first guess of each band's lowest frequency, from the typical ring
-compose guesses values 150e6 220e6 330e6 470e6
+compose guesses values 100e6 170e6 300e6 500e6
 
 let band = first_band
 while band <= last_band
@@ -62,12 +62,13 @@ while band <= last_band
 
     * The ring runs 14 cycles of an estimate of this point's frequency, and takes about ten to
     * settle from its operating point, because its starving drains hold a different mean than at
-    * DC. f(v)/v falls along nearly every band, so the last frequency scaled by the voltage bounds
-    * this one for the step. The estimate takes 0.6 of that rise, which gave 13.4 cycles or more
-    * at every corner and crossing; a point that shows fewer than 13.2 runs again.
+    * DC. The last frequency scaled by the voltage, and by 1.5 more, bounds this one for the step,
+    * because the extracted ring's band 0 rises faster than the voltage (2.5 times from 0.29 to
+    * 0.667 vdd). The estimate takes 0.6 of that rise, which gave 13.4 cycles or more at every
+    * corner and crossing; a point that shows fewer than 13.2 runs again.
     let expected = previous
     if point > 0
-      let highest = previous * fractions[point] / fractions[point - 1]
+      let highest = 1.5 * previous * fractions[point] / fractions[point - 1]
       let expected = previous * (1 + 0.6 * (fractions[point] / fractions[point - 1] - 1))
     end
     let step = 1 / (55 * highest)
@@ -107,7 +108,7 @@ while band <= last_band
       if $retry = 0
         let tries = 2
       end
-      let highest = 1.1 * previous
+      let highest = 1.5 * previous
       let step = 1 / (55 * highest)
       let stop = 16 / previous
     end

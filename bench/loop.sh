@@ -45,9 +45,9 @@ figure() {
 # preset 2 mV high left the lock run's mean error at -190 ps after 26 cycles with trim 1 (hand
 # run). Set them again when the ring, the divider or the band choice changes.
 case $SIGNOFF_CORNER in
-  typ) band1=1 band0=0 trim=5 preset=0.680 first_fb=19.770e-9 ;;
-  slow) band1=1 band0=1 trim=7 preset=0.527 first_fb=20.205e-9 ;;
-  fast) band1=1 band0=0 trim=1 preset=0.562 first_fb=20.041e-9 ;;
+  typ) band1=1 band0=0 trim=6 preset=0.6016 first_fb=19.770e-9 ;;
+  slow) band1=1 band0=0 trim=11 preset=0.6655 first_fb=20.205e-9 ;;
+  fast) band1=1 band0=0 trim=3 preset=0.5756 first_fb=20.041e-9 ;;
   *) echo "loop: no band chosen for corner $SIGNOFF_CORNER" >&2; exit 1 ;;
 esac
 band=$((band1 * 2 + band0))

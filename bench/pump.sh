@@ -51,8 +51,11 @@ simulate() {
 
 # transient that writes the clocks, the detector's outputs and the pump's charge probes
 # 1 ns at most between pulses; the clock sources' extra points hold 10 ps through them
+# With the drawn ring running, the lock run at typ stopped at 123 ns on 'timestep too small' at
+# pre_en (hand run), and ran through with 1 TOhm from every node to ground, 1 pA per volt.
 transient() {
-  echo ".tran 10p $1 0 1n
+  echo ".option rshunt=1e12
+.tran 10p $1 0 1n
 .control
 run
 rusage all

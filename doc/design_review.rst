@@ -394,3 +394,94 @@ offsets from -150 to 150 ps at each corner.
        (``doc/failures/loop-run-cost.md``).
      - Rows lock_typical, lock_corners, output_frequency, power and loop_first_correction (lock
        run); loop_settled and model_agreement (settling run).
+
+Review of the redesigned oscillator
+-----------------------------------
+
+The converter redesigned for noise and the drawn ring were read by a reviewer with no part in
+them, who worked the cases below with hand runs on the extracted ring of commit 5fe5972 (Magic,
+capacitance only, 385 devices). The first row was found before that reading, on the ring bench.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 38 10 30 16
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix or reason for none
+     - Covered by
+   * - O1
+     - With Schmitt feedback devices of 0.5 and 0.4 um against 12 and 6 um stacks, the extracted
+       ring fell into a small-swing mode (ring nodes 0.45 to 1.05 V) and ran at 426 MHz at band
+       0's low tap at typical, against 229 MHz on its schematic, and 534 to 733 MHz at the
+       fast-hot crossing against the 300 MHz row.
+     - Serious
+     - Feedback devices of 2 and 1.6 um, a quarter of the stack device
+       (``doc/failures/ring-small-swing-mode.md``).
+     - Rows range_low, range_low_fast_hot and band_overlap on the extracted ring.
+   * - O2
+     - Magic's netlist marks every device pre_layout=0, which shortens the model's gate overlap
+       by 9 nm and takes the kit's fringe allowance out, and the extraction does not appear to
+       put that capacitance back: the extracted ring runs 1.27 times faster than its bare
+       schematic at typical, band 2, 0.5 vdd, where the kit's notes expect 0.45 to 0.8. With
+       pre_layout=1 band 3 reached 561 MHz at the high tap at ss, 1.14 V, -40 C in the
+       reviewer's run.
+     - Serious
+     - Not changed in the design this time. ``make ring-prelayout`` runs the ring bench's
+       extracted netlist again with pre_layout=1 as a bound, and the case is listed in
+       ``signoff/pending`` with its figures.
+     - ``make ring-prelayout``; listed.
+   * - O3
+     - Kvco between the outer taps is now 570 to 1160 MHz/V, so the trim held code 0 at every
+       ratio at the typical and fast corners and the bandwidth reached 3.04 to 3.10 MHz at fast.
+     - Serious
+     - The pump's reference resistor went from 47 to 78 units, so the codes give
+       (35/78)(12 + 1.5 k) uA, 5.4 to 15.5 uA, and the band table's constant went to 1698
+       (``doc/controller.md``, Trim).
+     - Rows bandwidth and phase_margin at every corner; the controller's bench.
+   * - O4
+     - The transistor lock run gains the extracted ring's 385 devices: a ring deck took 4.4
+       times the CPU of the schematic ring at the same number of time points, which puts the
+       lock run near 30 minutes a corner (estimate).
+     - Moderate
+     - Measured in the loop bench (transient_cpu_s) and kept in the open items with the CI time.
+     - Loop bench at every corner.
+   * - O5
+     - The loop bench carried the old ring's band, trim and preset: at typical the controller now
+       chooses band 2 with trim 6 where the bench ran trim 5, so the bench stopped.
+     - Moderate
+     - New band, trim and preset at each corner from the blocks bench of the new ring.
+     - Loop bench at every corner (controller_band, controller_trim).
+   * - O6
+     - Band 3's leg has 68 mV across it at the high tap at ss, 1.14 V, -40 C, behind two 64 um
+       switches in series that drop 0.41 V, and gives 0.872 of its ratio.
+     - Minor
+     - Not changed: one switch on a decoded band-3 line needs a ring port and a new layout. The
+       row holds (786 MHz extracted).
+     - Row range_high_slow_cold; listed with band3_design_target.
+   * - O7
+     - vtoi reads 16 mV low at the high tap at slow and 13 mV low at ff, 1.14 V, 125 C, where the
+       output device nears triode, so the legs' ratio moves by 4 to 5 % across the window.
+     - Minor
+     - Not changed; the model takes each band's gain from the measured tuning table, so the loop
+       sees it.
+     - Blocks bench tuning table at every corner.
+   * - O8
+     - The divider's keep-alive pass runs at 20 MHz, while the ring's keep-alive is 10.7 MHz at
+       ss, 1.14 V, -40 C.
+     - Minor
+     - Not changed. The hot keep-alive (37.8 MHz or more at 125 C), where the TSPC stage's
+       dynamic node leaks fastest, lies above the tested 20 MHz; the cold case is listed.
+     - Divider bench (divider_count_slow_cold); listed.
+   * - O9
+     - fb reaches 224 MHz during the band search at fast (band 3, high tap, ratio 6) and 310 MHz
+       at the rail, above the plan's 150 MHz.
+     - Minor
+     - The controller's flow constrains fb at 310 MHz or more.
+     - Flow bench, when built.
+   * - O10
+     - ``signoff sim`` labels figures from the extracted ring "on the schematic".
+     - Minor
+     - The project's tables and documents say which figures come from the extracted ring.
+     - README and ``doc/layout.md``.

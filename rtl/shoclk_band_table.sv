@@ -24,8 +24,8 @@ module shoclk_band_table (
     TRIM
   } step_t;
 
-  // Icp = (35/47)(12 + 1.5 k) uA against 16.15 uA x 550 MHz/V / 12, in counts (shoclk controller, Trim)
-  localparam logic [10:0] TRIM_SCALE = 11'd2047;
+  // Icp = (35/78)(12 + 1.5 k) uA against 16.15 uA x 550 MHz/V / 12, in counts (shoclk controller, Trim)
+  localparam logic [10:0] TRIM_SCALE = 11'd1698;
 
   step_t       step;
   logic [10:0] counts [4][3];
@@ -196,7 +196,7 @@ module shoclk_band_table (
         end
 
         TRIM: begin
-          if (code != 4'd15 && {accumulated, 2'b00} <= {9'd0, TRIM_SCALE} * {16'd0, ratio}) begin
+          if (code != 4'd15 && {1'b0, accumulated, 1'b0} <= {9'd0, TRIM_SCALE} * {16'd0, ratio}) begin
             code        <= code + 4'd1;
             accumulated <= accumulated + {6'd0, slope, 1'b0};
           end else begin

@@ -24,9 +24,10 @@ xdiv12 div_j vss vss rppd w=2u l=107u b=0
 * wire estimate
 c_vref vref vss 10f
 
-* reference resistor, 47 units of the R1 segment, 4.2 uA
-* The detector's charge rises 1.3 times faster than its pulse widths near its zero, so the pump
-* runs at 35/47 of the plan's (12 + 1.5 trim) uA and the trim range still centres the bandwidth.
+* reference resistor, 78 units of the R1 segment, 2.5 uA
+* The detector's charge rises 1.3 times faster than its pulse widths near its zero, and the
+* drawn ring's gain reaches 1160 MHz/V, so the pump runs at 35/78 of the plan's (12 + 1.5 trim) uA
+* and the trim range still centres the bandwidth at every corner.
 xref1 vx ref_1 vss rppd w=2u l=27u b=0
 xref2 ref_1 ref_2 vss rppd w=2u l=27u b=0
 xref3 ref_2 ref_3 vss rppd w=2u l=27u b=0
@@ -73,7 +74,38 @@ xref43 ref_42 ref_43 vss rppd w=2u l=27u b=0
 xref44 ref_43 ref_44 vss rppd w=2u l=27u b=0
 xref45 ref_44 ref_45 vss rppd w=2u l=27u b=0
 xref46 ref_45 ref_46 vss rppd w=2u l=27u b=0
-xref47 ref_46 vss vss rppd w=2u l=27u b=0
+xref47 ref_46 ref_47 vss rppd w=2u l=27u b=0
+xref48 ref_47 ref_48 vss rppd w=2u l=27u b=0
+xref49 ref_48 ref_49 vss rppd w=2u l=27u b=0
+xref50 ref_49 ref_50 vss rppd w=2u l=27u b=0
+xref51 ref_50 ref_51 vss rppd w=2u l=27u b=0
+xref52 ref_51 ref_52 vss rppd w=2u l=27u b=0
+xref53 ref_52 ref_53 vss rppd w=2u l=27u b=0
+xref54 ref_53 ref_54 vss rppd w=2u l=27u b=0
+xref55 ref_54 ref_55 vss rppd w=2u l=27u b=0
+xref56 ref_55 ref_56 vss rppd w=2u l=27u b=0
+xref57 ref_56 ref_57 vss rppd w=2u l=27u b=0
+xref58 ref_57 ref_58 vss rppd w=2u l=27u b=0
+xref59 ref_58 ref_59 vss rppd w=2u l=27u b=0
+xref60 ref_59 ref_60 vss rppd w=2u l=27u b=0
+xref61 ref_60 ref_61 vss rppd w=2u l=27u b=0
+xref62 ref_61 ref_62 vss rppd w=2u l=27u b=0
+xref63 ref_62 ref_63 vss rppd w=2u l=27u b=0
+xref64 ref_63 ref_64 vss rppd w=2u l=27u b=0
+xref65 ref_64 ref_65 vss rppd w=2u l=27u b=0
+xref66 ref_65 ref_66 vss rppd w=2u l=27u b=0
+xref67 ref_66 ref_67 vss rppd w=2u l=27u b=0
+xref68 ref_67 ref_68 vss rppd w=2u l=27u b=0
+xref69 ref_68 ref_69 vss rppd w=2u l=27u b=0
+xref70 ref_69 ref_70 vss rppd w=2u l=27u b=0
+xref71 ref_70 ref_71 vss rppd w=2u l=27u b=0
+xref72 ref_71 ref_72 vss rppd w=2u l=27u b=0
+xref73 ref_72 ref_73 vss rppd w=2u l=27u b=0
+xref74 ref_73 ref_74 vss rppd w=2u l=27u b=0
+xref75 ref_74 ref_75 vss rppd w=2u l=27u b=0
+xref76 ref_75 ref_76 vss rppd w=2u l=27u b=0
+xref77 ref_76 ref_77 vss rppd w=2u l=27u b=0
+xref78 ref_77 vss vss rppd w=2u l=27u b=0
 * wire estimate
 c_vx vx vss 10f
 

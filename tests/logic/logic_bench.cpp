@@ -125,11 +125,11 @@ Expected expected_choice(const Parameters& p, unsigned ratio, double scale, unsi
     e.tie = second - best < 0.03;
 
     // Icp x Kvco / N = 16.15 uA x 550 MHz/V / 12, Kvco over the nominal tap span of 0.377 x 1.2 V,
-    // with the pump's codes at (35/47)(12 + 1.5 k) uA
+    // with the pump's codes at (35/78)(12 + 1.5 k) uA
     double low = tuning_at(p, e.band, p.taps_v[0], scale);
     double high = tuning_at(p, e.band, p.taps_v[2], scale);
     double kvco = (high - low) / (0.377 * 1.2);
-    double current = 16.15e-6 * 550e6 / 12.0 * ratio / kvco * 47.0 / 35.0;
+    double current = 16.15e-6 * 550e6 / 12.0 * ratio / kvco * 78.0 / 35.0;
     e.trim = std::clamp(static_cast<int>(std::lround((current - 12e-6) / 1.5e-6)), 0, 15);
     return e;
 }

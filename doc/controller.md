@@ -117,15 +117,18 @@ between the outer taps, S = c_high - c_low, over the tap span of 0.377 vdd:
     Icp  = 16.15 uA x 550 MHz/V x N / (12 x Kvco) = 285.8 uA x N / S
 
 The tap span and the pump's reference current both scale with vdd, so vdd cancels from the loop
-gain and the nominal 1.2 V is used. The pump's codes give (35/47)(12 + 1.5 k) uA. The code is
+gain and the nominal 1.2 V is used. The pump's codes give (35/78)(12 + 1.5 k) uA, 5.4 to 15.5 uA,
+because the drawn ring's bands reach 570 to 1160 MHz/V between the outer taps and the codes of
+(35/47)(12 + 1.5 k) uA held code 0 at every ratio at the typical and fast corners, with 3.10 MHz
+of bandwidth at fast (blocks bench with the model, extracted ring, commit 5fe5972). The code is
 rounded to the nearest step: code k is taken when Icp lies above the midpoint
-(35/47)(11.25 + 1.5 k) uA, that is when
+(35/78)(11.25 + 1.5 k) uA, that is when
 
-    4 (15 + 2 k) S <= 2047 N
+    2 (15 + 2 k) S <= 1698 N
 
-with 2047 = 4 x 511.7. The band table steps k from 1 to 15 with an accumulator of (15 + 2 k) S, so
-it needs no multiplier, and the code saturates at 0 and 15. At 600 MHz in a band of 550 MHz/V,
-S = 212 and the code is 6, which gives 15.6 uA.
+with 1698 = 2 x 849.2. The band table steps k from 1 to 15 with an accumulator of (15 + 2 k) S, so
+it needs no multiplier, and the code saturates at 0 and 15. At 600 MHz in a band of 960 MHz/V,
+S = 370 and the code is 6, which gives 9.4 uA.
 
 ## Ratio change
 

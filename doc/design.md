@@ -61,10 +61,15 @@ transconductance and lets amp_out slew at about 40 mV/ns.
 | Converter loop phase margin, worst | 45 degrees (ff, band 3, low tap) | hand .ac runs, every corner and crossing, bands 0 to 3, 0 V to 0.7 vdd |
 | vtoi - vctrl at the low tap | 7 mV or less | same |
 
-The stages were sized with wire estimates of 5 fF on each ring node, 1.5 fF on each stack node,
-3 fF on each starving drain and 10 fF on nsum and psum. Band 3 at the high tap is then 826 MHz at
-ss, 1.14 V and -40 C, and band 0 at the low tap is 270 MHz at ff, 1.14 V and 125 C, in hand runs
-of the ring bench's points measured from 8 ns.
+The stages were first sized with wire estimates of 5 fF on each ring node, 1.5 fF on each stack
+node, 3 fF on each starving drain and 10 fF on nsum and psum. The drawn cell carries 6.8 to 8.9 fF
+on the ring nodes and 9 to 17 fF on the starving drains (doc/layout.md). Each stage's Schmitt
+feedback devices are a quarter of the stack device's width (2 um pmos, 1.6 um nmos): at a
+twenty-fourth, the extracted ring settled into a small-swing mode in which no output fell below
+0.45 V and it ran up to six times faster than its schematic at low current. Extracted, band 0 at
+the low tap is 166 MHz at most (ff, 1.14 V, 125 C), band 3 at the high tap 786 MHz at least (ss,
+1.14 V, -40 C), and adjacent bands overlap by 25 % or more, in the ring bench through
+`signoff sim` at typ, slow and fast on commit 5fe5972.
 
 While pd is high the ring's nodes are held at a state that is not a rest point once pd falls, and
 kick capacitors, driven by an inverter inside the converter rather than by the pd pin, throw the
