@@ -39,15 +39,17 @@ figure() {
 # band, trim, preset and first fb edge at each corner
 # The band and trim are those the controller chooses for ratio 12 from the blocks measured at that
 # corner, and the bench fails below when the blocks run beside it chooses others. The preset is
-# the corner's lock voltage: in 2 us runs of the whole deck vc1 ended at 0.6802 V (typ), 0.5270 V
-# (slow) and 0.5618 V (fast), and the first fb edge came 19.770 and 20.205 ns after release at
-# typ and slow (CI run of commit ae0174e) and 20.041 ns at fast from 0.562 V (hand run). At fast a
-# preset 2 mV high left the lock run's mean error at -190 ps after 26 cycles with trim 1 (hand
-# run). Set them again when the ring, the divider or the band choice changes.
+# the corner's lock voltage and first_fb the first fb edge after release from it. In hand runs of
+# this bench with the drawn ring from 0.6016, 0.6655 and 0.5756 V (the model's lock voltages),
+# the first fb period was 0.94, 0.38 and 0.75 % short at typ, slow and fast, and the lock runs
+# ended 330, 169 and 175 ps early; the presets are those voltages less the gain's share of that
+# error, and the first fb edges 19.888, 20.471 and 20.374 ns lengthened by the same fractions.
+# A preset 2 mV high left the first form's lock run 190 ps early after 26 cycles at fast. Set them
+# again when the ring, the divider or the band choice changes.
 case $SIGNOFF_CORNER in
-  typ) band1=1 band0=0 trim=6 preset=0.6016 first_fb=19.770e-9 ;;
-  slow) band1=1 band0=0 trim=11 preset=0.6655 first_fb=20.205e-9 ;;
-  fast) band1=1 band0=0 trim=3 preset=0.5756 first_fb=20.041e-9 ;;
+  typ) band1=1 band0=0 trim=6 preset=0.5957 first_fb=20.075e-9 ;;
+  slow) band1=1 band0=0 trim=11 preset=0.6623 first_fb=20.547e-9 ;;
+  fast) band1=1 band0=0 trim=3 preset=0.5717 first_fb=20.524e-9 ;;
   *) echo "loop: no band chosen for corner $SIGNOFF_CORNER" >&2; exit 1 ;;
 esac
 band=$((band1 * 2 + band0))

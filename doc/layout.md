@@ -79,34 +79,36 @@ holds them; signoff's LVS takes them as wires.
 
 Figures from an extraction of the drawn cell: `signoff extract signoff/shoclk_ring.toml
 shoclk_ring` (signoff 1.6c, Magic, capacitance only) on the GDS that `make layout` built from the
-working tree on commit 7b07c9a with the scaled schematic, summed by `layout/net_capacitance.sh`.
+commit 75da396, summed by `layout/net_capacitance.sh`.
 Each figure is every capacitor on the net, to the supplies and to the other nets; the junctions
 of the drawn diffusions are not in it, since the netlist gives them to the device models as ad,
 as, pd and ps.
 
 | Net | Wiring (fF) | Of it to vdd and vss (fF) |
 |---|---:|---:|
-| ring1 | 6.82 | 2.26 |
-| ring2 | 6.86 | 2.28 |
-| ring3 | 8.93 | 3.02 |
-| s1_pm | 3.51 | 0.23 |
-| s2_pm | 3.51 | 0.22 |
-| s3_pm | 3.51 | 0.23 |
-| s1_nm | 2.03 | 0.19 |
-| s2_nm | 2.03 | 0.18 |
-| s3_nm | 1.95 | 0.20 |
-| s1_p | 17.39 | 8.80 |
-| s2_p | 15.71 | 8.53 |
-| s3_p | 17.00 | 10.34 |
-| s1_n | 8.99 | 4.63 |
-| s2_n | 9.17 | 4.78 |
-| s3_n | 9.80 | 5.00 |
+| ring1 | 6.79 | 2.24 |
+| ring2 | 6.83 | 2.26 |
+| ring3 | 8.72 | 3.00 |
+| s1_pm | 3.69 | 0.39 |
+| s2_pm | 3.69 | 0.39 |
+| s3_pm | 3.69 | 0.39 |
+| s1_nm | 2.09 | 0.34 |
+| s2_nm | 2.08 | 0.33 |
+| s3_nm | 2.06 | 0.35 |
+| s1_p | 17.40 | 8.80 |
+| s2_p | 15.72 | 8.53 |
+| s3_p | 17.01 | 10.34 |
+| s1_n | 9.00 | 4.61 |
+| s2_n | 9.18 | 4.76 |
+| s3_n | 9.81 | 4.98 |
 | nsum | 109.07 | 77.40 |
 | psum | 112.16 | 92.07 |
 | clk_vco | 1.02 | 0.84 |
 
 The ring nodes carry about twice the wiring of the first sizes (3.6, 3.6 and 5.1 fF), for stage
-devices three times as wide. Of each ring node, 2.5 to 2.7 fF is coupling to its own stage's
+devices three times as wide. The Schmitt feedback devices at 2 and 1.6 um
+(`doc/failures/ring-small-swing-mode.md`) changed the stack nodes by 0.1 to 0.2 fF and the ring
+nodes by less. Of each ring node, 2.5 to 2.7 fF is coupling to its own stage's
 stack nodes, whose middle columns stand beside every output column, and 0.84 to 0.87 fF is
 coupling between ring3 and each of the other two (0.55 to 0.58 fF with the first sizes). ring1
 and ring2 share only 0.38 fF, so most of that lies along the return track, which runs beside the
@@ -126,11 +128,11 @@ grew with the gate bars, which now run the whole length of the starving rows.
 | picture | `make layout-plot` rewrites doc/plots/ring_layout.png |
 | layout fault | `signoff run signoff/shoclk_ring.toml --only faults` |
 
-In the working tree on commit 7b07c9a with the scaled schematic, `signoff run
-signoff/shoclk_ring.toml --only drc,lvs,pex,faults` finds no DRC error in the kit's deck (antenna
-and density rules are not run for this cell), LVS matches 40 devices and the 12 ports in the
-schematic's order, the extraction holds 357.9 fF of wiring in all, and the fault
-layout_band_gate, which takes xsw_1's gate to the band0 line, fails LVS.
+On commit 75da396, `signoff run signoff/shoclk_ring.toml --only drc,lvs,pex` finds no DRC error in
+the kit's deck (antenna and density rules are not run for this cell), LVS matches 40 devices and
+the 12 ports in the schematic's order, and the cell is 4299.1 um2. The fault layout_band_gate,
+which takes xsw_1's gate to the band0 line, failed LVS in the same check on the scaled cell
+before the feedback devices grew, and CI runs it on every commit.
 
 ## Sizes
 
