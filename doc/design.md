@@ -11,7 +11,8 @@ The control window is set by three ladder taps that are fixed fractions of vdd: 
 0.667 (0.35, 0.575 and 0.80 V at 1.2 V). The controller works in taps and counts, never in volts.
 
 Figures here are from the schematic with wire estimates, in the CI run of commit b71c983, unless a
-hand run of one bench is named beside them.
+hand run of one bench is named beside them; oscillator figures name their runs, with the ring
+extracted from its layout.
 
 ## Blocks
 
@@ -19,9 +20,10 @@ hand run of one bench is named beside them.
 |---|---|---|---|
 | bias | `spice/shoclk_bias.sp` | vdd vss pd ibp ibn | 17, one rppd, one cap_cmim |
 | detector | `spice/shoclk_pfd.sp` | vdd vss ref fb rst up upb dn dnb win | 80, one rppd, one cap_cmim |
-| pump | `spice/shoclk_cp.sp` | vdd vss up upb dn dnb cp_en trim3 trim2 trim1 trim0 pre_en pre_sel1 pre_sel0 ibn vctrl vc1 | 117, 51 rppd, three cap_cmim |
+| pump | `spice/shoclk_cp.sp` | vdd vss up upb dn dnb cp_en trim3 trim2 trim1 trim0 pre_en pre_sel1 pre_sel0 ibn vctrl vc1 | 117, 97 rppd, three cap_cmim |
 | filter | `spice/shoclk_lpf.sp` | vctrl vc1 vss | four rppd units, five cap_cmim |
-| oscillator | `spice/shoclk_vco.sp` | vdd vss vctrl band1 band0 pd ibp clk_vco | 77, eight rppd, four cap_cmim |
+| converter | `spice/shoclk_vtoi.sp` | vdd vss vctrl pd ibp pdb nsum psum leg0 leg1 leg3 | 37, six rppd, five cap_cmim |
+| ring, drawn | `spice/shoclk_ring.sp`, `layout/shoclk_ring.py` | vdd vss pd pdb band1 band0 leg0 leg1 leg3 nsum psum clk_vco | 40 |
 | divider | `spice/shoclk_div.sp` | vdd vss clk_vco ratio3 ratio2 ratio1 ratio0 load rst fb | 292 |
 | clock buffer | `spice/shoclk_clkbuf.sp` | vdd vss clk_vco clk_en clk | 8 and the kit's sg13g2_lgcp_1 |
 
@@ -137,7 +139,9 @@ R1 is four 3.5 kOhm rppd units in series (14 kOhm), C1 four repeated 7.25 pF cap
 | ratio retimed into the divider | a load toggle, synchronised, then the bus latched | an asynchronously sampled bus can be a mixed word |
 | band steps of 1 : 1.3 : 1.7 : 2.2 | wider steps, with an extra leg for band 3 | the ring's frequency bends over at high current |
 | ring devices at 0.26 um where speed allows | switching devices at 0.13 um, mirrors at 0.52 um | 0.26 um switching devices could not reach 640 MHz at the slow corner |
-| Icp 21 uA at the design centre, 12 to 34.5 uA | 15.6 uA at the centre, 8.9 to 25.7 uA, and a trim centre of 16.15 uA | near its zero the detector's charge rises 1.26 to 1.31 times faster than Icp times the offset, which put the loop's bandwidth at up to 3.24 MHz (`doc/failures/loop-detector-gain.md`) |
+| Icp 21 uA at the design centre, 12 to 34.5 uA | (35/78)(12 + 1.5 trim) uA, 5.4 to 15.5 uA, and a trim centre of 16.15 uA x 550 MHz/V | near its zero the detector's charge rises 1.26 to 1.31 times faster than Icp times the offset (`doc/failures/loop-detector-gain.md`), and the drawn ring's bands reach 570 to 1160 MHz/V, so the former codes held code 0 and 3.1 MHz of bandwidth at fast |
+| converter and mirrors of about 177 nV/sqrt(Hz) at vctrl, budget 32 | 35 to 40 nV/sqrt(Hz), 150 uA in the converter at 0.6 V | the converter's share of the jitter is 7.2 to 7.9 ps against the plan's 5, within the 15 ps row |
+| oscillator as one cell | the converter and its legs (`shoclk_vtoi`, schematic) and the drawn ring (`shoclk_ring`), joined in `spice/shoclk_core.sp` | the drawn cell is a leaf of the specification's layout |
 | the whole loop on transistors from a 1 ns phase step for 2 us | a lock run of every block on transistors, 22 cycles from lock, and a settling run of the plan's step for 2 us with the oscillator and divider behavioural | the whole deck took 37 to 41 CPU-minutes a corner, over the specification's 30, and a larger time step did not make it cheaper (`doc/failures/loop-run-cost.md`) |
 
 ## Controller
