@@ -25,7 +25,10 @@ rratio2 high ratio2 1k
 rratio1 high ratio1 1k
 rratio0 low ratio0 1k
 rload low load 1k
-rrst low rst 1k
+* rst for the first 2 ns: with rst low from the start the operating point at typical and slow
+* found no solution once the divider's capture window came from its stage 1 master
+vrst rst_source 0 pwl(0 {vdd} 2n {vdd} 2.05n 0)
+rrst rst_source rst 1k
 rclk_en high clk_en 1k
 
 * bias with the pump's input diode, oscillator, divider, clock buffer and the tile's clock-tree load

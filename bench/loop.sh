@@ -23,7 +23,6 @@ ratio=12
 # 2 us: it gives settle_drift_ps and the model's comparison.
 lock_stop=$(awk -v r="$release" -v p="$period" 'BEGIN { printf "%.6e", r + 27 * p }')
 settling_stop=2.1e-6
-settling_first=20.55e-9
 
 # one figure from name = value lines
 figure() {
@@ -38,18 +37,21 @@ figure() {
 
 # band, trim, preset and first fb edge at each corner
 # The band and trim are those the controller chooses for ratio 12 from the blocks measured at that
-# corner, and the bench fails below when the blocks run beside it chooses others. The preset is
-# the corner's lock voltage and first_fb the first fb edge after release from it. In hand runs of
-# this bench with the drawn ring from 0.6016, 0.6655 and 0.5756 V (the model's lock voltages),
-# the first fb period was 0.94, 0.38 and 0.75 % short at typ, slow and fast, and the lock runs
-# ended 330, 169 and 175 ps early; the presets are those voltages less the gain's share of that
-# error, and the first fb edges 19.888, 20.471 and 20.374 ns lengthened by the same fractions.
-# A preset 2 mV high left the first form's lock run 190 ps early after 26 cycles at fast. Set them
-# again when the ring, the divider or the band choice changes.
+# corner, and the bench fails below when the blocks run beside it chooses others. The lock
+# voltage is a line through the fb period against the mean vctrl over each cycle of the lock
+# runs, read at 20 ns: 0.59732, 0.66455 and 0.57382 V at typ, slow and fast. The pump's start-up
+# lifts vc1 by 0.9 to 1.2 mV before release, so the presets lie that far below it. first_fb is
+# the first fb edge after release from that preset and settling_first puts the settling run's
+# first reference edge about 1 ns after its first fb edge, the plan's phase step, both from
+# short runs of the two decks and, for first_fb, lock runs with the divider's present capture
+# window, which ended the first count one clk_vco edge later at typ. The ring's phase at release
+# sets which clk_vco edge ends the first count, so a preset 1.7 mV away moved the first fb edge
+# by 1.39 ns at typ; set all of them again when the ring, the pump, the divider or the band
+# choice changes.
 case $SIGNOFF_CORNER in
-  typ) band1=1 band0=0 trim=6 preset=0.5957 first_fb=20.075e-9 ;;
-  slow) band1=1 band0=0 trim=11 preset=0.6623 first_fb=20.547e-9 ;;
-  fast) band1=1 band0=0 trim=3 preset=0.5717 first_fb=20.524e-9 ;;
+  typ) band1=1 band0=0 trim=6 preset=0.59624 first_fb=20.7651e-9 settling_first=21.1437e-9 ;;
+  slow) band1=1 band0=0 trim=11 preset=0.66367 first_fb=20.6666e-9 settling_first=20.6828e-9 ;;
+  fast) band1=1 band0=0 trim=3 preset=0.57265 first_fb=19.3963e-9 settling_first=20.7903e-9 ;;
   *) echo "loop: no band chosen for corner $SIGNOFF_CORNER" >&2; exit 1 ;;
 esac
 band=$((band1 * 2 + band0))

@@ -214,8 +214,11 @@ for tap in low mid high; do
     kvco=$(figure "gain_${tap}_mhz_per_v" <<<"$gain" | awk '{ print $1 * 1e6 }')
 
     # lock at the trim 6 zero with the ring running, the same 10 ps through every pulse
+    # Gear integration: with the trapezoidal rule the fast run at the low tap stopped on a time
+    # step too small at 109 ns with a 1 ns step and at 42 ns with 0.2 ns, rshunt or not.
     simulate "lock_$tap" "$setting
 .param running=1
+.option method=gear
 $(clocks "$(repeat "$zero6" 6)")
 $(transient 145n "lock_$tap")"
     resolved "$folder/lock_$tap.data" "$(edge 3)" "$(edge 5)"

@@ -115,7 +115,20 @@ xva_in2 va_out vref va_t vss sg13_lv_nmos w=4u l=0.5u ng=2
 xva_ld1 va_d1 va_d1 vdd vdd sg13_lv_pmos w=2u l=2u ng=1
 xva_ld2 va_out va_d1 vdd vdd sg13_lv_pmos w=2u l=2u ng=1
 xva_tail va_t nbias vss vss sg13_lv_nmos w=2u l=0.5u ng=1
-xva_comp va_out vx cap_cmim w=14u l=14u
+* miller capacitor around the reference device, with a nulling resistor
+* At 78 units the reference device carries 2.5 uA, its transconductance puts the right-half-plane zero
+* of a bare 0.3 pF plate below the crossing, and the loop oscillated (-12 degrees at every corner).
+* 1.2 pF and 31.5 kOhm: 70 to 90 degrees, crossing 4 to 9 MHz
+xva_comp va_out va_null cap_cmim w=28u l=28u
+xva_null1 va_null va_null_a vss rppd w=2u l=27u b=0
+xva_null2 va_null_a va_null_b vss rppd w=2u l=27u b=0
+xva_null3 va_null_b va_null_c vss rppd w=2u l=27u b=0
+xva_null4 va_null_c va_null_d vss rppd w=2u l=27u b=0
+xva_null5 va_null_d va_null_e vss rppd w=2u l=27u b=0
+xva_null6 va_null_e va_null_f vss rppd w=2u l=27u b=0
+xva_null7 va_null_f va_null_g vss rppd w=2u l=27u b=0
+xva_null8 va_null_g va_null_h vss rppd w=2u l=27u b=0
+xva_null9 va_null_h vx vss rppd w=2u l=27u b=0
 * wire estimate
 c_va va_out vss 3f
 
@@ -168,9 +181,10 @@ xra_ptail ra_tp ibn vdd vdd sg13_lv_pmos w=4u l=0.5u ng=1
 * miller capacitor around the replica source, with a nulling resistor
 * vbp carries both 80u sources' gates, about 2.6 pF, which puts the second pole near 20 MHz at trim 0; a
 * 0.6 pF plate alone put the crossing there too, and the loop limit-cycled at 19 MHz.
-* 1.7 pF brings the crossing to 6 to 21 MHz, and 10.5 kOhm turns the right-half-plane zero into a
-* left-half-plane one near the second pole: 62 to 92 degrees over corners, taps and trims 0, 6 and 15
-xra_comp vbp ra_null cap_cmim w=34u l=34u
+* 10.5 kOhm turns the right-half-plane zero into a left-half-plane one near the second pole. At 78 units
+* the source's transconductance and the second pole fall, and the plate grew from 1.7 to 4 pF to hold the
+* crossing below them: 64 to 112 degrees, crossing 2.6 to 10 MHz over corners, taps and trims 0, 6 and 15
+xra_comp vbp ra_null cap_cmim w=52u l=52u
 xra_null1 ra_null ra_null_a vss rppd w=2u l=27u b=0
 xra_null2 ra_null_a ra_null_b vss rppd w=2u l=27u b=0
 xra_null3 ra_null_b rep vss rppd w=2u l=27u b=0

@@ -14,7 +14,7 @@ c_reset reset vss 3f
 * to the output node to keep charge sharing off it while the clock is high.
 
 * stage 0 toggle, toggle0 = nor(toggle0, mod0 and ratio0), reset high
-* 1.5u first-stage pmos, three in series, for 1.3 GHz at ff and 125 C
+* 1.5u first-stage pmos, three in series; the bench drives it at up to 2.27 GHz (fast)
 xt0_s1_pt t0_a toggle0 vdd vdd sg13_lv_pmos w=1.5u l=0.13u ng=1
 xt0_s1_pm t0_b mod0 t0_a vdd sg13_lv_pmos w=1.5u l=0.13u ng=1
 xt0_s1_pr t0_b ratio_word0 t0_a vdd sg13_lv_pmos w=1.5u l=0.13u ng=1
@@ -58,7 +58,7 @@ xm0_out_n mod0 mod0_n vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1
 xclock1_p toggle0_n toggle0 vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1
 xclock1_n toggle0_n toggle0 vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1
 
-* stage 1 toggle, nor(toggle1, mod1 and ratio1), 0.4u to 1u for 650 MHz
+* stage 1 toggle, nor(toggle1, mod1 and ratio1), 0.4u to 1u, clocked at up to 1.13 GHz in the bench
 xt1_next_p1 t1_g toggle1 vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1
 xt1_next_p2 t1_next mod1 t1_g vdd sg13_lv_pmos w=1u l=0.13u ng=1
 xt1_next_p3 t1_next ratio_word1 t1_g vdd sg13_lv_pmos w=1u l=0.13u ng=1
@@ -131,7 +131,7 @@ xclock2_n toggle1_buffer_n toggle1 vss vss sg13_lv_nmos w=0.3u l=0.13u ng=1
 * wire estimate
 c_toggle1 toggle1 vss 2f
 
-* stage 2 toggle, nor(toggle2, mod2 and ratio2), 0.3u at 325 MHz at most
+* stage 2 toggle, nor(toggle2, mod2 and ratio2), 0.3u, clocked at up to 570 MHz in the bench
 xt2_next_p1 t2_g toggle2 vdd vdd sg13_lv_pmos w=0.6u l=0.13u ng=1
 xt2_next_p2 t2_next mod2 t2_g vdd sg13_lv_pmos w=0.6u l=0.13u ng=1
 xt2_next_p3 t2_next ratio_word2 t2_g vdd sg13_lv_pmos w=0.6u l=0.13u ng=1
@@ -190,6 +190,11 @@ xcycle_inv_n cycle_n cycle vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1
 c_cycle cycle vss 3f
 c_cycle_n cycle_n vss 3f
 
+* cycle_ahead, mod2 and toggle1 as held by the stage 1 modulus master: high from the clk_vco
+* edge before cycle rises to the one after, and settled a period ahead of each opening
+xcycle_ahead_p cycle_ahead m1_master vdd vdd sg13_lv_pmos w=0.6u l=0.13u ng=1
+xcycle_ahead_n cycle_ahead m1_master vss vss sg13_lv_nmos w=0.3u l=0.13u ng=1
+
 * The first cycle after reset is counted but not shown, so the first fb rising edge comes on
 * the N-th clk_vco rising edge after rst falls.
 xstarted_p1 started_a reset vdd vdd sg13_lv_pmos w=0.6u l=0.13u ng=1
@@ -208,50 +213,52 @@ xfb_n1 fb cycle_n vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1
 xfb_n2 fb started_n vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1
 
 * The load toggle is synchronised on the divider's own cycle, not on clk_vco. That clock is
-* at most 220 MHz, so small static cells serve, and its rising edge is the only moment at
-* which the word may change. Two stages take load on the rising cycle edge and a history
-* stage takes the second on the falling edge, so the capture window below opens and closes
-* while cycle is high. All are 0.3u.
-xload_sync1_in_n load_sync1_m cycle_n load vss sg13_lv_nmos w=0.3u l=0.13u ng=1
-xload_sync1_in_p load_sync1_m cycle load vdd sg13_lv_pmos w=0.3u l=0.13u ng=1
+* at most 380 MHz, so small static cells serve. A new word may reach the chain only between
+* the clk_vco edges two before and two after the one on which cycle rises: earlier, stage 1
+* or 2 may still be deciding the last count; later, stage 0 has already used ratio_word0.
+* Opening the window on cycle itself left too little of that span above 1.3 GHz. All three
+* stages take load on the falling cycle edge, mid-count, so the capture window below opens
+* and closes while cycle_ahead is high. All are 0.3u.
+xload_sync1_in_n load_sync1_m cycle load vss sg13_lv_nmos w=0.3u l=0.13u ng=1
+xload_sync1_in_p load_sync1_m cycle_n load vdd sg13_lv_pmos w=0.3u l=0.13u ng=1
 xload_sync1_nand_p1 load_sync1_mb load_sync1_m vdd vdd sg13_lv_pmos w=0.3u l=0.13u ng=1
 xload_sync1_nand_p2 load_sync1_mb rst_n vdd vdd sg13_lv_pmos w=0.3u l=0.13u ng=1
 xload_sync1_nand_n1 load_sync1_mb load_sync1_m load_sync1_a vss sg13_lv_nmos w=0.3u l=0.13u ng=1
 xload_sync1_nand_n2 load_sync1_a rst_n vss vss sg13_lv_nmos w=0.3u l=0.13u ng=1
 xload_sync1_hold_p1 load_sync1_b load_sync1_mb vdd vdd sg13_lv_pmos w=0.3u l=0.13u ng=1
-xload_sync1_hold_p2 load_sync1_m cycle_n load_sync1_b vdd sg13_lv_pmos w=0.3u l=0.13u ng=1
-xload_sync1_hold_n2 load_sync1_m cycle load_sync1_c vss sg13_lv_nmos w=0.3u l=0.13u ng=1
+xload_sync1_hold_p2 load_sync1_m cycle load_sync1_b vdd sg13_lv_pmos w=0.3u l=0.13u ng=1
+xload_sync1_hold_n2 load_sync1_m cycle_n load_sync1_c vss sg13_lv_nmos w=0.3u l=0.13u ng=1
 xload_sync1_hold_n1 load_sync1_c load_sync1_mb vss vss sg13_lv_nmos w=0.3u l=0.13u ng=1
-xload_sync1_pass_n load_sync1_n cycle load_sync1_mb vss sg13_lv_nmos w=0.3u l=0.13u ng=1
-xload_sync1_pass_p load_sync1_n cycle_n load_sync1_mb vdd sg13_lv_pmos w=0.3u l=0.13u ng=1
+xload_sync1_pass_n load_sync1_n cycle_n load_sync1_mb vss sg13_lv_nmos w=0.3u l=0.13u ng=1
+xload_sync1_pass_p load_sync1_n cycle load_sync1_mb vdd sg13_lv_pmos w=0.3u l=0.13u ng=1
 xload_sync1_nor_p1 load_sync1_d load_sync1_n vdd vdd sg13_lv_pmos w=0.6u l=0.13u ng=1
 xload_sync1_nor_p2 load_sync1 reset load_sync1_d vdd sg13_lv_pmos w=0.6u l=0.13u ng=1
 xload_sync1_nor_n1 load_sync1 load_sync1_n vss vss sg13_lv_nmos w=0.3u l=0.13u ng=1
 xload_sync1_nor_n2 load_sync1 reset vss vss sg13_lv_nmos w=0.3u l=0.13u ng=1
 xload_sync1_keep_p1 load_sync1_e load_sync1 vdd vdd sg13_lv_pmos w=0.3u l=0.13u ng=1
-xload_sync1_keep_p2 load_sync1_n cycle load_sync1_e vdd sg13_lv_pmos w=0.3u l=0.13u ng=1
-xload_sync1_keep_n2 load_sync1_n cycle_n load_sync1_f vss sg13_lv_nmos w=0.3u l=0.13u ng=1
+xload_sync1_keep_p2 load_sync1_n cycle_n load_sync1_e vdd sg13_lv_pmos w=0.3u l=0.13u ng=1
+xload_sync1_keep_n2 load_sync1_n cycle load_sync1_f vss sg13_lv_nmos w=0.3u l=0.13u ng=1
 xload_sync1_keep_n1 load_sync1_f load_sync1 vss vss sg13_lv_nmos w=0.3u l=0.13u ng=1
 
-xload_sync2_in_n load_sync2_m cycle_n load_sync1 vss sg13_lv_nmos w=0.3u l=0.13u ng=1
-xload_sync2_in_p load_sync2_m cycle load_sync1 vdd sg13_lv_pmos w=0.3u l=0.13u ng=1
+xload_sync2_in_n load_sync2_m cycle load_sync1 vss sg13_lv_nmos w=0.3u l=0.13u ng=1
+xload_sync2_in_p load_sync2_m cycle_n load_sync1 vdd sg13_lv_pmos w=0.3u l=0.13u ng=1
 xload_sync2_nand_p1 load_sync2_mb load_sync2_m vdd vdd sg13_lv_pmos w=0.3u l=0.13u ng=1
 xload_sync2_nand_p2 load_sync2_mb rst_n vdd vdd sg13_lv_pmos w=0.3u l=0.13u ng=1
 xload_sync2_nand_n1 load_sync2_mb load_sync2_m load_sync2_a vss sg13_lv_nmos w=0.3u l=0.13u ng=1
 xload_sync2_nand_n2 load_sync2_a rst_n vss vss sg13_lv_nmos w=0.3u l=0.13u ng=1
 xload_sync2_hold_p1 load_sync2_b load_sync2_mb vdd vdd sg13_lv_pmos w=0.3u l=0.13u ng=1
-xload_sync2_hold_p2 load_sync2_m cycle_n load_sync2_b vdd sg13_lv_pmos w=0.3u l=0.13u ng=1
-xload_sync2_hold_n2 load_sync2_m cycle load_sync2_c vss sg13_lv_nmos w=0.3u l=0.13u ng=1
+xload_sync2_hold_p2 load_sync2_m cycle load_sync2_b vdd sg13_lv_pmos w=0.3u l=0.13u ng=1
+xload_sync2_hold_n2 load_sync2_m cycle_n load_sync2_c vss sg13_lv_nmos w=0.3u l=0.13u ng=1
 xload_sync2_hold_n1 load_sync2_c load_sync2_mb vss vss sg13_lv_nmos w=0.3u l=0.13u ng=1
-xload_sync2_pass_n load_sync2_n cycle load_sync2_mb vss sg13_lv_nmos w=0.3u l=0.13u ng=1
-xload_sync2_pass_p load_sync2_n cycle_n load_sync2_mb vdd sg13_lv_pmos w=0.3u l=0.13u ng=1
+xload_sync2_pass_n load_sync2_n cycle_n load_sync2_mb vss sg13_lv_nmos w=0.3u l=0.13u ng=1
+xload_sync2_pass_p load_sync2_n cycle load_sync2_mb vdd sg13_lv_pmos w=0.3u l=0.13u ng=1
 xload_sync2_nor_p1 load_sync2_d load_sync2_n vdd vdd sg13_lv_pmos w=0.6u l=0.13u ng=1
 xload_sync2_nor_p2 load_sync2 reset load_sync2_d vdd sg13_lv_pmos w=0.6u l=0.13u ng=1
 xload_sync2_nor_n1 load_sync2 load_sync2_n vss vss sg13_lv_nmos w=0.3u l=0.13u ng=1
 xload_sync2_nor_n2 load_sync2 reset vss vss sg13_lv_nmos w=0.3u l=0.13u ng=1
 xload_sync2_keep_p1 load_sync2_e load_sync2 vdd vdd sg13_lv_pmos w=0.3u l=0.13u ng=1
-xload_sync2_keep_p2 load_sync2_n cycle load_sync2_e vdd sg13_lv_pmos w=0.3u l=0.13u ng=1
-xload_sync2_keep_n2 load_sync2_n cycle_n load_sync2_f vss sg13_lv_nmos w=0.3u l=0.13u ng=1
+xload_sync2_keep_p2 load_sync2_n cycle_n load_sync2_e vdd sg13_lv_pmos w=0.3u l=0.13u ng=1
+xload_sync2_keep_n2 load_sync2_n cycle load_sync2_f vss sg13_lv_nmos w=0.3u l=0.13u ng=1
 xload_sync2_keep_n1 load_sync2_f load_sync2 vss vss sg13_lv_nmos w=0.3u l=0.13u ng=1
 
 xload_sync3_in_n load_sync3_m cycle load_sync2 vss sg13_lv_nmos w=0.3u l=0.13u ng=1
@@ -305,17 +312,17 @@ xvalid_p8 valid_n ratio0_n valid_g vdd sg13_lv_pmos w=1u l=0.13u ng=1
 xvalid_inv_p valid valid_n vdd vdd sg13_lv_pmos w=0.6u l=0.13u ng=1
 xvalid_inv_n valid valid_n vss vss sg13_lv_nmos w=0.3u l=0.13u ng=1
 
-* capture window, valid and (rst or cycle high after a new toggle)
+* capture window, valid and (rst or cycle_ahead high after a new toggle)
 xcapture_n1 capture_n valid capture_a vss sg13_lv_nmos w=0.6u l=0.13u ng=1
 xcapture_n2 capture_a reset vss vss sg13_lv_nmos w=0.6u l=0.13u ng=1
-xcapture_n3 capture_a cycle capture_b vss sg13_lv_nmos w=0.6u l=0.13u ng=1
+xcapture_n3 capture_a cycle_ahead capture_b vss sg13_lv_nmos w=0.6u l=0.13u ng=1
 xcapture_n4 capture_b load_sync2 capture_c vss sg13_lv_nmos w=0.6u l=0.13u ng=1
 xcapture_n5 capture_c load_sync3_n vss vss sg13_lv_nmos w=0.6u l=0.13u ng=1
 xcapture_n6 capture_b load_sync2_n capture_d vss sg13_lv_nmos w=0.6u l=0.13u ng=1
 xcapture_n7 capture_d load_sync3 vss vss sg13_lv_nmos w=0.6u l=0.13u ng=1
 xcapture_p1 capture_n valid vdd vdd sg13_lv_pmos w=0.6u l=0.13u ng=1
 xcapture_p2 capture_e reset vdd vdd sg13_lv_pmos w=1.2u l=0.13u ng=1
-xcapture_p3 capture_n cycle capture_e vdd sg13_lv_pmos w=1.2u l=0.13u ng=1
+xcapture_p3 capture_n cycle_ahead capture_e vdd sg13_lv_pmos w=1.2u l=0.13u ng=1
 xcapture_p4 capture_f load_sync2 capture_e vdd sg13_lv_pmos w=1.2u l=0.13u ng=1
 xcapture_p5 capture_f load_sync3_n capture_e vdd sg13_lv_pmos w=1.2u l=0.13u ng=1
 xcapture_p6 capture_n load_sync2_n capture_f vdd sg13_lv_pmos w=1.2u l=0.13u ng=1

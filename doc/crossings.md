@@ -19,8 +19,19 @@ below with its cause.
 | blocks, after the detector's transfer and the pump at 35/47 | `bench/blocks.sh` through `signoff sim ... --at` (commit 1d39b38) | detector gain 1.27, zero -14.3 ps, trim 4 at 600 MHz, bandwidth 1.70 to 2.11 MHz, margin at least 61.6 degrees, relock 2.53 us within a band and 2.57 us across, model jitter 28.2 ps (estimate) | stops at the tuning table: band 0 at 0.29 vdd drifts 0.56 % between its last ten cycles, over the bench's 0.5 % settle test | missed at the fast-hot crossing; listed in `signoff/pending` |
 | loop | `bench/loop.sh` | not run: its band, trim, preset and first fb edge are set for the three sign-off corners only | not run, as at slow and cold | open |
 
-Band 3 tunes 1.51 : 1 at the slow corner and 1.46 : 1 at the fast-hot crossing, against the plan's
-1.55, and its overlap with band 2 is 19.8 % and 16.9 % there against the plan's 20 % design target
-(the specification's row is 10 %, which is met). The ring's frequency bends over at band 3's
-currents, and the V-to-I amplifier reads the low tap high (19 mV at slow, and 35 mV at ff, 1.14 V,
-125 C in an operating point of the ring deck with band 0), which lifts the bottom of every band. Both stand in `signoff/pending` as the project's own item `band3_design_target`.
+The table above is of the first oscillator, on its schematic with wire estimates. The redesigned
+converter and the drawn ring were run at both crossings in the CI run of commit f17fade, the ring
+extracted from its layout (capacitance only), through the ring bench's crossing rows:
+
+| Case | Slow and cold | Fast and hot, 1.14 V | Result |
+|---|---|---|---|
+| band 0 at the low tap | | 165.6 MHz | met (at most 300) |
+| band 3 at the high tap | 786.0 MHz | | met (at least 600) |
+| overlap of adjacent bands | 35.5 to 49.3 % | 29.5 to 43.6 % | met (at least 10) |
+| divider at 1.2 times the ring's top | 1020 MHz, count_errors 0 (hand run of the divider bench with the capture window of `doc/failures/div-ratio-change-speed.md`) | | met |
+
+The plan's design targets (at most 280 MHz at band 0's low tap, at least 640 MHz at band 3's high
+tap, 20 % overlap) hold at both crossings on the extracted ring. The ring's keep-alive is 10.7 MHz
+at ss, 1.14 V, -40 C, below the divider bench's 20 MHz keep-alive pass, which stands in
+`signoff/pending` (divider_keepalive_cold). The blocks bench and the loop bench were not run at the
+crossings with the new oscillator (crossing_blocks_fast_hot in `signoff/pending`).

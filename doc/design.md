@@ -20,11 +20,11 @@ extracted from its layout.
 |---|---|---|---|
 | bias | `spice/shoclk_bias.sp` | vdd vss pd ibp ibn | 17, one rppd, one cap_cmim |
 | detector | `spice/shoclk_pfd.sp` | vdd vss ref fb rst up upb dn dnb win | 80, one rppd, one cap_cmim |
-| pump | `spice/shoclk_cp.sp` | vdd vss up upb dn dnb cp_en trim3 trim2 trim1 trim0 pre_en pre_sel1 pre_sel0 ibn vctrl vc1 | 117, 97 rppd, three cap_cmim |
+| pump | `spice/shoclk_cp.sp` | vdd vss up upb dn dnb cp_en trim3 trim2 trim1 trim0 pre_en pre_sel1 pre_sel0 ibn vctrl vc1 | 117, 106 rppd, three cap_cmim |
 | filter | `spice/shoclk_lpf.sp` | vctrl vc1 vss | four rppd units, five cap_cmim |
 | converter | `spice/shoclk_vtoi.sp` | vdd vss vctrl pd ibp pdb nsum psum leg0 leg1 leg3 | 37, six rppd, five cap_cmim |
 | ring, drawn | `spice/shoclk_ring.sp`, `layout/shoclk_ring.py` | vdd vss pd pdb band1 band0 leg0 leg1 leg3 nsum psum clk_vco | 40 |
-| divider | `spice/shoclk_div.sp` | vdd vss clk_vco ratio3 ratio2 ratio1 ratio0 load rst fb | 292 |
+| divider | `spice/shoclk_div.sp` | vdd vss clk_vco ratio3 ratio2 ratio1 ratio0 load rst fb | 294 |
 | clock buffer | `spice/shoclk_clkbuf.sp` | vdd vss clk_vco clk_en clk | 8 and the kit's sg13g2_lgcp_1 |
 
 Buses are split into one port a bit, most significant first. Control pins are at logic levels of
@@ -123,8 +123,9 @@ a dynamic node droops through leakage when hot. The plan retimed the ratio bus i
 but a reviewer showed that a four-bit bus changing asynchronously to clk_vco can still be caught
 as a mixed word such as 1111 or 0000. The divider therefore has a port `load` that the plan did
 not have. The controller sets the ratio, holds it, and toggles load. The divider synchronises the
-toggle, only then latches the bus, and takes the new count at the end of its present cycle. Codes
-outside 6 to 12 are refused. While rst is high the divider is held and takes the bus directly.
+toggle on the falling edge of its own cycle, mid-count, and only then latches the bus, in a
+window around the clk_vco edge that ends the count, when no stage is deciding its modulus
+(`doc/failures/div-ratio-change-speed.md`). Codes outside 6 to 12 are refused. While rst is high the divider is held and takes the bus directly.
 
 ### Filter
 
