@@ -53,8 +53,11 @@ simulate() {
 # 1 ns at most between pulses; the clock sources' extra points hold 10 ps through them
 # With the drawn ring running, the lock run at typ stopped at 123 ns on 'timestep too small' at
 # pre_en (hand run), and ran through with 1 TOhm from every node to ground, 1 pA per volt.
+# Gear integration: against a run at 2 ps steps and reltol 1e-4 (zero -74.5 ps, slow, high tap),
+# the trapezoidal rule at these steps put the offsets at the pins 13 to 17 ps off and the zero
+# at -56.5 ps, gear at -70.6 ps; the trapezoidal lock run at fast also stopped on a time step.
 transient() {
-  echo ".option rshunt=1e12
+  echo ".option rshunt=1e12 method=gear
 .tran 10p $1 0 1n
 .control
 run
@@ -214,11 +217,8 @@ for tap in low mid high; do
     kvco=$(figure "gain_${tap}_mhz_per_v" <<<"$gain" | awk '{ print $1 * 1e6 }')
 
     # lock at the trim 6 zero with the ring running, the same 10 ps through every pulse
-    # Gear integration: with the trapezoidal rule the fast run at the low tap stopped on a time
-    # step too small at 109 ns with a 1 ns step and at 42 ns with 0.2 ns, rshunt or not.
     simulate "lock_$tap" "$setting
 .param running=1
-.option method=gear
 $(clocks "$(repeat "$zero6" 6)")
 $(transient 145n "lock_$tap")"
     resolved "$folder/lock_$tap.data" "$(edge 3)" "$(edge 5)"

@@ -400,7 +400,8 @@ Review of the redesigned oscillator
 
 The converter redesigned for noise and the drawn ring were read by a reviewer with no part in
 them, who worked the cases below with hand runs on the extracted ring of commit 5fe5972 (Magic,
-capacitance only, 385 devices). The first row was found before that reading, on the ring bench.
+capacitance only, 385 devices). The first row was found before that reading, on the ring bench,
+and rows O11 to O14 after it, by the CI run of commit f17fade.
 
 .. list-table::
    :header-rows: 1
@@ -485,3 +486,37 @@ capacitance only, 385 devices). The first row was found before that reading, on 
      - Minor
      - The project's tables and documents say which figures come from the extracted ring.
      - README and ``doc/layout.md``.
+   * - O11
+     - The divider bench runs at 1.2 times the ring's top, which the extracted ring lifted to
+       1661 MHz at typical, 1182 MHz at slow and 2267 MHz at fast; the change from 7 to 8 then
+       gave one period of 9 at every corner, as stage 0 still used the old ratio0 while stages 1
+       and 2 took the new word.
+     - Serious
+     - The synchroniser takes load on the falling cycle edge and the capture window opens on
+       cycle_ahead from the stage 1 modulus master, so the word changes about 100 ps after the
+       edge on which cycle rises (``doc/failures/div-ratio-change-speed.md``).
+     - Rows divider_count and divider_count_slow_cold.
+   * - O12
+     - With the pump's reference at 78 units, its reference amplifier's loop had no margin (-12
+       degrees at every corner, -24 at fast samples 6 and 8) and oscillated through the sweeps,
+       so two mismatch samples at fast failed the pump bench's settle test with 87 to 88 ps of
+       offset between the two cycles of a pair; the replica loop lost 10 to 21 degrees.
+     - Serious
+     - A 1.2 pF plate with 31.5 kOhm of nulling resistance on the reference amplifier (70 to 91
+       degrees) and a 4 pF plate on the replica loop (64 to 112 degrees); no direct current
+       changed (``doc/failures/cp-replica-loop-stability.md``).
+     - Row static_phase_error with its samples; pump bench at every corner.
+   * - O13
+     - The pump bench's lock run at the low tap at fast stopped on a time step too small at
+       109 ns, with rshunt in place.
+     - Moderate
+     - Gear integration in the lock runs (``doc/failures/pump-lock-timestep.md``).
+     - Row reference_spur at every corner.
+   * - O14
+     - The loop bench's lock runs started about 1 ns from lock at typical and fast, and the pump's
+       start-up lifts vc1 by about 1 mV before release, so a preset at the lock voltage started
+       the ring 0.1 % fast.
+     - Serious
+     - Presets from the lock voltage less that lift, and first fb edges from runs of the same
+       decks (``doc/failures/loop-preset-start.md``).
+     - Rows lock_typical, lock_corners and loop_first_correction.

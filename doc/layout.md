@@ -117,6 +117,34 @@ track across all three stages, the third hold and the first squaring inverter. T
 drains (s*_p, s*_n) grew two to two and a half times with their 1 um straps, and nsum and psum
 grew with the gate bars, which now run the whole length of the starving rows.
 
+## Extracted against schematic
+
+The extracted cell runs faster than its bare schematic (the drawn cell carries no wire estimates).
+Figures are the ring bench's frequencies at each band's low and high tap, extracted over schematic:
+the extracted ones from the CI run of commit f17fade, the schematic ones from `signoff sim
+signoff/shoclk.toml ring --corner C --schematic` on the same ring, as `make ring-extracted` pairs
+them.
+
+| Band, tap | typ | slow | fast |
+|---|---:|---:|---:|
+| 0, low | 1.138 | 1.171 | 1.133 |
+| 0, high | 1.245 | 1.246 | 1.221 |
+| 1, low | 1.193 | 1.236 | 1.171 |
+| 1, high | 1.271 | 1.233 | 1.298 |
+| 2, low | 1.262 | 1.248 | 1.246 |
+| 2, high | 1.235 | 1.183 | 1.297 |
+| 3, low | 1.265 | 1.211 | 1.306 |
+| 3, high | 1.190 | 1.148 | 1.246 |
+
+The kit's notes expect an extracted ring at 0.45 to 0.8 of its schematic. Magic's netlist marks
+each device pre_layout=0, which shortens the model's gate overlap and takes its fringe allowance
+out, and the extraction does not appear to put that capacitance back; the case stands in
+`signoff/pending` as a tool item, and `make ring-prelayout` reruns the extracted netlist with
+pre_layout=1 as a bound (band 3 at the high tap 623 MHz at slow against 871 MHz extracted, band 0
+at the low tap below 100 MHz, too slow for the bench's record). The schematic run at ss, 1.14 V,
+-40 C also found band 0 at the low tap too slow for the record (three edges), so the crossings
+have no ratio.
+
 ## Build and check
 
 | Step | Command |
