@@ -73,7 +73,7 @@ layout-plot: $(BUILD)/gds/shoclk_ring.gds
 	KLAYOUT_PATH=$(KLAYOUT_PATH) klayout -zz -r layout/plot.py -rd gds=$< \
 	  -rd layers=$(KLAYOUT_PATH)/tech/sg13g2.lyp -rd output=doc/plots/ring_layout.png -rd width=1400 -rd height=840
 
-lock-typical: measure model
+lock-typical: measure model layout
 	$(SIGNOFF) sim $(CONFIG) loop --corner typ | tee $(BUILD)/lock-typical.log
 	doc/plots/lock.sh build/signoff/shoclk.sim.loop/spec/loop/typ/settling.data doc/plots/lock_typical.png \
 	  "typical corner, settling run (behavioural oscillator and divider)"
@@ -103,7 +103,7 @@ ring-prelayout: measure layout
 	  bench/ring_prelayout.sh $(RING_RUNS)/extracted-$$corner/spec/ring $(RING_RUNS)/prelayout-$$corner; \
 	done | tee $(RING_RUNS)/prelayout.txt
 
-ring-typical: measure
+ring-typical: measure layout
 	$(SIGNOFF) sim $(CONFIG) ring --corner typ | tee $(BUILD)/ring-typical.log
 
 blocks-typical: measure model layout
@@ -111,7 +111,7 @@ blocks-typical: measure model layout
 	$(SIGNOFF) sim $(CONFIG) blocks --corner typ --schematic --out $(BUILD)/blocks-typical-schematic \
 	  | tee $(BUILD)/blocks-typical-schematic.log
 
-phase-noise: measure model
+phase-noise: measure model layout
 	$(SIGNOFF) sim $(CONFIG) blocks --corner fast --out $(BUILD)/blocks-fast | tee $(BUILD)/blocks-fast.log
 	doc/plots/phase_noise.sh $(BUILD)/blocks-fast/spec/blocks/fast/shoclk.params doc/plots/phase_noise.png "fast corner (ff, 1.26 V, -40 C), extracted ring, model estimate"
 
@@ -124,7 +124,7 @@ plots: blocks-typical lock-typical phase-noise
 # doc/crossings.md by hand; about 40 CPU-minutes, outside CI
 CROSSING_BENCHES = bias pfd divider ring blocks
 
-crossings: measure model
+crossings: measure model layout
 	@mkdir -p $(BUILD)/crossings
 	for bench in $(CROSSING_BENCHES); do \
 	  $(SIGNOFF) sim $(CONFIG) $$bench --corner slow --at temp=-40 --out $(BUILD)/crossings/$$bench-slow-cold \

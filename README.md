@@ -5,6 +5,8 @@ It multiplies a 50 MHz reference by 6 to 12, giving 300 to 600 MHz in 50 MHz ste
 1.2 V supply over -40 to 125 C. The oscillator runs at the output frequency. It is a three-stage
 ring of current-starved Schmitt-trigger inverters whose starving currents come from the control
 voltage through a V-to-I converter and mirrors, with four current bands for the coarse range.
+The ring, its starving mirrors and its band switches are drawn by a KLayout script from the
+kit's PCells, and every bench simulates that cell extracted from its layout.
 
 ```
           +-------+ up, dn  +-----------------+ vctrl  +-------------------+ clk_vco  +--------+
@@ -20,7 +22,9 @@ voltage through a V-to-I converter and mirrors, with four current bands for the 
 ```
 
 The blocks are hand-written SPICE subcircuits in `spice/`, one a file, on the kit's sg13_lv
-transistors, rppd resistors and cap_cmim capacitors. `spice/shoclk_core.sp` joins them.
+transistors, rppd resistors and cap_cmim capacitors. `spice/shoclk_core.sp` joins them, and the
+oscillator is two leaf cells there: the converter (`spice/shoclk_vtoi.sp`) and the drawn ring
+(`spice/shoclk_ring.sp`, `layout/shoclk_ring.py`).
 `doc/design.md` describes the circuits and where they depart from the plan, `doc/design_review.rst`
 keeps the review findings with the run that covers each, and `doc/failures/` has a note for every
 design failure met on the way.
@@ -75,52 +79,7 @@ Made by doc/results_table.sh from the spec table of `signoff run signoff/shoclk.
 
 <!-- results end -->
 
-The loop bench makes the specification's two runs at each corner, because the whole deck on
-transistors took 37 to 42 CPU-minutes a corner (`doc/failures/loop-run-cost.md`). The lock run
-puts every block on transistors for 26 reference cycles, with vctrl and vc1 at the corner's lock
-voltage and fb about 80 ps early at the first edge; it gives the held error, the output clock, the
-power and the sign of the first correction. The settling run keeps bias, detector, pump and
-filter on transistors with the oscillator and divider behavioural (XSPICE, fitted to the blocks
-measured beside it), from the plan's 1 ns phase step for 2 us; it gives the settling figure and
-the model's comparison, with the model started from that run's voltages and first phase error.
-Both use ratio 12 with the band and trim that the controller chooses at the corner. Figures are
-from the same CI run, on the schematic with wire estimates.
-
-| Corner | Band, trim | Lock run: held_error_ps | Mean t_fb - t_ref | First correction of vctrl | clk | Power | CPU | Settling run: first error | settle_drift_ps | Mean t_fb - t_ref | model_error_pct | CPU |
-|---|---|---|---|---|---|---|---|---|---|---|---|---|
-| typ | 2, 5 | 51.4 ps | -44.8 ps | -0.54 mV | 599.984 MHz | 1.14 mW | 1236 s | -1161 ps | 1.82 ps | -37.1 ps | 9.2 % | 729 s |
-| slow | 3, 7 | 74.7 ps | -64.4 ps | -0.62 mV | 599.971 MHz | 1.06 mW | 1161 s | -1113 ps | 1.97 ps | -46.4 ps | 2.7 % | 706 s |
-| fast | 2, 1 | 69.0 ps | -39.4 ps | -1.03 mV | 599.933 MHz | 1.28 mW | 1276 s | -1303 ps | 1.49 ps | -10.0 ps | 4.0 % | 732 s |
-
-The lock run's window still holds part of its approach from the 80 ps start, so its held error
-is the mean static error plus 10 to 30 ps. These runs are noiseless, so they give no random jitter.
-Against the whole transistor loop of the earlier form (CI run of commit ae0174e, rerun offline
-with the measured detector table and start voltages) the model's step agreed within 3.4 % at fast
-and 4.1 % at slow, but missed at typical (157 %, on the time to settle within 10 % of the peak);
-the settling run is the comparison that the row now reads.
-
-The model's figures come from the blocks bench at each corner in the same run: bandwidth 1.83 to
-2.50 MHz and phase margin at least 59.9 degrees over every ratio after trim, relock within a band
-in at most 2.16 us and across bands in at most 2.45 us. The blocks bench measures the detector's
-charge against the fb offset, and near its zero it rises 1.27 to 1.31 times faster than the pump's
-current times the offset (`doc/failures/loop-detector-gain.md`); the model takes that gain. Its
-jitter at 600 MHz is an estimate from the impulse sensitivity function and .noise of each source,
-29 to 40 ps against the 15 ps row, and 27 to 38 ps of it comes from the V-to-I converter and its
-mirrors (plot below, fast corner). The converter is redesigned with the ring for its layout.
-
-![Lock transient at the typical corner](doc/plots/lock_typical.png)
-
-![Tuning curves at the typical corner](doc/plots/tuning_curves.png)
-
-![Phase noise by source at the fast corner, model estimate](doc/plots/phase_noise.png)
-
-The plots come from `doc/plots/lock.sh`, `doc/plots/tuning.sh` and `doc/plots/phase_noise.sh`
-(gnuplot scripts beside them), run on the waveforms and parameter files of the same CI run. The
-tuning curves are the blocks bench's table, with the ring loaded as in the loop.
-
-The whole `.ci/run` took 34 minutes on 8 cores and 218 CPU-minutes (CI run of commit 1d39b38),
-and 32 minutes and 199 CPU-minutes on the next commit, which changed text alone; at the aim of
-200 CPU-minutes it stays in `signoff/pending`.
+LOOP_SECTION
 
 ## Running it
 
@@ -133,30 +92,28 @@ the IHP SG13G2 kit under `$PDK_ROOT` and `signoff`) and run the work:
 | `make setup test` | The tests: the measurement program's and the loop model's tests, then `signoff run` on every configuration in `signoff/`, the list of open items, and a closing count. CI runs this command. |
 
 `make setup` installs the Debian packages the project uses (g++, make, gawk, patch, gnuplot) and
-needs root. Icarus Verilog and Verilator come with the machine, and `make setup` checks for them.
+needs root. Icarus Verilog, Verilator and KLayout come with the machine, and `make setup` checks for
+them.
 
 `signoff` is the project's sign-off tool and is needed. It runs the benches in `bench/` at the
 typical, slow and fast corners and holds each figure to the specification's limits in
 `signoff/shoclk.limits.toml`, a locked copy that is never edited here. Its last line is the
 verdict, and only SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is on
-the list of open items in `signoff/pending`, which the test command prints. The present state
-ends SIGNOFF OPEN. The seven analog blocks, the closed loop, the controller and the loop model
-are built, and every other row is met at every corner on the schematic. The model's jitter
-estimate, the controller's flow, the ring's layout, the bring-up code and the datasheet are still
-open.
+the list of open items in `signoff/pending`, which the test command prints. STATUS_PARAGRAPH
 
 ## Layout of the repository
 
 | Folder | Contents |
 |---|---|
-| `spice/` | the seven blocks and the top level that joins them |
+| `spice/` | the blocks, the oscillator's two cells and the top level that joins them |
+| `layout/` | the ring cell's KLayout script, its picture and its capacitance table scripts, described in `doc/layout.md` |
 | `rtl/` | the controller shoclk_ctrl in SystemVerilog, described in `doc/controller.md` |
 | `model/` | the C++17 loop model around the Verilated controller (`build/bin/shoclk-model`), described in `doc/model.md` |
 | `bench/` | ngspice decks and bench scripts, and the controller's bench driver |
 | `measure/` | the C++17 measurement program that the benches call (`build/bin/shoclk-measure`) |
 | `tests/` | the measurement and model tests, the controller's self-checking bench and reset test, their inputs in `tests/cases/`, and planted faults in `tests/faults/` |
 | `signoff/` | the sign-off configuration, the locked limits and the open items |
-| `doc/` | design description, controller and model manuals, review table, failure notes, plots and their scripts |
+| `doc/` | design description, controller, model and layout manuals, review table, crossings, failure notes, plots and their scripts |
 
 All packages the project uses come from Debian's archive or with the machine; nothing is fetched
 from elsewhere.
