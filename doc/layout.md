@@ -156,11 +156,12 @@ have no ratio.
 | picture | `make layout-plot` rewrites doc/plots/ring_layout.png |
 | layout fault | `signoff run signoff/shoclk_ring.toml --only faults` |
 
-On commit 75da396, `signoff run signoff/shoclk_ring.toml --only drc,lvs,pex` finds no DRC error in
-the kit's deck (antenna and density rules are not run for this cell), LVS matches 40 devices and
-the 12 ports in the schematic's order, and the cell is 4299.1 um2. The fault layout_band_gate,
-which takes xsw_1's gate to the band0 line, failed LVS in the same check on the scaled cell
-before the feedback devices grew, and CI runs it on every commit.
+In the CI run of commit f17fade, `signoff run signoff/shoclk_ring.toml` found no DRC error in the
+kit's deck (antenna and density rules are not run for this cell), LVS matched 40 devices and the
+12 ports in the schematic's order, the cell is 4299.1 um2, the configuration's own ring bench gave
+band 3 at the high tap 870.9 MHz at slow, 1096.6 at typ and 1341.1 at fast (drawn_range_high),
+and the fault layout_band_gate, which takes xsw_1's gate to the band0 line, failed LVS as it
+should; the cell has not changed since.
 
 ## Sizes
 

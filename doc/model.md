@@ -160,23 +160,28 @@ and detector are ideal, so the detector's gain is 1.
 
 ## Results on the blocks bench's files
 
-From the blocks bench in the CI run of commit 1d39b38 (`signoff run`), which writes the parameter
-file from the schematic with wire estimates and runs `shoclk-model figures` on it. The jitter and the figure of
-merit rest on estimated noise tables.
+From the blocks bench in the CI run of commit 86520be (`signoff run`), which writes the parameter
+file from the ring extracted from its layout (capacitance only) and the other blocks on their
+schematics with wire estimates, and runs `shoclk-model figures` on it. The jitter, the phase noise
+and the figure of merit rest on estimated noise tables.
 
 | Figure | typ | slow | fast |
 |---|---|---|---|
-| Bandwidth, ratios 6 to 12 | 1.83 to 2.20 MHz | 1.98 to 2.41 MHz | 1.91 to 2.50 MHz |
-| Phase margin, ratios 6 to 12 | 61.6 to 62.7 deg | 59.9 to 62.3 deg | 60.5 to 61.6 deg |
-| Detector gain at its zero, and the zero | 1.27, -18.5 ps | 1.31, -27.4 ps | 1.31, -14.8 ps |
-| Relock to 0.1 % within a band, worst | 2.15 us | 2.16 us | 1.89 us |
-| Relock to 0.1 % across bands, worst | 2.19 us | 2.45 us | 2.10 us |
-| Lock flag after a change, worst | 3.33 us | 3.33 us | 3.33 us |
-| Overshoot above the higher frequency, worst | 3.6 % | 2.5 % | 4.1 % |
-| Jitter at 600 MHz (model estimate) | 30.9 ps | 29.4 ps | 40.0 ps |
-| Figure of merit | -142.3 dBc/Hz | -142.8 dBc/Hz | -138.9 dBc/Hz |
-| Power-up to lock at 12 | 85.5 us | 86.1 us | 85.5 us |
-| Blocks bench CPU time (bench_cpu_s) | 374 s | 364 s | 372 s |
+| Bandwidth, ratios 6 to 12 | 2.02 to 2.24 MHz | 1.95 to 2.26 MHz | 2.17 to 2.45 MHz |
+| Phase margin, ratios 6 to 12 | 61.2 to 62.0 deg | 60.2 to 62.0 deg | 60.5 to 61.2 deg |
+| Detector gain at its zero, and the zero | 1.28, -15.2 ps | 1.34, -25.3 ps | 1.32, -12.2 ps |
+| Relock to 0.1 % within a band, worst | 2.13 us | 2.54 us | 1.92 us |
+| Relock to 0.1 % across bands, worst | 2.87 us | 2.66 us | 2.48 us |
+| Lock flag after a change, worst | 4.03 us | 3.67 us | 3.67 us |
+| Overshoot above the higher frequency, worst | 3.6 % | 3.1 % | 4.2 % |
+| Jitter at 600 MHz (model estimate) | 12.2 ps | 11.6 ps | 12.4 ps |
+| Of it: ring, converter, R1, pump (model estimate) | 8.7, 7.8, 3.4, 1.5 ps | 8.5, 7.1, 3.1, 1.5 ps | 8.5, 8.2, 3.5, 1.4 ps |
+| Phase noise at 1 MHz (estimate) | -90.0 dBc/Hz | -90.7 dBc/Hz | -89.3 dBc/Hz |
+| Figure of merit | -142.2 dBc/Hz | -143.3 dBc/Hz | -140.8 dBc/Hz |
+| Converter noise at vctrl, 1 MHz | 35.4 nV/sqrt(Hz) | 41.4 nV/sqrt(Hz) | 30.8 nV/sqrt(Hz) |
+| Oscillator power at lock | 2.20 mW | 1.98 mW | 2.56 mW |
+| Power-up to lock at 12 | 85.0 us | 86.1 us | 85.5 us |
+| Blocks bench CPU time (bench_cpu_s) | 610 s | 592 s | 622 s |
 
 ## C++ interface
 
