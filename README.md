@@ -219,7 +219,8 @@ ends SIGNOFF OPEN for `signoff/shoclk.toml` and SIGNOFF PASS for `signoff/shoclk
 The analog blocks, the drawn ring, the closed loop, the controller and the loop model are built,
 and every row is met at every corner except those in `signoff/pending`: the pump bench gives no
 spur at fast, where its lock run stops on a time step, and one slow mismatch sample's static
-phase error lies beyond its sweep. The controller's flow, the bring-up code and the datasheet are
+phase error lies beyond its sweep. The planted filter fault is a listed miss: with it the slow
+bandwidth sits just above its row. The controller's flow, the bring-up code and the datasheet are
 still open.
 
 ## Layout of the repository
