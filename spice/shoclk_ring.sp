@@ -1,12 +1,4 @@
-.subckt shoclk_ring vdd vss pd pdb band1 band0 leg0 leg1 leg3 nsum psum clk_vco
-
-* band switches
-* nmos, because nsum sits near 0.45 V, wide enough to keep the legs saturated at ss,
-* 1.14 V and -40 C; band 3's leg goes through two in series
-xsw_0 leg0 band0 nsum vss sg13_lv_nmos w=24u l=0.13u ng=1
-xsw_1 leg1 band1 nsum vss sg13_lv_nmos w=48u l=0.13u ng=1
-xsw_3a leg3 band1 leg3b vss sg13_lv_nmos w=64u l=0.13u ng=1
-xsw_3b leg3b band0 nsum vss sg13_lv_nmos w=64u l=0.13u ng=1
+.subckt shoclk_ring vdd vss pd pdb nsum psum clk_vco
 
 * nmos starving reference
 xnref nsum nsum vss vss sg13_lv_nmos w=224u l=0.52u ng=56
