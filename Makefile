@@ -66,7 +66,7 @@ layout: $(BUILD)/gds/shoclk_ring.gds
 $(BUILD)/gds/shoclk_ring.gds: layout/shoclk_ring.py spice/shoclk_ring.sp
 	@mkdir -p $(@D)
 	@rm -f $@
-	KLAYOUT_PATH=$(KLAYOUT_PATH) klayout -zz -r layout/shoclk_ring.py -rd output=$@
+	KLAYOUT_PATH=$(KLAYOUT_PATH) klayout -zz -r layout/shoclk_ring.py -rd schematic=spice/shoclk_ring.sp -rd output=$@
 
 # picture of the drawn ring, committed
 layout-plot: $(BUILD)/gds/shoclk_ring.gds

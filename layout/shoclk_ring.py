@@ -1,48 +1,74 @@
+import re
+
 import pya
 
-# device sizes: kind, w and l in um, fingers
-SIZES = {
-    "xsw_0": ("nmos", 24, 0.13, 1),
-    "xsw_1": ("nmos", 48, 0.13, 1),
-    "xsw_3a": ("nmos", 64, 0.13, 1),
-    "xsw_3b": ("nmos", 64, 0.13, 1),
-    "xnref": ("nmos", 224, 0.52, 56),
-    "xnref_off": ("nmos", 0.5, 0.13, 1),
-    "xpcopy": ("nmos", 112, 0.52, 28),
-    "xpref": ("pmos", 224, 0.52, 56),
-    "xpref_off": ("pmos", 0.5, 0.13, 1),
-    "xs1_ps": ("pmos", 112, 0.52, 28),
-    "xs1_p1": ("pmos", 12, 0.13, 3),
-    "xs1_p2": ("pmos", 12, 0.13, 3),
-    "xs1_pf": ("pmos", 2, 0.13, 1),
-    "xs1_n2": ("nmos", 6, 0.13, 2),
-    "xs1_n1": ("nmos", 6, 0.13, 2),
-    "xs1_nf": ("nmos", 1.6, 0.13, 1),
-    "xs1_ns": ("nmos", 56, 0.52, 14),
-    "xs2_ps": ("pmos", 112, 0.52, 28),
-    "xs2_p1": ("pmos", 12, 0.13, 3),
-    "xs2_p2": ("pmos", 12, 0.13, 3),
-    "xs2_pf": ("pmos", 2, 0.13, 1),
-    "xs2_n2": ("nmos", 6, 0.13, 2),
-    "xs2_n1": ("nmos", 6, 0.13, 2),
-    "xs2_nf": ("nmos", 1.6, 0.13, 1),
-    "xs2_ns": ("nmos", 56, 0.52, 14),
-    "xs3_ps": ("pmos", 112, 0.52, 28),
-    "xs3_p1": ("pmos", 12, 0.13, 3),
-    "xs3_p2": ("pmos", 12, 0.13, 3),
-    "xs3_pf": ("pmos", 2, 0.13, 1),
-    "xs3_n2": ("nmos", 6, 0.13, 2),
-    "xs3_n1": ("nmos", 6, 0.13, 2),
-    "xs3_nf": ("nmos", 1.6, 0.13, 1),
-    "xs3_ns": ("nmos", 56, 0.52, 14),
-    "xhold_1": ("nmos", 0.5, 0.13, 1),
-    "xhold_2": ("pmos", 0.5, 0.13, 1),
-    "xhold_3": ("nmos", 0.5, 0.13, 1),
-    "xsq1_p": ("pmos", 1, 0.13, 1),
-    "xsq1_n": ("nmos", 0.5, 0.13, 1),
-    "xsq2_p": ("pmos", 3, 0.13, 1),
-    "xsq2_n": ("nmos", 1.5, 0.13, 1),
-}
+class LayoutError(Exception):
+    pass
+
+
+def require(condition, message):
+    if not condition:
+        raise LayoutError(message)
+
+
+MODELS = {"sg13_lv_nmos": "nmos", "sg13_lv_pmos": "pmos"}
+SCALES = {"u": 1.0, "n": 1e-3, "": 1e6}
+
+
+def length(text, where):
+    """A length in um from a SPICE value in m, um or nm."""
+    found = re.fullmatch(r"([0-9]*\.?[0-9]+(?:[eE][-+]?[0-9]+)?)([un]?)", text)
+    require(found, f"{where}: '{text}' is no length")
+    return float(found.group(1)) * SCALES[found.group(2)]
+
+
+def read_schematic(path, cell):
+    """Ports, and kind, w and l in um and fingers of every device, from the cell's .subckt."""
+    try:
+        with open(path) as source:
+            text = source.read()
+    except OSError as error:
+        raise LayoutError(f"{path}: {error.strerror}")
+    # continuation lines join the line above
+    lines = []
+    for number, line in enumerate(text.splitlines(), 1):
+        line = line.strip()
+        if line.startswith("+"):
+            require(lines, f"{path} line {number}: continuation with no line above")
+            lines[-1] = (lines[-1][0], lines[-1][1] + " " + line[1:])
+        elif line and not line.startswith("*"):
+            lines.append((number, line))
+    ports, sizes, inside = None, {}, False
+    for number, line in lines:
+        where = f"{path} line {number}"
+        words = line.split()
+        keyword = words[0].lower()
+        if keyword == ".subckt" and len(words) > 1 and words[1] == cell:
+            require(ports is None, f"{where}: {cell} defined twice")
+            ports, inside = words[2:], True
+        elif keyword == ".ends":
+            inside = False
+        elif inside:
+            require(keyword.startswith("x") and len(words) >= 6, f"{where}: not a device line: {line}")
+            name, model = words[0], words[5]
+            require(model in MODELS, f"{where}: {name} has the model {model}, which the script does not draw")
+            require(name not in sizes, f"{where}: {name} given twice")
+            values = {}
+            for word in words[6:]:
+                key, equals, value = word.partition("=")
+                require(equals and key in ("w", "l", "ng") and key not in values,
+                        f"{where}: {name}: '{word}' is not one of w, l and ng given once")
+                values[key] = value
+            require("w" in values and "l" in values, f"{where}: {name} lacks w or l")
+            fingers = values.get("ng", "1")
+            require(fingers.isdigit() and int(fingers) > 0, f"{where}: {name}: ng={fingers}")
+            sizes[name] = (MODELS[model], length(values["w"], where), length(values["l"], where), int(fingers))
+    require(ports is not None, f"{path}: no .subckt {cell}")
+    require(not inside, f"{path}: {cell} has no .ends")
+    return ports, sizes
+
+
+PORTS, SIZES = read_schematic(schematic, "shoclk_ring")
 
 # spacings and widths in um
 GAP = 0.42          # active to active between devices of a starving row
@@ -53,7 +79,6 @@ PITCH = 0.5         # leaves 0.21 between landings
 RAIL = 2.0          # supply rails carry up to about 2 mA
 STRAP = 1.0         # a starving drain carries up to about 1 mA, at 1 mA per um of metal1 or metal2
 SPINE = 0.6         # supply risers at the right
-SWITCHES = ["xsw_0", "xsw_1", "xsw_3b", "xsw_3a"]
 
 layout = pya.Layout()
 layout.dbu = 0.001
@@ -72,28 +97,15 @@ def on_grid(finger):
     return abs(finger * 100 - round(finger * 100)) < 1e-6
 
 
-def fingers(w, ng, limit):
-    """The fewest fingers, a multiple of ng, no taller than limit and on the 10 nm grid."""
-    count = ng
-    while count < round(w * 100) and (w / count > limit + 1e-9 or not on_grid(w / count)):
-        count += ng
-    return count
-
-
 def drawn(name):
-    """Kind, total w, l and fingers as drawn; LVS merges the parallel fingers back."""
+    """Kind, total w, l and fingers as drawn, from the schematic's sizes."""
     if name.endswith("12"):
         # the series pair of a stage shares its diffusions, so both devices must agree
         first, second = SIZES[name[:-2] + "1"], SIZES[name[:-2] + "2"]
-        assert first == second, f"{name[:-2]}: the series pair differs in size"
+        require(first == second, f"{name[:-2]}1 and {name[:-2]}2: the series pair differs in size")
         kind, w, l, ng = first
         return kind, 2 * w, l, 2 * ng
-    kind, w, l, ng = SIZES[name]
-    if name in SWITCHES:
-        # no taller than the stage nmos, so the switches never widen the side channel
-        limit = max(SIZES[f"xs{s}_n{k}"][1] / SIZES[f"xs{s}_n{k}"][3] for s in (1, 2, 3) for k in "12")
-        ng = fingers(w, ng, limit)
-    return kind, w, l, ng
+    return SIZES[name]
 
 
 cells = {}
@@ -241,7 +253,7 @@ def tallest(names):
 
 # the PCells draw fingers that are no multiple of 10 nm without contacts
 for name, (kind, w, l, ng) in SIZES.items():
-    assert on_grid(w / ng), f"{name}: finger of {w / ng} um"
+    require(on_grid(w / ng), f"{name}: a finger of {w / ng:g} um is no multiple of 10 nm")
 
 
 # floorplan
@@ -255,11 +267,21 @@ stack_p = [f"xs{s}_p{k}" for s in (1, 2, 3) for k in ("12", "f")] + ["xhold_2", 
 starve_n = ["xnref_off", "xnref", "xpcopy"] + [f"xs{s}_ns" for s in (1, 2, 3)]
 starve_p = ["xpref_off", "xpref"] + [f"xs{s}_ps" for s in (1, 2, 3)]
 
+# the schematic's devices and ports are those drawn here
+placed = {n[:-2] + k if n.endswith("12") else n for n in stack_n + stack_p + starve_n + starve_p for k in "12"}
+for what, drawn_here, given in (("device", placed, set(SIZES)),
+                                ("port", {"vdd", "vss", "pd", "pdb", "nsum", "psum", "clk_vco"}, set(PORTS))):
+    require(drawn_here <= given, f"the schematic lacks the {what}s {sorted(drawn_here - given)}")
+    require(given <= drawn_here, f"the layout does not draw the {what}s {sorted(given - drawn_here)}")
+for name in stack_n + starve_n + stack_p + starve_p:
+    want = "nmos" if name in stack_n + starve_n else "pmos"
+    require(drawn(name)[0] == want, f"{name} is drawn in the {want} half but the schematic makes it a {drawn(name)[0]}")
+
 
 class Side:
     """Stack row, side channel and starving row of one half, as u positions."""
 
-    def __init__(self, stack, starve, switches=()):
+    def __init__(self, stack, starve):
         self.stack_outer = STACK_EDGE + tallest(stack)
         # source bars, then tracks
         self.source_bar = self.stack_outer + 0.18
@@ -267,16 +289,13 @@ class Side:
         self.own = self.opposite + PITCH
         self.power_down = self.own + PITCH
         self.starve_track = self.power_down + PAD / 2 + 0.21 + STRAP / 2
-        # the band switches may reach further out than the stages
-        self.switch_bridge = STACK_EDGE + tallest(switches or stack) + 0.18
-        self.switch_bridge = (self.switch_bridge, self.switch_bridge + 0.2)
         # M1.e asks 0.22 beside the wide source bars
-        self.starve_edge = max(self.starve_track + STRAP / 2 + 0.22, self.switch_bridge[1] + 0.18) + 0.44
+        self.starve_edge = self.starve_track + STRAP / 2 + 0.22 + 0.44
         self.starve_outer = self.starve_edge + tallest(starve)
         self.rail = (self.starve_outer + 0.5, self.starve_outer + 0.5 + RAIL)
 
 
-sides = {"n": Side(stack_n, starve_n, SWITCHES), "p": Side(stack_p, starve_p)}
+sides = {"n": Side(stack_n, starve_n), "p": Side(stack_p, starve_p)}
 
 # stack rows in shared slots, so gate and output wires cross straight
 slots = []
@@ -313,13 +332,12 @@ cluster_width = sum(slot_widths) + STACK_GAP * (len(slots) - 1)
 rows = ((N, "n", ["xnref_off", "xnref", "xpcopy"]), (P, "p", ["xpref_off", "xpref"]))
 # each row's reach from its left end to the middle of the second stage
 reach = {k: row_width(refs + [f"xs1_{k}s"], GAP) + GAP + width(f"xs2_{k}s") / 2 for _, k, refs in rows}
-# the band switches stand over the nmos references, and end 1 um short of the tie before the stages
-switch_reach = width("xnref_off") + GAP + 0.3 + row_width(SWITCHES, STACK_GAP) + STACK_GAP + 2.6 + cluster_width / 2
-spare = {"n": max(0.0, switch_reach - reach["n"]), "p": 0.0}
-x_middle = max(x_left + reach[k] + spare[k] for _, k, _ in rows)
+# a stack cluster wider than the rows keeps its left tie on the tap strip
+TIE_REACH = STACK_GAP + 1.6
+x_middle = snap(max([x_left + reach[k] for _, k, _ in rows] + [x_left + TIE_REACH + cluster_width / 2 + 0.01]))
 starve = {}
 for half, k, refs in rows:
-    starve.update(row(half, refs, x_middle - reach[k] - spare[k], sides[k].starve_edge, GAP))
+    starve.update(row(half, refs, x_middle - reach[k], sides[k].starve_edge, GAP))
     stages = [f"xs{s}_{k}s" for s in (1, 2, 3)]
     x = x_middle - width(stages[1]) / 2 - GAP - width(stages[0])
     starve.update(row(half, stages, x, sides[k].starve_edge, GAP))
@@ -338,9 +356,8 @@ p_stack = [stack[pair[0]] for pair in slots if pair[0]]
 P.rect(PSD, min(d.left for d in p_stack) - 0.18, STACK_EDGE - 0.3, max(d.right for d in p_stack) + 0.18,
        STACK_EDGE + max(d.height for d in p_stack) + 0.3)
 # ties at the stack rows' ends, for LU.a once the rows grow
-x_ties = (x_cluster - STACK_GAP - 1.6, x - STACK_GAP + 0.6)
+x_ties = (x_cluster - TIE_REACH, x - STACK_GAP + 0.6)
 x_right = max(x_ties[1] + 1.0, max(d.right for d in starve.values())) + 0.6
-stack.update(row(N, SWITCHES, starve["xnref"].left + 0.3, STACK_EDGE, STACK_GAP))
 x_vss, x_vdd = x_right + SPINE / 2, x_right + SPINE * 1.5 + 0.6
 x_end = x_vdd + SPINE / 2 + 0.6
 
@@ -486,13 +503,15 @@ for s in (1, 2, 3):
         half.rect(M1, pair.column(outputs[0]) - 0.11, PAD_IN, x_fb, PAD_OUT)
         # both halves must meet the same crossing wires
         x_output = pair.column(outputs[0])
-        assert abs(x_out.setdefault(s, x_output) - x_output) < 1e-6, f"stage {s}: outputs apart"
-        assert x_output - x_in[s] > 0.42, f"stage {s}: input contact too near the output"
+        require(abs(x_out.setdefault(s, x_output) - x_output) < 1e-6,
+                f"stage {s}: the first outputs of the P and N pairs do not line up")
+        require(x_output - x_in[s] > 0.42, f"stage {s}: the input contact comes too near the first output")
     cross(x_in[s], PAD_OUT, PAD_OUT)
     cross(x_out[s], inner(pairs["n"], 2), inner(pairs["p"], 2))
 # the three drain tracks share one height
 for spans in drains.values():
-    assert all(a[1] + 0.21 <= b[0] for a, b in zip(spans, spans[1:])), "starving drain tracks meet"
+    require(all(a[1] + 0.21 <= b[0] for a, b in zip(spans, spans[1:])),
+            "the starving drain tracks of two stages meet: the stack cluster is too narrow for the starving rows")
 track("ring12", x_out[1], x_in[2], (x_out[1], x_in[2]))
 track("ring12", x_out[2], x_in[3], (x_out[2], x_in[3]))
 
@@ -529,45 +548,6 @@ cross(first.column(1), inner(first, 1), inner(stack["xsq1_p"], 1))
 cross(second.column(1), inner(second, 1), inner(stack["xsq2_p"], 1))
 track("ring3", x_in[1], first.column(0), (x_in[1], x_out[3], stack["xhold_3"].column(0), first.column(0)))
 label(second.column(1), 0, "clk_vco")
-
-# band switches; the band lines run on the ring tracks' heights, left of the stages
-band_line = {"band0": "ring12", "band1": "ring3"}
-switches = (
-    ("xsw_0", "leg0", "band0"),
-    ("xsw_1", "leg1", "band1"),
-    ("xsw_3b", None, "band0"),
-    ("xsw_3a", "leg3", "band1"),
-)
-bar = sides["n"].starve_edge - 0.31
-x_gates = []
-for name, leg, band in switches:
-    switch = stack[name]
-    # sources on nsum straight out to the bar, drains on a metal2 strap
-    if name != "xsw_3a":
-        for i in switch.even():
-            switch.extend(i, bar)
-        switch.strap(switch.odd())
-    if leg:
-        label(switch.column(1), N.y(STACK_EDGE + switch.height / 2), leg)
-    switch.gate_contact()
-    x_gate = (switch.gates[0][0] + switch.gates[0][1]) / 2
-    rect(M1, x_gate - 0.11, N.y(PAD_OUT), x_gate + 0.11, tracks[band_line[band]])
-    via1(x_gate, tracks[band_line[band]])
-    x_gates.append(x_gate)
-for band, name in (("band0", "xsw_0"), ("band1", "xsw_3a")):
-    track(band_line[band], min(x_gates), max(x_gates))
-    x_gate = x_gates[[s[0] for s in switches].index(name)]
-    label(x_gate, N.y(PAD_IN) + 0.1, band, h=0.2)
-# leg3b: xsw_3b's drain strap runs on over xsw_3a's sources; xsw_3a's drains meet on a metal1 bridge
-sw_3b, sw_3a = stack["xsw_3b"], stack["xsw_3a"]
-u_strap = sw_3a.edge + sw_3a.height / 2
-for i in sw_3a.even():
-    N.via1(sw_3a.column(i), u_strap)
-N.rect(M2, sw_3b.right, u_strap - STRAP / 2, sw_3a.column(max(sw_3a.even())) + PAD / 2, u_strap + STRAP / 2)
-for i in sw_3a.odd():
-    sw_3a.extend(i, sides["n"].switch_bridge[1])
-N.rect(M1, sw_3a.column(1) - 0.08, sides["n"].switch_bridge[0], sw_3a.column(max(sw_3a.odd())) + 0.08,
-       sides["n"].switch_bridge[1])
 
 # ports
 label(1.0, N.y(sum(sides["n"].rail) / 2), "vss")
