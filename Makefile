@@ -8,7 +8,7 @@ DEPFLAGS = -MMD -MP
 BUILD = build
 BIN = $(BUILD)/bin
 
-MEASURE_SOURCES = measure/waveform.cpp measure/figures.cpp measure/command.cpp
+MEASURE_SOURCES = measure/waveform.cpp measure/figures.cpp measure/netlist.cpp measure/command.cpp
 MEASURE_OBJECTS = $(MEASURE_SOURCES:%.cpp=$(BUILD)/obj/%.o)
 MEASURE_TEST_SOURCES = tests/measure/signals.cpp tests/measure/measure_tests.cpp
 MEASURE_TEST_OBJECTS = $(MEASURE_TEST_SOURCES:%.cpp=$(BUILD)/obj/%.o)
@@ -47,7 +47,7 @@ SIGNOFF = signoff
 CONFIG = signoff/shoclk.toml
 export PDK_ROOT ?= /opt/pdk
 
-.PHONY: setup test layout layout-plot ring-extracted ring-prelayout lock-typical ring-typical blocks-typical phase-noise plots crossings
+.PHONY: setup test layout extracted layout-plot ring-extracted lock-typical ring-typical blocks-typical phase-noise plots crossings
 
 setup:
 	apt-get update -qq
@@ -55,7 +55,7 @@ setup:
 	@for tool in ngspice signoff iverilog vvp verilator klayout; do command -v $$tool >/dev/null || { echo "setup: $$tool is not on PATH" >&2; exit 1; }; done
 	@test -d $(PDK_ROOT)/ihp-sg13g2 || { echo "setup: the IHP SG13G2 kit is not under $(PDK_ROOT)" >&2; exit 1; }
 
-test: measure layout
+test: measure extracted
 	tests/run
 
 # drawn ring, built and never committed
@@ -68,12 +68,26 @@ $(BUILD)/gds/shoclk_ring.gds: layout/shoclk_ring.py spice/shoclk_ring.sp
 	@rm -f $@
 	KLAYOUT_PATH=$(KLAYOUT_PATH) klayout -zz -r layout/shoclk_ring.py -rd schematic=spice/shoclk_ring.sp -rd output=$@
 
+# the extracted ring that every bench simulates, never committed: Magic's netlist with its
+# parallel fingers merged and every transistor at pre_layout=1, since the extraction leaves out
+# the gate overlap that pre_layout=0 takes off the model
+EXTRACTED = $(BUILD)/extracted
+
+extracted: $(EXTRACTED)/shoclk_ring_merged.spice
+
+$(EXTRACTED)/shoclk_ring.spice: $(BUILD)/gds/shoclk_ring.gds spice/shoclk_ring.sp
+	@rm -f $@
+	$(SIGNOFF) extract signoff/shoclk_ring.toml -D merged= shoclk_ring
+
+$(EXTRACTED)/shoclk_ring_merged.spice: $(EXTRACTED)/shoclk_ring.spice $(BIN)/shoclk-measure
+	$(BIN)/shoclk-measure merge-fingers $< --output $@
+
 # picture of the drawn ring, committed
 layout-plot: $(BUILD)/gds/shoclk_ring.gds
 	KLAYOUT_PATH=$(KLAYOUT_PATH) klayout -zz -r layout/plot.py -rd gds=$< \
 	  -rd layers=$(KLAYOUT_PATH)/tech/sg13g2.lyp -rd output=doc/plots/ring_layout.png -rd width=1400 -rd height=840
 
-lock-typical: measure model layout
+lock-typical: measure model extracted
 	$(SIGNOFF) sim $(CONFIG) loop --corner typ | tee $(BUILD)/lock-typical.log
 	doc/plots/lock.sh build/signoff/shoclk.sim.loop/spec/loop/typ/settling.data doc/plots/lock_typical.png \
 	  "typical corner, settling run (behavioural oscillator and divider)"
@@ -82,7 +96,7 @@ lock-typical: measure model layout
 # supplies and temperatures; recorded in doc/layout.md by hand, about 20 CPU-minutes, outside CI
 RING_RUNS = $(BUILD)/ring-extracted
 
-ring-extracted: measure layout
+ring-extracted: measure extracted
 	@mkdir -p $(RING_RUNS)
 	for corner in typ slow fast; do \
 	  $(SIGNOFF) sim $(CONFIG) ring --corner $$corner --out $(RING_RUNS)/extracted-$$corner > $(RING_RUNS)/extracted-$$corner.log; \
@@ -94,24 +108,15 @@ ring-extracted: measure layout
 	  done; \
 	done | tee $(RING_RUNS)/ratios.txt
 
-# the extracted ring with the kit's overlap allowance kept, a bound on what the extraction leaves
-# out; recorded in doc/layout.md by hand, about 15 CPU-minutes, outside CI
-ring-prelayout: measure layout
-	@mkdir -p $(RING_RUNS)
-	for corner in typ slow fast; do \
-	  $(SIGNOFF) sim $(CONFIG) ring --corner $$corner --out $(RING_RUNS)/extracted-$$corner > $(RING_RUNS)/extracted-$$corner.log; \
-	  bench/ring_prelayout.sh $(RING_RUNS)/extracted-$$corner/spec/ring $(RING_RUNS)/prelayout-$$corner; \
-	done | tee $(RING_RUNS)/prelayout.txt
-
-ring-typical: measure layout
+ring-typical: measure extracted
 	$(SIGNOFF) sim $(CONFIG) ring --corner typ | tee $(BUILD)/ring-typical.log
 
-blocks-typical: measure model layout
+blocks-typical: measure model extracted
 	$(SIGNOFF) sim $(CONFIG) blocks --corner typ --out $(BUILD)/blocks-typical | tee $(BUILD)/blocks-typical.log
 	$(SIGNOFF) sim $(CONFIG) blocks --corner typ --schematic --out $(BUILD)/blocks-typical-schematic \
 	  | tee $(BUILD)/blocks-typical-schematic.log
 
-phase-noise: measure model layout
+phase-noise: measure model extracted
 	$(SIGNOFF) sim $(CONFIG) blocks --corner fast --out $(BUILD)/blocks-fast | tee $(BUILD)/blocks-fast.log
 	doc/plots/phase_noise.sh $(BUILD)/blocks-fast/spec/blocks/fast/shoclk.params doc/plots/phase_noise.png "fast corner (ff, 1.26 V, -40 C), extracted ring, model estimate"
 
@@ -124,7 +129,7 @@ plots: blocks-typical lock-typical phase-noise
 # doc/crossings.md by hand; about 40 CPU-minutes, outside CI
 CROSSING_BENCHES = bias pfd divider ring blocks
 
-crossings: measure model layout
+crossings: measure model extracted
 	@mkdir -p $(BUILD)/crossings
 	for bench in $(CROSSING_BENCHES); do \
 	  $(SIGNOFF) sim $(CONFIG) $$bench --corner slow --at temp=-40 --out $(BUILD)/crossings/$$bench-slow-cold \

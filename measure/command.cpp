@@ -1,6 +1,7 @@
 #include "command.hpp"
 
 #include "figures.hpp"
+#include "netlist.hpp"
 #include "waveform.hpp"
 
 #include <algorithm>
@@ -265,6 +266,24 @@ usage error).
   worst max|min|absmax --name N VALUE...
       Largest, smallest, or largest in magnitude keeping its sign (the
       positive one on a tie). Prints N.
+
+  merge-fingers EXTRACTED --output FILE
+      A flat extracted .subckt, as signoff extract writes Magic's, with its
+      parallel fingers merged, for simulation. Transistors (X lines of four
+      nets and a model) with the same model, gate, bulk, l and finger width
+      w/ng, and the same drain and source either way round, become the
+      first one's line with w, ng, ad, as, pd and ps summed, the ad and as
+      (pd and ps) of a reversed finger exchanged; ng is 1 where not given.
+      The finger width is part of the match because the kit's PSP model
+      takes w/ng as the width of every finger. Every transistor gets
+      pre_layout=1, so that the model keeps the gate overlap capacitance
+      that the extraction leaves out. Capacitors and comments pass
+      unchanged. Fails on a transistor parameter other than w, l, ng, ad,
+      as, pd, ps and pre_layout or without one of them, on any other
+      element, on a second .subckt and on a line that does not parse.
+      Writes FILE and prints merge_fingers (fingers read), merge_devices
+      (transistors written), merge_capacitors and merge_capacitance_ff
+      (their sum).
 
   help
       Prints this text.
@@ -1259,6 +1278,38 @@ Figures pump_zero_command(const std::vector<std::string>& words)
     });
 }
 
+Figures merge_fingers_command(const std::vector<std::string>& words)
+{
+    Options options(words, {"--output"}, {});
+    if (options.positional.size() != 1)
+        throw UsageError("expected exactly one extracted netlist");
+    const std::string& path = options.positional.front();
+    std::string output = options.text("--output");
+
+    std::ifstream file(path);
+    if (!file)
+        throw MeasureError(path + ": cannot open file");
+    std::ostringstream text;
+    text << file.rdbuf();
+    MergedNetlist merged = merge_fingers(text.str(), path);
+
+    // written beside the target and renamed, so a failed write leaves no netlist
+    std::string partial = output + ".partial";
+    {
+        std::ofstream written(partial);
+        written << merged.text;
+        written.close();
+        if (!written)
+            throw MeasureError(output + ": cannot write file");
+    }
+    if (std::rename(partial.c_str(), output.c_str()) != 0)
+        throw MeasureError(output + ": cannot write file");
+    return {{"merge_fingers", static_cast<double>(merged.fingers)},
+            {"merge_devices", static_cast<double>(merged.devices)},
+            {"merge_capacitors", static_cast<double>(merged.capacitors)},
+            {"merge_capacitance_ff", merged.capacitance * 1e15}};
+}
+
 }
 
 int run_command(const std::vector<std::string>& arguments, std::ostream& out, std::ostream& err)
@@ -1328,6 +1379,8 @@ int run_command(const std::vector<std::string>& arguments, std::ostream& out, st
             figures = offset_command(arguments);
         else if (command == "pump-zero")
             figures = pump_zero_command(arguments);
+        else if (command == "merge-fingers")
+            figures = merge_fingers_command(arguments);
         else
             throw UsageError("unknown command '" + command + "'");
 

@@ -1,5 +1,6 @@
 #include "measure/command.hpp"
 #include "measure/figures.hpp"
+#include "measure/netlist.hpp"
 #include "tests/harness.hpp"
 #include "tests/measure/signals.hpp"
 
@@ -2124,6 +2125,125 @@ void ratio_of_two_runs(Check& check)
     check.fails("one file", run({"ratio", extracted, "--suffix", "_mhz"}), "numerator and a denominator");
 }
 
+// transistor lines of a written netlist by name: the four nets and model, then each parameter
+struct Written {
+    std::vector<std::string> nets;
+    std::map<std::string, double> values;
+};
+
+std::map<std::string, Written> written_devices(const std::string& path)
+{
+    std::ifstream file(path);
+    if (!file)
+        throw std::runtime_error(path + ": not written");
+    std::map<std::string, Written> devices;
+    std::string line;
+    while (std::getline(file, line)) {
+        std::istringstream words(line);
+        std::string name;
+        if (!(words >> name) || (name[0] != 'X' && name[0] != 'x'))
+            continue;
+        Written device;
+        std::string word;
+        while (words >> word) {
+            std::size_t equals = word.find('=');
+            if (equals == std::string::npos)
+                device.nets.push_back(word);
+            else
+                device.values[word.substr(0, equals)] = measure::spice_value(word.substr(equals + 1), name);
+        }
+        devices[name] = device;
+    }
+    return devices;
+}
+
+void merged_fingers_of_extraction(Check& check)
+{
+    std::string output = scratch_file("merged.spice");
+    std::remove(output.c_str());
+    Result result = run({"merge-fingers", case_file("extracted_fingers.spice"), "--output", output});
+    check.near("fingers read", figure(result, "merge_fingers"), 11, 0);
+    check.near("devices written", figure(result, "merge_devices"), 7, 0);
+    check.near("capacitors", figure(result, "merge_capacitors"), 3, 0);
+    check.near("capacitance", figure(result, "merge_capacitance_ff"), 0.5, 1e-12);
+
+    std::map<std::string, Written> devices = written_devices(output);
+    std::vector<std::string> kept = {"X0", "X2", "X3", "X4", "X5", "X7", "X8"};
+    check.holds("only the groups' first fingers are written", devices.size() == kept.size());
+    for (const std::string& name : kept) {
+        check.holds(name + " written", devices.count(name) == 1);
+        check.near(name + " pre_layout", devices[name].values["pre_layout"], 1, 0);
+    }
+
+    // X1 reversed and X6 of two fingers join X0, X1's drain sums with X0's source
+    const Written& first = devices["X0"];
+    check.holds("X0 nets", first.nets == std::vector<std::string>({"a", "b", "vss", "vss", "sg13_lv_nmos"}));
+    check.near("X0 w", first.values.at("w"), 16e-6, 1e-15);
+    check.near("X0 l", first.values.at("l"), 0.52e-6, 1e-15);
+    check.near("X0 ng", first.values.at("ng"), 4, 0);
+    check.near("X0 ad", first.values.at("ad"), 2.66e-12, 1e-21);
+    check.near("X0 as", first.values.at("as"), 2.5e-12, 1e-21);
+    check.near("X0 pd", first.values.at("pd"), 15.48e-6, 1e-15);
+    check.near("X0 ps", first.values.at("ps"), 14e-6, 1e-15);
+
+    // X9, continued on the next line, is X8 reversed
+    const Written& pair = devices["X8"];
+    check.holds("X8 nets", pair.nets == std::vector<std::string>({"a", "b", "c", "vss", "sg13_lv_nmos"}));
+    check.near("X8 w", pair.values.at("w"), 8e-6, 1e-15);
+    check.near("X8 ng", pair.values.at("ng"), 2, 0);
+    check.near("X8 ad", pair.values.at("ad"), 0.8e-12, 1e-21);
+    check.near("X8 as", pair.values.at("as"), 0.7e-12, 1e-21);
+    check.near("X8 pd", pair.values.at("pd"), 4e-6, 1e-15);
+    check.near("X8 ps", pair.values.at("ps"), 3.5e-6, 1e-15);
+
+    // another l, gate, model, bulk or finger width keeps a device apart, unchanged
+    check.near("X2 l", devices["X2"].values["l"], 1.04e-6, 1e-15);
+    check.holds("X3 gate", devices["X3"].nets[1] == "c");
+    check.holds("X4 model", devices["X4"].nets[4] == "sg13_lv_pmos");
+    check.holds("X5 bulk", devices["X5"].nets[3] == "vdd");
+    check.near("X7 w", devices["X7"].values["w"], 2e-6, 1e-15);
+    check.near("X7 ng", devices["X7"].values["ng"], 1, 0);
+    check.near("X7 ad", devices["X7"].values["ad"], 0.38e-12, 1e-21);
+
+    std::ifstream file(output);
+    std::stringstream text;
+    text << file.rdbuf();
+    for (const char* line : {".subckt cell a b c vdd vss\n", "Cw1 b a 2.5e-16\n", "Cw2 c vdd 0.1f\n", ".ends cell\n"})
+        check.holds(std::string("kept: ") + line, text.str().find(line) != std::string::npos);
+}
+
+void merge_fingers_failures(Check& check)
+{
+    std::string output = scratch_file("refused.spice");
+    auto refused = [&](const std::string& what, const std::string& input, const std::string& message) {
+        std::remove(output.c_str());
+        check.fails(what, run({"merge-fingers", input, "--output", output}), message);
+        check.holds(what + ": no netlist written", !std::filesystem::exists(output));
+    };
+    refused("garbled line", case_file("extracted_garbled.spice"), "extracted_garbled.spice line 4: X1 pd");
+    refused("missing file", case_file("no_such_file.spice"), "no_such_file.spice: cannot open file");
+
+    const std::string head = ".subckt cell a b vss\n";
+    const std::string good = "X0 a b vss vss sg13_lv_nmos ad=1p pd=4u as=1p ps=4u w=4u l=0.13u\n";
+    const std::vector<std::pair<std::string, std::pair<std::string, std::string>>> broken = {
+        {"multiplier", {head + good + "X1 a b vss vss sg13_lv_nmos ad=1p pd=4u as=1p ps=4u w=4u l=0.13u m=2\n.ends\n", "'m=2'"}},
+        {"no as", {head + "X1 a b vss vss sg13_lv_nmos ad=1p pd=4u ps=4u w=4u l=0.13u\n.ends\n", "X1 has no as"}},
+        {"three nets", {head + "X1 a b vss sg13_lv_nmos ad=1p pd=4u as=1p ps=4u w=4u l=0.13u\n.ends\n", "four nets"}},
+        {"bad unit", {head + good + "Cw0 a vss 1.5x\n.ends\n", "line 3: Cw0: '1.5x'"}},
+        {"resistor", {head + good + "R0 a vss 10\n.ends\n", "'R0' is neither"}},
+        {"no ends", {head + good, "has no .ends"}},
+        {"two cells", {head + good + ".ends\n" + head + good + ".ends\n", "a second .subckt"}},
+        {"outside", {good + head + ".ends\n", "outside the .subckt"}},
+        {"no transistor", {head + "Cw0 a vss 1e-16\n.ends\n", "no transistor"}},
+        {"fractional ng", {head + "X1 a b vss vss sg13_lv_nmos ad=1p pd=4u as=1p ps=4u w=4u l=0.13u ng=1.5\n.ends\n", "ng"}},
+        {"name twice", {head + good + good + ".ends\n", "X0 given twice"}},
+    };
+    for (std::size_t k = 0; k < broken.size(); ++k)
+        refused(broken[k].first, write_text("broken_" + std::to_string(k) + ".spice", broken[k].second.first),
+                broken[k].second.second);
+    check.fails("no output option", run({"merge-fingers", case_file("extracted_fingers.spice")}), "--output");
+}
+
 using Case = harness::Case<Check>;
 
 const std::vector<Case> cases = {
@@ -2191,6 +2311,8 @@ const std::vector<Case> cases = {
     {"value_at_a_time", value_at_a_time},
     {"correction_of_first_edge", correction_of_first_edge},
     {"ratio_of_two_runs", ratio_of_two_runs},
+    {"merged_fingers_of_extraction", merged_fingers_of_extraction},
+    {"merge_fingers_failures", merge_fingers_failures},
 };
 
 }
