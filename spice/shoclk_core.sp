@@ -1,13 +1,11 @@
 .subckt shoclk_vco vdd vss vctrl band1 band0 pd ibp clk_vco
 
 * converter and legs, then the drawn ring
-xvtoi vdd vss vctrl pd ibp pdb nsum psum leg0 leg1 leg3 shoclk_vtoi
-xring vdd vss pd pdb band1 band0 leg0 leg1 leg3 nsum psum clk_vco shoclk_ring
+xvtoi vdd vss vctrl pd ibp band1 band0 pdb nsum psum shoclk_vtoi
+xring vdd vss pd pdb nsum psum clk_vco shoclk_ring
 
 * wire estimates between the two
-c_leg0 leg0 vss 2f
-c_leg1 leg1 vss 2f
-c_leg3 leg3 vss 2f
+c_nsum nsum vss 5f
 c_pdb pdb vss 2f
 .ends shoclk_vco
 

@@ -1,4 +1,4 @@
-.subckt shoclk_vtoi vdd vss vctrl pd ibp pdb nsum psum leg0 leg1 leg3
+.subckt shoclk_vtoi vdd vss vctrl pd ibp band1 band0 pdb nsum psum
 
 * power-down inverter
 xpdn_p pdb pd vdd vdd sg13_lv_pmos w=8u l=0.13u ng=2
@@ -45,17 +45,43 @@ xout_s vdd out_s vss rppd w=4u l=18.5u b=0
 xres vtoi vss vss rppd w=4u l=61.5u b=0
 xamp_off amp_out pdb vdd vdd sg13_lv_pmos w=0.5u l=0.13u ng=1
 
-* band legs, 1.6 : 2.65 : 4.35 : 7.2 of the output device
-* each leg has the output device's length and its source resistor scaled in width, so that
-* every leg drops the same voltage
-xleg_base nsum amp_out base_s vdd sg13_lv_pmos w=102.4u l=0.5u ng=26
-xbase_s vdd base_s vss rppd w=6.4u l=18.5u b=0
-xleg_0 leg0 amp_out leg0_s vdd sg13_lv_pmos w=67.2u l=0.5u ng=17
-xleg0_s vdd leg0_s vss rppd w=4.2u l=18.5u b=0
-xleg_1 leg1 amp_out leg1_s vdd sg13_lv_pmos w=176u l=0.5u ng=44
-xleg1_s vdd leg1_s vss rppd w=11u l=18.5u b=0
-xleg_3 leg3 amp_out leg3_s vdd sg13_lv_pmos w=115.2u l=0.5u ng=29
-xleg3_s vdd leg3_s vss rppd w=7.2u l=18.5u b=0
+* band decode
+* leg gates are switched, never the legs' current path, so no band loses headroom to a switch
+xinv0_p band0b band0 vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1
+xinv0_n band0b band0 vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1
+xinv1_p band1b band1 vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1
+xinv1_n band1b band1 vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1
+xnand_pa both_b band0 vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1
+xnand_pb both_b band1 vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1
+xnand_na both_b band0 nand_m vss sg13_lv_nmos w=1u l=0.13u ng=1
+xnand_nb nand_m band1 vss vss sg13_lv_nmos w=1u l=0.13u ng=1
+xinv3_p both both_b vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1
+xinv3_n both both_b vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1
+
+* band legs, 0.6875 : 0.5625 : 1.375 : 0.875 of the output device
+* Bands 0 to 3 take 0.69, 1.25, 2.06 and 3.5 of it, with the keep-alive's 20 uA beside them.
+* Steps of about 1.65 leave 16 % overlap at the slow corner and 19 % at ff, 1.14 V, 125 C, where
+* band 0 at the low tap is fastest, on the drawn ring's extraction. Each leg has the output
+* device's length and its source resistor scaled in width, so every leg drops the same voltage.
+xleg_base nsum amp_out base_s vdd sg13_lv_pmos w=44u l=0.5u ng=11
+xbase_s vdd base_s vss rppd w=2.75u l=18.5u b=0
+xleg_0 nsum gate0 leg0_s vdd sg13_lv_pmos w=36u l=0.5u ng=9
+xleg0_s vdd leg0_s vss rppd w=2.25u l=18.5u b=0
+xleg_1 nsum gate1 leg1_s vdd sg13_lv_pmos w=88u l=0.5u ng=22
+xleg1_s vdd leg1_s vss rppd w=5.5u l=18.5u b=0
+xleg_3 nsum gate3 leg3_s vdd sg13_lv_pmos w=56u l=0.5u ng=14
+xleg3_s vdd leg3_s vss rppd w=3.5u l=18.5u b=0
+
+* leg gate switches, on to amp_out or held at vdd
+xpass0_n gate0 band0 amp_out vss sg13_lv_nmos w=2u l=0.13u ng=1
+xpass0_p gate0 band0b amp_out vdd sg13_lv_pmos w=2u l=0.13u ng=1
+xhold0 gate0 band0 vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1
+xpass1_n gate1 band1 amp_out vss sg13_lv_nmos w=2u l=0.13u ng=1
+xpass1_p gate1 band1b amp_out vdd sg13_lv_pmos w=2u l=0.13u ng=1
+xhold1 gate1 band1 vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1
+xpass3_n gate3 both amp_out vss sg13_lv_nmos w=2u l=0.13u ng=1
+xpass3_p gate3 both_b amp_out vdd sg13_lv_pmos w=2u l=0.13u ng=1
+xhold3 gate3 both vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1
 
 * keep-alive leg, 20 uA
 xkeep_n keep ibp vss vss sg13_lv_nmos w=4u l=1u ng=1
@@ -79,5 +105,8 @@ cw_vtoi vtoi vss 1f
 cw_pbias pbias vss 1f
 cw_nsum nsum vss 3f
 cw_psum psum vss 3f
+cw_gate0 gate0 vss 2f
+cw_gate1 gate1 vss 2f
+cw_gate3 gate3 vss 2f
 
 .ends
