@@ -28,7 +28,8 @@ const char* usage =
     "       shoclk-model step PARAMETERS --ratio N --band B --vctrl V --vc1 V --trim T\n"
     "                         --phase-error S --cycles K --output FILE [--first-ring-edge S]\n"
     "       shoclk-model noise PARAMETERS --output FILE [--band B --trim T]\n"
-    "       shoclk-model tuning PARAMETERS --band B --points K\n";
+    "       shoclk-model tuning PARAMETERS --band B --points K\n"
+    "       shoclk-model lock-voltage PARAMETERS --band B --frequency F [--measured-at V --measured F]\n";
 
 std::string format(double value)
 {
@@ -454,6 +455,36 @@ int tuning(const Options& options, std::ostream& out)
     return 0;
 }
 
+// vctrl at which one band runs at F on the model's curve, and the curve's gain there
+// With a frequency measured on transistors at V, the voltage moves from V along the curve's
+// gain to F, so a table that is a little off still gives a start close to lock.
+int lock_voltage(const Options& options, std::ostream& out)
+{
+    Parameters p = read_parameters(options.positional.front());
+    int band = static_cast<int>(options.integer("band", 0, 3));
+    double target = options.number("frequency");
+    Tuning curve(p);
+    if (!(target > curve.frequency(band, 0.0) && target < curve.frequency(band, p.vdd_v)))
+        throw ModelError(p.file + ": band " + std::to_string(band) + " does not reach " + format(target * 1e-6) +
+                         " MHz between 0 V and vdd");
+    double voltage = curve.voltage(band, target);
+    bool measured = options.named.count("measured") > 0;
+    if (measured != (options.named.count("measured-at") > 0))
+        throw UsageError("--measured and --measured-at go together");
+    if (measured) {
+        double at = options.number("measured-at");
+        double frequency = options.number("measured");
+        if (!(frequency > 0.0) || !(at > 0.0 && at < p.vdd_v))
+            throw UsageError("--measured needs a positive frequency at a voltage between 0 V and vdd");
+        voltage = at + (target - frequency) / curve.gain(band, at);
+    }
+    Figures figures(out);
+    figures.print("lock_voltage_v", voltage);
+    figures.print("gain_mhz_per_v", curve.gain(band, voltage) * 1e-6);
+    figures.flush();
+    return 0;
+}
+
 int run_command(const std::vector<std::string>& arguments, std::ostream& out, std::ostream& err)
 {
     if (arguments.empty()) {
@@ -473,6 +504,8 @@ int run_command(const std::vector<std::string>& arguments, std::ostream& out, st
             return noise(parse_options(arguments, {"output", "band", "trim"}), out);
         if (command == "tuning")
             return tuning(parse_options(arguments, {"band", "points"}), out);
+        if (command == "lock-voltage")
+            return lock_voltage(parse_options(arguments, {"band", "frequency", "measured-at", "measured"}), out);
         err << "shoclk-model: unknown command '" << command << "'\n" << usage;
         return 2;
     } catch (const UsageError& error) {

@@ -819,6 +819,34 @@ void step_command(Check& check)
     check.holds("ratio 13 is a usage error", bad.code == 2);
 }
 
+void lock_voltage_command(Check& check)
+{
+    model::Tuning tuning(model::read_parameters(typical()));
+    Result result = run({"lock-voltage", typical(), "--band", "2", "--frequency", "600e6"});
+    check.holds("exit 0: " + result.err, result.code == 0);
+    double voltage = figure(result, "lock_voltage_v");
+    check.near("600 MHz at that voltage", tuning.frequency(2, voltage), 600e6, 1e3);
+    check.near("the curve's gain there", figure(result, "gain_mhz_per_v"), tuning.gain(2, voltage) * 1e-6, 1e-3);
+    Result lower = run({"lock-voltage", typical(), "--band", "2", "--frequency", "500e6"});
+    check.holds("a lower frequency lies lower", figure(lower, "lock_voltage_v") < voltage - 0.05);
+
+    // transistors 3 MHz slow at the estimate: the voltage rises by 3 MHz over the gain there
+    double gain = tuning.gain(2, voltage);
+    Result corrected = run({"lock-voltage", typical(), "--band", "2", "--frequency", "600e6", "--measured-at",
+                            std::to_string(voltage), "--measured", "597e6"});
+    check.near("3 MHz slow lifts the start", figure(corrected, "lock_voltage_v") - voltage, 3e6 / gain, 2e-5);
+    Result fast = run({"lock-voltage", typical(), "--band", "2", "--frequency", "600e6", "--measured-at",
+                       std::to_string(voltage), "--measured", "603e6"});
+    check.near("3 MHz fast lowers it", figure(fast, "lock_voltage_v") - voltage, -3e6 / gain, 2e-5);
+
+    Result unreachable = run({"lock-voltage", typical(), "--band", "0", "--frequency", "2e9"});
+    check.holds("a frequency the band never reaches fails", unreachable.code == 1);
+    Result alone = run({"lock-voltage", typical(), "--band", "2", "--frequency", "600e6", "--measured", "597e6"});
+    check.holds("--measured without --measured-at is a usage error", alone.code == 2);
+    Result garbled = run({"lock-voltage", typical(), "--band", "2", "--frequency", "six hundred"});
+    check.holds("a garbled frequency fails", garbled.code != 0);
+}
+
 void noise_command(Check& check)
 {
     std::string output = scratch_file("noise.txt");
@@ -987,6 +1015,7 @@ const std::vector<Case> cases = {
     {"closed_loop_static_error", closed_loop_static_error},
     {"window_opens_for_long_pulses", window_opens_for_long_pulses},
     {"step_command", step_command},
+    {"lock_voltage_command", lock_voltage_command},
     {"noise_command", noise_command},
     {"figures_command", figures_command},
     {"figures_fail_without_calibration", figures_fail_without_calibration},
