@@ -8,6 +8,8 @@ model=$root/build/bin/shoclk-model
 period=20e-9
 first=40e-9
 kicks=20
+records=2
+phases=$((kicks * records))
 spacing=2
 settle=8
 charge=0.5e-15
@@ -268,21 +270,33 @@ lock=$(awk -v vdd="$vdd" -v middle="${taps[1]}" -v low="${taps[0]}" -v high="${t
           v1 = fraction[k] * vdd; v2 = fraction[k + 1] * vdd
           slope = (f[band, k + 1] - f[band, k]) / (v2 - v1)
           v = v1 + (600e6 - f[band, k]) / slope
-          if (v >= low && v <= high && (best < 0 || (v - middle)^2 < distance)) { best = band; distance = (v - middle)^2; voltage = v; gain = slope }
+          if (v >= low && v <= high && (best < 0 || (v - middle)^2 < distance)) { best = band; distance = (v - middle)^2; voltage = v }
         }
       }
     if (best < 0) { print "blocks: no band reaches 600 MHz between the low and high taps" > "/dev/stderr"; exit 1 }
-    printf "%d %.6g %.6e\n", best, voltage, gain
+    printf "%d %.6g\n", best, voltage
   }' <<<"$tuning") || fail "no lock point"
-read -r lock_band lock_v kvco <<<"$lock"
+read -r lock_band lock_v <<<"$lock"
 echo "lock_band = $lock_band"
 echo "lock_vctrl_v = $lock_v"
-echo "kvco_mhz_per_v = $(awk -v x="$kvco" 'BEGIN { print x / 1e6 }')"
+
+# the tuning table as the parameter file has it, and Kvco at 600 MHz on the lock band from it
+{
+  echo "tuning_v $(for fraction in "${fractions[@]}"; do awk -v f="$fraction" -v vdd="$vdd" 'BEGIN { printf "%.6g ", f * vdd }'; done)"
+  for band in 0 1 2 3; do
+    echo "tuning_hz $band $(for point in 0 1 2 3 4 5 6; do figure "tuning_band${band}_point${point}_hz" <<<"$tuning"; done | xargs)"
+  done
+} > "$folder/tuning_table.txt"
+kvco=$("$measure" kvco "$folder/tuning_table.txt" --band "$lock_band" --frequency 600e6) || fail "no Kvco at 600 MHz"
+echo "kvco_mhz_per_v = $(figure kvco_mhz_per_v <<<"$kvco")"
+kvco=$(figure kvco_mhz_per_v <<<"$kvco" | awk '{ printf "%.6e", $1 * 1e6 }')
 band_params=".param band1=$((lock_band / 2)) band0=$((lock_band % 2)) lock_v=$lock_v"
 
-# oscillator record at 600 MHz, 200 steps a cycle: 8 cycles to settle, then 20 kicks two cycles apart
+# Oscillator records at 600 MHz, 200 steps a cycle: 8 cycles to settle, then 20 kicks two cycles
+# apart in each of two kicked records, whose kicks interleave to 40 phases of the cycle. At 20
+# phases the two largest samples of h fell on the Schmitt's hold points, where the noise dips.
 step=$(awk 'BEGIN { printf "%.4e", 1 / (200 * 612e6) }')
-stop=$(awk 'BEGIN { printf "%.4e", 50 / 600e6 }')
+stop=$(awk -v cycles=$((settle + spacing * kicks + 4)) 'BEGIN { printf "%.4e", cycles / 600e6 }')
 record() {
   echo ".control
 set wr_vecnames
@@ -299,29 +313,33 @@ simulate reference load
 edges reference.data 'v(clk_vco)' > "$folder/edges_reference.txt"
 [ "$(wc -l < "$folder/edges_reference.txt")" -ge $((settle + kicks * spacing + 2)) ] || fail "too few cycles in the oscillator record"
 
-# kick k of 25 ps at phase (k + 0.5) / kicks of cycle settle + spacing k
-kick_source=$(awk -v kicks="$kicks" -v spacing="$spacing" -v settle="$settle" -v charge="$charge" '
+# Kick k of record r at phase (records k + r + 0.5) / phases of cycle settle + spacing k, its
+# 30 ps trapezoid centred there; each kick must end before the next phase begins.
+kick_source() {
+  awk -v record="$1" -v records="$records" -v kicks="$kicks" -v spacing="$spacing" -v settle="$settle" -v charge="$charge" '
   { edge[NR] = $1 }
   END {
     amplitude = charge / 25e-12
+    if (30e-12 > (edge[settle + 1] - edge[settle]) / (records * kicks)) { print "blocks: a kick outlasts its phase" > "/dev/stderr"; exit 1 }
     text = "ikick 0 xvco.xring.ring1 pwl(0 0"
     for (k = 0; k < kicks; k++) {
       n = settle + spacing * k
-      t = edge[n] + (k + 0.5) / kicks * (edge[n + 1] - edge[n])
+      t = edge[n] + (records * k + record + 0.5) / (records * kicks) * (edge[n + 1] - edge[n]) - 15e-12
       text = text sprintf(" %.6e 0 %.6e %g %.6e %g %.6e 0", t, t + 5e-12, amplitude, t + 25e-12, amplitude, t + 30e-12)
     }
     print text ")"
-  }' "$folder/edges_reference.txt")
+  }' "$folder/edges_reference.txt"
+}
 
 # bias points of the ring at the kick phases of one settled cycle
-bias_points=$(awk -v kicks="$kicks" -v settle="$settle" '
+bias_points=$(awk -v phases="$phases" -v settle="$settle" '
   NR == FNR { edge[FNR] = $1; next }
   FNR == 1 { for (k = 1; k <= NF; k++) column[$k] = k; next }
   { time[++rows] = $1; for (k = 2; k <= NF; k++) value[rows, k] = $k }
   END {
     t0 = edge[settle]; cycle = edge[settle + 1] - t0; row = 1
-    for (k = 0; k < kicks; k++) {
-      t = t0 + (k + 0.5) / kicks * cycle
+    for (k = 0; k < phases; k++) {
+      t = t0 + (k + 0.5) / phases * cycle
       while (row < rows && time[row + 1] < t) row++
       w = (t - time[row]) / (time[row + 1] - time[row])
       printf "%d", k
@@ -330,6 +348,15 @@ bias_points=$(awk -v kicks="$kicks" -v settle="$settle" '
       printf "\n"
     }
   }' "$folder/edges_reference.txt" "$folder/reference.data")
+
+# stage 1's devices by source, from the ring netlist that this run simulates, and the power of
+# each source as a sum over its devices' noise in the noise deck
+"$measure" ring-sources "$SIGNOFF_NETLIST" --cell shoclk_ring --instance xvco.xring --table "$folder/ring_sources.txt" ||
+  fail "stage 1's devices not found in $SIGNOFF_NETLIST"
+source_powers=$(awk '
+  { line = "let ring_" $1 " = " ($1 in seen ? "ring_" $1 " + " : "") $2 "^2"; print line; seen[$1] = 1 }
+  END { text = "wrdata ring_noise_K.data onoise_spectrum"; for (name in seen) text = text " ring_" name; print text }' \
+  "$folder/ring_sources.txt")
 
 # noise runs: converter gains, R1, C2 and C1, the converter, then stage 1 at each bias point
 noise_control=".control
@@ -389,23 +416,29 @@ alter vforce2 dc = $ring2
 alter vforce3 dc = $ring3
 alter vhold_n dc = $nsum
 alter vhold_p dc = $psum
-noise v(probe) vnoise_input dec 4 1e3 1e9
+noise v(probe) vnoise_input dec 4 1e3 1e9 1
 setplot noise1
-wrdata ring_noise_$k.data onoise_spectrum
+${source_powers//ring_noise_K/ring_noise_$k}
 destroy all"
 done <<<"$bias_points"
 noise_control+="
 .endc"
 
-write_deck kicked blocks_oscillator.sp "$band_params
-$kick_source
-$(record kicked)"
+kicked=()
+kicked_records=()
+for ((r = 0; r < records; r++)); do
+  write_deck "kicked_$r" blocks_oscillator.sp "$band_params
+$(kick_source "$r")
+$(record "kicked_$r")"
+  kicked+=("kicked_$r")
+  kicked_records+=("$folder/kicked_$r.data")
+done
 write_deck noise blocks_noise.sp "$band_params
 $noise_control"
-simulate kicked noise
+simulate "${kicked[@]}" noise
 
 # impulse sensitivity, kept for the noise tables
-sensitivity=$("$measure" sensitivity "$folder/reference.data" "$folder/kicked.data" --signal 'v(clk_vco)' \
+sensitivity=$("$measure" sensitivity "$folder/reference.data" "${kicked_records[@]}" --signal 'v(clk_vco)' \
   --level "$half" --kicks "$kicks" --spacing "$spacing" --settle "$settle" --charge "$charge") ||
   fail "impulse sensitivity not measured"
 echo "$sensitivity" > "$folder/sensitivity.figures"
@@ -447,11 +480,13 @@ c1=$(figure c1_f <<<"$noise_log")
 c2=$(figure c2_f <<<"$noise_log")
 
 # Phase noise by source, an estimate: ngspice has no periodic noise analysis, so the ring's
-# cyclostationary noise comes from h and stage 1's noise at each kick phase. The pump's noise
+# cyclostationary noise comes from h and the noise of each of stage 1's devices at each kick
+# phase, each device's sum over the phases squared on its own, since the nmos side's noise falls
+# where h is mostly negative and the pmos side's where it is mostly positive. The pump's noise
 # with up and dn on counts for the share of the reference cycle that they are on.
 duty=$(awk -v r="$reset_delay" -v z="$zero" -v p="$period" 'BEGIN { print (r + (z < 0 ? -z : z)) / p }')
 "$measure" noise "$folder" --kvco "$kvco" --duty "$duty" --sensitivity "$folder/sensitivity.figures" \
-  --table "$folder/noise_tables.txt" || fail "noise tables not built"
+  --sources "$folder/ring_sources.txt" --table "$folder/noise_tables.txt" || fail "noise tables not built"
 
 # parameter file
 {
@@ -466,10 +501,7 @@ duty=$(awk -v r="$reset_delay" -v z="$zero" -v p="$period" 'BEGIN { print (r + (
   echo "r1_ohm $r1"
   echo "c1_f $c1"
   echo "c2_f $c2"
-  echo "tuning_v $(for fraction in "${fractions[@]}"; do awk -v f="$fraction" -v vdd="$vdd" 'BEGIN { printf "%.6g ", f * vdd }'; done)"
-  for band in 0 1 2 3; do
-    echo "tuning_hz $band $(for point in 0 1 2 3 4 5 6; do figure "tuning_band${band}_point${point}_hz" <<<"$tuning"; done | xargs)"
-  done
+  cat "$folder/tuning_table.txt"
   echo "keepalive_hz $keepalive"
   cat "$folder/pump_table.txt"
   echo "reset_delay_s $reset_delay"
@@ -488,4 +520,12 @@ echo "parameters_written = 1"
 times > "$folder/times.txt"
 awk 'NR == 2 { split($1, user, "m"); split($2, kernel, "m"); printf "bench_cpu_s = %.1f\n", user[1] * 60 + user[2] + kernel[1] * 60 + kernel[2] }' "$folder/times.txt"
 [ -x "$model" ] || fail "build/bin/shoclk-model is missing, so the loop figures cannot be computed; the parameters are in $params"
-"$model" figures "$params"
+model_figures=$("$model" figures "$params") || fail "the model failed on $params"
+echo "$model_figures"
+
+# Kvco at the lock point of every ratio, in the band that the controller chose for it (unjudged)
+for ratio in 6 7 8 9 10 11 12; do
+  band=$(figure "band_ratio$ratio" <<<"$model_figures") || fail "no band_ratio$ratio from the model"
+  "$measure" kvco "$params" --band "$band" --frequency "$((ratio * 50))e6" --name "kvco_ratio$ratio" |
+    grep '_mhz_per_v ' || fail "no Kvco for ratio $ratio in band $band"
+done

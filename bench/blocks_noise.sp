@@ -2,9 +2,10 @@
 
 * The ring's nodes are forced by sources (vforce1 to vforce3) to the voltages that a plain
 * record shows at each bias point, and the noise current that stage 1 drives into ring1 is read
-* through hprobe. psum and nsum are held through 1 mOhm for the ring's points, so the mirrors'
-* noise stays out of them, and let go through 1 TOhm for the converter's point. The converter is
-* read at vctrl through emix, which weighs nsum and psum by their gains from vctrl. An idle pump
+* through hprobe, with each device's share, which bench/blocks.sh sums by stage 1's devices.
+* psum and nsum are held through 1 mOhm for the ring's points, so the mirrors' noise stays out
+* of them, and let go through 1 TOhm for the converter's point. The converter is read at vctrl
+* through emix, which weighs nsum and psum by their gains from vctrl. An idle pump
 * and the filter sit on vctrl for C2 and R1. bench/blocks.sh writes the control section.
 
 .param band1=1

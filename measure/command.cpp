@@ -192,18 +192,23 @@ usage error).
       reference edge L + 1. The window is the mean of the up pulses of that
       cycle and the one before. Prints window_ns and window_s.
 
-  sensitivity PLAIN KICKED --signal NAME --level V --kicks N --spacing S --settle E --charge Q
-              [--hysteresis V]
-      Impulse sensitivity of the ring from two records started alike, the
-      second with a charge Q injected at kick k = 0 to N - 1 in cycle
-      E + S k (edges counted from 1). The records' rising edges must agree
-      within 5 fs at edge E. The period T is the plain record's mean over
-      edges E to E + S N, and h_k = -2 pi dt_k / (T Q), dt_k being the
-      change of the kicked record's lag over the S cycles of kick k, so a
-      late edge is a phase lag. Prints isf_baseline_fs (the lag at edge
-      E), oscillator_period_ps, oscillator_mhz, isf_dc_rad_per_fc and
-      isf_rms_rad_per_fc (mean and rms of h) and isf_kickK_rad_per_c for
-      each kick.
+  sensitivity PLAIN KICKED [KICKED ...] --signal NAME --level V --kicks N --spacing S --settle E
+              --charge Q [--hysteresis V]
+      Impulse sensitivity of the ring from records started alike, each
+      kicked one with a charge Q injected at kick k = 0 to N - 1 in cycle
+      E + S k (edges counted from 1). Each kicked record's rising edges must
+      agree with the plain record's within 5 fs at edge E, and both need two
+      edges past edge E + S N, over which the lag may move by at most 2 %
+      of the last kick's shift and 5 fs. The period T is the plain record's
+      mean over edges E to E + S N, and h_k = -2 pi dt_k / (T Q), dt_k being
+      the change of the kicked record's lag over the S cycles of kick k, so
+      a late edge is a phase lag. No kick may move the phase by more than
+      0.1 rad, and the largest must move an edge by 0.5 ps or more. With R
+      kicked records, kick k of record r (from 0, in the order given) is
+      kick R k + r of the cycle. Prints isf_baseline_fs (the last record's
+      lag at edge E), oscillator_period_ps, oscillator_mhz,
+      isf_dc_rad_per_fc and isf_rms_rad_per_fc (mean and rms of h) and
+      isf_kickK_rad_per_c for each kick of the cycle.
 
   trims FILE --source NAME --sink NAME --held NAME --bit NAME --bit NAME --bit NAME --bit NAME
         --vdd V --table OUT
@@ -219,20 +224,47 @@ usage error).
       mean there), pump_tc_up_near_top_pct (up at point 11 over point 6)
       and pump_tc_down_near_bottom_pct (down at point 1 over point 6).
 
-  noise FOLDER --kvco HZ_PER_V --duty D --sensitivity FILE --table OUT
+  noise FOLDER --kvco HZ_PER_V --duty D --sensitivity FILE --sources TABLE --table OUT
       Phase noise tables by source, an estimate. FILE holds the figures
       that sensitivity printed; its isf_kickK_rad_per_c lines give h_k for
-      K = 0 to N - 1. FOLDER holds ring_noise_K.data (stage 1's current
-      noise at the bias point of kick K), converter_noise.data (noise at
-      vctrl) and pump_noise.data (the pump's current noise with up and dn
-      on), each a noise spectrum whose onoise_spectrum column is squared, all
-      on one grid of offsets. The ring gives 3 (mean(h^2 S_white) +
-      mean(h sqrt(S - S_white))^2) / (2 pi f)^2, S_white being S at
-      100 MHz; the converter Kvco^2 S / f^2; the pump D S. Writes the
+      K = 0 to N - 1. TABLE is the table that ring-sources wrote. FOLDER
+      holds ring_noise_K.data, stage 1's current noise at the bias point of
+      kick K: onoise_spectrum, the whole stage's density, and ring_SOURCE,
+      the power of each source in TABLE, which together must hold 99 to
+      100.1 % of the stage's power at every offset up to 100 MHz. It also
+      holds converter_noise.data (noise at vctrl) and pump_noise.data (the
+      pump's current noise with up and dn on), whose onoise_spectrum column
+      is squared, all on one grid of offsets. Each source of the ring gives
+      3 (mean(h^2 S_white) + mean(h sqrt(S - S_white))^2) / (2 pi f)^2 on
+      its own, S_white being its S at 100 MHz, and the ring is their sum;
+      the converter gives Kvco^2 S / f^2; the pump D S. Writes the
       parameter lines noise_offset_hz, noise_phase_rad2_hz ring and
       converter, and noise_current_a2_hz pump to OUT. Prints
-      converter_nv_per_rthz_1mhz, pump_duty, and open_loop_ring_dbc_hz_1mhz
-      and open_loop_converter_dbc_hz_1mhz, L = S_phi / 2 at 1 MHz.
+      converter_nv_per_rthz_1mhz, pump_duty, open_loop_ring_dbc_hz_10khz,
+      open_loop_ring_dbc_hz_1mhz and open_loop_converter_dbc_hz_1mhz, and
+      open_loop_ring_SOURCE_dbc_hz_10khz and _1mhz for each source,
+      L = S_phi / 2.
+
+  ring-sources NETLIST --cell NAME --instance PATH --table OUT
+      Stage 1's devices of the ring cell NAME in NETLIST, each under the
+      schematic's device it belongs to: s1_ns, s1_n1, s1_n2 and s1_nf for
+      the nmos side, s1_ps, s1_p1, s1_p2 and s1_pf for the pmos side, by
+      type, gate and drain and source in either order, and hold_1 if
+      present. Every transistor with its drain or source on ring1, s1_nm,
+      s1_n, s1_pm or s1_p must be one of them, no element but a capacitor
+      may touch those nodes, and each source but hold_1 needs a device.
+      Writes one 'source vector' line a device to OUT, the vector being
+      ngspice's noise of that device with the cell at instance PATH, such
+      as onoise_n.xvco.xring.x20.nsg13_lv_pmos. Prints
+      ring_source_SOURCE_devices.
+
+  kvco PARAMETERS --band B --frequency HZ [--name N]
+      The lock point of band B at a frequency from the tuning_v and
+      tuning_hz lines of a parameter file, both rising: the parabola through
+      the two points that bracket the frequency and the next point on the
+      nearer side, and its slope where it reaches the frequency. Fails when
+      the band does not reach it. Prints N_mhz_per_v and N_vctrl_v (N is
+      kvco unless given).
 
   offset FILE --ref NAME --fb NAME --level V --first T --period T --cycle K [--count N]
          [--name N] [--hysteresis V]
@@ -908,13 +940,9 @@ Figures window_command(const std::vector<std::string>& words)
 Figures sensitivity_command(const std::vector<std::string>& words)
 {
     Options options(words, {"--signal", "--level", "--kicks", "--spacing", "--settle", "--charge", "--hysteresis"}, {});
-    if (options.positional.size() != 2)
-        throw UsageError("expected two waveform files, the plain record and then the kicked one");
-    Waveform plain = read_waveform(options.positional[0]);
-    Waveform kicked = read_waveform(options.positional[1]);
+    if (options.positional.size() < 2)
+        throw UsageError("expected the plain record and then one kicked record or more");
     std::string signal = options.text("--signal");
-    Trace plain_clock = plain.trace(signal);
-    Trace kicked_clock = kicked.trace(signal);
     double level = options.number("--level");
     double hysteresis = hysteresis_of(options, level);
     if (!options.has("--kicks") || !options.has("--spacing") || !options.has("--settle"))
@@ -924,14 +952,22 @@ Figures sensitivity_command(const std::vector<std::string>& words)
                   static_cast<std::size_t>(whole_number(options, "--settle", 0, 1)), options.number("--charge")};
     if (!(plan.charge > 0.0))
         throw UsageError("--charge must be positive");
+    Waveform plain = read_waveform(options.positional[0]);
+    std::vector<double> plain_edges = rising_edges(plain.trace(signal), level, hysteresis);
 
+    // each kicked record against the plain one, then their kicks in phase order
     Sensitivity result;
-    try {
-        result = impulse_sensitivity(rising_edges(plain_clock, level, hysteresis),
-                                     rising_edges(kicked_clock, level, hysteresis), plan);
-    } catch (const MeasureError& error) {
-        throw MeasureError(plain.path + " against " + kicked.path + ": " + error.what());
+    std::vector<std::vector<double>> records;
+    for (std::size_t r = 1; r < options.positional.size(); ++r) {
+        Waveform kicked = read_waveform(options.positional[r]);
+        try {
+            result = impulse_sensitivity(plain_edges, rising_edges(kicked.trace(signal), level, hysteresis), plan);
+        } catch (const MeasureError& error) {
+            throw MeasureError(plain.path + " against " + kicked.path + ": " + error.what());
+        }
+        records.push_back(result.isf);
     }
+    result.isf = interleaved_kicks(records);
 
     // mean and rms of h, then h at each kick
     double sum = 0.0;
@@ -1123,9 +1159,49 @@ std::vector<double> read_kicks(const std::string& path)
     return isf;
 }
 
+// stage 1's sources and their noise vectors, one 'source vector' line each, as ring-sources writes them
+std::map<std::string, std::vector<std::string>> read_sources(const std::string& path)
+{
+    std::ifstream file(path);
+    if (!file)
+        throw MeasureError(path + ": cannot open file");
+    std::map<std::string, std::vector<std::string>> sources;
+    std::string line;
+    std::size_t line_number = 0;
+    while (std::getline(file, line)) {
+        ++line_number;
+        std::istringstream words(line);
+        std::string source;
+        std::string vector;
+        std::string rest;
+        if (!(words >> source))
+            continue;
+        if (!(words >> vector) || (words >> rest))
+            throw MeasureError(path + " line " + std::to_string(line_number) + ": '" + line +
+                               "' is not 'source vector'");
+        sources[source].push_back(vector);
+    }
+    if (sources.empty())
+        throw MeasureError(path + ": no source of stage 1");
+    return sources;
+}
+
+// stage 1's noise at one kick: onoise_spectrum (a density) and ring_SOURCE for each source (a power)
+RingSpectra read_ring_spectra(const std::string& path, const std::map<std::string, std::vector<std::string>>& sources)
+{
+    Waveform sweep = read_sweep(path);
+    Trace total = sweep.trace("onoise_spectrum");
+    RingSpectra spectra{path, total.time, {}, {}};
+    for (double v : total.value)
+        spectra.total.push_back(v * v);
+    for (const auto& entry : sources)
+        spectra.sources[entry.first] = sweep.trace("ring_" + entry.first).value;
+    return spectra;
+}
+
 Figures noise_command(const std::vector<std::string>& words)
 {
-    Options options(words, {"--kvco", "--duty", "--sensitivity", "--table"}, {});
+    Options options(words, {"--kvco", "--duty", "--sensitivity", "--sources", "--table"}, {});
     if (options.positional.size() != 1)
         throw UsageError("expected exactly one folder of noise spectra");
     std::string folder = options.positional.front();
@@ -1136,9 +1212,10 @@ Figures noise_command(const std::vector<std::string>& words)
     std::string table_path = options.text("--table");
 
     std::vector<double> isf = read_kicks(options.text("--sensitivity"));
-    std::vector<Spectrum> ring;
+    auto sources = read_sources(options.text("--sources"));
+    std::vector<RingSpectra> ring;
     for (std::size_t k = 0; k < isf.size(); ++k)
-        ring.push_back(read_spectrum(folder + "/ring_noise_" + std::to_string(k) + ".data"));
+        ring.push_back(read_ring_spectra(folder + "/ring_noise_" + std::to_string(k) + ".data", sources));
     Spectrum converter = read_spectrum(folder + "/converter_noise.data");
     Spectrum pump = read_spectrum(folder + "/pump_noise.data");
     NoiseTables tables = noise_tables(ring, isf, converter, pump, kvco, duty);
@@ -1153,20 +1230,195 @@ Figures noise_command(const std::vector<std::string>& words)
                        line("noise_phase_rad2_hz converter", tables.converter) +
                        line("noise_current_a2_hz pump", tables.pump);
 
-    // open-loop figures at 1 MHz, L = S_phi / 2
+    // open-loop figures, L = S_phi / 2, the ring's by source at 10 kHz and 1 MHz
+    auto dbc = [&](const std::vector<double>& values, double offset) {
+        return 10.0 * std::log10(table_value(tables.offset, values, offset) / 2);
+    };
     Figures figures;
     try {
         figures = {{"converter_nv_per_rthz_1mhz",
                     std::sqrt(table_value(converter.frequency, converter.density, 1e6)) * 1e9},
                    {"pump_duty", duty},
-                   {"open_loop_ring_dbc_hz_1mhz", 10.0 * std::log10(table_value(tables.offset, tables.ring, 1e6) / 2)},
-                   {"open_loop_converter_dbc_hz_1mhz",
-                    10.0 * std::log10(table_value(tables.offset, tables.converter, 1e6) / 2)}};
+                   {"open_loop_ring_dbc_hz_10khz", dbc(tables.ring, 10e3)},
+                   {"open_loop_ring_dbc_hz_1mhz", dbc(tables.ring, 1e6)},
+                   {"open_loop_converter_dbc_hz_1mhz", dbc(tables.converter, 1e6)}};
+        for (const auto& [source, values] : tables.ring_sources) {
+            figures.emplace_back("open_loop_ring_" + source + "_dbc_hz_10khz", dbc(values, 10e3));
+            figures.emplace_back("open_loop_ring_" + source + "_dbc_hz_1mhz", dbc(values, 1e6));
+        }
     } catch (const MeasureError& error) {
         throw MeasureError(folder + ": " + error.what());
     }
     write_text(table_path, text);
     return figures;
+}
+
+// the elements of one subcircuit, continuation lines joined and every word lower-cased
+std::vector<NetlistElement> read_cell(const std::string& path, const std::string& cell)
+{
+    std::ifstream file(path);
+    if (!file)
+        throw MeasureError(path + ": cannot open file");
+    std::vector<std::pair<std::size_t, std::string>> lines;
+    std::string line;
+    std::size_t line_number = 0;
+    while (std::getline(file, line)) {
+        ++line_number;
+        std::transform(line.begin(), line.end(), line.begin(), [](unsigned char c) { return std::tolower(c); });
+        std::size_t first = line.find_first_not_of(" \t\r");
+        if (first == std::string::npos || line[first] == '*')
+            continue;
+        if (line[first] == '+') {
+            if (lines.empty())
+                throw MeasureError(path + " line " + std::to_string(line_number) + ": continuation of nothing");
+            lines.back().second += " " + line.substr(first + 1);
+            continue;
+        }
+        lines.emplace_back(line_number, line);
+    }
+
+    std::vector<NetlistElement> elements;
+    bool inside = false;
+    bool found = false;
+    for (const auto& [number, text] : lines) {
+        std::istringstream stream(text);
+        std::vector<std::string> words;
+        for (std::string word; stream >> word;)
+            words.push_back(word);
+        std::string where = path + " line " + std::to_string(number);
+        if (words.front() == ".subckt") {
+            if (inside)
+                throw MeasureError(where + ": a subcircuit inside " + cell);
+            inside = words.size() > 1 && words[1] == cell;
+            if (inside && found)
+                throw MeasureError(where + ": " + cell + " defined twice");
+            found = found || inside;
+            continue;
+        }
+        if (words.front() == ".ends") {
+            inside = false;
+            continue;
+        }
+        if (!inside || words.front().front() == '.')
+            continue;
+
+        // nodes of an X line end at the first word before a parameter
+        NetlistElement element{words.front(), {}, ""};
+        std::size_t end = words.size();
+        if (element.name.front() == 'x') {
+            end = 1;
+            while (end < words.size() && words[end].find('=') == std::string::npos)
+                ++end;
+            if (end < 3)
+                throw MeasureError(where + ": '" + text + "' names no nodes and subcircuit");
+            element.subcircuit = words[--end];
+        }
+        element.nodes.assign(words.begin() + 1, words.begin() + end);
+        elements.push_back(element);
+    }
+    if (!found)
+        throw MeasureError(path + ": no subcircuit " + cell);
+    return elements;
+}
+
+Figures ring_sources_command(const std::vector<std::string>& words)
+{
+    Options options(words, {"--cell", "--instance", "--table"}, {});
+    if (options.positional.size() != 1)
+        throw UsageError("expected exactly one netlist");
+    std::string path = options.positional.front();
+    std::string instance = options.text("--instance");
+    std::transform(instance.begin(), instance.end(), instance.begin(), [](unsigned char c) { return std::tolower(c); });
+    std::vector<NetlistElement> cell = read_cell(path, options.text("--cell"));
+
+    return on_file(path, [&]() -> Figures {
+        // The kit's transistor is a subcircuit around one element named N and its model's name,
+        // so ngspice names the device's noise onoise_n.PATH.N<model>.
+        std::string text;
+        std::map<std::string, double> count;
+        for (const StageDevice& device : stage_devices(cell)) {
+            text += device.source + " onoise_n." + instance + "." + device.name + ".n" + device.model + "\n";
+            ++count[device.source];
+        }
+        Figures figures;
+        for (const auto& [source, devices] : count)
+            figures.emplace_back("ring_source_" + source + "_devices", devices);
+        write_text(options.text("--table"), text);
+        return figures;
+    });
+}
+
+// tuning_v and one tuning_hz line of a band from a parameter file; other keys are passed over
+std::pair<std::vector<double>, std::vector<double>> read_band(const std::string& path, long band)
+{
+    std::ifstream file(path);
+    if (!file)
+        throw MeasureError(path + ": cannot open file");
+    std::vector<double> voltage;
+    std::vector<double> frequency;
+    bool has_voltage = false;
+    bool has_band = false;
+    std::string line;
+    std::size_t line_number = 0;
+    while (std::getline(file, line)) {
+        ++line_number;
+        std::string where = path + " line " + std::to_string(line_number);
+        std::istringstream stream(line.substr(0, line.find('#')));
+        std::vector<std::string> words;
+        for (std::string word; stream >> word;)
+            words.push_back(word);
+        if (words.empty() || (words.front() != "tuning_v" && words.front() != "tuning_hz"))
+            continue;
+        std::vector<double> values;
+        for (std::size_t j = 1; j < words.size(); ++j)
+            values.push_back(parse_number(words[j], where));
+        if (words.front() == "tuning_v") {
+            if (has_voltage)
+                throw MeasureError(where + ": tuning_v given twice");
+            has_voltage = true;
+            voltage = values;
+            continue;
+        }
+        if (values.empty() || values.front() != std::floor(values.front()))
+            throw MeasureError(where + ": tuning_hz names no band");
+        if (static_cast<long>(values.front()) != band)
+            continue;
+        if (has_band)
+            throw MeasureError(where + ": band " + std::to_string(band) + " given twice");
+        has_band = true;
+        frequency.assign(values.begin() + 1, values.end());
+    }
+    if (!has_voltage)
+        throw MeasureError(path + ": no tuning_v line");
+    if (!has_band)
+        throw MeasureError(path + ": no tuning_hz line for band " + std::to_string(band));
+    if (voltage.size() != frequency.size())
+        throw MeasureError(path + ": band " + std::to_string(band) + " has " + std::to_string(frequency.size()) +
+                           " frequencies for " + std::to_string(voltage.size()) + " voltages");
+    return {voltage, frequency};
+}
+
+Figures kvco_command(const std::vector<std::string>& words)
+{
+    Options options(words, {"--band", "--frequency", "--name"}, {});
+    if (options.positional.size() != 1)
+        throw UsageError("expected exactly one parameter file");
+    std::string path = options.positional.front();
+    if (!options.has("--band"))
+        throw UsageError("option --band is required");
+    long band = whole_number(options, "--band", 0, 0);
+    if (band > 3)
+        throw UsageError("--band must be 0 to 3");
+    double target = options.number("--frequency");
+    if (!(target > 0.0))
+        throw UsageError("--frequency must be positive");
+    std::string name = figure_name(options.has("--name") ? options.text("--name") : "kvco");
+
+    auto [voltage, frequency] = read_band(path, band);
+    return on_file(path, [&]() -> Figures {
+        TuningSlope point = tuning_slope(voltage, frequency, target);
+        return {{name + "_mhz_per_v", point.slope * 1e-6}, {name + "_vctrl_v", point.voltage}};
+    });
 }
 
 Figures offset_command(const std::vector<std::string>& words)
@@ -1324,6 +1576,10 @@ int run_command(const std::vector<std::string>& arguments, std::ostream& out, st
             figures = trims_command(arguments);
         else if (command == "noise")
             figures = noise_command(arguments);
+        else if (command == "ring-sources")
+            figures = ring_sources_command(arguments);
+        else if (command == "kvco")
+            figures = kvco_command(arguments);
         else if (command == "offset")
             figures = offset_command(arguments);
         else if (command == "pump-zero")

@@ -607,9 +607,9 @@ Sensitivity impulse_sensitivity(const std::vector<double>& plain, const std::vec
     if (plan.kicks == 0 || plan.spacing == 0 || plan.settle == 0 || !(plan.charge != 0.0))
         throw MeasureError("kicks, spacing, settling edge and charge must be positive");
     std::size_t last = plan.settle + plan.spacing * plan.kicks;
-    if (plain.size() < last || kicked.size() < last)
+    if (plain.size() < last + 2 || kicked.size() < last + 2)
         throw MeasureError("the plain record has " + std::to_string(plain.size()) + " edges and the kicked " +
-                           std::to_string(kicked.size()) + ", " + std::to_string(last) + " needed");
+                           std::to_string(kicked.size()) + ", " + std::to_string(last + 2) + " needed");
     auto edge = [](const std::vector<double>& edges, std::size_t n) { return edges[n - 1]; };
     auto shift = [&](std::size_t n) { return edge(kicked, n) - edge(plain, n); };
 
@@ -622,12 +622,44 @@ Sensitivity impulse_sensitivity(const std::vector<double>& plain, const std::vec
                            " fs before the first kick");
 
     // h = -2 pi dt / (T q) for each kick
+    double largest = 0.0;
+    double delay = 0.0;
     for (std::size_t k = 0; k < plan.kicks; ++k) {
         std::size_t n = plan.settle + plan.spacing * k;
-        double delay = shift(n + plan.spacing) - shift(n);
-        result.isf.push_back(-2.0 * pi * delay / result.period / plan.charge);
+        delay = shift(n + plan.spacing) - shift(n);
+        double phase = 2.0 * pi * delay / result.period;
+        if (std::fabs(phase) > 0.1)
+            throw MeasureError("kick " + std::to_string(k) + " moves the phase by " + format_number(phase) +
+                               " rad, over 0.1 rad: the charge is too large for a small kick");
+        largest = std::max(largest, std::fabs(delay));
+        result.isf.push_back(-phase / plan.charge);
     }
+
+    // kicks above the records' own disagreement, and the lag settled after the last one
+    if (largest < 0.5e-12)
+        throw MeasureError("the largest kick moves an edge by " + format_number(largest * 1e15) +
+                           " fs, under 500 fs: the charge is too small against the records' disagreement");
+    double drift = shift(last + 2) - shift(last);
+    if (std::fabs(drift) > 0.02 * std::fabs(delay) + 5e-15)
+        throw MeasureError("the lag moves by " + format_number(drift * 1e15) + " fs over the two edges after the " +
+                           "last kick's, more than 2 % of its shift of " + format_number(delay * 1e15) + " fs");
     return result;
+}
+
+std::vector<double> interleaved_kicks(const std::vector<std::vector<double>>& records)
+{
+    if (records.empty())
+        throw MeasureError("no kicked record");
+    std::size_t kicks = records.front().size();
+    for (const auto& record : records)
+        if (record.size() != kicks || kicks == 0)
+            throw MeasureError("kicked records of " + std::to_string(kicks) + " and " +
+                               std::to_string(record.size()) + " kicks");
+    std::vector<double> isf;
+    for (std::size_t k = 0; k < kicks; ++k)
+        for (const auto& record : records)
+            isf.push_back(record[k]);
+    return isf;
 }
 
 TrimTable trim_table(const TrimRows& rows, double vdd)
@@ -728,8 +760,8 @@ double table_value(const std::vector<double>& offset, const std::vector<double>&
     return values[found];
 }
 
-NoiseTables noise_tables(const std::vector<Spectrum>& ring, const std::vector<double>& isf, const Spectrum& converter,
-                         const Spectrum& pump, double kvco, double duty)
+NoiseTables noise_tables(const std::vector<RingSpectra>& ring, const std::vector<double>& isf,
+                         const Spectrum& converter, const Spectrum& pump, double kvco, double duty)
 {
     if (ring.empty() || ring.size() != isf.size())
         throw MeasureError(std::to_string(ring.size()) + " ring spectra for " + std::to_string(isf.size()) + " kicks");
@@ -737,35 +769,70 @@ NoiseTables noise_tables(const std::vector<Spectrum>& ring, const std::vector<do
     tables.offset = ring.front().frequency;
     if (tables.offset.empty())
         throw MeasureError(ring.front().path + ": no noise");
+    if (ring.front().sources.empty())
+        throw MeasureError(ring.front().path + ": no source of stage 1");
     std::size_t points = tables.offset.size();
     double kicks = static_cast<double>(isf.size());
 
-    // white and flicker sums over the kick phases
-    std::vector<double> white_sum(points, 0.0);
-    std::vector<double> flicker_sum(points, 0.0);
+    // each source's white and flicker sums over the kick phases
+    std::map<std::string, std::vector<double>> white_sum;
+    std::map<std::string, std::vector<double>> flicker_sum;
+    for (const auto& entry : ring.front().sources) {
+        white_sum[entry.first].assign(points, 0.0);
+        flicker_sum[entry.first].assign(points, 0.0);
+    }
     for (std::size_t k = 0; k < ring.size(); ++k) {
-        same_grid(ring[k], tables.offset);
-        double white;
-        try {
-            white = table_value(ring[k].frequency, ring[k].density, 100e6);
-        } catch (const MeasureError& error) {
-            throw MeasureError(ring[k].path + ": " + error.what());
+        const RingSpectra& stage = ring[k];
+        same_grid(Spectrum{stage.path, stage.frequency, stage.total}, tables.offset);
+        if (stage.total.size() != points)
+            throw MeasureError(stage.path + ": " + std::to_string(stage.total.size()) + " values of the stage's noise");
+        std::vector<double> held(points, 0.0);
+        for (const auto& [source, density] : stage.sources) {
+            if (!white_sum.count(source) || density.size() != points)
+                throw MeasureError(stage.path + ": source " + source + " is not that of " + ring.front().path);
+            double white;
+            try {
+                white = table_value(stage.frequency, density, 100e6);
+            } catch (const MeasureError& error) {
+                throw MeasureError(stage.path + ": " + error.what());
+            }
+            double h = isf[k];
+            for (std::size_t j = 0; j < points; ++j) {
+                double flicker = std::max(density[j] - white, 0.0);
+                white_sum[source][j] += h * h * white / kicks;
+                flicker_sum[source][j] += h * std::sqrt(flicker) / kicks;
+                held[j] += density[j];
+            }
         }
-        double h = isf[k];
+        if (stage.sources.size() != white_sum.size())
+            throw MeasureError(stage.path + ": " + std::to_string(stage.sources.size()) + " sources of stage 1, " +
+                               std::to_string(white_sum.size()) + " in " + ring.front().path);
+
+        // the sources hold the whole stage's noise
+        for (std::size_t j = 0; j < points && tables.offset[j] <= 1.01 * 100e6; ++j)
+            if (!(held[j] >= 0.99 * stage.total[j] && held[j] <= 1.001 * stage.total[j]))
+                throw MeasureError(stage.path + ": the sources hold " +
+                                   format_number(100.0 * held[j] / stage.total[j]) + " % of stage 1's noise at " +
+                                   format_number(tables.offset[j]) + " Hz, outside 99 to 100.1 %");
+    }
+
+    // each source squared on its own, then the sources and three stages in power
+    tables.ring.assign(points, 0.0);
+    for (const auto& [source, white] : white_sum) {
+        const std::vector<double>& flicker = flicker_sum[source];
+        std::vector<double>& phase = tables.ring_sources[source];
         for (std::size_t j = 0; j < points; ++j) {
-            double flicker = std::max(ring[k].density[j] - white, 0.0);
-            white_sum[j] += h * h * white / kicks;
-            flicker_sum[j] += h * std::sqrt(flicker) / kicks;
+            double omega = 2.0 * pi * tables.offset[j];
+            phase.push_back(3.0 * (white[j] + flicker[j] * flicker[j]) / (omega * omega));
+            tables.ring[j] += phase.back();
         }
     }
 
-    // three stages in power, converter through Kvco, pump by its share of the cycle
+    // converter through Kvco, pump by its share of the cycle
     same_grid(converter, tables.offset);
     same_grid(pump, tables.offset);
     for (std::size_t j = 0; j < points; ++j) {
         double f = tables.offset[j];
-        double omega = 2.0 * pi * f;
-        tables.ring.push_back(3.0 * (white_sum[j] + flicker_sum[j] * flicker_sum[j]) / (omega * omega));
         tables.converter.push_back(kvco * kvco * converter.density[j] / (f * f));
         tables.pump.push_back(duty * pump.density[j]);
     }
@@ -830,6 +897,117 @@ BracketedZero bracketed_zero(const std::vector<double>& x, const std::vector<dou
             return BracketedZero{k, zero_crossing(x[k], y[k], x[k + 1], y[k + 1]),
                                  (y[k + 1] - y[k]) / (x[k + 1] - x[k])};
     throw MeasureError("no zero between " + format_number(x.front()) + " and " + format_number(x.back()));
+}
+
+TuningSlope tuning_slope(const std::vector<double>& voltage, const std::vector<double>& frequency, double target)
+{
+    std::size_t n = voltage.size();
+    if (n < 3 || frequency.size() != n)
+        throw MeasureError("a tuning curve needs three points or more of voltage and frequency");
+    for (std::size_t k = 1; k < n; ++k) {
+        if (!(voltage[k] > voltage[k - 1]))
+            throw MeasureError("tuning voltages do not rise at point " + std::to_string(k));
+        if (!(frequency[k] > frequency[k - 1]))
+            throw MeasureError("the band does not rise at point " + std::to_string(k));
+    }
+    if (!(target >= frequency.front() && target <= frequency.back()))
+        throw MeasureError("the band runs from " + format_number(frequency.front()) + " to " +
+                           format_number(frequency.back()) + " Hz and does not reach " + format_number(target) + " Hz");
+
+    // bracketing points k and k + 1, and the neighbour nearer the target
+    std::size_t k = 0;
+    while (k + 2 < n && frequency[k + 1] < target)
+        ++k;
+    double t = (target - frequency[k]) / (frequency[k + 1] - frequency[k]);
+    std::size_t third = k == 0 ? 2 : k + 2 == n ? k - 1 : t < 0.5 ? k - 1 : k + 2;
+
+    // Newton's form through (x0, y0), (x1, y1), (x2, y2)
+    double x0 = voltage[k], x1 = voltage[k + 1], x2 = voltage[third];
+    double y0 = frequency[k], y1 = frequency[k + 1], y2 = frequency[third];
+    double a = (y1 - y0) / (x1 - x0);
+    double b = ((y2 - y1) / (x2 - x1) - a) / (x2 - x0);
+    auto f = [&](double x) { return y0 + a * (x - x0) + b * (x - x0) * (x - x1); };
+
+    // the parabola passes through both bracketing points, so bisection finds the target between them
+    double low = x0;
+    double high = x1;
+    for (int i = 0; i < 200 && high - low > 1e-15 * (x1 - x0); ++i) {
+        double middle = 0.5 * (low + high);
+        (f(middle) < target ? low : high) = middle;
+    }
+    TuningSlope point{0.5 * (low + high), 0.0};
+    point.slope = a + b * (2.0 * point.voltage - x0 - x1);
+    if (!(point.slope > 0.0))
+        throw MeasureError("the tuning curve is flat or falling at " + format_number(point.voltage) + " V");
+    return point;
+}
+
+namespace {
+
+// stage 1 of the schematic: source, type, gate, and the drain and source in either order
+struct StageRole {
+    const char* source;
+    const char* model;
+    const char* gate;
+    const char* one;
+    const char* other;
+};
+
+const StageRole stage_roles[] = {
+    {"s1_ns", "sg13_lv_nmos", "nsum", "s1_n", "vss"},  {"s1_n1", "sg13_lv_nmos", "ring3", "s1_nm", "s1_n"},
+    {"s1_n2", "sg13_lv_nmos", "ring3", "ring1", "s1_nm"}, {"s1_nf", "sg13_lv_nmos", "ring1", "s1_nm", "vdd"},
+    {"s1_ps", "sg13_lv_pmos", "psum", "s1_p", "vdd"},  {"s1_p1", "sg13_lv_pmos", "ring3", "s1_pm", "s1_p"},
+    {"s1_p2", "sg13_lv_pmos", "ring3", "ring1", "s1_pm"}, {"s1_pf", "sg13_lv_pmos", "ring1", "s1_pm", "vss"},
+    {"hold_1", "sg13_lv_nmos", "pd", "ring1", "vss"},
+};
+
+bool stage_node(const std::string& node)
+{
+    return node == "ring1" || node == "s1_nm" || node == "s1_n" || node == "s1_pm" || node == "s1_p";
+}
+
+}
+
+std::vector<StageDevice> stage_devices(const std::vector<NetlistElement>& cell)
+{
+    std::vector<StageDevice> devices;
+    std::map<std::string, int> count;
+    for (const NetlistElement& element : cell) {
+        if (element.name.empty())
+            throw MeasureError("an element without a name");
+        char kind = element.name.front();
+        if (kind == 'c')
+            continue;
+        bool transistor = kind == 'x' && element.nodes.size() == 4 &&
+                          (element.subcircuit == "sg13_lv_nmos" || element.subcircuit == "sg13_lv_pmos");
+        bool touches = false;
+        for (std::size_t j = 0; j < element.nodes.size(); ++j)
+            if (stage_node(element.nodes[j]) && (!transistor || j == 0 || j == 2))
+                touches = true;
+        if (!touches)
+            continue;
+        if (!transistor)
+            throw MeasureError(element.name + " touches stage 1 and is neither a capacitor nor a transistor of the kit");
+
+        // the schematic's device with this type, gate, drain and source
+        const std::string& drain = element.nodes[0];
+        const std::string& gate = element.nodes[1];
+        const std::string& source = element.nodes[2];
+        const StageRole* found = nullptr;
+        for (const StageRole& role : stage_roles)
+            if (element.subcircuit == role.model && gate == role.gate &&
+                ((drain == role.one && source == role.other) || (drain == role.other && source == role.one)))
+                found = &role;
+        if (!found)
+            throw MeasureError(element.name + " (" + element.subcircuit + ", drain " + drain + ", gate " + gate +
+                               ", source " + source + ") touches stage 1 and is none of its devices");
+        devices.push_back(StageDevice{found->source, element.name, element.subcircuit});
+        ++count[found->source];
+    }
+    for (const StageRole& role : stage_roles)
+        if (!count[role.source] && std::string(role.source) != "hold_1")
+            throw MeasureError("no device of stage 1's " + std::string(role.source));
+    return devices;
 }
 
 }

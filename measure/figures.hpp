@@ -174,8 +174,15 @@ struct Sensitivity {
     std::vector<double> isf;
 };
 
+// The records must agree within 5 fs at the first kick, and hold two edges past the last kick's,
+// over which the lag may move by at most 2 % of that kick's shift and 5 fs. No kick may move the
+// phase by more than 0.1 rad, where it stops being small, and the largest must move an edge by
+// at least 0.5 ps, a hundred times the records' allowed disagreement.
 Sensitivity impulse_sensitivity(const std::vector<double>& plain, const std::vector<double>& kicked,
                                 const KickPlan& plan);
+
+// kick k of record r of R sits at phase (R k + r + 0.5) / (R N), so it is kick R k + r of the cycle
+std::vector<double> interleaved_kicks(const std::vector<std::vector<double>>& records);
 
 // pump currents of every trim code from the trims deck's path: rows 17 code + j, j = 0 to 12,
 // hold the output at point j (12 - j for odd codes), with the code on the four bits
@@ -216,19 +223,30 @@ struct Spectrum {
     std::vector<double> density;
 };
 
+// stage 1's current noise at one kick phase (A^2/Hz): the whole stage, and each of its sources
+struct RingSpectra {
+    std::string path;
+    std::vector<double> frequency;
+    std::vector<double> total;
+    std::map<std::string, std::vector<double>> sources;
+};
+
 struct NoiseTables {
     std::vector<double> offset;
     std::vector<double> ring;       // rad^2/Hz
     std::vector<double> converter;  // rad^2/Hz
     std::vector<double> pump;       // A^2/Hz
+    std::map<std::string, std::vector<double>> ring_sources;  // rad^2/Hz
 };
 
-// Phase noise by source, an estimate: the ring's cyclostationary noise from h at each kick
-// phase and the stage's current noise there, white (at 100 MHz) as mean(h^2 S), flicker as
-// mean(h sqrt(S - S_white))^2, three stages in power; the converter through Kvco; the pump
-// scaled by the share of the cycle it is on.
-NoiseTables noise_tables(const std::vector<Spectrum>& ring, const std::vector<double>& isf, const Spectrum& converter,
-                         const Spectrum& pump, double kvco, double duty);
+// Phase noise by source, an estimate. Each source of stage 1 is independent of the others, so
+// each gets its own effective sensitivity h_k sqrt(S_k) over the kick phases: white (S at
+// 100 MHz) as mean(h^2 S_white), flicker as mean(h sqrt(S - S_white))^2, the sources and the
+// three stages added in power. At every kick the sources must hold 99 to 100.1 % of the stage's
+// noise at every offset up to 100 MHz. The converter goes through Kvco, the pump is scaled by
+// the share of the cycle it is on.
+NoiseTables noise_tables(const std::vector<RingSpectra>& ring, const std::vector<double>& isf,
+                         const Spectrum& converter, const Spectrum& pump, double kvco, double duty);
 
 // a table's value at an offset within 1 %
 double table_value(const std::vector<double>& offset, const std::vector<double>& values, double at);
@@ -246,5 +264,36 @@ struct BracketedZero {
 };
 
 BracketedZero bracketed_zero(const std::vector<double>& x, const std::vector<double>& y);
+
+// the lock point of a band: where the parabola through the two tuning points that bracket the
+// frequency and the next point on the nearer side reaches it, and that parabola's slope there
+struct TuningSlope {
+    double voltage;
+    double slope;
+};
+
+TuningSlope tuning_slope(const std::vector<double>& voltage, const std::vector<double>& frequency, double target);
+
+// one element of a subcircuit's netlist, its words lower-cased; for an X line the nodes run up to
+// the subcircuit's name, for any other every word after the name
+struct NetlistElement {
+    std::string name;
+    std::vector<std::string> nodes;
+    std::string subcircuit;
+};
+
+// Stage 1's devices of the ring by source, each named as the schematic's device, from any
+// netlist of the ring cell (the schematic, or an extraction whose fingers are devices of their
+// own and whose drain and source may be swapped). Every transistor whose drain or source lies on
+// ring1 or a stage-1 stack node must be one of them, and no other element but a capacitor may
+// touch those nodes. Every source but hold_1 must have a device.
+struct StageDevice {
+    std::string source;
+    std::string name;
+    std::string model;
+};
+
+std::vector<StageDevice> stage_devices(const std::vector<NetlistElement>& cell);
+
 
 }

@@ -1581,8 +1581,36 @@ void impulse_sensitivity_of_kicks(Check& check)
     std::vector<double> offset = clock_edges([](int) { return 1e-12; });
     refuses(check, "records apart before the first kick", [&] { measure::impulse_sensitivity(plain, offset, plan); },
             "before the first kick");
-    plain.resize(40);
-    refuses(check, "plain record too short", [&] { measure::impulse_sensitivity(plain, kicked, plan); }, "48 needed");
+    plain.resize(49);
+    refuses(check, "plain record too short", [&] { measure::impulse_sensitivity(plain, kicked, plan); }, "50 needed");
+    plain = clock_edges([](int) { return 0.0; });
+
+    // 25 ps a kick is 0.098 rad and passes, 30 ps is 0.118 rad and is no small kick
+    auto one_kick = [&](double delay) {
+        return clock_edges([=](int n) { return kick_sum(n, [=](int k) { return k == 5 ? delay : 1e-12; }); });
+    };
+    measure::impulse_sensitivity(plain, one_kick(25e-12), plan);
+    refuses(check, "a kick of 0.118 rad", [&] { measure::impulse_sensitivity(plain, one_kick(30e-12), plan); },
+            "kick 5 moves the phase by 0.1178");
+
+    // largest shift 0.6 ps passes, 0.4 ps is lost in the records' disagreement
+    auto even_kicks = [&](double delay) {
+        return clock_edges([=](int n) { return kick_sum(n, [=](int) { return delay; }); });
+    };
+    measure::impulse_sensitivity(plain, even_kicks(0.6e-12), plan);
+    refuses(check, "kicks of 0.4 ps", [&] { measure::impulse_sensitivity(plain, even_kicks(0.4e-12), plan); },
+            "under 500 fs");
+
+    // after the last kick's 19 ps the lag may move 0.385 ps: 0.3 ps passes, 1 ps fails, either way
+    auto drifting = [&](double drift) {
+        return clock_edges([=](int n) { return kick_sum(n, [](int k) { return k * 1e-12; }) + (n == 50 ? drift : 0); });
+    };
+    measure::impulse_sensitivity(plain, drifting(0.3e-12), plan);
+    measure::impulse_sensitivity(plain, drifting(-0.3e-12), plan);
+    refuses(check, "lag moving on after the last kick",
+            [&] { measure::impulse_sensitivity(plain, drifting(1e-12), plan); }, "over the two edges after");
+    refuses(check, "lag moving back after the last kick",
+            [&] { measure::impulse_sensitivity(plain, drifting(-1e-12), plan); }, "over the two edges after");
 
     // from records: kicks alternately delay and advance the ring, by (k + 1) ps
     auto delay = [](int k) { return (k % 2 ? -1.0 : 1.0) * (k + 1) * 1e-12; };
@@ -1615,6 +1643,28 @@ void impulse_sensitivity_of_kicks(Check& check)
                1e-6 * unit * 1e-15);
     check.holds("twenty kicks", figures_named(figures, "isf_kick19_rad_per_c").size() == 1 &&
                                     figures_named(figures, "isf_kick20_rad_per_c").empty());
+
+    // two records interleave: the first's kicks at even phases, the second's at odd ones
+    std::string advanced_path =
+        record("ring_advanced.txt", clock_edges([&](int n) { return kick_sum(n, [](int k) { return -0.5e-12 * (k + 1); }); }));
+    auto interleaved_of = [&](const std::string& first, const std::string& second) {
+        return run({"sensitivity", plain_path, first, second, "--signal", "v(clk_vco)", "--level", "0.6", "--kicks",
+                    "20", "--spacing", "2", "--settle", "8", "--charge", "0.5e-15"});
+    };
+    Result both = interleaved_of(kicked_path, advanced_path);
+    check.near("first record's kick 2 at phase 4", figure(both, "isf_kick4_rad_per_c"), -3 * unit, 1e-6 * unit);
+    check.near("second record's kick 2 at phase 5", figure(both, "isf_kick5_rad_per_c"), 1.5 * unit, 1e-6 * unit);
+    check.holds("forty kicks", figures_named(both, "isf_kick39_rad_per_c").size() == 1 &&
+                                   figures_named(both, "isf_kick40_rad_per_c").empty());
+    Result swapped = interleaved_of(advanced_path, kicked_path);
+    check.near("swapped records, phase 4", figure(swapped, "isf_kick4_rad_per_c"), 1.5 * unit, 1e-6 * unit);
+    check.near("swapped records, phase 5", figure(swapped, "isf_kick5_rad_per_c"), -3 * unit, 1e-6 * unit);
+    check.fails("a garbled second record", interleaved_of(kicked_path, case_file("bad_field.txt")), "bad_field.txt");
+    check.fails("a missing second record", interleaved_of(kicked_path, case_file("no_such_file.txt")),
+                "no_such_file.txt");
+    check.fails("no kicked record", run({"sensitivity", plain_path, "--signal", "v(clk_vco)", "--level", "0.6",
+                                         "--kicks", "20", "--spacing", "2", "--settle", "8", "--charge", "0.5e-15"}),
+                "one kicked record or more");
 
     check.fails("records apart", sensitivity_of(plain_path, record("ring_late.txt", clock_edges([](int) {
                                                                       return 1e-12;
@@ -1746,30 +1796,51 @@ void trim_table_of_sweep(Check& check)
                 "four --bit");
 }
 
-// every ring point 1e-24 A^2/Hz white plus flicker with a 1 MHz corner, the converter
-// 100 nV/sqrt(Hz), the pump 10 pA/sqrt(Hz), on offsets 1 kHz to 1 GHz four a decade
-void write_noise_folder(const std::string& folder, double ring_top)
+// Stage 1's noise by source, each a power in A^2/Hz at kick k and offset f, with the stage's
+// total density onoise_spectrum scaled from their sum; the converter 100 nV/sqrt(Hz), the pump
+// 10 pA/sqrt(Hz), on offsets 1 kHz to 1 GHz four a decade. The folder's sources.txt lists them.
+using SourceNoise = std::map<std::string, std::function<double(int, double)>>;
+
+void write_noise_folder(const std::string& folder, double ring_top, const SourceNoise& sources,
+                        double total_scale = 1.0)
 {
     std::filesystem::create_directories(folder);
     std::vector<double> offset;
     for (int e = 0; e <= 24; ++e)
         offset.push_back(std::pow(10.0, 3 + 0.25 * e));
     offset.back() = ring_top;
-    auto column = [&](const std::function<double(double)>& density) {
+    auto column = [&](const std::function<double(double)>& value) {
         std::vector<double> values;
         for (double f : offset)
-            values.push_back(density(f));
+            values.push_back(value(f));
         return values;
     };
-    for (int k = 0; k < 20; ++k)
-        signals::write_table(folder + "/ring_noise_" + std::to_string(k) + ".data", "frequency", {"onoise_spectrum"},
-                             offset, {column([](double f) { return std::sqrt(1e-24 * (1 + 1e6 / f)); })});
+    for (int k = 0; k < 20; ++k) {
+        std::vector<std::string> names{"onoise_spectrum"};
+        std::vector<std::vector<double>> columns{column([&](double f) {
+            double sum = 0.0;
+            for (const auto& entry : sources)
+                sum += entry.second(k, f);
+            return std::sqrt(total_scale * sum);
+        })};
+        for (const auto& [name, power] : sources) {
+            names.push_back("ring_" + name);
+            columns.push_back(column([&, k](double f) { return power(k, f); }));
+        }
+        signals::write_table(folder + "/ring_noise_" + std::to_string(k) + ".data", "frequency", names, offset, columns);
+    }
     offset.back() = 1e9;
     signals::write_table(folder + "/converter_noise.data", "frequency", {"onoise_spectrum"}, offset,
                          {column([](double) { return 100e-9; })});
     signals::write_table(folder + "/pump_noise.data", "frequency", {"onoise_spectrum"}, offset,
                          {column([](double) { return 10e-12; })});
+    std::ofstream table(folder + "/sources.txt");
+    for (const auto& entry : sources)
+        table << entry.first << " onoise_n.xvco.xring.x" << entry.first << ".nsg13_lv_nmos\n";
 }
+
+// one source, 1e-24 A^2/Hz white plus flicker with a 1 MHz corner at every kick
+const SourceNoise one_source = {{"stage", [](int, double f) { return 1e-24 * (1 + 1e6 / f); }}};
 
 std::string write_kicks(const std::string& name, const std::function<std::string(int)>& value, int kicks)
 {
@@ -1784,12 +1855,13 @@ std::string write_kicks(const std::string& name, const std::function<std::string
 void noise_tables_by_source(Check& check)
 {
     std::string folder = scratch_file("noise");
-    write_noise_folder(folder, 1e9);
+    write_noise_folder(folder, 1e9, one_source);
     std::string same = write_kicks("same.figures", [](int) { return "1e13"; }, 20);
     std::string alternating = write_kicks("alternating.figures", [](int k) { return k % 2 ? "-1e13" : "1e13"; }, 20);
     std::string table = scratch_file("noise.table");
     auto noise_of = [&](const std::string& from, const std::string& kicks) {
-        return run({"noise", from, "--kvco", "500e6", "--duty", "0.01", "--sensitivity", kicks, "--table", table});
+        return run({"noise", from, "--kvco", "500e6", "--duty", "0.01", "--sensitivity", kicks, "--sources",
+                    from + "/sources.txt", "--table", table});
     };
     auto at_1mhz = [&](const std::string& name) {
         return measure::table_value(table_line(table, "noise_offset_hz"), table_line(table, name), 1e6);
@@ -1801,8 +1873,10 @@ void noise_tables_by_source(Check& check)
     double ring = 3 * 1e26 * 2e-24 / (omega * omega);
     check.near("ring noise, one sensitivity", at_1mhz("noise_phase_rad2_hz ring"), ring, 1e-4 * ring);
     check.near("open-loop ring noise", figure(result, "open_loop_ring_dbc_hz_1mhz"), 10 * std::log10(ring / 2), 1e-3);
+    check.near("open-loop ring noise of the one source", figure(result, "open_loop_ring_stage_dbc_hz_1mhz"),
+               10 * std::log10(ring / 2), 1e-3);
 
-    // alternating signs: the flicker part cancels and the white part stays
+    // alternating signs on one source: its flicker part cancels and the white part stays
     result = noise_of(folder, alternating);
     ring = 3 * 1e26 * (1e-24 * (1 + 1e6 / 1e8)) / (omega * omega);
     check.near("ring noise, alternating sensitivity", at_1mhz("noise_phase_rad2_hz ring"), ring, 1e-4 * ring);
@@ -1817,7 +1891,7 @@ void noise_tables_by_source(Check& check)
 
     // broken inputs
     std::string garbled = scratch_file("noise_garbled");
-    write_noise_folder(garbled, 1e9);
+    write_noise_folder(garbled, 1e9, one_source);
     {
         std::ifstream in(garbled + "/ring_noise_3.data");
         std::string text;
@@ -1828,9 +1902,13 @@ void noise_tables_by_source(Check& check)
         std::ofstream(garbled + "/ring_noise_3.data") << text;
     }
     check.fails("garbled ring noise", noise_of(garbled, same), "ring_noise_3.data line 5");
-    check.fails("missing ring noise", noise_of(scratch_file("noise_absent"), same), "ring_noise_0.data");
+    check.fails("missing folder", noise_of(scratch_file("noise_absent"), same), "sources.txt");
+    std::string missing = scratch_file("noise_missing");
+    write_noise_folder(missing, 1e9, one_source);
+    std::filesystem::remove(missing + "/ring_noise_0.data");
+    check.fails("missing ring noise", noise_of(missing, same), "ring_noise_0.data");
     std::string regridded = scratch_file("noise_regridded");
-    write_noise_folder(regridded, 2e9);
+    write_noise_folder(regridded, 2e9, one_source);
     check.fails("ring noise on another grid", noise_of(regridded, same), "another grid");
     check.fails("a kick without its sensitivity",
                 noise_of(folder, write_kicks("gap.figures", [](int k) { return k == 7 ? "x" : "1e13"; }, 20)), "x");
@@ -1839,6 +1917,247 @@ void noise_tables_by_source(Check& check)
     check.fails("a kick skipped", noise_of(folder, gap), "no sensitivity at kick 1");
     check.fails("missing sensitivity", noise_of(folder, case_file("no_such_file.txt")), "no_such_file.txt");
     check.fails("empty sensitivity", noise_of(folder, case_file("empty.txt")), "empty.txt");
+}
+
+// h is +H over the first half of the cycle and -H over the second; source n carries flicker
+// only where h is negative and source p only where it is positive, both 1e-24 A^2/Hz white
+void noise_of_opposite_sources(Check& check)
+{
+    const double white = 1e-24;
+    auto flicker = [](double f) { return 1e-24 * 1e6 / f; };
+    auto on = [&](bool first_half) {
+        return [=](int k, double f) { return white + ((k < 10) == first_half ? flicker(f) : 0.0); };
+    };
+    std::string folder = scratch_file("noise_opposite");
+    write_noise_folder(folder, 1e9, {{"n", on(false)}, {"p", on(true)}});
+    std::string halves = write_kicks("halves.figures", [](int k) { return k < 10 ? "1e13" : "-1e13"; }, 20);
+    std::string table = scratch_file("noise_opposite.table");
+    auto noise_of = [&](const std::string& from, const std::string& sources) {
+        return run({"noise", from, "--kvco", "500e6", "--duty", "0.01", "--sensitivity", halves, "--sources", sources,
+                    "--table", table});
+    };
+    auto ring_at = [&](double offset) {
+        return measure::table_value(table_line(table, "noise_offset_hz"), table_line(table, "noise_phase_rad2_hz ring"),
+                                    offset);
+    };
+
+    // Each source's sum over the phases is H sqrt(F - F(100 MHz)) / 2 in magnitude, so the two
+    // add to H^2 (F - F(100 MHz)) / 2 in power, beside the white part H^2 (2 W + F(100 MHz)).
+    // As one source the two sums cancel and the flicker vanishes: 26 times less at 10 kHz.
+    const double h2 = 1e26;
+    for (double offset : {10e3, 1e6}) {
+        double omega = 2 * pi * offset;
+        double white_part = h2 * (2 * white + flicker(1e8));
+        double flicker_part = h2 * (flicker(offset) - flicker(1e8)) / 2;
+        double power_sum = 3 * (white_part + flicker_part) / (omega * omega);
+        double signed_sum = 3 * white_part / (omega * omega);
+        Result result = noise_of(folder, folder + "/sources.txt");
+        std::string at = " at " + measure::format_number(offset) + " Hz";
+        check.near("sources added in power" + at, ring_at(offset), power_sum, 1e-4 * power_sum);
+        check.holds("not the signed sum" + at, std::fabs(ring_at(offset) - signed_sum) > 0.1 * signed_sum);
+        double each = 3 * (h2 * (white + flicker(1e8) / 2) + flicker_part / 2) / (omega * omega);
+        std::string name = offset == 10e3 ? "_dbc_hz_10khz" : "_dbc_hz_1mhz";
+        check.near("source n" + at, figure(result, "open_loop_ring_n" + name), 10 * std::log10(each / 2), 1e-3);
+        check.near("source p" + at, figure(result, "open_loop_ring_p" + name), 10 * std::log10(each / 2), 1e-3);
+        check.near("ring" + at, figure(result, "open_loop_ring" + name), 10 * std::log10(power_sum / 2), 1e-3);
+    }
+
+    // the sources swapped give the same, and one source of both gives the signed sum
+    std::string swapped = scratch_file("noise_opposite_swapped");
+    write_noise_folder(swapped, 1e9, {{"n", on(true)}, {"p", on(false)}});
+    noise_of(swapped, swapped + "/sources.txt");
+    double omega = 2 * pi * 10e3;
+    double power_sum = 3 * h2 * (2 * white + flicker(1e8) + (flicker(10e3) - flicker(1e8)) / 2) / (omega * omega);
+    check.near("sources swapped", ring_at(10e3), power_sum, 1e-4 * power_sum);
+    std::string joined = scratch_file("noise_opposite_joined");
+    write_noise_folder(joined, 1e9, {{"stage", [&](int, double f) { return 2 * white + flicker(f); }}});
+    noise_of(joined, joined + "/sources.txt");
+    double signed_sum = 3 * h2 * (2 * white + flicker(1e8)) / (omega * omega);
+    check.near("one source of both", ring_at(10e3), signed_sum, 1e-4 * signed_sum);
+
+    // sources that miss a part of the stage, a source without its column, a garbled source table
+    std::string short_folder = scratch_file("noise_opposite_short");
+    write_noise_folder(short_folder, 1e9, {{"n", on(false)}, {"p", on(true)}}, 1.02);
+    check.fails("sources holding 98 % of the stage", noise_of(short_folder, short_folder + "/sources.txt"),
+                "98.0392");
+    std::string extra = scratch_file("extra_sources.txt");
+    std::ofstream(extra) << "n vector_n\np vector_p\nf vector_f\n";
+    check.fails("a source without its column", noise_of(folder, extra), "ring_f");
+    std::string garbled = scratch_file("garbled_sources.txt");
+    std::ofstream(garbled) << "n vector_n\np vector_p extra\n";
+    check.fails("garbled source table", noise_of(folder, garbled), "garbled_sources.txt line 2");
+    check.fails("empty source table", noise_of(folder, case_file("empty.txt")), "no source of stage 1");
+    check.fails("missing source table", noise_of(folder, case_file("no_such_file.txt")), "no_such_file.txt");
+}
+
+// the case netlist with one edit: a line replaced, or added after the ring's first line
+std::string edited_netlist(const std::string& name, const std::string& from, const std::string& to)
+{
+    std::ifstream in(case_file("ring_extracted.sp"));
+    std::string text;
+    std::string line;
+    while (std::getline(in, line)) {
+        if (line == from)
+            line = to;
+        text += line + "\n";
+    }
+    std::string path = scratch_file(name);
+    std::ofstream(path) << text;
+    return path;
+}
+
+void ring_sources_of_netlists(Check& check)
+{
+    std::string table = scratch_file("ring_sources.table");
+    auto sources_of = [&](const std::string& netlist, const std::string& cell = "shoclk_ring") {
+        std::remove(table.c_str());
+        return run({"ring-sources", netlist, "--cell", cell, "--instance", "xVCO.xring", "--table", table});
+    };
+    auto table_lines = [&]() {
+        std::ifstream in(table);
+        std::vector<std::string> lines;
+        for (std::string line; std::getline(in, line);)
+            lines.push_back(line);
+        return lines;
+    };
+    auto listed = [&](const std::string& line) {
+        std::vector<std::string> lines = table_lines();
+        return std::count(lines.begin(), lines.end(), line) == 1;
+    };
+
+    // fingers counted by device, swapped drain and source, a continuation, the converter's device left out
+    Result result = sources_of(case_file("ring_extracted.sp"));
+    const std::map<std::string, double> devices = {{"s1_ps", 2}, {"s1_p1", 1}, {"s1_p2", 2}, {"s1_pf", 1},
+                                                   {"s1_n2", 1}, {"s1_n1", 1}, {"s1_nf", 1}, {"s1_ns", 3},
+                                                   {"hold_1", 1}};
+    for (const auto& [source, count] : devices)
+        check.near(source + " devices", figure(result, "ring_source_" + source + "_devices"), count, 0);
+    check.holds("thirteen devices listed", table_lines().size() == 13);
+    check.holds("swapped drain and source", listed("s1_p2 onoise_n.xvco.xring.x4.nsg13_lv_pmos"));
+    check.holds("continued line", listed("s1_n1 onoise_n.xvco.xring.x7.nsg13_lv_nmos"));
+    check.holds("feedback devices", listed("s1_nf onoise_n.xvco.xring.x8.nsg13_lv_nmos") &&
+                                        listed("s1_pf onoise_n.xvco.xring.x5.nsg13_lv_pmos"));
+    check.holds("starving devices", listed("s1_ns onoise_n.xvco.xring.x10.nsg13_lv_nmos") &&
+                                        listed("s1_ps onoise_n.xvco.xring.x1.nsg13_lv_pmos"));
+
+    // without the hold device, which may be absent
+    result = sources_of(edited_netlist("ring_no_hold.sp", "X12 ring1 pd vss vss sg13_lv_nmos w=0.5u l=0.13u", ""));
+    check.holds("no hold device", result.code == 0 && figures_named(result, "ring_source_hold_1_devices").empty());
+
+    // a device or element of no source, a source without a device, a type swapped, broken files
+    check.fails("a device of no source",
+                sources_of(edited_netlist("ring_stray.sp", "X13 s2_nm ring1 ring2 vss sg13_lv_nmos w=3u l=0.13u",
+                                          "X13 s1_nm ring2 ring1 vss sg13_lv_nmos w=3u l=0.13u")),
+                "x13 (sg13_lv_nmos, drain s1_nm, gate ring2, source ring1)");
+    check.fails("a resistor on stage 1",
+                sources_of(edited_netlist("ring_resistor.sp", "C1 s1_nm ring3 0.4f", "R1 s1_nm ring3 100")),
+                "r1 touches stage 1");
+    check.fails("no feedback pmos",
+                sources_of(edited_netlist("ring_no_pf.sp", "X5 vss ring1 s1_pm vdd sg13_lv_pmos w=2u l=0.13u", "")),
+                "no device of stage 1's s1_pf");
+    check.fails("an nmos where a pmos is drawn",
+                sources_of(edited_netlist("ring_swapped_type.sp", "X3 ring1 ring3 s1_pm vdd sg13_lv_pmos w=4u l=0.13u",
+                                          "X3 ring1 ring3 s1_pm vdd sg13_lv_nmos w=4u l=0.13u")),
+                "x3 (sg13_lv_nmos");
+    check.fails("no such cell", sources_of(case_file("ring_extracted.sp"), "shoclk_other"), "no subcircuit shoclk_other");
+    check.fails("continuation of nothing",
+                sources_of(edited_netlist("ring_continued.sp", "* stage 1 of the ring as an extraction writes it: "
+                                                                "fingers as devices of their own, drain and",
+                                          "+ w=1u")),
+                "continuation of nothing");
+    check.fails("missing netlist", sources_of(case_file("no_such_file.txt")), "no_such_file.txt");
+    check.holds("no table after a failure", !std::filesystem::exists(table));
+}
+
+// tuning_v 0.3 to 0.9 V; band 0 linear at 500 MHz/V, band 2 f = 200 + 500 v + 1000 v^2 MHz
+std::string write_tuning(const std::string& name, const std::function<void(std::string&)>& edit)
+{
+    auto band = [](int b, const std::function<double(double)>& f) {
+        std::string line = "tuning_hz " + std::to_string(b);
+        for (int k = 0; k < 7; ++k)
+            line += " " + measure::format_number(f(0.3 + 0.1 * k));
+        return line + "\n";
+    };
+    std::string text = "# tuning of a hand-written parameter file\ncorner typ\nvdd_v 1.2\n"
+                       "tuning_v 0.3 0.4 0.5 0.6 0.7 0.8 0.9\n" +
+                       band(0, [](double v) { return 100e6 + 500e6 * v; }) +
+                       band(1, [](double v) { return 150e6 + 700e6 * v; }) +
+                       band(2, [](double v) { return 200e6 + 500e6 * v + 1000e6 * v * v; }) +
+                       band(3, [](double v) { return 300e6 + 900e6 * v; }) + "keepalive_hz 2e7\n";
+    edit(text);
+    std::string path = scratch_file(name);
+    std::ofstream(path) << text;
+    return path;
+}
+
+void kvco_at_lock_points(Check& check)
+{
+    auto kvco_of = [&](const std::string& path, const std::string& band, double frequency) {
+        return run({"kvco", path, "--band", band, "--frequency", measure::format_number(frequency), "--name",
+                    "kvco_ratio12"});
+    };
+    auto quadratic = [](double v) { return 200e6 + 500e6 * v + 1000e6 * v * v; };
+    std::string tuning = write_tuning("tuning.params", [](std::string&) {});
+
+    // the parabola is exact: 500 + 2000 v MHz/V, in the first, a middle and the last segment, on
+    // either side of a segment's middle
+    for (double v : {0.33, 0.42, 0.48, 0.62, 0.88}) {
+        Result result = kvco_of(tuning, "2", quadratic(v));
+        std::string at = " at " + measure::format_number(v) + " V";
+        check.near("slope" + at, figure(result, "kvco_ratio12_mhz_per_v"), 500 + 2000 * v, 1e-6);
+        check.near("voltage" + at, figure(result, "kvco_ratio12_vctrl_v"), v, 1e-9);
+    }
+    Result linear = kvco_of(tuning, "0", 420e6);
+    check.near("a straight band", figure(linear, "kvco_ratio12_mhz_per_v"), 500, 1e-6);
+    check.near("its voltage", figure(linear, "kvco_ratio12_vctrl_v"), 0.64, 1e-9);
+    check.near("a band's first point", figure(kvco_of(tuning, "3", 570e6), "kvco_ratio12_mhz_per_v"), 900, 1e-6);
+    check.near("a band's last point", figure(kvco_of(tuning, "3", 1110e6), "kvco_ratio12_mhz_per_v"), 900, 1e-6);
+    check.near("default name", figure(run({"kvco", tuning, "--band", "1", "--frequency", "500e6"}), "kvco_mhz_per_v"),
+               700, 1e-6);
+
+    // beyond the band, a band that falls, a missing or doubled line, a garbled or short line
+    check.fails("above the band", kvco_of(tuning, "2", 1500e6), "does not reach");
+    check.fails("below the band", kvco_of(tuning, "0", 200e6), "does not reach");
+    check.fails("a band that falls",
+                kvco_of(write_tuning("tuning_falling.params", [](std::string& text) {
+                            std::size_t first = text.find("tuning_hz 1 ") + 12;
+                            text.replace(first, text.find(' ', first) - first, "9e8");
+                        }),
+                        "1", 500e6),
+                "does not rise at point 1");
+    check.fails("no line for the band",
+                kvco_of(write_tuning("tuning_three.params",
+                                     [](std::string& text) { text.replace(text.find("tuning_hz 3"), 11, "# band 3"); }),
+                        "3", 700e6),
+                "no tuning_hz line for band 3");
+    check.fails("band given twice",
+                kvco_of(write_tuning("tuning_twice.params",
+                                     [](std::string& text) { text += "tuning_hz 2 1 2 3 4 5 6 7\n"; }),
+                        "2", 700e6),
+                "band 2 given twice");
+    check.fails("garbled frequency",
+                kvco_of(write_tuning("tuning_garbled.params",
+                                     [](std::string& text) {
+                                         text.replace(text.find("tuning_hz 2 ") + 12, 1, "x");
+                                     }),
+                        "2", 700e6),
+                "tuning_garbled.params line 7");
+    check.fails("six frequencies for seven voltages",
+                kvco_of(write_tuning("tuning_short.params",
+                                     [](std::string& text) {
+                                         std::size_t end = text.find('\n', text.find("tuning_hz 2"));
+                                         text.erase(text.rfind(' ', end - 1), end - text.rfind(' ', end - 1));
+                                     }),
+                        "2", 700e6),
+                "6 frequencies for 7 voltages");
+    check.fails("no tuning_v", kvco_of(write_tuning("tuning_no_v.params", [](std::string& text) {
+                                           text.replace(text.find("tuning_v"), 8, "# tuning");
+                                       }),
+                                       "2", 700e6),
+                "no tuning_v line");
+    check.fails("missing parameter file", kvco_of(case_file("no_such_file.txt"), "2", 700e6), "no_such_file.txt");
+    Result band_four = kvco_of(tuning, "4", 700e6);
+    check.holds("band 4 is a usage error", band_four.code == 2);
 }
 
 void pin_offset_nearest_edge(Check& check)
@@ -2184,6 +2503,9 @@ const std::vector<Case> cases = {
     {"impulse_sensitivity_of_kicks", impulse_sensitivity_of_kicks},
     {"trim_table_of_sweep", trim_table_of_sweep},
     {"noise_tables_by_source", noise_tables_by_source},
+    {"noise_of_opposite_sources", noise_of_opposite_sources},
+    {"ring_sources_of_netlists", ring_sources_of_netlists},
+    {"kvco_at_lock_points", kvco_at_lock_points},
     {"pin_offset_nearest_edge", pin_offset_nearest_edge},
     {"bracketed_zero_of_points", bracketed_zero_of_points},
     {"pump_zero_of_sweep", pump_zero_of_sweep},
