@@ -54,6 +54,19 @@ The output phase noise at 600 MHz is the sum of four sources, each one-sided:
 | pump (noise_current_a2_hz pump), a current into vctrl | \|Z\|^2 (Kvco / f)^2 \|1 / (1 + L)\|^2 |
 | R1, 4kTR1 in series with R1 | \|C1 / (C1 + C2 + j 2 pi f R1 C1 C2)\|^2 (Kvco / f)^2 \|1 / (1 + L)\|^2 |
 
+The ring's table is formed in the blocks bench from the impulse sensitivity h at 40 phases of
+the cycle (two kicked records of 20 kicks, interleaved) and, at each phase's bias point, the
+noise current of each of stage 1's devices into ring1 from .noise: the starving devices s1_ns and
+s1_ps, the stacks' s1_n1, s1_n2, s1_p1 and s1_p2, the Schmitt feedback devices s1_nf and s1_pf,
+and hold_1, an extraction's fingers summed under their device. The devices are independent
+sources, so each gets its own effective sensitivity: white (its S at 100 MHz) as mean(h^2 S_white)
+and flicker as mean(h sqrt(S - S_white))^2, and the devices and the three stages are added in
+power, S_phi = 3 sum (mean(h^2 S_white) + mean(h sqrt(S - S_white))^2) / (2 pi f)^2. A single
+signed sum over the whole stage cancels the nmos side's flicker, which falls where h is mostly
+negative, against the pmos side's, where h is mostly positive (`doc/failures/ring-noise-signed-sum.md`).
+The converter's table is its noise at vctrl times (Kvco / f)^2, Kvco being the slope at 600 MHz
+of the parabola through the lock band's tuning points around it.
+
 Tables are interpolated in log-log. The jitter is the square root of the integral from 10 kHz to
 25 MHz on 4001 log-spaced points, divided by 2 pi x 600 MHz. It is an estimate, because ngspice's
 devices are silent in transient and the noise tables come from impulse-sensitivity and .noise runs,
@@ -102,8 +115,10 @@ each figure comes from. Its noise rows are the plan's budget, not a measurement.
 The blocks bench measures with shoclk-measure, whose commands are tested on signals with known
 answers: tuning (the mean period of the last five cycles, settled within 0.5 % of the five before
 and 50 points a cycle), ladder, trims (every code from rail to rail), reset and window (up and dn
-pulses paired cycle by cycle), sensitivity (impulse sensitivity from a kicked and a plain record)
-and noise (the phase-noise tables, an estimate). The detector's transfer is the net charge of the
+pulses paired cycle by cycle), sensitivity (impulse sensitivity from a plain record and two kicked
+records), ring-sources (stage 1's devices in the simulated netlist), noise (the phase-noise tables,
+an estimate) and kvco (the slope of a band's tuning table at a frequency, which the bench also
+prints, unjudged, as kvco_ratioN_mhz_per_v in the band the controller chose for each ratio). The detector's transfer is the net charge of the
 second cycle at each of nine fb offsets, from the pump's probes.
 
 ## Commands
@@ -182,6 +197,12 @@ and the figure of merit rest on estimated noise tables.
 | Oscillator power at lock | 2.20 mW | 1.98 mW | 2.56 mW |
 | Power-up to lock at 12 | 85.0 us | 86.1 us | 85.5 us |
 | Blocks bench CPU time (bench_cpu_s) | 610 s | 592 s | 622 s |
+
+The ring's rows in that run come from the signed sum over stage 1 described above. With the
+devices added in power at 40 phases, the blocks bench at typ on commit 93e6a61 (`signoff sim
+signoff/shoclk.toml blocks --corner typ`, extracted ring, estimates) gives 13.5 ps of jitter (ring
+10.3, converter 8.0, R1 3.4, pump 1.5 ps), -88.8 dBc/Hz at 1 MHz, a figure of merit of -141.0
+dBc/Hz and 633 s of bench CPU.
 
 ## C++ interface
 
