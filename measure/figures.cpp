@@ -987,7 +987,8 @@ std::vector<StageDevice> stage_devices(const std::vector<NetlistElement>& cell)
         if (!touches)
             continue;
         if (!transistor)
-            throw MeasureError(element.name + " touches stage 1 and is neither a capacitor nor a transistor of the kit");
+            throw MeasureError(element.name +
+                               " touches stage 1 and is neither a capacitor nor a transistor of the kit");
 
         // the schematic's device with this type, gate, drain and source
         const std::string& drain = element.nodes[0];

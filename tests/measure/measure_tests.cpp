@@ -1646,7 +1646,8 @@ void impulse_sensitivity_of_kicks(Check& check)
 
     // two records interleave: the first's kicks at even phases, the second's at odd ones
     std::string advanced_path =
-        record("ring_advanced.txt", clock_edges([&](int n) { return kick_sum(n, [](int k) { return -0.5e-12 * (k + 1); }); }));
+        record("ring_advanced.txt",
+               clock_edges([&](int n) { return kick_sum(n, [](int k) { return -0.5e-12 * (k + 1); }); }));
     auto interleaved_of = [&](const std::string& first, const std::string& second) {
         return run({"sensitivity", plain_path, first, second, "--signal", "v(clk_vco)", "--level", "0.6", "--kicks",
                     "20", "--spacing", "2", "--settle", "8", "--charge", "0.5e-15"});
@@ -1827,7 +1828,8 @@ void write_noise_folder(const std::string& folder, double ring_top, const Source
             names.push_back("ring_" + name);
             columns.push_back(column([&, k](double f) { return power(k, f); }));
         }
-        signals::write_table(folder + "/ring_noise_" + std::to_string(k) + ".data", "frequency", names, offset, columns);
+        signals::write_table(folder + "/ring_noise_" + std::to_string(k) + ".data", "frequency", names, offset,
+                             columns);
     }
     offset.back() = 1e9;
     signals::write_table(folder + "/converter_noise.data", "frequency", {"onoise_spectrum"}, offset,
@@ -2059,7 +2061,8 @@ void ring_sources_of_netlists(Check& check)
                 sources_of(edited_netlist("ring_swapped_type.sp", "X3 ring1 ring3 s1_pm vdd sg13_lv_pmos w=4u l=0.13u",
                                           "X3 ring1 ring3 s1_pm vdd sg13_lv_nmos w=4u l=0.13u")),
                 "x3 (sg13_lv_nmos");
-    check.fails("no such cell", sources_of(case_file("ring_extracted.sp"), "shoclk_other"), "no subcircuit shoclk_other");
+    check.fails("no such cell", sources_of(case_file("ring_extracted.sp"), "shoclk_other"),
+                "no subcircuit shoclk_other");
     check.fails("continuation of nothing",
                 sources_of(edited_netlist("ring_continued.sp", "* stage 1 of the ring as an extraction writes it: "
                                                                 "fingers as devices of their own, drain and",
