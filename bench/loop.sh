@@ -35,28 +35,6 @@ figure() {
 # took that drift as a phase error the model never sees. At 100 ns the release also falls where
 # shoclk-model step puts it.
 
-# band, trim, preset and first fb edge at each corner
-# The band and trim are those the controller chooses for ratio 12 from the blocks measured at that
-# corner, and the bench fails below when the blocks run beside it chooses others. The lock
-# voltage is a line through the fb period against the mean vctrl over each cycle of the lock
-# runs, read at 20 ns: 0.59732, 0.66455 and 0.57382 V at typ, slow and fast. The pump's start-up
-# lifts vc1 by 0.9 to 1.2 mV before release, so the presets lie that far below it. first_fb is
-# the first fb edge after release from that preset and settling_first puts the settling run's
-# first reference edge about 1 ns after its first fb edge, the plan's phase step, both from
-# short runs of the two decks and, for first_fb, lock runs with the divider's present capture
-# window, which ended the first count one clk_vco edge later at typ. The ring's phase at release
-# sets which clk_vco edge ends the first count, so a preset 1.7 mV away moved the first fb edge
-# by 1.39 ns at typ; set all of them again when the ring, the pump, the divider or the band
-# choice changes.
-case $SIGNOFF_CORNER in
-  typ) band1=1 band0=0 trim=6 preset=0.59624 first_fb=20.7651e-9 settling_first=21.1437e-9 ;;
-  slow) band1=1 band0=0 trim=11 preset=0.66367 first_fb=20.6666e-9 settling_first=20.6828e-9 ;;
-  fast) band1=1 band0=0 trim=3 preset=0.57265 first_fb=19.3963e-9 settling_first=20.7903e-9 ;;
-  *) echo "loop: no band chosen for corner $SIGNOFF_CORNER" >&2; exit 1 ;;
-esac
-band=$((band1 * 2 + band0))
-lock_first=$(awk -v f="$first_fb" 'BEGIN { printf "%.6e", f + 80e-12 }')
-
 # reference with 50 ps edges through 1 kOhm, first edge FIRST after release, until STOP
 # Extra points on its flat parts, 40 ps apart from 300 ps before each rising edge to 700 ps
 # after it, are breakpoints; ngspice cuts the step after each, which holds it near 10 ps through
@@ -83,11 +61,11 @@ reference() {
 }
 
 controls() {
-  local prefix=${1:-}
+  local prefix=${1:-} value=$2
   echo ".param release=$release band1=$band1 band0=$band0"
   echo ".param ratio3=$((ratio >> 3 & 1)) ratio2=$((ratio >> 2 & 1)) ratio1=$((ratio >> 1 & 1)) ratio0=$((ratio & 1))"
   echo ".param trim3=$((trim >> 3 & 1)) trim2=$((trim >> 2 & 1)) trim1=$((trim >> 1 & 1)) trim0=$((trim & 1))"
-  echo ".ic v(${prefix}vctrl)=$preset v(${prefix}vc1)=$preset"
+  echo ".ic v(${prefix}vctrl)=$value v(${prefix}vc1)=$value"
 }
 
 # ngspice in the bench's folder; the log must be clean
@@ -101,56 +79,77 @@ simulate() {
   fi
 }
 
-# lock run deck
-# Each part is made before the deck, so that a failure stops the bench rather than the deck.
-lock_controls=$(controls xcore.)
-lock_reference=$(reference "$lock_first" "$lock_stop")
-settling_controls=$(controls)
-settling_reference=$(reference "$settling_first" "$settling_stop")
-cat > "$folder/lock.sp" <<DECK
-* shoclk loop at the $SIGNOFF_CORNER corner, every block on transistors, started in lock
+# blocks at this corner for the controller's choice, the oscillator's fit and the model
+# Benches share no results, so the model's parameters are measured again here.
+mkdir -p "$folder/blocks"
+if ! SIGNOFF_DIR=$folder/blocks bash "$root/bench/blocks.sh" > "$folder/blocks/blocks.log" 2>&1; then
+  echo "loop: the blocks bench failed, see $folder/blocks/blocks.log" >&2
+  tail -5 "$folder/blocks/blocks.log" >&2
+  exit 1
+fi
+
+# the controller's own band and trim for this ratio
+band=$(figure "band_ratio$ratio" < "$folder/blocks/blocks.log") || { echo "loop: no band_ratio$ratio in the blocks log" >&2; exit 1; }
+trim=$(figure "trim_ratio$ratio" < "$folder/blocks/blocks.log") || { echo "loop: no trim_ratio$ratio in the blocks log" >&2; exit 1; }
+band1=$((band / 2))
+band0=$((band % 2))
+echo "controller_band = $band"
+echo "controller_trim = $trim"
+target=$(awk -v n="$ratio" 'BEGIN { printf "%.6e", n * 50e6 }')
+
+# lock voltage on the model's curve of this band
+estimate=$("$model" lock-voltage "$folder/blocks/shoclk.params" --band "$band" --frequency "$target" | figure lock_voltage_v) ||
+  { echo "loop: band $band has no lock voltage for ratio $ratio" >&2; exit 1; }
+echo "curve_lock_v = $estimate"
+
+# deck of the whole loop on transistors: NAME PRESET RELEASE FIRST STOP
+# A first reference edge after STOP leaves the reference low, so the deck shows the ring and fb
+# free of the detector.
+lock_deck() {
+  local name=$1 preset=$2 release_at=$3 first=$4 stop=$5
+  cat > "$folder/$name.sp" <<DECK
+* shoclk loop at the $SIGNOFF_CORNER corner, every block on transistors
 .include $SIGNOFF_HEADER
 .include $SIGNOFF_NETLIST
 .include $root/spice/shoclk_core.sp
 .include $root/bench/loop.sp
-$lock_controls
-$lock_reference
-.tran 33p $lock_stop 0 33p
+$(release=$release_at controls xcore. "$preset")
+$(release=$release_at reference "$first" "$stop")
+.tran 33p $stop 0 33p
 .control
 save v(ref) v(fb) v(clk) v(xcore.clk_vco) v(xcore.vctrl) v(xcore.vc1) v(xcore.up) v(xcore.dn) i(vsupply)
 run
 rusage all
 set wr_vecnames
 set wr_singlescale
-wrdata lock.data v(ref) v(fb) v(clk) v(xcore.clk_vco) v(xcore.vctrl) v(xcore.vc1) v(xcore.up) v(xcore.dn) i(vsupply)
+wrdata $name.data v(ref) v(fb) v(clk) v(xcore.clk_vco) v(xcore.vctrl) v(xcore.vc1) v(xcore.up) v(xcore.dn) i(vsupply)
 .endc
 .end
 DECK
+}
 
-# blocks at this corner for the oscillator's fit and the model, and the lock run, side by side
-# Benches share no results, so the model's parameters are measured again here.
-mkdir -p "$folder/blocks"
-SIGNOFF_DIR=$folder/blocks bash "$root/bench/blocks.sh" > "$folder/blocks/blocks.log" 2>&1 &
-blocks=$!
+# start of the lock run, found on the transistors themselves
+# The curve comes from the blocks bench's own loads and is a few tenths of a percent off the
+# whole deck, which would leave the lock run a frequency step to acquire. So a first short run,
+# with release held off, measures the ring at the estimate from 80 to 140 ns, and the estimate
+# moves along the curve's gain to the target. A second short run from that preset finds the
+# first fb edge after release, since the ring's phase at release sets which clk_vco edge ends the
+# first count; the lock run puts its first reference edge 80 ps after it.
+lock_deck probe "$estimate" 1e-6 1 140e-9
+simulate probe
+probed=$("$measure" frequency "$folder/probe.data" --signal 'v(xcore.clk_vco)' --level "$half" --from 80e-9 --to 140e-9 \
+  --prefix probe | figure probe_mhz) || { echo "loop: no ring frequency in the probe run" >&2; exit 1; }
+echo "probe_mhz = $probed"
+preset=$("$model" lock-voltage "$folder/blocks/shoclk.params" --band "$band" --frequency "$target" \
+  --measured-at "$estimate" --measured "$(awk -v f="$probed" 'BEGIN { printf "%.9e", f * 1e6 }')" | figure lock_voltage_v)
+lock_deck first_edge "$preset" "$release" 1 "$(awk -v r="$release" 'BEGIN { printf "%.6e", r + 40e-9 }')"
+simulate first_edge
+first_fb=$("$measure" edges "$folder/first_edge.data" --signal 'v(fb)' --level "$half" --from "$release" | awk 'NR == 1 { print $3 }')
+[ -n "$first_fb" ] || { echo "loop: no fb edge within 40 ns of release" >&2; exit 1; }
+lock_first=$(awk -v f="$first_fb" -v r="$release" 'BEGIN { printf "%.6e", f - r + 80e-12 }')
+lock_deck lock "$preset" "$release" "$lock_first" "$lock_stop"
 simulate lock &
 lock=$!
-if ! wait "$blocks"; then
-  echo "loop: the blocks bench failed, see $folder/blocks/blocks.log" >&2
-  tail -5 "$folder/blocks/blocks.log" >&2
-  wait "$lock" || true
-  exit 1
-fi
-
-# the controller's own band and trim for this ratio
-chosen_band=$(figure "band_ratio$ratio" < "$folder/blocks/blocks.log") || { echo "loop: no band_ratio$ratio in the blocks log" >&2; exit 1; }
-chosen_trim=$(figure "trim_ratio$ratio" < "$folder/blocks/blocks.log") || { echo "loop: no trim_ratio$ratio in the blocks log" >&2; exit 1; }
-echo "controller_band = $chosen_band"
-echo "controller_trim = $chosen_trim"
-if [ "$chosen_band" != "$band" ] || [ "$chosen_trim" != "$trim" ]; then
-  echo "loop: runs band $band and trim $trim, but the controller chooses band $chosen_band and trim $chosen_trim at this corner" >&2
-  wait "$lock" || true
-  exit 1
-fi
 
 # settling run deck: the oscillator's table is the model's curve of this band every 5 mV
 "$model" tuning "$folder/blocks/shoclk.params" --band "$band" --points "$(awk -v vdd="$vdd" 'BEGIN { printf "%d", vdd / 0.005 + 1.5 }')" \
@@ -159,29 +158,43 @@ oscillator=$(awk 'NR > 1 { control = control " " $1; frequency = frequency " " $
   END { if (NR < 3) exit 1; print ".model oscillator d_osc(cntl_array=[" control " ] freq_array=[" frequency " ]"
         print "+ duty_cycle=0.5 init_phase=0 rise_delay=1e-12 fall_delay=1e-12)" }' "$folder/oscillator.txt" |
   fold -w 100 -s | sed '2,$s/^\([^+]\)/+ \1/') || { echo "loop: no tuning curve for band $band" >&2; exit 1; }
-cat > "$folder/settling.sp" <<DECK
+# settling deck: NAME RELEASE FIRST STOP
+settling_deck() {
+  local name=$1 release_at=$2 first=$3 stop=$4
+  cat > "$folder/$name.sp" <<DECK
 * shoclk loop settling run at the $SIGNOFF_CORNER corner, oscillator and divider behavioural
 .include $SIGNOFF_HEADER
 .include $SIGNOFF_NETLIST
 .include $root/bench/loop_settling.sp
-$settling_controls
+$(release=$release_at controls "" "$estimate")
 $oscillator
 .model divider d_fdiv(div_factor=$ratio high_cycles=2 i_count=1 rise_delay=1e-12 fall_delay=1e-12)
 .model fb_bridge dac_bridge(out_low=0 out_high=$vdd t_rise=50e-12 t_fall=50e-12)
-$settling_reference
-.tran 33p $settling_stop 0 33p
+$(release=$release_at reference "$first" "$stop")
+.tran 33p $stop 0 33p
 .control
 save v(ref) v(fb) v(vctrl) v(vc1) v(up) v(dn)
 run
 rusage all
 set wr_vecnames
 set wr_singlescale
-wrdata settling.data v(ref) v(fb) v(vctrl) v(vc1) v(up) v(dn)
-eprint counted > counted.txt
+wrdata $name.data v(ref) v(fb) v(vctrl) v(vc1) v(up) v(dn)
+eprint counted > $name.counted.txt
 .endc
 .end
 DECK
+}
+
+# the settling run starts on the curve's lock voltage, which is the behavioural oscillator's own,
+# with its first reference edge 1 ns after the first fb edge, the plan's phase step
+settling_deck settling_edge "$release" 1 "$(awk -v r="$release" 'BEGIN { printf "%.6e", r + 40e-9 }')"
+simulate settling_edge || { wait "$lock" || true; exit 1; }
+settling_fb=$("$measure" edges "$folder/settling_edge.data" --signal 'v(fb)' --level "$half" --from "$release" | awk 'NR == 1 { print $3 }')
+[ -n "$settling_fb" ] || { echo "loop: no fb edge within 40 ns of release in the settling run" >&2; wait "$lock" || true; exit 1; }
+settling_first=$(awk -v f="$settling_fb" -v r="$release" 'BEGIN { printf "%.6e", f - r + 1e-9 }')
+settling_deck settling "$release" "$settling_first" "$settling_stop"
 simulate settling || { wait "$lock" || true; exit 1; }
+mv "$folder/settling.counted.txt" "$folder/counted.txt"
 if ! wait "$lock"; then
   exit 1
 fi
