@@ -271,14 +271,17 @@ usage error).
       A flat extracted .subckt, as signoff extract writes Magic's, with its
       parallel fingers merged, for simulation. Transistors (X lines of four
       nets and a model) with the same model, gate, bulk, l and finger width
-      w/ng, and the same drain and source either way round, become the
-      first one's line with w, ng, ad, as, pd and ps summed, the ad and as
-      (pd and ps) of a reversed finger exchanged; ng is 1 where not given.
-      The finger width is part of the match because the kit's PSP model
-      takes w/ng as the width of every finger. Every transistor gets
-      pre_layout=1, so that the model keeps the gate overlap capacitance
-      that the extraction leaves out. Capacitors and comments pass
-      unchanged. Fails on a transistor parameter other than w, l, ng, ad,
+      w/ng, and the same drain and source either way round, are counted as
+      fingers (ng of each, 1 where not given) and become the first one's
+      line as one finger repeated: w the finger width, ng=1, m the number
+      of fingers, and ad, as, pd and ps the sums over the fingers divided
+      by m, the ad and as (pd and ps) of a reversed finger exchanged. The
+      kit's model gives a device of several fingers the outer gate fringe
+      of one finger alone, so a device with w and ng summed would simulate
+      with less capacitance than its fingers; m copies keep every term.
+      Every transistor gets pre_layout=1, so that the model keeps the gate
+      overlap capacitance that the extraction leaves out. Capacitors and
+      comments pass unchanged. Fails on a transistor parameter other than w, l, ng, ad,
       as, pd, ps and pre_layout or without one of them, on any other
       element, on a second .subckt and on a line that does not parse.
       Writes FILE and prints merge_fingers (fingers read), merge_devices

@@ -98,14 +98,18 @@ std::string scaled(double value, double scale, const char* suffix)
     return text;
 }
 
+// One finger repeated by m: the kit gives a device of ng fingers the outer gate fringe (cfrw) of
+// one finger alone, so a device with w and ng summed would lose that of every other finger.
+// The junction terms are linear in area and perimeter, so each copy carries the mean.
 std::string device_line(const Device& device)
 {
     const auto& v = device.values;
+    double copies = v.at("ng");
     return device.name + " " + device.drain + " " + device.gate + " " + device.source + " " + device.bulk + " " +
-           device.model + " w=" + scaled(v.at("w"), 1e-6, "u") + " l=" + scaled(device.length, 1e-6, "u") +
-           " ng=" + scaled(v.at("ng"), 1.0, "") + " ad=" + scaled(v.at("ad"), 1e-12, "p") +
-           " as=" + scaled(v.at("as"), 1e-12, "p") + " pd=" + scaled(v.at("pd"), 1e-6, "u") +
-           " ps=" + scaled(v.at("ps"), 1e-6, "u") + " pre_layout=1";
+           device.model + " w=" + scaled(v.at("w") / copies, 1e-6, "u") + " l=" + scaled(device.length, 1e-6, "u") +
+           " ng=1 m=" + scaled(copies, 1.0, "") + " ad=" + scaled(v.at("ad") / copies, 1e-12, "p") +
+           " as=" + scaled(v.at("as") / copies, 1e-12, "p") + " pd=" + scaled(v.at("pd") / copies, 1e-6, "u") +
+           " ps=" + scaled(v.at("ps") / copies, 1e-6, "u") + " pre_layout=1";
 }
 
 }
@@ -221,7 +225,7 @@ MergedNetlist merge_fingers(const std::string& text, const std::string& path)
     if (devices.empty())
         throw MeasureError(path + ": no transistor");
 
-    std::string result = "* parallel fingers merged, every transistor at pre_layout=1\n";
+    std::string result = "* parallel fingers merged as m copies of one finger, every transistor at pre_layout=1\n";
     for (std::size_t k = 0; k < out.size(); ++k)
         result += (slots[k] < 0 ? out[k] : device_line(devices[static_cast<std::size_t>(slots[k])])) + "\n";
     merged.text = result;

@@ -2175,26 +2175,27 @@ void merged_fingers_of_extraction(Check& check)
         check.near(name + " pre_layout", devices[name].values["pre_layout"], 1, 0);
     }
 
-    // X1 reversed and X6 of two fingers join X0, X1's drain sums with X0's source
+    // X1 reversed and X6 of two fingers join X0 as four copies, X1's drain counted with X0's source
     const Written& first = devices["X0"];
     check.holds("X0 nets", first.nets == std::vector<std::string>({"a", "b", "vss", "vss", "sg13_lv_nmos"}));
-    check.near("X0 w", first.values.at("w"), 16e-6, 1e-15);
+    check.near("X0 w", first.values.at("w"), 4e-6, 1e-15);
     check.near("X0 l", first.values.at("l"), 0.52e-6, 1e-15);
-    check.near("X0 ng", first.values.at("ng"), 4, 0);
-    check.near("X0 ad", first.values.at("ad"), 2.66e-12, 1e-21);
-    check.near("X0 as", first.values.at("as"), 2.5e-12, 1e-21);
-    check.near("X0 pd", first.values.at("pd"), 15.48e-6, 1e-15);
-    check.near("X0 ps", first.values.at("ps"), 14e-6, 1e-15);
+    check.near("X0 ng", first.values.at("ng"), 1, 0);
+    check.near("X0 m", first.values.at("m"), 4, 0);
+    check.near("X0 ad", first.values.at("ad"), 2.66e-12 / 4, 1e-21);
+    check.near("X0 as", first.values.at("as"), 2.5e-12 / 4, 1e-21);
+    check.near("X0 pd", first.values.at("pd"), 15.48e-6 / 4, 1e-15);
+    check.near("X0 ps", first.values.at("ps"), 14e-6 / 4, 1e-15);
 
     // X9, continued on the next line, is X8 reversed
     const Written& pair = devices["X8"];
     check.holds("X8 nets", pair.nets == std::vector<std::string>({"a", "b", "c", "vss", "sg13_lv_nmos"}));
-    check.near("X8 w", pair.values.at("w"), 8e-6, 1e-15);
-    check.near("X8 ng", pair.values.at("ng"), 2, 0);
-    check.near("X8 ad", pair.values.at("ad"), 0.8e-12, 1e-21);
-    check.near("X8 as", pair.values.at("as"), 0.7e-12, 1e-21);
-    check.near("X8 pd", pair.values.at("pd"), 4e-6, 1e-15);
-    check.near("X8 ps", pair.values.at("ps"), 3.5e-6, 1e-15);
+    check.near("X8 w", pair.values.at("w"), 4e-6, 1e-15);
+    check.near("X8 m", pair.values.at("m"), 2, 0);
+    check.near("X8 ad", pair.values.at("ad"), 0.8e-12 / 2, 1e-21);
+    check.near("X8 as", pair.values.at("as"), 0.7e-12 / 2, 1e-21);
+    check.near("X8 pd", pair.values.at("pd"), 4e-6 / 2, 1e-15);
+    check.near("X8 ps", pair.values.at("ps"), 3.5e-6 / 2, 1e-15);
 
     // another l, gate, model, bulk or finger width keeps a device apart, unchanged
     check.near("X2 l", devices["X2"].values["l"], 1.04e-6, 1e-15);
@@ -2202,7 +2203,7 @@ void merged_fingers_of_extraction(Check& check)
     check.holds("X4 model", devices["X4"].nets[4] == "sg13_lv_pmos");
     check.holds("X5 bulk", devices["X5"].nets[3] == "vdd");
     check.near("X7 w", devices["X7"].values["w"], 2e-6, 1e-15);
-    check.near("X7 ng", devices["X7"].values["ng"], 1, 0);
+    check.near("X7 m", devices["X7"].values["m"], 1, 0);
     check.near("X7 ad", devices["X7"].values["ad"], 0.38e-12, 1e-21);
 
     std::ifstream file(output);
