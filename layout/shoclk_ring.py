@@ -474,8 +474,10 @@ for s in (1, 2, 3):
         vias = max(1, int((x1 - x0 - 0.1) / 0.48))
         for k in range(vias):
             half.via1(x0 + (x1 - x0) * (k + 0.5) / vias, side.starve_track)
+        # straight down where the starving device lies under the source bar, else at its near end
         inside = (starving.left + STRAP / 2 + 0.1, starving.right - STRAP / 2 - 0.1)
-        x_drop = {1: inside[1], 2: min(max((x0 + x1) / 2, inside[0]), inside[1]), 3: inside[0]}[s]
+        require(inside[0] <= inside[1], f"{starving.name} is narrower than its drain drop")
+        x_drop = min(max((x0 + x1) / 2, inside[0]), inside[1])
         drains[kind].append((min(x_drop - STRAP / 2, x0), max(x_drop + STRAP / 2, x1)))
         u_strap = starving.edge + starving.height / 2
         half.vertical(x_drop, side.starve_track, u_strap, STRAP, M2)
@@ -511,7 +513,7 @@ for s in (1, 2, 3):
 # the three drain tracks share one height
 for spans in drains.values():
     require(all(a[1] + 0.21 <= b[0] for a, b in zip(spans, spans[1:])),
-            "the starving drain tracks of two stages meet: the stack cluster is too narrow for the starving rows")
+            "the starving drain tracks of two stages meet: the stages' source bars and their starving devices lie too far apart")
 track("ring12", x_out[1], x_in[2], (x_out[1], x_in[2]))
 track("ring12", x_out[2], x_in[3], (x_out[2], x_in[3]))
 
