@@ -326,21 +326,37 @@ def offsets(pair):
 
 
 slot_widths = [max(offsets(pair)[n] + width(n) for n in pair if n) for pair in slots]
-# starving rows: the second stages one above the other, the references against the first stages
 x_left = 0.6
 cluster_width = sum(slot_widths) + STACK_GAP * (len(slots) - 1)
+
+
+def under(s, k):
+    """Middle of stage s's series pair in the k half, from the middle of the cluster."""
+    index = slots.index((f"xs{s}_p12", f"xs{s}_n12"))
+    name = f"xs{s}_{k}12"
+    return (sum(slot_widths[:index]) + STACK_GAP * index + offsets(slots[index])[name] + width(name) / 2
+            - cluster_width / 2)
+
+
+# starving rows: the second stages one above the other, the first and third beside them or, when
+# the cluster is the wider, under their stages; the references against the first stages
 rows = ((N, "n", ["xnref_off", "xnref", "xpcopy"]), (P, "p", ["xpref_off", "xpref"]))
-# each row's reach from its left end to the middle of the second stage
-reach = {k: row_width(refs + [f"xs1_{k}s"], GAP) + GAP + width(f"xs2_{k}s") / 2 for _, k, refs in rows}
+stage_left = {}
+for _, k, _ in rows:
+    first, second, third = (width(f"xs{s}_{k}s") for s in (1, 2, 3))
+    stage_left[k] = (min(-second / 2 - GAP - first, under(1, k) - first / 2), -second / 2,
+                     max(second / 2 + GAP, under(3, k) - third / 2))
+# each row's reach from its left end to the middle of the cluster
+reach = {k: row_width(refs, GAP) + GAP - stage_left[k][0] for _, k, refs in rows}
 # a stack cluster wider than the rows keeps its left tie on the tap strip
 TIE_REACH = STACK_GAP + 1.6
 x_middle = snap(max([x_left + reach[k] for _, k, _ in rows] + [x_left + TIE_REACH + cluster_width / 2 + 0.01]))
 starve = {}
 for half, k, refs in rows:
     starve.update(row(half, refs, x_middle - reach[k], sides[k].starve_edge, GAP))
-    stages = [f"xs{s}_{k}s" for s in (1, 2, 3)]
-    x = x_middle - width(stages[1]) / 2 - GAP - width(stages[0])
-    starve.update(row(half, stages, x, sides[k].starve_edge, GAP))
+    for s, left in zip((1, 2, 3), stage_left[k]):
+        name = f"xs{s}_{k}s"
+        starve[name] = Device(half, name, x_middle + left, sides[k].starve_edge)
 
 x = snap(x_middle - cluster_width / 2)
 x_cluster = x
