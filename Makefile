@@ -85,7 +85,7 @@ $(EXTRACTED)/shoclk_ring_merged.spice: $(EXTRACTED)/shoclk_ring.spice $(BIN)/sho
 # picture of the drawn ring, committed
 layout-plot: $(BUILD)/gds/shoclk_ring.gds
 	KLAYOUT_PATH=$(KLAYOUT_PATH) klayout -zz -r layout/plot.py -rd gds=$< \
-	  -rd layers=$(KLAYOUT_PATH)/tech/sg13g2.lyp -rd output=doc/plots/ring_layout.png -rd width=1400 -rd height=840
+	  -rd layers=$(KLAYOUT_PATH)/tech/sg13g2.lyp -rd output=doc/plots/ring_layout.png -rd width=1600 -rd height=300
 
 lock-typical: measure model extracted
 	$(SIGNOFF) sim $(CONFIG) loop --corner typ | tee $(BUILD)/lock-typical.log
