@@ -47,7 +47,7 @@ SIGNOFF = signoff
 CONFIG = signoff/shoclk.toml
 export PDK_ROOT ?= /opt/pdk
 
-.PHONY: setup test layout extracted layout-plot ring-extracted lock-typical ring-typical blocks-typical phase-noise plots crossings
+.PHONY: setup test layout extracted test-layout layout-plot ring-extracted lock-typical ring-typical blocks-typical phase-noise plots crossings
 
 setup:
 	apt-get update -qq
@@ -63,7 +63,7 @@ KLAYOUT_PATH = $(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout
 
 layout: $(BUILD)/gds/shoclk_ring.gds
 
-$(BUILD)/gds/shoclk_ring.gds: layout/shoclk_ring.py spice/shoclk_ring.sp
+$(BUILD)/gds/shoclk_ring.gds: layout/shoclk_ring.py layout/schematic.py spice/shoclk_ring.sp
 	@mkdir -p $(@D)
 	@rm -f $@
 	KLAYOUT_PATH=$(KLAYOUT_PATH) klayout -zz -r layout/shoclk_ring.py -rd schematic=spice/shoclk_ring.sp -rd output=$@
@@ -81,6 +81,10 @@ $(EXTRACTED)/shoclk_ring.spice: $(BUILD)/gds/shoclk_ring.gds spice/shoclk_ring.s
 
 $(EXTRACTED)/shoclk_ring_merged.spice: $(EXTRACTED)/shoclk_ring.spice $(BIN)/shoclk-measure
 	$(BIN)/shoclk-measure merge-fingers $< --output $@
+
+# the layout script's schematic reader
+test-layout:
+	KLAYOUT_PATH=$(KLAYOUT_PATH) klayout -zz -r tests/layout/schematic_tests.py -rd cases=tests/cases/layout
 
 # picture of the drawn ring, committed
 layout-plot: $(BUILD)/gds/shoclk_ring.gds
