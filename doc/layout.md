@@ -5,7 +5,7 @@ their starving devices, the starving reference mirrors, the power-down holds and
 inverters. The converter and its band switching stay schematic, and its legs meet the cell at
 nsum. `layout/shoclk_ring.py` places the kit's nmos, pmos, ntap1 and ptap1 PCells and draws every
 wire as shapes on metal1, metal2 and one metal3 strap. It reads every device's w, l and ng from the
-schematic's .subckt, so the two cannot differ. The cell is 208.89 by 30.64 um, 6400.4 um2
+schematic's .subckt through `layout/schematic.py`, so the two cannot differ. The cell is 208.89 by 30.64 um, 6400.4 um2
 (`signoff run signoff/shoclk_ring.toml --only drc,lvs,pex` on commit e99704a).
 
 ![ring cell](plots/ring_layout.png)
@@ -150,6 +150,7 @@ s*_n) carry 1.6 to 1.9 times and psum 1.5 times their wiring on the cell of comm
 | netlist for simulation, never committed | `make extracted` writes build/extracted/shoclk_ring_merged.spice |
 | DRC, LVS and the extracted netlist | `signoff run signoff/shoclk_ring.toml --only drc,lvs,pex` |
 | capacitance table | `layout/net_capacitance.sh build/extracted/shoclk_ring_merged.spice ring1 ring2 ring3 ...` |
+| schematic reader's tests | `make test-layout` |
 | picture | `make layout-plot` rewrites doc/plots/ring_layout.png |
 | layout fault | `signoff run signoff/shoclk_ring.toml --only faults` |
 
