@@ -10,7 +10,7 @@ first=40e-9
 kicks=20
 records=2
 phases=$((kicks * records))
-spacing=2
+spacing=5
 settle=8
 charge=0.5e-15
 
@@ -292,9 +292,12 @@ echo "kvco_mhz_per_v = $(figure kvco_mhz_per_v <<<"$kvco")"
 kvco=$(figure kvco_mhz_per_v <<<"$kvco" | awk '{ printf "%.6e", $1 * 1e6 }')
 band_params=".param band1=$((lock_band / 2)) band0=$((lock_band % 2)) lock_v=$lock_v"
 
-# Oscillator records at 600 MHz, 200 steps a cycle: 8 cycles to settle, then 20 kicks two cycles
+# Oscillator records at 600 MHz, 200 steps a cycle: 8 cycles to settle, then 20 kicks five cycles
 # apart in each of two kicked records, whose kicks interleave to 40 phases of the cycle. At 20
 # phases the two largest samples of h fell on the Schmitt's hold points, where the noise dips.
+# With the starving devices at half of nsum's share a kick's lag still moved by a tenth of its
+# shift between the second and fourth edges after it at fast, because the stages' source nodes
+# hold the kick's charge for some cycles, so the kicks stand five cycles apart.
 step=$(awk 'BEGIN { printf "%.4e", 1 / (200 * 612e6) }')
 stop=$(awk -v cycles=$((settle + spacing * kicks + 4)) 'BEGIN { printf "%.4e", cycles / 600e6 }')
 record() {

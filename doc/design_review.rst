@@ -429,10 +429,9 @@ and rows O11 to O14 after it, by the CI run of commit f17fade.
        pre_layout=1 band 3 reached 561 MHz at the high tap at ss, 1.14 V, -40 C in the
        reviewer's run.
      - Serious
-     - Not changed in the design this time. ``make ring-prelayout`` runs the ring bench's
-       extracted netlist again with pre_layout=1 as a bound, and the case is listed in
-       ``signoff/pending`` with its figures.
-     - ``make ring-prelayout``; listed.
+     - Not changed in the design at the time, and bounded by a rerun of the ring bench with
+       pre_layout=1. The ring is now signed off on such a netlist (V1 below).
+     - As V1.
    * - O3
      - Kvco between the outer taps is now 570 to 1160 MHz/V, so the trim held code 0 at every
        ratio at the typical and fast corners and the bandwidth reached 3.04 to 3.10 MHz at fast.
@@ -458,9 +457,8 @@ and rows O11 to O14 after it, by the CI run of commit f17fade.
      - Band 3's leg has 68 mV across it at the high tap at ss, 1.14 V, -40 C, behind two 64 um
        switches in series that drop 0.41 V, and gives 0.872 of its ratio.
      - Minor
-     - Not changed: one switch on a decoded band-3 line needs a ring port and a new layout. The
-       row holds (786 MHz extracted).
-     - Row range_high_slow_cold; listed with band3_design_target.
+     - Not changed at the time. The switches have since left the legs' current path (V2 below).
+     - As V2.
    * - O7
      - vtoi reads 16 mV low at the high tap at slow and 13 mV low at ff, 1.14 V, 125 C, where the
        output device nears triode, so the legs' ratio moves by 4 to 5 % across the window.
@@ -520,3 +518,67 @@ and rows O11 to O14 after it, by the CI run of commit f17fade.
      - Presets from the lock voltage less that lift, and first fb edges from runs of the same
        decks (``doc/failures/loop-preset-start.md``).
      - Rows lock_typical, lock_corners and loop_first_correction.
+
+Review of the controller, the redesigned oscillator and the drawn ring
+----------------------------------------------------------------------
+
+The state of commit cd800ee was read by four reviewers, one an area, who made short runs of their
+own. The rows below are the oscillator's; the pump's, the loop's and the controller's findings
+follow them as they are built.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 38 10 30 16
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix or reason for none
+     - Covered by
+   * - V1
+     - signoff's Magic netlist sets pre_layout=0, which takes about 17 fF of gate overlap from
+       each ring node; with pre_layout=1 the same netlist gave band 3 561.5 MHz at its high tap
+       at ss, 1.14 V, -40 C, against the 600 MHz row.
+     - Serious
+     - The ring is signed off on Magic's netlist with pre_layout=1 and its parallel fingers
+       merged, built by ``make extracted`` and given to signoff by the cell's extracted key, and
+       the oscillator was resized on it (``doc/failures/vco-band-compression.md``).
+     - Ring rows at every corner and both crossings; ``merge-fingers`` tests.
+   * - V2
+     - The schematic's band switches were single fingers where the layout drew 8 to 25, which
+       carry 2 to 2.7 times less current at 50 mV, and band 3's leg gave 0.84 of its current at
+       the high tap at ss-cold.
+     - Serious
+     - The switches left the current path: the converter switches each leg's gate. The layout
+       script reads every w, l and ng from the schematic.
+     - Rows range_high_slow_cold and band_overlap_slow_cold; LVS in
+       ``signoff/shoclk_ring.toml``.
+   * - V3
+     - The converter's current followed vctrl with no offset, so each band tuned about 2.5 : 1
+       and the gain at lock was 670 to 1160 MHz/V, two to three times the plan's 550.
+     - Serious
+     - An offset that follows the NMOS threshold was built and dropped, because it narrowed the
+       bands below what the ring's spread over the corners leaves; the starving devices were
+       widened so the ring compresses less, and the gain at every ratio is printed.
+     - Blocks bench, kvco_ratio6_mhz_per_v to kvco_ratio12_mhz_per_v at each corner; pending
+       item vco_gain.
+   * - V5
+     - The ring's noise was summed with its sign over stage 1 as one source, so the nmos and pmos
+       stacks cancelled: -48.2 dBc/Hz at 10 kHz at typical where the sum in power gives -36.3.
+     - Serious
+     - .noise by device, each device's effective ISF on its own, the devices added in power, and
+       40 kick phases a cycle (``doc/failures/ring-noise-signed-sum.md``).
+     - Row jitter; test noise_of_opposite_sources.
+   * - Q1
+     - Four bands of about 1.6 : 1 cannot hold the gain within 650 MHz/V at every corner, since
+       the ring's spread over the corners exceeds one band step.
+     - Serious
+     - As V3: the bands are wider than 1.6 : 1, and where 600 MHz falls sets the gain.
+     - As V3.
+   * - Q2
+     - The targets left no room for the controller's drift margin m: with 10 % overlap a ratio
+       can lie inside two bands and m inside neither, and cal_fail rises on a ring that passes
+       every row.
+     - Serious
+     - The ring bench counts the ratios 6 to 12 that lie m inside no band.
+     - Row ratios_uncovered at every corner and both crossings.

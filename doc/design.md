@@ -22,8 +22,8 @@ extracted from its layout.
 | detector | `spice/shoclk_pfd.sp` | vdd vss ref fb rst up upb dn dnb win | 80, one rppd, one cap_cmim |
 | pump | `spice/shoclk_cp.sp` | vdd vss up upb dn dnb cp_en trim3 trim2 trim1 trim0 pre_en pre_sel1 pre_sel0 ibn vctrl vc1 | 117, 106 rppd, three cap_cmim |
 | filter | `spice/shoclk_lpf.sp` | vctrl vc1 vss | four rppd units, five cap_cmim |
-| converter | `spice/shoclk_vtoi.sp` | vdd vss vctrl pd ibp pdb nsum psum leg0 leg1 leg3 | 37, six rppd, five cap_cmim |
-| ring, drawn | `spice/shoclk_ring.sp`, `layout/shoclk_ring.py` | vdd vss pd pdb band1 band0 leg0 leg1 leg3 nsum psum clk_vco | 40 |
+| converter | `spice/shoclk_vtoi.sp` | vdd vss vctrl pd ibp band1 band0 pdb nsum psum | 56, six rppd, five cap_cmim |
+| ring, drawn | `spice/shoclk_ring.sp`, `layout/shoclk_ring.py` | vdd vss pd pdb nsum psum clk_vco | 36 |
 | divider | `spice/shoclk_div.sp` | vdd vss clk_vco ratio3 ratio2 ratio1 ratio0 load rst fb | 294 |
 | clock buffer | `spice/shoclk_clkbuf.sp` | vdd vss clk_vco clk_en clk | 8 and the kit's sg13g2_lgcp_1 |
 
@@ -38,47 +38,41 @@ An amplifier holds an rppd node at vctrl, so the converter's current is vctrl / 
 depend on a threshold voltage. The low tap is only 0.35 V, where a plain source-degenerated NMOS
 would leave almost no overdrive and the tuning curve would flatten. The amplifier has an NMOS and
 a PMOS input half folded into one output, so it works from 0 V to above the high tap at every
-corner, and source resistors on its output device and legs keep it stable. Band legs add to the
-base mirror through NMOS switches driven straight from the band pins, in current steps wider than
-the plan's 1 : 1.3 : 1.7 : 2.2, because the ring's frequency bends over at high current. A
-keep-alive current from the bias block is added to every stage, so the ring never stops. Each
-stage is a six-transistor Schmitt inverter starved from both rails. The switching devices use the
-minimum length because at 0.26 um the ring topped out near 560 MHz in a hand run at typical. The starving mirrors, which
-set the current and carry most of the flicker noise, use 0.52 um.
+corner, and source resistors on its output device and legs keep it stable. The converter runs
+150 uA through 4 kOhm at 0.6 V. Four PMOS legs mirror it into nsum: a base leg of 0.69 times the
+output device and legs of 0.56, 1.38 and 0.88 that band0, band1 and both bits switch in, so the
+bands take 0.69, 1.25, 2.06 and 3.5 times the converter's current. A band is switched at its leg's
+gate, which a transmission gate ties to amp_out or a PMOS holds at vdd, so no switch sits in a
+leg's current path and no band loses headroom to it. A keep-alive current of 20 uA from the bias
+block is added to nsum, so the ring never stops.
+
+Each stage is a six-transistor Schmitt inverter starved from both rails. The switching devices
+use the minimum length, because at 0.26 um the ring topped out near 560 MHz in a hand run at
+typical. The starving devices, which set the current and carry most of the flicker noise, use
+0.52 um, and each stage's pair is half the width of the reference mirrors, so a stage carries half
+of nsum's current. At a quarter, the overdrive took the starving devices out of saturation on the
+stack's swing at 1.14 V and the ring compressed at the top of band 3
+(`doc/failures/vco-band-compression.md`).
+
+Each band tunes about 1.6 to 2.9 : 1 between the taps, wider at low current, where the ring's
+frequency rises faster than its current, and the steps between bands are about 1.65. The plan
+asked for a fixed part in each band's current, so that each band tunes about 1.6 : 1 and the gain
+at 600 MHz falls. An offset that follows the NMOS threshold was built and dropped: the ring's
+spread over the corners and crossings (1.33 : 1 at 1.3 mA into nsum, 1.87 : 1 at 170 uA) left no
+room to narrow the bands, and any offset large enough to lower the gain brought the least overlap
+under the 10 % row. The gain at 600 MHz therefore depends on where 600 MHz falls in its band, and
+the blocks bench prints it for every ratio.
 
 The converter and its mirrors are sized for noise, because their noise at vctrl reaches the ring
-unfiltered by the loop above its bandwidth. Every source of current noise counts against the
-current it rides on, so the converter runs 150 uA through a 4 kOhm resistor at 0.6 V, the legs
-give 1.6 : 2.65 : 4.35 : 7.2 times that, and the reference mirror nref is four times a stage's
-starving device, so the ring's mirrors carry several times the stage current. The input pairs
-have no degeneration and 80 uA tails, which keeps the noise of their loads low against the pairs'
-transconductance and lets amp_out slew at about 40 mV/ns.
-
-| Figure | Value | Run |
-|---|---|---|
-| Noise at vctrl, 1 MHz, band 2 at 0.6 V | 35 nV/sqrt(Hz) | noise deck of the blocks bench by hand, typical, schematic |
-| Largest shares (nref, pref, pcopy, output device) | 16, 13, 11, 11 nV/sqrt(Hz) | same |
-| Noise at vctrl, 1 MHz, lock point (band 2, 0.51 V) | 40 nV/sqrt(Hz) | blocks bench, slow, schematic |
-| Converter's share of the jitter, estimate | 6.8 of 11.3 ps | same |
-| Converter loop phase margin, worst | 45 degrees (ff, band 3, low tap) | hand .ac runs, every corner and crossing, bands 0 to 3, 0 V to 0.7 vdd |
-| vtoi - vctrl at the low tap | 7 mV or less | same |
-
-The stages were first sized with wire estimates of 5 fF on each ring node, 1.5 fF on each stack
-node, 3 fF on each starving drain and 10 fF on nsum and psum. The drawn cell carries 6.8 to 8.9 fF
-on the ring nodes and 9 to 17 fF on the starving drains (doc/layout.md). Each stage's Schmitt
-feedback devices are a quarter of the stack device's width (2 um pmos, 1.6 um nmos): at a
-twenty-fourth, the extracted ring settled into a small-swing mode in which no output fell below
-0.45 V and it ran up to six times faster than its schematic at low current. Extracted, band 0 at
-the low tap is 166 MHz at most (ff, 1.14 V, 125 C), band 3 at the high tap 786 MHz at least (ss,
-1.14 V, -40 C), and adjacent bands overlap by 25 % or more, in the ring bench through
-`signoff sim` at typ, slow and fast on commit 5fe5972.
+unfiltered by the loop above its bandwidth. The input pairs have no degeneration and 80 uA tails,
+which keeps the noise of their loads low against the pairs' transconductance and lets amp_out
+slew at about 40 mV/ns.
 
 While pd is high the ring's nodes are held at a state that is not a rest point once pd falls, and
 kick capacitors, driven by an inverter inside the converter rather than by the pd pin, throw the
-bias nodes near their running values, so the ring starts within
-5 ns of pd falling in every band and at vctrl = 0 (7 ns at slow and cold), in hand runs of the
-ring bench through `signoff sim` at each corner and crossing. Without this the three
-stages got current together from a balanced state and some points never started.
+bias nodes near their running values. Without this the three stages got current together from a
+balanced state and some points never started. The ring bench's ring_startup row holds the first
+clock edge after pd falls.
 
 ### Detector
 
@@ -138,12 +132,13 @@ R1 is four 3.5 kOhm rppd units in series (14 kOhm), C1 four repeated 7.25 pF cap
 |---|---|---|
 | win high when both pulses had ended 1 ns after the reference edge | win low whenever the last up or dn pulse was longer than about 1 ns | early feedback passed the plan's test |
 | ratio retimed into the divider | a load toggle, synchronised, then the bus latched | an asynchronously sampled bus can be a mixed word |
-| band steps of 1 : 1.3 : 1.7 : 2.2 | wider steps, with an extra leg for band 3 | the ring's frequency bends over at high current |
+| band steps of 1 : 1.3 : 1.7 : 2.2 | steps of about 1.65, with an extra leg for band 3 | the ring's spread over the corners needs wider bands and steps |
+| each band's current a fixed part plus a part that follows vctrl | a current proportional to vctrl in every band | an offset narrows each band more than the ring's spread over the corners allows (`doc/failures/vco-band-compression.md`) |
 | ring devices at 0.26 um where speed allows | switching devices at 0.13 um, mirrors at 0.52 um | 0.26 um switching devices could not reach 640 MHz at the slow corner |
 | Icp 21 uA at the design centre, 12 to 34.5 uA | (35/78)(12 + 1.5 trim) uA, 5.4 to 15.5 uA, and a trim centre of 16.15 uA x 550 MHz/V | near its zero the detector's charge rises 1.26 to 1.31 times faster than Icp times the offset (`doc/failures/loop-detector-gain.md`), and the drawn ring's bands reach 570 to 1160 MHz/V, so the former codes held code 0 and 3.1 MHz of bandwidth at fast |
 | converter and mirrors of about 177 nV/sqrt(Hz) at vctrl, budget 32 | 35 to 40 nV/sqrt(Hz), 150 uA in the converter at 0.6 V | the converter's share of the jitter is 7.2 to 7.9 ps against the plan's 5, within the 15 ps row |
 | oscillator as one cell | the converter and its legs (`shoclk_vtoi`, schematic) and the drawn ring (`shoclk_ring`), joined in `spice/shoclk_core.sp` | the drawn cell is a leaf of the specification's layout |
-| the whole loop on transistors from a 1 ns phase step for 2 us | a lock run of every block on transistors, 22 cycles from lock, and a settling run of the plan's step for 2 us with the oscillator and divider behavioural | the whole deck took 37 to 41 CPU-minutes a corner, over the specification's 30, and a larger time step did not make it cheaper (`doc/failures/loop-run-cost.md`) |
+| the whole loop on transistors from a 1 ns phase step for 2 us | a lock run of every block on transistors, 26 cycles from lock, and a settling run of the plan's step for 2 us with the oscillator and divider behavioural | the whole deck took 37 to 41 CPU-minutes a corner, over the specification's 30, and a larger time step did not make it cheaper (`doc/failures/loop-run-cost.md`) |
 
 ## Controller
 
