@@ -157,13 +157,16 @@ usage error).
       Both files must hold the same such names, each once, and the
       denominators must be positive. Prints NAME_ratio, with S taken off.
 
-  tuning FILE --signal NAME --level V [--prefix P] [--hysteresis V]
+  tuning FILE --signal NAME --level V [--prefix P] [--hysteresis V] [--span T]
       Settled frequency of a clock record from its rising edges: the mean
-      period over the last five whole cycles. The five cycles before them
-      must agree within 0.5 % and the last five must hold 50 time points a
-      cycle, or the run had not settled or the step was too coarse; 12 edges
-      at least. Prints P_hz, P_drift_pct (100 (T_before - T_last) / T_last)
-      and P_samples (time points a cycle); P is 'tuning' unless given.
+      period over the last window of whole cycles, five unless --span asks
+      for more. The window before it must agree within 0.5 % and the last
+      must hold 50 time points a cycle, or the run had not settled or the
+      step was too coarse; two windows and two edges at least. With --span,
+      a window holds enough cycles to span T at the last cycle's period.
+      Prints P_hz, P_drift_pct (100 (T_before - T_last) / T_last) and
+      P_samples (time points a cycle), and with --span P_window_cycles; P
+      is 'tuning' unless given.
 
   ladder FILE --ctrl NAME --c1 NAME --tap NAME
       Tap voltage and Thevenin resistance of the preset ladder from a DC
@@ -261,6 +264,17 @@ usage error).
   overlap --top F_TOP --bottom F_BOTTOM
       Band overlap 100 x (f_top - f_bottom) / f_bottom, any frequency unit.
       Prints overlap_pct.
+
+  coverage --low F --high F [--low F --high F ...] --reference F --first-ratio N
+           --last-ratio N --registers FILE
+      Ratios that the controller can place in no band. Each --low and --high
+      pair, in order, is one band's frequency at the low and the high tap,
+      in the unit of --reference. The drift margin m is the register
+      block's reset value, the one constant 8'dNN assigned to margin in
+      FILE, in 1/256. A band holds ratio N when f_low <= N f_ref (1 - m)
+      and N f_ref (1 + m) <= f_high, the controller's own test of a band's
+      counts. Prints drift_margin_pct, ratioN_bands for each ratio (the
+      bands that hold it) and ratios_uncovered (the ratios that none holds).
 
   worst max|min|absmax --name N VALUE...
       Largest, smallest, or largest in magnitude keeping its sign (the
@@ -773,6 +787,35 @@ std::string formatted(const char* format, double number)
     return text;
 }
 
+Figures coverage_command(const std::vector<std::string>& words)
+{
+    Options options(words, {"--reference", "--first-ratio", "--last-ratio", "--registers"}, {}, {"--low", "--high"});
+    if (!options.positional.empty())
+        throw UsageError("coverage takes no file or value besides its options");
+    std::vector<std::string> lows = options.texts("--low");
+    std::vector<std::string> highs = options.texts("--high");
+    if (lows.empty() || lows.size() != highs.size())
+        throw UsageError("coverage needs one --high for each --low, and one band at least");
+    double reference = options.number("--reference");
+    if (!options.has("--first-ratio") || !options.has("--last-ratio"))
+        throw UsageError("options --first-ratio and --last-ratio are required");
+    long first = whole_number(options, "--first-ratio", 0, 1);
+    long last = whole_number(options, "--last-ratio", 0, 1);
+
+    std::vector<BandRange> bands;
+    for (std::size_t k = 0; k < lows.size(); ++k)
+        bands.push_back({parse_number(lows[k], "--low of band " + std::to_string(k)),
+                         parse_number(highs[k], "--high of band " + std::to_string(k))});
+    double margin = register_margin(options.text("--registers"));
+    Coverage coverage = ratio_coverage(bands, reference, static_cast<int>(first), static_cast<int>(last), margin);
+
+    Figures figures{{"drift_margin_pct", 100.0 * margin}};
+    for (std::size_t k = 0; k < coverage.bands.size(); ++k)
+        figures.emplace_back("ratio" + std::to_string(first + static_cast<long>(k)) + "_bands", coverage.bands[k]);
+    figures.emplace_back("ratios_uncovered", coverage.uncovered);
+    return figures;
+}
+
 Figures value_command(const std::vector<std::string>& words)
 {
     Options options(words, {"--signal", "--at", "--prefix"}, {});
@@ -821,18 +864,24 @@ Figures correction_command(const std::vector<std::string>& words)
 
 Figures tuning_command(const std::vector<std::string>& words)
 {
-    Options options(words, {"--signal", "--level", "--prefix", "--hysteresis"}, {});
+    Options options(words, {"--signal", "--level", "--prefix", "--hysteresis", "--span"}, {});
     Waveform waveform = file_argument(options);
     Trace trace = waveform.trace(options.text("--signal"));
     double level = options.number("--level");
     double hysteresis = hysteresis_of(options, level);
     std::string prefix = figure_name(options.has("--prefix") ? options.text("--prefix") : "tuning");
+    double span = options.number_or("--span", 0.0);
+    if (options.has("--span") && !(span > 0.0))
+        throw UsageError("--span must be positive");
 
     return on_file(waveform.path, [&]() -> Figures {
-        TuningPoint point = tuning_point(rising_edges(trace, level, hysteresis), trace.time);
-        return {{prefix + "_hz", point.frequency},
-                {prefix + "_drift_pct", point.drift_pct},
-                {prefix + "_samples", point.samples_per_cycle}};
+        TuningPoint point = tuning_point(rising_edges(trace, level, hysteresis), trace.time, span);
+        Figures figures{{prefix + "_hz", point.frequency},
+                        {prefix + "_drift_pct", point.drift_pct},
+                        {prefix + "_samples", point.samples_per_cycle}};
+        if (options.has("--span"))
+            figures.emplace_back(prefix + "_window_cycles", point.window_cycles);
+        return figures;
     });
 }
 
@@ -1302,6 +1351,8 @@ int run_command(const std::vector<std::string>& arguments, std::ostream& out, st
             figures = settle_command(arguments);
         else if (command == "overlap")
             figures = overlap_command(arguments);
+        else if (command == "coverage")
+            figures = coverage_command(arguments);
         else if (command == "worst")
             figures = worst_command(arguments);
         else if (command == "value")

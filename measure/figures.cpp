@@ -1,7 +1,10 @@
 #include "figures.hpp"
 
 #include <algorithm>
+#include <cctype>
 #include <cmath>
+#include <fstream>
+#include <regex>
 
 namespace measure {
 
@@ -510,27 +513,40 @@ double value_at(const Trace& trace, double at)
     return trace.value[k - 1] + (trace.value[k] - trace.value[k - 1]) * (at - t0) / (t1 - t0);
 }
 
-TuningPoint tuning_point(const std::vector<double>& rising, const std::vector<double>& time)
+TuningPoint tuning_point(const std::vector<double>& rising, const std::vector<double>& time, double span)
 {
-    const std::size_t cycles = 5;
+    const std::size_t least_cycles = 5;
     std::size_t n = rising.size();
-    if (n < 2 * cycles + 2)
-        throw MeasureError("found " + std::to_string(n) + " rising edges, 12 needed");
+    if (n < 2 * least_cycles + 2)
+        throw MeasureError("found " + std::to_string(n) + " rising edges, " + std::to_string(2 * least_cycles + 2) +
+                           " needed");
 
-    // last five cycles against the five before
+    // cycles a window, enough to span the time given at the last cycle's period
+    std::size_t cycles = least_cycles;
+    double period = rising[n - 1] - rising[n - 2];
+    if (!(period > 0.0))
+        throw MeasureError("rising edges out of order at " + format_number(rising[n - 1]) + " s");
+    if (span > 0.0)
+        cycles = std::max(cycles, static_cast<std::size_t>(std::ceil(span / period)));
+    if (n < 2 * cycles + 2)
+        throw MeasureError("found " + std::to_string(n) + " rising edges, " + std::to_string(2 * cycles + 2) +
+                           " needed for two windows of " + std::to_string(cycles) + " cycles");
+
+    // last window against the one before
     double last = (rising[n - 1] - rising[n - 1 - cycles]) / cycles;
     double before = (rising[n - 1 - cycles] - rising[n - 1 - 2 * cycles]) / cycles;
     double drift = 100.0 * (before - last) / last;
 
-    // time points over the last five cycles
+    // time points over the last window
     std::size_t samples = 0;
     for (double t : time)
         if (t >= rising[n - 1 - cycles] && t <= rising[n - 1])
             ++samples;
-    TuningPoint point{1.0 / last, drift, static_cast<double>(samples) / cycles};
+    TuningPoint point{1.0 / last, drift, static_cast<double>(samples) / cycles, static_cast<double>(cycles)};
 
     if (std::fabs(drift) > 0.5)
-        throw MeasureError("not settled, " + format_number(drift) + " % between the last ten cycles");
+        throw MeasureError("not settled, " + format_number(drift) + " % between the last two windows of " +
+                           std::to_string(cycles) + " cycles");
     if (point.samples_per_cycle < 50.0)
         throw MeasureError(format_number(point.samples_per_cycle) + " samples a cycle, 50 needed");
     return point;
@@ -830,6 +846,70 @@ BracketedZero bracketed_zero(const std::vector<double>& x, const std::vector<dou
             return BracketedZero{k, zero_crossing(x[k], y[k], x[k + 1], y[k + 1]),
                                  (y[k + 1] - y[k]) / (x[k + 1] - x[k])};
     throw MeasureError("no zero between " + format_number(x.front()) + " and " + format_number(x.back()));
+}
+
+Coverage ratio_coverage(const std::vector<BandRange>& bands, double reference, int first, int last, double margin)
+{
+    if (bands.empty())
+        throw MeasureError("no band to cover the ratios");
+    if (!(reference > 0.0))
+        throw MeasureError("the reference frequency must be positive");
+    if (first < 1 || last < first)
+        throw MeasureError("ratios " + std::to_string(first) + " to " + std::to_string(last) + " are no range");
+    if (!(margin >= 0.0 && margin < 1.0))
+        throw MeasureError("margin " + format_number(margin) + " is not a fraction below 1");
+    for (std::size_t k = 0; k < bands.size(); ++k)
+        if (!(bands[k].low > 0.0) || !(bands[k].high > bands[k].low))
+            throw MeasureError("band " + std::to_string(k) + " runs from " + format_number(bands[k].low) + " to " +
+                               format_number(bands[k].high) + ", not upwards from above zero");
+
+    Coverage coverage{{}, 0};
+    for (int ratio = first; ratio <= last; ++ratio) {
+        double target = ratio * reference;
+        int holding = 0;
+        for (const BandRange& band : bands)
+            if (band.low <= target * (1.0 - margin) && target * (1.0 + margin) <= band.high)
+                ++holding;
+        coverage.bands.push_back(holding);
+        if (holding == 0)
+            ++coverage.uncovered;
+    }
+    return coverage;
+}
+
+double register_margin(const std::string& path)
+{
+    std::ifstream file(path);
+    if (!file)
+        throw MeasureError(path + ": cannot open file");
+
+    // constant assignments to margin; one from a signal, such as write_data[7:0], is a write
+    const std::regex assignment(R"(^\s*margin\s*<=\s*([^;]*?)\s*;)");
+    const std::regex constant(R"(8'd([0-9]{1,3}))");
+    std::string line;
+    std::size_t line_number = 0;
+    std::size_t found_line = 0;
+    long code = -1;
+    while (std::getline(file, line)) {
+        ++line_number;
+        std::smatch match;
+        if (!std::regex_search(line, match, assignment))
+            continue;
+        std::string value = match[1];
+        if (value.empty() || !std::isdigit(static_cast<unsigned char>(value.front())))
+            continue;
+        std::string where = path + " line " + std::to_string(line_number);
+        std::smatch number;
+        if (!std::regex_match(value, number, constant) || std::stol(number[1]) > 255)
+            throw MeasureError(where + ": margin is given " + value + ", not 8'dNN below 256");
+        if (found_line != 0)
+            throw MeasureError(where + ": margin is set a second time, after line " + std::to_string(found_line));
+        found_line = line_number;
+        code = std::stol(number[1]);
+    }
+    if (found_line == 0)
+        throw MeasureError(path + ": no constant is assigned to margin");
+    return code / 256.0;
 }
 
 }

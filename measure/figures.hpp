@@ -120,15 +120,17 @@ double value_at(const Trace& trace, double at);
 // no change, or a zero error, counts as a wrong sign
 int correction_sign_errors(double first_error, double before, double after);
 
-// The last five whole cycles give the frequency; the five before them must agree within
-// 0.5 %, or the run had not settled, and the last five must hold 50 samples a cycle.
+// The last window of whole cycles gives the frequency; the window before it must agree within
+// 0.5 %, or the run had not settled, and the last window must hold 50 samples a cycle. A window
+// is five cycles, or more where span (seconds, 0 for none) needs them at the last cycle's period.
 struct TuningPoint {
     double frequency;
     double drift_pct;
     double samples_per_cycle;
+    double window_cycles;
 };
 
-TuningPoint tuning_point(const std::vector<double>& rising, const std::vector<double>& time);
+TuningPoint tuning_point(const std::vector<double>& rising, const std::vector<double>& time, double span = 0.0);
 
 // Tap and Thevenin resistance from the first two points of a sweep of vctrl, both outputs
 // starting at the tap: i_ctrl = i_c1 = (V - Vtap) / (Rs + 2 Rt) at the first point, and
@@ -246,5 +248,25 @@ struct BracketedZero {
 };
 
 BracketedZero bracketed_zero(const std::vector<double>& x, const std::vector<double>& y);
+
+// a band's frequencies at the low and high taps of one run, in any one unit
+struct BandRange {
+    double low;
+    double high;
+};
+
+// The controller takes a band for ratio N only when f_low <= N f_ref (1 - m) and
+// N f_ref (1 + m) <= f_high, its test of the band's counts at the outer taps. bands[k] counts the
+// bands that hold ratio first + k.
+struct Coverage {
+    std::vector<int> bands;
+    int uncovered;
+};
+
+Coverage ratio_coverage(const std::vector<BandRange>& bands, double reference, int first, int last, double margin);
+
+// The drift margin that the register block resets to, as a fraction: the one constant assigned
+// to margin in the file, a count of 1/256 written as 8'dNN.
+double register_margin(const std::string& path);
 
 }

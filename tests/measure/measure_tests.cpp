@@ -5,6 +5,7 @@
 
 #include <algorithm>
 #include <cmath>
+#include <cstdio>
 #include <filesystem>
 #include <fstream>
 #include <functional>
@@ -1396,6 +1397,40 @@ void tuning_of_clock_records(Check& check)
     check.fails("missing record", tuning_of(case_file("no_such_file.txt")), "no_such_file.txt");
 }
 
+Result tuning_over(const std::string& path, const std::string& span)
+{
+    return run({"tuning", path, "--signal", "v(clk_vco)", "--level", "0.6", "--prefix", "point", "--span", span});
+}
+
+void tuning_windows_of_a_span(Check& check)
+{
+    // 1 GHz over 40 cycles: windows of 10 cycles for 9.5 ns, five for less
+    Result steady = tuning_over(write_sine_clock("span_steady.txt", 1e9, 60, 40, 0.0), "9.5e-9");
+    check.near("steady clock frequency", figure(steady, "point_hz"), 1e9, 1e9 * 1e-4);
+    check.near("cycles for 9.5 ns", figure(steady, "point_window_cycles"), 10.0, 0.0);
+    check.near("cycles for 2 ns", figure(tuning_over(scratch_file("span_steady.txt"), "2e-9"), "point_window_cycles"), 5.0,
+               0.0);
+
+    // a rise of 0.2 % over 40 cycles moves a window of 10 against the one before by 10/40 of it
+    Result rising = tuning_over(write_sine_clock("span_rising.txt", 1e9, 60, 40, 0.002), "9.5e-9");
+    check.near("drift of a rising clock", figure(rising, "point_drift_pct"), 100 * 0.002 * 10 / 40, 0.004);
+    Result falling = tuning_over(write_sine_clock("span_falling.txt", 1e9, 60, 40, -0.002), "9.5e-9");
+    check.near("drift of a falling clock", figure(falling, "point_drift_pct"), -100 * 0.002 * 10 / 40, 0.004);
+
+    // 3 % over 40 cycles passes windows of five (0.375 %) and fails windows of ten (0.75 %)
+    std::string slow = write_sine_clock("span_slow.txt", 1e9, 60, 40, 0.03);
+    check.holds("five cycles pass a slow rise", tuning_of(slow).code == 0);
+    check.fails("ten cycles catch a slow rise", tuning_over(slow, "9.5e-9"), "windows of 10 cycles");
+    std::string sinking = write_sine_clock("span_sinking.txt", 1e9, 60, 40, -0.03);
+    check.fails("ten cycles catch a slow fall", tuning_over(sinking, "9.5e-9"), "not settled");
+
+    check.fails("18 cycles for two windows of ten", tuning_over(write_sine_clock("span_short.txt", 1e9, 60, 18, 0.0), "9.5e-9"),
+                "22 needed");
+    check.fails("zero span", tuning_over(write_sine_clock("span_zero.txt", 1e9, 60, 40, 0.0), "0"), "positive");
+    check.fails("garbled span", tuning_over(write_sine_clock("span_garbled.txt", 1e9, 60, 40, 0.0), "10ns"), "10ns");
+    check.fails("missing record", tuning_over(case_file("no_such_file.txt"), "9.5e-9"), "no_such_file.txt");
+}
+
 // 0.5 V tap behind 100 Ohm and 200 Ohm switches, so 266.7 Ohm from vctrl with vc1 held at 0.49 V
 std::string write_ladder(const std::string& name, int points, double sign, bool swapped)
 {
@@ -2124,6 +2159,104 @@ void ratio_of_two_runs(Check& check)
     check.fails("one file", run({"ratio", extracted, "--suffix", "_mhz"}), "numerator and a denominator");
 }
 
+// band coverage of the ratios
+
+const double reference_mhz = 50.0;
+
+Result coverage_of(const std::vector<std::pair<std::string, std::string>>& bands, const std::string& registers,
+                   const std::string& first = "6", const std::string& last = "12")
+{
+    std::vector<std::string> arguments{"coverage"};
+    for (const auto& [low, high] : bands) {
+        arguments.insert(arguments.end(), {"--low", low, "--high", high});
+    }
+    arguments.insert(arguments.end(), {"--reference", "50", "--first-ratio", first, "--last-ratio", last,
+                                       "--registers", registers});
+    return run(arguments);
+}
+
+std::string text_of(double value)
+{
+    char text[48];
+    std::snprintf(text, sizeof text, "%.10g", value);
+    return text;
+}
+
+void coverage_of_ratios(Check& check)
+{
+    // m = 13/256: 450 MHz needs 427.1 to 472.9 and 550 MHz 522.1 to 578.6, which no band holds
+    std::string margin_13 = case_file("registers_margin_13.sv");
+    std::vector<std::pair<std::string, std::string>> bands = {
+        {"250", "350"}, {"330", "460"}, {"430", "560"}, {"540", "700"}};
+    Result result = coverage_of(bands, margin_13);
+    check.near("margin", figure(result, "drift_margin_pct"), 100.0 * 13 / 256, 1e-9);
+    check.near("uncovered", figure(result, "ratios_uncovered"), 2.0, 0.0);
+    const double answer[] = {1, 1, 1, 0, 1, 0, 1};
+    for (int ratio = 6; ratio <= 12; ++ratio)
+        check.near("bands of ratio " + std::to_string(ratio),
+                   figure(result, "ratio" + std::to_string(ratio) + "_bands"), answer[ratio - 6], 0.0);
+
+    // the same bands in the other order, and two bands that both hold 350 MHz
+    std::vector<std::pair<std::string, std::string>> reversed(bands.rbegin(), bands.rend());
+    check.near("bands in the other order", figure(coverage_of(reversed, margin_13), "ratios_uncovered"), 2.0, 0.0);
+    Result both = coverage_of({{"250", "400"}, {"320", "460"}}, margin_13, "7", "7");
+    check.near("two bands hold 350 MHz", figure(both, "ratio7_bands"), 2.0, 0.0);
+    Result swapped = coverage_of({{"320", "460"}, {"250", "400"}}, margin_13, "7", "7");
+    check.near("two bands the other way", figure(swapped, "ratio7_bands"), 2.0, 0.0);
+    check.near("one ratio alone", figure(swapped, "ratios_uncovered"), 0.0, 0.0);
+
+    // just inside and just outside the margin at either tap
+    double m = 13.0 / 256;
+    auto ratio6 = [&](double low, double high) {
+        return figure(coverage_of({{text_of(low), text_of(high)}}, margin_13, "6", "6"), "ratios_uncovered");
+    };
+    check.near("low tap just inside", ratio6(300 * (1 - m) * (1 - 1e-5), 400), 0.0, 0.0);
+    check.near("low tap just outside", ratio6(300 * (1 - m) * (1 + 1e-5), 400), 1.0, 0.0);
+    check.near("high tap just inside", ratio6(250, 300 * (1 + m) * (1 + 1e-5)), 0.0, 0.0);
+    check.near("high tap just outside", ratio6(250, 300 * (1 + m) * (1 - 1e-5)), 1.0, 0.0);
+    // The controller scales the target down by 1 - m, which lies below 1 / (1 + m).
+    check.near("low tap between 1 - m and 1 / (1 + m)", ratio6(300 / (1 + m) * (1 - 1e-5), 400), 1.0, 0.0);
+
+    // twice the margin loses a ratio that 13/256 keeps
+    Result wider = coverage_of({{"270", "340"}}, case_file("registers_margin_26.sv"), "6", "6");
+    check.near("margin of 26", figure(wider, "drift_margin_pct"), 100.0 * 26 / 256, 1e-9);
+    check.near("ratio lost at 26", figure(wider, "ratios_uncovered"), 1.0, 0.0);
+    check.near("ratio kept at 13", figure(coverage_of({{"270", "340"}}, margin_13, "6", "6"), "ratios_uncovered"), 0.0,
+               0.0);
+}
+
+void coverage_failures(Check& check)
+{
+    std::string margin_13 = case_file("registers_margin_13.sv");
+    check.fails("low and high swapped", coverage_of({{"350", "250"}}, margin_13), "band 0 runs from 350 to 250");
+    check.fails("garbled frequency", coverage_of({{"250", "3x0"}}, margin_13), "3x0");
+    check.fails("zero frequency", coverage_of({{"0", "350"}}, margin_13), "not upwards from above zero");
+    check.fails("a low without its high",
+                run({"coverage", "--low", "250", "--high", "350", "--low", "330", "--reference", "50", "--first-ratio",
+                     "6", "--last-ratio", "12", "--registers", margin_13}),
+                "one --high for each --low");
+    check.fails("no band", run({"coverage", "--reference", "50", "--first-ratio", "6", "--last-ratio", "12",
+                                "--registers", margin_13}),
+                "one band at least");
+    check.fails("no ratio range", run({"coverage", "--low", "250", "--high", "350", "--reference", "50",
+                                       "--registers", margin_13}),
+                "--first-ratio");
+    check.fails("ratios backwards", coverage_of({{"250", "350"}}, margin_13, "12", "6"), "no range");
+    check.fails("zero reference", run({"coverage", "--low", "250", "--high", "350", "--reference", "0",
+                                       "--first-ratio", "6", "--last-ratio", "12", "--registers", margin_13}),
+                "reference");
+    check.fails("missing register file", coverage_of({{"250", "350"}}, case_file("no_such_file.sv")),
+                "no_such_file.sv");
+    check.fails("no reset value", coverage_of({{"250", "350"}}, case_file("registers_no_margin.sv")),
+                "no constant is assigned to margin");
+    check.fails("margin set twice", coverage_of({{"250", "350"}}, case_file("registers_margin_twice.sv")),
+                "registers_margin_twice.sv line 16");
+    check.fails("margin in hexadecimal", coverage_of({{"250", "350"}}, case_file("registers_margin_hex.sv")),
+                "8'h0d");
+    check.fails("margin beyond eight bits", coverage_of({{"250", "350"}}, case_file("registers_margin_wide.sv")),
+                "8'd300");
+}
+
 using Case = harness::Case<Check>;
 
 const std::vector<Case> cases = {
@@ -2177,6 +2310,7 @@ const std::vector<Case> cases = {
     {"errors_name_the_file", errors_name_the_file},
     {"usage_errors", usage_errors},
     {"tuning_of_clock_records", tuning_of_clock_records},
+    {"tuning_windows_of_a_span", tuning_windows_of_a_span},
     {"ladder_tap_and_resistance", ladder_tap_and_resistance},
     {"pulses_paired_by_cycle", pulses_paired_by_cycle},
     {"reset_pulses_of_detector", reset_pulses_of_detector},
@@ -2191,6 +2325,8 @@ const std::vector<Case> cases = {
     {"value_at_a_time", value_at_a_time},
     {"correction_of_first_edge", correction_of_first_edge},
     {"ratio_of_two_runs", ratio_of_two_runs},
+    {"coverage_of_ratios", coverage_of_ratios},
+    {"coverage_failures", coverage_failures},
 };
 
 }
