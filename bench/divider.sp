@@ -7,18 +7,26 @@ divider counting every ratio and a skewed ratio change
 
 .param fin=1.2e9
 .param ring_pass=0
+.param ring_level=1
 .param keepalive=0
+.param grid_delay=1
 .param tper={1/fin}
 .param stop_cycles={keepalive ? 78 : 215}
 .param step_cycles={keepalive ? 0.02 : 0.1}
 
 * supply and clock through two kit inverters
 vsupply vdd 0 {vdd}
-vclock clock_source 0 pulse(0 {vdd} 0 50p 50p {tper/2-50p} {tper})
+* quiet while the ring runs alone
+vclock clock_source 0 pulse(0 {(1-ring_pass)*vdd} 0 50p 50p {tper/2-50p} {tper})
 xclock1 clock_mid clock_source vdd 0 sg13g2_inv_1
 * wire estimate, without which the keep-alive pass stops at some corners
 cclock clock_mid 0 5f
 xclock2 clk_vco clock_mid vdd 0 sg13g2_inv_1
+
+* Below 20 MHz in the keep-alive pass, breakpoints 350 to 50 ps ahead of every clock edge bring
+* the step down before the edge: steps of 2.3 ns into the edge stopped the run on a time step too
+* small at clock_mid (ss, 1.14 V, -40 C, 8.7 MHz), and a 1 ns limit took six times the CPU.
+vedge edge_grid 0 pulse(0 1m {keepalive && tper > 50.1n ? tper/2-350p : 1} 100p 100p 100p {tper/2})
 
 * control pins, 1 kOhm and 50 ps edges
 * Each pin has one source for the pass at fin and one for the keep-alive pass, in series, and
@@ -80,13 +88,23 @@ rload load_source load 1k
 
 xdivider vdd 0 clk_vco ratio3 ratio2 ratio1 ratio0 load rst fb shoclk_div
 
-* top band at the rail, which sets fin in the first pass and is powered down after it
+* The ring sets both clock frequencies and is powered down after it: band 3 at the rail for
+* fin, and band 0 with vctrl at 0 for the keep-alive pass.
 xbias vdd 0 0 ibp ibn shoclk_bias
 xpump_bias ibn ibn vdd vdd sg13_lv_pmos w=4u l=1u
-vring_pd ring_pd_source 0 {(1-ring_pass)*vdd}
+vring_pd ring_pd_source 0 pwl(0 {vdd} 0.5n {vdd} 0.55n {(1-ring_pass)*vdd})
 rring_pd ring_pd_source ring_pd 1k
-xring vdd 0 vdd vdd vdd ring_pd ibp ring_clk shoclk_vco
+vring_tune ring_tune 0 {ring_level*vdd}
+rring_tune ring_tune ring_control 1k
+cring_tune ring_control 0 1p
+vring_band ring_band_source 0 {ring_level*vdd}
+rring_band1 ring_band_source ring_band1 1k
+rring_band0 ring_band_source ring_band0 1k
+xring vdd 0 ring_control ring_band1 ring_band0 ring_pd ibp ring_clk shoclk_vco
 cring ring_clk 0 20f
+
+* breakpoints every 100 ps for 20 ns from pd's fall, for the keep-alive record's coarse step
+vgrid grid 0 pulse(0 1m {grid_delay} 100p 100p 100p 400p 50)
 * phase detector and controller inputs
 cfb fb 0 10f
 
@@ -96,35 +114,141 @@ cfb fb 0 10f
 .tran {step_cycles*tper} {stop_cycles*tper}
 
 .control
-* fin is 1.2 times the top band's highest frequency at this corner
+* The ring's top and keep-alive, each from its last window of five cycles and 10 ns at least
+* against the window before, within 0.5 %, because band 3 at the rail still rises for tens of ns
+* after start. A record that steps too coarsely, is too short or has not settled runs again,
+* three times at most, and the first step is a guess. The top runs on the trapezoidal rule, as
+* an oscillator alone. Keep-alive stays on gear with steps of 0.45 ns at most, because steps of
+* 0.96 ns stopped on a time step too small in the bias at ss, 1.14 V, 125 C on either rule, and
+* 0.8 of its frequency needs no better than a percent.
+* a clock of 1 kHz puts every edge of the divider's stimuli beyond the ring's records
 alterparam ring_pass=1
-reset
-tran 20p 60n
-let ring_a = -1
-let ring_b = -1
-meas tran ring_a when v(ring_clk)=0.6 rise=10
-meas tran ring_b when v(ring_clk)=0.6 rise=30
-if ring_a > 0 and ring_b > ring_a
-  let highest = 20 / (ring_b - ring_a)
-else
-  let highest = 1.5e9
-  echo "count_errors = 1000"
+alterparam fin=1e3
+setplot const
+let errors = 0
+let span = 10e-9
+compose levels values 1 0
+compose guesses values 1.5e9 40e6
+compose stops values 70e-9 0.8e-6
+let ring_found = vector(2) * 0
+let record = 0
+while record < 2
+  let value = levels[record]
+  alterparam ring_level = $&value
+  if record = 0
+    option method=trap
+    alterparam grid_delay = 1
+  else
+    option method=gear
+    alterparam grid_delay = 0.5e-9
+  end
+  let highest = guesses[record]
+  let stop = stops[record]
+  let tries = 0
+  let kept = 0
+  while kept = 0
+    let step = 1 / (55 * highest)
+    reset
+    tran $&step $&stop 0 $&step
+
+    * rising edges from the record's end
+    let edges = vector(128) * 0
+    let count = 0
+    let needed = 12
+    let newest = -1
+    meas tran newest when v(ring_clk)=0.6 rise=last
+    let edge = newest
+    while edge > 0 and count < needed and count < 128
+      let edges[$&count] = edge
+      let count = count + 1
+      if count = 2
+        let cycles = max(5, ceil(span / (edges[0] - edges[1])))
+        let needed = 2 * cycles + 2
+      end
+      let falling = -1
+      meas tran falling when v(ring_clk)=0.6 fall=last to=$&edge
+      let edge = -1
+      if falling > 0
+        let rising = -1
+        meas tran rising when v(ring_clk)=0.6 rise=last to=$&falling
+        let edge = rising
+      end
+    end
+    let frequency = 0
+    let drift = 100
+    if count >= 2
+      let frequency = (count - 1) / (edges[0] - edges[count - 1])
+    end
+    if count >= needed
+      let last_period = (edges[0] - edges[cycles]) / cycles
+      let before_period = (edges[cycles] - edges[2 * cycles]) / cycles
+      let frequency = 1 / last_period
+      let drift = 100 * (before_period - last_period) / last_period
+    end
+    let short = count lt needed
+    set measured = "$&frequency"
+    set moved = "$&drift"
+    set lacking = "$&short"
+    destroy all
+    setplot const
+
+    let frequency = $measured
+    let drift = $moved
+    let short = $lacking
+    let tries = tries + 1
+    let kept = 1
+    if frequency > 1.08 * highest
+      let highest = 1.3 * frequency
+      let kept = 0
+    else
+      if short > 0 or abs(drift) > 0.5
+        let stop = 1.6 * stop
+        if frequency > 0 and short > 0
+          let stop = max(stop, 18 / frequency)
+        end
+        let kept = 0
+      end
+    end
+    if kept = 0 and tries >= 3
+      echo "ring frequency not settled after three runs, drift $&drift %"
+      let errors = errors + 1000
+      let kept = 1
+    end
+  end
+  let ring_found[$&record] = frequency
+  let record = record + 1
 end
+alterparam grid_delay = 1
+
+* fin is 1.2 times the top band's highest frequency at this corner
+let highest = ring_found[0]
 let fin_value = 1.2 * highest
 let highest_mhz = highest / 1e6
 echo "ring_highest_mhz = $&highest_mhz"
 let fin_mhz = fin_value / 1e6
 echo "fin_mhz = $&fin_mhz"
 alterparam fin = $&fin_value
+
+* The keep-alive pass runs at 0.8 of the ring's keep-alive, where the TSPC stages hold their
+* state longest, and never above the 20 MHz it once ran at at every corner.
+let keepalive_hz = ring_found[1]
+let keepalive_mhz = keepalive_hz / 1e6
+echo "ring_keepalive_mhz = $&keepalive_mhz"
+let lowest = min(20e6, 0.8 * keepalive_hz)
+if lowest <= 0
+  let lowest = 20e6
+  let errors = errors + 1000
+end
+let lowest_mhz = lowest / 1e6
+echo "keepalive_fin_mhz = $&lowest_mhz"
 alterparam ring_pass=0
+alterparam ring_level=1
 
 * counts live in the const plot, which every later run can see
-setplot const
-let errors = 0
 let pass = 1
 while pass <= 2
   if pass = 2
-    alterparam fin=20e6
+    alterparam fin = $&lowest
     alterparam keepalive=1
   end
   reset
