@@ -4,9 +4,10 @@ shoclk is an integer-N clock synthesiser for the per-tile clock of an accelerato
 It multiplies a 50 MHz reference by 6 to 12, giving 300 to 600 MHz in 50 MHz steps, from a
 1.2 V supply over -40 to 125 C. The oscillator runs at the output frequency. It is a three-stage
 ring of current-starved Schmitt-trigger inverters whose starving currents come from the control
-voltage through a V-to-I converter and mirrors, with four current bands for the coarse range.
-The ring, its starving mirrors and its band switches are drawn by a KLayout script from the
-kit's PCells, and every bench simulates that cell extracted from its layout.
+voltage through a V-to-I converter and mirrors, with four current bands for the coarse range,
+switched at the gates of the converter's legs. The ring and its starving mirrors are drawn by a
+KLayout script from the kit's PCells, and every bench simulates that cell extracted from its
+layout with the kit's gate-overlap allowance kept.
 
 ```
           +-------+ up, dn  +-----------------+ vctrl  +-------------------+ clk_vco  +--------+
