@@ -472,9 +472,10 @@ and rows O11 to O14 after it, by the CI run of commit f17fade.
      - The divider's keep-alive pass runs at 20 MHz, while the ring's keep-alive is 10.7 MHz at
        ss, 1.14 V, -40 C.
      - Minor
-     - Not changed. The hot keep-alive (37.8 MHz or more at 125 C), where the TSPC stage's
-       dynamic node leaks fastest, lies above the tested 20 MHz; the cold case is listed.
-     - Divider bench (divider_count_slow_cold); listed.
+     - The divider bench measures the ring's keep-alive in its own run and counts at 0.8 of it,
+       never above the former 20 MHz: 8.54 MHz at ss, 1.14 V, -40 C and 20 MHz at 125 C, where
+       the keep-alive is 38.1 MHz (``doc/failures/div-keepalive-cold-clock.md``).
+     - Rows divider_count and divider_count_slow_cold.
    * - O9
      - fb reaches 224 MHz during the band search at fast (band 3, high tap, ratio 6) and 310 MHz
        at the rail, above the plan's 150 MHz.
