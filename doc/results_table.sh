@@ -11,7 +11,7 @@ grep -q '^| Row |' "$table" || { echo "results_table: $table has no table of row
 {
   sed -n '1,/^<!-- results start -->$/p' README.md
   echo
-  echo "Made by doc/results_table.sh from the spec table of \`$run\`. Every bench simulates the ring cell shoclk_ring extracted from its drawn layout (capacitance only) and the other blocks on their schematics with wire estimates; signoff's status reads 'on the schematic' for both."
+  echo "Made by doc/results_table.sh from the spec table of \`$run\`. Every bench simulates the ring cell shoclk_ring extracted from its drawn layout (Magic, capacitance only, with the kit's gate-overlap allowance kept and parallel fingers merged) and the other blocks on their schematics with wire estimates; signoff's status reads 'on the schematic' for both."
   echo
   cat "$table"
   echo

@@ -135,8 +135,8 @@ R1 is four 3.5 kOhm rppd units in series (14 kOhm), C1 four repeated 7.25 pF cap
 | band steps of 1 : 1.3 : 1.7 : 2.2 | steps of about 1.65, with an extra leg for band 3 | the ring's spread over the corners needs wider bands and steps |
 | each band's current a fixed part plus a part that follows vctrl | a current proportional to vctrl in every band | an offset narrows each band more than the ring's spread over the corners allows (`doc/failures/vco-band-compression.md`) |
 | ring devices at 0.26 um where speed allows | switching devices at 0.13 um, mirrors at 0.52 um | 0.26 um switching devices could not reach 640 MHz at the slow corner |
-| Icp 21 uA at the design centre, 12 to 34.5 uA | (35/78)(12 + 1.5 trim) uA, 5.4 to 15.5 uA, and a trim centre of 16.15 uA x 550 MHz/V | near its zero the detector's charge rises 1.26 to 1.31 times faster than Icp times the offset (`doc/failures/loop-detector-gain.md`), and the drawn ring's bands reach 570 to 1160 MHz/V, so the former codes held code 0 and 3.1 MHz of bandwidth at fast |
-| converter and mirrors of about 177 nV/sqrt(Hz) at vctrl, budget 32 | 35 to 40 nV/sqrt(Hz), 150 uA in the converter at 0.6 V | the converter's share of the jitter is 7.2 to 7.9 ps against the plan's 5, within the 15 ps row |
+| Icp 21 uA at the design centre, 12 to 34.5 uA | (35/78)(12 + 1.5 trim) uA, 5.4 to 15.5 uA, and a trim centre of 16.15 uA x 550 MHz/V | near its zero the detector's charge rises 1.26 to 1.31 times faster than Icp times the offset (`doc/failures/loop-detector-gain.md`), and the drawn ring's bands reached 570 to 1160 MHz/V, so the former codes held code 0 and 3.1 MHz of bandwidth at fast; the redesigned bands give 245 to 1297 MHz/V at lock, and at slow every ratio now takes code 15 (CI run of commit 2c1bc42), so the current rises next |
+| converter and mirrors of about 177 nV/sqrt(Hz) at vctrl, budget 32 | 40 to 47 nV/sqrt(Hz) at lock, 150 uA in the converter at 0.6 V | the converter's share of the jitter is 6.2 to 7.6 ps against the plan's 5 (model estimate, CI run of commit 2c1bc42) |
 | oscillator as one cell | the converter and its legs (`shoclk_vtoi`, schematic) and the drawn ring (`shoclk_ring`), joined in `spice/shoclk_core.sp` | the drawn cell is a leaf of the specification's layout |
 | the whole loop on transistors from a 1 ns phase step for 2 us | a lock run of every block on transistors, 26 cycles from lock, and a settling run of the plan's step for 2 us with the oscillator and divider behavioural | the whole deck took 37 to 41 CPU-minutes a corner, over the specification's 30, and a larger time step did not make it cheaper (`doc/failures/loop-run-cost.md`) |
 
