@@ -84,7 +84,7 @@ Made by doc/results_table.sh from the spec table of `signoff run signoff/shoclk.
 <!-- results end -->
 
 The loop bench makes the specification's two runs at each corner, because the whole deck on
-transistors took 37 to 42 CPU-minutes a corner with the unmerged extraction
+transistors took 37 to 42 CPU-minutes a corner on the schematic, before the ring was drawn
 (`doc/failures/loop-run-cost.md`). It first runs the blocks bench and takes the band and trim
 that the controller chooses for ratio 12 from it. The lock run puts every block on transistors,
 the ring extracted, for 26 reference cycles from a preset at lock with fb about 80 ps early at
