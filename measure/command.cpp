@@ -224,7 +224,7 @@ usage error).
       Writes the parameter lines pump_v, and pump_up_a and pump_down_a
       (sink magnitude) for each code, to OUT. Prints, for each code c,
       pump_tc_half_vdd_vs_design_pct (the mean of both at point 6 against
-      (35/78)(12 + 1.5 c) uA), pump_tc_half_vdd_mismatch_pct (100 (up - down) /
+      (35/100)(12 + 3 c) uA), pump_tc_half_vdd_mismatch_pct (100 (up - down) /
       mean there), pump_tc_up_near_top_pct (up at point 11 over point 6)
       and pump_tc_down_near_bottom_pct (down at point 1 over point 6).
 

@@ -742,7 +742,7 @@ TrimFigures trim_figures(const TrimTable& table, int code)
     const std::vector<double>& up = table.up.at(code);
     const std::vector<double>& down = table.down.at(code);
     double mean = (up[6] + down[6]) / 2.0;
-    double design = 35.0 / 78.0 * (12.0 + 1.5 * code) * 1e-6;
+    double design = 35.0 / 100.0 * (12.0 + 3.0 * code) * 1e-6;
     return TrimFigures{100.0 * (mean / design - 1.0), 100.0 * (up[6] - down[6]) / mean, 100.0 * up[11] / up[6],
                        100.0 * down[1] / down[6]};
 }

@@ -207,7 +207,7 @@ const int trim_points = 13;
 
 TrimTable trim_table(const TrimRows& rows, double vdd);
 
-// at half of vdd (point 6), where the design has (35/78)(12 + 1.5 trim) uA, and 0.1 V from the rails
+// at half of vdd (point 6), where the design has (35/100)(12 + 3 trim) uA, and 0.1 V from the rails
 // (points 11 and 1)
 struct TrimFigures {
     double against_design_pct;

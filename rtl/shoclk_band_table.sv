@@ -14,18 +14,19 @@ module shoclk_band_table (
   output logic [6:0]  above_middle
 );
 
-  typedef enum logic [2:0] {
+  typedef enum logic [3:0] {
     IDLE,
     EVALUATE,
     DIVIDE,
     COMPARE,
     NEXT,
+    BEND,
     TRIM_START,
     TRIM
   } step_t;
 
-  // Icp = (35/78)(12 + 1.5 k) uA against 16.15 uA x 550 MHz/V / 12, in counts (shoclk controller, Trim)
-  localparam logic [10:0] TRIM_SCALE = 11'd1698;
+  // Icp = (35/100)(12 + 3 k) uA against 16.15 uA x 550 MHz/V / 12, in counts (shoclk controller, Trim)
+  localparam logic [10:0] TRIM_SCALE = 11'd1089;
 
   step_t       step;
   logic [10:0] counts [4][3];
@@ -48,7 +49,11 @@ module shoclk_band_table (
   logic [7:0]  best_quotient;
   logic [1:0]  best_band;
   logic        best_above;
-  logic [10:0] slope;
+  logic signed [12:0] curvature;
+  logic signed [21:0] product;
+  logic signed [14:0] estimate;
+  logic [11:0] mean_slope;
+  logic [11:0] slope;
   logic [17:0] accumulated;
   logic [3:0]  code;
   logic        last_ratio;
@@ -71,7 +76,24 @@ module shoclk_band_table (
   assign target_three = {2'b00, ratio, 7'd0};
   assign middle_three = {2'b00, middle} + {1'b0, middle, 1'b0};
   assign above        = target_three >= middle_three;
-  assign slope        = high - low;
+  // gain at the target from the parabola through the three taps, as a count over the whole window
+  // The bands bend both ways, and the slope between the outer taps missed the gain at lock by up to
+  // 1.5 times. With q the target's place in its half window from the middle tap (best_quotient / 256),
+  // the parabola's slope there is (S_low + S_high) / 2 +- (S_high - S_low) q, the sign that of the half.
+  assign curvature  = $signed({2'b00, high}) - $signed({1'b0, middle, 1'b0}) + $signed({2'b00, low});
+  assign mean_slope = {1'b0, high - low};
+  always_comb begin
+    logic signed [14:0] bend;
+    bend     = 15'(product >>> 7);
+    estimate = best_above ? $signed({3'b000, mean_slope}) + bend : $signed({3'b000, mean_slope}) - bend;
+    // held within half and twice the mean, where three taps still say something
+    if (estimate < $signed({4'b0000, mean_slope[11:1]}))
+      slope = {1'b0, mean_slope[11:1]};
+    else if (estimate > $signed({2'b00, mean_slope, 1'b0}))
+      slope = {mean_slope[10:0], 1'b0};
+    else
+      slope = estimate[11:0];
+  end
   assign last_ratio   = ratio_index == 3'd6;
 
   // inside the outer taps by the margin, as a fraction of the target in 1/256
@@ -110,6 +132,7 @@ module shoclk_band_table (
       best_band     <= '0;
       best_above    <= 1'b0;
       accumulated   <= '0;
+      product       <= '0;
       code          <= '0;
       available     <= '0;
       bands         <= '0;
@@ -174,7 +197,9 @@ module shoclk_band_table (
             bands[2*ratio_index +: 2] <= best_band;
             above_middle[ratio_index] <= best_above;
             band                      <= best_band;
-            step                      <= TRIM_START;
+            product                   <= '0;
+            bit_index                 <= 3'd7;
+            step                      <= BEND;
           end else begin
             available[ratio_index]    <= 1'b0;
             bands[2*ratio_index +: 2] <= '0;
@@ -188,9 +213,16 @@ module shoclk_band_table (
           end
         end
 
-        // 17 S is (15 + 2k) S at k = 1, the threshold between codes 0 and 1
+        // curvature times the place in the half window, shift and add from the top bit
+        BEND: begin
+          product   <= (product <<< 1) + (best_quotient[bit_index] ? 22'(curvature) : 22'sd0);
+          bit_index <= bit_index - 3'd1;
+          if (bit_index == 3'd0) step <= TRIM_START;
+        end
+
+        // 9 S is (7 + 2k) S at k = 1, the threshold between codes 0 and 1
         TRIM_START: begin
-          accumulated <= 18'({slope, 4'd0} + {4'd0, slope});
+          accumulated <= {3'd0, slope, 3'd0} + {6'd0, slope};
           code        <= '0;
           step        <= TRIM;
         end
@@ -198,7 +230,7 @@ module shoclk_band_table (
         TRIM: begin
           if (code != 4'd15 && {1'b0, accumulated, 1'b0} <= {9'd0, TRIM_SCALE} * {16'd0, ratio}) begin
             code        <= code + 4'd1;
-            accumulated <= accumulated + {6'd0, slope, 1'b0};
+            accumulated <= accumulated + {5'd0, slope, 1'b0};
           end else begin
             trims[4*ratio_index +: 4] <= code;
             band                      <= '0;

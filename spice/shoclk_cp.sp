@@ -24,10 +24,10 @@ xdiv12 div_j vss vss rppd w=2u l=107u b=0
 * wire estimate
 c_vref vref vss 10f
 
-* reference resistor, 78 units of the R1 segment, 2.5 uA
-* The detector's charge rises 1.3 times faster than its pulse widths near its zero, and the
-* drawn ring's gain reaches 1160 MHz/V, so the pump runs at 35/78 of the plan's (12 + 1.5 trim) uA
-* and the trim range still centres the bandwidth at every corner.
+* reference resistor, 80 units of the R1 segment, 2.5 uA
+* The loop's gain over N spans 4.5 : 1 over the ratios and corners on the drawn ring, so the codes
+* give (35/100)(12 + 3 trim) uA, 4.2 to 20 uA, a 4.75 : 1 range against the plan's 2.9 : 1: the
+* reference over five diode fingers and a sink unit of one finger, so 80 units stand for 100.
 xref1 vx ref_1 vss rppd w=2u l=27u b=0
 xref2 ref_1 ref_2 vss rppd w=2u l=27u b=0
 xref3 ref_2 ref_3 vss rppd w=2u l=27u b=0
@@ -105,7 +105,9 @@ xref74 ref_73 ref_74 vss rppd w=2u l=27u b=0
 xref75 ref_74 ref_75 vss rppd w=2u l=27u b=0
 xref76 ref_75 ref_76 vss rppd w=2u l=27u b=0
 xref77 ref_76 ref_77 vss rppd w=2u l=27u b=0
-xref78 ref_77 vss vss rppd w=2u l=27u b=0
+xref78 ref_77 ref_78 vss rppd w=2u l=27u b=0
+xref79 ref_78 ref_79 vss rppd w=2u l=27u b=0
+xref80 ref_79 vss vss rppd w=2u l=27u b=0
 * wire estimate
 c_vx vx vss 10f
 
@@ -116,9 +118,9 @@ xva_ld1 va_d1 va_d1 vdd vdd sg13_lv_pmos w=2u l=2u ng=1
 xva_ld2 va_out va_d1 vdd vdd sg13_lv_pmos w=2u l=2u ng=1
 xva_tail va_t nbias vss vss sg13_lv_nmos w=2u l=0.5u ng=1
 * miller capacitor around the reference device, with a nulling resistor
-* At 78 units the reference device carries 2.5 uA, its transconductance puts the right-half-plane zero
+* At 2.5 uA in the reference device its transconductance puts the right-half-plane zero
 * of a bare 0.3 pF plate below the crossing, and the loop oscillated (-12 degrees at every corner).
-* 1.2 pF and 31.5 kOhm: 70 to 90 degrees, crossing 4 to 9 MHz
+* 1.2 pF and 31.5 kOhm: 68 to 89 degrees, crossing 4 to 9 MHz
 xva_comp va_out va_null cap_cmim w=28u l=28u
 xva_null1 va_null va_null_a vss rppd w=2u l=27u b=0
 xva_null2 va_null_a va_null_b vss rppd w=2u l=27u b=0
@@ -135,22 +137,22 @@ c_va va_out vss 3f
 * reference current and its copy into four sink units
 xref_fet vx va_out vdd vdd sg13_lv_pmos w=4u l=1u ng=2
 xref_copy nref va_out vdd vdd sg13_lv_pmos w=4u l=1u ng=2
-xref_diode nref nref vss vss sg13_lv_nmos w=8u l=8u ng=4
+xref_diode nref nref vss vss sg13_lv_nmos w=10u l=8u ng=5
 * wire estimate
 c_nref nref vss 10f
 
-* replica sink, eight 1.12 uA units plus binary trim legs
+* replica sink, eight 0.52 uA units plus binary trim legs of two units a code
 * 2u by 8u units, long to keep them out of weak inversion for matching
 xrs_base rn_sum nref vss vss sg13_lv_nmos w=16u l=8u ng=8
-xrs_leg0 rn_l0 nref vss vss sg13_lv_nmos w=2u l=8u ng=1
-xrs_leg1 rn_l1 nref vss vss sg13_lv_nmos w=4u l=8u ng=2
-xrs_leg2 rn_l2 nref vss vss sg13_lv_nmos w=8u l=8u ng=4
-xrs_leg3 rn_l3 nref vss vss sg13_lv_nmos w=16u l=8u ng=8
+xrs_leg0 rn_l0 nref vss vss sg13_lv_nmos w=4u l=8u ng=2
+xrs_leg1 rn_l1 nref vss vss sg13_lv_nmos w=8u l=8u ng=4
+xrs_leg2 rn_l2 nref vss vss sg13_lv_nmos w=16u l=8u ng=8
+xrs_leg3 rn_l3 nref vss vss sg13_lv_nmos w=32u l=8u ng=16
 * trim switches, sized with their legs
-xrs_sw0 rn_sum trim0 rn_l0 vss sg13_lv_nmos w=1u l=0.13u ng=1
-xrs_sw1 rn_sum trim1 rn_l1 vss sg13_lv_nmos w=2u l=0.13u ng=1
-xrs_sw2 rn_sum trim2 rn_l2 vss sg13_lv_nmos w=4u l=0.13u ng=2
-xrs_sw3 rn_sum trim3 rn_l3 vss sg13_lv_nmos w=8u l=0.13u ng=4
+xrs_sw0 rn_sum trim0 rn_l0 vss sg13_lv_nmos w=2u l=0.13u ng=1
+xrs_sw1 rn_sum trim1 rn_l1 vss sg13_lv_nmos w=4u l=0.13u ng=2
+xrs_sw2 rn_sum trim2 rn_l2 vss sg13_lv_nmos w=8u l=0.13u ng=4
+xrs_sw3 rn_sum trim3 rn_l3 vss sg13_lv_nmos w=16u l=0.13u ng=8
 * closed copies of the enable and steering switches
 xrs_en rn_sum vdd rn_on vss sg13_lv_nmos w=2u l=0.13u ng=1
 xrs_on rn_on vdd rep vss sg13_lv_nmos w=1u l=0.13u ng=1
@@ -181,13 +183,15 @@ xra_ptail ra_tp ibn vdd vdd sg13_lv_pmos w=4u l=0.5u ng=1
 * miller capacitor around the replica source, with a nulling resistor
 * vbp carries both 80u sources' gates, about 2.6 pF, which puts the second pole near 20 MHz at trim 0; a
 * 0.6 pF plate alone put the crossing there too, and the loop limit-cycled at 19 MHz.
-* 10.5 kOhm turns the right-half-plane zero into a left-half-plane one near the second pole. At 78 units
-* the source's transconductance and the second pole fall, and the plate grew from 1.7 to 4 pF to hold the
-* crossing below them: 64 to 112 degrees, crossing 2.6 to 10 MHz over corners, taps and trims 0, 6 and 15
+* 14 kOhm turns the right-half-plane zero into a left-half-plane one near the second pole. The source's
+* transconductance and the second pole fall with the trim current, 4.2 uA at code 0, where three units
+* (10.5 kOhm) left 50 degrees at slow: 67.5 to 124 degrees, crossing 2.6 to 29 MHz over corners, taps
+* and trims 0, 6 and 15, with the loop broken at the amplifier's input
 xra_comp vbp ra_null cap_cmim w=52u l=52u
 xra_null1 ra_null ra_null_a vss rppd w=2u l=27u b=0
 xra_null2 ra_null_a ra_null_b vss rppd w=2u l=27u b=0
-xra_null3 ra_null_b rep vss rppd w=2u l=27u b=0
+xra_null3 ra_null_b ra_null_c vss rppd w=2u l=27u b=0
+xra_null4 ra_null_c rep vss rppd w=2u l=27u b=0
 * wire estimate
 c_vbp vbp vss 10f
 
@@ -199,15 +203,15 @@ c_enb cp_enb vss 3f
 
 * main sink, a copy of the replica
 xms_base mn_sum nref vss vss sg13_lv_nmos w=16u l=8u ng=8
-xms_leg0 mn_l0 nref vss vss sg13_lv_nmos w=2u l=8u ng=1
-xms_leg1 mn_l1 nref vss vss sg13_lv_nmos w=4u l=8u ng=2
-xms_leg2 mn_l2 nref vss vss sg13_lv_nmos w=8u l=8u ng=4
-xms_leg3 mn_l3 nref vss vss sg13_lv_nmos w=16u l=8u ng=8
+xms_leg0 mn_l0 nref vss vss sg13_lv_nmos w=4u l=8u ng=2
+xms_leg1 mn_l1 nref vss vss sg13_lv_nmos w=8u l=8u ng=4
+xms_leg2 mn_l2 nref vss vss sg13_lv_nmos w=16u l=8u ng=8
+xms_leg3 mn_l3 nref vss vss sg13_lv_nmos w=32u l=8u ng=16
 * trim switches
-xms_sw0 mn_sum trim0 mn_l0 vss sg13_lv_nmos w=1u l=0.13u ng=1
-xms_sw1 mn_sum trim1 mn_l1 vss sg13_lv_nmos w=2u l=0.13u ng=1
-xms_sw2 mn_sum trim2 mn_l2 vss sg13_lv_nmos w=4u l=0.13u ng=2
-xms_sw3 mn_sum trim3 mn_l3 vss sg13_lv_nmos w=8u l=0.13u ng=4
+xms_sw0 mn_sum trim0 mn_l0 vss sg13_lv_nmos w=2u l=0.13u ng=1
+xms_sw1 mn_sum trim1 mn_l1 vss sg13_lv_nmos w=4u l=0.13u ng=2
+xms_sw2 mn_sum trim2 mn_l2 vss sg13_lv_nmos w=8u l=0.13u ng=4
+xms_sw3 mn_sum trim3 mn_l3 vss sg13_lv_nmos w=16u l=0.13u ng=8
 * wire estimate
 c_mn mn_sum vss 5f
 

@@ -124,13 +124,20 @@ Expected expected_choice(const Parameters& p, unsigned ratio, double scale, unsi
         return e;
     e.tie = second - best < 0.03;
 
-    // Icp x Kvco / N = 16.15 uA x 550 MHz/V / 12, Kvco over the nominal tap span of 0.377 x 1.2 V,
-    // with the pump's codes at (35/78)(12 + 1.5 k) uA
+    // Icp x Kvco / N = 16.15 uA x 550 MHz/V / 12, Kvco the slope at the target of the parabola through
+    // the three taps, held within half and twice the mean slope, with the pump's codes at
+    // (35/100)(12 + 3 k) uA
     double low = tuning_at(p, e.band, p.taps_v[0], scale);
+    double middle = tuning_at(p, e.band, p.taps_v[1], scale);
     double high = tuning_at(p, e.band, p.taps_v[2], scale);
-    double kvco = (high - low) / (0.377 * 1.2);
-    double current = 16.15e-6 * 550e6 / 12.0 * ratio / kvco * 78.0 / 35.0;
-    e.trim = std::clamp(static_cast<int>(std::lround((current - 12e-6) / 1.5e-6)), 0, 15);
+    double nominal = 1.2 / p.vdd_v;
+    double below = (middle - low) / ((p.taps_v[1] - p.taps_v[0]) * nominal);
+    double above = (high - middle) / ((p.taps_v[2] - p.taps_v[1]) * nominal);
+    double mean = (below + above) / 2.0;
+    double kvco = target >= middle ? mean + (above - below) * best : mean - (above - below) * best;
+    kvco = std::clamp(kvco, mean / 2.0, 2.0 * mean);
+    double current = 16.15e-6 * 550e6 / 12.0 * ratio / kvco * 100.0 / 35.0;
+    e.trim = std::clamp(static_cast<int>(std::lround((current - 12e-6) / 3e-6)), 0, 15);
     return e;
 }
 

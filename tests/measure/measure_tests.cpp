@@ -1775,9 +1775,9 @@ void trim_table_of_sweep(Check& check)
     check.near("trim 4 up at the bottom", table_line(table, "pump_up_a 4").at(0), 18e-6, 1e-12);
     check.near("trim 15 down near the bottom", table_line(table, "pump_down_a 15").at(1), 1.01 * 34.5e-6, 1e-12);
     check.near("trim 9 mismatch", figure(result, "pump_t9_half_vdd_mismatch_pct"), -100 * 0.01 / 1.005, 1e-4);
-    // the signal carries the plan's currents, 78/35 of the design's
+    // the signal carries the plan's currents, 15 uA at code 2 against the design's 6.3 uA
     check.near("trim 2 against the design", figure(result, "pump_t2_half_vdd_vs_design_pct"),
-               100.0 * (1.005 * 78.0 / 35.0 - 1.0), 1e-5);
+               100.0 * (1.005 * 15.0 / 6.3 - 1.0), 1e-5);
     check.near("trim 7 source near the top", figure(result, "pump_t7_up_near_top_pct"), 50.0, 1e-6);
     check.near("trim 0 sink near the bottom", figure(result, "pump_t0_down_near_bottom_pct"), 100.0, 1e-6);
     check.holds("sixteen codes", figures_named(result, "pump_t15_up_near_top_pct").size() == 1);

@@ -38,7 +38,7 @@ missing-reference detector run on fb.
 | fb | in | 1 | divided clock |
 | win | in | 1 | detector's phase window |
 | band | out | 2 | oscillator band |
-| trim | out | 4 | pump trim, Icp = (12 + 1.5 trim) uA |
+| trim | out | 4 | pump trim, Icp = (35/100)(12 + 3 trim) uA |
 | ratio | out | 4 | divider ratio |
 | load | out | 1 | divider load toggle |
 | cp_en | out | 1 | pump on |
@@ -110,25 +110,38 @@ tap, which names the tap at or below the predicted voltage for a preset.
 The trim holds Icp x Kvco / N at the design centre of 16.15 uA x 550 MHz/V / 12. The plan's centre
 is 21 uA, but the detector's charge rises about 1.3 times faster with the offset than its pulses
 near its zero (blocks bench, detector transfer, 1.26 to 1.31 over the corners), so the loop sees
-1.3 x Icp and the centre in pump current is 21 / 1.3 uA. Kvco comes from the chosen band's counts
-between the outer taps, S = c_high - c_low, over the tap span of 0.377 vdd:
+1.3 x Icp and the centre in pump current is 21 / 1.3 uA.
+
+Kvco is the slope at the target of the parabola through the chosen band's three counts. With
+S_low = 2 (c_middle - c_low) and S_high = 2 (c_high - c_middle), each a half window's count scaled
+to the whole window of 0.377 vdd, and q the target's place in its half window from the middle tap
+(the band choice's quotient over 256),
+
+    S = (S_low + S_high) / 2 + (S_high - S_low) q    above the middle tap
+    S = (S_low + S_high) / 2 - (S_high - S_low) q    below it
+
+held within half and twice c_high - c_low. The band table forms (c_high - 2 c_middle + c_low) q by
+shift and add over the quotient's eight bits. The bands bend both ways, most at fast, where band 0
+steepens toward its top and band 1 flattens above its middle tap, so the slope between the outer
+taps missed the gain at lock by 0.70 to 1.54 times and a half window's slope by 0.65 to 1.20; the
+parabola gives 0.79 to 1.20 (blocks bench runs of the three corners on the extracted ring, the
+gain at lock against each estimate). Then
 
     Kvco = S x (6 x 50 MHz / 256) / (0.377 x 1.2 V) = 2.590 MHz/V per count
     Icp  = 16.15 uA x 550 MHz/V x N / (12 x Kvco) = 285.8 uA x N / S
 
 The tap span and the pump's reference current both scale with vdd, so vdd cancels from the loop
-gain and the nominal 1.2 V is used. The pump's codes give (35/78)(12 + 1.5 k) uA, 5.4 to 15.5 uA,
-because the drawn ring's bands reach 570 to 1160 MHz/V between the outer taps and the codes of
-(35/47)(12 + 1.5 k) uA held code 0 at every ratio at the typical and fast corners, with 3.10 MHz
-of bandwidth at fast (blocks bench with the model, extracted ring, commit 5fe5972). The code is
-rounded to the nearest step: code k is taken when Icp lies above the midpoint
-(35/78)(11.25 + 1.5 k) uA, that is when
+gain and the nominal 1.2 V is used. The pump's codes give (35/100)(12 + 3 k) uA, 4.2 to 20 uA,
+a range of 4.75 : 1, because the loop's gain over N at lock spans about 4.5 : 1 over the ratios
+and the three corners (blocks bench: 41 to 185 MHz/V per unit of N), against the 2.9 : 1 of the
+plan's (12 + 1.5 k) uA. The code is rounded to the nearest step: code k is taken when Icp lies
+above the midpoint (35/100)(10.5 + 3 k) uA, that is when
 
-    2 (15 + 2 k) S <= 1698 N
+    2 (7 + 2 k) S <= 1089 N
 
-with 1698 = 2 x 849.2. The band table steps k from 1 to 15 with an accumulator of (15 + 2 k) S, so
+with 1089 = 2 x 544.4. The band table steps k from 1 to 15 with an accumulator of (7 + 2 k) S, so
 it needs no multiplier, and the code saturates at 0 and 15. At 600 MHz in a band of 960 MHz/V,
-S = 370 and the code is 6, which gives 9.4 uA.
+S = 370 and the code is 5, which gives 9.45 uA.
 
 ## Ratio change
 

@@ -97,14 +97,17 @@ holds it low.
 ### Pump
 
 The pump's reference current is a fraction of vdd across rppd units of the same width and unit
-length as R1, so Icp x R1 follows vdd alone. A binary DAC sets Icp = (35/47)(12 + 1.5 x trim) uA, 8.9 to
-25.7 uA, because the detector's charge rises about 1.3 times faster than its pulses near lock. A replica
-branch and an amplifier hold the source current equal to the sink current at the present vctrl,
-and a unity-gain buffer holds the dummy node at vctrl, so the steered currents never collapse.
-The replica amplifier is Miller-compensated across the replica source with a 1.7 pF plate and a
-10.5 kOhm nulling resistor, because the source bias carries both 80 um gates (about 2.6 pF). The
-loop has 72 to 100 degrees of margin at every corner, tap and trim, in .ac runs with the loop
-broken at the amplifier's input.
+length as R1, so Icp x R1 follows vdd alone. A binary DAC of two sink fingers a code over a base of
+eight sets Icp = (35/100)(12 + 3 x trim) uA, 4.2 to 20 uA. The range is 4.75 : 1, against the
+plan's 2.9 : 1, because the loop's gain over N at lock spans about 4.5 : 1 over the ratios and
+corners on the drawn ring; the scale is below the plan's because the detector's charge rises about
+1.3 times faster than its pulses near lock. A replica branch and an amplifier hold the source
+current equal to the sink current at the present vctrl, and a unity-gain buffer holds the dummy
+node at vctrl, so the steered currents never collapse. The replica amplifier is Miller-compensated
+across the replica source with a 4 pF plate and a 14 kOhm nulling resistor, because the source bias
+carries both 80 um gates (about 2.6 pF). The loop has 67.5 to 124 degrees of margin at every
+corner, tap and trims 0, 6 and 15, and the reference amplifier's 68 to 89 degrees, in hand .ac runs
+of the schematic with each loop broken at its amplifier's input.
 cp_en opens switches in series with every steering switch, in the vctrl and dummy paths alike.
 The preset ladder is an rppd divider across vdd, switched off at both ends while pre_en is low,
 and its transmission gates join both vctrl and vc1 to the selected tap.
@@ -135,7 +138,7 @@ R1 is four 3.5 kOhm rppd units in series (14 kOhm), C1 four repeated 7.25 pF cap
 | band steps of 1 : 1.3 : 1.7 : 2.2 | steps of about 1.65, with an extra leg for band 3 | the ring's spread over the corners needs wider bands and steps |
 | each band's current a fixed part plus a part that follows vctrl | a current proportional to vctrl in every band | an offset narrows each band more than the ring's spread over the corners allows (`doc/failures/vco-band-compression.md`) |
 | ring devices at 0.26 um where speed allows | switching devices at 0.13 um, mirrors at 0.52 um | 0.26 um switching devices could not reach 640 MHz at the slow corner |
-| Icp 21 uA at the design centre, 12 to 34.5 uA | (35/78)(12 + 1.5 trim) uA, 5.4 to 15.5 uA, and a trim centre of 16.15 uA x 550 MHz/V | near its zero the detector's charge rises 1.26 to 1.31 times faster than Icp times the offset (`doc/failures/loop-detector-gain.md`), and the drawn ring's bands reached 570 to 1160 MHz/V, so the former codes held code 0 and 3.1 MHz of bandwidth at fast; the redesigned bands give 245 to 1297 MHz/V at lock, and at slow every ratio now takes code 15 (CI run of commit 2c1bc42), so the current rises next |
+| Icp 21 uA at the design centre, 12 to 34.5 uA | (35/100)(12 + 3 trim) uA, 4.2 to 20 uA, and a trim centre of 16.15 uA x 550 MHz/V | near its zero the detector's charge rises 1.26 to 1.31 times faster than Icp times the offset (`doc/failures/loop-detector-gain.md`), and the redesigned bands give 245 to 1297 MHz/V at lock, so the loop's gain over N spans about 4.5 : 1 and the plan's 2.9 : 1 range left slow at code 15 and fast ratio 7 at code 1 with 3.79 MHz (CI run of commit 2c1bc42) |
 | converter and mirrors of about 177 nV/sqrt(Hz) at vctrl, budget 32 | 40 to 47 nV/sqrt(Hz) at lock, 150 uA in the converter at 0.6 V | the converter's share of the jitter is 6.2 to 7.6 ps against the plan's 5 (model estimate, CI run of commit 2c1bc42) |
 | oscillator as one cell | the converter and its legs (`shoclk_vtoi`, schematic) and the drawn ring (`shoclk_ring`), joined in `spice/shoclk_core.sp` | the drawn cell is a leaf of the specification's layout |
 | the whole loop on transistors from a 1 ns phase step for 2 us | a lock run of every block on transistors, 26 cycles from lock, and a settling run of the plan's step for 2 us with the oscillator and divider behavioural | the whole deck took 37 to 41 CPU-minutes a corner, over the specification's 30, and a larger time step did not make it cheaper (`doc/failures/loop-run-cost.md`) |
