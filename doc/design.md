@@ -49,10 +49,12 @@ block is added to nsum, so the ring never stops.
 Each stage is a six-transistor Schmitt inverter starved from both rails. The switching devices
 use the minimum length, because at 0.26 um the ring topped out near 560 MHz in a hand run at
 typical. The starving devices, which set the current and carry most of the flicker noise, use
-0.52 um, and each stage's pair is half the width of the reference mirrors, so a stage carries half
-of nsum's current. At a quarter, the overdrive took the starving devices out of saturation on the
-stack's swing at 1.14 V and the ring compressed at the top of band 3
-(`doc/failures/vco-band-compression.md`).
+0.52 um, and each stage's pair is as wide as the reference mirrors, so a stage carries all of
+nsum's current. At a quarter of that width the overdrive took the starving devices out of
+saturation on the stack's swing at 1.14 V and the ring compressed at the top of band 3
+(`doc/failures/vco-band-compression.md`). Every stage device was doubled from half of nsum's
+share for the phase noise: at fast, 600 MHz, the ring's own devices gave 16.8 ps of the 18.7 ps
+(`doc/failures/ring-noise-fast.md`).
 
 Each band tunes about 1.6 to 2.9 : 1 between the taps, wider at low current, where the ring's
 frequency rises faster than its current, and the steps between bands are about 1.65. The plan

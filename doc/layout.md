@@ -5,14 +5,14 @@ their starving devices, the starving reference mirrors, the power-down holds and
 inverters. The converter and its band switching stay schematic, and its legs meet the cell at
 nsum. `layout/shoclk_ring.py` places the kit's nmos, pmos, ntap1 and ptap1 PCells and draws every
 wire as shapes on metal1, metal2 and one metal3 strap. It reads every device's w, l and ng from the
-schematic's .subckt through `layout/schematic.py`, so the two cannot differ. The cell is 208.89 by 34.64 um, 7235.9 um2
-(`signoff run signoff/shoclk_ring.toml --only drc,lvs`, hand run with the 4 um rails).
+schematic's .subckt through `layout/schematic.py`, so the two cannot differ. The cell is 360.09 by 37.64 um, 13553.8 um2
+(`signoff run signoff/shoclk_ring.toml --only drc,lvs`, hand run with the doubled stages).
 
 ![ring cell](plots/ring_layout.png)
 
 The cell is built in two mirrored halves about the middle line, NMOS below and PMOS above, each
 with a stack row near the middle, a side channel and a starving row. The outermost rows are the
-supply rails, 4 um of metal1 over a substrate tie strip (vss) and an NWell tie strip (vdd). All
+supply rails, 5 um of metal1 over a substrate tie strip (vss) and an NWell tie strip (vdd). All
 PMOS sit in one NWell tied to vdd, all NMOS in the substrate tied to vss, and vss is the only
 substrate net.
 
@@ -43,21 +43,21 @@ substrate net.
 
 ## Currents
 
-Each stage's starving devices carry half of nsum's current I: xs*_ns is half of xnref, xpcopy
-mirrors I/2 into psum, and xs*_ps equals xpref. Every wire of these paths outside the devices is
+Each stage's starving devices carry nsum's current I: xs*_ns equals xnref, xpcopy mirrors I/2
+into psum, and xs*_ps is twice xpref. Every wire of these paths outside the devices is
 drawn for 1 mA per um of width:
 
 | Wire | Layer | Width (um) | Carries | Holds I up to (mA) |
 |---|---|---:|---|---:|
-| drain strap across each starving device | metal2 | 1.0 | I/2 | 2.0 |
-| drain track and drop to the starving device | metal2 | 1.0 | I/2 | 2.0 |
-| source bar from a stage's source columns to the track | metal1 | 2.2 | I/2 | 4.4 |
-| vss rail, at most | metal1 | 4.0 | 3 I | 1.33 |
-| vdd rail, at most | metal1 | 4.0 | 2 I | 2.0 |
+| drain strap across each starving device | metal2 | 1.5 | I | 1.5 |
+| drain track and drop to the starving device | metal2 | 1.5 | I | 1.5 |
+| source bar from a stage's source columns to the track | metal1 | 2.2 | I | 2.2 |
+| vss rail, at most | metal1 | 5.0 | 4.5 I | 1.11 |
+| vdd rail, at most | metal1 | 5.0 | 3.5 I | 1.43 |
 
 The rails carry the most where the level above takes the supply from them; all of xnref's I, the
-I/2 of xpcopy and the three stages' I/2 reach vss. The rails therefore bound nsum's current at
-1.33 mA, above the converter's largest current, 0.88 mA in band 3 at the high tap at the fast corner
+I/2 of xpcopy and the three stages' I reach vss. The rails therefore bound nsum's current at
+1.11 mA, above the converter's largest current, 0.88 mA in band 3 at the high tap at the fast corner
 (hand DC run of the converter into the reference mirrors). The source bar meets the track
 through four via1 cuts. Inside the devices, the current runs in the kit's contacted columns,
 0.16 um of metal1.
