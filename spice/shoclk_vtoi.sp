@@ -83,11 +83,17 @@ xpass3_n gate3 both amp_out vss sg13_lv_nmos w=2u l=0.13u ng=1
 xpass3_p gate3 both_b amp_out vdd sg13_lv_pmos w=2u l=0.13u ng=1
 xhold3 gate3 both vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1
 
-* keep-alive leg, 20 uA
+* keep-alive leg, 20 uA at vctrl = 0, handed over to the converter as vctrl rises
+* The hand-over leg copies half the converter's current into the keep-alive's diode, so the
+* keep-alive falls to nothing below the low tap at every corner and band 0 there is the
+* converter's alone; a fixed 20 uA follows the bias block's PTAT reference up to 36 uA at ff,
+* 1.14 V, 125 C, where the ring runs fastest at low current.
 xkeep_n keep ibp vss vss sg13_lv_nmos w=4u l=1u ng=1
 xkeep_d keep keep vdd vdd sg13_lv_pmos w=4u l=1u ng=1
 xkeep_off keep pdb vdd vdd sg13_lv_pmos w=0.5u l=0.13u ng=1
 xkeep_p nsum keep vdd vdd sg13_lv_pmos w=4u l=1u ng=1
+xhand keep amp_out hand_s vdd sg13_lv_pmos w=32u l=0.5u ng=8
+xhand_s vdd hand_s vss rppd w=2u l=18.5u b=0
 
 * start kicks
 * the falling pd edge throws amp_out, pbias, nsum and psum near their running values,
@@ -99,6 +105,14 @@ xkick_i ibp pdb cap_cmim w=9u l=9u
 xkick_n nsum pdb cap_cmim w=21u l=21u
 xkick_p kick psum cap_cmim w=23u l=23u
 
+* start boost
+* A current pulse into nsum for the first 20 to 40 ns after pd falls, as kick's fall pulls boost
+* down and the resistor lets it back in about 20 ns. The kicks alone left the keep-alive's first
+* edge 36 ns after pd at ss, 1.14 V, -40 C, where each of its stage transitions takes 12 ns.
+xboost nsum boost vdd vdd sg13_lv_pmos w=2u l=0.5u ng=1
+xboost_c kick boost cap_cmim w=12u l=12u
+xboost_r vdd boost vss rhigh w=0.5u l=37u b=0
+
 * wire estimate
 cw_amp amp_out vss 2f
 cw_vtoi vtoi vss 1f
@@ -108,5 +122,7 @@ cw_psum psum vss 3f
 cw_gate0 gate0 vss 2f
 cw_gate1 gate1 vss 2f
 cw_gate3 gate3 vss 2f
+cw_keep keep vss 2f
+cw_boost boost vss 1f
 
 .ends
