@@ -22,7 +22,7 @@ extracted from its layout.
 | detector | `spice/shoclk_pfd.sp` | vdd vss ref fb rst up upb dn dnb win | 80, one rppd, one cap_cmim |
 | pump | `spice/shoclk_cp.sp` | vdd vss up upb dn dnb cp_en trim3 trim2 trim1 trim0 pre_en pre_sel1 pre_sel0 ibn vctrl vc1 | 117, 106 rppd, three cap_cmim |
 | filter | `spice/shoclk_lpf.sp` | vctrl vc1 vss | four rppd units, five cap_cmim |
-| converter | `spice/shoclk_vtoi.sp` | vdd vss vctrl pd ibp band1 band0 pdb nsum psum | 56, six rppd, five cap_cmim |
+| converter | `spice/shoclk_vtoi.sp` | vdd vss vctrl pd ibp band1 band0 pdb nsum psum | 58, seven rppd, one rhigh, six cap_cmim |
 | ring, drawn | `spice/shoclk_ring.sp`, `layout/shoclk_ring.py` | vdd vss pd pdb nsum psum clk_vco | 36 |
 | divider | `spice/shoclk_div.sp` | vdd vss clk_vco ratio3 ratio2 ratio1 ratio0 load rst fb | 294 |
 | clock buffer | `spice/shoclk_clkbuf.sp` | vdd vss clk_vco clk_en clk | 8 and the kit's sg13g2_lgcp_1 |
@@ -43,8 +43,27 @@ corner, and source resistors on its output device and legs keep it stable. The c
 output device and legs of 0.56, 1.38 and 0.88 that band0, band1 and both bits switch in, so the
 bands take 0.69, 1.25, 2.06 and 3.5 times the converter's current. A band is switched at its leg's
 gate, which a transmission gate ties to amp_out or a PMOS holds at vdd, so no switch sits in a
-leg's current path and no band loses headroom to it. A keep-alive current of 20 uA from the bias
-block is added to nsum, so the ring never stops.
+leg's current path and no band loses headroom to it. A keep-alive current of about 20 uA from the
+bias block keeps the ring running at vctrl = 0. A hand-over leg of half the output device feeds the
+keep-alive's own diode, so the keep-alive falls to nothing as the converter's current passes it,
+below the low tap at every corner, and band 0 at the low tap carries the converter's current
+alone. A fixed keep-alive followed the bias block's reference up to 36 uA at ff, 1.14 V, 125 C,
+where it put band 0 at the low tap in the ring's partial-swing mode at 381 MHz (failure note "Band
+0 at the low tap ran in the ring's partial-swing mode at the fast-hot crossing"). A start boost, a
+PMOS into nsum whose gate the kick line pulls down through a cmim capacitor and an rhigh resistor
+lets back in about 20 ns, carries the ring through its first stage transitions on the keep-alive
+at ss, 1.14 V, -40 C.
+
+The converter's current into nsum, in uA, at the low and high taps (DC runs of the converter's
+schematic into the extracted ring, hand run of commit bd5c0c5):
+
+| Band | typ | slow | fast | ss, 1.14 V, -40 C | ff, 1.14 V, 125 C |
+|---|---:|---:|---:|---:|---:|
+| 0 | 60.6 / 143.0 | 51.6 / 120.1 | 71.3 / 168.3 | 52.1 / 123.3 | 64.0 / 149.5 |
+| 1 | 110.1 / 259.8 | 93.8 / 218.2 | 129.7 / 305.9 | 94.7 / 224.0 | 116.0 / 271.3 |
+| 2 | 181.3 / 427.8 | 154.4 / 359.1 | 213.5 / 503.7 | 156.0 / 368.8 | 190.7 / 446.5 |
+| 3 | 307.5 / 725.6 | 261.7 / 608.9 | 362.2 / 854.3 | 264.5 / 625.3 | 323.1 / 757.0 |
+| vctrl = 0, band 0 | 24.7 | 28.9 | 24.2 | 15.9 | 41.5 |
 
 Each stage is a six-transistor Schmitt inverter starved from both rails. The switching devices
 use the minimum length, because at 0.26 um the ring topped out near 560 MHz in a hand run at
@@ -54,8 +73,13 @@ of nsum's current. At a quarter, the overdrive took the starving devices out of 
 stack's swing at 1.14 V and the ring compressed at the top of band 3
 (`doc/failures/vco-band-compression.md`).
 
-Each band tunes about 1.6 to 2.9 : 1 between the taps, wider at low current, where the ring's
-frequency rises faster than its current, and the steps between bands are about 1.65. The plan
+Each band tunes about 1.5 to 2.5 : 1 between the taps where the ring runs in its partial-swing
+mode at both, and the steps between bands are about 1.65. Where the low tap runs at full swing
+(band 0 at typical, fast and ss, 1.14 V, -40 C, band 1 at fast) the band tunes up to 4.5 : 1, and
+its curve jumps from one mode to the other inside the band, with hysteresis. The least overlap of
+adjacent bands is 14.9 % at ff, 1.14 V, 125 C, where band 0 starts at 262.9 MHz, and band 3 tops
+out at 653.4 MHz at ss, 1.14 V, -40 C (ring bench, extracted ring, hand runs of commit bd5c0c5 at
+the three corners and both crossings). The plan
 asked for a fixed part in each band's current, so that each band tunes about 1.6 : 1 and the gain
 at 600 MHz falls. An offset that follows the NMOS threshold was built and dropped: the ring's
 spread over the corners and crossings (1.33 : 1 at 1.3 mA into nsum, 1.87 : 1 at 170 uA) left no
