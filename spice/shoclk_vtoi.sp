@@ -112,6 +112,9 @@ xkick_p kick psum cap_cmim w=23u l=23u
 xboost nsum boost vdd vdd sg13_lv_pmos w=2u l=0.5u ng=1
 xboost_c kick boost cap_cmim w=12u l=12u
 xboost_r vdd boost vss rhigh w=0.5u l=37u b=0
+* kick's rise at power-down throws boost above vdd, 0.4 V over at typical with this clamp and
+* 0.69 V with one of 0.5 um, where the drain junction alone held it
+xboost_off boost pdb vdd vdd sg13_lv_pmos w=2u l=0.13u ng=1
 
 * wire estimate
 cw_amp amp_out vss 2f

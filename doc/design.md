@@ -22,7 +22,7 @@ extracted from its layout.
 | detector | `spice/shoclk_pfd.sp` | vdd vss ref fb rst up upb dn dnb win | 80, one rppd, one cap_cmim |
 | pump | `spice/shoclk_cp.sp` | vdd vss up upb dn dnb cp_en trim3 trim2 trim1 trim0 pre_en pre_sel1 pre_sel0 ibn vctrl vc1 | 117, 106 rppd, three cap_cmim |
 | filter | `spice/shoclk_lpf.sp` | vctrl vc1 vss | four rppd units, five cap_cmim |
-| converter | `spice/shoclk_vtoi.sp` | vdd vss vctrl pd ibp band1 band0 pdb nsum psum | 58, seven rppd, one rhigh, six cap_cmim |
+| converter | `spice/shoclk_vtoi.sp` | vdd vss vctrl pd ibp band1 band0 pdb nsum psum | 59, seven rppd, one rhigh, six cap_cmim |
 | ring, drawn | `spice/shoclk_ring.sp`, `layout/shoclk_ring.py` | vdd vss pd pdb nsum psum clk_vco | 36 |
 | divider | `spice/shoclk_div.sp` | vdd vss clk_vco ratio3 ratio2 ratio1 ratio0 load rst fb | 294 |
 | clock buffer | `spice/shoclk_clkbuf.sp` | vdd vss clk_vco clk_en clk | 8 and the kit's sg13g2_lgcp_1 |
