@@ -60,28 +60,28 @@ while band <= last_band
     let value = fractions[point]
     alterparam fraction = $&value
 
-    * The ring runs 26 cycles of an estimate of this point's frequency. It takes up to ten to
+    * The ring runs 34 cycles of an estimate of this point's frequency. It takes up to fourteen to
     * settle from its operating point, because its starving drains hold a different mean than at
-    * DC, and band 0 at the low taps started 2.1 times fast and took eight cycles on the drawn
-    * ring with its starving devices at half of nsum's share. The last frequency scaled by the
-    * voltage, and by 1.5 more, bounds this one for the step, because the ring's band 0 rises
-    * faster than the voltage (2.9 times from 0.29 to 0.667 vdd); the estimate takes 0.6 of that
-    * rise, and a point that shows fewer than 24.5 cycles, or a frequency over the one its step
-    * was set for, runs again.
+    * DC: band 0 at the middle tap started 1.7 times fast and took 13 cycles at fast on the drawn
+    * ring with every stage carrying nsum's current. The last frequency scaled by the voltage, and
+    * by 1.5 more, bounds this one for the step, because the ring's band 0 rises faster than the
+    * voltage (2.9 times from 0.29 to 0.667 vdd); the estimate takes 0.6 of that rise, and a point
+    * that shows fewer than 32.5 cycles, or a frequency over the one its step was set for, runs
+    * again.
     let expected = previous
     if point > 0
       let highest = 1.5 * previous * fractions[point] / fractions[point - 1]
       let expected = previous * (1 + 0.6 * (fractions[point] / fractions[point - 1] - 1))
     end
     let step = 1 / (55 * highest)
-    let stop = 26 / expected
+    let stop = 34 / expected
     if point = 0
-      let stop = 28 / previous
+      let stop = 36 / previous
     end
     set point_text = "$&point"
 
     * a first guess that was too high gives too few cycles, so the point runs once more on the
-    * frequency found, which is taken from cycles 9 to 13, past most of the settling
+    * frequency found, which is taken from cycles 13 to 17, past most of the settling
     let tries = 0
     while tries < 2
       reset
@@ -89,14 +89,14 @@ while band <= last_band
       wrdata tuning_band{$band_text}_point{$point_text}.data v(clk_vco)
       let first_edge = -1
       let last_edge = -1
-      meas tran first_edge when v(clk_vco)=$&half rise=9
-      meas tran last_edge when v(clk_vco)=$&half rise=13
+      meas tran first_edge when v(clk_vco)=$&half rise=13
+      meas tran last_edge when v(clk_vco)=$&half rise=17
       set estimate = "$&previous"
       set retry = 1
       if first_edge > 0 and last_edge > first_edge
         let found = 4 / (last_edge - first_edge)
         set estimate = "$&found"
-        if found * stop >= 24.5 and found <= highest
+        if found * stop >= 32.5 and found <= highest
           set retry = 0
         end
       end
@@ -112,7 +112,7 @@ while band <= last_band
       end
       let highest = 1.5 * previous
       let step = 1 / (55 * highest)
-      let stop = 28 / previous
+      let stop = 36 / previous
     end
     let point = point + 1
   end

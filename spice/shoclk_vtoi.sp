@@ -102,8 +102,8 @@ xhand_s vdd hand_s vss rppd w=2u l=18.5u b=0
 xkick_a kick amp_out cap_cmim w=30u l=30u
 xkick_b kick pbias cap_cmim w=7u l=7u
 xkick_i ibp pdb cap_cmim w=9u l=9u
-xkick_n nsum pdb cap_cmim w=21u l=21u
-xkick_p kick psum cap_cmim w=23u l=23u
+xkick_n nsum pdb cap_cmim w=25.7u l=25.7u
+xkick_p kick psum cap_cmim w=30.4u l=30.4u
 
 * start boost
 * A current pulse into nsum for the first 20 to 40 ns after pd falls, as kick's fall pulls boost
