@@ -12,33 +12,36 @@ xpref psum psum vdd vdd sg13_lv_pmos w=224u l=0.52u ng=56
 xpref_off psum pdb vdd vdd sg13_lv_pmos w=0.5u l=0.13u ng=1
 
 * ring stage 1
+* The feedback devices are a third of the series pmos and half of the series nmos, twice their
+* earlier share, so the middle nodes settle within every half period at every current. With half
+* of this the ring ran in two modes at low current and passed between them within a record.
 xs1_ps s1_p psum vdd vdd sg13_lv_pmos w=448u l=0.52u ng=112
 xs1_p1 s1_pm ring3 s1_p vdd sg13_lv_pmos w=24u l=0.13u ng=6
 xs1_p2 ring1 ring3 s1_pm vdd sg13_lv_pmos w=24u l=0.13u ng=6
-xs1_pf vss ring1 s1_pm vdd sg13_lv_pmos w=4u l=0.13u ng=2
+xs1_pf vss ring1 s1_pm vdd sg13_lv_pmos w=8u l=0.13u ng=4
 xs1_n2 ring1 ring3 s1_nm vss sg13_lv_nmos w=12u l=0.13u ng=4
 xs1_n1 s1_nm ring3 s1_n vss sg13_lv_nmos w=12u l=0.13u ng=4
-xs1_nf vdd ring1 s1_nm vss sg13_lv_nmos w=3.2u l=0.13u ng=2
+xs1_nf vdd ring1 s1_nm vss sg13_lv_nmos w=6.4u l=0.13u ng=4
 xs1_ns s1_n nsum vss vss sg13_lv_nmos w=224u l=0.52u ng=56
 
 * ring stage 2
 xs2_ps s2_p psum vdd vdd sg13_lv_pmos w=448u l=0.52u ng=112
 xs2_p1 s2_pm ring1 s2_p vdd sg13_lv_pmos w=24u l=0.13u ng=6
 xs2_p2 ring2 ring1 s2_pm vdd sg13_lv_pmos w=24u l=0.13u ng=6
-xs2_pf vss ring2 s2_pm vdd sg13_lv_pmos w=4u l=0.13u ng=2
+xs2_pf vss ring2 s2_pm vdd sg13_lv_pmos w=8u l=0.13u ng=4
 xs2_n2 ring2 ring1 s2_nm vss sg13_lv_nmos w=12u l=0.13u ng=4
 xs2_n1 s2_nm ring1 s2_n vss sg13_lv_nmos w=12u l=0.13u ng=4
-xs2_nf vdd ring2 s2_nm vss sg13_lv_nmos w=3.2u l=0.13u ng=2
+xs2_nf vdd ring2 s2_nm vss sg13_lv_nmos w=6.4u l=0.13u ng=4
 xs2_ns s2_n nsum vss vss sg13_lv_nmos w=224u l=0.52u ng=56
 
 * ring stage 3
 xs3_ps s3_p psum vdd vdd sg13_lv_pmos w=448u l=0.52u ng=112
 xs3_p1 s3_pm ring2 s3_p vdd sg13_lv_pmos w=24u l=0.13u ng=6
 xs3_p2 ring3 ring2 s3_pm vdd sg13_lv_pmos w=24u l=0.13u ng=6
-xs3_pf vss ring3 s3_pm vdd sg13_lv_pmos w=4u l=0.13u ng=2
+xs3_pf vss ring3 s3_pm vdd sg13_lv_pmos w=8u l=0.13u ng=4
 xs3_n2 ring3 ring2 s3_nm vss sg13_lv_nmos w=12u l=0.13u ng=4
 xs3_n1 s3_nm ring2 s3_n vss sg13_lv_nmos w=12u l=0.13u ng=4
-xs3_nf vdd ring3 s3_nm vss sg13_lv_nmos w=3.2u l=0.13u ng=2
+xs3_nf vdd ring3 s3_nm vss sg13_lv_nmos w=6.4u l=0.13u ng=4
 xs3_ns s3_n nsum vss vss sg13_lv_nmos w=224u l=0.52u ng=56
 
 * ring state in power-down

@@ -37,12 +37,12 @@ xno_ctrl pcopy pctrl vss vss sg13_lv_nmos w=4u l=1u ng=1
 xpd_copy pcopy pcopy vdd vdd sg13_lv_pmos w=12u l=1u ng=3
 xpo_copy amp_out pcopy vdd vdd sg13_lv_pmos w=12u l=1u ng=3
 
-* output device, its current is vctrl / 4 kOhm
+* output device, its current is vctrl / 3 kOhm
 * the amplifier holds vtoi at vctrl, because vctrl - Vth on a plain source-degenerated
 * nmos is close to zero at the low tap and the curve would flatten there
 xout vtoi amp_out out_s vdd sg13_lv_pmos w=64u l=0.5u ng=16
-xout_s vdd out_s vss rppd w=4u l=18.5u b=0
-xres vtoi vss vss rppd w=4u l=61.5u b=0
+xout_s vdd out_s vss rppd w=5.33u l=18.5u b=0
+xres vtoi vss vss rppd w=4u l=46.15u b=0
 xamp_off amp_out pdb vdd vdd sg13_lv_pmos w=0.5u l=0.13u ng=1
 
 * band decode
@@ -64,13 +64,13 @@ xinv3_n both both_b vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1
 * band 0 at the low tap is fastest, on the drawn ring's extraction. Each leg has the output
 * device's length and its source resistor scaled in width, so every leg drops the same voltage.
 xleg_base nsum amp_out base_s vdd sg13_lv_pmos w=44u l=0.5u ng=11
-xbase_s vdd base_s vss rppd w=2.75u l=18.5u b=0
+xbase_s vdd base_s vss rppd w=3.67u l=18.5u b=0
 xleg_0 nsum gate0 leg0_s vdd sg13_lv_pmos w=36u l=0.5u ng=9
-xleg0_s vdd leg0_s vss rppd w=2.25u l=18.5u b=0
+xleg0_s vdd leg0_s vss rppd w=3u l=18.5u b=0
 xleg_1 nsum gate1 leg1_s vdd sg13_lv_pmos w=88u l=0.5u ng=22
-xleg1_s vdd leg1_s vss rppd w=5.5u l=18.5u b=0
+xleg1_s vdd leg1_s vss rppd w=7.33u l=18.5u b=0
 xleg_3 nsum gate3 leg3_s vdd sg13_lv_pmos w=56u l=0.5u ng=14
-xleg3_s vdd leg3_s vss rppd w=3.5u l=18.5u b=0
+xleg3_s vdd leg3_s vss rppd w=4.67u l=18.5u b=0
 
 * leg gate switches, on to amp_out or held at vdd
 xpass0_n gate0 band0 amp_out vss sg13_lv_nmos w=2u l=0.13u ng=1
@@ -93,7 +93,7 @@ xkeep_d keep keep vdd vdd sg13_lv_pmos w=4u l=1u ng=1
 xkeep_off keep pdb vdd vdd sg13_lv_pmos w=0.5u l=0.13u ng=1
 xkeep_p nsum keep vdd vdd sg13_lv_pmos w=4u l=1u ng=1
 xhand keep amp_out hand_s vdd sg13_lv_pmos w=32u l=0.5u ng=8
-xhand_s vdd hand_s vss rppd w=2u l=18.5u b=0
+xhand_s vdd hand_s vss rppd w=2.67u l=18.5u b=0
 
 * start kicks
 * the falling pd edge throws amp_out, pbias, nsum and psum near their running values,
@@ -109,7 +109,7 @@ xkick_p kick psum cap_cmim w=30.4u l=30.4u
 * A current pulse into nsum for the first 20 to 40 ns after pd falls, as kick's fall pulls boost
 * down and the resistor lets it back in about 20 ns. The kicks alone left the keep-alive's first
 * edge 36 ns after pd at ss, 1.14 V, -40 C, where each of its stage transitions takes 12 ns.
-xboost nsum boost vdd vdd sg13_lv_pmos w=2u l=0.5u ng=1
+xboost nsum boost vdd vdd sg13_lv_pmos w=4u l=0.5u ng=2
 xboost_c kick boost cap_cmim w=12u l=12u
 xboost_r vdd boost vss rhigh w=0.5u l=37u b=0
 * kick's rise at power-down throws boost above vdd, 0.4 V over at typical with this clamp and

@@ -39,7 +39,8 @@ depend on a threshold voltage. The low tap is only 0.35 V, where a plain source-
 would leave almost no overdrive and the tuning curve would flatten. The amplifier has an NMOS and
 a PMOS input half folded into one output, so it works from 0 V to above the high tap at every
 corner, and source resistors on its output device and legs keep it stable. The converter runs
-150 uA through 4 kOhm at 0.6 V. Four PMOS legs mirror it into nsum: a base leg of 0.69 times the
+200 uA through 3 kOhm at 0.6 V, because the ring, with its feedback devices sized to keep one
+running mode, needs about 1.3 times the current of the earlier ring for the same frequency. Four PMOS legs mirror it into nsum: a base leg of 0.69 times the
 output device and legs of 0.56, 1.38 and 0.88 that band0, band1 and both bits switch in, so the
 bands take 0.69, 1.25, 2.06 and 3.5 times the converter's current. A band is switched at its leg's
 gate, which a transmission gate ties to amp_out or a PMOS holds at vdd, so no switch sits in a
@@ -55,15 +56,15 @@ lets back in about 20 ns, carries the ring through its first stage transitions o
 at ss, 1.14 V, -40 C.
 
 The converter's current into nsum, in uA, at the low and high taps (DC runs of the converter's
-schematic into the extracted ring, hand run of commit bd5c0c5):
+schematic into the extracted ring, hand runs with the 3 kOhm converter):
 
 | Band | typ | slow | fast | ss, 1.14 V, -40 C | ff, 1.14 V, 125 C |
 |---|---:|---:|---:|---:|---:|
-| 0 | 60.6 / 143.0 | 51.6 / 120.1 | 71.3 / 168.3 | 52.1 / 123.3 | 64.0 / 149.5 |
-| 1 | 110.1 / 259.8 | 93.8 / 218.2 | 129.7 / 305.9 | 94.7 / 224.0 | 116.0 / 271.3 |
-| 2 | 181.3 / 427.8 | 154.4 / 359.1 | 213.5 / 503.7 | 156.0 / 368.8 | 190.7 / 446.5 |
-| 3 | 307.5 / 725.6 | 261.7 / 608.9 | 362.2 / 854.3 | 264.5 / 625.3 | 323.1 / 757.0 |
-| vctrl = 0, band 0 | 24.7 | 28.9 | 24.2 | 15.9 | 41.5 |
+| 0 | 80.5 / 192.4 | 68.5 / 160.6 | 94.8 / 226.0 | 69.3 / 165.1 | 84.7 / 200.8 |
+| 1 | 146.2 / 349.6 | 124.4 / 291.7 | 172.2 / 410.5 | 125.8 / 299.9 | 153.6 / 364.5 |
+| 2 | 240.8 / 575.5 | 204.9 / 480.0 | 283.6 / 675.9 | 207.1 / 493.7 | 252.8 / 599.8 |
+| 3 | 408.3 / 975.8 | 347.4 / 813.6 | 481.1 / 1146.4 | 351.3 / 837.0 | 428.4 / 1016.6 |
+| vctrl = 0, band 0 | 25.1 | 29.7 | 24.5 | 16.1 | 43.0 |
 
 Each stage is a six-transistor Schmitt inverter starved from both rails. The switching devices
 use the minimum length, because at 0.26 um the ring topped out near 560 MHz in a hand run at
@@ -72,22 +73,23 @@ typical. The starving devices, which set the current and carry most of the flick
 nsum's current. At a quarter of that width the overdrive took the starving devices out of
 saturation on the stack's swing at 1.14 V and the ring compressed at the top of band 3
 (`doc/failures/vco-band-compression.md`). Every stage device was doubled from half of nsum's
-share for the phase noise: at fast, 600 MHz, the ring's own devices gave 16.8 ps of the 18.7 ps
-(`doc/failures/ring-noise-fast.md`).
+share for the phase noise (`doc/failures/ring-noise-fast.md`). The Schmitt's feedback devices are
+a third of the series pmos and half of the series nmos in width, twice their earlier share, so the
+middle nodes settle within every half period and the hysteresis does not depend on the period.
+With the earlier feedback devices the ring had a full-swing and a partial-swing way of running at
+low current, its frequency rose 1.5 to 2.5 times faster than its current between them, and a
+record could pass from one to the other within 30 cycles (`doc/failures/ring-two-modes.md`).
 
-Each band tunes about 1.5 to 2.5 : 1 between the taps where the ring runs in its partial-swing
-mode at both, and the steps between bands are about 1.65. Where the low tap runs at full swing
-(band 0 at typical, fast and ss, 1.14 V, -40 C, band 1 at fast) the band tunes up to 4.5 : 1, and
-its curve jumps from one mode to the other inside the band, with hysteresis. The least overlap of
-adjacent bands is 14.9 % at ff, 1.14 V, 125 C, where band 0 starts at 262.9 MHz, and band 3 tops
-out at 653.4 MHz at ss, 1.14 V, -40 C (ring bench, extracted ring, hand runs of commit bd5c0c5 at
-the three corners and both crossings). The plan
-asked for a fixed part in each band's current, so that each band tunes about 1.6 : 1 and the gain
-at 600 MHz falls. An offset that follows the NMOS threshold was built and dropped: the ring's
-spread over the corners and crossings (1.33 : 1 at 1.3 mA into nsum, 1.87 : 1 at 170 uA) left no
-room to narrow the bands, and any offset large enough to lower the gain brought the least overlap
-under the 10 % row. The gain at 600 MHz therefore depends on where 600 MHz falls in its band, and
-the blocks bench prints it for every ratio.
+Each band tunes 1.7 to 2.8 : 1 between the taps, widest in band 0, and the steps between bands
+are about 1.65. The least overlap of adjacent bands is 23.4 % at the slow corner, band 0 at the low
+tap runs at 54.3 to 98.9 MHz and band 3 at the high tap at 661.3 to 1055.0 MHz (ring bench,
+extracted ring, hand runs with the 3 kOhm converter at the three corners and both crossings). The
+plan asked for a fixed part in each band's current, so that each band tunes about 1.6 : 1 and the
+gain at 600 MHz falls. An offset that follows the NMOS threshold was built and dropped on the
+earlier ring: its spread over the corners and crossings (1.33 : 1 at 1.3 mA into nsum, 1.87 : 1 at
+170 uA) left no room to narrow the bands, and any offset large enough to lower the gain brought the
+least overlap under the 10 % row. The gain at 600 MHz therefore depends on where 600 MHz falls in
+its band, and the blocks bench prints it for every ratio.
 
 The converter and its mirrors are sized for noise, because their noise at vctrl reaches the ring
 unfiltered by the loop above its bandwidth. The input pairs have no degeneration and 80 uA tails,
