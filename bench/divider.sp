@@ -23,10 +23,11 @@ xclock1 clock_mid clock_source vdd 0 sg13g2_inv_1
 cclock clock_mid 0 5f
 xclock2 clk_vco clock_mid vdd 0 sg13g2_inv_1
 
-* Below 20 MHz in the keep-alive pass, breakpoints 350 to 50 ps ahead of every clock edge bring
+* Below 20 MHz in the keep-alive pass, breakpoints 700 to 100 ps ahead of every clock edge bring
 * the step down before the edge: steps of 2.3 ns into the edge stopped the run on a time step too
-* small at clock_mid (ss, 1.14 V, -40 C, 8.7 MHz), and a 1 ns limit took six times the CPU.
-vedge edge_grid 0 pulse(0 1m {keepalive && tper > 50.1n ? tper/2-350p : 1} 100p 100p 100p {tper/2})
+* small at clock_mid (ss, 1.14 V, -40 C, 8.7 MHz), a 1 ns limit took six times the CPU, and
+* breakpoints from 350 ps ahead stopped it again there at 8.5 MHz.
+vedge edge_grid 0 pulse(0 1m {keepalive && tper > 50.1n ? tper/2-700p : 1} 200p 200p 200p {tper/2})
 
 * control pins, 1 kOhm and 50 ps edges
 * Each pin has one source for the pass at fin and one for the keep-alive pass, in series, and
