@@ -5,14 +5,14 @@ their starving devices, the starving reference mirrors, the power-down holds and
 inverters. The converter and its band switching stay schematic, and its legs meet the cell at
 nsum. `layout/shoclk_ring.py` places the kit's nmos, pmos, ntap1 and ptap1 PCells and draws every
 wire as shapes on metal1, metal2 and one metal3 strap. It reads every device's w, l and ng from the
-schematic's .subckt through `layout/schematic.py`, so the two cannot differ. The cell is 360.09 by 37.64 um, 13553.8 um2
-(`signoff run signoff/shoclk_ring.toml --only drc,lvs`, hand run with the doubled stages).
+schematic's .subckt through `layout/schematic.py`, so the two cannot differ. The cell is 360.09 by 39.64 um, 14274.0 um2
+(`signoff run signoff/shoclk_ring.toml --only drc,lvs`, hand run with the doubled stages and 6 um rails).
 
 ![ring cell](plots/ring_layout.png)
 
 The cell is built in two mirrored halves about the middle line, NMOS below and PMOS above, each
 with a stack row near the middle, a side channel and a starving row. The outermost rows are the
-supply rails, 5 um of metal1 over a substrate tie strip (vss) and an NWell tie strip (vdd). All
+supply rails, 6 um of metal1 over a substrate tie strip (vss) and an NWell tie strip (vdd). All
 PMOS sit in one NWell tied to vdd, all NMOS in the substrate tied to vss, and vss is the only
 substrate net.
 
@@ -52,13 +52,13 @@ drawn for 1 mA per um of width:
 | drain strap across each starving device | metal2 | 1.5 | I | 1.5 |
 | drain track and drop to the starving device | metal2 | 1.5 | I | 1.5 |
 | source bar from a stage's source columns to the track | metal1 | 2.2 | I | 2.2 |
-| vss rail, at most | metal1 | 5.0 | 4.5 I | 1.11 |
-| vdd rail, at most | metal1 | 5.0 | 3.5 I | 1.43 |
+| vss rail, at most | metal1 | 6.0 | 4.5 I | 1.33 |
+| vdd rail, at most | metal1 | 6.0 | 3.5 I | 1.71 |
 
 The rails carry the most where the level above takes the supply from them; all of xnref's I, the
 I/2 of xpcopy and the three stages' I reach vss. The rails therefore bound nsum's current at
-1.11 mA, above the converter's largest current, 0.88 mA in band 3 at the high tap at the fast corner
-(hand DC run of the converter into the reference mirrors). The source bar meets the track
+1.33 mA, above the converter's largest current, 1.15 mA in band 3 at the high tap at the fast corner
+(hand DC run of the 3 kOhm converter into the extracted ring). The source bar meets the track
 through four via1 cuts. Inside the devices, the current runs in the kit's contacted columns,
 0.16 um of metal1.
 
