@@ -97,7 +97,7 @@ lock-typical: measure model extracted
 	  "typical corner, settling run (behavioural oscillator and divider)"
 
 # the extracted ring against its schematic, every band and tap at each corner and at the rows'
-# supplies and temperatures; recorded in doc/layout.md by hand, about 20 CPU-minutes, outside CI
+# supplies and temperatures; its ratios are copied into doc/layout.md, about 20 CPU-minutes, outside CI
 RING_RUNS = $(BUILD)/ring-extracted
 
 ring-extracted: measure extracted
@@ -130,7 +130,7 @@ plots: blocks-typical lock-typical phase-noise
 	  $(BUILD)/blocks-typical-schematic/spec/blocks/typ/shoclk.params
 
 # each block's shortest bench at the crossings of the specification's ranges, recorded in
-# doc/crossings.md by hand; about 40 CPU-minutes, outside CI
+# doc/crossings.md from their logs; about 40 CPU-minutes, outside CI
 CROSSING_BENCHES = bias pfd divider ring blocks
 
 crossings: measure model extracted

@@ -290,7 +290,7 @@ Verilator into the event-driven loop model, runs the cases below from the parame
 test in Icarus (`tests/logic/reset_test.sv`), which applies presetn with every clock running and
 counts x or z bits on every output at 23 moments, from within reset through the band search
 (`reset_unknowns`). `make lint-controller`, `make test-controller-reset` and
-`make controller-bench` run the parts by hand.
+`make controller-bench` run the parts one at a time.
 
 | Case | Checks |
 |---|---|

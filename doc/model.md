@@ -109,7 +109,7 @@ that is not a finite number stops the model with the file, the line and the key 
 lock_band and lock_vctrl_v are checked but not used, because the model takes the band of every ratio
 from the controller's search and the locked vctrl from the tuning curve.
 
-`tests/cases/model/typical.params` is written by hand for the tests and says in its comments where
+`tests/cases/model/typical.params` is a test case written for the tests, not generated, and says in its comments where
 each figure comes from. Its noise rows are the plan's budget, not a measurement.
 
 The blocks bench measures with shoclk-measure, whose commands are tested on signals with known
