@@ -125,6 +125,10 @@ if run_keepalive = 1
   alterparam band0 = 0
   alterparam fraction = 0
   reset
+
+  * gear, because on the trapezoidal rule steps of a sixtieth of the period stopped on a time
+  * step too small at vctrl at ss, 1.14 V, -40 C
+  option method=gear
   tran $&keepalive_step $&keepalive_stop 0 $&keepalive_step
   wrdata tuning_keepalive.data v(clk_vco)
 end

@@ -43,7 +43,7 @@ First review
      - Serious
      - The ring rows are measured at the low and high taps, against design targets of 20 %
        overlap, 280 MHz and 640 MHz. The band steps are wider than the plan's 1.3, because the
-       ring's frequency bends over at high current (``doc/design.md``).
+       ring's frequency bends over at high current (shoclk design).
      - The ring bench at every corner (rows range_low, range_high, band_overlap).
    * - R4
      - The band search ran once, so a part calibrated cold lost lock hot and nothing chose the
@@ -272,7 +272,7 @@ specification and the plan, and found P1, P2, P4 and P5.
      - Serious
      - ref and fb enter the detector through equal two-inverter stages that halve its
        dependence on edge rate, and the bench drives fb through a copy of the divider's output
-       stage (``doc/failures/pfd-input-edge-rate.md``).
+       stage (failure note "Detector zero moved by the edge rate of fb").
      - The pump bench fails when its lock run puts the zero more than 10 ps from its sweep's;
        row static_phase_error.
    * - L5
@@ -359,7 +359,7 @@ offsets from -150 to 150 ps at each corner.
        model takes the pulse widths from that table and the loop gain from its slope at the
        zero. The pump's reference resistor went from 35 to 47 units, so the pump runs at 35/47
        of the plan's (12 + 1.5 trim) uA, and the trim's design centre is 16.15 uA, 21 uA over
-       the detector's gain (``doc/failures/loop-detector-gain.md``).
+       the detector's gain (failure note "Detector gain above one near lock").
      - Model test ``detector_transfer``; rows bandwidth and phase_margin at every corner.
    * - D2
      - The loop bench ran trim 6 at every corner, while the controller chooses another code for
@@ -391,7 +391,7 @@ offsets from -150 to 150 ps at each corner.
      - Serious
      - The specification's two runs: a lock run of every block on transistors for 22 cycles
        from lock, and a settling run with the oscillator and divider behavioural
-       (``doc/failures/loop-run-cost.md``).
+       (failure note "Whole loop on transistors over its CPU budget").
      - Rows lock_typical, lock_corners, output_frequency, power and loop_first_correction (lock
        run); loop_settled and model_agreement (settling run).
 
@@ -419,7 +419,7 @@ and rows O11 to O14 after it, by the CI run of commit f17fade.
        fast-hot crossing against the 300 MHz row.
      - Serious
      - Feedback devices of 2 and 1.6 um, a quarter of the stack device
-       (``doc/failures/ring-small-swing-mode.md``).
+       (failure note "The extracted ring ran in a small-swing mode").
      - Rows range_low, range_low_fast_hot and band_overlap on the extracted ring.
    * - O2
      - Magic's netlist marks every device pre_layout=0, which shortens the model's gate overlap
@@ -438,7 +438,7 @@ and rows O11 to O14 after it, by the CI run of commit f17fade.
      - Serious
      - The pump's reference resistor went from 47 to 78 units, so the codes give
        (35/78)(12 + 1.5 k) uA, 5.4 to 15.5 uA, and the band table's constant went to 1698
-       (``doc/controller.md``, Trim).
+       (shoclk controller, section Trim).
      - Rows bandwidth and phase_margin at every corner; the controller's bench.
    * - O4
      - The transistor lock run gains the extracted ring's 385 devices: a ring deck took 4.4
@@ -472,7 +472,7 @@ and rows O11 to O14 after it, by the CI run of commit f17fade.
      - Minor
      - The divider bench measures the ring's keep-alive in its own run and counts at 0.8 of it,
        never above the former 20 MHz: 8.54 MHz at ss, 1.14 V, -40 C and 20 MHz at 125 C, where
-       the keep-alive is 38.1 MHz (``doc/failures/div-keepalive-cold-clock.md``).
+       the keep-alive is 38.1 MHz (failure note "Divider bench's keep-alive pass above the ring's keep-alive when cold").
      - Rows divider_count and divider_count_slow_cold.
    * - O9
      - fb reaches 224 MHz during the band search at fast (band 3, high tap, ratio 6) and 310 MHz
@@ -484,7 +484,7 @@ and rows O11 to O14 after it, by the CI run of commit f17fade.
      - ``signoff sim`` labels figures from the extracted ring "on the schematic".
      - Minor
      - The project's tables and documents say which figures come from the extracted ring.
-     - README and ``doc/layout.md``.
+     - README and Ring cell layout.
    * - O11
      - The divider bench runs at 1.2 times the ring's top, which the extracted ring lifted to
        1661 MHz at typical, 1182 MHz at slow and 2267 MHz at fast; the change from 7 to 8 then
@@ -493,7 +493,7 @@ and rows O11 to O14 after it, by the CI run of commit f17fade.
      - Serious
      - The synchroniser takes load on the falling cycle edge and the capture window opens on
        cycle_ahead from the stage 1 modulus master, so the word changes about 100 ps after the
-       edge on which cycle rises (``doc/failures/div-ratio-change-speed.md``).
+       edge on which cycle rises (failure note "Divider ratio change miscounted once the drawn ring set a faster input").
      - Rows divider_count and divider_count_slow_cold.
    * - O12
      - With the pump's reference at 78 units, its reference amplifier's loop had no margin (-12
@@ -503,13 +503,13 @@ and rows O11 to O14 after it, by the CI run of commit f17fade.
      - Serious
      - A 1.2 pF plate with 31.5 kOhm of nulling resistance on the reference amplifier (70 to 91
        degrees) and a 4 pF plate on the replica loop (64 to 112 degrees); no direct current
-       changed (``doc/failures/cp-replica-loop-stability.md``).
+       changed (failure note "Replica loop limit-cycled at low trim").
      - Row static_phase_error with its samples; pump bench at every corner.
    * - O13
      - The pump bench's lock run at the low tap at fast stopped on a time step too small at
        109 ns, with rshunt in place.
      - Moderate
-     - Gear integration in the lock runs (``doc/failures/pump-lock-timestep.md``).
+     - Gear integration in the lock runs (failure note "The pump bench's lock run stopped with the drawn ring running").
      - Row reference_spur at every corner.
    * - O14
      - The loop bench's lock runs started about 1 ns from lock at typical and fast, and the pump's
@@ -517,7 +517,7 @@ and rows O11 to O14 after it, by the CI run of commit f17fade.
        the ring 0.1 % fast.
      - Serious
      - Presets from the lock voltage less that lift, and first fb edges from runs of the same
-       decks (``doc/failures/loop-preset-start.md``).
+       decks (failure note "Lock runs of the drawn ring started a nanosecond from lock").
      - Rows lock_typical, lock_corners and loop_first_correction.
 
 Review of the controller, the redesigned oscillator and the drawn ring
@@ -543,7 +543,7 @@ follow them as they are built.
      - Serious
      - The ring is signed off on Magic's netlist with pre_layout=1 and its parallel fingers
        merged, built by ``make extracted`` and given to signoff by the cell's extracted key, and
-       the oscillator was resized on it (``doc/failures/vco-band-compression.md``).
+       the oscillator was resized on it (failure note "The bands could not cover the range once the gate overlap came back").
      - Ring rows at every corner and both crossings; ``merge-fingers`` tests.
    * - V2
      - The schematic's band switches were single fingers where the layout drew 8 to 25, which
@@ -560,7 +560,10 @@ follow them as they are built.
      - Serious
      - An offset that follows the NMOS threshold was built and dropped, because it narrowed the
        bands below what the ring's spread over the corners leaves; the starving devices were
-       widened so the ring compresses less, and the gain at every ratio is printed.
+       widened so the ring compresses less, and the gain at every ratio is printed. The ring with
+       one running mode (S1) has a near-linear curve, so with a proportional current ratio 12
+       gives 915 to 956 MHz/V at typ and fast; its spread of about 1.4 : 1 over the conditions
+       now leaves room for the offset, which is not built yet.
      - Blocks bench, kvco_ratio6_mhz_per_v to kvco_ratio12_mhz_per_v at each corner; pending
        item vco_gain.
    * - V5
@@ -568,7 +571,7 @@ follow them as they are built.
        stacks cancelled: -48.2 dBc/Hz at 10 kHz at typical where the sum in power gives -36.3.
      - Serious
      - .noise by device, each device's effective ISF on its own, the devices added in power, and
-       40 kick phases a cycle (``doc/failures/ring-noise-signed-sum.md``).
+       40 kick phases a cycle (failure note "Ring flicker noise cancelled in a signed sum").
      - Row jitter; test noise_of_opposite_sources.
    * - Q1
      - Four bands of about 1.6 : 1 cannot hold the gain within 650 MHz/V at every corner, since
@@ -583,3 +586,15 @@ follow them as they are built.
      - Serious
      - The ring bench counts the ratios 6 to 12 that lie m inside no band.
      - Row ratios_uncovered at every corner and both crossings.
+   * - S1
+     - The ring ran in a full-swing and a partial-swing mode at low current and passed from one to
+       the other within a record: at ff, 1.14 V, 125 C the extracted ring gave 105 MHz reached
+       from below and 308 MHz from above at 60 uA, and the blocks bench's tuning records drifted
+       by up to 38 % (found in the project's own runs of the hand-over converter).
+     - Serious
+     - The Schmitt's feedback devices doubled, so the middle nodes settle within every half
+       period; the extracted ring then gives the same frequency from below and above at every
+       current from 60 to 900 uA at the five conditions, and the converter went to 3 kOhm for the
+       slower ring (failure note "Two ways of running at low current").
+     - Settle test of the blocks bench's tuning records; ring rows at every corner and both
+       crossings.

@@ -85,7 +85,7 @@ Made by doc/results_table.sh from the spec table of `signoff run signoff/shoclk.
 
 The loop bench makes the specification's two runs at each corner, because the whole deck on
 transistors took 37 to 42 CPU-minutes a corner on the schematic, before the ring was drawn
-(`doc/failures/loop-run-cost.md`). It first runs the blocks bench and takes the band and trim
+(failure note "Whole loop on transistors over its CPU budget"). It first runs the blocks bench and takes the band and trim
 that the controller chooses for ratio 12 from it. The lock run puts every block on transistors,
 the ring extracted, for 26 reference cycles from a preset at lock with fb about 80 ps early at
 the first edge; it gives the held error, the output clock, the power and the sign of the first
@@ -168,7 +168,7 @@ reaches 381 MHz at ff, 1.14 V, 125 C against the 300 MHz row, and three ratios l
 margin inside no band there; at ss, 1.14 V, -40 C the first edge comes 25 ns after pd falls. A
 fixed part in each band's current, which the plan asks for to narrow each band to about
 1.6 : 1, was tried and dropped because the ring's spread over the corners left no room for it
-(`doc/failures/vco-band-compression.md`). The gain at lock, which the blocks bench prints for
+(failure note "The bands could not cover the range once the gate overlap came back"). The gain at lock, which the blocks bench prints for
 every ratio (model curve at the lock point, same CI run):
 
 | Ratio | 6 | 7 | 8 | 9 | 10 | 11 | 12 |

@@ -28,7 +28,7 @@ extracted from its layout (capacitance only), through the ring bench's crossing 
 | band 0 at the low tap | | 165.6 MHz | met (at most 300) |
 | band 3 at the high tap | 786.0 MHz | | met (at least 600) |
 | overlap of adjacent bands | 35.5 to 49.3 % | 29.5 to 43.6 % | met (at least 10) |
-| divider at 1.2 times the ring's top | 1020 MHz, count_errors 0 (hand run of the divider bench with the capture window of `doc/failures/div-ratio-change-speed.md`) | | met |
+| divider at 1.2 times the ring's top | 1020 MHz, count_errors 0 (hand run of the divider bench with the capture window of failure note "Divider ratio change miscounted once the drawn ring set a faster input") | | met |
 | divider at 1.2 times the ring's settled top, and at 0.8 of the ring's keep-alive | top 848.9 MHz, fin 1018.6 MHz; keep-alive 10.68 MHz, pass at 8.54 MHz; every ratio exact, count_errors 0 | | met |
 | ratios 6 to 12 that no band holds the drift margin inside | 0 | | met (at most 0) |
 
@@ -36,7 +36,7 @@ The plan's design targets (at most 280 MHz at band 0's low tap, at least 640 MHz
 tap, 20 % overlap) hold at both crossings on the extracted ring. The divider bench measures the
 ring's top and keep-alive in its own run, each tested for settling, and counts at 1.2 times the
 top and at 0.8 of the keep-alive, never above 20 MHz
-(`doc/failures/div-keepalive-cold-clock.md`). The last two rows are from hand runs of
+(failure note "Divider bench's keep-alive pass above the ring's keep-alive when cold"). The last two rows are from hand runs of
 `signoff sim signoff/shoclk.toml divider --corner slow` and `ring --corner slow --at temp=-40` on
 commit 676b8ff, the ring extracted from its layout (capacitance only). At ss, 1.14 V, 125 C in the
 same divider run the keep-alive was 38.1 MHz and the pass ran at 20 MHz, every ratio exact; the

@@ -72,13 +72,13 @@ typical. The starving devices, which set the current and carry most of the flick
 0.52 um, and each stage's pair is as wide as the reference mirrors, so a stage carries all of
 nsum's current. At a quarter of that width the overdrive took the starving devices out of
 saturation on the stack's swing at 1.14 V and the ring compressed at the top of band 3
-(`doc/failures/vco-band-compression.md`). Every stage device was doubled from half of nsum's
-share for the phase noise (`doc/failures/ring-noise-fast.md`). The Schmitt's feedback devices are
+(failure note "The bands could not cover the range once the gate overlap came back"). Every stage device was doubled from half of nsum's
+share for the phase noise (failure note "Jitter over the row at fast, from the ring's own devices"). The Schmitt's feedback devices are
 a third of the series pmos and half of the series nmos in width, twice their earlier share, so the
 middle nodes settle within every half period and the hysteresis does not depend on the period.
 With the earlier feedback devices the ring had a full-swing and a partial-swing way of running at
 low current, its frequency rose 1.5 to 2.5 times faster than its current between them, and a
-record could pass from one to the other within 30 cycles (`doc/failures/ring-two-modes.md`).
+record could pass from one to the other within 30 cycles (failure note "Two ways of running at low current").
 
 Each band tunes 1.7 to 2.8 : 1 between the taps, widest in band 0, and the steps between bands
 are about 1.65. The least overlap of adjacent bands is 23.4 % at the slow corner, band 0 at the low
@@ -150,7 +150,7 @@ as a mixed word such as 1111 or 0000. The divider therefore has a port `load` th
 not have. The controller sets the ratio, holds it, and toggles load. The divider synchronises the
 toggle on the falling edge of its own cycle, mid-count, and only then latches the bus, in a
 window around the clk_vco edge that ends the count, when no stage is deciding its modulus
-(`doc/failures/div-ratio-change-speed.md`). Codes outside 6 to 12 are refused. While rst is high the divider is held and takes the bus directly.
+(failure note "Divider ratio change miscounted once the drawn ring set a faster input"). Codes outside 6 to 12 are refused. While rst is high the divider is held and takes the bus directly.
 
 ### Filter
 
@@ -164,15 +164,15 @@ R1 is four 3.5 kOhm rppd units in series (14 kOhm), C1 four repeated 7.25 pF cap
 | win high when both pulses had ended 1 ns after the reference edge | win low whenever the last up or dn pulse was longer than about 1 ns | early feedback passed the plan's test |
 | ratio retimed into the divider | a load toggle, synchronised, then the bus latched | an asynchronously sampled bus can be a mixed word |
 | band steps of 1 : 1.3 : 1.7 : 2.2 | steps of about 1.65, with an extra leg for band 3 | the ring's spread over the corners needs wider bands and steps |
-| each band's current a fixed part plus a part that follows vctrl | a current proportional to vctrl in every band | an offset narrows each band more than the ring's spread over the corners allows (`doc/failures/vco-band-compression.md`) |
+| each band's current a fixed part plus a part that follows vctrl | a current proportional to vctrl in every band | an offset narrows each band more than the ring's spread over the corners allows (failure note "The bands could not cover the range once the gate overlap came back") |
 | ring devices at 0.26 um where speed allows | switching devices at 0.13 um, mirrors at 0.52 um | 0.26 um switching devices could not reach 640 MHz at the slow corner |
-| Icp 21 uA at the design centre, 12 to 34.5 uA | (35/100)(12 + 3 trim) uA, 4.2 to 20 uA, and a trim centre of 16.15 uA x 550 MHz/V | near its zero the detector's charge rises 1.26 to 1.31 times faster than Icp times the offset (`doc/failures/loop-detector-gain.md`), and the redesigned bands give 245 to 1297 MHz/V at lock, so the loop's gain over N spans about 4.5 : 1 and the plan's 2.9 : 1 range left slow at code 15 and fast ratio 7 at code 1 with 3.79 MHz (CI run of commit 2c1bc42) |
+| Icp 21 uA at the design centre, 12 to 34.5 uA | (35/100)(12 + 3 trim) uA, 4.2 to 20 uA, and a trim centre of 16.15 uA x 550 MHz/V | near its zero the detector's charge rises 1.26 to 1.31 times faster than Icp times the offset (failure note "Detector gain above one near lock"), and the redesigned bands give 245 to 1297 MHz/V at lock, so the loop's gain over N spans about 4.5 : 1 and the plan's 2.9 : 1 range left slow at code 15 and fast ratio 7 at code 1 with 3.79 MHz (CI run of commit 2c1bc42) |
 | converter and mirrors of about 177 nV/sqrt(Hz) at vctrl, budget 32 | 40 to 47 nV/sqrt(Hz) at lock, 150 uA in the converter at 0.6 V | the converter's share of the jitter is 6.2 to 7.6 ps against the plan's 5 (model estimate, CI run of commit 2c1bc42) |
 | oscillator as one cell | the converter and its legs (`shoclk_vtoi`, schematic) and the drawn ring (`shoclk_ring`), joined in `spice/shoclk_core.sp` | the drawn cell is a leaf of the specification's layout |
-| the whole loop on transistors from a 1 ns phase step for 2 us | a lock run of every block on transistors, 26 cycles from lock, and a settling run of the plan's step for 2 us with the oscillator and divider behavioural | the whole deck took 37 to 41 CPU-minutes a corner, over the specification's 30, and a larger time step did not make it cheaper (`doc/failures/loop-run-cost.md`) |
+| the whole loop on transistors from a 1 ns phase step for 2 us | a lock run of every block on transistors, 26 cycles from lock, and a settling run of the plan's step for 2 us with the oscillator and divider behavioural | the whole deck took 37 to 41 CPU-minutes a corner, over the specification's 30, and a larger time step did not make it cheaper (failure note "Whole loop on transistors over its CPU budget") |
 
 ## Controller
 
 The controller is built. Its domains, crossings, sequences, registers and timing constants are
-in the controller's manual (`doc/controller.md`), which also lists the bench cases that cover the
+in the controller's manual, shoclk controller, which also lists the bench cases that cover the
 design review's rules for it.

@@ -63,7 +63,7 @@ sources, so each gets its own effective sensitivity: white (its S at 100 MHz) as
 and flicker as mean(h sqrt(S - S_white))^2, and the devices and the three stages are added in
 power, S_phi = 3 sum (mean(h^2 S_white) + mean(h sqrt(S - S_white))^2) / (2 pi f)^2. A single
 signed sum over the whole stage cancels the nmos side's flicker, which falls where h is mostly
-negative, against the pmos side's, where h is mostly positive (`doc/failures/ring-noise-signed-sum.md`).
+negative, against the pmos side's, where h is mostly positive (failure note "Ring flicker noise cancelled in a signed sum").
 The converter's table is its noise at vctrl times (Kvco / f)^2, Kvco being the slope at 600 MHz
 of the parabola through the lock band's tuning points around it.
 

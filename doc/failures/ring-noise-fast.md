@@ -11,4 +11,10 @@ trip point moved by the feedback device's size moves the bands.
 The noise of a current-starved ring at a fixed frequency falls as its current and capacitance
 rise together. Every stage device doubled in width and fingers, so each stage carries all of
 nsum's current instead of half, with the converter unchanged; the ring's self-loading then
-doubles with its current, and its share of the jitter should fall by about 3 dB.
+doubles with its current. The jitter at fast fell to 14.9 ps (blocks bench, hand run with the
+start kicks scaled to the larger gate load and tuning records of 34 cycles, which the doubled
+ring needed to settle from its operating point). With the feedback devices then doubled for one
+running mode (failure note "Two ways of running at low current") and the converter at 3 kOhm, the
+ring's share at fast is 5.4 ps of 9.4 ps, the converter's 7.1 ps, R1's 2.8 ps and the pump's 1.1 ps
+(blocks bench, hand runs of the three corners and ff, 1.14 V, 125 C: 9.8, 7.7, 9.4 and 11.4 ps, all
+model estimates).
