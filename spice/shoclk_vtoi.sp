@@ -59,10 +59,10 @@ xinv3_p both both_b vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1
 xinv3_n both both_b vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1
 
 * band legs, 0.6875 : 0.5625 : 1.375 : 0.875 of the output device
-* Bands 0 to 3 take 0.69, 1.25, 2.06 and 3.5 of it, with the keep-alive's 20 uA beside them.
-* Steps of about 1.65 leave 16 % overlap at the slow corner and 19 % at ff, 1.14 V, 125 C, where
-* band 0 at the low tap is fastest, on the drawn ring's extraction. Each leg has the output
-* device's length and its source resistor scaled in width, so every leg drops the same voltage.
+* Bands 0 to 3 take 0.69, 1.25, 2.06 and 3.5 of it, with the keep-alive beside them below the
+* low tap. Steps of about 1.65 leave at least 23 % overlap at every corner and crossing on the
+* drawn ring's extraction. Each leg has the output device's length and its source resistor
+* scaled in width, so every leg drops the same voltage.
 xleg_base nsum amp_out base_s vdd sg13_lv_pmos w=44u l=0.5u ng=11
 xbase_s vdd base_s vss rppd w=3.67u l=18.5u b=0
 xleg_0 nsum gate0 leg0_s vdd sg13_lv_pmos w=36u l=0.5u ng=9

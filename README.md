@@ -130,14 +130,15 @@ it) from the waveforms of the same CI run.
 
 ## The oscillator and its drawn ring
 
-The converter (`spice/shoclk_vtoi.sp`) turns vctrl into the starving currents through 4 kOhm and
-two undegenerated pairs, 150 uA at 0.6 V. Four PMOS legs mirror it into nsum, switched at their
+The converter (`spice/shoclk_vtoi.sp`) turns vctrl into the starving currents through 3 kOhm and
+two undegenerated pairs, 200 uA at 0.6 V. Four PMOS legs mirror it into nsum, switched at their
 gates, so that bands 0 to 3 take 0.69, 1.25, 2.06 and 3.5 times the converter's current. The
 ring and its starving mirrors are the cell shoclk_ring, drawn by `layout/shoclk_ring.py` in
 KLayout from the kit's PCells with every wire placed by the script and every size read from
-`spice/shoclk_ring.sp`; `doc/layout.md` describes it. Each stage's starving devices are half the
-reference mirrors' width, so a stage carries half of nsum's current. The cell is 208.9 by 30.6 um,
-6400 um2, and `signoff/shoclk_ring.toml` (kind analog) holds it with no DRC error and an LVS
+`spice/shoclk_ring.sp`; `doc/layout.md` describes it. Each stage's starving devices are as wide
+as the reference mirrors, so a stage carries all of nsum's current, and the Schmitt's feedback
+devices are wide enough that the ring has one running mode. The cell is 360.1 by 39.6 um,
+14274 um2, and `signoff/shoclk_ring.toml` (kind analog) holds it with no DRC error and an LVS
 match of 36 devices and 7 ports in the same CI run, where the layout fault layout_hold_line (the
 pd line ends at the first hold, a patch in `tests/faults/`) failed LVS as it should.
 
