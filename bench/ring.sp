@@ -147,6 +147,13 @@ while point < 14
     let needed = 12
     let newest = -1
     meas tran newest when v(clk_vco)=$&half rise=last
+
+    * the record's first edges bound the walk back, so that no measure runs past the record's
+    * start, which signoff reads as a measure that found nothing
+    let first_falling = -1
+    let first_rising = -1
+    meas tran first_falling when v(clk_vco)=$&half fall=1
+    meas tran first_rising when v(clk_vco)=$&half rise=1
     let edge = newest
     while edge > 0 and count < needed and count < 128
       let edges[$&count] = edge
@@ -156,9 +163,11 @@ while point < 14
         let needed = 2 * cycles + 2
       end
       let falling = -1
-      meas tran falling when v(clk_vco)=$&half fall=last to=$&edge
+      if first_falling > 0 and first_falling < edge
+        meas tran falling when v(clk_vco)=$&half fall=last to=$&edge
+      end
       let edge = -1
-      if falling > 0
+      if falling > 0 and first_rising > 0 and first_rising < falling
         let rising = -1
         meas tran rising when v(clk_vco)=$&half rise=last to=$&falling
         let edge = rising

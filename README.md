@@ -228,12 +228,12 @@ verdict, and only SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything
 the list of open items in `signoff/pending`, which the test command prints. The present state
 ends SIGNOFF OPEN for `signoff/shoclk.toml` and SIGNOFF PASS for `signoff/shoclk_ring.toml`.
 The analog blocks, the drawn ring, the closed loop, the controller and the loop model are built.
-The oscillator was redesigned on the ring extracted with the kit's gate-overlap allowance, and
-the rows it has not yet brought back stand in `signoff/pending` with their figures: band 0 at
-the fast-hot crossing, the bandwidth and phase margin where a band bends, the jitter at fast, and
-the model's settling time at slow. One slow mismatch sample's static phase error lies beyond its
-sweep. The planted filter fault is a listed miss while the bandwidth row fails without it. The
-controller's flow, the bring-up code and the datasheet are still open.
+The ring has one running mode at low current, its stages are doubled for the phase noise and the
+converter runs at 3 kOhm; every ring row, the bandwidth, the phase margin and the jitter hold at
+every corner. Open with their figures in `signoff/pending`: the gain at 600 MHz (up to 956 MHz/V
+against the plan's 800), the oscillator's noise budget, the static phase error at slow, where one
+mismatch sample's zero lies beyond its sweep, the blocks bench at the slow-cold crossing, and the
+controller's flow, the bring-up code and the datasheet.
 
 The ring bench also runs every band at the middle tap with `signoff sim signoff/shoclk.toml ring
 --corner C --at middle=1`, about 90 s more a run, outside CI.
