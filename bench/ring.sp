@@ -195,7 +195,9 @@ while point < 14
     setplot const
 
     * Steps too coarse, a record too short or a frequency still moving run again with what this
-    * record showed. After three runs the record stands, and the post's test fails on it.
+    * record showed. After five runs the record stands, and the post's test fails on it. Three
+    * were too few where a band ran five times slower than its estimate: one run to find the
+    * frequency and two to double the settling allowance left band 0's start-up in the windows.
     let frequency = $measured
     let drift = $moved
     let short = $lacking
@@ -222,8 +224,8 @@ while point < 14
         end
       end
     end
-    if kept = 0 and tries >= 3
-      echo "ring: $name kept after three runs with $counted rising edges, drift $&drift %"
+    if kept = 0 and tries >= 5
+      echo "ring: $name kept after five runs with $counted rising edges, drift $&drift %"
       let kept = 1
     end
     if kept = 0
