@@ -34,33 +34,33 @@ design failure met on the way.
 
 <!-- results start -->
 
-Made by doc/results_table.sh from the spec table of `signoff run signoff/shoclk.toml in .ci/run on a clean clone of commit 2c1bc42, 2026-12-23`. Every bench simulates the ring cell shoclk_ring extracted from its drawn layout (Magic, capacitance only, with the kit's gate-overlap allowance kept and parallel fingers merged) and the other blocks on their schematics with wire estimates; signoff's status reads 'on the schematic' for both.
+Made by doc/results_table.sh from the spec table of `signoff run signoff/shoclk.toml in .ci/run on a clean clone of commit 248c6a7, 2026-12-23`. Every bench simulates the ring cell shoclk_ring extracted from its drawn layout (Magic, capacitance only, with the kit's gate-overlap allowance kept and parallel fingers merged) and the other blocks on their schematics with wire estimates; signoff's status reads 'on the schematic' for both.
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|
-| Largest \|t_fb - t_ref\| over the last 20 reference cycles, typical corner | at most 100 | 32.975 | ps | typ | 32.975 | 32.975 | met on the schematic |
-| Largest \|t_fb - t_ref\| over the last 20 reference cycles, every corner | at most 100 | 44.091 | ps | fast | 32.975 | 44.091 | met on the schematic |
-| Model against transistors on the response to a phase and frequency step | at most 20 | 144.57 | % | slow | 3.3884 | 144.57 | missed on the schematic |
-| Power at 600 MHz in lock, whole loop on transistors | at most 9 | 2.4875 | mW | typ | 2.4875 | 2.4875 | met on the schematic |
+| Largest \|t_fb - t_ref\| over the last 20 reference cycles, typical corner | at most 100 | 80.968 | ps | typ | 80.968 | 80.968 | met on the schematic |
+| Largest \|t_fb - t_ref\| over the last 20 reference cycles, every corner | at most 100 | 80.968 | ps | typ | 16.605 | 80.968 | met on the schematic |
+| Model against transistors on the response to a phase and frequency step | at most 20 | 17.157 | % | fast | 3.0594 | 17.157 | met on the schematic |
+| Power at 600 MHz in lock, whole loop on transistors | at most 9 | 3.4021 | mW | typ | 3.4021 | 3.4021 | met on the schematic |
 | Failed cases of the controller's self-checking bench | at most 0 | 0 |  | typ | 0 | 0 | met |
 | Unknown outputs after reset in Icarus | at most 0 | 0 |  | typ | 0 | 0 | met |
 | Worst setup slack of the routed controller, slow and fast corners | at least 0 |  | ns |  |  |  | not measured |
 | Worst hold slack of the routed controller, slow and fast corners | at least 0 |  | ns |  |  |  | not measured |
 | Detailed-route violations of the controller | at most 0 |  |  |  |  |  | not measured |
-| Integrated random jitter, 10 kHz to 25 MHz, at 600 MHz (model estimate) | at most 15 | 18.471 | ps | fast | 10.458 | 18.471 | missed on the schematic |
-| Integrated random jitter, stretch goal (model estimate) | at most 12 | 18.471 | ps | fast | 10.458 | 18.471 | missed on the schematic (stretch) |
-| Oscillator figure of merit at 1 MHz offset, stretch goal | at most -140 | -138.68 | dBc/Hz | fast | -144.86 | -138.68 | missed on the schematic (stretch) |
-| Loop bandwidth after trim, every ratio (model) | at least 1.5, at most 3 | 3.7895 | MHz | fast | 1.4385 | 3.7895 | missed on the schematic |
-| Phase margin after trim, every ratio (model) | at least 55 | 54.548 | deg | fast | 54.548 | 62.983 | missed on the schematic |
-| Relock to 0.1% of frequency after a ratio change within a band (model) | at most 4 | 2.5125 | us | fast | 1.8375 | 2.5125 | met on the schematic |
-| Relock to 0.1% of frequency after a ratio change across bands (model) | at most 10 | 2.3925 | us | slow | 2.0925 | 2.3925 | met on the schematic |
-| Lowest band at the low tap (0.29 vdd) | at most 300 | 221.44 | MHz | slow | 103.04 | 221.44 | met on the schematic |
-| Highest band at the high tap (0.667 vdd) | at least 600 | 721.54 | MHz | slow | 721.54 | 1120.2 | met on the schematic |
-| Overlap of adjacent bands between the low and high taps | at least 10 | 12.44 | % | slow | 12.44 | 71.206 | met on the schematic |
-| Reference spur at each tap, detector-and-pump bench with the oscillator's gain | at most -35 | -66.943 | dBc | fast | -99.877 | -66.943 | met on the schematic |
+| Integrated random jitter, 10 kHz to 25 MHz, at 600 MHz (model estimate) | at most 15 | 9.8098 | ps | typ | 7.6536 | 9.8098 | met on the schematic |
+| Integrated random jitter, stretch goal (model estimate) | at most 12 | 9.8098 | ps | typ | 7.6536 | 9.8098 | met on the schematic (stretch) |
+| Oscillator figure of merit at 1 MHz offset, stretch goal | at most -140 | -141.91 | dBc/Hz | fast | -145.64 | -141.91 | met on the schematic (stretch) |
+| Loop bandwidth after trim, every ratio (model) | at least 1.5, at most 3 | 1.9214 | MHz | typ | 1.9214 | 2.2884 | met on the schematic |
+| Phase margin after trim, every ratio (model) | at least 55 | 60.78 | deg | fast | 60.78 | 62.38 | met on the schematic |
+| Relock to 0.1% of frequency after a ratio change within a band (model) | at most 4 | 2.4025 | us | slow | 2.1675 | 2.4025 | met on the schematic |
+| Relock to 0.1% of frequency after a ratio change across bands (model) | at most 10 | 2.6175 | us | slow | 2.4075 | 2.6175 | met on the schematic |
+| Lowest band at the low tap (0.29 vdd) | at most 300 | 76.192 | MHz | slow | 72.553 | 76.192 | met on the schematic |
+| Highest band at the high tap (0.667 vdd) | at least 600 | 689.62 | MHz | slow | 689.62 | 1055 | met on the schematic |
+| Overlap of adjacent bands between the low and high taps | at least 10 | 23.375 | % | slow | 23.375 | 60.464 | met on the schematic |
+| Reference spur at each tap, detector-and-pump bench with the oscillator's gain | at most -35 | -71.773 | dBc | fast | -91.461 | -71.773 | met on the schematic |
 | Static phase error at lock at each tap, before trim, with mismatch | at most 100 |  | ps |  |  |  | not measured |
-| Change of the mean t_fb - t_ref from the 10 reference cycles before the last 10 to the last 10, settling run | at most 5 | 1.4527 | ps | slow | 0.75818 | 1.4527 | met on the schematic |
-| clk against N x 50 MHz over the last 20 reference cycles of the lock run on transistors | at least -0.1, at most 0.1 | 0.0069143 | % | typ | -0.0008701 | 0.0069143 | met on the schematic |
+| Change of the mean t_fb - t_ref from the 10 reference cycles before the last 10 to the last 10, settling run | at most 5 | 2.0787 | ps | typ | 0.33478 | 2.0787 | met on the schematic |
+| clk against N x 50 MHz over the last 20 reference cycles of the lock run on transistors | at least -0.1, at most 0.1 | -0.0062365 | % | typ | -0.0062365 | 0.0036623 | met on the schematic |
 | First correction of the lock run on transistors against the sign of the first phase error | at most 0 | 0 |  | typ | 0 | 0 | met on the schematic |
 | Lock window low with fb 2 ns late, as a fraction of vdd | at most 0.1 | 2.7363e-06 |  | slow | 6.187e-07 | 2.7363e-06 | met on the schematic |
 | Lock window low with fb 2 ns early, as a fraction of vdd | at most 0.1 | 1.9869e-06 |  | slow | 3.2617e-07 | 1.9869e-06 | met on the schematic |
@@ -68,14 +68,15 @@ Made by doc/results_table.sh from the spec table of `signoff run signoff/shoclk.
 | Shortest up pulse, so the pump has no dead zone | at least 100 | 125.2 | ps | fast | 125.2 | 246 | met on the schematic |
 | Shortest dn pulse, so the pump has no dead zone | at least 100 | 125.2 | ps | fast | 125.2 | 246 | met on the schematic |
 | Divider periods that differ from the ratio in force, 6 to 12 and a skewed ratio change | at most 0 | 0 |  | typ | 0 | 0 | met on the schematic |
-| Lowest band at the low tap, ff, 1.14 V, 125 C | at most 300 | 381.16 | MHz | fast temp=125 vdd=1.14 | 381.16 | 381.16 | missed on the schematic |
-| Overlap of adjacent bands, ff, 1.14 V, 125 C | at least 10 | 10.59 | % | fast temp=125 vdd=1.14 | 10.59 | 16.431 | met on the schematic |
-| Highest band at the high tap, ss, 1.14 V, -40 C | at least 600 | 662.51 | MHz | slow temp=-40 | 662.51 | 662.51 | met on the schematic |
-| Overlap of adjacent bands, ss, 1.14 V, -40 C | at least 10 | 25.297 | % | slow temp=-40 | 25.297 | 31.429 | met on the schematic |
+| Lowest band at the low tap, ff, 1.14 V, 125 C | at most 300 | 98.892 | MHz | fast temp=125 vdd=1.14 | 98.892 | 98.892 | met on the schematic |
+| Overlap of adjacent bands, ff, 1.14 V, 125 C | at least 10 | 26.473 | % | fast temp=125 vdd=1.14 | 26.473 | 44.293 | met on the schematic |
+| Highest band at the high tap, ss, 1.14 V, -40 C | at least 600 | 661.32 | MHz | slow temp=-40 | 661.32 | 661.32 | met on the schematic |
+| Overlap of adjacent bands, ss, 1.14 V, -40 C | at least 10 | 33.23 | % | slow temp=-40 | 33.23 | 49.687 | met on the schematic |
 | Ratios 6 to 12 that no band holds the controller's drift margin inside, low and high taps | at most 0 | 0 |  | typ | 0 | 0 | met on the schematic |
-| Ratios 6 to 12 that no band holds the drift margin inside, ff, 1.14 V, 125 C | at most 0 | 3 |  | fast temp=125 vdd=1.14 | 3 | 3 | missed on the schematic |
+| Ratios 6 to 12 that no band holds the drift margin inside, ff, 1.14 V, 125 C | at most 0 | 0 |  | fast temp=125 vdd=1.14 | 0 | 0 | met on the schematic |
 | Ratios 6 to 12 that no band holds the drift margin inside, ss, 1.14 V, -40 C | at most 0 | 0 |  | slow temp=-40 | 0 | 0 | met on the schematic |
-| First clock edge after pd falls, worst of every band and tap and of keep-alive alone | at most 20 | 8.356 | ns | fast | 5.974 | 8.356 | met on the schematic |
+| First clock edge after pd falls, worst of every band and tap and of keep-alive alone | at most 20 | 7.474 | ns | typ | 6.478 | 7.474 | met on the schematic |
+| First clock edge after pd falls, worst of every band and tap and of keep-alive alone, ss, 1.14 V, -40 C | at most 20 | 14.58 | ns | slow temp=-40 | 14.58 | 14.58 | met on the schematic |
 | Divider periods that differ from the ratio in force, ss, 1.14 V, -40 C | at most 0 | 0 |  | slow temp=-40 | 0 | 0 | met on the schematic |
 | Bias at 90% of its current by the end of a 10 us supply ramp | at most 10 | 8.4441 | us | slow | 7.9986 | 8.4441 | met on the schematic |
 | Bias at 90% of its current within 1 us after pd falls | at most 1 | 0.02034 | us | slow | 0.01038 | 0.02034 | met on the schematic |
@@ -95,33 +96,29 @@ first reference edge follows the first fb edge of a second short run from that p
 settling run keeps bias, detector, pump and filter on transistors with the oscillator and
 divider behavioural (XSPICE, on the model's curve), from the plan's 1 ns phase step for 2 us; it
 gives the settling figure and the model's comparison. No preset or edge time is held in the
-bench. Figures are from the CI run of commit 2c1bc42 (`signoff run` in `.ci/run` on a clean
+bench. Figures are from the CI run of commit 2da2594 (`signoff run` in `.ci/run` on a clean
 clone).
 
 | Corner | Band, trim | Curve's lock voltage, ring there | Preset | Lock run: held_error_ps | Mean t_fb - t_ref | clk | Power | CPU | Settling run: settle_drift_ps | model_error_pct | CPU |
 |---|---|---|---|---|---|---|---|---|---|---|---|
-| typ | 2, 15 | 0.6441 V, 603.85 MHz | 0.6368 V | 33.0 ps | 21.3 ps | 600.041 MHz | 2.49 mW | 716 s | 0.88 ps | 12.7 % | 460 s |
-| slow | 3, 15 | 0.5062 V, 601.90 MHz | 0.5027 V | 41.8 ps | -33.3 ps | 599.995 MHz | 2.36 mW | 675 s | 1.45 ps | 144.6 % | 465 s |
-| fast | 2, 8 | 0.5021 V, 606.12 MHz | 0.4945 V | 44.1 ps | 28.6 ps | 600.033 MHz | 2.66 mW | 721 s | 0.76 ps | 3.4 % | 475 s |
+| typ | 3, 5 | 0.4678 V, 604.33 MHz | 0.4632 V | 81.0 ps | -60.9 ps | 599.963 MHz | 3.40 mW | 458 s | 2.08 ps | 3.1 % | 300 s |
+| slow | 3, 12 | 0.5793 V, 601.81 MHz | 0.5759 V | 60.0 ps | -57.6 ps | 599.993 MHz | 3.19 mW | 426 s | 1.34 ps | 4.5 % | 297 s |
+| fast | 2, 5 | 0.7135 V, 604.28 MHz | 0.7088 V | 16.6 ps | -4.5 ps | 600.022 MHz | 4.04 mW | 471 s | 0.33 ps | 17.2 % | 283 s |
 
-These runs are noiseless, so they give no random jitter. At slow the model and the settling run
-agree on the peak of the step within 2 % in time and value, but the model takes 390 ns to come
-within 10 % of it where the transistors take 160 ns; that row stands in `signoff/pending`.
+These runs are noiseless, so they give no random jitter. The lock run's held error, 81.0 ps at
+typical, is mostly the static error at the pump's 9.45 uA there (mean -60.9 ps), where the high gain
+at 600 MHz puts the trim at code 5.
 
 The model's figures come from the blocks bench at each corner in the same run:
 
 | Figure | typ | slow | fast |
 |---|---|---|---|
-| Bandwidth, ratios 6 to 12 | 1.44 to 2.28 MHz | 1.75 to 2.37 MHz | 1.64 to 3.79 MHz |
-| Phase margin, ratios 6 to 12 | 61.0 to 62.7 deg | 59.7 to 63.0 deg | 54.5 to 61.5 deg |
-| Trim codes, ratios 6 to 12 | 4 to 15 | 15 at every ratio | 1 to 8 |
-| Relock to 0.1 % within a band, worst | 1.99 us | 1.84 us | 2.51 us |
-| Relock to 0.1 % across bands, worst | 2.17 us | 2.39 us | 2.09 us |
+| Bandwidth, ratios 6 to 12 | 1.92 to 2.11 MHz | 1.99 to 2.17 MHz | 2.02 to 2.29 MHz |
+| Phase margin, ratios 6 to 12 | 61.8 to 62.4 deg | 60.8 to 61.8 deg | 60.8 to 61.3 deg |
+| Trim codes, ratios 6 to 12 | 3 to 7 | 4 to 12 | 1 to 5 |
 
-The trim takes each band's slope between the outer taps, which misses the local gain where a
-band bends (ratio 6 at typ, ratio 7 at fast), and at slow every ratio sits at the top of the trim
-range, so the pump's current must rise as the oscillator's gain fell. Both stand in
-`signoff/pending`.
+The trim takes Kvco from the parabola through the chosen band's three taps at the target, and the
+pump's codes give (35/100)(12 + 3 k) uA (shoclk controller, section Trim).
 
 ![Lock transient at the typical corner](doc/plots/lock_typical.png)
 
@@ -153,30 +150,31 @@ at its taps, ring bench with settled records, same CI run:
 
 | Band, tap | typ | slow | fast | ss, 1.14 V, -40 C | ff, 1.14 V, 125 C |
 |---|---:|---:|---:|---:|---:|
-| 0, low | 118.6 | 221.4 | 103.0 | 74.6 | 381.2 |
-| 0, high | 368.0 | 335.0 | 379.7 | 214.6 | 536.0 |
-| 1, low | 307.6 | 297.9 | 221.8 | 165.3 | 484.7 |
-| 1, high | 520.1 | 449.9 | 617.3 | 340.9 | 691.1 |
-| 2, low | 423.6 | 379.4 | 477.5 | 259.4 | 593.6 |
-| 2, high | 687.0 | 573.5 | 838.0 | 480.9 | 860.2 |
-| 3, low | 573.2 | 491.7 | 688.6 | 383.8 | 746.2 |
-| 3, high | 900.1 | 721.5 | 1120.2 | 662.5 | 1060.8 |
-| keep-alive alone | 29.6 | 50.7 | 23.1 | 13.8 | 80.9 |
-| first edge after pd falls, ns | 7.3 | 6.0 | 8.4 | 25.1 | 3.7 |
+| 0, low | 72.6 | 76.2 | 75.9 | 54.3 | 98.9 |
+| 0, high | 205.8 | 215.8 | 201.8 | 154.1 | 273.9 |
+| 1, low | 143.7 | 158.4 | 146.2 | 108.6 | 196.0 |
+| 1, high | 410.2 | 376.5 | 431.6 | 301.2 | 516.2 |
+| 2, low | 271.5 | 277.2 | 269.0 | 201.2 | 357.7 |
+| 2, high | 622.9 | 528.7 | 719.8 | 465.2 | 746.1 |
+| 3, low | 473.8 | 428.6 | 515.4 | 349.2 | 589.9 |
+| 3, high | 864.2 | 689.6 | 1055.0 | 661.3 | 980.0 |
+| keep-alive alone | 21.1 | 31.6 | 17.3 | 10.5 | 49.4 |
+| first edge after pd falls, ns | 7.5 | 6.8 | 6.5 | 14.6 | 4.2 |
 
-Frequencies are in MHz. The ring runs fastest at low current when hot, so band 0 at the low tap
-reaches 381 MHz at ff, 1.14 V, 125 C against the 300 MHz row, and three ratios lie the drift
-margin inside no band there; at ss, 1.14 V, -40 C the first edge comes 25 ns after pd falls. A
-fixed part in each band's current, which the plan asks for to narrow each band to about
-1.6 : 1, was tried and dropped because the ring's spread over the corners left no room for it
-(failure note "The bands could not cover the range once the gate overlap came back"). The gain at lock, which the blocks bench prints for
+Frequencies are in MHz. With one running mode the ring's frequency follows its current closely
+(failure note "Two ways of running at low current"), band 0 at the low tap lies far below the
+300 MHz row at every condition and band 3 at the high tap above 640 MHz. On the schematic the same
+bench gives 1.20 to 1.28 times these frequencies (band 3 at the high tap 845.8 MHz at ss, 1.14 V,
+-40 C and 1315.6 MHz at fast; hand runs of `signoff sim ... ring --schematic` on commit 7a01bf9).
+A fixed part in each band's current, which the plan asks for to narrow each band to about
+1.6 : 1, is not built, so each band tunes 1.7 to 2.8 : 1 and the gain at lock reaches 972 MHz/V. The gain at lock, which the blocks bench prints for
 every ratio (model curve at the lock point, same CI run):
 
 | Ratio | 6 | 7 | 8 | 9 | 10 | 11 | 12 |
 |---|---:|---:|---:|---:|---:|---:|---:|
-| typ, MHz/V | 378 | 537 | 465 | 424 | 613 | 568 | 538 |
-| slow, MHz/V | 245 | 360 | 330 | 464 | 423 | 618 | 545 |
-| fast, MHz/V | 848 | 1297 | 1038 | 705 | 625 | 586 | 811 |
+| typ, MHz/V | 578 | 625 | 804 | 750 | 698 | 721 | 956 |
+| slow, MHz/V | 465 | 653 | 576 | 517 | 737 | 636 | 549 |
+| fast, MHz/V | 614 | 686 | 972 | 961 | 932 | 903 | 915 |
 
 ![Tuning curves at the typical corner, extracted ring against its schematic](doc/plots/tuning_curves.png)
 
@@ -186,12 +184,12 @@ the devices added in power, integrated through the loop from 10 kHz to 25 MHz:
 
 | Figure | typ | slow | fast |
 |---|---|---|---|
-| Jitter at 600 MHz (model estimate) | 12.2 ps | 10.5 ps | 18.5 ps |
-| Of it: ring, converter, R1, pump (model estimate) | 10.1, 6.5, 2.1, 0.9 ps | 7.9, 6.2, 2.6, 1.2 ps | 16.6, 7.6, 2.5, 1.0 ps |
-| Phase noise at 1 MHz (estimate) | -89.7 dBc/Hz | -91.3 dBc/Hz | -85.5 dBc/Hz |
-| Figure of merit (estimate) | -143.1 dBc/Hz | -144.9 dBc/Hz | -138.7 dBc/Hz |
-| Converter noise at vctrl, 1 MHz | 47.1 nV/sqrt(Hz) | 43.5 nV/sqrt(Hz) | 39.9 nV/sqrt(Hz) |
-| Oscillator power at lock | 1.65 mW | 1.60 mW | 1.75 mW |
+| Jitter at 600 MHz (model estimate) | 9.8 ps | 7.7 ps | 9.4 ps |
+| Of it: ring, converter, R1, pump (model estimate) | 5.3, 7.3, 3.6, 1.6 ps | 4.9, 5.2, 2.5, 1.2 ps | 5.4, 7.1, 2.8, 1.1 ps |
+| Phase noise at 1 MHz (estimate) | -91.8 dBc/Hz | -93.9 dBc/Hz | -91.3 dBc/Hz |
+| Figure of merit (estimate) | -143.2 dBc/Hz | -145.6 dBc/Hz | -141.9 dBc/Hz |
+| Converter noise at vctrl, 1 MHz | 31.2 nV/sqrt(Hz) | 38.0 nV/sqrt(Hz) | 34.2 nV/sqrt(Hz) |
+| Oscillator power at lock | 2.60 mW | 2.43 mW | 3.12 mW |
 
 Figures from the same CI run; `doc/model.md` has the model's other figures.
 
@@ -200,12 +198,13 @@ Figures from the same CI run; `doc/model.md` has the model's other figures.
 The plots come from `doc/plots/lock.sh`, `doc/plots/tuning.sh` and `doc/plots/phase_noise.sh`
 (gnuplot scripts beside them) on the waveforms and parameter files of the same CI run; the dashed
 schematic curves come from `signoff sim signoff/shoclk.toml blocks --corner typ --schematic`, a
-hand run on commit 2c1bc42. The tuning curves are the blocks bench's table, with the ring loaded
+hand run on commit 7a01bf9, whose circuits are those of the CI run. The tuning curves are the blocks bench's table, with the ring loaded
 as in the loop.
 
-That CI run took 35.3 minutes of wall on 8 cores and 182 CPU-minutes of user time
-(`command time -v` around `.ci/run`, with a few hand runs beside it), under the 200 CPU-minutes
-that a machine of 2 cores finishes within CI's 120 minutes.
+That CI run took 27.4 minutes of wall on 8 cores and 155.5 CPU-minutes of user time
+(`command time -v` around `.ci/run`), under the 200 CPU-minutes that a machine of 2 cores
+finishes within CI's 120 minutes. It ended SIGNOFF OPEN for `signoff/shoclk.toml` and SIGNOFF
+PASS for `signoff/shoclk_ring.toml`, with 103 tests passed and none failed.
 
 ## Running it
 
