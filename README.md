@@ -96,7 +96,7 @@ first reference edge follows the first fb edge of a second short run from that p
 settling run keeps bias, detector, pump and filter on transistors with the oscillator and
 divider behavioural (XSPICE, on the model's curve), from the plan's 1 ns phase step for 2 us; it
 gives the settling figure and the model's comparison. No preset or edge time is held in the
-bench. Figures are from the CI run of commit 2da2594 (`signoff run` in `.ci/run` on a clean
+bench. Figures are from the CI run of commit 248c6a7 (`signoff run` in `.ci/run` on a clean
 clone).
 
 | Corner | Band, trim | Curve's lock voltage, ring there | Preset | Lock run: held_error_ps | Mean t_fb - t_ref | clk | Power | CPU | Settling run: settle_drift_ps | model_error_pct | CPU |
@@ -196,7 +196,7 @@ Figures from the same CI run; `doc/model.md` has the model's other figures.
 ![Phase noise by source at the fast corner, model estimate](doc/plots/phase_noise.png)
 
 The plots come from `doc/plots/lock.sh`, `doc/plots/tuning.sh` and `doc/plots/phase_noise.sh`
-(gnuplot scripts beside them) on the waveforms and parameter files of the same CI run; the dashed
+(gnuplot scripts beside them) on the waveforms and parameter files of the CI run of commit 2da2594, whose figures equal these; the dashed
 schematic curves come from `signoff sim signoff/shoclk.toml blocks --corner typ --schematic`, a
 hand run on commit 7a01bf9, whose circuits are those of the CI run. The tuning curves are the blocks bench's table, with the ring loaded
 as in the loop.
