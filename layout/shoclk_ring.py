@@ -17,7 +17,7 @@ PAD = 0.29          # via landing: 0.19 cut, 0.05 all round
 TRACK = 0.22        # metal2 track
 PITCH = 0.5         # leaves 0.21 between landings
 RAIL = 6.0          # vss carries 4.5 times nsum's current, up to about 5.2 mA
-STRAP = 1.5         # a starving drain carries nsum, up to about 0.9 mA, at 1 mA per um of metal1 or metal2
+STRAP = 1.5         # a starving drain carries nsum, up to about 1.15 mA, at 1 mA per um of metal1 or metal2
 SPINE = 0.6         # supply risers at the right
 
 layout = pya.Layout()

@@ -56,7 +56,7 @@ lets back in about 20 ns, carries the ring through its first stage transitions o
 at ss, 1.14 V, -40 C.
 
 The converter's current into nsum, in uA, at the low and high taps (DC runs of the converter's
-schematic into the extracted ring, hand runs with the 3 kOhm converter):
+schematic into the extracted ring, hand runs on commit 56b1866):
 
 | Band | typ | slow | fast | ss, 1.14 V, -40 C | ff, 1.14 V, 125 C |
 |---|---:|---:|---:|---:|---:|
@@ -83,7 +83,7 @@ record could pass from one to the other within 30 cycles (failure note "Two ways
 Each band tunes 1.7 to 2.8 : 1 between the taps, widest in band 0, and the steps between bands
 are about 1.65. The least overlap of adjacent bands is 23.4 % at the slow corner, band 0 at the low
 tap runs at 54.3 to 98.9 MHz and band 3 at the high tap at 661.3 to 1055.0 MHz (ring bench,
-extracted ring, hand runs with the 3 kOhm converter at the three corners and both crossings). The
+extracted ring, CI run of commit 248c6a7 at the three corners and both crossings). The
 plan asked for a fixed part in each band's current, so that each band tunes about 1.6 : 1 and the
 gain at 600 MHz falls. An offset that follows the NMOS threshold was built and dropped on the
 earlier ring: its spread over the corners and crossings (1.33 : 1 at 1.3 mA into nsum, 1.87 : 1 at

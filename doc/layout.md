@@ -6,7 +6,7 @@ inverters. The converter and its band switching stay schematic, and its legs mee
 nsum. `layout/shoclk_ring.py` places the kit's nmos, pmos, ntap1 and ptap1 PCells and draws every
 wire as shapes on metal1, metal2 and one metal3 strap. It reads every device's w, l and ng from the
 schematic's .subckt through `layout/schematic.py`, so the two cannot differ. The cell is 360.09 by 39.64 um, 14274.0 um2
-(`signoff run signoff/shoclk_ring.toml --only drc,lvs`, hand run with the doubled stages and 6 um rails).
+(`signoff run signoff/shoclk_ring.toml --only drc,lvs`, hand run on commit 3d19bcc).
 
 ![ring cell](plots/ring_layout.png)
 
@@ -58,7 +58,7 @@ drawn for 1 mA per um of width:
 The rails carry the most where the level above takes the supply from them; all of xnref's I, the
 I/2 of xpcopy and the three stages' I reach vss. The rails therefore bound nsum's current at
 1.33 mA, above the converter's largest current, 1.15 mA in band 3 at the high tap at the fast corner
-(hand DC run of the 3 kOhm converter into the extracted ring). The source bar meets the track
+(hand DC run of the converter's schematic into the extracted ring on commit 56b1866). The source bar meets the track
 through four via1 cuts. Inside the devices, the current runs in the kit's contacted columns,
 0.16 um of metal1.
 

@@ -16,5 +16,5 @@ start kicks scaled to the larger gate load and tuning records of 34 cycles, whic
 ring needed to settle from its operating point). With the feedback devices then doubled for one
 running mode (failure note "Two ways of running at low current") and the converter at 3 kOhm, the
 ring's share at fast is 5.4 ps of 9.4 ps, the converter's 7.1 ps, R1's 2.8 ps and the pump's 1.1 ps
-(blocks bench, hand runs of the three corners and ff, 1.14 V, 125 C: 9.8, 7.7, 9.4 and 11.4 ps, all
-model estimates).
+(blocks bench, extracted ring, CI run of commit 248c6a7 at the three corners and a hand run on
+commit 56b1866 at ff, 1.14 V, 125 C: 9.8, 7.7, 9.4 and 11.4 ps, all model estimates).
