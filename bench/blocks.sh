@@ -96,11 +96,13 @@ done
 echo -n "$tuning"
 
 # Keep-alive, run again on the frequency that the first record shows where that record was too
-# short or too coarse, as it is below 20 MHz slow and cold and near 100 MHz fast and hot.
+# short or too coarse, as it is below 20 MHz slow and cold and near 100 MHz fast and hot. Steps stay
+# at 0.35 ns or under: at vctrl = 0 the converter's fixed-part sink sits in triode with its
+# amplifier at the rail, and steps of 0.78 ns stopped on a time step too small at vctrl at fast.
 if ! keepalive=$(tuning_point "$folder/tuning_keepalive.data" keepalive 2> /dev/null); then
   estimate=$(edges tuning_keepalive.data 'v(clk_vco)' |
     awk '{ edge[++count] = $1 } END { if (count >= 4) printf "%.6e", (count - 2) / (edge[count] - edge[2]); else print 8e6 }') || estimate=8e6
-  write_deck keepalive blocks_tuning.sp ".csparam first_band=4 last_band=3 run_keepalive=1 $(awk -v f="$estimate" 'BEGIN { printf "keepalive_step=%.4e keepalive_stop=%.4e", 1 / (60 * f), 16 / f }')"
+  write_deck keepalive blocks_tuning.sp ".csparam first_band=4 last_band=3 run_keepalive=1 $(awk -v f="$estimate" 'BEGIN { step = 1 / (60 * f); if (step > 0.35e-9) step = 0.35e-9; printf "keepalive_step=%.4e keepalive_stop=%.4e", step, 16 / f }')"
   simulate keepalive
   keepalive=$(tuning_point "$folder/tuning_keepalive.data" keepalive) || fail "keep-alive frequency not measured"
 fi

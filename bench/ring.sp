@@ -89,7 +89,8 @@ while point < 14
   * band's high tap follows its low tap by the band below's ratio between the two.
   let tap = point - 3*floor(point/3)
   let low = point - tap
-  let settle = 30e-9
+  * the converter's fixed part settles within 1 mV 60 to 80 ns after pd falls, at every condition
+  let settle = 120e-9
   if point = 0
     let expected = 100e6
     let highest = 200e6

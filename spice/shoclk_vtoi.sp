@@ -37,13 +37,43 @@ xno_ctrl pcopy pctrl vss vss sg13_lv_nmos w=4u l=1u ng=1
 xpd_copy pcopy pcopy vdd vdd sg13_lv_pmos w=12u l=1u ng=3
 xpo_copy amp_out pcopy vdd vdd sg13_lv_pmos w=12u l=1u ng=3
 
-* output device, its current is vctrl / 3 kOhm
+* output device, its current is (vctrl + vdd / 7) / 3 kOhm
 * the amplifier holds vtoi at vctrl, because vctrl - Vth on a plain source-degenerated
 * nmos is close to zero at the low tap and the curve would flatten there
 xout vtoi amp_out out_s vdd sg13_lv_pmos w=64u l=0.5u ng=16
-xout_s vdd out_s vss rppd w=5.33u l=18.5u b=0
+xout_s vdd out_s vss rppd w=5.33u l=9.25u b=0
 xres vtoi vss vss rppd w=4u l=46.15u b=0
 xamp_off amp_out pdb vdd vdd sg13_lv_pmos w=0.5u l=0.13u ng=1
+
+* fixed part, vdd / 7 across a copy of xres sunk from vtoi
+* The output device then carries a fixed part as well as vctrl / R, so each band tunes about
+* 1.6 : 1 in current rather than 2.3 : 1, and the gain at 600 MHz falls with the band that holds
+* it. The fixed part follows vdd and the rppd sheet as the proportional part does, so the share
+* is the same at every corner; a part from the bias block's reference moved 1.7 : 1 the wrong way.
+xoffset vtoi offset_gate offset_s vss sg13_lv_nmos w=48u l=1u ng=12
+xoffset_r offset_s vss vss rppd w=4u l=46.15u b=0
+* one unit in seven, 45 uA at typical, so their noise at offset_ref stays under the amplifier's
+xladder_switch ladder_top pd vdd vdd sg13_lv_pmos w=4u l=0.13u ng=1
+xladder_1 ladder_top ladder_1 vss rppd w=1u l=14u b=0
+xladder_2 ladder_1 ladder_2 vss rppd w=1u l=14u b=0
+xladder_3 ladder_2 ladder_3 vss rppd w=1u l=14u b=0
+xladder_4 ladder_3 ladder_4 vss rppd w=1u l=14u b=0
+xladder_5 ladder_4 ladder_5 vss rppd w=1u l=14u b=0
+xladder_6 ladder_5 offset_ref vss rppd w=1u l=14u b=0
+xladder_7 offset_ref vss vss rppd w=1u l=14u b=0
+xladder_c offset_ref vss cap_cmim w=20u l=20u
+* amplifier, pmos pair near 0.17 V at 20 uA a side
+* Its input noise reaches the ring unfiltered above the loop's bandwidth: at 5 uA a side and
+* 4 um by 1 um inputs it put 40 nV/sqrt(Hz) on offset_s at 1 MHz and the fast corner's figure
+* of merit within 0.5 dB of its row.
+xoffset_tail offset_tail pbias vdd vdd sg13_lv_pmos w=8u l=0.5u ng=2
+xoffset_in_ref offset_mirror offset_ref offset_tail offset_tail sg13_lv_pmos w=16u l=1u ng=4
+xoffset_in_fb offset_gate offset_s offset_tail offset_tail sg13_lv_pmos w=16u l=1u ng=4
+xoffset_load_d offset_mirror offset_mirror vss vss sg13_lv_nmos w=8u l=2u ng=2
+xoffset_load offset_gate offset_mirror vss vss sg13_lv_nmos w=8u l=2u ng=2
+* the gate's capacitance is the loop's one pole
+xoffset_c offset_gate vss cap_cmim w=18u l=18u
+xoffset_off offset_gate pd vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1
 
 * band decode
 * leg gates are switched, never the legs' current path, so no band loses headroom to a switch
@@ -58,19 +88,19 @@ xnand_nb nand_m band1 vss vss sg13_lv_nmos w=1u l=0.13u ng=1
 xinv3_p both both_b vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1
 xinv3_n both both_b vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1
 
-* band legs, 0.6875 : 0.5625 : 1.375 : 0.875 of the output device
-* Bands 0 to 3 take 0.69, 1.25, 2.06 and 3.5 of it, with the keep-alive beside them below the
-* low tap. Steps of about 1.65 leave at least 23 % overlap at every corner and crossing on the
-* drawn ring's extraction. Each leg has the output device's length and its source resistor
-* scaled in width, so every leg drops the same voltage.
-xleg_base nsum amp_out base_s vdd sg13_lv_pmos w=44u l=0.5u ng=11
-xbase_s vdd base_s vss rppd w=3.67u l=18.5u b=0
-xleg_0 nsum gate0 leg0_s vdd sg13_lv_pmos w=36u l=0.5u ng=9
-xleg0_s vdd leg0_s vss rppd w=3u l=18.5u b=0
-xleg_1 nsum gate1 leg1_s vdd sg13_lv_pmos w=88u l=0.5u ng=22
-xleg1_s vdd leg1_s vss rppd w=7.33u l=18.5u b=0
-xleg_3 nsum gate3 leg3_s vdd sg13_lv_pmos w=56u l=0.5u ng=14
-xleg3_s vdd leg3_s vss rppd w=4.67u l=18.5u b=0
+* band legs, 1 : 0.625 : 1.5 : 0.125 of the output device
+* Bands 0 to 3 take 1, 1.625, 2.5 and 3.25 of it. With the fixed part the steps of about 1.6 leave
+* about 12 % overlap at the corners and crossings, and 600 MHz falls in a band whose gain is
+* under 800 MHz/V wherever in the band it lies. Each leg has the output device's length and its
+* source resistor scaled in width, so every leg drops the same voltage.
+xleg_base nsum amp_out base_s vdd sg13_lv_pmos w=64u l=0.5u ng=16
+xbase_s vdd base_s vss rppd w=5.33u l=9.25u b=0
+xleg_0 nsum gate0 leg0_s vdd sg13_lv_pmos w=40u l=0.5u ng=10
+xleg0_s vdd leg0_s vss rppd w=3.33u l=9.25u b=0
+xleg_1 nsum gate1 leg1_s vdd sg13_lv_pmos w=96u l=0.5u ng=24
+xleg1_s vdd leg1_s vss rppd w=8u l=9.25u b=0
+xleg_3 nsum gate3 leg3_s vdd sg13_lv_pmos w=8u l=0.5u ng=2
+xleg3_s vdd leg3_s vss rppd w=0.67u l=9.25u b=0
 
 * leg gate switches, on to amp_out or held at vdd
 xpass0_n gate0 band0 amp_out vss sg13_lv_nmos w=2u l=0.13u ng=1
@@ -93,17 +123,19 @@ xkeep_d keep keep vdd vdd sg13_lv_pmos w=4u l=1u ng=1
 xkeep_off keep pdb vdd vdd sg13_lv_pmos w=0.5u l=0.13u ng=1
 xkeep_p nsum keep vdd vdd sg13_lv_pmos w=4u l=1u ng=1
 xhand keep amp_out hand_s vdd sg13_lv_pmos w=32u l=0.5u ng=8
-xhand_s vdd hand_s vss rppd w=2.67u l=18.5u b=0
+xhand_s vdd hand_s vss rppd w=2.67u l=9.25u b=0
 
 * start kicks
 * the falling pd edge throws amp_out, pbias, nsum and psum near their running values,
 * because the reference currents alone take 40 to 60 ns to slew these nodes off the rails.
 * nsum and psum land at band 0's low tap, and the kick on amp_out is its compensation.
-xkick_a kick amp_out cap_cmim w=30u l=30u
+xkick_a kick amp_out cap_cmim w=42u l=42u
 xkick_b kick pbias cap_cmim w=7u l=7u
 xkick_i ibp pdb cap_cmim w=9u l=9u
 xkick_n nsum pdb cap_cmim w=25.7u l=25.7u
 xkick_p kick psum cap_cmim w=30.4u l=30.4u
+* offset_gate from 0 to about half of vdd, near its running value, as pdb rises
+xkick_o pdb offset_gate cap_cmim w=16u l=16u
 
 * start boost
 * A current pulse into nsum for the first 20 to 40 ns after pd falls, as kick's fall pulls boost
@@ -127,5 +159,8 @@ cw_gate1 gate1 vss 2f
 cw_gate3 gate3 vss 2f
 cw_keep keep vss 2f
 cw_boost boost vss 1f
+cw_offset_gate offset_gate vss 2f
+cw_offset_s offset_s vss 1f
+cw_offset_ref offset_ref vss 2f
 
 .ends
