@@ -558,14 +558,13 @@ follow them as they are built.
      - The converter's current followed vctrl with no offset, so each band tuned about 2.5 : 1
        and the gain at lock was 670 to 1160 MHz/V, two to three times the plan's 550.
      - Serious
-     - An offset that follows the NMOS threshold was built and dropped, because it narrowed the
-       bands below what the ring's spread over the corners leaves; the starving devices were
-       widened so the ring compresses less, and the gain at every ratio is printed. The ring with
-       one running mode (S1) has a near-linear curve, so with a proportional current ratio 12
-       gives 915 to 956 MHz/V at typ and fast; its spread of about 1.4 : 1 over the conditions
-       now leaves room for the offset, which is not built yet.
-     - Blocks bench, kvco_ratio6_mhz_per_v to kvco_ratio12_mhz_per_v at each corner; pending
-       item vco_gain.
+     - Each band's current is now a fixed part plus a part that follows vctrl: a second loop in
+       the converter sinks vdd / 7 across a copy of its resistor, so the output device carries
+       (vctrl + vdd / 7) / 3 kOhm and the legs were resized to 1, 1.625, 2.5 and 3.25 times it.
+       600 MHz then lies in band 1, 2 or 3 with a band current per volt low enough that the gain
+       at lock is 695, 509 and 721 MHz/V at ratio 12 (typ, slow, fast) and at most 785 MHz/V at
+       any ratio (failure note "Fixed part of the band current, first sizes").
+     - Blocks bench, kvco_ratio6_mhz_per_v to kvco_ratio12_mhz_per_v at each corner.
    * - V5
      - The ring's noise was summed with its sign over stage 1 as one source, so the nmos and pmos
        stacks cancelled: -48.2 dBc/Hz at 10 kHz at typical where the sum in power gives -36.3.
@@ -577,8 +576,12 @@ follow them as they are built.
      - Four bands of about 1.6 : 1 cannot hold the gain within 650 MHz/V at every corner, since
        the ring's spread over the corners exceeds one band step.
      - Serious
-     - As V3: the bands are wider than 1.6 : 1, and where 600 MHz falls sets the gain.
-     - As V3.
+     - The ring's spread is cut by one running mode (S1), and with the fixed part a band's gain
+       depends on its current per volt rather than on where 600 MHz falls in it; the controller
+       chooses the band whose middle tap is nearest, which at every corner has a gain under
+       800 MHz/V at 600 MHz. At fast 600 MHz also lies inside band 2, at about 1150 MHz/V, so the
+       hold rests on that choice.
+     - As V3; ring rows at every corner and both crossings.
    * - Q2
      - The targets left no room for the controller's drift margin m: with 10 % overlap a ratio
        can lie inside two bands and m inside neither, and cal_fail rises on a ring that passes

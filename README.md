@@ -128,8 +128,10 @@ it) from the waveforms of the same CI run.
 ## The oscillator and its drawn ring
 
 The converter (`spice/shoclk_vtoi.sp`) turns vctrl into the starving currents through 3 kOhm and
-two undegenerated pairs, 200 uA at 0.6 V. Four PMOS legs mirror it into nsum, switched at their
-gates, so that bands 0 to 3 take 0.69, 1.25, 2.06 and 3.5 times the converter's current. The
+two undegenerated pairs, with a fixed part of vdd / 7 over a copy of the same resistor from a
+second loop, so its output device carries (vctrl + vdd / 7) / 3 kOhm, about 250 uA at the middle tap. Four PMOS
+legs mirror it into nsum, switched at their gates, so that bands 0 to 3 take 1, 1.625, 2.5 and
+3.25 times that current, and each band tunes about 1.9 : 1 in current. The
 ring and its starving mirrors are the cell shoclk_ring, drawn by `layout/shoclk_ring.py` in
 KLayout from the kit's PCells with every wire placed by the script and every size read from
 `spice/shoclk_ring.sp`; `doc/layout.md` describes it. Each stage's starving devices are as wide
@@ -166,8 +168,8 @@ Frequencies are in MHz. With one running mode the ring's frequency follows its c
 300 MHz row at every condition and band 3 at the high tap above 640 MHz. On the schematic the same
 bench gives 1.20 to 1.28 times these frequencies (band 3 at the high tap 845.8 MHz at ss, 1.14 V,
 -40 C and 1315.6 MHz at fast; hand runs of `signoff sim ... ring --schematic` on commit 7a01bf9).
-A fixed part in each band's current, which the plan asks for to narrow each band to about
-1.6 : 1, is not built, so each band tunes 1.7 to 2.8 : 1 and the gain at lock reaches 972 MHz/V. The gain at lock, which the blocks bench prints for
+With the fixed part the gain at 600 MHz stays under 800 MHz/V at every corner. The gain at lock,
+which the blocks bench prints for
 every ratio (model curve at the lock point, same CI run):
 
 | Ratio | 6 | 7 | 8 | 9 | 10 | 11 | 12 |

@@ -34,15 +34,22 @@ internal net with a real wire carries an estimated wire capacitance.
 
 ### Oscillator
 
-An amplifier holds an rppd node at vctrl, so the converter's current is vctrl / R and does not
-depend on a threshold voltage. The low tap is only 0.35 V, where a plain source-degenerated NMOS
-would leave almost no overdrive and the tuning curve would flatten. The amplifier has an NMOS and
-a PMOS input half folded into one output, so it works from 0 V to above the high tap at every
-corner, and source resistors on its output device and legs keep it stable. The converter runs
-200 uA through 3 kOhm at 0.6 V, because the ring, with its feedback devices sized to keep one
-running mode, needs about 1.3 times the current of the earlier ring for the same frequency. Four PMOS legs mirror it into nsum: a base leg of 0.69 times the
-output device and legs of 0.56, 1.38 and 0.88 that band0, band1 and both bits switch in, so the
-bands take 0.69, 1.25, 2.06 and 3.5 times the converter's current. A band is switched at its leg's
+An amplifier holds an rppd node at vctrl, so the converter's current follows vctrl / R and does
+not depend on a threshold voltage. The low tap is only 0.35 V, where a plain source-degenerated
+NMOS would leave almost no overdrive and the tuning curve would flatten. The amplifier has an NMOS
+and a PMOS input half folded into one output, so it works from 0 V to above the high tap at every
+corner, and source resistors on its output device and legs keep it stable. A second, small loop
+sinks a fixed current from the same node: a PMOS-input amplifier holds vdd / 7, from a ladder of
+seven equal rppd units, across a copy of the 3 kOhm resistor under an NMOS. The output device then
+carries (vctrl + vdd / 7) / 3 kOhm, 170 uA at the low tap and 330 uA at the high tap at typical,
+and each band tunes about 1.9 : 1 in current rather than 2.3 : 1. Both parts follow vdd and the
+rppd sheet, so the fixed part's share is the same at every corner; a fixed part taken from the
+bias block's reference would have moved 1.7 : 1 over the corners, in the direction that widens the
+ring's own spread. Four PMOS legs mirror the output device into nsum: a base leg of the output
+device's size and legs of 0.625, 1.5 and 0.125 that band0, band1 and both bits switch in, so the
+bands take 1, 1.625, 2.5 and 3.25 times its current. The source resistors are 9.25 um long, half
+the earlier length, because the fixed part raised the output device's current and at 18.5 um it
+lost saturation at the high tap (failure note "Fixed part of the band current, first sizes"). A band is switched at its leg's
 gate, which a transmission gate ties to amp_out or a PMOS holds at vdd, so no switch sits in a
 leg's current path and no band loses headroom to it. A keep-alive current of about 20 uA from the
 bias block keeps the ring running at vctrl = 0. A hand-over leg of half the output device feeds the
@@ -56,15 +63,19 @@ lets back in about 20 ns, carries the ring through its first stage transitions o
 at ss, 1.14 V, -40 C.
 
 The converter's current into nsum, in uA, at the low and high taps (DC runs of the converter's
-schematic into the extracted ring, hand runs on commit 56b1866):
+schematic into the ring's mirror devices, hand runs on commit 2435a7d):
 
 | Band | typ | slow | fast | ss, 1.14 V, -40 C | ff, 1.14 V, 125 C |
 |---|---:|---:|---:|---:|---:|
-| 0 | 80.5 / 192.4 | 68.5 / 160.6 | 94.8 / 226.0 | 69.3 / 165.1 | 84.7 / 200.8 |
-| 1 | 146.2 / 349.6 | 124.4 / 291.7 | 172.2 / 410.5 | 125.8 / 299.9 | 153.6 / 364.5 |
-| 2 | 240.8 / 575.5 | 204.9 / 480.0 | 283.6 / 675.9 | 207.1 / 493.7 | 252.8 / 599.8 |
-| 3 | 408.3 / 975.8 | 347.4 / 813.6 | 481.1 / 1146.4 | 351.3 / 837.0 | 428.4 / 1016.6 |
-| vctrl = 0, band 0 | 25.1 | 29.7 | 24.5 | 16.1 | 43.0 |
+| 0 | 170.8 / 331.9 | 145.9 / 280.6 | 200.8 / 390.9 | 146.7 / 286.7 | 181.0 / 348.5 |
+| 1 | 277.3 / 538.9 | 236.8 / 455.4 | 326.1 / 634.8 | 238.1 / 465.4 | 293.6 / 565.6 |
+| 2 | 426.1 / 828.0 | 363.7 / 699.5 | 501.2 / 975.4 | 365.9 / 715.0 | 451.0 / 868.7 |
+| 3 | 553.8 / 1076.2 | 472.7 / 908.9 | 651.4 / 1268.0 | 475.6 / 929.3 | 586.0 / 1128.8 |
+| vctrl = 0, band 0 | 31.3 | 40.8 | 29.5 | 18.7 | 62.5 |
+
+At vctrl = 0 the amplifier cannot hold vtoi at 0 V against the fixed part's sink, and vtoi rests
+near 70 mV at ff, 1.14 V, 125 C, so band 0 there carries the keep-alive and up to about 20 uA of
+the converter's current.
 
 Each stage is a six-transistor Schmitt inverter starved from both rails. The switching devices
 use the minimum length, because at 0.26 um the ring topped out near 560 MHz in a hand run at
@@ -80,16 +91,17 @@ With the earlier feedback devices the ring had a full-swing and a partial-swing 
 low current, its frequency rose 1.5 to 2.5 times faster than its current between them, and a
 record could pass from one to the other within 30 cycles (failure note "Two ways of running at low current").
 
-Each band tunes 1.7 to 2.8 : 1 between the taps, widest in band 0, and the steps between bands
-are about 1.65. The least overlap of adjacent bands is 23.4 % at the slow corner, band 0 at the low
-tap runs at 54.3 to 98.9 MHz and band 3 at the high tap at 661.3 to 1055.0 MHz (ring bench,
-extracted ring, CI run of commit 248c6a7 at the three corners and both crossings). The
-plan asked for a fixed part in each band's current, so that each band tunes about 1.6 : 1 and the
-gain at 600 MHz falls. An offset that follows the NMOS threshold was built and dropped on the
-earlier ring: its spread over the corners and crossings (1.33 : 1 at 1.3 mA into nsum, 1.87 : 1 at
-170 uA) left no room to narrow the bands, and any offset large enough to lower the gain brought the
-least overlap under the 10 % row. The gain at 600 MHz therefore depends on where 600 MHz falls in
-its band, and the blocks bench prints it for every ratio.
+With the fixed part each band tunes 1.4 to 2.2 : 1 in frequency between the taps, widest in band
+0, and the steps between bands are about 1.6. The least overlap of adjacent bands is 14.8 % at the
+slow corner, band 0 at the low tap runs at 132 to 242 MHz and band 3 at the high tap at 701 to
+1128 MHz (ring bench, extracted ring, CI run of commit CIRUN at the three corners and both
+crossings). A band's gain is the ring's slope times the band's current per volt, and with the fixed
+part a lower band reaches 600 MHz, so the gain there is 695, 509 and 722 MHz/V at typ, slow and
+fast, in bands 2, 3 and 1 (blocks bench, same run), and it hardly depends on where in the band
+600 MHz falls. At fast 600 MHz also lies inside band 2, whose gain there is about 1150 MHz/V (DC
+runs of the converter into the stair of the extracted ring, hand runs), but the controller takes
+the band whose middle tap is nearest, band 1. The blocks bench prints the gain at lock for every
+ratio.
 
 The converter and its mirrors are sized for noise, because their noise at vctrl reaches the ring
 unfiltered by the loop above its bandwidth. The input pairs have no degeneration and 80 uA tails,
@@ -164,7 +176,6 @@ R1 is four 3.5 kOhm rppd units in series (14 kOhm), C1 four repeated 7.25 pF cap
 | win high when both pulses had ended 1 ns after the reference edge | win low whenever the last up or dn pulse was longer than about 1 ns | early feedback passed the plan's test |
 | ratio retimed into the divider | a load toggle, synchronised, then the bus latched | an asynchronously sampled bus can be a mixed word |
 | band steps of 1 : 1.3 : 1.7 : 2.2 | steps of about 1.65, with an extra leg for band 3 | the ring's spread over the corners needs wider bands and steps |
-| each band's current a fixed part plus a part that follows vctrl | a current proportional to vctrl in every band | an offset narrows each band more than the ring's spread over the corners allows (failure note "The bands could not cover the range once the gate overlap came back") |
 | ring devices at 0.26 um where speed allows | switching devices at 0.13 um, mirrors at 0.52 um | 0.26 um switching devices could not reach 640 MHz at the slow corner |
 | Icp 21 uA at the design centre, 12 to 34.5 uA | (35/100)(12 + 3 trim) uA, 4.2 to 20 uA, and a trim centre of 16.15 uA x 550 MHz/V | near its zero the detector's charge rises 1.26 to 1.31 times faster than Icp times the offset (failure note "Detector gain above one near lock"), and the redesigned bands give 245 to 1297 MHz/V at lock, so the loop's gain over N spans about 4.5 : 1 and the plan's 2.9 : 1 range left slow at code 15 and fast ratio 7 at code 1 with 3.79 MHz (CI run of commit 2c1bc42) |
 | converter and mirrors of about 177 nV/sqrt(Hz) at vctrl, budget 32 | 40 to 47 nV/sqrt(Hz) at lock, 150 uA in the converter at 0.6 V | the converter's share of the jitter is 6.2 to 7.6 ps against the plan's 5 (model estimate, CI run of commit 2c1bc42) |
