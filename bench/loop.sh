@@ -72,7 +72,7 @@ controls() {
 simulate() {
   local name=$1
   if ! (cd "$folder" && ngspice -b "$name.sp" > "$name.log" 2>&1) ||
-     grep -qiE '^(error|fatal)|simulation\(s\) aborted|timestep too small' "$folder/$name.log"; then
+     grep -qiE '^(error|fatal)|simulation\(s\) aborted|timestep too small|source stepping failed' "$folder/$name.log"; then
     echo "loop: ngspice failed in $name, see $folder/$name.log" >&2
     grep -iE 'error|fatal|aborted|too small' "$folder/$name.log" | head -5 >&2
     return 1

@@ -70,4 +70,7 @@ xcore vdd 0 ref pd rst cp_en trim3 trim2 trim1 trim0 pre_en pre_sel1 pre_sel0
 cload clk 0 200f
 cwin win 0 5f
 
-.option method=trap
+* A 1 TOhm shunt on every node, about 1 pA at vdd. Without it the operating point at the fast
+* corner, preset 0.723 V in band 1, failed gmin and source stepping once the converter's fixed part
+* came in, and ngspice ran on from a state with vctrl at 0.27 V.
+.option method=trap rshunt=1e12

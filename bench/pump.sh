@@ -38,7 +38,7 @@ simulate() {
     echo ".end"
   } > "$folder/$name.sp"
   if ! (cd "$folder" && ngspice -b "$name.sp" > "$name.log" 2>&1) ||
-     grep -qiE '^(error|fatal)|simulation\(s\) aborted|timestep too small' "$folder/$name.log"; then
+     grep -qiE '^(error|fatal)|simulation\(s\) aborted|timestep too small|source stepping failed' "$folder/$name.log"; then
     fail "ngspice failed in $name, see $folder/$name.log"
   fi
   awk -v name="$name" '/^Transient analysis time/ { cpu += $NF; found = 1 }

@@ -562,7 +562,7 @@ follow them as they are built.
        the converter sinks vdd / 7 across a copy of its resistor, so the output device carries
        (vctrl + vdd / 7) / 3 kOhm and the legs were resized to 1, 1.625, 2.5 and 3.25 times it.
        600 MHz then lies in band 1, 2 or 3 with a band current per volt low enough that the gain
-       at lock is 695, 509 and 721 MHz/V at ratio 12 (typ, slow, fast) and at most 785 MHz/V at
+       at lock is 695, 509 and 722 MHz/V at ratio 12 (typ, slow, fast; CI run of commit 2dd58f5) and at most 785 MHz/V at
        any ratio (failure note "Fixed part of the band current, first sizes").
      - Blocks bench, kvco_ratio6_mhz_per_v to kvco_ratio12_mhz_per_v at each corner.
    * - V5

@@ -34,49 +34,49 @@ design failure met on the way.
 
 <!-- results start -->
 
-Made by doc/results_table.sh from the spec table of `signoff run signoff/shoclk.toml in .ci/run on a clean clone of commit 248c6a7, 2026-12-23`. Every bench simulates the ring cell shoclk_ring extracted from its drawn layout (Magic, capacitance only, with the kit's gate-overlap allowance kept and parallel fingers merged) and the other blocks on their schematics with wire estimates; signoff's status reads 'on the schematic' for both.
+Made by doc/results_table.sh from the spec table of `signoff run signoff/shoclk.toml in .ci/run on a clean clone of commit 2dd58f5, 2026-12-23`. Every bench simulates the ring cell shoclk_ring extracted from its drawn layout (Magic, capacitance only, with the kit's gate-overlap allowance kept and parallel fingers merged) and the other blocks on their schematics with wire estimates; signoff's status reads 'on the schematic' for both.
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|
-| Largest \|t_fb - t_ref\| over the last 20 reference cycles, typical corner | at most 100 | 80.968 | ps | typ | 80.968 | 80.968 | met on the schematic |
-| Largest \|t_fb - t_ref\| over the last 20 reference cycles, every corner | at most 100 | 80.968 | ps | typ | 16.605 | 80.968 | met on the schematic |
-| Model against transistors on the response to a phase and frequency step | at most 20 | 17.157 | % | fast | 3.0594 | 17.157 | met on the schematic |
-| Power at 600 MHz in lock, whole loop on transistors | at most 9 | 3.4021 | mW | typ | 3.4021 | 3.4021 | met on the schematic |
+| Largest \|t_fb - t_ref\| over the last 20 reference cycles, typical corner | at most 100 | 83.488 | ps | typ | 83.488 | 83.488 | met on the schematic |
+| Largest \|t_fb - t_ref\| over the last 20 reference cycles, every corner | at most 100 |  | ps |  |  |  | not measured |
+| Model against transistors on the response to a phase and frequency step | at most 20 |  | % |  |  |  | not measured |
+| Power at 600 MHz in lock, whole loop on transistors | at most 9 | 3.5964 | mW | typ | 3.5964 | 3.5964 | met on the schematic |
 | Failed cases of the controller's self-checking bench | at most 0 | 0 |  | typ | 0 | 0 | met |
 | Unknown outputs after reset in Icarus | at most 0 | 0 |  | typ | 0 | 0 | met |
 | Worst setup slack of the routed controller, slow and fast corners | at least 0 |  | ns |  |  |  | not measured |
 | Worst hold slack of the routed controller, slow and fast corners | at least 0 |  | ns |  |  |  | not measured |
 | Detailed-route violations of the controller | at most 0 |  |  |  |  |  | not measured |
-| Integrated random jitter, 10 kHz to 25 MHz, at 600 MHz (model estimate) | at most 15 | 9.8098 | ps | typ | 7.6536 | 9.8098 | met on the schematic |
-| Integrated random jitter, stretch goal (model estimate) | at most 12 | 9.8098 | ps | typ | 7.6536 | 9.8098 | met on the schematic (stretch) |
-| Oscillator figure of merit at 1 MHz offset, stretch goal | at most -140 | -141.91 | dBc/Hz | fast | -145.64 | -141.91 | met on the schematic (stretch) |
-| Loop bandwidth after trim, every ratio (model) | at least 1.5, at most 3 | 1.9214 | MHz | typ | 1.9214 | 2.2884 | met on the schematic |
-| Phase margin after trim, every ratio (model) | at least 55 | 60.78 | deg | fast | 60.78 | 62.38 | met on the schematic |
-| Relock to 0.1% of frequency after a ratio change within a band (model) | at most 4 | 2.4025 | us | slow | 2.1675 | 2.4025 | met on the schematic |
-| Relock to 0.1% of frequency after a ratio change across bands (model) | at most 10 | 2.6175 | us | slow | 2.4075 | 2.6175 | met on the schematic |
-| Lowest band at the low tap (0.29 vdd) | at most 300 | 76.192 | MHz | slow | 72.553 | 76.192 | met on the schematic |
-| Highest band at the high tap (0.667 vdd) | at least 600 | 689.62 | MHz | slow | 689.62 | 1055 | met on the schematic |
-| Overlap of adjacent bands between the low and high taps | at least 10 | 23.375 | % | slow | 23.375 | 60.464 | met on the schematic |
-| Reference spur at each tap, detector-and-pump bench with the oscillator's gain | at most -35 | -71.773 | dBc | fast | -91.461 | -71.773 | met on the schematic |
+| Integrated random jitter, 10 kHz to 25 MHz, at 600 MHz (model estimate) | at most 15 | 9.985 | ps | typ | 8.3525 | 9.985 | met on the schematic |
+| Integrated random jitter, stretch goal (model estimate) | at most 12 | 9.985 | ps | typ | 8.3525 | 9.985 | met on the schematic (stretch) |
+| Oscillator figure of merit at 1 MHz offset, stretch goal | at most -140 | -141.32 | dBc/Hz | fast | -144.36 | -141.32 | met on the schematic (stretch) |
+| Loop bandwidth after trim, every ratio (model) | at least 1.5, at most 3 | 1.8946 | MHz | typ | 1.8946 | 2.2657 | met on the schematic |
+| Phase margin after trim, every ratio (model) | at least 55 | 60.748 | deg | slow | 60.748 | 62.442 | met on the schematic |
+| Relock to 0.1% of frequency after a ratio change within a band (model) | at most 4 | 2.3875 | us | slow | 1.7325 | 2.3875 | met on the schematic |
+| Relock to 0.1% of frequency after a ratio change across bands (model) | at most 10 | 2.4125 | us | slow | 2.1325 | 2.4125 | met on the schematic |
+| Lowest band at the low tap (0.29 vdd) | at most 300 | 193.53 | MHz | slow | 174.85 | 193.53 | met on the schematic |
+| Highest band at the high tap (0.667 vdd) | at least 600 | 718.49 | MHz | slow | 718.49 | 1120.4 | met on the schematic |
+| Overlap of adjacent bands between the low and high taps | at least 10 | 15.082 | % | slow | 15.082 | 36.713 | met on the schematic |
+| Reference spur at each tap, detector-and-pump bench with the oscillator's gain | at most -35 | -77.401 | dBc | typ | -91.954 | -77.401 | met on the schematic |
 | Static phase error at lock at each tap, before trim, with mismatch | at most 100 |  | ps |  |  |  | not measured |
-| Change of the mean t_fb - t_ref from the 10 reference cycles before the last 10 to the last 10, settling run | at most 5 | 2.0787 | ps | typ | 0.33478 | 2.0787 | met on the schematic |
-| clk against N x 50 MHz over the last 20 reference cycles of the lock run on transistors | at least -0.1, at most 0.1 | -0.0062365 | % | typ | -0.0062365 | 0.0036623 | met on the schematic |
-| First correction of the lock run on transistors against the sign of the first phase error | at most 0 | 0 |  | typ | 0 | 0 | met on the schematic |
+| Change of the mean t_fb - t_ref from the 10 reference cycles before the last 10 to the last 10, settling run | at most 5 |  | ps |  |  |  | not measured |
+| clk against N x 50 MHz over the last 20 reference cycles of the lock run on transistors | at least -0.1, at most 0.1 |  | % |  |  |  | not measured |
+| First correction of the lock run on transistors against the sign of the first phase error | at most 0 |  |  |  |  |  | not measured |
 | Lock window low with fb 2 ns late, as a fraction of vdd | at most 0.1 | 2.7363e-06 |  | slow | 6.187e-07 | 2.7363e-06 | met on the schematic |
 | Lock window low with fb 2 ns early, as a fraction of vdd | at most 0.1 | 1.9869e-06 |  | slow | 3.2617e-07 | 1.9869e-06 | met on the schematic |
 | Lock window high with fb 0.3 ns late, as a fraction of vdd | at least 0.9 | 1 |  | typ | 1 | 1 | met on the schematic |
 | Shortest up pulse, so the pump has no dead zone | at least 100 | 125.2 | ps | fast | 125.2 | 246 | met on the schematic |
 | Shortest dn pulse, so the pump has no dead zone | at least 100 | 125.2 | ps | fast | 125.2 | 246 | met on the schematic |
 | Divider periods that differ from the ratio in force, 6 to 12 and a skewed ratio change | at most 0 | 0 |  | typ | 0 | 0 | met on the schematic |
-| Lowest band at the low tap, ff, 1.14 V, 125 C | at most 300 | 98.892 | MHz | fast temp=125 vdd=1.14 | 98.892 | 98.892 | met on the schematic |
-| Overlap of adjacent bands, ff, 1.14 V, 125 C | at least 10 | 26.473 | % | fast temp=125 vdd=1.14 | 26.473 | 44.293 | met on the schematic |
-| Highest band at the high tap, ss, 1.14 V, -40 C | at least 600 | 661.32 | MHz | slow temp=-40 | 661.32 | 661.32 | met on the schematic |
-| Overlap of adjacent bands, ss, 1.14 V, -40 C | at least 10 | 33.23 | % | slow temp=-40 | 33.23 | 49.687 | met on the schematic |
+| Lowest band at the low tap, ff, 1.14 V, 125 C | at most 300 | 240.47 | MHz | fast temp=125 vdd=1.14 | 240.47 | 240.47 | met on the schematic |
+| Overlap of adjacent bands, ff, 1.14 V, 125 C | at least 10 | 17.103 | % | fast temp=125 vdd=1.14 | 17.103 | 24.4 | met on the schematic |
+| Highest band at the high tap, ss, 1.14 V, -40 C | at least 600 | 699.78 | MHz | slow temp=-40 | 699.78 | 699.78 | met on the schematic |
+| Overlap of adjacent bands, ss, 1.14 V, -40 C | at least 10 | 21.612 | % | slow temp=-40 | 21.612 | 33.33 | met on the schematic |
 | Ratios 6 to 12 that no band holds the controller's drift margin inside, low and high taps | at most 0 | 0 |  | typ | 0 | 0 | met on the schematic |
 | Ratios 6 to 12 that no band holds the drift margin inside, ff, 1.14 V, 125 C | at most 0 | 0 |  | fast temp=125 vdd=1.14 | 0 | 0 | met on the schematic |
 | Ratios 6 to 12 that no band holds the drift margin inside, ss, 1.14 V, -40 C | at most 0 | 0 |  | slow temp=-40 | 0 | 0 | met on the schematic |
-| First clock edge after pd falls, worst of every band and tap and of keep-alive alone | at most 20 | 7.474 | ns | typ | 6.478 | 7.474 | met on the schematic |
-| First clock edge after pd falls, worst of every band and tap and of keep-alive alone, ss, 1.14 V, -40 C | at most 20 | 14.58 | ns | slow temp=-40 | 14.58 | 14.58 | met on the schematic |
+| First clock edge after pd falls, worst of every band and tap and of keep-alive alone | at most 20 | 5.957 | ns | slow | 4.324 | 5.957 | met on the schematic |
+| First clock edge after pd falls, worst of every band and tap and of keep-alive alone, ss, 1.14 V, -40 C | at most 20 | 8.492 | ns | slow temp=-40 | 8.492 | 8.492 | met on the schematic |
 | Divider periods that differ from the ratio in force, ss, 1.14 V, -40 C | at most 0 | 0 |  | slow temp=-40 | 0 | 0 | met on the schematic |
 | Bias at 90% of its current by the end of a 10 us supply ramp | at most 10 | 8.4441 | us | slow | 7.9986 | 8.4441 | met on the schematic |
 | Bias at 90% of its current within 1 us after pd falls | at most 1 | 0.02034 | us | slow | 0.01038 | 0.02034 | met on the schematic |
@@ -96,26 +96,29 @@ first reference edge follows the first fb edge of a second short run from that p
 settling run keeps bias, detector, pump and filter on transistors with the oscillator and
 divider behavioural (XSPICE, on the model's curve), from the plan's 1 ns phase step for 2 us; it
 gives the settling figure and the model's comparison. No preset or edge time is held in the
-bench. Figures are from the CI run of commit 248c6a7 (`signoff run` in `.ci/run` on a clean
+bench. Figures are from the CI run of commit 2dd58f5 (`signoff run` in `.ci/run` on a clean
 clone).
 
 | Corner | Band, trim | Curve's lock voltage, ring there | Preset | Lock run: held_error_ps | Mean t_fb - t_ref | clk | Power | CPU | Settling run: settle_drift_ps | model_error_pct | CPU |
 |---|---|---|---|---|---|---|---|---|---|---|---|
-| typ | 3, 5 | 0.4678 V, 604.33 MHz | 0.4632 V | 81.0 ps | -60.9 ps | 599.963 MHz | 3.40 mW | 458 s | 2.08 ps | 3.1 % | 300 s |
-| slow | 3, 12 | 0.5793 V, 601.81 MHz | 0.5759 V | 60.0 ps | -57.6 ps | 599.993 MHz | 3.19 mW | 426 s | 1.34 ps | 4.5 % | 297 s |
-| fast | 2, 5 | 0.7135 V, 604.28 MHz | 0.7088 V | 16.6 ps | -4.5 ps | 600.022 MHz | 4.04 mW | 471 s | 0.33 ps | 17.2 % | 283 s |
+| typ | 2, 8 | 0.4915 V, 604.40 MHz | 0.4851 V | 83.5 ps | -59.1 ps | 599.951 MHz | 3.60 mW | 458 s | 0.99 ps | 4.3 % | 257 s |
+| slow | 3, 14 | 0.4644 V, 601.55 MHz | 0.4613 V | 56.4 ps | -52.3 ps | 599.997 MHz | 3.30 mW | 425 s | 1.31 ps | 4.4 % | 267 s |
+| fast | 1, 7 | 0.7290 V, 603.73 MHz | 0.7239 V | 17.6 ps | -1.3 ps | 600.029 MHz | 4.25 mW | 452 s | 0.46 ps | 15.2 % | 231 s |
 
-These runs are noiseless, so they give no random jitter. The lock run's held error, 81.0 ps at
-typical, is mostly the static error at the pump's 9.45 uA there (mean -60.9 ps), where the high gain
-at 600 MHz puts the trim at code 5.
+The fast row is a hand run of `signoff sim signoff/shoclk.toml loop --corner fast` with the lock
+decks' 1 TOhm node shunt, because in the CI run the first-edge deck's operating point at fast
+failed every stepping method and the bench gave no figure there (failure note "Loop bench at fast
+ran on from a failed operating point"). These runs are noiseless, so they give no random jitter.
+The lock run's held error, 83.5 ps at typical, is mostly the static error at the pump's 12.6 uA
+there (mean -59.1 ps).
 
 The model's figures come from the blocks bench at each corner in the same run:
 
 | Figure | typ | slow | fast |
 |---|---|---|---|
-| Bandwidth, ratios 6 to 12 | 1.92 to 2.11 MHz | 1.99 to 2.17 MHz | 2.02 to 2.29 MHz |
-| Phase margin, ratios 6 to 12 | 61.8 to 62.4 deg | 60.8 to 61.8 deg | 60.8 to 61.3 deg |
-| Trim codes, ratios 6 to 12 | 3 to 7 | 4 to 12 | 1 to 5 |
+| Bandwidth, ratios 6 to 12 | 1.89 to 2.14 MHz | 2.10 to 2.21 MHz | 2.21 to 2.27 MHz |
+| Phase margin, ratios 6 to 12 | 61.7 to 62.4 deg | 60.7 to 61.3 deg | 60.8 to 60.9 deg |
+| Trim codes, ratios 6 to 12 | 5 to 8 | 6 to 14 | 3 to 7 |
 
 The trim takes Kvco from the parabola through the chosen band's three taps at the target, and the
 pump's codes give (35/100)(12 + 3 k) uA (shoclk controller, section Trim).
@@ -152,31 +155,32 @@ at its taps, ring bench with settled records, same CI run:
 
 | Band, tap | typ | slow | fast | ss, 1.14 V, -40 C | ff, 1.14 V, 125 C |
 |---|---:|---:|---:|---:|---:|
-| 0, low | 72.6 | 76.2 | 75.9 | 54.3 | 98.9 |
-| 0, high | 205.8 | 215.8 | 201.8 | 154.1 | 273.9 |
-| 1, low | 143.7 | 158.4 | 146.2 | 108.6 | 196.0 |
-| 1, high | 410.2 | 376.5 | 431.6 | 301.2 | 516.2 |
-| 2, low | 271.5 | 277.2 | 269.0 | 201.2 | 357.7 |
-| 2, high | 622.9 | 528.7 | 719.8 | 465.2 | 746.1 |
-| 3, low | 473.8 | 428.6 | 515.4 | 349.2 | 589.9 |
-| 3, high | 864.2 | 689.6 | 1055.0 | 661.3 | 980.0 |
-| keep-alive alone | 21.1 | 31.6 | 17.3 | 10.5 | 49.4 |
-| first edge after pd falls, ns | 7.5 | 6.8 | 6.5 | 14.6 | 4.2 |
+| 0, low | 175.8 | 193.5 | 174.9 | 131.5 | 240.5 |
+| 0, high | 389.0 | 364.8 | 406.4 | 287.2 | 495.6 |
+| 1, low | 320.8 | 317.0 | 323.6 | 236.2 | 420.2 |
+| 1, high | 593.7 | 512.1 | 680.6 | 443.8 | 718.7 |
+| 2, low | 491.9 | 442.7 | 538.8 | 362.7 | 613.7 |
+| 2, high | 788.5 | 646.3 | 951.8 | 601.3 | 914.8 |
+| 3, low | 605.8 | 523.8 | 696.2 | 451.0 | 735.4 |
+| 3, high | 908.7 | 718.5 | 1120.4 | 699.8 | 1019.6 |
+| keep-alive alone | 26.7 | 43.7 | 21.1 | 12.4 | 72.1 |
+| first edge after pd falls, ns | 5.4 | 6.0 | 4.3 | 8.5 | 3.8 |
 
 Frequencies are in MHz. With one running mode the ring's frequency follows its current closely
-(failure note "Two ways of running at low current"), band 0 at the low tap lies far below the
-300 MHz row at every condition and band 3 at the high tap above 640 MHz. On the schematic the same
-bench gives 1.20 to 1.28 times these frequencies (band 3 at the high tap 845.8 MHz at ss, 1.14 V,
--40 C and 1315.6 MHz at fast; hand runs of `signoff sim ... ring --schematic` on commit 7a01bf9).
-With the fixed part the gain at 600 MHz stays under 800 MHz/V at every corner. The gain at lock,
-which the blocks bench prints for
-every ratio (model curve at the lock point, same CI run):
+(failure note "Two ways of running at low current"), band 0 at the low tap lies below 280 MHz at
+every condition and band 3 at the high tap above 640 MHz. On the schematic the same bench gives
+1.20 to 1.28 times these frequencies (band 0 at the low tap 216.6, 235.6, 217.3, 164.3 and 290.6
+MHz and band 3 at the high tap 1151.5, 921.8, 1399.7, 894.6 and 1288.3 MHz in the order of the
+table; hand runs of `signoff sim ... ring --schematic` on commit 2435a7d, whose circuits are those
+of the CI run; there band 0 at the low tap at ff, 1.14 V, 125 C leaves one ratio without the drift
+margin, and the rows are judged on the extraction). With the fixed part the gain at 600 MHz stays under 800 MHz/V at every corner. The
+gain at lock, which the blocks bench prints for every ratio (model curve at the lock point, same CI run):
 
 | Ratio | 6 | 7 | 8 | 9 | 10 | 11 | 12 |
 |---|---:|---:|---:|---:|---:|---:|---:|
-| typ, MHz/V | 578 | 625 | 804 | 750 | 698 | 721 | 956 |
-| slow, MHz/V | 465 | 653 | 576 | 517 | 737 | 636 | 549 |
-| fast, MHz/V | 614 | 686 | 972 | 961 | 932 | 903 | 915 |
+| typ, MHz/V | 472 | 480 | 646 | 602 | 563 | 756 | 695 |
+| slow, MHz/V | 381 | 519 | 461 | 418 | 537 | 469 | 509 |
+| fast, MHz/V | 501 | 538 | 785 | 772 | 752 | 730 | 722 |
 
 ![Tuning curves at the typical corner, extracted ring against its schematic](doc/plots/tuning_curves.png)
 
@@ -186,27 +190,28 @@ the devices added in power, integrated through the loop from 10 kHz to 25 MHz:
 
 | Figure | typ | slow | fast |
 |---|---|---|---|
-| Jitter at 600 MHz (model estimate) | 9.8 ps | 7.7 ps | 9.4 ps |
-| Of it: ring, converter, R1, pump (model estimate) | 5.3, 7.3, 3.6, 1.6 ps | 4.9, 5.2, 2.5, 1.2 ps | 5.4, 7.1, 2.8, 1.1 ps |
-| Phase noise at 1 MHz (estimate) | -91.8 dBc/Hz | -93.9 dBc/Hz | -91.3 dBc/Hz |
-| Figure of merit (estimate) | -143.2 dBc/Hz | -145.6 dBc/Hz | -141.9 dBc/Hz |
-| Converter noise at vctrl, 1 MHz | 31.2 nV/sqrt(Hz) | 38.0 nV/sqrt(Hz) | 34.2 nV/sqrt(Hz) |
-| Oscillator power at lock | 2.60 mW | 2.43 mW | 3.12 mW |
+| Jitter at 600 MHz (model estimate) | 10.0 ps | 8.4 ps | 9.7 ps |
+| Of it: ring, converter, R1, pump (model estimate) | 5.3, 7.9, 2.6, 1.2 ps | 4.8, 6.4, 2.3, 1.1 ps | 5.5, 7.6, 2.2, 0.9 ps |
+| Phase noise at 1 MHz (estimate) | -91.4 dBc/Hz | -92.8 dBc/Hz | -91.0 dBc/Hz |
+| Figure of merit (estimate) | -142.5 dBc/Hz | -144.4 dBc/Hz | -141.3 dBc/Hz |
+| Converter noise at vctrl, 1 MHz | 45.7 nV/sqrt(Hz) | 50.7 nV/sqrt(Hz) | 45.6 nV/sqrt(Hz) |
+| Oscillator power at lock | 2.79 mW | 2.54 mW | 3.31 mW |
 
 Figures from the same CI run; `doc/model.md` has the model's other figures.
 
 ![Phase noise by source at the fast corner, model estimate](doc/plots/phase_noise.png)
 
 The plots come from `doc/plots/lock.sh`, `doc/plots/tuning.sh` and `doc/plots/phase_noise.sh`
-(gnuplot scripts beside them) on the waveforms and parameter files of the CI run of commit 2da2594, whose figures equal these; the dashed
+(gnuplot scripts beside them) on the waveforms and parameter files of the CI run of commit 2dd58f5; the dashed
 schematic curves come from `signoff sim signoff/shoclk.toml blocks --corner typ --schematic`, a
-hand run on commit 7a01bf9, whose circuits are those of the CI run. The tuning curves are the blocks bench's table, with the ring loaded
+hand run on commit 2435a7d, whose circuits are those of the CI run. The tuning curves are the blocks bench's table, with the ring loaded
 as in the loop.
 
-That CI run took 27.4 minutes of wall on 8 cores and 155.5 CPU-minutes of user time
+That CI run took 32.4 minutes of wall on 8 cores and 184.6 CPU-minutes of user time
 (`command time -v` around `.ci/run`), under the 200 CPU-minutes that a machine of 2 cores
-finishes within CI's 120 minutes. It ended SIGNOFF OPEN for `signoff/shoclk.toml` and SIGNOFF
-PASS for `signoff/shoclk_ring.toml`, with 103 tests passed and none failed.
+finishes within CI's 120 minutes. It ended SIGNOFF FAIL for `signoff/shoclk.toml`, because the
+loop bench at fast gave no figure (above), and SIGNOFF PASS for `signoff/shoclk_ring.toml`, with
+102 tests passed and one failed, the sign-off itself.
 
 ## Running it
 

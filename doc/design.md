@@ -94,7 +94,7 @@ record could pass from one to the other within 30 cycles (failure note "Two ways
 With the fixed part each band tunes 1.4 to 2.2 : 1 in frequency between the taps, widest in band
 0, and the steps between bands are about 1.6. The least overlap of adjacent bands is 14.8 % at the
 slow corner, band 0 at the low tap runs at 132 to 242 MHz and band 3 at the high tap at 701 to
-1128 MHz (ring bench, extracted ring, CI run of commit CIRUN at the three corners and both
+1128 MHz (ring bench, extracted ring, CI run of commit 2dd58f5 at the three corners and both
 crossings). A band's gain is the ring's slope times the band's current per volt, and with the fixed
 part a lower band reaches 600 MHz, so the gain there is 695, 509 and 722 MHz/V at typ, slow and
 fast, in bands 2, 3 and 1 (blocks bench, same run), and it hardly depends on where in the band
