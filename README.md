@@ -208,10 +208,12 @@ hand run on commit 2435a7d, whose circuits are those of the CI run. The tuning c
 as in the loop.
 
 That CI run took 32.4 minutes of wall on 8 cores and 184.6 CPU-minutes of user time
-(`command time -v` around `.ci/run`), under the 200 CPU-minutes that a machine of 2 cores
-finishes within CI's 120 minutes. It ended SIGNOFF FAIL for `signoff/shoclk.toml`, because the
-loop bench at fast gave no figure (above), and SIGNOFF PASS for `signoff/shoclk_ring.toml`, with
-102 tests passed and one failed, the sign-off itself.
+(`command time -v` around `.ci/run`) and ended SIGNOFF FAIL for `signoff/shoclk.toml`, because the
+loop bench at fast gave no figure (above). The CI run of commit 76c8a35, with the loop bench's fix,
+ended SIGNOFF OPEN for `signoff/shoclk.toml` (only pending rows unmet) and SIGNOFF PASS for
+`signoff/shoclk_ring.toml`, with 103 tests passed and none failed, in 36.2 minutes of wall and
+210.4 CPU-minutes of user time: over the 200 CPU-minutes that a machine of 2 cores finishes within
+CI's 120 minutes, so the CPU budget stands in `signoff/pending` as ci_time.
 
 ## Running it
 
