@@ -62,7 +62,7 @@ simulate() {
     wait "$pid" || failed=1
   done
   for name in "$@"; do
-    if [ "$failed" = 1 ] || grep -qiE '^(error|fatal)|simulation\(s\) aborted|timestep too small|no such vector|failed!' "$folder/$name.log"; then
+    if [ "$failed" = 1 ] || grep -qiE '^(error|fatal)|simulation\(s\) aborted|timestep too small|source stepping failed|no such vector|failed!' "$folder/$name.log"; then
       grep -iE 'error|fatal|aborted|too small|failed' "$folder/$name.log" | head -5 >&2 || true
       fail "ngspice failed in $name, see $folder/$name.log"
     fi

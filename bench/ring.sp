@@ -89,7 +89,8 @@ while point < 14
   * band's high tap follows its low tap by the band below's ratio between the two.
   let tap = point - 3*floor(point/3)
   let low = point - tap
-  * the converter's fixed part settles within 1 mV 60 to 80 ns after pd falls, at every condition
+  * the converter's fixed part settles within 1 mV 60 to 80 ns after pd falls (typ and both
+  * crossings, hand runs of the converter's schematic)
   let settle = 120e-9
   if point = 0
     let expected = 100e6

@@ -47,8 +47,8 @@ xamp_off amp_out pdb vdd vdd sg13_lv_pmos w=0.5u l=0.13u ng=1
 
 * fixed part, vdd / 7 across a copy of xres sunk from vtoi
 * The output device then carries a fixed part as well as vctrl / R, so each band tunes about
-* 1.6 : 1 in current rather than 2.3 : 1, and the gain at 600 MHz falls with the band that holds
-* it. The fixed part follows vdd and the rppd sheet as the proportional part does, so the share
+* 1.9 : 1 in current rather than 2.3 : 1, and 600 MHz is reached in a lower band, whose current
+* per volt, and so its gain, is lower. The fixed part follows vdd and the rppd sheet as the proportional part does, so the share
 * is the same at every corner; a part from the bias block's reference moved 1.7 : 1 the wrong way.
 xoffset vtoi offset_gate offset_s vss sg13_lv_nmos w=48u l=1u ng=12
 xoffset_r offset_s vss vss rppd w=4u l=46.15u b=0
@@ -90,8 +90,8 @@ xinv3_n both both_b vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1
 
 * band legs, 1 : 0.625 : 1.5 : 0.125 of the output device
 * Bands 0 to 3 take 1, 1.625, 2.5 and 3.25 of it. With the fixed part the steps of about 1.6 leave
-* about 12 % overlap at the corners and crossings, and 600 MHz falls in a band whose gain is
-* under 800 MHz/V wherever in the band it lies. Each leg has the output device's length and its
+* at least 14 % overlap at the corners and crossings on the drawn ring's extraction, and the band
+* the controller chooses for 600 MHz has under 800 MHz/V at every corner. Each leg has the output device's length and its
 * source resistor scaled in width, so every leg drops the same voltage.
 xleg_base nsum amp_out base_s vdd sg13_lv_pmos w=64u l=0.5u ng=16
 xbase_s vdd base_s vss rppd w=5.33u l=9.25u b=0
@@ -128,7 +128,9 @@ xhand_s vdd hand_s vss rppd w=2.67u l=9.25u b=0
 * start kicks
 * the falling pd edge throws amp_out, pbias, nsum and psum near their running values,
 * because the reference currents alone take 40 to 60 ns to slew these nodes off the rails.
-* nsum and psum land at band 0's low tap, and the kick on amp_out is its compensation.
+* The nsum and psum kicks were sized to land at band 0's low tap before the fixed part, about half
+* its present current there, which still gives the first edge within 9 ns at ss, 1.14 V, -40 C.
+* The kick on amp_out is its compensation.
 xkick_a kick amp_out cap_cmim w=42u l=42u
 xkick_b kick pbias cap_cmim w=7u l=7u
 xkick_i ibp pdb cap_cmim w=9u l=9u

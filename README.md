@@ -34,14 +34,14 @@ design failure met on the way.
 
 <!-- results start -->
 
-Made by doc/results_table.sh from the spec table of `signoff run signoff/shoclk.toml in .ci/run on a clean clone of commit 2dd58f5, 2026-12-23`. Every bench simulates the ring cell shoclk_ring extracted from its drawn layout (Magic, capacitance only, with the kit's gate-overlap allowance kept and parallel fingers merged) and the other blocks on their schematics with wire estimates; signoff's status reads 'on the schematic' for both.
+Made by doc/results_table.sh from the spec table of `signoff run signoff/shoclk.toml in .ci/run on a clean clone of commit 76c8a35, 2026-12-23`. Every bench simulates the ring cell shoclk_ring extracted from its drawn layout (Magic, capacitance only, with the kit's gate-overlap allowance kept and parallel fingers merged) and the other blocks on their schematics with wire estimates; signoff's status reads 'on the schematic' for both.
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|
-| Largest \|t_fb - t_ref\| over the last 20 reference cycles, typical corner | at most 100 | 83.488 | ps | typ | 83.488 | 83.488 | met on the schematic |
-| Largest \|t_fb - t_ref\| over the last 20 reference cycles, every corner | at most 100 |  | ps |  |  |  | not measured |
-| Model against transistors on the response to a phase and frequency step | at most 20 |  | % |  |  |  | not measured |
-| Power at 600 MHz in lock, whole loop on transistors | at most 9 | 3.5964 | mW | typ | 3.5964 | 3.5964 | met on the schematic |
+| Largest \|t_fb - t_ref\| over the last 20 reference cycles, typical corner | at most 100 | 84.667 | ps | typ | 84.667 | 84.667 | met on the schematic |
+| Largest \|t_fb - t_ref\| over the last 20 reference cycles, every corner | at most 100 | 84.667 | ps | typ | 17.579 | 84.667 | met on the schematic |
+| Model against transistors on the response to a phase and frequency step | at most 20 | 15.219 | % | fast | 4.3116 | 15.219 | met on the schematic |
+| Power at 600 MHz in lock, whole loop on transistors | at most 9 | 3.5961 | mW | typ | 3.5961 | 3.5961 | met on the schematic |
 | Failed cases of the controller's self-checking bench | at most 0 | 0 |  | typ | 0 | 0 | met |
 | Unknown outputs after reset in Icarus | at most 0 | 0 |  | typ | 0 | 0 | met |
 | Worst setup slack of the routed controller, slow and fast corners | at least 0 |  | ns |  |  |  | not measured |
@@ -59,9 +59,9 @@ Made by doc/results_table.sh from the spec table of `signoff run signoff/shoclk.
 | Overlap of adjacent bands between the low and high taps | at least 10 | 15.082 | % | slow | 15.082 | 36.713 | met on the schematic |
 | Reference spur at each tap, detector-and-pump bench with the oscillator's gain | at most -35 | -77.401 | dBc | typ | -91.954 | -77.401 | met on the schematic |
 | Static phase error at lock at each tap, before trim, with mismatch | at most 100 |  | ps |  |  |  | not measured |
-| Change of the mean t_fb - t_ref from the 10 reference cycles before the last 10 to the last 10, settling run | at most 5 |  | ps |  |  |  | not measured |
-| clk against N x 50 MHz over the last 20 reference cycles of the lock run on transistors | at least -0.1, at most 0.1 |  | % |  |  |  | not measured |
-| First correction of the lock run on transistors against the sign of the first phase error | at most 0 |  |  |  |  |  | not measured |
+| Change of the mean t_fb - t_ref from the 10 reference cycles before the last 10 to the last 10, settling run | at most 5 | 1.3145 | ps | slow | 0.45813 | 1.3145 | met on the schematic |
+| clk against N x 50 MHz over the last 20 reference cycles of the lock run on transistors | at least -0.1, at most 0.1 | -0.0093293 | % | typ | -0.0093293 | 0.0047858 | met on the schematic |
+| First correction of the lock run on transistors against the sign of the first phase error | at most 0 | 0 |  | typ | 0 | 0 | met on the schematic |
 | Lock window low with fb 2 ns late, as a fraction of vdd | at most 0.1 | 2.7363e-06 |  | slow | 6.187e-07 | 2.7363e-06 | met on the schematic |
 | Lock window low with fb 2 ns early, as a fraction of vdd | at most 0.1 | 1.9869e-06 |  | slow | 3.2617e-07 | 1.9869e-06 | met on the schematic |
 | Lock window high with fb 0.3 ns late, as a fraction of vdd | at least 0.9 | 1 |  | typ | 1 | 1 | met on the schematic |
@@ -96,21 +96,20 @@ first reference edge follows the first fb edge of a second short run from that p
 settling run keeps bias, detector, pump and filter on transistors with the oscillator and
 divider behavioural (XSPICE, on the model's curve), from the plan's 1 ns phase step for 2 us; it
 gives the settling figure and the model's comparison. No preset or edge time is held in the
-bench. Figures are from the CI run of commit 2dd58f5 (`signoff run` in `.ci/run` on a clean
+bench. Figures are from the CI run of commit 76c8a35 (`signoff run` in `.ci/run` on a clean
 clone).
 
 | Corner | Band, trim | Curve's lock voltage, ring there | Preset | Lock run: held_error_ps | Mean t_fb - t_ref | clk | Power | CPU | Settling run: settle_drift_ps | model_error_pct | CPU |
 |---|---|---|---|---|---|---|---|---|---|---|---|
-| typ | 2, 8 | 0.4915 V, 604.40 MHz | 0.4851 V | 83.5 ps | -59.1 ps | 599.951 MHz | 3.60 mW | 458 s | 0.99 ps | 4.3 % | 257 s |
-| slow | 3, 14 | 0.4644 V, 601.55 MHz | 0.4613 V | 56.4 ps | -52.3 ps | 599.997 MHz | 3.30 mW | 425 s | 1.31 ps | 4.4 % | 267 s |
-| fast | 1, 7 | 0.7290 V, 603.73 MHz | 0.7239 V | 17.6 ps | -1.3 ps | 600.029 MHz | 4.25 mW | 452 s | 0.46 ps | 15.2 % | 231 s |
+| typ | 2, 8 | 0.4915 V, 604.37 MHz | 0.4852 V | 84.7 ps | -61.5 ps | 599.944 MHz | 3.60 mW | 541 s | 0.99 ps | 4.3 % | 347 s |
+| slow | 3, 14 | 0.4644 V, 601.70 MHz | 0.4610 V | 50.5 ps | -45.5 ps | 600.013 MHz | 3.30 mW | 525 s | 1.31 ps | 4.4 % | 347 s |
+| fast | 1, 7 | 0.7290 V, 603.73 MHz | 0.7239 V | 17.6 ps | -1.3 ps | 600.029 MHz | 4.25 mW | 540 s | 0.46 ps | 15.2 % | 318 s |
 
-The fast row is a hand run of `signoff sim signoff/shoclk.toml loop --corner fast` with the lock
-decks' 1 TOhm node shunt, because in the CI run the first-edge deck's operating point at fast
-failed every stepping method and the bench gave no figure there (failure note "Loop bench at fast
-ran on from a failed operating point"). These runs are noiseless, so they give no random jitter.
-The lock run's held error, 83.5 ps at typical, is mostly the static error at the pump's 12.6 uA
-there (mean -59.1 ps).
+In the CI run of commit 2dd58f5 the first-edge deck's operating point at fast failed every stepping
+method and the bench gave no figure there; the lock decks now carry a 1 TOhm node shunt (failure
+note "Loop bench at fast ran on from a failed operating point"). These runs are noiseless, so they
+give no random jitter. The lock run's held error, 84.7 ps at typical, is mostly the static error at
+the pump's 12.6 uA there (mean -61.5 ps).
 
 The model's figures come from the blocks bench at each corner in the same run:
 
@@ -126,15 +125,17 @@ pump's codes give (35/100)(12 + 3 k) uA (shoclk controller, section Trim).
 ![Lock transient at the typical corner](doc/plots/lock_typical.png)
 
 The lock plot is the settling run at typical, made by `doc/plots/lock.sh` (gnuplot script beside
-it) from the waveforms of the same CI run.
+it) from the waveforms of the CI run of commit 2dd58f5, whose settling run gives the same figures
+as that of 76c8a35 (settle_drift_ps 0.99, model_error_pct 4.3).
 
 ## The oscillator and its drawn ring
 
 The converter (`spice/shoclk_vtoi.sp`) turns vctrl into the starving currents through 3 kOhm and
 two undegenerated pairs, with a fixed part of vdd / 7 over a copy of the same resistor from a
-second loop, so its output device carries (vctrl + vdd / 7) / 3 kOhm, about 250 uA at the middle tap. Four PMOS
+second loop, so its output device carries (vctrl + vdd / 7) / 3 kOhm, 248 uA at the middle tap at typical (DC run of the
+converter's schematic, hand run on commit 2435a7d, with its table in `doc/design.md`). Four PMOS
 legs mirror it into nsum, switched at their gates, so that bands 0 to 3 take 1, 1.625, 2.5 and
-3.25 times that current, and each band tunes about 1.9 : 1 in current. The
+3.25 times that current, and each band tunes about 1.9 : 1 in current in the same runs. The
 ring and its starving mirrors are the cell shoclk_ring, drawn by `layout/shoclk_ring.py` in
 KLayout from the kit's PCells with every wire placed by the script and every size read from
 `spice/shoclk_ring.sp`; `doc/layout.md` describes it. Each stage's starving devices are as wide
@@ -202,7 +203,8 @@ Figures from the same CI run; `doc/model.md` has the model's other figures.
 ![Phase noise by source at the fast corner, model estimate](doc/plots/phase_noise.png)
 
 The plots come from `doc/plots/lock.sh`, `doc/plots/tuning.sh` and `doc/plots/phase_noise.sh`
-(gnuplot scripts beside them) on the waveforms and parameter files of the CI run of commit 2dd58f5; the dashed
+(gnuplot scripts beside them) on the waveforms and parameter files of the CI run of commit 2dd58f5, whose ring and blocks
+figures the run of 76c8a35 repeats to the digit; the dashed
 schematic curves come from `signoff sim signoff/shoclk.toml blocks --corner typ --schematic`, a
 hand run on commit 2435a7d, whose circuits are those of the CI run. The tuning curves are the blocks bench's table, with the ring loaded
 as in the loop.

@@ -25,5 +25,6 @@ its input pair and loads put 40 nV/sqrt(Hz) on offset_s at 1 MHz (a .noise run a
 converter's share of the jitter rose from 7.3 to 9.4 ps at typ, and the fast corner's figure of
 merit came within 0.5 dB of its row (-140.5 dBc/Hz, blocks bench, hand runs; model estimates). At
 20 uA a side, 16 um by 1 um inputs, 8 um by 2 um loads and a ladder of half the resistance, offset_s
-carries 21 nV/sqrt(Hz) at 1 MHz, sits within -8.4 to -0.1 mV of vdd / 7 at the five conditions,
-and settles within 1 mV 60 to 80 ns after pd falls.
+carries 21 nV/sqrt(Hz) at 1 MHz, sits within -8.4 to -0.1 mV of vdd / 7 at the five conditions
+(DC runs), and settles within 1 mV 60 to 80 ns after pd falls (transient runs at typ and both
+crossings).
