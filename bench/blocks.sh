@@ -24,12 +24,22 @@ figure() {
   awk -v name="$1" '$1 == name && $2 == "=" { print $3; found = 1 } END { exit !found }'
 }
 
+# The loop bench measures the blocks again for the controller's choice and its settling run, and
+# needs no noise, so --for-loop leaves out the kicked records and the noise runs of stage 1 and
+# keeps the plain record to the cycles that the load check and the power use.
+case ${1:-} in
+  "") for_loop=0 ;;
+  --for-loop) for_loop=1 ;;
+  *) fail "unknown argument '$1'" ;;
+esac
+
 folder=${SIGNOFF_DIR:?}
 corner=${SIGNOFF_CORNER:?}
 vdd=${SIGNOFF_VDD:?}
 temperature=${SIGNOFF_TEMP:?}
 half=$(awk -v vdd="$vdd" 'BEGIN { print vdd / 2 }')
 params=$folder/shoclk.params
+cores=$(nproc)
 
 # a run off the corner's own supply and temperature is a crossing, and is named as one
 case $corner:$vdd:$temperature in
@@ -51,10 +61,14 @@ write_deck() {
   } > "$folder/$name.sp"
 }
 
-# ngspice on one or more decks at once; every log is checked before anything reads a result
+# ngspice on one or more decks, at most one a core; every log is checked before anything reads a result
 simulate() {
   local name pids=() failed=0
   for name in "$@"; do
+    if [ "${#pids[@]}" -ge "$cores" ]; then
+      wait "${pids[0]}" || failed=1
+      pids=("${pids[@]:1}")
+    fi
     (cd "$folder" && TIMEFORMAT='%3U %3S' && { time ngspice -b "$name.sp" > "$name.log" 2>&1; } 2> "$name.cpu") &
     pids+=($!)
   done
@@ -300,8 +314,10 @@ band_params=".param band1=$((lock_band / 2)) band0=$((lock_band % 2)) lock_v=$lo
 # With the starving devices at half of nsum's share a kick's lag still moved by a tenth of its
 # shift between the second and fourth edges after it at fast, because the stages' source nodes
 # hold the kick's charge for some cycles, so the kicks stand five cycles apart.
+record_cycles=$((settle + spacing * kicks + 4))
+[ "$for_loop" = 0 ] || record_cycles=$((settle + 8))
 step=$(awk 'BEGIN { printf "%.4e", 1 / (200 * 612e6) }')
-stop=$(awk -v cycles=$((settle + spacing * kicks + 4)) 'BEGIN { printf "%.4e", cycles / 600e6 }')
+stop=$(awk -v cycles=$record_cycles 'BEGIN { printf "%.4e", cycles / 600e6 }')
 record() {
   echo ".control
 set wr_vecnames
@@ -316,7 +332,7 @@ write_deck load blocks_load.sp "$band_params"
 simulate reference load
 
 edges reference.data 'v(clk_vco)' > "$folder/edges_reference.txt"
-[ "$(wc -l < "$folder/edges_reference.txt")" -ge $((settle + kicks * spacing + 2)) ] || fail "too few cycles in the oscillator record"
+[ "$(wc -l < "$folder/edges_reference.txt")" -ge $((record_cycles - 2)) ] || fail "too few cycles in the oscillator record"
 
 # Kick k of record r at phase (records k + r + 0.5) / phases of cycle settle + spacing k, its
 # 30 ps trapezoid centred there; each kick must end before the next phase begins.
@@ -337,6 +353,9 @@ kick_source() {
 }
 
 # bias points of the ring at the kick phases of one settled cycle
+bias_points=""
+source_powers=""
+if [ "$for_loop" = 0 ]; then
 bias_points=$(awk -v phases="$phases" -v settle="$settle" '
   NR == FNR { edge[FNR] = $1; next }
   FNR == 1 { for (k = 1; k <= NF; k++) column[$k] = k; next }
@@ -362,6 +381,7 @@ source_powers=$(awk '
   { line = "let ring_" $1 " = " ($1 in seen ? "ring_" $1 " + " : "") $2 "^2"; print line; seen[$1] = 1 }
   END { text = "wrdata ring_noise_K.data onoise_spectrum"; for (name in seen) text = text " ring_" name; print text }' \
   "$folder/ring_sources.txt")
+fi
 
 # noise runs: converter gains, R1, C2 and C1, the converter, then stage 1 at each bias point
 noise_control=".control
@@ -415,6 +435,7 @@ alter @vfilter[acmag] = 0
 alter rhold_n = 1e-3
 alter rhold_p = 1e-3"
 while read -r k ring1 ring2 ring3 nsum psum; do
+  [ -n "$k" ] || continue
   noise_control+="
 alter vforce1 dc = $ring1
 alter vforce2 dc = $ring2
@@ -431,7 +452,7 @@ noise_control+="
 
 kicked=()
 kicked_records=()
-for ((r = 0; r < records; r++)); do
+for ((r = 0; r < records * (1 - for_loop); r++)); do
   write_deck "kicked_$r" blocks_oscillator.sp "$band_params
 $(kick_source "$r")
 $(record "kicked_$r")"
@@ -443,15 +464,17 @@ $noise_control"
 simulate "${kicked[@]}" noise
 
 # impulse sensitivity, kept for the noise tables
-sensitivity=$("$measure" sensitivity "$folder/reference.data" "${kicked_records[@]}" --signal 'v(clk_vco)' \
-  --level "$half" --kicks "$kicks" --spacing "$spacing" --settle "$settle" --charge "$charge") ||
-  fail "impulse sensitivity not measured"
-echo "$sensitivity" > "$folder/sensitivity.figures"
-grep -v '^isf_kick' <<<"$sensitivity"
+if [ "$for_loop" = 0 ]; then
+  sensitivity=$("$measure" sensitivity "$folder/reference.data" "${kicked_records[@]}" --signal 'v(clk_vco)' \
+    --level "$half" --kicks "$kicks" --spacing "$spacing" --settle "$settle" --charge "$charge") ||
+    fail "impulse sensitivity not measured"
+  echo "$sensitivity" > "$folder/sensitivity.figures"
+  grep -v '^isf_kick' <<<"$sensitivity"
+fi
 
 # oscillator power over the settled cycles of the plain record
 from=$(sed -n "${settle}p" "$folder/edges_reference.txt")
-to=$(sed -n "$((settle + spacing * kicks))p" "$folder/edges_reference.txt")
+to=$(sed -n "$((record_cycles - 4))p" "$folder/edges_reference.txt")
 power=$("$measure" power "$folder/reference.data" --current 'i(voscillator)' --supply "$vdd" --from "$from" --to "$to" | figure power_mw)
 echo "oscillator_power_mw = $power"
 
@@ -489,9 +512,12 @@ c2=$(figure c2_f <<<"$noise_log")
 # phase, each device's sum over the phases squared on its own, since the nmos side's noise falls
 # where h is mostly negative and the pmos side's where it is mostly positive. The pump's noise
 # with up and dn on counts for the share of the reference cycle that they are on.
-duty=$(awk -v r="$reset_delay" -v z="$zero" -v p="$period" 'BEGIN { print (r + (z < 0 ? -z : z)) / p }')
-"$measure" noise "$folder" --kvco "$kvco" --duty "$duty" --sensitivity "$folder/sensitivity.figures" \
-  --sources "$folder/ring_sources.txt" --table "$folder/noise_tables.txt" || fail "noise tables not built"
+: > "$folder/noise_tables.txt"
+if [ "$for_loop" = 0 ]; then
+  duty=$(awk -v r="$reset_delay" -v z="$zero" -v p="$period" 'BEGIN { print (r + (z < 0 ? -z : z)) / p }')
+  "$measure" noise "$folder" --kvco "$kvco" --duty "$duty" --sensitivity "$folder/sensitivity.figures" \
+    --sources "$folder/ring_sources.txt" --table "$folder/noise_tables.txt" || fail "noise tables not built"
+fi
 
 # parameter file
 {
@@ -525,7 +551,9 @@ echo "parameters_written = 1"
 times > "$folder/times.txt"
 awk 'NR == 2 { split($1, user, "m"); split($2, kernel, "m"); printf "bench_cpu_s = %.1f\n", user[1] * 60 + user[2] + kernel[1] * 60 + kernel[2] }' "$folder/times.txt"
 [ -x "$model" ] || fail "build/bin/shoclk-model is missing, so the loop figures cannot be computed; the parameters are in $params"
-model_figures=$("$model" figures "$params") || fail "the model failed on $params"
+noise_option=()
+[ "$for_loop" = 0 ] || noise_option=(--noise none)
+model_figures=$("$model" figures "$params" "${noise_option[@]}") || fail "the model failed on $params"
 echo "$model_figures"
 
 # Kvco at the lock point of every ratio, in the band that the controller chose for it (unjudged)

@@ -80,9 +80,10 @@ simulate() {
 }
 
 # blocks at this corner for the controller's choice, the oscillator's fit and the model
-# Benches share no results, so the model's parameters are measured again here.
+# Benches share no results, so the model's parameters are measured again here, without the
+# noise records that no loop figure uses.
 mkdir -p "$folder/blocks"
-if ! SIGNOFF_DIR=$folder/blocks bash "$root/bench/blocks.sh" > "$folder/blocks/blocks.log" 2>&1; then
+if ! SIGNOFF_DIR=$folder/blocks bash "$root/bench/blocks.sh" --for-loop > "$folder/blocks/blocks.log" 2>&1; then
   echo "loop: the blocks bench failed, see $folder/blocks/blocks.log" >&2
   tail -5 "$folder/blocks/blocks.log" >&2
   exit 1

@@ -112,6 +112,8 @@ double integrate(const std::vector<double>& offsets, const std::vector<double>& 
 
 NoiseSpectrum output_noise(const Parameters& p, const LoopDesign& d, const std::vector<double>& offsets)
 {
+    if (!p.noise_measured)
+        throw ModelError(p.file + ": no noise tables, so no noise or jitter can be estimated");
     NoiseSpectrum n;
     n.offset_hz = offsets;
     double kelvin = p.temperature_c + 273.15;

@@ -24,7 +24,7 @@ struct UsageError : std::runtime_error {
 };
 
 const char* usage =
-    "usage: shoclk-model figures PARAMETERS\n"
+    "usage: shoclk-model figures PARAMETERS [--noise none]\n"
     "       shoclk-model step PARAMETERS --ratio N --band B --vctrl V --vc1 V --trim T\n"
     "                         --phase-error S --cycles K --output FILE [--first-ring-edge S]\n"
     "       shoclk-model noise PARAMETERS --output FILE [--band B --trim T]\n"
@@ -275,6 +275,16 @@ int figures(const Options& options, std::ostream& out)
     figure.print("preset_settling_us", preset_settling(p) * 1e6);
 
     // random jitter at 600 MHz, a model estimate from the noise tables
+    // The loop bench measures no noise and asks for none; every other file must carry the tables.
+    bool without_noise = options.named.count("noise") > 0;
+    if (without_noise && options.get("noise") != "none")
+        throw UsageError("--noise takes only none");
+    if (without_noise) {
+        figure.print("simulated_us", loop.state().time * 1e6);
+        figure.print("model_cpu_s", cpu_seconds() - cpu_start);
+        figure.flush();
+        return 0;
+    }
     Jitter j = jitter(p, designs.at(12));
     figure.print("jitter_ps", j.total_s * 1e12);
     for (const auto& [source, value] : j.by_source_s)
@@ -379,6 +389,8 @@ int step(const Options& options, std::ostream& out)
 int noise(const Options& options, std::ostream& out)
 {
     Parameters p = read_parameters(options.positional.front());
+    if (!p.noise_measured)
+        throw ModelError(p.file + ": no noise tables, so no noise or jitter can be estimated");
     const std::string& output = options.get("output");
     if (options.named.count("band") != options.named.count("trim"))
         throw UsageError("give both --band and --trim, or neither");
@@ -495,7 +507,7 @@ int run_command(const std::vector<std::string>& arguments, std::ostream& out, st
     std::string subject = arguments.size() > 1 ? arguments[1] : "";
     try {
         if (command == "figures")
-            return figures(parse_options(arguments, {}), out);
+            return figures(parse_options(arguments, {"noise"}), out);
         if (command == "step")
             return step(parse_options(arguments, {"ratio", "band", "vctrl", "vc1", "trim", "phase-error", "cycles",
                                                   "output", "first-ring-edge"}),

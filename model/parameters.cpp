@@ -272,7 +272,11 @@ Parameters parse_parameters(std::istream& in, const std::string& name)
     if (!(p.detector_charge_c.front() < 0.0 && p.detector_charge_c.back() > 0.0))
         reader.fail(reader.single("detector_charge_c").line, "detector_charge_c", "must change sign");
 
-    // noise
+    // noise, all three tables or none
+    p.noise_measured = !reader.all("noise_offset_hz").empty() || !reader.all("noise_phase_rad2_hz").empty() ||
+                       !reader.all("noise_current_a2_hz").empty();
+    if (!p.noise_measured)
+        return p;
     p.noise_offset_hz = reader.list("noise_offset_hz", 2);
     reader.increasing("noise_offset_hz", p.noise_offset_hz);
     if (p.noise_offset_hz.front() > 10e3 || p.noise_offset_hz.back() < 100e6)

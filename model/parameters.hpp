@@ -37,6 +37,8 @@ struct Parameters {
     std::vector<double> detector_charge_c;
     double window_s = 0.0;
     double divider_delay_s = 0.0;
+    // false for a file written without the oscillator's noise records (the loop bench's own)
+    bool noise_measured = false;
     std::vector<double> noise_offset_hz;
     std::map<std::string, std::vector<double>> noise_phase_rad2_hz;
     std::map<std::string, std::vector<double>> noise_current_a2_hz;

@@ -917,6 +917,32 @@ void figures_command(Check& check)
     check.holds("jitter printed", figure(result, "jitter_ps") > 0.0);
 }
 
+void figures_without_noise(Check& check)
+{
+    std::string quiet = edited_parameters("without_noise.params", [](const std::string& line) {
+        return line.rfind("noise_", 0) == 0 ? std::string() : line;
+    });
+    check.holds("typical file has noise", model::read_parameters(typical()).noise_measured);
+    check.holds("file without noise reads", !model::read_parameters(quiet).noise_measured);
+
+    Result loop = run({"figures", quiet, "--noise", "none"});
+    check.holds("exit 0 without noise: " + loop.err, loop.code == 0);
+    check.holds("band of ratio 12 printed", figures_named(loop, "band_ratio12").size() == 1);
+    check.holds("trim of ratio 12 printed", figures_named(loop, "trim_ratio12").size() == 1);
+    check.holds("no jitter without noise", figures_named(loop, "jitter_ps").empty());
+
+    // a file without the tables fails where they are needed, and so does a file with part of them
+    check.fails("figures needs the tables", run({"figures", quiet}), {quiet, "no noise tables"});
+    check.fails("noise needs the tables", run({"noise", quiet, "--output", scratch_file("quiet_noise.txt")}),
+                {quiet, "no noise tables"});
+    std::string partial = edited_parameters("partial_noise.params", [](const std::string& line) {
+        return line.rfind("noise_offset_hz", 0) == 0 ? std::string() : line;
+    });
+    check.throws("part of the tables", [&] { model::read_parameters(partial); }, {"noise_offset_hz", "missing"});
+    Result wrong = run({"figures", typical(), "--noise", "some"});
+    check.holds("--noise takes only none", wrong.code == 2 && wrong.err.find("--noise") != std::string::npos);
+}
+
 void figures_fail_without_calibration(Check& check)
 {
     // a ring at 40 % of its speed reaches no ratio, so the search ends in cal_fail
@@ -1018,6 +1044,7 @@ const std::vector<Case> cases = {
     {"lock_voltage_command", lock_voltage_command},
     {"noise_command", noise_command},
     {"figures_command", figures_command},
+    {"figures_without_noise", figures_without_noise},
     {"figures_fail_without_calibration", figures_fail_without_calibration},
     {"bench_hooks", bench_hooks},
     {"back_to_back_transfers", back_to_back_transfers},
