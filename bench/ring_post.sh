@@ -1,5 +1,5 @@
 #!/usr/bin/env bash
-# figures of the ring bench from the waveforms that bench/ring.sp wrote
+# figures of the ring bench from the waveforms that bench/ring.sp or bench/ring_high.sp wrote
 set -euo pipefail
 
 measure=build/bin/shoclk-measure
@@ -13,28 +13,19 @@ fail() {
   exit 1
 }
 
-# middle taps as the deck ran them, off unless the run sets middle
-case ${SIGNOFF_MIDDLE:-0} in
-  0 | 0.0) middle=0 ;;
-  1 | 1.0) middle=1 ;;
-  *) fail "middle is $SIGNOFF_MIDDLE, not 0 or 1" ;;
-esac
-
 value() {
   awk -v name="$1" '$1 == name && $2 == "=" { print $3; found = 1 } END { exit !found }'
 }
+
+# records as the deck ran them
+[ -s "$folder/ring_records.txt" ] || fail "no ring_records.txt"
+read -r -a names <"$folder/ring_records.txt"
+[ "${#names[@]}" -gt 0 ] || fail "ring_records.txt names no record"
 
 # settled frequency of every record at clk_vco, windows as the deck sized them
 declare -A mhz
 drifts=()
 samples=()
-names=()
-for band in 0 1 2 3; do
-  names+=("band${band}_low")
-  [ "$middle" = 1 ] && names+=("band${band}_middle")
-  names+=("band${band}_high")
-done
-names+=(highest keepalive)
 for name in "${names[@]}"; do
   result=$("$measure" tuning "$folder/ring_$name.data" --signal 'v(clk_vco)' --level "$level" --span "$span" --prefix "$name") ||
     fail "ring_$name.data gives no settled frequency"
@@ -46,20 +37,28 @@ for name in "${names[@]}"; do
 done
 "$measure" worst absmax --name settle_drift_pct "${drifts[@]}"
 "$measure" worst min --name samples_per_cycle_min "${samples[@]}"
-echo "f_low_mhz = ${mhz[band0_low]}"
-echo "f_high_mhz = ${mhz[band3_high]}"
+if [ -n "${mhz[band0_low]:-}" ]; then
+  echo "f_low_mhz = ${mhz[band0_low]}"
+fi
+if [ -n "${mhz[band3_high]:-}" ]; then
+  echo "f_high_mhz = ${mhz[band3_high]}"
+fi
 
-# overlap of adjacent bands
-for band in 0 1 2; do
-  "$measure" overlap --top "${mhz[band${band}_high]}" --bottom "${mhz[band$((band + 1))_low]}"
-done
+# Overlap and coverage in a deck that runs every band, as one that runs band 0 does; a record it
+# lacks stops the post as an unset name.
+if [ -n "${mhz[band0_low]:-}" ]; then
+  # overlap of adjacent bands
+  for band in 0 1 2; do
+    "$measure" overlap --top "${mhz[band${band}_high]}" --bottom "${mhz[band$((band + 1))_low]}"
+  done
 
-# ratios 6 to 12 of the 50 MHz reference that no band holds the controller's drift margin inside
-taps=()
-for band in 0 1 2 3; do
-  taps+=(--low "${mhz[band${band}_low]}" --high "${mhz[band${band}_high]}")
-done
-"$measure" coverage "${taps[@]}" --reference 50 --first-ratio 6 --last-ratio 12 --registers "$registers"
+  # ratios 6 to 12 of the 50 MHz reference that no band holds the controller's drift margin inside
+  taps=()
+  for band in 0 1 2 3; do
+    taps+=(--low "${mhz[band${band}_low]}" --high "${mhz[band${band}_high]}")
+  done
+  "$measure" coverage "${taps[@]}" --reference 50 --first-ratio 6 --last-ratio 12 --registers "$registers"
+fi
 
 # start-up, first edge of the tile clock after pd falls at 0.55 ns
 starts=()
