@@ -96,9 +96,11 @@ while order < total
   * band's high tap follows its low tap by the band below's ratio between the two.
   let tap = point - 3*floor(point/3)
   let low = point - tap
-  * the converter's fixed part settles within 1 mV 60 to 80 ns after pd falls (typ and both
-  * crossings, hand runs of the converter's schematic)
-  let settle = 120e-9
+  * Every band and tap came within 0.1 % of its settled frequency 25 to 56 ns after pd falls, last
+  * bands 0 and 1 at ss, 1.14 V, -40 C (ring bench at 120 ns, typ and both crossings); the
+  * converter's fixed part settles within 1 mV 60 to 80 ns after pd falls (hand runs of its
+  * schematic).
+  let settle = 60e-9
   let expected = start_expected
   let highest = start_highest
   if point > 0 and point < 12 and tap = 0
@@ -144,20 +146,35 @@ while order < total
 
   let tries = 0
   let kept = 0
+  let halted = 0
   while kept = 0
     * 55 steps a cycle at the highest estimate and never over 0.5 ns, and two windows after the
     * settling allowance; steps of 0.96 ns stopped the bias on a time step too small at ss,
     * 1.14 V, 125 C in the divider bench's keep-alive record
     let window = max(5 / expected, span)
-    let stop = 0.55e-9 + max(settle, 3 / expected) + 2 * window + 2 / expected
-    let step = min(1 / (55 * highest), 0.5e-9)
-    if step > 100e-12
-      alterparam grid_delay = 0.5e-9
+    let allowance = max(settle, 3 / expected)
+    let stop = 0.55e-9 + allowance + 2 * window + 2 / expected
+    if halted = 0
+      let step = min(1 / (55 * highest), 0.5e-9)
+      if step > 100e-12
+        alterparam grid_delay = 0.5e-9
+      else
+        alterparam grid_delay = 1
+      end
+      * The record halts at stop, and one whose frequency still moves runs on from there. Its end
+      * reaches four doublings of the allowance, as many as five runs can ask for.
+      let longest = stop + 15 * allowance
+      reset
+      delete all
+      stop when time > $&stop
+      tran $&step $&longest 0 $&step
+      set record = $curplot
     else
-      alterparam grid_delay = 1
+      setplot $record
+      delete all
+      stop when time > $&stop
+      resume
     end
-    reset
-    tran $&step $&stop 0 $&step
     wrdata ring_{$name}.data v(clk_vco) v(clk)
 
     * rising edges from the record's end, two windows and one edge more
@@ -210,18 +227,19 @@ while order < total
     set moved = "$&drift"
     set counted = "$&count"
     set lacking = "$&short"
-    destroy all
     setplot const
 
-    * Steps too coarse, a record too short or a frequency still moving run again with what this
-    * record showed. After five runs the record stands, and the post's test fails on it. Three
-    * were too few where a band ran five times slower than its estimate: one run to find the
-    * frequency and two to double the settling allowance left band 0's start-up in the windows.
+    * Steps too coarse or a record too short run again with what this record showed, and a
+    * frequency still moving runs on with twice the allowance. After five runs the record stands,
+    * and the post's test fails on it. Three were too few where a band ran five times slower than
+    * its estimate: one run to find the frequency and two to double the settling allowance left
+    * band 0's start-up in the windows.
     let frequency = $measured
     let drift = $moved
     let short = $lacking
     let tries = tries + 1
     let kept = 1
+    let halted = 0
     if frequency > 1.08 * highest
       let highest = 1.3 * frequency
       let expected = frequency
@@ -238,8 +256,9 @@ while order < total
         let kept = 0
       else
         if abs(drift) > tolerance
-          let settle = 2 * settle
+          let settle = 2 * allowance
           let kept = 0
+          let halted = 1
         end
       end
     end
@@ -249,6 +268,10 @@ while order < total
     end
     if kept = 0
       let reruns = reruns + 1
+    end
+    if halted = 0 or kept = 1
+      destroy all
+      setplot const
     end
   end
   let found[$&point] = frequency
