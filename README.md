@@ -245,7 +245,10 @@ against the plan's 800), the oscillator's noise budget, the static phase error a
 mismatch sample's zero lies beyond its sweep, the blocks bench at the slow-cold crossing, and the
 controller's flow, the bring-up code and the datasheet.
 
-The ring bench also runs every band at the middle tap with `signoff sim signoff/shoclk.toml ring
+The ring bench's records live in `bench/ring_records.sp`, and each deck that includes it names the
+records it runs: `bench/ring.sp` every band at both taps, band 3 at the rail and keep-alive alone,
+and `bench/ring_high.sp`, for `signoff/shoclk_ring.toml`, band 3 at the high tap alone. The ring
+bench also runs every band at the middle tap with `signoff sim signoff/shoclk.toml ring
 --corner C --at middle=1`, about 90 s more a run, outside CI.
 
 ## Layout of the repository
