@@ -91,15 +91,16 @@ while order < total
   let entry = point + 1
   set name = $names[$&entry]
 
-  * Estimates from the points already run: expected sizes the record and highest the step. A
-  * wrong one costs a second run and never a figure, because every record is tested below. A
-  * band's high tap follows its low tap by the band below's ratio between the two.
+  * Estimates from the points already run, or the deck's own where none of them sizes the point:
+  * expected sizes the record and highest the step. A wrong one costs a second run and never a
+  * figure, because every record is tested below. A band's high tap follows its low tap by the
+  * band below's ratio between the two.
   let tap = point - 3*floor(point/3)
   let low = point - tap
-  * Every band and tap came within 0.1 % of its settled frequency 25 to 56 ns after pd falls, last
-  * bands 0 and 1 at ss, 1.14 V, -40 C (ring bench at 120 ns, typ and both crossings); the
-  * converter's fixed part settles within 1 mV 60 to 80 ns after pd falls (hand runs of its
-  * schematic).
+  * Every band and tap came within 0.1 % of its settled frequency 25 to 56 ns after pd falls,
+  * latest band 1 at the high tap at ss, 1.14 V, -40 C (ring bench with a 120 ns allowance at typ
+  * and both crossings, hand runs of commit e0940e8); the converter's fixed part settles within
+  * 1 mV 60 to 80 ns after pd falls (hand runs of its schematic).
   let settle = 60e-9
   let expected = start_expected
   let highest = start_highest

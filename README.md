@@ -249,7 +249,7 @@ The ring bench's records live in `bench/ring_records.sp`, and each deck that inc
 records it runs: `bench/ring.sp` every band at both taps, band 3 at the rail and keep-alive alone,
 and `bench/ring_high.sp`, for `signoff/shoclk_ring.toml`, band 3 at the high tap alone. The ring
 bench also runs every band at the middle tap with `signoff sim signoff/shoclk.toml ring
---corner C --at middle=1`, about 90 s more a run, outside CI.
+--corner C --at middle=1`, about 25 s more a run at typ (hand run of commit 42e0550), outside CI.
 
 ## Layout of the repository
 
