@@ -1,7 +1,10 @@
 * shoclk tuning table: bands first_band to last_band across the control window, and the keep-alive
 
-* The ring starts from its operating point with pd low and one charge kick on ring1, so the
-* converter and mirrors are already settled and only the ring's own start-up is waited for.
+* Each point starts the ring from its operating point with pd low and one charge kick on ring1, so
+* the converter and mirrors are already settled and only the ring's own start-up is waited for.
+* A step of the control voltage in a running record settles more slowly than that: band 3 from
+* 0.667 to 0.75 vdd was still 0.27 % low 40 ns after the step, with vc1 held through 300 Ohm,
+* where a start from the operating point comes within 0.02 % in six cycles (hand runs at typ).
 * clk_vco carries 20 fF for the divider and clock buffer inputs. The ring sees clk_vco only
 * through its two squaring inverters, and the load deck checks the frequency at the lock point
 * against the real divider, clock buffer and 200 fF.
@@ -43,6 +46,18 @@ set wr_singlescale
 let half = vdd_value / 2
 compose fractions values 0.25 0.29 0.38 0.48 0.58 0.667 0.75
 
+* settle test, as shoclk-measure tuning makes it with a tenth of its tolerance
+* A record runs until its last window of five cycles agrees with the window before within 0.05 %,
+* tested after four cycles of start-up and two windows and then every five cycles, and one that
+* has not settled in 90 cycles fails the bench. The ring starts fast from its operating point,
+* because its starving drains hold a different mean than at DC; on the fixed records of 34 to 36
+* cycles that the table ran before, every point passed this test after four cycles, within 0.03 %
+* of the frequency at the record's end (the bench's runs of commit e0940e8 at typ, slow and fast).
+let window = 5
+let needed = 2 * window + 2
+let tolerance = 0.05
+let longest = 90
+
 * first guess of each band's lowest frequency, from the typical ring
 compose guesses values 100e6 200e6 350e6 500e6
 
@@ -53,67 +68,124 @@ while band <= last_band
   alterparam band1 = $&bit1
   alterparam band0 = $&bit0
   set band_text = "$&band"
-  let previous = 0.8 * guesses[band]
   let highest = 1.35 * guesses[band]
   let point = 0
   while point < 7
     let value = fractions[point]
     alterparam fraction = $&value
+    set point_text = "$&point"
 
-    * The ring runs 34 cycles of an estimate of this point's frequency. It takes up to fourteen to
-    * settle from its operating point, because its starving drains hold a different mean than at
-    * DC: band 0 at the middle tap started 1.7 times fast and took 13 cycles at fast on the drawn
-    * ring with every stage carrying nsum's current. The last frequency scaled by the voltage, and
-    * by 1.5 more, bounds this one for the step, because the ring's band 0 rises faster than the
-    * voltage (2.9 times from 0.29 to 0.667 vdd); the estimate takes 0.6 of that rise, and a point
-    * that shows fewer than 32.5 cycles, or a frequency over the one its step was set for, runs
-    * again.
-    let expected = previous
+    * The last frequency scaled by the voltage, and by 1.5 more, bounds this one for the step,
+    * because the ring's band 0 rises faster than the voltage (2.9 times from 0.29 to 0.667 vdd);
+    * the estimate takes 0.6 of that rise and sets the first check.
+    let expected = guesses[band]
     if point > 0
       let highest = 1.5 * previous * fractions[point] / fractions[point - 1]
       let expected = previous * (1 + 0.6 * (fractions[point] / fractions[point - 1] - 1))
     end
-    let step = 1 / (55 * highest)
-    let stop = 34 / expected
-    if point = 0
-      let stop = 36 / previous
-    end
-    set point_text = "$&point"
 
-    * a first guess that was too high gives too few cycles, so the point runs once more on the
-    * frequency found, which is taken from cycles 13 to 17, past most of the settling
-    let tries = 0
-    while tries < 2
+    * A frequency over the one that the step was set for runs again from the start with the step
+    * set by what the record showed, as does a record whose end the estimate set too early.
+    let runs = 0
+    let kept = 0
+    while kept = 0
+      let runs = runs + 1
+      let step = 1 / (55 * highest)
+      let until = (4 + needed) / expected
+      let ending = 4 * longest / expected
       reset
-      tran $&step $&stop 0 $&step
-      wrdata tuning_band{$band_text}_point{$point_text}.data v(clk_vco)
-      let first_edge = -1
-      let last_edge = -1
-      meas tran first_edge when v(clk_vco)=$&half rise=13
-      meas tran last_edge when v(clk_vco)=$&half rise=17
-      set estimate = "$&previous"
-      set retry = 1
-      if first_edge > 0 and last_edge > first_edge
-        let found = 4 / (last_edge - first_edge)
-        set estimate = "$&found"
-        if found * stop >= 32.5 and found <= highest
-          set retry = 0
+      delete all
+      stop when time > $&until
+      tran $&step $&ending 0 $&step
+
+      * outcome 0 runs on, 1 keeps the record, 2 runs again, 3 fails
+      set outcome = 0
+      while $outcome = 0
+
+        * rising edges from the record's end, two windows and one edge more
+        let edges = vector(needed) * 0
+        let count = 0
+        let newest = -1
+        meas tran newest when v(clk_vco)=$&half rise=last
+
+        * the record's first edges bound the walk back, so that no measure runs past the
+        * record's start, which signoff reads as a measure that found nothing
+        let first_falling = -1
+        let first_rising = -1
+        meas tran first_falling when v(clk_vco)=$&half fall=1
+        meas tran first_rising when v(clk_vco)=$&half rise=1
+        let edge = newest
+        while edge > 0 and count < needed
+          let edges[$&count] = edge
+          let count = count + 1
+          let falling = -1
+          if first_falling > 0 and first_falling < edge
+            meas tran falling when v(clk_vco)=$&half fall=last to=$&edge
+          end
+          let edge = -1
+          if falling > 0 and first_rising > 0 and first_rising < falling
+            let rising = -1
+            meas tran rising when v(clk_vco)=$&half rise=last to=$&falling
+            let edge = rising
+          end
+        end
+
+        * last window against the one before; a record with too few edges runs on for the
+        * ones lacking, and one that moves runs on for a window
+        let now = time[length(time) - 1]
+        let frequency = expected / 2
+        if count >= 2
+          let frequency = (count - 1) / (edges[0] - edges[count - 1])
+        end
+        let drift = 100
+        let until = now + (needed - count + window) / frequency
+        if count >= needed
+          let last_period = (edges[0] - edges[window]) / window
+          let before_period = (edges[window] - edges[2 * window]) / window
+          let frequency = 1 / last_period
+          let drift = 100 * (before_period - last_period) / last_period
+          let until = now + window / frequency
+          if abs(drift) <= tolerance
+            set outcome = 1
+          end
+          if frequency > highest
+            set outcome = 2
+          end
+        end
+        if $outcome = 0 and until > ending
+          set outcome = 2
+        end
+        if $outcome = 0 and now * frequency > longest
+          set outcome = 3
+        end
+        if $outcome = 0
+          delete all
+          stop when time > $&until
+          resume
         end
       end
-      if first_edge <= 0
-        let shorter = previous / 2
-        set estimate = "$&shorter"
+
+      set found = "$&frequency"
+      set moved = "$&drift"
+      if $outcome = 1
+        wrdata tuning_band{$band_text}_point{$point_text}.data v(clk_vco)
       end
       destroy all
-      let previous = $estimate
-      let tries = tries + 1
-      if $retry = 0
-        let tries = 2
+      setplot const
+      if $outcome = 2 and runs >= 3
+        set outcome = 3
       end
-      let highest = 1.5 * previous
-      let step = 1 / (55 * highest)
-      let stop = 36 / previous
+      if $outcome = 3
+        echo "error: tuning band $band_text point $point_text not settled, drift $moved % in run $&runs"
+      end
+      if $outcome = 2
+        let expected = $found
+        let highest = 1.5 * $found
+      else
+        let kept = 1
+      end
     end
+    let previous = $found
     let point = point + 1
   end
   let band = band + 1
