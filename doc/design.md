@@ -92,9 +92,9 @@ low current, its frequency rose 1.5 to 2.5 times faster than its current between
 record could pass from one to the other within 30 cycles (failure note "Two ways of running at low current").
 
 With the fixed part each band tunes 1.4 to 2.2 : 1 in frequency between the taps, widest in band
-0, and the steps between bands are about 1.6. The least overlap of adjacent bands is 14.8 % at the
-slow corner, band 0 at the low tap runs at 132 to 242 MHz and band 3 at the high tap at 701 to
-1128 MHz (ring bench, extracted ring, CI run of commit 2dd58f5 at the three corners and both
+0, and the steps between bands are about 1.6. The least overlap of adjacent bands is 15.1 % at the
+slow corner, band 0 at the low tap runs at 131.5 to 240.5 MHz and band 3 at the high tap at 699.8
+to 1120.4 MHz (ring bench, extracted ring, CI run of commit 76c8a35 at the three corners and both
 crossings). A band's gain is the ring's slope times the band's current per volt, and with the fixed
 part a lower band reaches 600 MHz, so the gain there is 695, 509 and 722 MHz/V at typ, slow and
 fast, in bands 2, 3 and 1 (blocks bench, same run), and it hardly depends on where in the band
