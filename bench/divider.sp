@@ -14,10 +14,14 @@ divider counting every ratio and a skewed ratio change
 .param stop_cycles={keepalive ? 78 : 215}
 .param step_cycles={keepalive ? 0.02 : 0.1}
 
-* supply and clock through two kit inverters
 vsupply vdd 0 {vdd}
-* quiet while the ring runs alone
-vclock clock_source 0 pulse(0 {(1-ring_pass)*vdd} 0 50p 50p {tper/2-50p} {tper})
+
+* The ring records build the ring alone and the divider passes the divider alone, since every
+* idle device costs as much a time step as a switching one.
+.if (ring_pass == 0)
+
+* clock through two kit inverters
+vclock clock_source 0 pulse(0 {vdd} 0 50p 50p {tper/2-50p} {tper})
 xclock1 clock_mid clock_source vdd 0 sg13g2_inv_1
 * wire estimate, without which the keep-alive pass stops at some corners
 cclock clock_mid 0 5f
@@ -88,12 +92,16 @@ vload load_source 0 pwl(0 0 {122.5*tper} 0 {122.5*tper+50p} {(1-keepalive)*vdd}
 rload load_source load 1k
 
 xdivider vdd 0 clk_vco ratio3 ratio2 ratio1 ratio0 load rst fb shoclk_div
+* phase detector and controller inputs
+cfb fb 0 10f
 
-* The ring sets both clock frequencies and is powered down after it: band 3 at the rail for
-* fin, and band 0 with vctrl at 0 for the keep-alive pass.
+.else
+
+* The ring sets both clock frequencies: band 3 at the rail for fin, and band 0 with vctrl at 0
+* for the keep-alive pass.
 xbias vdd 0 0 ibp ibn shoclk_bias
 xpump_bias ibn ibn vdd vdd sg13_lv_pmos w=4u l=1u
-vring_pd ring_pd_source 0 pwl(0 {vdd} 0.5n {vdd} 0.55n {(1-ring_pass)*vdd})
+vring_pd ring_pd_source 0 pwl(0 {vdd} 0.5n {vdd} 0.55n 0)
 rring_pd ring_pd_source ring_pd 1k
 vring_tune ring_tune 0 {ring_level*vdd}
 rring_tune ring_tune ring_control 1k
@@ -106,8 +114,8 @@ cring ring_clk 0 20f
 
 * breakpoints every 100 ps for 20 ns from pd's fall, for the keep-alive record's coarse step
 vgrid grid 0 pulse(0 1m {grid_delay} 100p 100p 100p 400p 50)
-* phase detector and controller inputs
-cfb fb 0 10f
+
+.endif
 
 * With steps longer than a fiftieth of the keep-alive period the run stops on a time step too
 * small at a clock edge, at some corners, so that pass limits the step and uses gear integration.
@@ -122,9 +130,7 @@ cfb fb 0 10f
 * an oscillator alone. Keep-alive stays on gear with steps of 0.45 ns at most, because steps of
 * 0.96 ns stopped on a time step too small in the bias at ss, 1.14 V, 125 C on either rule, and
 * 0.8 of its frequency needs no better than a percent.
-* a clock of 1 kHz puts every edge of the divider's stimuli beyond the ring's records
 alterparam ring_pass=1
-alterparam fin=1e3
 setplot const
 let errors = 0
 let span = 10e-9
