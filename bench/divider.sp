@@ -12,7 +12,11 @@ divider counting every ratio and a skewed ratio change
 .param grid_delay=1
 .param tper={1/fin}
 .param stop_cycles={keepalive ? 78 : 215}
-.param step_cycles={keepalive ? 0.02 : 0.1}
+* The first step after a clock corner is a tenth of the step before it, so a limit of 60 ps at
+* fin leaves five points across each 50 ps edge, where a tenth of the period left four at ss,
+* 1.14 V, -40 C (hand run of the pass at fin). The keep-alive pass's limit is set with its
+* breakpoints below.
+.param step_limit={keepalive ? tper/20 : 60p}
 
 vsupply vdd 0 {vdd}
 
@@ -27,11 +31,13 @@ xclock1 clock_mid clock_source vdd 0 sg13g2_inv_1
 cclock clock_mid 0 5f
 xclock2 clk_vco clock_mid vdd 0 sg13g2_inv_1
 
-* Below 20 MHz in the keep-alive pass, breakpoints 700 to 100 ps ahead of every clock edge bring
-* the step down before the edge: steps of 2.3 ns into the edge stopped the run on a time step too
-* small at clock_mid (ss, 1.14 V, -40 C, 8.7 MHz), a 1 ns limit took six times the CPU, and
-* breakpoints from 350 ps ahead stopped it again there at 8.5 MHz.
-vedge edge_grid 0 pulse(0 1m {keepalive && tper > 50.1n ? tper/2-700p : 1} 200p 200p 200p {tper/2})
+* In the keep-alive pass, breakpoints 700 and 100 ps ahead of every clock edge bring the step
+* down before the edge, and the source's other two corners fall on the edge's own. Steps of a
+* twentieth of the period straight into the edge stopped the run on a time step too small at
+* clock_mid at slow, at fast and at -40 C, and so did steps of a tenth with these breakpoints at
+* ss, 1.14 V, -40 C, 11 MHz. A twentieth with them ran from 8.5 to 20 MHz at every corner, at
+* -40 C and at ff, 1.14 V, 125 C (hand runs of the keep-alive pass).
+vedge edge_grid 0 pulse(0 1m {keepalive ? tper/2-700p : 1} 600p 50p 100p {tper/2})
 
 * control pins, 1 kOhm and 50 ps edges
 * Each pin has one source for the pass at fin and one for the keep-alive pass, in series, and
@@ -117,10 +123,10 @@ vgrid grid 0 pulse(0 1m {grid_delay} 100p 100p 100p 400p 50)
 
 .endif
 
-* With steps longer than a fiftieth of the keep-alive period the run stops on a time step too
-* small at a clock edge, at some corners, so that pass limits the step and uses gear integration.
+* The trapezoidal rule rings on the TSPC stack nodes between keep-alive edges, so both passes
+* use gear integration.
 .option method=gear
-.tran {step_cycles*tper} {stop_cycles*tper}
+.tran {step_limit} {stop_cycles*tper}
 
 .control
 * The ring's top and keep-alive, each from its last window of five cycles and 10 ns at least
