@@ -12,22 +12,32 @@ divider counting every ratio and a skewed ratio change
 .param grid_delay=1
 .param tper={1/fin}
 .param stop_cycles={keepalive ? 78 : 215}
-.param step_cycles={keepalive ? 0.02 : 0.1}
+* The first step after a clock corner is a tenth of the step before it, so a limit of 60 ps at
+* fin leaves five points across each 50 ps edge, where a tenth of the period left four at ss,
+* 1.14 V, -40 C (hand run of the pass at fin). The keep-alive pass's limit is set with its
+* breakpoints below.
+.param step_limit={keepalive ? tper/20 : 60p}
 
-* supply and clock through two kit inverters
 vsupply vdd 0 {vdd}
-* quiet while the ring runs alone
-vclock clock_source 0 pulse(0 {(1-ring_pass)*vdd} 0 50p 50p {tper/2-50p} {tper})
+
+* The ring records build the ring alone and the divider passes the divider alone, since every
+* idle device costs as much a time step as a switching one.
+.if (ring_pass == 0)
+
+* clock through two kit inverters
+vclock clock_source 0 pulse(0 {vdd} 0 50p 50p {tper/2-50p} {tper})
 xclock1 clock_mid clock_source vdd 0 sg13g2_inv_1
 * wire estimate, without which the keep-alive pass stops at some corners
 cclock clock_mid 0 5f
 xclock2 clk_vco clock_mid vdd 0 sg13g2_inv_1
 
-* Below 20 MHz in the keep-alive pass, breakpoints 700 to 100 ps ahead of every clock edge bring
-* the step down before the edge: steps of 2.3 ns into the edge stopped the run on a time step too
-* small at clock_mid (ss, 1.14 V, -40 C, 8.7 MHz), a 1 ns limit took six times the CPU, and
-* breakpoints from 350 ps ahead stopped it again there at 8.5 MHz.
-vedge edge_grid 0 pulse(0 1m {keepalive && tper > 50.1n ? tper/2-700p : 1} 200p 200p 200p {tper/2})
+* In the keep-alive pass, breakpoints 700 and 100 ps ahead of every clock edge bring the step
+* down before the edge, and the source's other two corners fall on the edge's own. Steps of a
+* twentieth of the period straight into the edge stopped the run on a time step too small at
+* clock_mid at slow, at fast and at -40 C, and so did steps of a tenth with these breakpoints at
+* ss, 1.14 V, -40 C, 11 MHz. A twentieth with them ran from 8.5 to 20 MHz at every corner, at
+* -40 C and at ff, 1.14 V, 125 C (hand runs of the keep-alive pass).
+vedge edge_grid 0 pulse(0 1m {keepalive ? tper/2-700p : 1} 600p 50p 100p {tper/2})
 
 * control pins, 1 kOhm and 50 ps edges
 * Each pin has one source for the pass at fin and one for the keep-alive pass, in series, and
@@ -88,12 +98,16 @@ vload load_source 0 pwl(0 0 {122.5*tper} 0 {122.5*tper+50p} {(1-keepalive)*vdd}
 rload load_source load 1k
 
 xdivider vdd 0 clk_vco ratio3 ratio2 ratio1 ratio0 load rst fb shoclk_div
+* phase detector and controller inputs
+cfb fb 0 10f
 
-* The ring sets both clock frequencies and is powered down after it: band 3 at the rail for
-* fin, and band 0 with vctrl at 0 for the keep-alive pass.
+.else
+
+* The ring sets both clock frequencies: band 3 at the rail for fin, and band 0 with vctrl at 0
+* for the keep-alive pass.
 xbias vdd 0 0 ibp ibn shoclk_bias
 xpump_bias ibn ibn vdd vdd sg13_lv_pmos w=4u l=1u
-vring_pd ring_pd_source 0 pwl(0 {vdd} 0.5n {vdd} 0.55n {(1-ring_pass)*vdd})
+vring_pd ring_pd_source 0 pwl(0 {vdd} 0.5n {vdd} 0.55n 0)
 rring_pd ring_pd_source ring_pd 1k
 vring_tune ring_tune 0 {ring_level*vdd}
 rring_tune ring_tune ring_control 1k
@@ -106,13 +120,13 @@ cring ring_clk 0 20f
 
 * breakpoints every 100 ps for 20 ns from pd's fall, for the keep-alive record's coarse step
 vgrid grid 0 pulse(0 1m {grid_delay} 100p 100p 100p 400p 50)
-* phase detector and controller inputs
-cfb fb 0 10f
 
-* With steps longer than a fiftieth of the keep-alive period the run stops on a time step too
-* small at a clock edge, at some corners, so that pass limits the step and uses gear integration.
+.endif
+
+* The trapezoidal rule rings on the TSPC stack nodes between keep-alive edges, so both passes
+* use gear integration.
 .option method=gear
-.tran {step_cycles*tper} {stop_cycles*tper}
+.tran {step_limit} {stop_cycles*tper}
 
 .control
 * The ring's top and keep-alive, each from its last window of five cycles and 10 ns at least
@@ -122,9 +136,7 @@ cfb fb 0 10f
 * an oscillator alone. Keep-alive stays on gear with steps of 0.45 ns at most, because steps of
 * 0.96 ns stopped on a time step too small in the bias at ss, 1.14 V, 125 C on either rule, and
 * 0.8 of its frequency needs no better than a percent.
-* a clock of 1 kHz puts every edge of the divider's stimuli beyond the ring's records
 alterparam ring_pass=1
-alterparam fin=1e3
 setplot const
 let errors = 0
 let span = 10e-9
