@@ -40,6 +40,7 @@ clean:
 # controller and loop model
 include rtl/rtl.mk
 include model/model.mk
+include flow/flow.mk
 
 # sign-off and design runs
 

@@ -39,7 +39,8 @@ vdd=${SIGNOFF_VDD:?}
 temperature=${SIGNOFF_TEMP:?}
 half=$(awk -v vdd="$vdd" 'BEGIN { print vdd / 2 }')
 params=$folder/shoclk.params
-cores=$(nproc)
+# the cores this process may run on; nproc alone also honours OMP_NUM_THREADS, which signoff sets to 1
+cores=$(env -u OMP_NUM_THREADS -u OMP_THREAD_LIMIT nproc)
 
 # a run off the corner's own supply and temperature is a crossing, and is named as one
 case $corner:$vdd:$temperature in
