@@ -47,14 +47,16 @@ include flow/flow.mk
 SIGNOFF = signoff
 CONFIG = signoff/shoclk.toml
 export PDK_ROOT ?= /opt/pdk
+export FLOW_HOME ?= /opt/orfs/flow
 
 .PHONY: setup test layout extracted test-layout layout-plot ring-extracted lock-typical ring-typical blocks-typical phase-noise plots crossings
 
 setup:
 	apt-get update -qq
 	DEBIAN_FRONTEND=noninteractive apt-get install -y -qq --no-install-recommends g++ make gawk patch gnuplot-nox >/dev/null
-	@for tool in ngspice signoff iverilog vvp verilator klayout; do command -v $$tool >/dev/null || { echo "setup: $$tool is not on PATH" >&2; exit 1; }; done
+	@for tool in ngspice signoff iverilog vvp verilator klayout openroad yosys; do command -v $$tool >/dev/null || { echo "setup: $$tool is not on PATH" >&2; exit 1; }; done
 	@test -d $(PDK_ROOT)/ihp-sg13g2 || { echo "setup: the IHP SG13G2 kit is not under $(PDK_ROOT)" >&2; exit 1; }
+	@test -f $(FLOW_HOME)/Makefile || { echo "setup: the stock OpenROAD flow is not at $(FLOW_HOME)" >&2; exit 1; }
 
 test: measure extracted
 	tests/run
