@@ -170,6 +170,9 @@ oscillator=$(awk 'NR > 1 { control = control " " $1; frequency = frequency " " $
         print "+ duty_cycle=0.5 init_phase=0 rise_delay=1e-12 fall_delay=1e-12)" }' "$folder/oscillator.txt" |
   fold -w 100 -s | sed '2,$s/^\([^+]\)/+ \1/') || { echo "loop: no tuning curve for band $band" >&2; exit 1; }
 # settling deck: NAME RELEASE FIRST STOP
+# With no ring on transistors the steps between the reference breakpoints may reach 200 ps: against
+# 33 ps at typ the run took 102 CPU-s instead of 214, every fb edge stayed within 2.7 ps over 2 us
+# and the settle drift moved from 0.96 to 1.10 ps (hand runs of one settling deck).
 settling_deck() {
   local name=$1 release_at=$2 first=$3 stop=$4
   cat > "$folder/$name.sp" <<DECK
@@ -182,7 +185,7 @@ $oscillator
 .model divider d_fdiv(div_factor=$ratio high_cycles=2 i_count=1 rise_delay=1e-12 fall_delay=1e-12)
 .model fb_bridge dac_bridge(out_low=0 out_high=$vdd t_rise=50e-12 t_fall=50e-12)
 $(release=$release_at reference "$first" "$stop")
-.tran 33p $stop 0 33p
+.tran 33p $stop 0 200p
 .control
 save v(ref) v(fb) v(vctrl) v(vc1) v(up) v(dn)
 run

@@ -5,9 +5,10 @@
 * falls. The preset holds vctrl and vc1 on the tap in the operating point and lets go at release,
 * with the detector out of reset and the pump on.
 
-* The oscillator is powered down (running = 0) in the charge runs. Its ring would set the time
-* step for nothing there, because it draws no direct current from vctrl either way. The lock
-* run for the spur has it running on the top band.
+* The lock run for the spur has the oscillator running on the top band. The charge runs leave it
+* out: powered down it only loads vctrl with a gate and draws no current from it, and its 128
+* devices cost a quarter of every time step. In hand runs of typ sample 2 the zeros moved by
+* 0.08 ps at most without it, and the three sweeps took 29 % less CPU.
 
 .param release=30n
 .param pre_sel1=0
@@ -79,7 +80,9 @@ xcp vdd 0 up upb dn dnb cp_en trim3 trim2 trim1 trim0 pre_en pre_sel1 pre_sel0 i
 vprobe_ctrl pump_ctrl vctrl 0
 vprobe_c1 pump_c1 vc1 0
 xlpf vctrl vc1 0 shoclk_lpf
+.if (running == 1)
 xvco vdd 0 vctrl band1 band0 pd ibp clk_vco shoclk_vco
+.endif
 cwin win 0 5f
 
 * wire estimates between blocks, as in shoclk_core
