@@ -39,8 +39,6 @@ vdd=${SIGNOFF_VDD:?}
 temperature=${SIGNOFF_TEMP:?}
 half=$(awk -v vdd="$vdd" 'BEGIN { print vdd / 2 }')
 params=$folder/shoclk.params
-# the cores this process may run on; nproc alone also honours OMP_NUM_THREADS, which signoff sets to 1
-cores=$(env -u OMP_NUM_THREADS -u OMP_THREAD_LIMIT nproc)
 
 # a run off the corner's own supply and temperature is a crossing, and is named as one
 case $corner:$vdd:$temperature in
@@ -62,22 +60,15 @@ write_deck() {
   } > "$folder/$name.sp"
 }
 
-# ngspice on one or more decks, at most one a core; every log is checked before anything reads a result
+# ngspice on one deck after another, each log checked before anything reads a result
+# One run at a time: signoff already runs as many benches as there are cores, and two ngspice runs
+# sharing a core each took up to 2.5 times their CPU alone (settling run of the loop bench at typ,
+# 518 CPU-s in the two-core CI run of commit ca46689 against 206 s alone on a core).
 simulate() {
-  local name pids=() failed=0
+  local name
   for name in "$@"; do
-    if [ "${#pids[@]}" -ge "$cores" ]; then
-      wait "${pids[0]}" || failed=1
-      pids=("${pids[@]:1}")
-    fi
-    (cd "$folder" && TIMEFORMAT='%3U %3S' && { time ngspice -b "$name.sp" > "$name.log" 2>&1; } 2> "$name.cpu") &
-    pids+=($!)
-  done
-  for pid in "${pids[@]}"; do
-    wait "$pid" || failed=1
-  done
-  for name in "$@"; do
-    if [ "$failed" = 1 ] || grep -qiE '^(error|fatal)|simulation\(s\) aborted|timestep too small|source stepping failed|no such vector|failed!' "$folder/$name.log"; then
+    if ! (cd "$folder" && TIMEFORMAT='%3U %3S' && { time ngspice -b "$name.sp" > "$name.log" 2>&1; } 2> "$name.cpu") ||
+       grep -qiE '^(error|fatal)|simulation\(s\) aborted|timestep too small|source stepping failed|no such vector|failed!' "$folder/$name.log"; then
       grep -iE 'error|fatal|aborted|too small|failed' "$folder/$name.log" | head -5 >&2 || true
       fail "ngspice failed in $name, see $folder/$name.log"
     fi

@@ -149,18 +149,8 @@ first_fb=$("$measure" edges "$folder/first_edge.data" --signal 'v(fb)' --level "
 [ -n "$first_fb" ] || { echo "loop: no fb edge within 40 ns of release" >&2; exit 1; }
 lock_first=$(awk -v f="$first_fb" -v r="$release" 'BEGIN { printf "%.6e", f - r + 80e-12 }')
 lock_deck lock "$preset" "$release" "$lock_first" "$lock_stop"
-simulate lock &
-lock=$!
-
-# the settling run beside the lock run only where the bench has a second core; nproc alone also
-# honours OMP_NUM_THREADS, which signoff sets to 1
-join_lock() {
-  [ -z "$lock" ] || wait "$lock"
-}
-if [ "$(env -u OMP_NUM_THREADS -u OMP_THREAD_LIMIT nproc)" -lt 2 ]; then
-  join_lock || exit 1
-  lock=""
-fi
+# one run at a time, as in the blocks bench
+simulate lock
 
 # settling run deck: the oscillator's table is the model's curve of this band every 5 mV
 "$model" tuning "$folder/blocks/shoclk.params" --band "$band" --points "$(awk -v vdd="$vdd" 'BEGIN { printf "%d", vdd / 0.005 + 1.5 }')" \
@@ -202,16 +192,13 @@ DECK
 # the settling run starts on the curve's lock voltage, which is the behavioural oscillator's own,
 # with its first reference edge 1 ns after the first fb edge, the plan's phase step
 settling_deck settling_edge "$release" 1 "$(awk -v r="$release" 'BEGIN { printf "%.6e", r + 40e-9 }')"
-simulate settling_edge || { join_lock || true; exit 1; }
+simulate settling_edge
 settling_fb=$("$measure" edges "$folder/settling_edge.data" --signal 'v(fb)' --level "$half" --from "$release" | awk 'NR == 1 { print $3 }')
-[ -n "$settling_fb" ] || { echo "loop: no fb edge within 40 ns of release in the settling run" >&2; join_lock || true; exit 1; }
+[ -n "$settling_fb" ] || { echo "loop: no fb edge within 40 ns of release in the settling run" >&2; exit 1; }
 settling_first=$(awk -v f="$settling_fb" -v r="$release" 'BEGIN { printf "%.6e", f - r + 1e-9 }')
 settling_deck settling "$release" "$settling_first" "$settling_stop"
-simulate settling || { join_lock || true; exit 1; }
+simulate settling
 mv "$folder/settling.counted.txt" "$folder/counted.txt"
-if ! join_lock; then
-  exit 1
-fi
 cd "$folder"
 
 # every pump pulse of a run's window resolved by five points or more

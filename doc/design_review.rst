@@ -601,3 +601,49 @@ follow them as they are built.
        slower ring (failure note "Two ways of running at low current").
      - Settle test of the blocks bench's tuning records; ring rows at every corner and both
        crossings.
+
+Review of the oscillator with its fixed part, the extracted ring in every bench, and the loop runs
+---------------------------------------------------------------------------------------------------
+
+The state of commit e0940e8 was read by three reviewers, with the clean-clone CI run of that
+commit beside them and short runs of their own, and the plan as amended was read once more. The
+rows below are those built so far; the others stand in ``signoff/pending`` until their parts are
+built.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 38 10 30 16
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix or reason for none
+     - Covered by
+   * - W4
+     - CI ran the same decks again and again: the blocks bench at each corner in its own bench,
+       inside the loop bench and under the filter fault, the whole ring bench again for the drawn
+       ring's one row, and every time-out was sized for 8 cores, so that a slower machine stopped
+       the loop and blocks benches at typical with no figure.
+     - Serious
+     - The loop bench measures its blocks without the kicked records and the noise runs of stage
+       1; the blocks bench's tuning points stop once their settle test holds; the drawn ring's
+       configuration runs band 3 at the high tap alone; the converter and filter faults aim at
+       copies of the overlap and bandwidth rows at typical; the ring records wait 60 ns and run
+       on rather than restart; the divider bench builds only the part that each pass uses; the
+       blocks and loop benches run no more ngspice at once than they have cores; time-outs are
+       sized for a machine of two cores at half this one's speed (failure notes "Blocks bench
+       tuning points stepped within one run a band", "Ring bench records settled twice as long as the frequency
+       needed", "Divider bench spent its CPU on idle devices and on the keep-alive pass's step").
+     - CLEAN_CLONE_RUN
+   * - X5
+     - After the first levers a machine of two cores still could not finish: the pump bench's 33
+       runs cost about 107 CPU-minutes on a loaded machine and the three loop benches at least 43
+       minutes of wall on two cores.
+     - Serious
+     - As W4, and a budget set on two cores: ``.ci/run`` on a clean clone under ``taskset -c 0,1``
+       within 60 minutes. The pump's sweep already takes its zero from three groups of two cycles
+       about it, each cycle stepped at about 10 ps through its pulses, and no cut of the steps was
+       found that kept its figures: a narrower window of fine steps saved 5 to 14 % of the pump
+       bench's CPU in hand runs and moved its spur by up to 6 dB through the lock run's own
+       numerical noise, so it was not taken.
+     - CLEAN_CLONE_RUN
