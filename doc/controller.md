@@ -282,6 +282,45 @@ All are counts of reference cycles unless stated.
 | missing reference | 4 fb edges after the last reference edge | |
 | reference timeout | TIMING, pclk cycles without an edge of ref/32 | |
 
+## Flow
+
+The controller goes through the kit's stock OpenROAD flow scripts for ihp-sg13g2 by one script,
+`flow/run.sh` (`make flow`), with its settings in `flow/config.mk` and its constraints in
+`flow/constraint.sdc`. The flow reads the SystemVerilog through slang, repairs at the slow and fast
+Liberty corners (1.08 V, 125 C and 1.32 V, -40 C) and stops after the detailed route and the final
+stage; no GDS is made. `flow/timing.tcl` then times the routed block with the flow's extracted
+parasitics at one corner at a time, with the derate, and counts the router's violations on the final
+layout. The flow bench (`bench/flow.sh`, no corners) prints the worst of the two corners.
+
+| Constraint | Value |
+|---|---|
+| pclk | 10 ns (100 MHz, the register block's fastest) |
+| ref | 20 ns |
+| fb | 3.73 ns, 1.2 times 1.34 GHz over the ratio 6 of the band search |
+| derate | 0.95 early, 1.05 late, on cells and nets |
+| uncertainty | 0.1 ns setup, 0.05 ns hold |
+| ports | 30 % of their clock's period outside, from the mean clock arrival; rst and cp_en on fb, since the missing-reference detector drives them |
+| crossings | every path between two clocks bounded by a period of the faster one, without the clocks' latencies, and no hold check; presetn into the ref and fb reset synchronisers within a pclk period |
+
+The bounds hold every scheme of the crossing table above: a Gray-coded count lands within one period
+of its source clock, and a level or a toggle reaches its synchroniser within a period of the faster
+clock. No path between clocks is left untimed, and no clock group is declared.
+
+| Figure | slow | fast |
+|---|---|---|
+| setup slack | 1.091 ns | 2.042 ns |
+| hold slack | 0.276 ns | 0.087 ns |
+| detailed-route violations | 0 | |
+| cells without fill | 6282 | |
+| standard-cell area | 88 612 um2 | |
+| core area, die | 228 386 um2, 520 by 520 um | |
+
+The figures are from the flow bench in the two-core CI run of commit ca46689; the flow took 433 s of
+CPU there, on one thread because signoff sets OMP_NUM_THREADS to 1. The worst setup path runs through
+the fb edge counter, and the worst hold path from the first to the second flop of a synchroniser on
+ref. The floorplan is sparse, about 39 % of the core, because in hand runs of the flow on two cores
+the detailed router took 10.2 minutes on a 400 um core filled to 57 % and 2.2 minutes on this one.
+
 ## Verification
 
 The logic bench (`bench/logic.sh`, a command bench with no corners) builds the controller through
