@@ -162,7 +162,10 @@ oscillator=$(awk 'NR > 1 { control = control " " $1; frequency = frequency " " $
 # settling deck: NAME RELEASE FIRST STOP
 # With no ring on transistors the steps between the reference breakpoints may reach 200 ps: against
 # 33 ps at typ the run took 102 CPU-s instead of 214, every fb edge stayed within 2.7 ps over 2 us
-# and the settle drift moved from 0.96 to 1.10 ps (hand runs of one settling deck).
+# and the settle drift moved from 0.96 to 1.10 ps (hand runs of one settling deck). The time to
+# settle within 10 % of the peak, where the error closes slowly, moved from 428 to 416 ns, and with
+# it model_error_pct from 4.3 to 7.2 % at typ and from 15.2 to 16.3 % at fast (two-core CI runs of
+# commits ca46689 and dac2129).
 settling_deck() {
   local name=$1 release_at=$2 first=$3 stop=$4
   cat > "$folder/$name.sp" <<DECK

@@ -82,6 +82,7 @@ vprobe_c1 pump_c1 vc1 0
 xlpf vctrl vc1 0 shoclk_lpf
 .if (running == 1)
 xvco vdd 0 vctrl band1 band0 pd ibp clk_vco shoclk_vco
+cclk_vco clk_vco 0 20f
 .endif
 cwin win 0 5f
 
@@ -90,8 +91,5 @@ c_up up 0 3f
 c_upb upb 0 3f
 c_dn dn 0 3f
 c_dnb dnb 0 3f
-
-* clock buffer and divider inputs
-cclk_vco clk_vco 0 20f
 
 .option method=trap

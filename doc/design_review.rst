@@ -630,11 +630,16 @@ built.
        configuration runs band 3 at the high tap alone; the converter and filter faults aim at
        copies of the overlap and bandwidth rows at typical; the ring records wait 60 ns and run
        on rather than restart; the divider bench builds only the part that each pass uses; the
-       blocks and loop benches run no more ngspice at once than they have cores; time-outs are
+       blocks and loop benches run one ngspice at a time, since two runs on a core cost up to 2.5
+       times their CPU; the pump's charge runs leave out the powered-down oscillator, and the
+       settling run steps up to 200 ps between its breakpoints; time-outs are
        sized for a machine of two cores at half this one's speed (failure notes "Blocks bench
        tuning points stepped within one run a band", "Ring bench records settled twice as long as the frequency
        needed", "Divider bench spent its CPU on idle devices and on the keep-alive pass's step").
-     - CLEAN_CLONE_RUN
+     - ``.ci/run`` on a clean clone under ``taskset -c 0,1``: 71.1 minutes and 137.8 CPU-minutes
+       for commit ca46689, 64.6 minutes and 123.2 CPU-minutes for commit dac2129 (which ended
+       SIGNOFF FAIL on the pump's preset run, since mended), against the 60 minutes that the
+       budget allows, so ``ci_time`` stays in ``signoff/pending``.
    * - X5
      - After the first levers a machine of two cores still could not finish: the pump bench's 33
        runs cost about 107 CPU-minutes on a loaded machine and the three loop benches at least 43
@@ -645,5 +650,9 @@ built.
        about it, each cycle stepped at about 10 ps through its pulses, and no cut of the steps was
        found that kept its figures: a narrower window of fine steps saved 5 to 14 % of the pump
        bench's CPU in hand runs and moved its spur by up to 6 dB through the lock run's own
-       numerical noise, so it was not taken.
-     - CLEAN_CLONE_RUN
+       numerical noise, so it was not taken. The charge runs leave out the powered-down
+       oscillator instead, which took 29 % from the sweeps of typ sample 2 and moved their zeros
+       by 0.08 ps at most (failure note "Pump preset run stopped on a floating clock node once
+       the oscillator was left out").
+     - As W4; the pump bench's mismatch runs are the largest cost left beside the loop bench's lock
+       runs (``ci_time`` in ``signoff/pending``).

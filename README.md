@@ -34,33 +34,33 @@ design failure met on the way.
 
 <!-- results start -->
 
-Made by doc/results_table.sh from the spec table of `signoff run signoff/shoclk.toml in .ci/run on a clean clone of commit 76c8a35, 2026-12-23`. Every bench simulates the ring cell shoclk_ring extracted from its drawn layout (Magic, capacitance only, with the kit's gate-overlap allowance kept and parallel fingers merged) and the other blocks on their schematics with wire estimates; signoff's status reads 'on the schematic' for both.
+Made by doc/results_table.sh from the spec table of `signoff run signoff/shoclk.toml in .ci/run on a clean clone of commit dac2129 under taskset -c 0,1, 2026-12-24`. Every bench simulates the ring cell shoclk_ring extracted from its drawn layout (Magic, capacitance only, with the kit's gate-overlap allowance kept and parallel fingers merged) and the other blocks on their schematics with wire estimates; signoff's status reads 'on the schematic' for both.
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|
-| Largest \|t_fb - t_ref\| over the last 20 reference cycles, typical corner | at most 100 | 84.667 | ps | typ | 84.667 | 84.667 | met on the schematic |
-| Largest \|t_fb - t_ref\| over the last 20 reference cycles, every corner | at most 100 | 84.667 | ps | typ | 17.579 | 84.667 | met on the schematic |
-| Model against transistors on the response to a phase and frequency step | at most 20 | 15.219 | % | fast | 4.3116 | 15.219 | met on the schematic |
-| Power at 600 MHz in lock, whole loop on transistors | at most 9 | 3.5961 | mW | typ | 3.5961 | 3.5961 | met on the schematic |
+| Largest \|t_fb - t_ref\| over the last 20 reference cycles, typical corner | at most 100 | 81.607 | ps | typ | 81.607 | 81.607 | met on the schematic |
+| Largest \|t_fb - t_ref\| over the last 20 reference cycles, every corner | at most 100 | 81.607 | ps | typ | 27.578 | 81.607 | met on the schematic |
+| Model against transistors on the response to a phase and frequency step | at most 20 | 16.256 | % | fast | 4.6382 | 16.256 | met on the schematic |
+| Power at 600 MHz in lock, whole loop on transistors | at most 9 | 3.5967 | mW | typ | 3.5967 | 3.5967 | met on the schematic |
 | Failed cases of the controller's self-checking bench | at most 0 | 0 |  | typ | 0 | 0 | met |
 | Unknown outputs after reset in Icarus | at most 0 | 0 |  | typ | 0 | 0 | met |
-| Worst setup slack of the routed controller, slow and fast corners | at least 0 |  | ns |  |  |  | not measured |
-| Worst hold slack of the routed controller, slow and fast corners | at least 0 |  | ns |  |  |  | not measured |
-| Detailed-route violations of the controller | at most 0 |  |  |  |  |  | not measured |
-| Integrated random jitter, 10 kHz to 25 MHz, at 600 MHz (model estimate) | at most 15 | 9.985 | ps | typ | 8.3525 | 9.985 | met on the schematic |
-| Integrated random jitter, stretch goal (model estimate) | at most 12 | 9.985 | ps | typ | 8.3525 | 9.985 | met on the schematic (stretch) |
-| Oscillator figure of merit at 1 MHz offset, stretch goal | at most -140 | -141.32 | dBc/Hz | fast | -144.36 | -141.32 | met on the schematic (stretch) |
-| Loop bandwidth after trim, every ratio (model) | at least 1.5, at most 3 | 1.8946 | MHz | typ | 1.8946 | 2.2657 | met on the schematic |
-| Phase margin after trim, every ratio (model) | at least 55 | 60.748 | deg | slow | 60.748 | 62.442 | met on the schematic |
+| Worst setup slack of the routed controller, slow and fast corners | at least 0 | 1.091 | ns | typ | 1.091 | 1.091 | met |
+| Worst hold slack of the routed controller, slow and fast corners | at least 0 | 0.087 | ns | typ | 0.087 | 0.087 | met |
+| Detailed-route violations of the controller | at most 0 | 0 |  | typ | 0 | 0 | met |
+| Integrated random jitter, 10 kHz to 25 MHz, at 600 MHz (model estimate) | at most 15 | 9.9917 | ps | typ | 8.3522 | 9.9917 | met on the schematic |
+| Integrated random jitter, stretch goal (model estimate) | at most 12 | 9.9917 | ps | typ | 8.3522 | 9.9917 | met on the schematic (stretch) |
+| Oscillator figure of merit at 1 MHz offset, stretch goal | at most -140 | -141.32 | dBc/Hz | fast | -144.35 | -141.32 | met on the schematic (stretch) |
+| Loop bandwidth after trim, every ratio (model) | at least 1.5, at most 3 | 1.8934 | MHz | typ | 1.8934 | 2.2658 | met on the schematic |
+| Phase margin after trim, every ratio (model) | at least 55 | 60.742 | deg | slow | 60.742 | 62.445 | met on the schematic |
 | Relock to 0.1% of frequency after a ratio change within a band (model) | at most 4 | 2.3875 | us | slow | 1.7325 | 2.3875 | met on the schematic |
 | Relock to 0.1% of frequency after a ratio change across bands (model) | at most 10 | 2.4125 | us | slow | 2.1325 | 2.4125 | met on the schematic |
-| Lowest band at the low tap (0.29 vdd) | at most 300 | 193.53 | MHz | slow | 174.85 | 193.53 | met on the schematic |
-| Highest band at the high tap (0.667 vdd) | at least 600 | 718.49 | MHz | slow | 718.49 | 1120.4 | met on the schematic |
-| Overlap of adjacent bands between the low and high taps | at least 10 | 15.082 | % | slow | 15.082 | 36.713 | met on the schematic |
-| Reference spur at each tap, detector-and-pump bench with the oscillator's gain | at most -35 | -77.401 | dBc | typ | -91.954 | -77.401 | met on the schematic |
+| Lowest band at the low tap (0.29 vdd) | at most 300 | 193.41 | MHz | slow | 174.92 | 193.41 | met on the schematic |
+| Highest band at the high tap (0.667 vdd) | at least 600 | 718.47 | MHz | slow | 718.47 | 1120.3 | met on the schematic |
+| Overlap of adjacent bands between the low and high taps | at least 10 | 15.072 | % | slow | 15.072 | 36.77 | met on the schematic |
+| Reference spur at each tap, detector-and-pump bench with the oscillator's gain | at most -35 |  | dBc |  |  |  | not measured |
 | Static phase error at lock at each tap, before trim, with mismatch | at most 100 |  | ps |  |  |  | not measured |
-| Change of the mean t_fb - t_ref from the 10 reference cycles before the last 10 to the last 10, settling run | at most 5 | 1.3145 | ps | slow | 0.45813 | 1.3145 | met on the schematic |
-| clk against N x 50 MHz over the last 20 reference cycles of the lock run on transistors | at least -0.1, at most 0.1 | -0.0093293 | % | typ | -0.0093293 | 0.0047858 | met on the schematic |
+| Change of the mean t_fb - t_ref from the 10 reference cycles before the last 10 to the last 10, settling run | at most 5 | 1.4966 | ps | slow | 0.50229 | 1.4966 | met on the schematic |
+| clk against N x 50 MHz over the last 20 reference cycles of the lock run on transistors | at least -0.1, at most 0.1 | -0.0085318 | % | typ | -0.0085318 | 0.0030034 | met on the schematic |
 | First correction of the lock run on transistors against the sign of the first phase error | at most 0 | 0 |  | typ | 0 | 0 | met on the schematic |
 | Lock window low with fb 2 ns late, as a fraction of vdd | at most 0.1 | 2.7363e-06 |  | slow | 6.187e-07 | 2.7363e-06 | met on the schematic |
 | Lock window low with fb 2 ns early, as a fraction of vdd | at most 0.1 | 1.9869e-06 |  | slow | 3.2617e-07 | 1.9869e-06 | met on the schematic |
@@ -68,10 +68,10 @@ Made by doc/results_table.sh from the spec table of `signoff run signoff/shoclk.
 | Shortest up pulse, so the pump has no dead zone | at least 100 | 125.2 | ps | fast | 125.2 | 246 | met on the schematic |
 | Shortest dn pulse, so the pump has no dead zone | at least 100 | 125.2 | ps | fast | 125.2 | 246 | met on the schematic |
 | Divider periods that differ from the ratio in force, 6 to 12 and a skewed ratio change | at most 0 | 0 |  | typ | 0 | 0 | met on the schematic |
-| Lowest band at the low tap, ff, 1.14 V, 125 C | at most 300 | 240.47 | MHz | fast temp=125 vdd=1.14 | 240.47 | 240.47 | met on the schematic |
-| Overlap of adjacent bands, ff, 1.14 V, 125 C | at least 10 | 17.103 | % | fast temp=125 vdd=1.14 | 17.103 | 24.4 | met on the schematic |
-| Highest band at the high tap, ss, 1.14 V, -40 C | at least 600 | 699.78 | MHz | slow temp=-40 | 699.78 | 699.78 | met on the schematic |
-| Overlap of adjacent bands, ss, 1.14 V, -40 C | at least 10 | 21.612 | % | slow temp=-40 | 21.612 | 33.33 | met on the schematic |
+| Lowest band at the low tap, ff, 1.14 V, 125 C | at most 300 | 240.46 | MHz | fast temp=125 vdd=1.14 | 240.46 | 240.46 | met on the schematic |
+| Overlap of adjacent bands, ff, 1.14 V, 125 C | at least 10 | 17.101 | % | fast temp=125 vdd=1.14 | 17.101 | 24.395 | met on the schematic |
+| Highest band at the high tap, ss, 1.14 V, -40 C | at least 600 | 699.85 | MHz | slow temp=-40 | 699.85 | 699.85 | met on the schematic |
+| Overlap of adjacent bands, ss, 1.14 V, -40 C | at least 10 | 21.695 | % | slow temp=-40 | 21.695 | 33.3 | met on the schematic |
 | Ratios 6 to 12 that no band holds the controller's drift margin inside, low and high taps | at most 0 | 0 |  | typ | 0 | 0 | met on the schematic |
 | Ratios 6 to 12 that no band holds the drift margin inside, ff, 1.14 V, 125 C | at most 0 | 0 |  | fast temp=125 vdd=1.14 | 0 | 0 | met on the schematic |
 | Ratios 6 to 12 that no band holds the drift margin inside, ss, 1.14 V, -40 C | at most 0 | 0 |  | slow temp=-40 | 0 | 0 | met on the schematic |
@@ -81,6 +81,8 @@ Made by doc/results_table.sh from the spec table of `signoff run signoff/shoclk.
 | Bias at 90% of its current by the end of a 10 us supply ramp | at most 10 | 8.4441 | us | slow | 7.9986 | 8.4441 | met on the schematic |
 | Bias at 90% of its current within 1 us after pd falls | at most 1 | 0.02034 | us | slow | 0.01038 | 0.02034 | met on the schematic |
 | Keep-alive reference current, 10 uA nominal, within a factor of 2 | at least 5, at most 20 | 9.3046 | uA | fast | 9.3046 | 12.357 | met on the schematic |
+| Overlap of adjacent bands between the low and high taps, typical corner | at least 10 | 20.691 | % | typ | 20.691 | 30.163 | met on the schematic |
+| Loop bandwidth after trim, every ratio (model), typical corner | at least 1.5, at most 3 | 1.8934 | MHz | typ | 1.8934 | 2.144 | met on the schematic |
 
 <!-- results end -->
 
@@ -95,27 +97,32 @@ curve's gain by the ring frequency that a short run of the same deck measures th
 first reference edge follows the first fb edge of a second short run from that preset. The
 settling run keeps bias, detector, pump and filter on transistors with the oscillator and
 divider behavioural (XSPICE, on the model's curve), from the plan's 1 ns phase step for 2 us; it
-gives the settling figure and the model's comparison. No preset or edge time is held in the
-bench. Figures are from the CI run of commit 76c8a35 (`signoff run` in `.ci/run` on a clean
-clone).
+gives the settling figure and the model's comparison. The bench measures its blocks without the
+noise records, and runs one ngspice at a time. No preset or edge time is held in the bench.
+Figures are from the two-core CI run of commit dac2129 (`signoff run` in `.ci/run` on a clean
+clone under `taskset -c 0,1`).
 
-| Corner | Band, trim | Curve's lock voltage, ring there | Preset | Lock run: held_error_ps | Mean t_fb - t_ref | clk | Power | CPU | Settling run: settle_drift_ps | model_error_pct | CPU |
-|---|---|---|---|---|---|---|---|---|---|---|---|
-| typ | 2, 8 | 0.4915 V, 604.37 MHz | 0.4852 V | 84.7 ps | -61.5 ps | 599.944 MHz | 3.60 mW | 541 s | 0.99 ps | 4.3 % | 347 s |
-| slow | 3, 14 | 0.4644 V, 601.70 MHz | 0.4610 V | 50.5 ps | -45.5 ps | 600.013 MHz | 3.30 mW | 525 s | 1.31 ps | 4.4 % | 347 s |
-| fast | 1, 7 | 0.7290 V, 603.73 MHz | 0.7239 V | 17.6 ps | -1.3 ps | 600.029 MHz | 4.25 mW | 540 s | 0.46 ps | 15.2 % | 318 s |
+| Corner | Band, trim | Curve's lock voltage, ring there | Preset | Lock run: held_error_ps | Mean t_fb - t_ref | Own settle drift | clk | Power | CPU | Settling run: settle_drift_ps | model_error_pct | CPU |
+|---|---|---|---|---|---|---|---|---|---|---|---|---|
+| typ | 2, 8 | 0.4915 V, 604.39 MHz | 0.4851 V | 81.6 ps | -60.6 ps | 16.2 ps | 599.949 MHz | 3.60 mW | 423 s | 1.10 ps | 7.2 % | 101 s |
+| slow | 3, 14 | 0.4648 V, 601.99 MHz | 0.4609 V | 48.1 ps | -40.5 ps | 6.6 ps | 600.018 MHz | 3.30 mW | 378 s | 1.50 ps | 4.6 % | 101 s |
+| fast | 1, 7 | 0.7291 V, 603.46 MHz | 0.7243 V | 27.6 ps | -19.4 ps | 4.1 ps | 600.006 MHz | 4.25 mW | 440 s | 0.50 ps | 16.3 % | 113 s |
 
 In the CI run of commit 2dd58f5 the first-edge deck's operating point at fast failed every stepping
 method and the bench gave no figure there; the lock decks now carry a 1 TOhm node shunt (failure
 note "Loop bench at fast ran on from a failed operating point"). These runs are noiseless, so they
-give no random jitter. The lock run's held error, 84.7 ps at typical, is mostly the static error at
-the pump's 12.6 uA there (mean -61.5 ps).
+give no random jitter. The lock run's own settle drift, 16.2 ps at typical, shows that its fb still
+slides over the last 20 cycles, so its held error of 81.6 ps is no settled static error; that row
+and the lock run's closer start are open in `signoff/pending` (lock_run_settle_drift). The
+settling run steps up to 200 ps between its breakpoints, where it had stepped at 33 ps: its time
+to settle within 10 % of the peak moved from 428 to 416 ns at typical, and model_error_pct with it
+from 4.3 to 7.2 % (two-core CI runs of commits ca46689 and dac2129).
 
 The model's figures come from the blocks bench at each corner in the same run:
 
 | Figure | typ | slow | fast |
 |---|---|---|---|
-| Bandwidth, ratios 6 to 12 | 1.89 to 2.14 MHz | 2.10 to 2.21 MHz | 2.21 to 2.27 MHz |
+| Bandwidth, ratios 6 to 12 | 1.89 to 2.14 MHz | 2.11 to 2.21 MHz | 2.21 to 2.27 MHz |
 | Phase margin, ratios 6 to 12 | 61.7 to 62.4 deg | 60.7 to 61.3 deg | 60.8 to 60.9 deg |
 | Trim codes, ratios 6 to 12 | 5 to 8 | 6 to 14 | 3 to 7 |
 
@@ -125,8 +132,8 @@ pump's codes give (35/100)(12 + 3 k) uA (shoclk controller, section Trim).
 ![Lock transient at the typical corner](doc/plots/lock_typical.png)
 
 The lock plot is the settling run at typical, made by `doc/plots/lock.sh` (gnuplot script beside
-it) from the waveforms of the CI run of commit 2dd58f5, whose settling run gives the same figures
-as that of 76c8a35 (settle_drift_ps 0.99, model_error_pct 4.3).
+it) from the waveforms of the CI run of commit 2dd58f5, whose settling run stepped at 33 ps
+(settle_drift_ps 0.99, model_error_pct 4.3); it is not yet drawn again from the 200 ps run.
 
 ## The oscillator and its drawn ring
 
@@ -150,20 +157,20 @@ pd line ends at the first hold, a patch in `tests/faults/`) failed LVS as it sho
 Every bench simulates this cell extracted from its layout: Magic's netlist, capacitance only,
 with every transistor at pre_layout=1 so that the kit's gate-overlap allowance stays, and the
 parallel fingers of each device merged into m copies of one finger (`make extracted`, given to
-signoff by the cell's `extracted` key). Merging cuts 437 transistors to 36 and a ring-only run
+signoff by the cell's `extracted` key). Merging cuts 737 transistors to 36 and a ring-only run
 from 31 to 4 CPU-seconds at the same frequency (hand runs at typical, 600 uA into nsum). Each band
 at its taps, ring bench with settled records, same CI run:
 
 | Band, tap | typ | slow | fast | ss, 1.14 V, -40 C | ff, 1.14 V, 125 C |
 |---|---:|---:|---:|---:|---:|
-| 0, low | 175.8 | 193.5 | 174.9 | 131.5 | 240.5 |
-| 0, high | 389.0 | 364.8 | 406.4 | 287.2 | 495.6 |
-| 1, low | 320.8 | 317.0 | 323.6 | 236.2 | 420.2 |
-| 1, high | 593.7 | 512.1 | 680.6 | 443.8 | 718.7 |
-| 2, low | 491.9 | 442.7 | 538.8 | 362.7 | 613.7 |
-| 2, high | 788.5 | 646.3 | 951.8 | 601.3 | 914.8 |
-| 3, low | 605.8 | 523.8 | 696.2 | 451.0 | 735.4 |
-| 3, high | 908.7 | 718.5 | 1120.4 | 699.8 | 1019.6 |
+| 0, low | 175.8 | 193.4 | 174.9 | 131.5 | 240.5 |
+| 0, high | 389.0 | 364.8 | 406.4 | 287.5 | 495.5 |
+| 1, low | 320.8 | 317.0 | 323.5 | 236.2 | 420.2 |
+| 1, high | 593.7 | 512.1 | 680.6 | 443.9 | 718.7 |
+| 2, low | 491.9 | 442.7 | 538.8 | 362.6 | 613.8 |
+| 2, high | 788.5 | 646.3 | 952.0 | 601.4 | 914.7 |
+| 3, low | 605.8 | 523.8 | 696.0 | 451.2 | 735.4 |
+| 3, high | 908.9 | 718.5 | 1120.3 | 699.8 | 1019.6 |
 | keep-alive alone | 26.7 | 43.7 | 21.1 | 12.4 | 72.1 |
 | first edge after pd falls, ns | 5.4 | 6.0 | 4.3 | 8.5 | 3.8 |
 
@@ -180,8 +187,8 @@ gain at lock, which the blocks bench prints for every ratio (model curve at the 
 | Ratio | 6 | 7 | 8 | 9 | 10 | 11 | 12 |
 |---|---:|---:|---:|---:|---:|---:|---:|
 | typ, MHz/V | 472 | 480 | 646 | 602 | 563 | 756 | 695 |
-| slow, MHz/V | 381 | 519 | 461 | 418 | 537 | 469 | 509 |
-| fast, MHz/V | 501 | 538 | 785 | 772 | 752 | 730 | 722 |
+| slow, MHz/V | 381 | 519 | 461 | 418 | 536 | 471 | 508 |
+| fast, MHz/V | 501 | 537 | 785 | 772 | 752 | 729 | 722 |
 
 ![Tuning curves at the typical corner, extracted ring against its schematic](doc/plots/tuning_curves.png)
 
@@ -193,29 +200,66 @@ the devices added in power, integrated through the loop from 10 kHz to 25 MHz:
 |---|---|---|---|
 | Jitter at 600 MHz (model estimate) | 10.0 ps | 8.4 ps | 9.7 ps |
 | Of it: ring, converter, R1, pump (model estimate) | 5.3, 7.9, 2.6, 1.2 ps | 4.8, 6.4, 2.3, 1.1 ps | 5.5, 7.6, 2.2, 0.9 ps |
-| Phase noise at 1 MHz (estimate) | -91.4 dBc/Hz | -92.8 dBc/Hz | -91.0 dBc/Hz |
+| Phase noise at 1 MHz (estimate) | -91.4 dBc/Hz | -92.9 dBc/Hz | -91.0 dBc/Hz |
 | Figure of merit (estimate) | -142.5 dBc/Hz | -144.4 dBc/Hz | -141.3 dBc/Hz |
-| Converter noise at vctrl, 1 MHz | 45.7 nV/sqrt(Hz) | 50.7 nV/sqrt(Hz) | 45.6 nV/sqrt(Hz) |
-| Oscillator power at lock | 2.79 mW | 2.54 mW | 3.31 mW |
+| Converter noise at vctrl, 1 MHz | 45.8 nV/sqrt(Hz) | 50.7 nV/sqrt(Hz) | 45.6 nV/sqrt(Hz) |
+| Oscillator power at lock | 2.79 mW | 2.55 mW | 3.31 mW |
 
 Figures from the same CI run; `doc/model.md` has the model's other figures.
 
 ![Phase noise by source at the fast corner, model estimate](doc/plots/phase_noise.png)
 
 The plots come from `doc/plots/lock.sh`, `doc/plots/tuning.sh` and `doc/plots/phase_noise.sh`
-(gnuplot scripts beside them) on the waveforms and parameter files of the CI run of commit 2dd58f5, whose ring and blocks
-figures the run of 76c8a35 repeats to the digit; the dashed
+(gnuplot scripts beside them) on the waveforms and parameter files of the CI run of commit 2dd58f5,
+from whose ring and blocks figures those of the run of dac2129 differ by at most 0.1 % (ring) and
+0.5 % (bandwidth), because records now stop once their settle test holds; the dashed
 schematic curves come from `signoff sim signoff/shoclk.toml blocks --corner typ --schematic`, a
 hand run on commit 2435a7d, whose circuits are those of the CI run. The tuning curves are the blocks bench's table, with the ring loaded
 as in the loop.
 
-That CI run took 32.4 minutes of wall on 8 cores and 184.6 CPU-minutes of user time
-(`command time -v` around `.ci/run`) and ended SIGNOFF FAIL for `signoff/shoclk.toml`, because the
-loop bench at fast gave no figure (above). The CI run of commit 76c8a35, with the loop bench's fix,
-ended SIGNOFF OPEN for `signoff/shoclk.toml` (only pending rows unmet) and SIGNOFF PASS for
-`signoff/shoclk_ring.toml`, with 103 tests passed and none failed, in 36.2 minutes of wall and
-210.4 CPU-minutes of user time: over the 200 CPU-minutes that a machine of 2 cores finishes within
-CI's 120 minutes, so the CPU budget stands in `signoff/pending` as ci_time.
+CI must pass on a clean clone restricted to two cores (`taskset -c 0,1`) within 60 minutes, so
+that a machine of two cores at half this one's speed finishes within CI's 120. Two such runs were
+made, with ../shared beside the clone, an empty HOME and `command time -v` around `.ci/run`:
+
+| Commit | Wall | User CPU | Verdict of `signoff/shoclk.toml` | Tests |
+|---|---|---|---|---|
+| ca46689 | 71.1 min | 137.8 min | SIGNOFF OPEN, only pending rows unmet | 112 passed, 0 failed |
+| dac2129 | 64.6 min | 123.2 min | SIGNOFF FAIL: the pump's preset run had a floating node and the spur row no value | 111 passed, 1 failed |
+
+`signoff/shoclk_ring.toml` ended SIGNOFF PASS in both, and every planted fault was caught. The
+preset run's node is mended since (failure note "Pump preset run stopped on a floating clock node
+once the oscillator was left out"), and the nominal pump runs at typ, slow and fast ran through
+again by hand (`signoff sim ... pump --samples 0`, worst spur -83.9, -90.0 and -76.3 dBc). The CPU of the run of dac2129
+by bench, from the benches' own figures:
+
+| Bench | Runs | CPU |
+|---|---|---|
+| loop | 3 | 2572 s (its blocks 163 to 180 s a corner, probes 163 to 176 s, lock runs 378 to 440 s, settling runs 101 to 113 s) |
+| blocks | 3 | 911 s |
+| pump | 29 of 33 that printed their CPU | 984 s |
+| flow | 1 | 434 s |
+| the rest: the four pump runs that failed, the ring, divider, detector and bias benches, the three faults, the drawn ring's configuration, the build and the unit tests | | about 2490 s |
+
+The earlier CI run of commit 76c8a35 on eight cores took 210.4 CPU-minutes, where benches ran two
+or three ngspice runs each beside seven other benches; two runs on one core each took up to 2.5
+times their CPU alone, so every bench now runs one at a time. The budget is still missed by about
+5 minutes, and stands in `signoff/pending` as ci_time.
+
+## The controller's flow
+
+The controller goes through the kit's stock OpenROAD flow scripts by `flow/run.sh`, and is timed
+routed at the slow and fast corners, one at a time, with a 5 % derate and every crossing bounded by
+its scheme (`doc/controller.md`, section Flow). In the two-core CI run of commit ca46689:
+
+| Figure | Value |
+|---|---|
+| worst setup slack, slow and fast | 1.091 ns (slow) |
+| worst hold slack, slow and fast | 0.087 ns (fast) |
+| detailed-route violations | 0 |
+| cells without fill | 6282 |
+| standard-cell area | 88 612 um2 |
+| core area, die | 228 386 um2, 520 by 520 um |
+| flow CPU | 433 s, on one thread |
 
 ## Running it
 
@@ -225,25 +269,27 @@ the IHP SG13G2 kit under `$PDK_ROOT` and `signoff`) and run the work:
 | Command | What it does |
 |---|---|
 | `make setup lock-typical` | The main job: the loop bench at the typical corner. Its lock run holds lock at 600 MHz with every block on transistors, and its settling run settles from a preset band and control voltage and a 1 ns reference phase error, with the oscillator and divider behavioural; the plot goes in `doc/plots/lock_typical.png`. |
-| `make setup test` | The tests: the measurement program's and the loop model's tests, then `signoff run` on every configuration in `signoff/`, the list of open items, and a closing count. CI runs this command. |
+| `make setup test` | The tests: the measurement program's, the loop model's, the layout reader's and the flow figures' tests, then `signoff run` on every configuration in `signoff/`, the list of open items, and a closing count. CI runs this command. |
 
 `make setup` installs the Debian packages the project uses (g++, make, gawk, patch, gnuplot) and
-needs root. Icarus Verilog, Verilator and KLayout come with the machine, and `make setup` checks for
-them.
+needs root. Icarus Verilog, Verilator, KLayout, OpenROAD, Yosys and the stock OpenROAD flow scripts
+(`$FLOW_HOME`, by default `/opt/orfs/flow`) come with the machine, and `make setup` checks for them.
 
 `signoff` is the project's sign-off tool and is needed. It runs the benches in `bench/` at the
 typical, slow and fast corners and holds each figure to the specification's limits in
 `signoff/shoclk.limits.toml`, a locked copy that is never edited here. Its last line is the
 verdict, and only SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is on
-the list of open items in `signoff/pending`, which the test command prints. The present state
-ends SIGNOFF OPEN for `signoff/shoclk.toml` and SIGNOFF PASS for `signoff/shoclk_ring.toml`.
-The analog blocks, the drawn ring, the closed loop, the controller and the loop model are built.
-The ring has one running mode at low current, its stages are doubled for the phase noise and the
-converter runs at 3 kOhm; every ring row, the bandwidth, the phase margin and the jitter hold at
-every corner. Open with their figures in `signoff/pending`: the gain at 600 MHz (up to 956 MHz/V
-against the plan's 800), the oscillator's noise budget, the static phase error at slow, where one
-mismatch sample's zero lies beyond its sweep, the blocks bench at the slow-cold crossing, and the
-controller's flow, the bring-up code and the datasheet.
+the list of open items in `signoff/pending`, which the test command prints. The two-core CI run
+of commit ca46689 ended SIGNOFF OPEN for `signoff/shoclk.toml` and SIGNOFF PASS for
+`signoff/shoclk_ring.toml`; that of dac2129 ended SIGNOFF FAIL on the pump's preset run, mended
+since (above), and no whole run of the mended commit is recorded here yet. The analog blocks, the drawn ring, the closed loop, the controller, its flow and the loop model are
+built. Every ring row, the bandwidth, the phase margin, the jitter and the flow's rows hold at every
+corner. Open with their figures in `signoff/pending`: the static phase error at slow, where one
+mismatch sample's zero lies beyond its sweep and one sample at typ fails its operating point, the
+oscillator's noise budget, the loop bench at the slow-cold crossing, the lock run's own settle
+drift, the CPU budget on two cores, the drift margin's second copy in the controller, the pump's
+dummy-node buffer, five finds on the benches' time steps and the model, and the bring-up code and
+the datasheet.
 
 The ring bench's records live in `bench/ring_records.sp`, and each deck that includes it names the
 records it runs: `bench/ring.sp` every band at both taps, band 3 at the rail and keep-alive alone,
@@ -258,6 +304,7 @@ bench also runs every band at the middle tap with `signoff sim signoff/shoclk.to
 | `spice/` | the blocks, the oscillator's two cells and the top level that joins them |
 | `layout/` | the ring cell's KLayout script, the reader that takes its sizes from the schematic, its picture and its capacitance table scripts, described in `doc/layout.md` |
 | `rtl/` | the controller shoclk_ctrl in SystemVerilog, described in `doc/controller.md` |
+| `flow/` | the controller's stock OpenROAD flow: its settings, constraints, hooks, final timing script and the script that runs them |
 | `model/` | the C++17 loop model around the Verilated controller (`build/bin/shoclk-model`), described in `doc/model.md` |
 | `bench/` | ngspice decks and bench scripts, and the controller's bench driver |
 | `measure/` | the C++17 measurement program that the benches call (`build/bin/shoclk-measure`) |
