@@ -635,7 +635,8 @@ built.
        settling run steps up to 200 ps between its breakpoints; time-outs are
        sized for a machine of two cores at half this one's speed (failure notes "Blocks bench
        tuning points stepped within one run a band", "Ring bench records settled twice as long as the frequency
-       needed", "Divider bench spent its CPU on idle devices and on the keep-alive pass's step").
+       needed", "Divider bench spent its CPU on idle devices and on the keep-alive pass's step", "Benches
+       that ran their decks side by side cost more CPU than one after the other").
      - ``.ci/run`` on a clean clone under ``taskset -c 0,1``: 71.1 minutes and 137.8 CPU-minutes
        for commit ca46689, 64.6 minutes and 123.2 CPU-minutes for commit dac2129 (which ended
        SIGNOFF FAIL on the pump's preset run, since mended), against the 60 minutes that the
