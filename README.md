@@ -34,7 +34,7 @@ design failure met on the way.
 
 <!-- results start -->
 
-Made by doc/results_table.sh from the spec table of `signoff run signoff/shoclk.toml in .ci/run on a clean clone of commit dac2129 under taskset -c 0,1, 2026-12-24`. Every bench simulates the ring cell shoclk_ring extracted from its drawn layout (Magic, capacitance only, with the kit's gate-overlap allowance kept and parallel fingers merged) and the other blocks on their schematics with wire estimates; signoff's status reads 'on the schematic' for both.
+Made by doc/results_table.sh from the spec table of `signoff run signoff/shoclk.toml in .ci/run on a clean clone of commit 15dc47f, all eight cores, 2026-12-24`. Every bench simulates the ring cell shoclk_ring extracted from its drawn layout (Magic, capacitance only, with the kit's gate-overlap allowance kept and parallel fingers merged) and the other blocks on their schematics with wire estimates; signoff's status reads 'on the schematic' for both.
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|
@@ -57,7 +57,7 @@ Made by doc/results_table.sh from the spec table of `signoff run signoff/shoclk.
 | Lowest band at the low tap (0.29 vdd) | at most 300 | 193.41 | MHz | slow | 174.92 | 193.41 | met on the schematic |
 | Highest band at the high tap (0.667 vdd) | at least 600 | 718.47 | MHz | slow | 718.47 | 1120.3 | met on the schematic |
 | Overlap of adjacent bands between the low and high taps | at least 10 | 15.072 | % | slow | 15.072 | 36.77 | met on the schematic |
-| Reference spur at each tap, detector-and-pump bench with the oscillator's gain | at most -35 |  | dBc |  |  |  | not measured |
+| Reference spur at each tap, detector-and-pump bench with the oscillator's gain | at most -35 | -76.316 | dBc | fast | -91.774 | -76.316 | met on the schematic |
 | Static phase error at lock at each tap, before trim, with mismatch | at most 100 |  | ps |  |  |  | not measured |
 | Change of the mean t_fb - t_ref from the 10 reference cycles before the last 10 to the last 10, settling run | at most 5 | 1.4966 | ps | slow | 0.50229 | 1.4966 | met on the schematic |
 | clk against N x 50 MHz over the last 20 reference cycles of the lock run on transistors | at least -0.1, at most 0.1 | -0.0085318 | % | typ | -0.0085318 | 0.0030034 | met on the schematic |
@@ -226,6 +226,12 @@ made, with ../shared beside the clone, an empty HOME and `command time -v` aroun
 | ca46689 | 71.1 min | 137.8 min | SIGNOFF OPEN, only pending rows unmet | 112 passed, 0 failed |
 | dac2129 | 64.6 min | 123.2 min | SIGNOFF FAIL: the pump's preset run had a floating node and the spur row no value | 111 passed, 1 failed |
 
+The mended commit 15dc47f ran once on all eight cores, in the same way without `taskset`: 25.1
+minutes and 138.4 CPU-minutes, SIGNOFF OPEN for `signoff/shoclk.toml` with only pending rows
+unmet, SIGNOFF PASS for `signoff/shoclk_ring.toml`, 112 passed and none failed. Its figures equal
+those of the two-core run of dac2129 to the printed digit wherever both have one; the results
+table above is from it.
+
 `signoff/shoclk_ring.toml` ended SIGNOFF PASS in both, and every planted fault was caught. The
 preset run's node is mended since (failure note "Pump preset run stopped on a floating clock node
 once the oscillator was left out"), and the nominal pump runs at typ, slow and fast ran through
@@ -282,7 +288,8 @@ verdict, and only SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything
 the list of open items in `signoff/pending`, which the test command prints. The two-core CI run
 of commit ca46689 ended SIGNOFF OPEN for `signoff/shoclk.toml` and SIGNOFF PASS for
 `signoff/shoclk_ring.toml`; that of dac2129 ended SIGNOFF FAIL on the pump's preset run, mended
-since (above), and no whole run of the mended commit is recorded here yet. The analog blocks, the drawn ring, the closed loop, the controller, its flow and the loop model are
+since, and the run of the mended commit 15dc47f on eight cores ended SIGNOFF OPEN and SIGNOFF
+PASS again. The analog blocks, the drawn ring, the closed loop, the controller, its flow and the loop model are
 built. Every ring row, the bandwidth, the phase margin, the jitter and the flow's rows hold at every
 corner. Open with their figures in `signoff/pending`: the static phase error at slow, where one
 mismatch sample's zero lies beyond its sweep and one sample at typ fails its operating point, the
