@@ -246,9 +246,10 @@ by bench, from the benches' own figures:
 | flow | 1 | 434 s |
 | the rest: the four pump runs that failed, the ring, divider, detector and bias benches, the three faults, the drawn ring's configuration, the build and the unit tests | | about 2490 s |
 
-The earlier CI run of commit 76c8a35 on eight cores took 210.4 CPU-minutes, where benches ran two
-or three ngspice runs each beside seven other benches; two runs on one core each took up to 2.5
-times their CPU alone, so every bench now runs one at a time. The budget is still missed by about
+The earlier CI run of commit 76c8a35 on eight cores took 210.4 CPU-minutes, with benches that ran
+two or three ngspice runs each. In the two-core run of ca46689 two runs sharing a core took up to
+2.5 times their CPU alone (failure note "Benches that ran their decks side by side cost more CPU
+than one after the other"), so every bench now runs one at a time. The budget is still missed by about
 5 minutes, and stands in `signoff/pending` as ci_time.
 
 ## The controller's flow
