@@ -1,7 +1,5 @@
 #!/usr/bin/env bash
 # shoclk_ctrl through the stock flow to its final stage, then its timing at each corner alone
-#   flow/run.sh                          the whole run, in build/flow/shoclk_ctrl
-#   flow/run.sh --figures SLOW FAST      the figures from two corners' timing logs
 set -euo pipefail
 cd "$(dirname "$0")/.."
 
