@@ -132,6 +132,18 @@ plots: blocks-typical lock-typical phase-noise
 	  "typical corner, extracted ring (solid) against its schematic (dashed)" \
 	  $(BUILD)/blocks-typical-schematic/spec/blocks/typ/shoclk.params
 
+# the datasheet's characteristics from a whole run's spec folder, by default the last .ci/run's
+SPEC_RUN = $(BUILD)/signoff/shoclk/spec
+
+.PHONY: datasheet test-datasheet
+
+datasheet:
+	@test -n "$(RUN)" || { echo 'datasheet: name the run, e.g. make datasheet RUN="CI run of commit 1234567"' >&2; exit 1; }
+	doc/datasheet_table.sh $(SPEC_RUN) "$(RUN)"
+
+test-datasheet:
+	tests/datasheet/run_tests.sh
+
 # each block's shortest bench at the crossings of the specification's ranges, recorded in
 # doc/crossings.md from their logs; about 40 CPU-minutes, outside CI
 CROSSING_BENCHES = bias pfd divider ring blocks

@@ -222,43 +222,8 @@ for test. The sequencer keeps running and still drives ratio, load, rst and clk_
 
 ## Registers
 
-Registers are 32 bits wide at byte addresses. Bits not listed read 0 and ignore writes. An access
-to 0x1C to 0x3C or to an address that is not a multiple of four answers pslverr and reads 0.
-
-| Address | Name | Bits | Field | Access | Reset |
-|---|---|---|---|---|---|
-| 0x00 | CTRL | 0 | enable. While 0, pd is high and the loop is held. | RW | 0 |
-| | | 1 | start. Writing 1 with enable 1 requests a band search; reads 0. | W | 0 |
-| | | 7:4 | ratio, 6 to 12. A write of another value answers pslverr and changes no bit of CTRL. | RW | 12 |
-| | | 8 | irq on lock | RW | 0 |
-| | | 9 | irq on loss of lock | RW | 0 |
-| | | 10 | irq on loss of reference | RW | 0 |
-| | | 11 | irq on cal_fail | RW | 0 |
-| 0x04 | STATUS | 0 | lock | R | 0 |
-| | | 1 | loss of lock, sticky, write 1 to clear | R/W1C | 0 |
-| | | 2 | loss of reference, sticky, write 1 to clear | R/W1C | 0 |
-| | | 3 | busy: search, ratio change or reacquisition, set from the clock edge of a start or ratio write | R | 0 |
-| | | 4 | cal_fail: some ratio unavailable after the last search | R | 0 |
-| | | 5 | ratio_unavailable: the sequencer's ratio is unavailable | R | 0 |
-| | | 11:8 | sequencer state code | R | 0 |
-| 0x08 | BANDS | 3i+1:3i | band chosen for ratio 6+i, i = 0 to 6 | R | 0 |
-| | | 3i+2 | ratio 6+i available | R | 0 |
-| 0x0C | TRIMS | 4i+3:4i | trim code for ratio 6+i | R | 0 |
-| 0x10 | COUNTS | 15:0 | last search count, fb edges over 256 reference cycles with the divider at 6 (bits 15:11 read 0) | R | 0 |
-| | | 17:16 | band of that count | R | 0 |
-| | | 19:18 | tap of that count | R | 0 |
-| 0x14 | TIMING | 7:0 | drift margin in 1/256 of the target frequency, taken with each start or ratio request (13 is 5.1%) | RW | 13 |
-| | | 23:8 | reference timeout in pclk cycles | RW | 256 |
-| 0x18 | OVERRIDE | 0 | override enable | RW | 0 |
-| | | 2:1 | band | RW | 0 |
-| | | 6:3 | trim | RW | 0 |
-| | | 7 | pre_en | RW | 0 |
-| | | 9:8 | pre_sel | RW | 0 |
-| | | 10 | cp_en | RW | 0 |
-
-irq is high while any enabled condition holds: lock, a sticky loss of lock, a sticky loss of
-reference, or cal_fail. Writes to STATUS change only the two sticky bits. A set in the same cycle as
-a clear wins.
+The register map, with every field, its access and its reset value, is in the shoclk datasheet,
+section Registers.
 
 ## Timing constants
 

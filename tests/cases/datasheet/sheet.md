@@ -1,0 +1,9 @@
+# test sheet
+
+text before
+
+<!-- characteristics start -->
+stale table
+<!-- characteristics end -->
+
+text after
