@@ -41,6 +41,7 @@ clean:
 include rtl/rtl.mk
 include model/model.mk
 include flow/flow.mk
+include firmware/firmware.mk
 
 # sign-off and design runs
 
