@@ -314,11 +314,12 @@ bench also runs every band at the middle tap with `signoff sim signoff/shoclk.to
 | `rtl/` | the controller shoclk_ctrl in SystemVerilog, described in `doc/controller.md` |
 | `flow/` | the controller's stock OpenROAD flow: its settings, constraints, hooks, final timing script and the script that runs them |
 | `model/` | the C++17 loop model around the Verilated controller (`build/bin/shoclk-model`), described in `doc/model.md` |
+| `firmware/` | the bring-up code in C99 for the controller's register block (`make firmware`), described in `doc/firmware.md` |
 | `bench/` | ngspice decks and bench scripts, and the controller's bench driver |
 | `measure/` | the C++17 measurement program that the benches call (`build/bin/shoclk-measure`) |
-| `tests/` | the measurement, model and layout-reader tests, the controller's self-checking bench and reset test, their inputs in `tests/cases/`, and planted faults in `tests/faults/` |
+| `tests/` | the measurement, model, firmware and layout-reader tests, the controller's self-checking bench and reset test, their inputs in `tests/cases/`, and planted faults in `tests/faults/` |
 | `signoff/` | the sign-off configuration, the locked limits and the open items |
-| `doc/` | design description, controller, model and layout manuals, review table, crossings, failure notes, plots and their scripts |
+| `doc/` | design description, controller, model, firmware and layout manuals, review table, crossings, failure notes, plots and their scripts |
 
 All packages the project uses come from Debian's archive or with the machine; nothing is fetched
 from elsewhere.
