@@ -426,10 +426,8 @@ shoclk_status shoclk_service(struct shoclk_device *device)
             result = write_register(device, SHOCLK_STATUS, SHOCLK_STATUS_LOSS_OF_REFERENCE);
             if (result != SHOCLK_OK)
                 return result;
-            if (!device->reference_lost) {
-                device->reference_lost = true;
-                device->frozen_state = SHOCLK_STATUS_STATE(status);
-            }
+            device->reference_lost = true;
+            device->frozen_state = SHOCLK_STATUS_STATE(status);
         }
         return recover_reference(device);
     }
