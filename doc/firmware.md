@@ -109,7 +109,7 @@ frequency at the middle tap.
 | bus_error | device mapped 0x20 high: power-up reports bus error after its one write, CTRL and TIMING at reset, pd high; an unaligned STATUS read in the lock wait reports bus error without a wait |
 | trim_override | in lock at 12 the trim four codes off the table's: the trim pin takes it, band pin unchanged, cp_en high and pre_en low, lock and clk_en high, the ring within 0.1% of 600 MHz after 20 us, no loss of lock; a change refused as busy; after the release locked at 12 on the table's trim and OVERRIDE 0; during a change to 10 the override refused as busy with OVERRIDE 0, then locked at 10 |
 
-Results of the last run of `make test-firmware`, at commit 182676c on the parameter files in
+Results of the last run of `make test-firmware`, at commit 41f230c on the parameter files in
 `tests/cases/logic/` and `tests/cases/firmware/`:
 
 | Case | Result |
