@@ -117,7 +117,7 @@ held vctrl as the shoclk controller's section Loss of reference describes. The l
 the relock after the return passes. Whether the tile's clock should stop during a loss is open in
 `signoff/pending` (firmware_reference_loss_clock) with the controller's repairs.
 
-Results of `make test-firmware` at commit COMMIT, on the parameter files in `tests/cases/logic/`
+Results of `make test-firmware` at commit d76da9c, on the parameter files in `tests/cases/logic/`
 and `tests/cases/firmware/`:
 
 | Case | Result |
