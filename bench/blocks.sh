@@ -83,8 +83,8 @@ edges() {
 
 # tuning table
 
-write_deck tuning_low blocks_tuning.sp ".csparam first_band=0 last_band=1 run_keepalive=1 keepalive_step=0.35e-9 keepalive_stop=450e-9"
-write_deck tuning_high blocks_tuning.sp ".csparam first_band=2 last_band=3 run_keepalive=0 keepalive_step=0 keepalive_stop=0"
+write_deck tuning_low blocks_tuning.sp ".csparam first_band=0 last_band=1 run_keepalive=1 keepalive_step=0.35e-9 keepalive_stop=450e-9 pushing=0 pushing_fraction=0"
+write_deck tuning_high blocks_tuning.sp ".csparam first_band=2 last_band=3 run_keepalive=0 keepalive_step=0 keepalive_stop=0 pushing=0 pushing_fraction=0"
 simulate tuning_low tuning_high
 
 # settled frequency of a clock record, 50 samples a cycle
@@ -108,7 +108,7 @@ echo -n "$tuning"
 if ! keepalive=$(tuning_point "$folder/tuning_keepalive.data" keepalive 2> /dev/null); then
   estimate=$(edges tuning_keepalive.data 'v(clk_vco)' |
     awk '{ edge[++count] = $1 } END { if (count >= 4) printf "%.6e", (count - 2) / (edge[count] - edge[2]); else print 8e6 }') || estimate=8e6
-  write_deck keepalive blocks_tuning.sp ".csparam first_band=4 last_band=3 run_keepalive=1 $(awk -v f="$estimate" 'BEGIN { step = 1 / (60 * f); if (step > 0.35e-9) step = 0.35e-9; printf "keepalive_step=%.4e keepalive_stop=%.4e", step, 16 / f }')"
+  write_deck keepalive blocks_tuning.sp ".csparam first_band=4 last_band=3 run_keepalive=1 pushing=0 pushing_fraction=0 $(awk -v f="$estimate" 'BEGIN { step = 1 / (60 * f); if (step > 0.35e-9) step = 0.35e-9; printf "keepalive_step=%.4e keepalive_stop=%.4e", step, 16 / f }')"
   simulate keepalive
   keepalive=$(tuning_point "$folder/tuning_keepalive.data" keepalive) || fail "keep-alive frequency not measured"
 fi
@@ -549,8 +549,54 @@ model_figures=$("$model" figures "$params" "${noise_option[@]}") || fail "the mo
 echo "$model_figures"
 
 # Kvco at the lock point of every ratio, in the band that the controller chose for it (unjudged)
+# Kvco at the lock point of every ratio, in the band that the controller chose for it, judged
+# against the 800 MHz/V that the noise and static budgets use
 for ratio in 6 7 8 9 10 11 12; do
   band=$(figure "band_ratio$ratio" <<<"$model_figures") || fail "no band_ratio$ratio from the model"
-  "$measure" kvco "$params" --band "$band" --frequency "$((ratio * 50))e6" --name "kvco_ratio$ratio" |
-    grep '_mhz_per_v ' || fail "no Kvco for ratio $ratio in band $band"
+  gain=$("$measure" kvco "$params" --band "$band" --frequency "$((ratio * 50))e6" --name "kvco_ratio$ratio" |
+    grep '_mhz_per_v ') || fail "no Kvco for ratio $ratio in band $band"
+  echo "$gain"
+  echo "gain_at_lock_mhz_per_v = $(figure "kvco_ratio${ratio}_mhz_per_v" <<<"$gain")"
 done
+
+# supply pushing at the lock point of ratio 12, unjudged
+# The tuning deck's records at fixed vctrl, the supply 30 mV below and above the corner's own, and
+# the legs' current into nsum at the operating point at the same three supplies. The loop holds
+# vctrl against vss, so this is the clock's sensitivity to supply ripple above the loop bandwidth.
+legs="xleg_base xleg_0 xleg_1 xleg_3 xkeep_p"
+supply_current_control() {
+  echo ".control"
+  echo "foreach step -0.03 0 0.03"
+  echo "let supply = $vdd + \$step"
+  echo "alter vsupply dc = \$&supply"
+  echo "alter voscillator dc = \$&supply"
+  echo "op"
+  echo "let current = 0"
+  for leg in $legs; do echo "let current = current + abs(@n.xvco.xvtoi.$leg.nsg13_lv_pmos[ids])"; done
+  echo "echo \"starving_current = \$step \$&current\""
+  echo "destroy all"
+  echo "end"
+  echo ".endc"
+}
+
+if [ "$for_loop" = 0 ]; then
+  band=$(figure band_ratio12 <<<"$model_figures")
+  push_v=$("$model" lock-voltage "$params" --band "$band" --frequency 600e6 | figure lock_voltage_v) ||
+    fail "band $band has no lock voltage for 600 MHz"
+  fraction=$(awk -v v="$push_v" -v vdd="$vdd" 'BEGIN { printf "%.6e", v / vdd }')
+  write_deck pushing blocks_tuning.sp ".csparam first_band=$band last_band=$band run_keepalive=0 keepalive_step=0 keepalive_stop=0
+.csparam pushing=1 pushing_fraction=$fraction"
+  simulate pushing
+  "$measure" pushing "$folder/pushing_point0.data" "$folder/pushing_point1.data" --signal 'v(clk_vco)' --level "$half" \
+    --step 0.06 --prefix supply_pushing || fail "no pushing from the records at ratio 12"
+
+  write_deck supply_current blocks_oscillator.sp ".param band1=$((band / 2)) band0=$((band % 2)) lock_v=$push_v
+$(supply_current_control)"
+  simulate supply_current
+  awk '$1 == "starving_current" && $2 == "=" { current[$3 + 0] = $4; count++ }
+    END {
+      if (count != 3 || !(current[0] > 0)) { print "blocks: no starving current at the three supplies" > "/dev/stderr"; exit 1 }
+      printf "starving_current_ua = %.4g\n", current[0] * 1e6
+      printf "starving_current_supply_pct_per_v = %.4g\n", 100 * (current[0.03] - current[-0.03]) / (0.06 * current[0])
+    }' "$folder/supply_current.log" || fail "no starving current in supply_current.log"
+fi

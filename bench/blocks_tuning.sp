@@ -12,9 +12,10 @@
 .param fraction=0.48
 .param band1=0
 .param band0=0
+.param supply_step=0
 
-* supply
-vsupply vdd 0 {vdd}
+* supply, stepped from the corner's own for the pushing records
+vsupply vdd 0 {vdd + supply_step}
 
 * control voltage through the pump's output resistance, on the real filter
 vtune tune 0 {fraction*vdd}
@@ -22,9 +23,9 @@ rtune tune vctrl 1k
 xfilter vctrl vc1 0 shoclk_lpf
 
 * controls through 1 kOhm
-vband1 band1_source 0 {band1*vdd}
+vband1 band1_source 0 {band1*(vdd + supply_step)}
 rband1 band1_source band1 1k
-vband0 band0_source 0 {band0*vdd}
+vband0 band0_source 0 {band0*(vdd + supply_step)}
 rband0 band0_source band0 1k
 vpd pd_source 0 0
 rpd pd_source pd 1k
@@ -60,6 +61,18 @@ let longest = 90
 
 * first guess of each band's lowest frequency, from the typical ring
 compose guesses values 100e6 200e6 350e6 500e6
+let steps = fractions * 0
+let points = 7
+
+* pushing records: one band at one control voltage, the supply 30 mV below and above the corner's
+if pushing = 1
+  let fractions = vector(2) * 0 + pushing_fraction
+  let steps = vector(2) * 0
+  let steps[0] = -0.03
+  let steps[1] = 0.03
+  let points = 2
+  let guesses = vector(4) * 0 + 540e6
+end
 
 let band = first_band
 while band <= last_band
@@ -70,9 +83,11 @@ while band <= last_band
   set band_text = "$&band"
   let highest = 1.35 * guesses[band]
   let point = 0
-  while point < 7
+  while point < points
     let value = fractions[point]
     alterparam fraction = $&value
+    let value = steps[point]
+    alterparam supply_step = $&value
     set point_text = "$&point"
 
     * The last frequency scaled by the voltage, and by 1.5 more, bounds this one for the step,
@@ -167,8 +182,11 @@ while band <= last_band
 
       set found = "$&frequency"
       set moved = "$&drift"
-      if $outcome = 1
+      if $outcome = 1 and pushing = 0
         wrdata tuning_band{$band_text}_point{$point_text}.data v(clk_vco)
+      end
+      if $outcome = 1 and pushing = 1
+        wrdata pushing_point{$point_text}.data v(clk_vco)
       end
       destroy all
       setplot const

@@ -48,6 +48,7 @@ range_high_slow_cold  range    ring extracted
 band_overlap_slow_cold range   ring extracted
 ratios_uncovered_fast_hot range ring extracted
 ratios_uncovered_slow_cold range ring extracted
+gain_at_lock          dynamics ring extracted
 bandwidth             dynamics model
 phase_margin          dynamics model
 relock_in_band        dynamics model
@@ -144,7 +145,12 @@ generated=$(awk -F'\t' -v rows="$rows" -v values="$values" -v table="$table" -v 
     name = $1
     if (!(name in section)) fail("row " name " of signoff/ has no section in doc/datasheet_table.sh")
     if (section[name] == "copy") next
-    if (!($2 in status)) fail("row " name " is not in " table)
+    # A row configured after the run is in neither file, and says so; one with values must have
+    # its line in the table.
+    if (!($2 in status)) {
+      if (name in least) fail("row " name " has values but no line in " table)
+      status[$2] = "not in this run"
+    }
     limit = ""
     if ($3 != "" && $4 != "") limit = $3 " to " $4
     else if ($3 != "") limit = "at least " $3

@@ -130,6 +130,13 @@ usage error).
       it is. Prints P_below_mhz, P_above_mhz and P_mhz_per_v (P is 'gain'
       unless given).
 
+  pushing LOW_FILE HIGH_FILE --signal NAME --level V --step V [--prefix P]
+      Supply pushing from two settled records of one oscillator at supplies
+      --step apart, the second file at the higher supply: the settled
+      frequency of each as 'tuning' finds it, and (f_high - f_low) / step,
+      left negative if it is. Prints P_low_mhz, P_high_mhz and P_mhz_per_v (P
+      is 'pushing' unless given).
+
   settle FILE --signal NAME --tolerance FRACTION [--from T] [--prefix P]
       Settling time of a step, from --from to the last entry into the band of
       +- FRACTION x |final| around the final value, which is the last sample;
@@ -939,6 +946,36 @@ Figures tuning_command(const std::vector<std::string>& words)
     });
 }
 
+// settled frequency of one record, as tuning_command finds it
+double settled_frequency(const std::string& path, const Options& options)
+{
+    Waveform waveform = read_waveform(path);
+    Trace trace = waveform.trace(options.text("--signal"));
+    double level = options.number("--level");
+
+    // the edge messages do not name the file, and two are read
+    try {
+        return tuning_point(rising_edges(trace, level, default_hysteresis(level)), trace.time).frequency;
+    } catch (const MeasureError& error) {
+        throw MeasureError(path + ": " + error.what());
+    }
+}
+
+Figures pushing_command(const std::vector<std::string>& words)
+{
+    Options options(words, {"--signal", "--level", "--step", "--prefix"}, {});
+    if (options.positional.size() != 2)
+        throw UsageError("expected two waveform files, the record at the lower supply and then the higher");
+    double step = options.number("--step");
+    std::string prefix = figure_name(options.has("--prefix") ? options.text("--prefix") : "pushing");
+
+    double low = settled_frequency(options.positional[0], options);
+    double high = settled_frequency(options.positional[1], options);
+    return {{prefix + "_low_mhz", low * 1e-6},
+            {prefix + "_high_mhz", high * 1e-6},
+            {prefix + "_mhz_per_v", oscillator_gain(low, high, step) * 1e-6}};
+}
+
 Figures ladder_command(const std::vector<std::string>& words)
 {
     Options options(words, {"--ctrl", "--c1", "--tap"}, {});
@@ -1653,6 +1690,8 @@ int run_command(const std::vector<std::string>& arguments, std::ostream& out, st
             figures = crossing_command(arguments);
         else if (command == "gain")
             figures = gain_command(arguments);
+        else if (command == "pushing")
+            figures = pushing_command(arguments);
         else if (command == "settle")
             figures = settle_command(arguments);
         else if (command == "overlap")

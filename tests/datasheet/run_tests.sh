@@ -1,7 +1,6 @@
 #!/usr/bin/env bash
 # the datasheet's characteristics generator on signoff's values.csv and table.md
-# The inputs are those of the CI run of commit 15dc47f. A row added to signoff/ later is not in
-# them, and the known-answer cases then fail until the inputs are taken from a newer run.
+# The inputs are those of the CI run of commit 15dc47f, which predates the gain_at_lock row.
 set -uo pipefail
 cd "$(dirname "$0")/../.."
 
@@ -55,6 +54,7 @@ if generate "$cases" "$work/known.md" > "$work/known.log" 2>&1; then
 | Static phase error at lock at each tap, before trim, with mismatch |  |  |  | ps | at most 100 | schematic, ring extracted | not measured |
 | Reference spur at each tap, detector-and-pump bench with the oscillator's gain | -91.77 | -86 to -83.89 | -76.32 | dBc | at most -35 | schematic, ring extracted | met on the schematic |
 | Highest band at the high tap, ss, 1.14 V, -40 C | 699.8 |  | 699.8 | MHz | at least 600 | ring extracted | met on the schematic |
+| Oscillator gain at the lock point of every ratio, in the band the controller chooses (tuning table) |  |  |  | MHz/V | at most 800 | ring extracted | not in this run |
 LINES
   if grep -q "stale table" "$work/known.md"; then miss "known: the old section stayed"; else pass; fi
   if grep -q "Overlap of adjacent bands between the low and high taps, typical corner" "$work/known.md"; then
@@ -105,7 +105,7 @@ refuses header "$folder" "does not start with signoff's header"
 
 folder=$(variant no_row)
 grep -v '^| Power at 600 MHz' "$cases/table.md" > "$folder/table.md"
-refuses no_row "$folder" "row power is not in"
+refuses no_row "$folder" "row power has values but no line in"
 
 folder=$(variant no_values)
 rm "$folder/values.csv"

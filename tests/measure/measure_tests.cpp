@@ -1398,6 +1398,52 @@ void tuning_of_clock_records(Check& check)
     check.fails("missing record", tuning_of(case_file("no_such_file.txt")), "no_such_file.txt");
 }
 
+// supply pushing
+Result run_pushing(const std::string& low, const std::string& high)
+{
+    return run({"pushing", low, high, "--signal", "v(clk_vco)", "--level", "0.6", "--step", "0.06"});
+}
+
+void pushing_of_two_supplies(Check& check)
+{
+    // 597 and 603 MHz at supplies 60 mV apart: 100 MHz/V
+    std::string low = write_sine_clock("supply_low.txt", 597e6, 60, 14, 0.0);
+    std::string high = write_sine_clock("supply_high.txt", 603e6, 60, 14, 0.0);
+
+    Result result = run_pushing(low, high);
+    check.near("pushing_low_mhz", figure(result, "pushing_low_mhz"), 597.0, 0.06);
+    check.near("pushing_high_mhz", figure(result, "pushing_high_mhz"), 603.0, 0.06);
+    check.near("pushing_mhz_per_v", figure(result, "pushing_mhz_per_v"), 100.0, 2.0);
+
+    // the records in the other order, a clock that falls with the supply
+    Result swapped = run_pushing(high, low);
+    check.near("pushing_mhz_per_v swapped", figure(swapped, "pushing_mhz_per_v"), -100.0, 2.0);
+
+    Result named = run({"pushing", low, high, "--signal", "v(clk_vco)", "--level", "0.6", "--step", "0.03", "--prefix",
+                        "ratio12"});
+    check.near("ratio12_mhz_per_v at half the step", figure(named, "ratio12_mhz_per_v"), 200.0, 4.0);
+
+    // the mean over the whole record would be 0.5 % lower than the settled last windows
+    std::string rising = write_sine_clock("supply_rising.txt", 603e6, 60, 14, 0.002);
+    check.near("settled window of a rising clock", figure(run_pushing(low, rising), "pushing_high_mhz"), 604.1, 0.3);
+}
+
+void pushing_failures(Check& check)
+{
+    std::string settled = write_sine_clock("supply_settled.txt", 600e6, 60, 14, 0.0);
+    std::string moving = write_sine_clock("supply_moving.txt", 600e6, 60, 14, 0.03);
+    check.fails("unsettled record", run_pushing(settled, moving), "not settled");
+    check.fails("unsettled record named", run_pushing(settled, moving), "supply_moving.txt");
+    check.fails("missing file", run_pushing(case_file("no_such_file.txt"), settled), "no_such_file.txt");
+    check.fails("garbled record", run_pushing(settled, case_file("bad_field.txt")), "bad_field.txt");
+    check.fails("zero step",
+                run({"pushing", settled, settled, "--signal", "v(clk_vco)", "--level", "0.6", "--step", "0"}), "positive");
+    check.fails("garbled step",
+                run({"pushing", settled, settled, "--signal", "v(clk_vco)", "--level", "0.6", "--step", "60mV"}), "60mV");
+    check.fails("one file", run({"pushing", settled, "--signal", "v(clk_vco)", "--level", "0.6", "--step", "0.06"}),
+                "two");
+}
+
 Result tuning_over(const std::string& path, const std::string& span)
 {
     return run({"tuning", path, "--signal", "v(clk_vco)", "--level", "0.6", "--prefix", "point", "--span", span});
@@ -2753,6 +2799,8 @@ const std::vector<Case> cases = {
     {"errors_name_the_file", errors_name_the_file},
     {"usage_errors", usage_errors},
     {"tuning_of_clock_records", tuning_of_clock_records},
+    {"pushing_of_two_supplies", pushing_of_two_supplies},
+    {"pushing_failures", pushing_failures},
     {"tuning_windows_of_a_span", tuning_windows_of_a_span},
     {"ladder_tap_and_resistance", ladder_tap_and_resistance},
     {"pulses_paired_by_cycle", pulses_paired_by_cycle},
