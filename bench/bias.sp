@@ -20,7 +20,7 @@ xload_p ibn_load ibn_load vdd vdd sg13_lv_pmos w=4u l=1u
 
 * gear, because trap leaves an undamped error in the capacitor currents after the 50 ps pd
 * edges (0.8 uA in the supply at typical), which swamps the nA leakage read during power-down
-.option method=gear
+.option method=gear klu
 .tran 20n 55u
 
 .control

@@ -44,7 +44,7 @@ xlpf vctrl vc1 0 shoclk_lpf
 cwin win 0 5f
 cinput vctrl 0 50f
 
-.option method=trap
+.option method=trap klu
 .control
 set wr_vecnames
 set wr_singlescale

@@ -34,4 +34,4 @@ cinputs clk_vco 0 20f
 * start kick, 5 fC into ring1
 istart 0 xvco.xring.ring1 pwl(0 0 0.1n 0 0.11n 100u 0.15n 100u 0.16n 0)
 
-.option method=trap
+.option method=trap klu

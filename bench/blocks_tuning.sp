@@ -40,7 +40,7 @@ cinputs clk_vco 0 20f
 ikick 0 xvco.xring.ring1 pwl(0 0 0.1n 0 0.11n 100u 0.15n 100u 0.16n 0)
 
 .csparam vdd_value={vdd}
-.option method=trap
+.option method=trap klu
 .control
 set wr_vecnames
 set wr_singlescale

@@ -41,21 +41,24 @@ figure() {
 # the pump pulses (120 to 470 ps in lock). Elsewhere the step is up to 33 ps, which leaves four
 # points across a 120 ps pulse, and in the first hand runs, fine only over the last 22 cycles,
 # the static error moved by 8 ps where the step changed, so every cycle has them.
+edge_pattern() {
+  awk -v vdd="$vdd" 'BEGIN {
+    for (t = -300e-12; t < -1e-13; t += 40e-12) printf "%.6e 0\n", t
+    printf "0 0\n%.6e %g\n", 50e-12, vdd
+    for (t = 90e-12; t < 700e-12 + 1e-13; t += 40e-12) printf "%.6e %g\n", t, vdd
+    printf "%.6e %g\n%.6e 0\n", 10e-9, vdd, 10.05e-9
+  }'
+}
+
 reference() {
-  awk -v vdd="$vdd" -v release="$release" -v first="$1" -v stop="$2" -v period="$period" '
+  edge_pattern | awk -v release="$release" -v first="$1" -v stop="$2" -v period="$period" '
     function point(t, v) { text = text sprintf(" %.6e %g", t, v) }
-    BEGIN {
+    { offset[NR] = $1; level[NR] = $2 }
+    END {
       text = "vreference ref_source 0 pwl(0 0"
-      for (edge = release + first; edge + 10.05e-9 < stop; edge += period) {
-        for (t = edge - 300e-12; t < edge - 1e-13; t += 40e-12)
-          point(t, 0)
-        point(edge, 0)
-        point(edge + 50e-12, vdd)
-        for (t = edge + 90e-12; t < edge + 700e-12 + 1e-13; t += 40e-12)
-          point(t, vdd)
-        point(edge + 10e-9, vdd)
-        point(edge + 10.05e-9, 0)
-      }
+      for (edge = release + first; edge + offset[NR] < stop; edge += period)
+        for (k = 1; k <= NR; k++)
+          point(edge + offset[k], level[k])
       print text ")"
     }' | fold -w 100 -s | sed '2,$s/^/+ /'
 }
@@ -129,13 +132,99 @@ wrdata $name.data v(ref) v(fb) v(clk) v(xcore.clk_vco) v(xcore.vctrl) v(xcore.vc
 DECK
 }
 
+# lock run deck: PRESET
+# The first reference edge follows the first fb edge after release by 80 ps, found in the same run:
+# the run stops on that edge, and the reference's edges are written into its source before it
+# resumes. The source's flat points every 40 ps from 15 to 30 ns after release, where that edge
+# falls (20 to 23 ns at the corners), keep a breakpoint pending, so ngspice takes the new edges'
+# breakpoints from the next one on; without one it stepped across them. Points over the whole
+# 40 ns cost 7 % more time points in the run (hand run at typ).
+# The pattern goes into the control section from its first point on, because compose reads a
+# negative number after another as a subtraction and merges the two.
+lock_run_deck() {
+  local preset=$1 pattern lead
+  pattern=$(edge_pattern)
+  lead=$(awk 'NR == 1 { printf "%.6e", -$1 }' <<<"$pattern")
+  cat > "$folder/lock.sp" <<DECK
+* shoclk loop at the $SIGNOFF_CORNER corner, every block on transistors
+.include $SIGNOFF_HEADER
+.include $SIGNOFF_NETLIST
+.include $root/spice/shoclk_core.sp
+.include $root/bench/loop.sp
+$(release=$release controls xcore. "$preset")
+$(awk -v release="$release" 'BEGIN {
+    text = "vreference ref_source 0 pwl(0 0"
+    for (t = release + 15e-9; t < release + 30e-9 + 1e-13; t += 40e-12) text = text sprintf(" %.6e 0", t)
+    print text " 1 0)"
+  }' | fold -w 100 -s | sed '2,$s/^/+ /')
+.tran 33p $lock_stop 0 33p
+.control
+save v(ref) v(fb) v(clk) v(xcore.clk_vco) v(xcore.vctrl) v(xcore.vc1) v(xcore.up) v(xcore.dn) i(vsupply)
+compose offsets values $(awk -v lead="$lead" '{ printf " %.6e", $1 + lead }' <<<"$pattern")
+compose levels values $(awk '{ printf " %s", $2 }' <<<"$pattern")
+if length(offsets) <> $(wc -l <<<"$pattern") or length(levels) <> $(wc -l <<<"$pattern")
+  echo "error: the reference's edge pattern was not read whole"
+  quit 1
+end
+
+* release, then the first rising fb edge after it
+stop when time > $release
+run
+delete all
+let newest = length(time) - 1
+if v(fb)[newest] > $half
+  stop when v(fb) < $half
+  resume
+  delete all
+end
+stop when v(fb) > $half
+resume
+delete all
+let newest = length(time) - 1
+let before = newest - 1
+let first_fb = time[before] + ($half - v(fb)[before]) * (time[newest] - time[before]) / (v(fb)[newest] - v(fb)[before])
+if first_fb < $release + 15e-9 or time[newest] > $release + 30e-9 - 80e-12
+  echo "error: the first fb edge after release is not within 15 to 30 ns of it"
+  quit 1
+end
+echo "first_fb_s = \$&first_fb"
+
+* the reference's edges from 80 ps after it
+let first = first_fb + 80e-12
+let cycles = floor(($lock_stop - first + $lead - offsets[length(offsets) - 1]) / $period) + 1
+let pwl = vector(2 + 2 * cycles * length(offsets)) * 0
+let slot = 2
+let cycle = 0
+while cycle < cycles
+  let point = 0
+  while point < length(offsets)
+    let level_slot = slot + 1
+    let pwl[\$&slot] = first - $lead + cycle * $period + offsets[\$&point]
+    let pwl[\$&level_slot] = levels[\$&point]
+    let slot = slot + 2
+    let point = point + 1
+  end
+  let cycle = cycle + 1
+end
+alter @vreference[pwl] = pwl
+resume
+rusage all
+set wr_vecnames
+set wr_singlescale
+wrdata lock.data v(ref) v(fb) v(clk) v(xcore.clk_vco) v(xcore.vctrl) v(xcore.vc1) v(xcore.up) v(xcore.dn) i(vsupply)
+.endc
+.end
+DECK
+}
+
 # start of the lock run, found on the transistors themselves
 # The curve comes from the blocks bench's own loads and is a few tenths of a percent off the
-# whole deck, which would leave the lock run a frequency step to acquire. So a first short run,
-# with release held off, measures the ring at the estimate from 80 to 140 ns, and the estimate
-# moves along the curve's gain to the target. A second short run from that preset finds the
-# first fb edge after release, since the ring's phase at release sets which clk_vco edge ends the
-# first count; the lock run puts its first reference edge 80 ps after it.
+# whole deck, which would leave the lock run a frequency step to acquire. So a short run, with
+# release held off, measures the ring at the estimate from 80 to 140 ns, and the estimate moves
+# along the curve's gain to the target. The ring's phase at release sets which clk_vco edge ends
+# the first count, so the lock run finds its own first fb edge and puts the first reference edge
+# 80 ps after it; a second short run did that before, for 76 to 86 CPU-s a corner (two-core CI
+# run of commit 1564690).
 lock_deck probe "$estimate" 1e-6 1 140e-9
 simulate probe
 probed=$("$measure" frequency "$folder/probe.data" --signal 'v(xcore.clk_vco)' --level "$half" --from 80e-9 --to 140e-9 \
@@ -143,12 +232,7 @@ probed=$("$measure" frequency "$folder/probe.data" --signal 'v(xcore.clk_vco)' -
 echo "probe_mhz = $probed"
 preset=$("$model" lock-voltage "$folder/blocks/shoclk.params" --band "$band" --frequency "$target" \
   --measured-at "$estimate" --measured "$(awk -v f="$probed" 'BEGIN { printf "%.9e", f * 1e6 }')" | figure lock_voltage_v)
-lock_deck first_edge "$preset" "$release" 1 "$(awk -v r="$release" 'BEGIN { printf "%.6e", r + 40e-9 }')"
-simulate first_edge
-first_fb=$("$measure" edges "$folder/first_edge.data" --signal 'v(fb)' --level "$half" --from "$release" | awk 'NR == 1 { print $3 }')
-[ -n "$first_fb" ] || { echo "loop: no fb edge within 40 ns of release" >&2; exit 1; }
-lock_first=$(awk -v f="$first_fb" -v r="$release" 'BEGIN { printf "%.6e", f - r + 80e-12 }')
-lock_deck lock "$preset" "$release" "$lock_first" "$lock_stop"
+lock_run_deck "$preset"
 # one run at a time, as in the blocks bench
 simulate lock
 

@@ -73,4 +73,4 @@ cwin win 0 5f
 * A 1 TOhm shunt on every node, about 1 pA at vdd. Without it the operating point at the fast
 * corner, preset 0.723 V in band 1, failed gmin and source stepping once the converter's fixed part
 * came in, and ngspice ran on from a state with vctrl at 0.27 V.
-.option method=trap rshunt=1e12
+.option method=trap rshunt=1e12 klu

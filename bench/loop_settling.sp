@@ -99,4 +99,4 @@ c_fb_cycle fb_cycle 0 3f
 c_fb_cycle_n fb_cycle_n 0 3f
 c_fb fb 0 8f
 
-.option method=trap
+.option method=trap klu

@@ -46,6 +46,8 @@ rrst rst_source rst 1k
 
 .tran 5p 380n 0 15p
 
+.option klu
+
 .control
 set noaskquit
 run

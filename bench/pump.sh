@@ -57,7 +57,7 @@ simulate() {
 # the trapezoidal rule at these steps put the offsets at the pins 13 to 17 ps off and the zero
 # at -56.5 ps, gear at -70.6 ps; the trapezoidal lock run at fast also stopped on a time step.
 transient() {
-  echo ".option rshunt=1e12 method=gear
+  echo ".option rshunt=1e12 method=gear klu
 .tran 10p $1 0 1n
 .control
 run

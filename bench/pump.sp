@@ -92,4 +92,4 @@ c_upb upb 0 3f
 c_dn dn 0 3f
 c_dnb dnb 0 3f
 
-.option method=trap
+.option method=trap klu

@@ -25,7 +25,7 @@ xpump_bias ibn ibn vdd vdd sg13_lv_pmos w=4u l=1u
 xvco vdd 0 vctrl band1 band0 pd ibp clk_vco shoclk_vco
 cclk_vco clk_vco 0 20f
 
-.option method=trap
+.option method=trap klu
 .control
 set wr_vecnames
 set wr_singlescale

@@ -39,7 +39,7 @@ cdivider clk_vco 0 10f
 cload clk 0 200f
 
 .csparam vdd_value={vdd}
-.option method=trap
+.option method=trap klu
 .control
 set wr_vecnames
 set wr_singlescale

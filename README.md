@@ -93,8 +93,9 @@ that the controller chooses for ratio 12 from it. The lock run puts every block 
 the ring extracted, for 26 reference cycles from a preset at lock with fb about 80 ps early at
 the first edge; it gives the held error, the output clock, the power and the sign of the first
 correction. Its preset is the lock voltage on the model's curve of that band, moved along the
-curve's gain by the ring frequency that a short run of the same deck measures there, and its
-first reference edge follows the first fb edge of a second short run from that preset. The
+curve's gain by the ring frequency that a short run of the same deck measures there. The lock run
+stops on its own first fb edge after release and writes the reference's edges into its source
+from 80 ps after that edge before it runs on, so no second short run is needed. The
 settling run keeps bias, detector, pump and filter on transistors with the oscillator and
 divider behavioural (XSPICE, on the model's curve), from the plan's 1 ns phase step for 2 us; it
 gives the settling figure and the model's comparison. The bench measures its blocks without the
