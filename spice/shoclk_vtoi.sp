@@ -37,7 +37,7 @@ xno_ctrl pcopy pctrl vss vss sg13_lv_nmos w=4u l=1u ng=1
 xpd_copy pcopy pcopy vdd vdd sg13_lv_pmos w=12u l=1u ng=3
 xpo_copy amp_out pcopy vdd vdd sg13_lv_pmos w=12u l=1u ng=3
 
-* output device, its current is (vctrl + vdd / 7) / 3 kOhm
+* output device, its current is vctrl / 3 kOhm and the fixed part
 * the amplifier holds vtoi at vctrl, because vctrl - Vth on a plain source-degenerated
 * nmos is close to zero at the low tap and the curve would flatten there
 xout vtoi amp_out out_s vdd sg13_lv_pmos w=64u l=0.5u ng=16
@@ -45,24 +45,40 @@ xout_s vdd out_s vss rppd w=5.33u l=9.25u b=0
 xres vtoi vss vss rppd w=4u l=46.15u b=0
 xamp_off amp_out pdb vdd vdd sg13_lv_pmos w=0.5u l=0.13u ng=1
 
-* fixed part, vdd / 7 across a copy of xres sunk from vtoi
-* The output device then carries a fixed part as well as vctrl / R, so each band tunes about
-* 1.9 : 1 in current rather than 2.3 : 1, and 600 MHz is reached in a lower band, whose current
-* per volt, and so its gain, is lower. The fixed part follows vdd and the rppd sheet as the proportional part does, so the share
-* is the same at every corner; a part from the bias block's reference moved 1.7 : 1 the wrong way.
+* fixed part, offset_ref across two thirds of xres sunk from vtoi
+* The output device then carries a fixed part as well as vctrl / R, so each band tunes less than
+* 2.3 : 1 in current and 600 MHz is reached in a lower band, whose gain is lower. offset_ref is a
+* threshold and does not follow vdd, which a vdd / 7 ladder did while the loop held vctrl against
+* vss. It falls with temperature and is highest on slow devices, the way that narrows the ring's
+* own spread, where a part from the bias block's current moved 2.7 : 1 the other way.
 xoffset vtoi offset_gate offset_s vss sg13_lv_nmos w=48u l=1u ng=12
-xoffset_r offset_s vss vss rppd w=4u l=46.15u b=0
-* one unit in seven, 45 uA at typical, so their noise at offset_ref stays under the amplifier's
-xladder_switch ladder_top pd vdd vdd sg13_lv_pmos w=4u l=0.13u ng=1
-xladder_1 ladder_top ladder_1 vss rppd w=1u l=14u b=0
-xladder_2 ladder_1 ladder_2 vss rppd w=1u l=14u b=0
-xladder_3 ladder_2 ladder_3 vss rppd w=1u l=14u b=0
-xladder_4 ladder_3 ladder_4 vss rppd w=1u l=14u b=0
-xladder_5 ladder_4 ladder_5 vss rppd w=1u l=14u b=0
-xladder_6 ladder_5 offset_ref vss rppd w=1u l=14u b=0
-xladder_7 offset_ref vss vss rppd w=1u l=14u b=0
+* 66 uA at typical, 26 % of the output device's current at the middle tap
+xoffset_r offset_s vss vss rppd w=4u l=30.4u b=0
+
+* threshold reference
+* three times pbias's diode, 30 uA, so the ladder's 6 uA leaves the threshold device 12 uA at ss,
+* 1.14 V, -40 C, where the bias gives 6.4 uA
+xref_source ref_cascode_s pbias vdd vdd sg13_lv_pmos w=6u l=0.5u ng=3
+xref_cascode threshold ref_cascode_gate ref_cascode_s vdd sg13_lv_pmos w=6u l=0.5u ng=3
+* the cascode's gate 0.87 to 1.03 V below vdd, which leaves xref_source at least 0.23 V of drain
+xcascode_n ref_cascode_gate ibp vss vss sg13_lv_nmos w=2u l=1u ng=1
+xcascode_d ref_cascode_gate ref_cascode_gate vdd vdd sg13_lv_pmos w=1u l=2u ng=1
+xcascode_off ref_cascode_gate pdb vdd vdd sg13_lv_pmos w=0.5u l=0.13u ng=1
+* Wide, so it runs in weak inversion, where its gate voltage falls fastest with temperature and
+* moves least with its current, which follows the bias block's 29 % a volt at ff, 1.14 V, 125 C.
+xthreshold threshold threshold vss vss sg13_lv_nmos w=80u l=1u ng=16
+* Four sevenths of the threshold, at most 0.165 V at ss, 1.14 V, -40 C, so xoffset keeps 0.16 V
+* of drain at the low tap. 51 kOhm in all, so the ladder takes under half the threshold device's
+* current.
+xladder_1 threshold ladder_1 vss rppd w=1u l=28u b=0
+xladder_2 ladder_1 ladder_2 vss rppd w=1u l=28u b=0
+xladder_3 ladder_2 offset_ref vss rppd w=1u l=28u b=0
+xladder_4 offset_ref ladder_4 vss rppd w=1u l=28u b=0
+xladder_5 ladder_4 ladder_5 vss rppd w=1u l=28u b=0
+xladder_6 ladder_5 ladder_6 vss rppd w=1u l=28u b=0
+xladder_7 ladder_6 vss vss rppd w=1u l=28u b=0
 xladder_c offset_ref vss cap_cmim w=20u l=20u
-* amplifier, pmos pair near 0.17 V at 20 uA a side
+* amplifier, pmos pair near 0.14 V at 20 uA a side
 * Its input noise reaches the ring unfiltered above the loop's bandwidth: at 5 uA a side and
 * 4 um by 1 um inputs it put 40 nV/sqrt(Hz) on offset_s at 1 MHz and the fast corner's figure
 * of merit within 0.5 dB of its row.
@@ -88,19 +104,20 @@ xnand_nb nand_m band1 vss vss sg13_lv_nmos w=1u l=0.13u ng=1
 xinv3_p both both_b vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1
 xinv3_n both both_b vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1
 
-* band legs, 1 : 0.625 : 1.5 : 0.125 of the output device
-* Bands 0 to 3 take 1, 1.625, 2.5 and 3.25 of it. With the fixed part the steps of about 1.6 leave
-* at least 14 % overlap at the corners and crossings on the drawn ring's extraction, and the band
-* the controller chooses for 600 MHz has under 800 MHz/V at every corner. Each leg has the output device's length and its
-* source resistor scaled in width, so every leg drops the same voltage.
-xleg_base nsum amp_out base_s vdd sg13_lv_pmos w=64u l=0.5u ng=16
-xbase_s vdd base_s vss rppd w=5.33u l=9.25u b=0
-xleg_0 nsum gate0 leg0_s vdd sg13_lv_pmos w=40u l=0.5u ng=10
-xleg0_s vdd leg0_s vss rppd w=3.33u l=9.25u b=0
-xleg_1 nsum gate1 leg1_s vdd sg13_lv_pmos w=96u l=0.5u ng=24
-xleg1_s vdd leg1_s vss rppd w=8u l=9.25u b=0
-xleg_3 nsum gate3 leg3_s vdd sg13_lv_pmos w=8u l=0.5u ng=2
-xleg3_s vdd leg3_s vss rppd w=0.67u l=9.25u b=0
+* band legs, 1.0625 : 0.5 : 1.1875 : 0.25 of the output device
+* Bands 0 to 3 take 1.0625, 1.5625, 2.25 and 2.9375 of it, steps of 1.47, 1.44 and 1.31. With the
+* threshold's fixed part these leave band 0 at the low tap under 260 MHz, band 3 at the high tap
+* over 700 MHz and at least 19 % overlap at the corners and crossings on the drawn ring's
+* extraction, and the gain at lock under 750 MHz/V. Each leg has the output device's length and
+* its source resistor scaled in width, so every leg drops the same voltage.
+xleg_base nsum amp_out base_s vdd sg13_lv_pmos w=68u l=0.5u ng=17
+xbase_s vdd base_s vss rppd w=5.67u l=9.25u b=0
+xleg_0 nsum gate0 leg0_s vdd sg13_lv_pmos w=32u l=0.5u ng=8
+xleg0_s vdd leg0_s vss rppd w=2.67u l=9.25u b=0
+xleg_1 nsum gate1 leg1_s vdd sg13_lv_pmos w=76u l=0.5u ng=19
+xleg1_s vdd leg1_s vss rppd w=6.33u l=9.25u b=0
+xleg_3 nsum gate3 leg3_s vdd sg13_lv_pmos w=16u l=0.5u ng=4
+xleg3_s vdd leg3_s vss rppd w=1.33u l=9.25u b=0
 
 * leg gate switches, on to amp_out or held at vdd
 xpass0_n gate0 band0 amp_out vss sg13_lv_nmos w=2u l=0.13u ng=1
@@ -164,5 +181,7 @@ cw_boost boost vss 1f
 cw_offset_gate offset_gate vss 2f
 cw_offset_s offset_s vss 1f
 cw_offset_ref offset_ref vss 2f
+cw_threshold threshold vss 2f
+cw_ref_cascode_gate ref_cascode_gate vss 1f
 
 .ends
