@@ -48,8 +48,12 @@ fi
 # lacks stops the post as an unset name.
 if [ -n "${mhz[band0_low]:-}" ]; then
   # overlap of adjacent bands
+  overlaps=()
   for band in 0 1 2; do
-    "$measure" overlap --top "${mhz[band${band}_high]}" --bottom "${mhz[band$((band + 1))_low]}"
+    result=$("$measure" overlap --top "${mhz[band${band}_high]}" --bottom "${mhz[band$((band + 1))_low]}") ||
+      fail "no overlap of bands $band and $((band + 1))"
+    echo "$result"
+    overlaps+=("$(value overlap_pct <<<"$result")") || fail "no overlap_pct"
   done
 
   # ratios 6 to 12 of the 50 MHz reference that no band holds the controller's drift margin inside
@@ -57,7 +61,25 @@ if [ -n "${mhz[band0_low]:-}" ]; then
   for band in 0 1 2 3; do
     taps+=(--low "${mhz[band${band}_low]}" --high "${mhz[band${band}_high]}")
   done
-  "$measure" coverage "${taps[@]}" --reference 50 --first-ratio 6 --last-ratio 12 --registers "$registers"
+  result=$("$measure" coverage "${taps[@]}" --reference 50 --first-ratio 6 --last-ratio 12 --registers "$registers") ||
+    fail "no coverage"
+  echo "$result"
+  drift=$(value drift_margin_pct <<<"$result") || fail "no drift_margin_pct"
+
+  # band margins, printed and not judged
+  # An overlap must hold a ratio that drifts by the margin either way, (1 + margin)^2 - 1, and the
+  # design keeps 1 % over that; band 0 at the low tap aims under 280 MHz and band 3 at the high tap
+  # over 640 MHz, 7 % inside the range rows.
+  awk -v drift="$drift" -v first="${overlaps[0]}" -v second="${overlaps[1]}" -v third="${overlaps[2]}" \
+      -v low="${mhz[band0_low]}" -v high="${mhz[band3_high]}" 'BEGIN {
+    needed = ((1 + drift / 100) ^ 2 - 1) * 100 + 1
+    printf "band_overlap_needed_pct = %.4f\n", needed
+    printf "band_margin_overlap01_pct = %.4f\n", first - needed
+    printf "band_margin_overlap12_pct = %.4f\n", second - needed
+    printf "band_margin_overlap23_pct = %.4f\n", third - needed
+    printf "band_margin_low_mhz = %.4f\n", 280 - low
+    printf "band_margin_high_mhz = %.4f\n", high - 640
+  }'
 fi
 
 # start-up, first edge of the tile clock after pd falls at 0.55 ns
