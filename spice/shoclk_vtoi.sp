@@ -45,7 +45,7 @@ xout_s vdd out_s vss rppd w=5.33u l=9.25u b=0
 xres vtoi vss vss rppd w=4u l=46.15u b=0
 xamp_off amp_out pdb vdd vdd sg13_lv_pmos w=0.5u l=0.13u ng=1
 
-* fixed part, offset_ref across two thirds of xres sunk from vtoi
+* fixed part, offset_ref across 0.82 of xres sunk from vtoi
 * The output device then carries a fixed part as well as vctrl / R, so each band tunes less than
 * 2.3 : 1 in current and 600 MHz is reached in a lower band, whose gain is lower. offset_ref is a
 * threshold and does not follow vdd, which a vdd / 7 ladder did while the loop held vctrl against
@@ -53,7 +53,7 @@ xamp_off amp_out pdb vdd vdd sg13_lv_pmos w=0.5u l=0.13u ng=1
 * own spread, where a part from the bias block's current moved 2.7 : 1 the other way.
 xoffset vtoi offset_gate offset_s vss sg13_lv_nmos w=48u l=1u ng=12
 * 66 uA at typical, 26 % of the output device's current at the middle tap
-xoffset_r offset_s vss vss rppd w=4u l=30.4u b=0
+xoffset_r offset_s vss vss rppd w=4u l=38u b=0
 
 * threshold reference
 * three times pbias's diode, 30 uA, so the ladder's 6 uA leaves the threshold device 12 uA at ss,
@@ -67,26 +67,27 @@ xcascode_off ref_cascode_gate pdb vdd vdd sg13_lv_pmos w=0.5u l=0.13u ng=1
 * Wide, so it runs in weak inversion, where its gate voltage falls fastest with temperature and
 * moves least with its current, which follows the bias block's 29 % a volt at ff, 1.14 V, 125 C.
 xthreshold threshold threshold vss vss sg13_lv_nmos w=80u l=1u ng=16
-* Four sevenths of the threshold, at most 0.165 V at ss, 1.14 V, -40 C, so xoffset keeps 0.16 V
+* Five sevenths of the threshold, at most 0.21 V at ss, 1.14 V, -40 C, so xoffset keeps 0.12 V
 * of drain at the low tap. 51 kOhm in all, so the ladder takes under half the threshold device's
 * current.
 xladder_1 threshold ladder_1 vss rppd w=1u l=28u b=0
-xladder_2 ladder_1 ladder_2 vss rppd w=1u l=28u b=0
-xladder_3 ladder_2 offset_ref vss rppd w=1u l=28u b=0
-xladder_4 offset_ref ladder_4 vss rppd w=1u l=28u b=0
+xladder_2 ladder_1 offset_ref vss rppd w=1u l=28u b=0
+xladder_3 offset_ref ladder_3 vss rppd w=1u l=28u b=0
+xladder_4 ladder_3 ladder_4 vss rppd w=1u l=28u b=0
 xladder_5 ladder_4 ladder_5 vss rppd w=1u l=28u b=0
 xladder_6 ladder_5 ladder_6 vss rppd w=1u l=28u b=0
 xladder_7 ladder_6 vss vss rppd w=1u l=28u b=0
 xladder_c offset_ref vss cap_cmim w=20u l=20u
-* amplifier, pmos pair near 0.14 V at 20 uA a side
+* amplifier, pmos pair near 0.17 V at 40 uA a side
 * Its input noise reaches the ring unfiltered above the loop's bandwidth: at 5 uA a side and
 * 4 um by 1 um inputs it put 40 nV/sqrt(Hz) on offset_s at 1 MHz and the fast corner's figure
-* of merit within 0.5 dB of its row.
-xoffset_tail offset_tail pbias vdd vdd sg13_lv_pmos w=8u l=0.5u ng=2
-xoffset_in_ref offset_mirror offset_ref offset_tail offset_tail sg13_lv_pmos w=16u l=1u ng=4
-xoffset_in_fb offset_gate offset_s offset_tail offset_tail sg13_lv_pmos w=16u l=1u ng=4
-xoffset_load_d offset_mirror offset_mirror vss vss sg13_lv_nmos w=8u l=2u ng=2
-xoffset_load offset_gate offset_mirror vss vss sg13_lv_nmos w=8u l=2u ng=2
+* of merit within 0.5 dB of its row. At 20 uA a side it put 54 nV/sqrt(Hz) on vctrl's scale
+* at fast with the fixed part at two thirds of xres.
+xoffset_tail offset_tail pbias vdd vdd sg13_lv_pmos w=16u l=0.5u ng=4
+xoffset_in_ref offset_mirror offset_ref offset_tail offset_tail sg13_lv_pmos w=32u l=1u ng=8
+xoffset_in_fb offset_gate offset_s offset_tail offset_tail sg13_lv_pmos w=32u l=1u ng=8
+xoffset_load_d offset_mirror offset_mirror vss vss sg13_lv_nmos w=16u l=2u ng=4
+xoffset_load offset_gate offset_mirror vss vss sg13_lv_nmos w=16u l=2u ng=4
 * the gate's capacitance is the loop's one pole
 xoffset_c offset_gate vss cap_cmim w=18u l=18u
 xoffset_off offset_gate pd vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1
