@@ -100,7 +100,7 @@ while order < total
   * Every band and tap came within 0.1 % of its settled frequency 25 to 56 ns after pd falls,
   * latest band 1 at the high tap at ss, 1.14 V, -40 C (ring bench with a 120 ns allowance at typ
   * and both crossings, hand runs of commit e0940e8); the converter's fixed part settles within
-  * 1 mV 60 to 80 ns after pd falls (hand runs of its schematic).
+  * 1 mV 24 to 48 ns after pd falls (hand runs of its schematic on commit 646be67).
   let settle = 60e-9
   let expected = start_expected
   let highest = start_highest

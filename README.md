@@ -138,11 +138,15 @@ it) from the waveforms of the CI run of commit 2dd58f5, whose settling run stepp
 ## The oscillator and its drawn ring
 
 The converter (`spice/shoclk_vtoi.sp`) turns vctrl into the starving currents through 3 kOhm and
-two undegenerated pairs, with a fixed part of vdd / 7 over a copy of the same resistor from a
-second loop, so its output device carries (vctrl + vdd / 7) / 3 kOhm, 248 uA at the middle tap at typical (DC run of the
-converter's schematic, hand run on commit 2435a7d, with its table in `doc/design.md`). Four PMOS
-legs mirror it into nsum, switched at their gates, so that bands 0 to 3 take 1, 1.625, 2.5 and
-3.25 times that current, and each band tunes about 1.9 : 1 in current in the same runs. The
+two undegenerated pairs, with a fixed part from a second loop that holds five sevenths of a
+weak-inversion NMOS threshold across 2.5 kOhm of the same rppd, so that the fixed part does not
+follow vdd. Its output device carries 257 uA at the middle tap at typical, 26 % of it the fixed
+part (DC run of the converter's schematic, hand run on commit 646be67, with its table in
+`doc/design.md`). Four PMOS legs mirror it into nsum, switched at their gates, so that bands 0 to 3
+take 1.0625, 1.5625, 2.25 and 2.9375 times that current, and each band tunes 1.8 to 1.95 : 1 in
+current in the same runs. The results tables of this section come from the CI run of commit
+15dc47f, whose converter took its fixed part from vdd / 7 and its bands at 1, 1.625, 2.5 and 3.25;
+`doc/design.md` gives the ring, blocks and supply figures of the present converter from hand runs. The
 ring and its starving mirrors are the cell shoclk_ring, drawn by `layout/shoclk_ring.py` in
 KLayout from the kit's PCells with every wire placed by the script and every size read from
 `spice/shoclk_ring.sp`; `doc/layout.md` describes it. Each stage's starving devices are as wide

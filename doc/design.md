@@ -22,7 +22,7 @@ extracted from its layout.
 | detector | `spice/shoclk_pfd.sp` | vdd vss ref fb rst up upb dn dnb win | 80, one rppd, one cap_cmim |
 | pump | `spice/shoclk_cp.sp` | vdd vss up upb dn dnb cp_en trim3 trim2 trim1 trim0 pre_en pre_sel1 pre_sel0 ibn vctrl vc1 | 117, 106 rppd, three cap_cmim |
 | filter | `spice/shoclk_lpf.sp` | vctrl vc1 vss | four rppd units, five cap_cmim |
-| converter | `spice/shoclk_vtoi.sp` | vdd vss vctrl pd ibp band1 band0 pdb nsum psum | 59, seven rppd, one rhigh, six cap_cmim |
+| converter | `spice/shoclk_vtoi.sp` | vdd vss vctrl pd ibp band1 band0 pdb nsum psum | 72, 15 rppd, one rhigh, nine cap_cmim |
 | ring, drawn | `spice/shoclk_ring.sp`, `layout/shoclk_ring.py` | vdd vss pd pdb nsum psum clk_vco | 36 |
 | divider | `spice/shoclk_div.sp` | vdd vss clk_vco ratio3 ratio2 ratio1 ratio0 load rst fb | 294 |
 | clock buffer | `spice/shoclk_clkbuf.sp` | vdd vss clk_vco clk_en clk | 8 and the kit's sg13g2_lgcp_1 |
@@ -39,15 +39,41 @@ not depend on a threshold voltage. The low tap is only 0.35 V, where a plain sou
 NMOS would leave almost no overdrive and the tuning curve would flatten. The amplifier has an NMOS
 and a PMOS input half folded into one output, so it works from 0 V to above the high tap at every
 corner, and source resistors on its output device and legs keep it stable. A second, small loop
-sinks a fixed current from the same node: a PMOS-input amplifier holds vdd / 7, from a ladder of
-seven equal rppd units, across a copy of the 3 kOhm resistor under an NMOS. The output device then
-carries (vctrl + vdd / 7) / 3 kOhm, 170 uA at the low tap and 330 uA at the high tap at typical,
-and each band tunes about 1.9 : 1 in current rather than 2.3 : 1. Both parts follow vdd and the
-rppd sheet, so the fixed part's share is the same at every corner; a fixed part taken from the
-bias block's reference would have moved 1.7 : 1 over the corners, in the direction that widens the
-ring's own spread. Four PMOS legs mirror the output device into nsum: a base leg of the output
-device's size and legs of 0.625, 1.5 and 0.125 that band0, band1 and both bits switch in, so the
-bands take 1, 1.625, 2.5 and 3.25 times its current. The source resistors are 9.25 um long, half
+sinks a fixed current from the same node: a PMOS-input amplifier holds offset_ref across 2.5 kOhm
+of rppd under an NMOS, xres's width at 0.82 of its length. offset_ref is five sevenths of the gate
+voltage of an 80 um by 1 um NMOS diode in weak inversion, fed 30 uA from a cascoded copy of the bias
+block's current and divided by a ladder of seven 7.3 kOhm rppd units (failure notes "Threshold
+reference held straight across the fixed part's resistor" and "Cascode gate of the threshold's
+current source sat near vss"). In lock the loop holds vctrl
+against vss, so a fixed part must not follow vdd either. The earlier fixed part of vdd / 7 did, and
+it gave about half of the ring's supply pushing. The threshold falls with temperature and is
+highest on slow devices, so the fixed part is largest where the ring is slowest, which narrows the
+ring's own spread. A fixed part from the bias block's current would have spread 2.7 : 1 the other
+way (6.4 uA at ss, 1.14 V, -40 C and 17.2 uA at ff, 1.14 V, 125 C). What the fixed part keeps of
+the supply comes from the bias block's current through the diode, 16 % a volt at typical and 34 %
+at ff, 1.14 V, 125 C, against 86 % with vdd / 7 (DC runs 60 mV apart on the commits of the table
+below). Four PMOS legs mirror the output device into nsum:
+a base leg of 1.0625 times the output device and legs of 0.5, 1.1875 and 0.25 that band0, band1 and
+both bits switch in, so the bands take 1.0625, 1.5625, 2.25 and 2.9375 times its current, steps of
+1.47, 1.44 and 1.31. Each band tunes 1.81 to 1.95 : 1 in current between the taps. The steps were
+chosen on the ring bench's frequencies of the vdd / 7 converter against the converter's DC currents,
+interpolated in current, and the ring bench then agreed with that table within 1.6 %.
+
+The fixed part and its share of the output device's current at the middle tap, and offset_s (DC
+runs of the converter's schematic into the ring's mirror devices, hand runs on commit 646be67,
+with the vdd / 7 converter of commit ceaa014 beside them):
+
+| | typ | slow | fast | ss, 1.14 V, -40 C | ff, 1.14 V, 125 C |
+|---|---:|---:|---:|---:|---:|
+| fixed part, uA | 66.1 | 55.0 | 74.1 | 76.3 | 53.1 |
+| share | 25.7 % | 25.4 % | 24.8 % | 31.5 % | 21.2 % |
+| offset_s, V | 0.164 | 0.153 | 0.164 | 0.206 | 0.121 |
+| vdd / 7 converter, uA and share | 54.0, 22.1 % | 46.6, 22.4 % | 63.2, 21.9 % | 46.5, 21.9 % | 58.2, 22.7 % |
+
+The fixed part settles within 1 mV on offset_s 24 to 48 ns after pd falls (transient runs of the
+same schematic at typ and both crossings, band 2 at the middle tap).
+
+The source resistors are 9.25 um long, half
 the earlier length, because the fixed part raised the output device's current and at 18.5 um it
 lost saturation at the high tap (failure note "Fixed part of the band current, first sizes"). A band is switched at its leg's
 gate, which a transmission gate ties to amp_out or a PMOS holds at vdd, so no switch sits in a
@@ -62,20 +88,19 @@ PMOS into nsum whose gate the kick line pulls down through a cmim capacitor and 
 lets back in about 20 ns, carries the ring through its first stage transitions on the keep-alive
 at ss, 1.14 V, -40 C.
 
-The converter's current into nsum, in uA, at the low and high taps (DC runs of the converter's
-schematic into the ring's mirror devices, hand runs on commit 2435a7d):
+The converter's current into nsum, in uA, at the low and high taps (same DC runs):
 
 | Band | typ | slow | fast | ss, 1.14 V, -40 C | ff, 1.14 V, 125 C |
 |---|---:|---:|---:|---:|---:|
-| 0 | 170.8 / 331.9 | 145.9 / 280.6 | 200.8 / 390.9 | 146.7 / 286.7 | 181.0 / 348.5 |
-| 1 | 277.3 / 538.9 | 236.8 / 455.4 | 326.1 / 634.8 | 238.1 / 465.4 | 293.6 / 565.6 |
-| 2 | 426.1 / 828.0 | 363.7 / 699.5 | 501.2 / 975.4 | 365.9 / 715.0 | 451.0 / 868.7 |
-| 3 | 553.8 / 1076.2 | 472.7 / 908.9 | 651.4 / 1268.0 | 475.6 / 929.3 | 586.0 / 1128.8 |
-| vctrl = 0, band 0 | 31.3 | 40.8 | 29.5 | 18.7 | 62.5 |
+| 0 | 194.1 / 366.6 | 163.7 / 307.8 | 224.9 / 427.8 | 186.8 / 338.0 | 186.9 / 364.5 |
+| 1 | 285.3 / 538.9 | 240.6 / 452.5 | 330.6 / 629.1 | 274.7 / 496.9 | 274.6 / 535.7 |
+| 2 | 410.2 / 774.6 | 345.9 / 650.2 | 475.4 / 904.3 | 394.8 / 714.1 | 394.7 / 769.9 |
+| 3 | 546.8 / 1032.6 | 461.0 / 866.5 | 633.8 / 1205.7 | 526.3 / 951.8 | 526.0 / 1026.0 |
+| vctrl = 0, band 0 | 33.0 | 43.6 | 30.8 | 19.4 | 67.1 |
 
 At vctrl = 0 the amplifier cannot hold vtoi at 0 V against the fixed part's sink, and vtoi rests
-near 70 mV at ff, 1.14 V, 125 C, so band 0 there carries the keep-alive and up to about 20 uA of
-the converter's current.
+near 68 mV at ff, 1.14 V, 125 C, so band 0 there carries the converter's current as well as the
+keep-alive.
 
 Each stage is a six-transistor Schmitt inverter starved from both rails. The switching devices
 use the minimum length, because at 0.26 um the ring topped out near 560 MHz in a hand run at
@@ -91,17 +116,67 @@ With the earlier feedback devices the ring had a full-swing and a partial-swing 
 low current, its frequency rose 1.5 to 2.5 times faster than its current between them, and a
 record could pass from one to the other within 30 cycles (failure note "Two ways of running at low current").
 
-With the fixed part each band tunes 1.4 to 2.2 : 1 in frequency between the taps, widest in band
-0, and the steps between bands are about 1.6. The least overlap of adjacent bands is 15.1 % at the
-slow corner, band 0 at the low tap runs at 131.5 to 240.5 MHz and band 3 at the high tap at 699.8
-to 1120.4 MHz (ring bench, extracted ring, CI run of commit 76c8a35 at the three corners and both
-crossings). A band's gain is the ring's slope times the band's current per volt, and with the fixed
-part a lower band reaches 600 MHz, so the gain there is 695, 509 and 722 MHz/V at typ, slow and
-fast, in bands 2, 3 and 1 (blocks bench, same run), and it hardly depends on where in the band
-600 MHz falls. At fast 600 MHz also lies inside band 2, whose gain there is about 1150 MHz/V (DC
-runs of the converter into the stair of the extracted ring, hand runs), but the controller takes
-the band whose middle tap is nearest, band 1. The blocks bench prints the gain at lock for every
-ratio.
+With the threshold's fixed part each band tunes 1.37 to 2.25 : 1 in frequency between the taps,
+widest in band 0. The ring bench prints each band margin beside its rows: each overlap against the
+11.41 % that the controller's drift margin of 13/256 needs with 1 % to spare, band 0 at the low tap
+against 280 MHz and band 3 at the high tap against 640 MHz. Frequencies in MHz, ring bench on the
+extracted ring, hand runs of commit 646be67 at each condition, with the vdd / 7 converter of
+commit ceaa014 in brackets:
+
+| | typ | slow | fast | ss, 1.14 V, -40 C | ff, 1.14 V, 125 C |
+|---|---:|---:|---:|---:|---:|
+| band 0, low tap | 208.6 (175.8) | 219.9 (193.4) | 200.8 (174.9) | 178.9 (131.5) | 250.3 (240.5) |
+| band 0, high tap | 428.8 (389.0) | 391.8 (364.8) | 451.9 (406.4) | 336.7 (287.5) | 515.8 (495.5) |
+| band 1, low tap | 331.1 (320.8) | 321.5 (317.0) | 329.0 (323.5) | 275.1 (236.2) | 391.7 (420.2) |
+| band 1, high tap | 593.9 (593.7) | 510.1 (512.1) | 675.2 (680.6) | 466.9 (443.9) | 693.5 (718.7) |
+| band 2, low tap | 475.7 (491.9) | 427.3 (442.7) | 508.9 (538.8) | 387.8 (362.6) | 552.2 (613.8) |
+| band 2, high tap | 757.8 (788.5) | 624.0 (646.3) | 903.6 (952.0) | 600.5 (601.4) | 861.1 (914.7) |
+| band 3, low tap | 600.3 (605.8) | 515.9 (523.8) | 679.1 (696.0) | 487.6 (451.2) | 685.0 (735.4) |
+| band 3, high tap | 890.1 (908.9) | 706.4 (718.5) | 1087.8 (1120.3) | 708.6 (699.8) | 983.7 (1019.6) |
+| overlaps 0-1, 1-2, 2-3, % | 29.5, 24.8, 26.2 | 21.9, 19.4, 21.0 | 37.4, 32.7, 33.0 | 22.4, 20.4, 23.2 | 31.7, 25.6, 25.7 |
+| least overlap margin, points | 13.4 (9.3) | 8.0 (3.7) | 21.3 (14.2) | 9.0 (10.3) | 14.2 (5.7) |
+| band 0 low against 280 MHz | 71.4 (104.2) | 60.1 (86.6) | 79.2 (105.1) | 101.1 (148.5) | 29.7 (39.5) |
+| band 3 high against 640 MHz | 250.1 (268.9) | 66.4 (78.5) | 447.8 (480.3) | 68.6 (59.8) | 343.7 (379.6) |
+| first edge after pd falls, ns | 5.3 (5.4) | 5.9 (6.0) | 4.2 (4.3) | 8.1 (8.5) | 3.7 (3.8) |
+
+ratios_uncovered is 0 at every condition in both. The least overlap rises from 15.1 % to 19.4 %,
+at the slow corner in both. The least margin of band 3 at the high tap rises from 59.8 to 66.4 MHz,
+and that of band 0 at the low tap falls from 39.5 to 29.7 MHz at ff, 1.14 V, 125 C, because the
+base leg grew so that the smaller steps still reach the top.
+
+A band's gain is the ring's slope times the band's current per volt, and with the fixed part a lower
+band reaches a given frequency. The gain at lock for every ratio, in MHz/V, from the blocks bench
+(model curve at the lock point, hand runs of commit 646be67, the vdd / 7 converter from the CI run
+of commit 15dc47f in brackets):
+
+| Ratio | 6 | 7 | 8 | 9 | 10 | 11 | 12 |
+|---|---:|---:|---:|---:|---:|---:|---:|
+| typ | 493 (472) | 478 (480) | 622 (646) | 580 (602) | 544 (563) | 686 (756) | 630 (695) |
+| slow | 398 (381) | 375 (519) | 445 (461) | 406 (418) | 486 (536) | 431 (471) | 470 (508) |
+| fast | 525 (501) | 545 (537) | 574 (785) | 744 (772) | 726 (752) | 705 (729) | 703 (722) |
+
+The controller locks ratio 12 in band 2 at typical (vctrl 0.529 V), band 3 at slow and band 1 at
+fast. In the same runs the bandwidth after trim is 1.97 to 2.34 MHz and the phase margin 60.6 to
+62.0 degrees over every ratio, and the jitter at 600 MHz is 10.29, 8.72 and 9.88 ps at typ, slow
+and fast (model estimates; 10.0, 8.4 and 9.7 ps with the vdd / 7 converter in the CI run). The fixed part's
+resistor is smaller than xres, so noise on offset_ref and offset_s reaches the ring 1.2 times as
+strong as noise on vctrl, and the converter's noise at vctrl at 1 MHz is 52.9, 58.8 and 49.7
+nV/sqrt(Hz) against 45.8, 50.7 and 45.6 in the CI run (failure note "Noise of the threshold's fixed part at four
+sevenths").
+
+The supply pushing at the lock point of ratio 12 at typical, with the ring loaded as in the loop
+(divider at 12, clock buffer and 200 fF) and vctrl held at its lock voltage, falls from 196 to
+116 MHz/V over 1.17 to 1.23 V:
+
+| vdd | 1.17 V | 1.20 V | 1.23 V | chord |
+|---|---:|---:|---:|---:|
+| threshold fixed part, band 2, vctrl 0.529 V | 599.53 MHz | 604.11 MHz | 606.51 MHz | 116 MHz/V |
+| vdd / 7 fixed part, band 2, vctrl 0.493 V | 597.24 MHz | 603.90 MHz | 609.01 MHz | 196 MHz/V |
+
+These are hand runs of the blocks bench's load deck at each supply on commits 646be67 and ceaa014,
+with the lock voltage from the blocks bench at typical on the same commit, over the last 50 ns of a
+250 ns record whose two last 50 ns windows agree within 0.02 %. What remains is mostly the ring's
+own pushing, which the fixed part no longer doubles.
 
 The converter and its mirrors are sized for noise, because their noise at vctrl reaches the ring
 unfiltered by the loop above its bandwidth. The input pairs have no degeneration and 80 uA tails,
