@@ -81,8 +81,8 @@ xladder_c offset_ref vss cap_cmim w=20u l=20u
 * amplifier, pmos pair near 0.17 V at 40 uA a side
 * Its input noise reaches the ring unfiltered above the loop's bandwidth: at 5 uA a side and
 * 4 um by 1 um inputs it put 40 nV/sqrt(Hz) on offset_s at 1 MHz and the fast corner's figure
-* of merit within 0.5 dB of its row. At 20 uA a side it put 54 nV/sqrt(Hz) on vctrl's scale
-* at fast with the fixed part at two thirds of xres.
+* of merit within 0.5 dB of its row. At 20 uA a side, with the fixed part over two thirds of xres,
+* the converter's noise at vctrl was 54 nV/sqrt(Hz) at 1 MHz at fast, against 50 now.
 xoffset_tail offset_tail pbias vdd vdd sg13_lv_pmos w=16u l=0.5u ng=4
 xoffset_in_ref offset_mirror offset_ref offset_tail offset_tail sg13_lv_pmos w=32u l=1u ng=8
 xoffset_in_fb offset_gate offset_s offset_tail offset_tail sg13_lv_pmos w=32u l=1u ng=8
