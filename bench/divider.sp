@@ -125,7 +125,7 @@ vgrid grid 0 pulse(0 1m {grid_delay} 100p 100p 100p 400p 50)
 
 * The trapezoidal rule rings on the TSPC stack nodes between keep-alive edges, so both passes
 * use gear integration.
-.option method=gear klu
+.option method=gear
 .tran {step_limit} {stop_cycles*tper}
 
 .control

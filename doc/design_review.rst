@@ -619,6 +619,52 @@ built.
      - Severity
      - Fix or reason for none
      - Covered by
+   * - W1
+     - The converter's fixed part was taken from the supply, vdd / 7 over a copy of its resistor,
+       so in lock about a quarter of the starving current followed vdd: 185 MHz/V of pushing at
+       typical, band 2, vctrl held, half of it the fixed part's.
+     - Serious
+     - The fixed part is five sevenths of the gate voltage of a wide NMOS in weak inversion, fed
+       30 uA from a cascoded copy of the bias, held across 2.5 kOhm of rppd. It falls with
+       temperature and is largest on slow devices, so it narrows the ring's own spread, and it
+       keeps of the supply only the bias current's share (16 % a volt at typical against 86 %
+       with vdd / 7). The band legs went to 1.0625, 1.5625, 2.25 and 2.9375 times the output
+       device (failure notes "Threshold reference held straight across the fixed part's
+       resistor", "Cascode gate of the threshold's current source sat near vss", "Noise of the
+       threshold's fixed part at four sevenths"). The pushing at typical fell from 196 to
+       116 MHz/V over 1.17 to 1.23 V (hand runs, ring loaded as in the loop).
+     - Ring rows at every corner and both crossings; the blocks bench's supply_pushing_mhz_per_v
+       and starving_current_supply_pct_per_v at every corner, unjudged (CI run of commit
+       5314145).
+   * - W5
+     - The gain at the lock point, which the noise and static budgets take at 800 MHz/V at most,
+       was printed and judged nowhere, and the documents disagreed about it.
+     - Serious
+     - Row gain_at_lock of the project's own: the gain of the chosen band at the lock point of
+       every ratio, at most 800 MHz/V at every corner. With the threshold's fixed part it reached
+       744 MHz/V at most (fast, ratio 9; hand runs of the blocks bench on commit 646be67).
+     - Row gain_at_lock (CI run of commit 5314145).
+   * - X1
+     - A fixed part taken from the constant-gm bias would have spread 2.7 : 1 over the corners
+       the wrong way and failed three band targets with the legs of the time.
+     - Serious
+     - The threshold reference above, which moves the right way (76.3 uA at ss, 1.14 V, -40 C
+       to 53.1 uA at ff, 1.14 V, 125 C), with steps of 1.47, 1.44 and 1.31. The least overlap
+       is 19.4 % (slow) against the 11.41 % that the drift margin needs, band 0 at the low tap
+       at most 250.3 MHz and band 3 at the high tap at least 706.4 MHz at the five conditions
+       (hand runs of the ring bench on commit 646be67). The ring bench prints each margin.
+     - Ring bench figures band_margin_overlap01_pct to band_margin_high_mhz at every corner and
+       both crossings, unjudged; rows band_overlap and ratios_uncovered.
+   * - X2
+     - The bias follows vdd by about 29 % a volt at ff-hot, and a chord over 1.14 to 1.26 V hides
+       the steeper half of the ring's own pushing.
+     - Serious
+     - The threshold device's current comes through a cascode whose gate sits 0.87 to 1.03 V below
+       vdd. The blocks bench measures the pushing as the local slope at each corner's own vdd,
+       plus and minus 30 mV, at the lock point of ratio 12 with the ring loaded as in the loop,
+       and the legs' current into nsum at the same supplies; both are printed, not judged, since
+       no run has grounded a limit.
+     - Blocks bench figures (CI run of commit 5314145); measurement test pushing_of_two_supplies.
    * - W4
      - CI ran the same decks again and again: the blocks bench at each corner in its own bench,
        inside the loop bench and under the filter fault, the whole ring bench again for the drawn
