@@ -678,15 +678,22 @@ built.
        on rather than restart; the divider bench builds only the part that each pass uses; the
        blocks and loop benches run one ngspice at a time, since two runs on a core cost up to 2.5
        times their CPU; the pump's charge runs leave out the powered-down oscillator, and the
-       settling run steps up to 200 ps between its breakpoints; time-outs are
+       settling run steps up to 200 ps between its breakpoints; the lock run finds its own first
+       fb edge and writes the reference's edges into its source, in place of a second short run;
+       the transient decks but the divider's use KLU; the filter fault's row is judged on the loop
+       bench's lighter blocks measurement; the build runs on every core; time-outs are
        sized for a machine of two cores at half this one's speed (failure notes "Blocks bench
        tuning points stepped within one run a band", "Ring bench records settled twice as long as the frequency
        needed", "Divider bench spent its CPU on idle devices and on the keep-alive pass's step", "Benches
-       that ran their decks side by side cost more CPU than one after the other").
+       that ran their decks side by side cost more CPU than one after the other", "Lock run's
+       reference edges landed 310 ps late after they were written in the run", "Divider bench
+       stopped on a time step with KLU at the slow-cold crossing").
      - ``.ci/run`` on a clean clone under ``taskset -c 0,1``: 71.1 minutes and 137.8 CPU-minutes
        for commit ca46689, 64.6 minutes and 123.2 CPU-minutes for commit dac2129 (which ended
-       SIGNOFF FAIL on the pump's preset run, since mended), against the 60 minutes that the
-       budget allows, so ``ci_time`` stays in ``signoff/pending``.
+       SIGNOFF FAIL on the pump's preset run, since mended), 60.1 minutes and 115.9 CPU-minutes
+       for commit 5314145 (SIGNOFF FAIL on the two faults mended in f8966db, with the divider's
+       crossing run cut short), against the 60 minutes that the budget allows, so ``ci_time``
+       stays in ``signoff/pending``.
    * - X5
      - After the first levers a machine of two cores still could not finish: the pump bench's 33
        runs cost about 107 CPU-minutes on a loaded machine and the three loop benches at least 43

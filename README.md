@@ -100,20 +100,22 @@ settling run keeps bias, detector, pump and filter on transistors with the oscil
 divider behavioural (XSPICE, on the model's curve), from the plan's 1 ns phase step for 2 us; it
 gives the settling figure and the model's comparison. The bench measures its blocks without the
 noise records, and runs one ngspice at a time. No preset or edge time is held in the bench.
-Figures are from the two-core CI run of commit dac2129 (`signoff run` in `.ci/run` on a clean
+Figures are from the two-core CI run of commit 5314145 (`signoff run` in `.ci/run` on a clean
 clone under `taskset -c 0,1`).
 
 | Corner | Band, trim | Curve's lock voltage, ring there | Preset | Lock run: held_error_ps | Mean t_fb - t_ref | Own settle drift | clk | Power | CPU | Settling run: settle_drift_ps | model_error_pct | CPU |
 |---|---|---|---|---|---|---|---|---|---|---|---|---|
-| typ | 2, 8 | 0.4915 V, 604.39 MHz | 0.4851 V | 81.6 ps | -60.6 ps | 16.2 ps | 599.949 MHz | 3.60 mW | 423 s | 1.10 ps | 7.2 % | 101 s |
-| slow | 3, 14 | 0.4648 V, 601.99 MHz | 0.4609 V | 48.1 ps | -40.5 ps | 6.6 ps | 600.018 MHz | 3.30 mW | 378 s | 1.50 ps | 4.6 % | 101 s |
-| fast | 1, 7 | 0.7291 V, 603.46 MHz | 0.7243 V | 27.6 ps | -19.4 ps | 4.1 ps | 600.006 MHz | 4.25 mW | 440 s | 0.50 ps | 16.3 % | 113 s |
+| typ | 2, 9 | 0.5274 V, 604.68 MHz | 0.5199 V | 57.6 ps | -45.7 ps | 8.4 ps | 599.988 MHz | 3.68 mW | 419 s | 1.52 ps | 7.4 % | 123 s |
+| slow | 3, 15 | 0.4884 V, 602.48 MHz | 0.4831 V | 23.3 ps | -8.3 ps | 16.6 ps | 600.036 MHz | 3.38 mW | 361 s | 1.37 ps | 4.5 % | 109 s |
+| fast | 1, 7 | 0.7345 V, 603.66 MHz | 0.7292 V | 11.7 ps | 1.1 ps | 1.7 ps | 600.006 MHz | 4.29 mW | 448 s | 0.69 ps | 14.3 % | 103 s |
 
 In the CI run of commit 2dd58f5 the first-edge deck's operating point at fast failed every stepping
 method and the bench gave no figure there; the lock decks now carry a 1 TOhm node shunt (failure
 note "Loop bench at fast ran on from a failed operating point"). These runs are noiseless, so they
-give no random jitter. The lock run's own settle drift, 16.2 ps at typical, shows that its fb still
-slides over the last 20 cycles, so its held error of 81.6 ps is no settled static error; that row
+give no random jitter. The lock run's own settle drift, 8.4 ps at typical and 16.6 ps at slow,
+shows that its fb still slides over the last 20 cycles, so its held error is no settled static
+error: the same deck on the KLU solver put the probe 0.025 % lower, the preset 0.22 mV higher and
+the held error at typical at 92.3 ps instead of 82.1 (hand runs before the converter changed); that row
 and the lock run's closer start are open in `signoff/pending` (lock_run_settle_drift). The
 settling run steps up to 200 ps between its breakpoints, where it had stepped at 33 ps: its time
 to settle within 10 % of the peak moved from 428 to 416 ns at typical, and model_error_pct with it
@@ -123,9 +125,9 @@ The model's figures come from the blocks bench at each corner in the same run:
 
 | Figure | typ | slow | fast |
 |---|---|---|---|
-| Bandwidth, ratios 6 to 12 | 1.89 to 2.14 MHz | 2.11 to 2.21 MHz | 2.21 to 2.27 MHz |
-| Phase margin, ratios 6 to 12 | 61.7 to 62.4 deg | 60.7 to 61.3 deg | 60.8 to 60.9 deg |
-| Trim codes, ratios 6 to 12 | 5 to 8 | 6 to 14 | 3 to 7 |
+| Bandwidth, ratios 6 to 12 | 2.03 to 2.22 MHz | 2.04 to 2.18 MHz | 1.97 to 2.34 MHz |
+| Phase margin, ratios 6 to 12 | 61.3 to 62.0 deg | 60.9 to 61.7 deg | 60.6 to 61.3 deg |
+| Trim codes, ratios 6 to 12 | 5 to 9 | 7 to 15 | 4 to 7 |
 
 The trim takes Kvco from the parabola through the chosen band's three taps at the target, and the
 pump's codes give (35/100)(12 + 3 k) uA (shoclk controller, section Trim).
@@ -145,9 +147,8 @@ follow vdd. Its output device carries 257 uA at the middle tap at typical, 26 % 
 part (DC run of the converter's schematic, hand run on commit 646be67, with its table in
 `doc/design.md`). Four PMOS legs mirror it into nsum, switched at their gates, so that bands 0 to 3
 take 1.0625, 1.5625, 2.25 and 2.9375 times that current, and each band tunes 1.8 to 1.95 : 1 in
-current in the same runs. The results tables of this section come from the CI run of commit
-15dc47f, whose converter took its fixed part from vdd / 7 and its bands at 1, 1.625, 2.5 and 3.25;
-`doc/design.md` gives the ring, blocks and supply figures of the present converter from hand runs. The
+current in the same runs. The tables of this section come from the two-core CI run of commit
+5314145. The
 ring and its starving mirrors are the cell shoclk_ring, drawn by `layout/shoclk_ring.py` in
 KLayout from the kit's PCells with every wire placed by the script and every size read from
 `spice/shoclk_ring.sp`; `doc/layout.md` describes it. Each stage's starving devices are as wide
@@ -168,32 +169,47 @@ at its taps, ring bench with settled records, same CI run:
 
 | Band, tap | typ | slow | fast | ss, 1.14 V, -40 C | ff, 1.14 V, 125 C |
 |---|---:|---:|---:|---:|---:|
-| 0, low | 175.8 | 193.4 | 174.9 | 131.5 | 240.5 |
-| 0, high | 389.0 | 364.8 | 406.4 | 287.5 | 495.5 |
-| 1, low | 320.8 | 317.0 | 323.5 | 236.2 | 420.2 |
-| 1, high | 593.7 | 512.1 | 680.6 | 443.9 | 718.7 |
-| 2, low | 491.9 | 442.7 | 538.8 | 362.6 | 613.8 |
-| 2, high | 788.5 | 646.3 | 952.0 | 601.4 | 914.7 |
-| 3, low | 605.8 | 523.8 | 696.0 | 451.2 | 735.4 |
-| 3, high | 908.9 | 718.5 | 1120.3 | 699.8 | 1019.6 |
-| keep-alive alone | 26.7 | 43.7 | 21.1 | 12.4 | 72.1 |
-| first edge after pd falls, ns | 5.4 | 6.0 | 4.3 | 8.5 | 3.8 |
+| 0, low | 208.5 | 219.9 | 200.9 | 179.0 | 250.3 |
+| 0, high | 428.7 | 391.8 | 452.0 | 336.7 | 515.8 |
+| 1, low | 331.1 | 321.3 | 329.1 | 275.0 | 391.7 |
+| 1, high | 593.9 | 510.1 | 675.1 | 467.1 | 693.5 |
+| 2, low | 475.8 | 427.3 | 508.8 | 387.8 | 552.2 |
+| 2, high | 757.8 | 624.2 | 903.6 | 600.5 | 861.1 |
+| 3, low | 600.3 | 515.9 | 679.1 | 487.6 | 685.0 |
+| 3, high | 890.1 | 706.4 | 1087.8 | 708.6 | 983.7 |
+| keep-alive alone | 28.1 | 46.9 | 22.2 | 12.9 | 77.5 |
+| first edge after pd falls, ns | 5.3 | 5.9 | 4.2 | 8.1 | 3.7 |
+| least overlap margin over the 11.41 % the drift margin needs, points | 13.4 | 8.0 | 21.3 | 9.0 | 14.2 |
 
 Frequencies are in MHz. With one running mode the ring's frequency follows its current closely
 (failure note "Two ways of running at low current"), band 0 at the low tap lies below 280 MHz at
-every condition and band 3 at the high tap above 640 MHz. On the schematic the same bench gives
+every condition and band 3 at the high tap above 640 MHz. The schematic figures below are of the
+converter before its threshold fixed part: on the schematic the same bench gave
 1.20 to 1.28 times these frequencies (band 0 at the low tap 216.6, 235.6, 217.3, 164.3 and 290.6
 MHz and band 3 at the high tap 1151.5, 921.8, 1399.7, 894.6 and 1288.3 MHz in the order of the
 table; hand runs of `signoff sim ... ring --schematic` on commit 2435a7d, whose circuits are those
 of the CI run; there band 0 at the low tap at ff, 1.14 V, 125 C leaves one ratio without the drift
-margin, and the rows are judged on the extraction). With the fixed part the gain at 600 MHz stays under 800 MHz/V at every corner. The
-gain at lock, which the blocks bench prints for every ratio (model curve at the lock point, same CI run):
+margin, and the rows are judged on the extraction). The gain at lock of every ratio is the row
+gain_at_lock, at most 800 MHz/V (blocks bench, tuning table at the lock point, same CI run):
 
 | Ratio | 6 | 7 | 8 | 9 | 10 | 11 | 12 |
 |---|---:|---:|---:|---:|---:|---:|---:|
-| typ, MHz/V | 472 | 480 | 646 | 602 | 563 | 756 | 695 |
-| slow, MHz/V | 381 | 519 | 461 | 418 | 536 | 471 | 508 |
-| fast, MHz/V | 501 | 537 | 785 | 772 | 752 | 729 | 722 |
+| typ, MHz/V | 493 | 478 | 622 | 580 | 544 | 686 | 630 |
+| slow, MHz/V | 398 | 375 | 445 | 406 | 486 | 431 | 470 |
+| fast, MHz/V | 525 | 545 | 574 | 744 | 726 | 705 | 703 |
+
+The blocks bench also prints, unjudged, the supply pushing at the lock point of ratio 12 with vctrl
+held (the tuning deck's records at the corner's own vdd plus and minus 30 mV) and the change of the
+legs' current into nsum with vdd at the operating point (same CI run):
+
+| Figure | typ | slow | fast |
+|---|---|---|---|
+| Supply pushing, ratio 12 | 96 MHz/V | 469 MHz/V | -353 MHz/V |
+| Starving current, and its change with vdd | 547 uA, 5.2 %/V | 602 uA, 9.4 %/V | 556 uA, -1.5 %/V |
+
+With the starving current held, the ring's own frequency falls with vdd, as a ring whose swing is
+the supply must, which is the fast corner's figure; at slow, 1.14 V and 125 C, it rises steeply,
+which is not yet traced.
 
 ![Tuning curves at the typical corner, extracted ring against its schematic](doc/plots/tuning_curves.png)
 
@@ -203,12 +219,12 @@ the devices added in power, integrated through the loop from 10 kHz to 25 MHz:
 
 | Figure | typ | slow | fast |
 |---|---|---|---|
-| Jitter at 600 MHz (model estimate) | 10.0 ps | 8.4 ps | 9.7 ps |
-| Of it: ring, converter, R1, pump (model estimate) | 5.3, 7.9, 2.6, 1.2 ps | 4.8, 6.4, 2.3, 1.1 ps | 5.5, 7.6, 2.2, 0.9 ps |
-| Phase noise at 1 MHz (estimate) | -91.4 dBc/Hz | -92.9 dBc/Hz | -91.0 dBc/Hz |
-| Figure of merit (estimate) | -142.5 dBc/Hz | -144.4 dBc/Hz | -141.3 dBc/Hz |
-| Converter noise at vctrl, 1 MHz | 45.8 nV/sqrt(Hz) | 50.7 nV/sqrt(Hz) | 45.6 nV/sqrt(Hz) |
-| Oscillator power at lock | 2.79 mW | 2.55 mW | 3.31 mW |
+| Jitter at 600 MHz (model estimate) | 10.3 ps | 8.7 ps | 10.3 ps |
+| Of it: ring, converter, R1, pump (model estimate) | 5.4, 8.4, 2.4, 1.1 ps | 4.8, 6.9, 2.1, 1.0 ps | 5.6, 8.3, 2.2, 0.9 ps |
+| Phase noise at 1 MHz (estimate) | -91.1 dBc/Hz | -92.4 dBc/Hz | -90.6 dBc/Hz |
+| Figure of merit (estimate) | -142.1 dBc/Hz | -143.8 dBc/Hz | -140.9 dBc/Hz |
+| Converter noise at vctrl, 1 MHz | 52.9 nV/sqrt(Hz) | 58.8 nV/sqrt(Hz) | 49.7 nV/sqrt(Hz) |
+| Oscillator power at lock | 2.86 mW | 2.62 mW | 3.36 mW |
 
 Figures from the same CI run; `doc/model.md` has the model's other figures.
 
@@ -216,6 +232,8 @@ Figures from the same CI run; `doc/model.md` has the model's other figures.
 
 The plots come from `doc/plots/lock.sh`, `doc/plots/tuning.sh` and `doc/plots/phase_noise.sh`
 (gnuplot scripts beside them) on the waveforms and parameter files of the CI run of commit 2dd58f5,
+whose converter took its fixed part from vdd / 7 and is not the present one; they are not yet drawn
+again,
 from whose ring and blocks figures those of the run of dac2129 differ by at most 0.1 % (ring) and
 0.5 % (bandwidth), because records now stop once their settle test holds; the dashed
 schematic curves come from `signoff sim signoff/shoclk.toml blocks --corner typ --schematic`, a
@@ -223,39 +241,41 @@ hand run on commit 2435a7d, whose circuits are those of the CI run. The tuning c
 as in the loop.
 
 CI must pass on a clean clone restricted to two cores (`taskset -c 0,1`) within 60 minutes, so
-that a machine of two cores at half this one's speed finishes within CI's 120. Two such runs were
-made, with ../shared beside the clone, an empty HOME and `command time -v` around `.ci/run`:
+that a machine of two cores at half this one's speed finishes within CI's 120. Such runs were
+made with ../shared beside the clone, an empty HOME and `command time -v` around `.ci/run`:
 
 | Commit | Wall | User CPU | Verdict of `signoff/shoclk.toml` | Tests |
 |---|---|---|---|---|
 | ca46689 | 71.1 min | 137.8 min | SIGNOFF OPEN, only pending rows unmet | 112 passed, 0 failed |
 | dac2129 | 64.6 min | 123.2 min | SIGNOFF FAIL: the pump's preset run had a floating node and the spur row no value | 111 passed, 1 failed |
+| 1564690 | 69.0 min | 131.4 min | SIGNOFF OPEN; run beside other simulations on the machine's other cores, which raised every bench's CPU, so it says nothing of the budget | 112 passed, 0 failed |
+| 5314145 | 60.1 min | 115.9 min | SIGNOFF FAIL: KLU stopped the divider bench at the slow-cold crossing, and the filter fault no longer failed its row | 150 passed, 1 failed |
 
-The mended commit 15dc47f ran once on all eight cores, in the same way without `taskset`: 25.1
-minutes and 138.4 CPU-minutes, SIGNOFF OPEN for `signoff/shoclk.toml` with only pending rows
-unmet, SIGNOFF PASS for `signoff/shoclk_ring.toml`, 112 passed and none failed. Its figures equal
-those of the two-core run of dac2129 to the printed digit wherever both have one; the results
-table above is from it.
+Both faults of the run of 5314145 are mended in commit f8966db: the divider deck is back on Sparse
+(failure note "Divider bench stopped on a time step with KLU at the slow-cold crossing"), and the
+filter fault takes R1 to two units, because the re-sized oscillator keeps the bandwidth at 1.58 MHz
+with three. The divider bench had stopped 34 ns into its crossing run, so the mended commit needs
+about a minute more than 60.1 and the budget is still missed; `ci_time` stays in
+`signoff/pending`. The wall of each bench in the run of 5314145, from its start and end:
 
-`signoff/shoclk_ring.toml` ended SIGNOFF PASS in both, and every planted fault was caught. The
-preset run's node is mended since (failure note "Pump preset run stopped on a floating clock node
-once the oscillator was left out"), and the nominal pump runs at typ, slow and fast ran through
-again by hand (`signoff sim ... pump --samples 0`, worst spur -83.9, -90.0 and -76.3 dBc). The CPU of the run of dac2129
-by bench, from the benches' own figures:
-
-| Bench | Runs | CPU |
+| Bench | Runs | Wall |
 |---|---|---|
-| loop | 3 | 2572 s (its blocks 163 to 180 s a corner, probes 163 to 176 s, lock runs 378 to 440 s, settling runs 101 to 113 s) |
-| blocks | 3 | 911 s |
-| pump | 29 of 33 that printed their CPU | 984 s |
-| flow | 1 | 434 s |
-| the rest: the four pump runs that failed, the ring, divider, detector and bias benches, the three faults, the drawn ring's configuration, the build and the unit tests | | about 2490 s |
+| loop | 3 | 2381 s (lock runs 361 to 448 CPU-s, settling runs 103 to 123) |
+| blocks | 3 | 971 s |
+| pump, mismatch samples | 30 | 813 s |
+| pump, nominal | 3 | 621 s |
+| ring | 5 | 595 s |
+| flow | 1 | 466 s |
+| divider | 4 | 423 s, the crossing's cut short |
+| loop_blocks, for the filter fault's row | 1 | 156 s |
+| pfd, logic, bias | 7 | 71 s |
 
-The earlier CI run of commit 76c8a35 on eight cores took 210.4 CPU-minutes, with benches that ran
-two or three ngspice runs each. In the two-core run of ca46689 two runs sharing a core took up to
-2.5 times their CPU alone (failure note "Benches that ran their decks side by side cost more CPU
-than one after the other"), so every bench now runs one at a time. The budget is still missed by about
-5 minutes, and stands in `signoff/pending` as ci_time.
+The spec check took 54.8 minutes, the faults 3.2, and the build, unit tests and the drawn ring's
+configuration the rest. Since the run of dac2129 the lock run finds its own first fb edge instead of
+a second short run (76 to 86 CPU-s a corner), the transient decks but the divider's use KLU (about
+40 % less factor and solve time, 4 % of a lock run), the filter fault's row is judged on the loop
+bench's lighter blocks measurement (its fault took 193 s instead of 334), and the build runs on
+every core.
 
 ## The controller's flow
 

@@ -241,6 +241,10 @@ Minimum and maximum are over the typical, slow and fast corners and, where a row
 
 ## Typical plots
 
+The first three plots are of the CI run of commit 2dd58f5, whose converter took its fixed part from
+vdd / 7 and whose bands were 1, 1.625, 2.5 and 3.25 times its current; they are not yet drawn from
+the present converter.
+
 ![Tuning curves at the typical corner](plots/tuning_curves.png)
 
 Tuning curves of the four bands at the typical corner, ring extracted, with the ring loaded as in
@@ -277,8 +281,8 @@ figure; the corners' lock rows are met. `signoff/pending` lists every open item 
 
 | Departure | Figure | Source |
 |---|---|---|
-| The converter's fixed part is taken from vdd (vdd / 7 over a copy of its resistor), so in lock about a quarter of the starving current follows the supply | 185 MHz/V of supply pushing at fixed vctrl at typical, band 2, 600 MHz, of which 95 from the ring alone | design review, last part, W1 (hand runs on the merged extraction at 1.14, 1.2 and 1.26 V) |
-| The oscillator's noise is above the plan's budget of -95 dBc/Hz at 1 MHz | -91.4 dBc/Hz at typical, -92.9 at slow, -91.0 at fast (estimates) | blocks bench, CI run of commit 15dc47f |
+| The oscillator's frequency moves with the supply at fixed vctrl, so supply ripple above the loop bandwidth reaches the clock as phase; the converter's fixed part is a threshold and the starving current changes by 5 %/V at typical, but the ring's own delay follows vdd | 96 MHz/V at typical, 469 at slow, -353 at fast, at the lock point of ratio 12, plus and minus 30 mV | blocks bench, two-core CI run of commit 5314145 |
+| The oscillator's noise is above the plan's budget of -95 dBc/Hz at 1 MHz, the converter the largest share | -91.1 dBc/Hz at typical, -92.4 at slow, -90.6 at fast (estimates); the converter 6.9 to 8.4 ps of the jitter | blocks bench, two-core CI run of commit 5314145 |
 | A reference dropout shorter than the watchdog's timeout during a search count can change the table without a flag | a 1 us stop during band 2's count turned the trims of ratios 9 to 12 from 13, 11, 9, 8 into 6, 5, 4, 3 | design review, controller part, V6 (model) |
 | clk_en reaches the kit's latch clock gate without a synchroniser on clk_vco, so a lock or a ratio write can leave a runt pulse on clk | | design review, controller part, V7 |
 | Lock survives a divider that stops for up to 5.1 us | vctrl can run to the rail, 758 MHz in band 2 at typical | design review, controller part, V8 (model) |
