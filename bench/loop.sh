@@ -109,15 +109,20 @@ echo "curve_lock_v = $estimate"
 # deck of the whole loop on transistors: NAME PRESET RELEASE FIRST STOP
 # A first reference edge after STOP leaves the reference low, so the deck shows the ring and fb
 # free of the detector.
-lock_deck() {
-  local name=$1 preset=$2 release_at=$3 first=$4 stop=$5
-  cat > "$folder/$name.sp" <<DECK
-* shoclk loop at the $SIGNOFF_CORNER corner, every block on transistors
+lock_head() {
+  local preset=$1 release_at=$2
+  echo "* shoclk loop at the $SIGNOFF_CORNER corner, every block on transistors
 .include $SIGNOFF_HEADER
 .include $SIGNOFF_NETLIST
 .include $root/spice/shoclk_core.sp
-.include $root/bench/loop.sp
-$(release=$release_at controls xcore. "$preset")
+.include $root/bench/loop.sp"
+  release=$release_at controls xcore. "$preset"
+}
+
+lock_deck() {
+  local name=$1 preset=$2 release_at=$3 first=$4 stop=$5
+  cat > "$folder/$name.sp" <<DECK
+$(lock_head "$preset" "$release_at")
 $(release=$release_at reference "$first" "$stop")
 .tran 33p $stop 0 33p
 .control
@@ -146,12 +151,7 @@ lock_run_deck() {
   pattern=$(edge_pattern)
   lead=$(awk 'NR == 1 { printf "%.6e", -$1 }' <<<"$pattern")
   cat > "$folder/lock.sp" <<DECK
-* shoclk loop at the $SIGNOFF_CORNER corner, every block on transistors
-.include $SIGNOFF_HEADER
-.include $SIGNOFF_NETLIST
-.include $root/spice/shoclk_core.sp
-.include $root/bench/loop.sp
-$(release=$release controls xcore. "$preset")
+$(lock_head "$preset" "$release")
 $(awk -v release="$release" 'BEGIN {
     text = "vreference ref_source 0 pwl(0 0"
     for (t = release + 15e-9; t < release + 30e-9 + 1e-13; t += 40e-12) text = text sprintf(" %.6e 0", t)

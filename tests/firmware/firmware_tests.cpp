@@ -2,6 +2,7 @@
 #include "model/loop.hpp"
 #include "model/parameters.hpp"
 #include "model/registers.hpp"
+#include "tests/loop_records.hpp"
 
 #include <cmath>
 #include <cstdint>
@@ -216,18 +217,6 @@ struct Bench {
 void expect(Check& check, shoclk_status got, shoclk_status wanted, const std::string& what)
 {
     check.holds(got == wanted, what + " returned " + status_name(got) + ", expected " + status_name(wanted));
-}
-
-// mean ring frequency over the last cycles of the record
-double recent_frequency(const Loop& loop, std::size_t cycles)
-{
-    const auto& history = loop.history();
-    if (history.size() < cycles)
-        return 0.0;
-    double sum = 0.0;
-    for (std::size_t k = history.size() - cycles; k < history.size(); ++k)
-        sum += history[k].frequency_hz;
-    return sum / cycles;
 }
 
 // the table the C code holds against BANDS and TRIMS read from the model

@@ -1,6 +1,7 @@
 #include "model/loop.hpp"
 #include "model/parameters.hpp"
 #include "model/registers.hpp"
+#include "tests/loop_records.hpp"
 
 #include <algorithm>
 #include <cmath>
@@ -160,18 +161,6 @@ double first_locked_cycle(const Loop& loop, double from)
         if (cycle.time > from && cycle.lock)
             return cycle.time;
     return -1.0;
-}
-
-// mean ring frequency over the last cycles of the record
-double recent_frequency(const Loop& loop, std::size_t cycles)
-{
-    const auto& history = loop.history();
-    if (history.size() < cycles)
-        return 0.0;
-    double sum = 0.0;
-    for (std::size_t k = history.size() - cycles; k < history.size(); ++k)
-        sum += history[k].frequency_hz;
-    return sum / cycles;
 }
 
 bool near(double value, double target, double fraction)
