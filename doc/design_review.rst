@@ -632,7 +632,8 @@ built.
        device (failure notes "Threshold reference held straight across the fixed part's
        resistor", "Cascode gate of the threshold's current source sat near vss", "Noise of the
        threshold's fixed part at four sevenths"). The pushing at typical fell from 196 to
-       116 MHz/V over 1.17 to 1.23 V (hand runs, ring loaded as in the loop).
+       116 MHz/V over 1.17 to 1.23 V (hand runs of the blocks bench's load deck on commits ceaa014
+       and 646be67).
      - Ring rows at every corner and both crossings; the blocks bench's supply_pushing_mhz_per_v
        and starving_current_supply_pct_per_v at every corner, unjudged (CI run of commit
        5314145).

@@ -208,9 +208,9 @@ legs' current into nsum with vdd at the operating point (same CI run):
 | Supply pushing, ratio 12 | 96 MHz/V | 469 MHz/V | -353 MHz/V |
 | Starving current, and its change with vdd | 547 uA, 5.2 %/V | 602 uA, 9.4 %/V | 556 uA, -1.5 %/V |
 
-With the starving current held, the ring's own frequency falls with vdd, as a ring whose swing is
-the supply must, which is the fast corner's figure; at slow, 1.14 V and 125 C, it rises steeply,
-which is not yet traced.
+The starving current moves by a few percent a volt at most, so nearly all of the pushing is the
+ring's own delay against its supply; why it rises steeply at slow (ss, 1.14 V, 125 C) and falls at
+fast is not yet traced.
 
 ![Tuning curves at the typical corner, extracted ring against its schematic](doc/plots/tuning_curves.png)
 
@@ -280,7 +280,8 @@ The spec check took 54.8 minutes, the faults 3.2, and the build, unit tests and 
 configuration the rest. Since the run of dac2129 the lock run finds its own first fb edge instead of
 a second short run (76 to 86 CPU-s a corner), the transient decks but the divider's use KLU (about
 40 % less factor and solve time, 4 % of a lock run), the filter fault's row is judged on the loop
-bench's lighter blocks measurement (its fault took 193 s instead of 334), and the build runs on
+bench's lighter blocks measurement (the faults took 193 s in the run of 5314145 against 334 s in
+that of 1564690), and the build runs on
 every core.
 
 ## The controller's flow

@@ -282,7 +282,7 @@ figure; the corners' lock rows are met. `signoff/pending` lists every open item 
 
 | Departure | Figure | Source |
 |---|---|---|
-| The oscillator's frequency moves with the supply at fixed vctrl, so supply ripple above the loop bandwidth reaches the clock as phase; the converter's fixed part is a threshold and the starving current changes by 5 %/V at typical, but the ring's own delay follows vdd | 96 MHz/V at typical, 469 at slow, -353 at fast, at the lock point of ratio 12, plus and minus 30 mV | blocks bench, two-core CI run of commit 5314145 |
+| The oscillator's frequency moves with the supply at fixed vctrl, so supply ripple above the loop bandwidth reaches the clock as phase; the converter's fixed part is a threshold and the starving current changes by 5 %/V at typical, so the pushing is mostly the ring's own delay against vdd, whose spread over the corners is not yet traced | 96 MHz/V at typical, 469 at slow, -353 at fast, at the lock point of ratio 12, plus and minus 30 mV | blocks bench, two-core CI run of commit 5314145 |
 | The oscillator's noise is above the plan's budget of -95 dBc/Hz at 1 MHz, the converter the largest share | -91.1 dBc/Hz at typical, -92.4 at slow, -90.6 at fast (estimates); the converter 6.9 to 8.4 ps of the jitter | blocks bench, two-core CI run of commit 5314145 |
 | A reference dropout shorter than the watchdog's timeout during a search count can change the table without a flag | a 1 us stop during band 2's count turned the trims of ratios 9 to 12 from 13, 11, 9, 8 into 6, 5, 4, 3 | design review, controller part, V6 (model) |
 | clk_en reaches the kit's latch clock gate without a synchroniser on clk_vco, so a lock or a ratio write can leave a runt pulse on clk | | design review, controller part, V7 |
