@@ -1,5 +1,5 @@
 #!/usr/bin/env bash
-# figures of the ring bench from the waveforms that bench/ring.sp or bench/ring_high.sp wrote
+# figures of the ring benches from the waveforms that bench/ring.sp, bench/ring_high.sp or bench/ring_drift.sp wrote
 set -euo pipefail
 
 measure=build/bin/shoclk-measure
@@ -80,6 +80,22 @@ if [ -n "${mhz[band0_low]:-}" ]; then
     printf "band_margin_low_mhz = %.4f\n", 280 - low
     printf "band_margin_high_mhz = %.4f\n", high - 640
   }'
+fi
+
+# middle-tap drift from -40 to 125 C at the run's supply, printed and not judged; the controller's
+# drift margin is set against it
+drifts=()
+for band in 0 1 2 3; do
+  [ -n "${mhz[band${band}_middle_cold]:-}" ] || continue
+  [ -n "${mhz[band${band}_middle_hot]:-}" ] || fail "band $band at the middle tap has a cold record and no hot one"
+  result=$("$measure" temperature-drift --cold "${mhz[band${band}_middle_cold]}" --hot "${mhz[band${band}_middle_hot]}" \
+    --prefix "band${band}_middle") || fail "no drift of band $band at the middle tap"
+  echo "$result"
+  drifts+=("$(value "band${band}_middle_drift_pct" <<<"$result")")
+done
+if [ "${#drifts[@]}" -gt 0 ]; then
+  [ "${#drifts[@]}" = 4 ] || fail "${#drifts[@]} bands of 4 have a middle-tap drift"
+  "$measure" worst absmax --name middle_drift_pct "${drifts[@]}"
 fi
 
 # start-up, first edge of the tile clock after pd falls at 0.55 ns

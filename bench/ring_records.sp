@@ -62,21 +62,39 @@ let tolerance = 0.4
 set names = ( band0_low band0_middle band0_high band1_low band1_middle band1_high band2_low band2_middle band2_high band3_low band3_middle band3_high highest keepalive )
 compose bands values 0 0 0 1 1 1 2 2 2 3 3 3 3 0
 compose fractions values 0.29 0.48 0.667 0.29 0.48 0.667 0.29 0.48 0.667 0.29 0.48 0.667 1 0
-let found = vector(14) * 0
 let reruns = 0
 let total = $#points
 
+* A deck may set temperatures and suffixes, two lists of one length: every point then runs at
+* each temperature in turn, its name ending in that temperature's suffix.
+let turns = 1
+if $?temperatures
+  let turns = $#temperatures
+end
+
 * records for ring_post.sh, in the order run
 set records = ( )
-let order = 0
-while order < total
-  let place = order + 1
-  let entry = $points[$&place] + 1
-  set records = ( $records $names[$&entry] )
-  let order = order + 1
+let turn = 0
+while turn < turns
+  let order = 0
+  while order < total
+    let place = order + 1
+    let entry = $points[$&place] + 1
+    set name = $names[$&entry]
+    if $?temperatures
+      let slot = turn + 1
+      set name = {$name}_{$suffixes[$&slot]}
+    end
+    set records = ( $records $name )
+    let order = order + 1
+  end
+  let turn = turn + 1
 end
 echo $records > ring_records.txt
 
+let turn = 0
+while turn < turns
+let found = vector(14) * 0
 let order = 0
 while order < total
   let place = order + 1
@@ -90,6 +108,10 @@ while order < total
   alterparam fraction = $&value
   let entry = point + 1
   set name = $names[$&entry]
+  if $?temperatures
+    let slot = turn + 1
+    set name = {$name}_{$suffixes[$&slot]}
+  end
 
   * Estimates from the points already run, or the deck's own where none of them sizes the point:
   * expected sizes the record and highest the step. A wrong one costs a second run and never a
@@ -108,6 +130,12 @@ while order < total
     if found[point - 3] > 0 and found[point - 1] > 0
       let expected = 1.2 * found[point - 3]
       let highest = 1.1 * found[point - 1]
+    end
+  end
+  if point > 2 and point < 12 and tap = 1
+    if found[low] = 0 and found[point - 3] > 0
+      let expected = 1.6 * found[point - 3]
+      let highest = 2.2 * found[point - 3]
     end
   end
   if point < 12 and tap = 1
@@ -166,6 +194,11 @@ while order < total
       * reaches four doublings of the allowance, as many as five runs can ask for.
       let longest = stop + 15 * allowance
       reset
+      * reset takes the deck's own temperature back
+      if $?temperatures
+        let slot = turn + 1
+        option temp = $temperatures[$&slot]
+      end
       delete all
       stop when time > $&stop
       tran $&step $&longest 0 $&step
@@ -277,6 +310,8 @@ while order < total
   end
   let found[$&point] = frequency
   let order = order + 1
+end
+let turn = turn + 1
 end
 echo "reruns = $&reruns"
 .endc

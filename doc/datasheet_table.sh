@@ -48,6 +48,7 @@ range_high_slow_cold  range    ring extracted
 band_overlap_slow_cold range   ring extracted
 ratios_uncovered_fast_hot range ring extracted
 ratios_uncovered_slow_cold range ring extracted
+middle_drift          range    ring extracted
 gain_at_lock          dynamics ring extracted
 bandwidth             dynamics model
 phase_margin          dynamics model

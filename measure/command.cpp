@@ -305,6 +305,10 @@ usage error).
       Band overlap 100 x (f_top - f_bottom) / f_bottom, any frequency unit.
       Prints overlap_pct.
 
+  temperature-drift --cold F_COLD --hot F_HOT --prefix NAME
+      Frequency change from cold to hot, 100 x (f_hot - f_cold) / f_cold, any
+      frequency unit. Prints NAME_drift_pct.
+
   coverage --low F --high F [--low F --high F ...] --reference F --first-ratio N
            --last-ratio N --registers FILE
       Ratios that the controller can place in no band. Each --low and --high
@@ -765,6 +769,16 @@ Figures overlap_command(const std::vector<std::string>& words)
         throw UsageError("overlap takes no file or value besides --top and --bottom");
 
     return {{"overlap_pct", overlap_pct(options.number("--top"), options.number("--bottom"))}};
+}
+
+Figures temperature_drift_command(const std::vector<std::string>& words)
+{
+    Options options(words, {"--cold", "--hot", "--prefix"}, {});
+    if (!options.positional.empty())
+        throw UsageError("temperature-drift takes no file or value besides --cold, --hot and --prefix");
+
+    std::string prefix = figure_name(options.text("--prefix"));
+    return {{prefix + "_drift_pct", temperature_drift_pct(options.number("--cold"), options.number("--hot"))}};
 }
 
 Figures worst_command(const std::vector<std::string>& words)
@@ -1696,6 +1710,8 @@ int run_command(const std::vector<std::string>& arguments, std::ostream& out, st
             figures = settle_command(arguments);
         else if (command == "overlap")
             figures = overlap_command(arguments);
+        else if (command == "temperature-drift")
+            figures = temperature_drift_command(arguments);
         else if (command == "coverage")
             figures = coverage_command(arguments);
         else if (command == "worst")

@@ -368,6 +368,13 @@ double overlap_pct(double top, double bottom)
     return 100.0 * (top - bottom) / bottom;
 }
 
+double temperature_drift_pct(double cold, double hot)
+{
+    if (!(cold > 0.0) || !(hot > 0.0))
+        throw MeasureError("frequencies at both temperatures must be positive");
+    return 100.0 * (hot - cold) / cold;
+}
+
 Worst parse_worst(const std::string& mode)
 {
     if (mode == "max")

@@ -88,6 +88,9 @@ double spur_dbc(double kvco, double amplitude, double reference_frequency);
 
 double overlap_pct(double top, double bottom);
 
+// change from the cold to the hot frequency, percent of the cold one
+double temperature_drift_pct(double cold, double hot);
+
 enum class Worst { max, min, absmax };
 
 Worst parse_worst(const std::string& mode);

@@ -914,6 +914,17 @@ void worst_in_both_orders(Check& check)
     check.fails("unknown mode", run({"worst", "largest", "--name", "n", "3"}), "largest");
 }
 
+void temperature_drift(Check& check)
+{
+    check.near("hot above cold", figure(run({"temperature-drift", "--cold", "500e6", "--hot", "600e6", "--prefix", "band0"}),
+                                        "band0_drift_pct"), 20.0, 1e-9);
+    check.near("hot below cold", figure(run({"temperature-drift", "--cold", "600e6", "--hot", "500e6", "--prefix", "band0"}),
+                                        "band0_drift_pct"), -16.666666666666668, 1e-6);
+    check.fails("zero cold", run({"temperature-drift", "--cold", "0", "--hot", "500", "--prefix", "band0"}), "positive");
+    check.fails("no hot", run({"temperature-drift", "--cold", "500", "--prefix", "band0"}), "--hot");
+    check.fails("garbled hot", run({"temperature-drift", "--cold", "500", "--hot", "5x0", "--prefix", "band0"}), "5x0");
+}
+
 void band_overlap(Check& check)
 {
     check.near("overlap 700 over 500", figure(run({"overlap", "--top", "700e6", "--bottom", "500e6"}), "overlap_pct"),
@@ -2783,6 +2794,7 @@ const std::vector<Case> cases = {
     {"slope_of_pump_steps", slope_of_pump_steps},
     {"worst_in_both_orders", worst_in_both_orders},
     {"band_overlap", band_overlap},
+    {"temperature_drift", temperature_drift},
     {"charge_of_pump_pulses", charge_of_pump_pulses},
     {"charge_sign", charge_sign},
     {"charge_failures", charge_failures},
