@@ -544,7 +544,8 @@ follow them as they are built.
      - The ring is signed off on Magic's netlist with pre_layout=1 and its parallel fingers
        merged, built by ``make extracted`` and given to signoff by the cell's extracted key, and
        the oscillator was resized on it (failure note "The bands could not cover the range once the gate overlap came back").
-     - Ring rows at every corner and both crossings; ``merge-fingers`` tests.
+     - Ring rows at every corner and both crossings, on the merged extraction, in the clean-clone
+       CI run of commit f8966db (results table of the README); ``merge-fingers`` tests.
    * - V2
      - The schematic's band switches were single fingers where the layout drew 8 to 25, which
        carry 2 to 2.7 times less current at 50 mV, and band 3's leg gave 0.84 of its current at
@@ -552,8 +553,8 @@ follow them as they are built.
      - Serious
      - The switches left the current path: the converter switches each leg's gate. The layout
        script reads every w, l and ng from the schematic.
-     - Rows range_high_slow_cold and band_overlap_slow_cold; LVS in
-       ``signoff/shoclk_ring.toml``.
+     - Rows range_high_slow_cold and band_overlap_slow_cold (CI run of commit f8966db: 708.56 MHz
+       and 20.46 %); LVS in ``signoff/shoclk_ring.toml``, SIGNOFF PASS in the same run.
    * - V3
      - The converter's current followed vctrl with no offset, so each band tuned about 2.5 : 1
        and the gain at lock was 670 to 1160 MHz/V, two to three times the plan's 550.
@@ -581,14 +582,16 @@ follow them as they are built.
        chooses the band whose middle tap is nearest, which at every corner has a gain under
        800 MHz/V at 600 MHz. At fast 600 MHz also lies inside band 2, at about 1150 MHz/V, so the
        hold rests on that choice.
-     - As V3; ring rows at every corner and both crossings.
+     - Row gain_at_lock, at most 744.1 MHz/V over every ratio and corner, and the ring rows at
+       every corner and both crossings (CI run of commit f8966db).
    * - Q2
      - The targets left no room for the controller's drift margin m: with 10 % overlap a ratio
        can lie inside two bands and m inside neither, and cal_fail rises on a ring that passes
        every row.
      - Serious
      - The ring bench counts the ratios 6 to 12 that lie m inside no band.
-     - Row ratios_uncovered at every corner and both crossings.
+     - Row ratios_uncovered at every corner and both crossings: none uncovered in the CI run of
+       commit f8966db.
    * - S1
      - The ring ran in a full-swing and a partial-swing mode at low current and passed from one to
        the other within a record: at ff, 1.14 V, 125 C the extracted ring gave 105 MHz reached
@@ -711,3 +714,22 @@ built.
        the oscillator was left out").
      - As W4; the pump bench's mismatch runs are the largest cost left beside the loop bench's lock
        runs (``ci_time`` in ``signoff/pending``).
+   * - WM1
+     - Moderate: the ring bench did not print the drift at the middle tap between -40 and 125 C
+       that the controller's drift margin meets.
+     - Moderate
+     - Bench ring_drift runs every band at the middle tap at -40 and 125 C in one deck at the
+       slow and fast corners' supplies, and prints each band's drift and the largest, a stretch
+       row. At slow, 1.14 V, the bands move by 20.7, 12.7, 6.8 and 2.9 %, at fast, 1.26 V, by
+       15.6, 11.2, 6.1 and 2.6 % (hand runs with ``signoff sim`` of commit 9d46a14), well beyond
+       the margin of 5.08 %. The margin alone does not hold a band over the whole range: the loop
+       takes the drift up within the window between the taps, and a drift beyond it ends in a
+       new search (firmware test drift_beyond_band).
+     - Row middle_drift, printed; measurement test temperature_drift.
+   * - WM2
+     - Moderate: the README gave 437 transistors for Magic's unmerged netlist, which has 737.
+     - Minor
+     - The layout manual gives 737 fingers and 135 capacitors (773.8 fF) for the present cell, as
+       ``make extracted`` reports them, and says that its comparison table is of an earlier cell
+       with 437 fingers.
+     - ``make extracted`` at commit 9d46a14.

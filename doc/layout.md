@@ -84,15 +84,16 @@ back, and Magic's IHP style does not. Every bench therefore simulates the netlis
 extracted` builds: Magic's (`signoff extract`, build/extracted/shoclk_ring.spice) with every
 transistor at pre_layout=1 and its parallel fingers merged by `shoclk-measure merge-fingers`, in
 build/extracted/shoclk_ring_merged.spice. The cell's `extracted` key gives it to signoff, whose
-pex check matches it against the schematic. Its 437 fingers become 36 devices and its 133
-capacitors (444.1 fF) pass unchanged.
+pex check matches it against the schematic. On the present cell its 737 fingers become 36 devices
+and its 135 capacitors (773.8 fF) pass unchanged, as `make extracted` reports them at commit
+9d46a14.
 
 A merged device is one finger repeated by m, with the junction areas and perimeters shared out
 evenly. A device with w and ng summed simulates differently: the kit divides the outer gate
 fringe (cfrw) by ng, so such a device keeps the fringe of one finger alone, 1.6 fF less gate
 capacitance for each further nmos finger of 4 um at l = 0.52 um by a hand .op and .ac comparison.
-Figures from hand runs of the ring alone on the cell of commits 91541e2 and e99704a, whose
-extractions are the same: 600 uA into nsum from vdd, pd low, the clock
+The table below compares the netlists on an earlier cell, of commits 91541e2 and e99704a, whose
+extractions are the same and had 437 fingers. Its figures are from hand runs of the ring alone: 600 uA into nsum from vdd, pd low, the clock
 buffer with the kit's standard cells on clk_vco and 200 fF on clk, typ, trapezoidal, 20 ps step,
 70 ns; frequency over 20 cycles from the fourth, CPU from ngspice's `rusage all`.
 
