@@ -212,6 +212,22 @@ The starving current moves by a few percent a volt at most, so nearly all of the
 ring's own delay against its supply; why it rises steeply at slow (ss, 1.14 V, 125 C) and falls at
 fast is not yet traced.
 
+The bench ring_drift runs every band at the middle tap at -40 and 125 C within one deck, at the
+slow corner's supply (ss, 1.14 V) and the fast corner's (ff, 1.26 V), for the controller's drift
+margin; each band's change from cold to hot is printed and not judged (row middle_drift, a stretch
+row; hand runs of `signoff sim signoff/shoclk.toml ring_drift` on commit 9d46a14):
+
+| Band at the middle tap | ss, 1.14 V: -40 C, 125 C, drift | ff, 1.26 V: -40 C, 125 C, drift |
+|---|---|---|
+| 0 | 258.6, 312.0 MHz, 20.7 % | 319.3, 369.0 MHz, 15.6 % |
+| 1 | 375.9, 423.6 MHz, 12.7 % | 508.7, 565.9 MHz, 11.2 % |
+| 2 | 501.8, 536.1 MHz, 6.8 % | 725.3, 769.2 MHz, 6.1 % |
+| 3 | 608.7, 626.3 MHz, 2.9 % | 906.9, 930.5 MHz, 2.6 % |
+
+The drift exceeds the controller's margin of 5.08 % in bands 0 to 2, so a part calibrated at one
+end of the range holds its band at the other through the loop's window between the taps; a drift
+beyond that window ends in a new search.
+
 ![Tuning curves at the typical corner, extracted ring against its schematic](doc/plots/tuning_curves.png)
 
 The jitter at 600 MHz is a model estimate from the impulse sensitivity function, taken from 40
