@@ -157,3 +157,24 @@ crossings: measure model extracted
 	  $(SIGNOFF) sim $(CONFIG) $$bench --corner fast --at vdd=1.14 --at temp=125 --out $(BUILD)/crossings/$$bench-fast-hot \
 	    | tee $(BUILD)/crossings/$$bench-fast-hot.log; \
 	done
+
+# the extracted ring on a slow current ramp into nsum, up and then down, from below the keep-alive
+# current to band 0's at the low tap, at the two crossings; each takes signoff's header and netlist
+# from its own ring bench run. About 35 CPU-minutes on four cores, outside CI.
+RAMP_RUNS = $(BUILD)/ring-ramp
+RAMP_TIME = 20e-6
+
+.PHONY: ring-ramp
+
+ring-ramp: measure extracted
+	@rm -rf $(RAMP_RUNS) && mkdir -p $(RAMP_RUNS)
+	ramp() { \
+	  $(SIGNOFF) sim $(CONFIG) ring -j 1 --corner $$2 --at vdd=1.14 --at temp=$$3 --out $(RAMP_RUNS)/ring-$$1 \
+	    > $(RAMP_RUNS)/ring-$$1.log && \
+	  bash bench/ring_ramp.sh $(RAMP_RUNS)/ring-$$1/spec/ring/$$2_temp_$$3.0_vdd_1.14 $(RAMP_RUNS)/ring-$$1/spice \
+	    $(RAMP_RUNS)/$$1 $$4 $(RAMP_TIME) > $(RAMP_RUNS)/$$1.log; \
+	}; \
+	ramp slow-cold slow -40 12e-6 & cold=$$!; \
+	ramp fast-hot fast 125 20e-6 & hot=$$!; \
+	status=0; wait $$cold || status=1; wait $$hot || status=1; exit $$status
+	cat $(RAMP_RUNS)/slow-cold.log $(RAMP_RUNS)/fast-hot.log
