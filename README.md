@@ -267,6 +267,7 @@ made with ../shared beside the clone, an empty HOME and `command time -v` around
 | dac2129 | 64.6 min | 123.2 min | SIGNOFF FAIL: the pump's preset run had a floating node and the spur row no value | 111 passed, 1 failed |
 | 1564690 | 69.0 min | 131.4 min | SIGNOFF OPEN; run beside other simulations on the machine's other cores, which raised every bench's CPU, so it says nothing of the budget | 112 passed, 0 failed |
 | 5314145 | 60.1 min | 115.9 min | SIGNOFF FAIL: KLU stopped the divider bench at the slow-cold crossing, and the filter fault no longer failed its row | 150 passed, 1 failed |
+| e3d35d3 | 61.9 min | 119.4 min | SIGNOFF OPEN, only the pending static phase error unmet; SIGNOFF PASS for the drawn ring | 151 passed, 0 failed |
 
 The mended commit f8966db ran once on all eight cores, in the same way without `taskset`: 21.3
 minutes and 123.6 CPU-minutes, SIGNOFF OPEN for `signoff/shoclk.toml` with only the pending static
