@@ -144,6 +144,13 @@ at the slow corner in both. The least margin of band 3 at the high tap rises fro
 and that of band 0 at the low tap falls from 39.5 to 29.7 MHz at ff, 1.14 V, 125 C, because the
 base leg grew so that the smaller steps still reach the top.
 
+The drift margin guards a ratio against the ring's drift at a fixed control voltage, and over the
+whole temperature range that drift is larger than the margin. The bench ring_drift runs every band
+at the middle tap at -40 and 125 C at the slow and fast corners' supplies: band 0 moves by 20.7 %
+at ss, 1.14 V and 15.6 % at ff, 1.26 V, band 3 by 2.9 and 2.6 % (hand runs of commit 9d46a14, table
+in the README). Every band runs faster hot; which of its parts sets that is not traced. The loop takes such a drift up within the
+window between the taps, and one beyond it drops lock and starts a new search.
+
 A band's gain is the ring's slope times the band's current per volt, and with the fixed part a lower
 band reaches a given frequency. The gain at lock for every ratio, in MHz/V, from the blocks bench
 (model curve at the lock point, hand runs of commit 646be67, the vdd / 7 converter from the CI run
