@@ -160,7 +160,7 @@ crossings: measure model extracted
 
 # the extracted ring on a slow current ramp into nsum, up and then down, from below the keep-alive
 # current to band 0's at the low tap, at the two crossings; each takes signoff's header and netlist
-# from its own ring bench run. About 35 CPU-minutes on four cores, outside CI.
+# from its own ring bench run. About 28 CPU-minutes and 16 minutes of wall, outside CI.
 RAMP_RUNS = $(BUILD)/ring-ramp
 RAMP_TIME = 20e-6
 

@@ -116,6 +116,38 @@ With the earlier feedback devices the ring had a full-swing and a partial-swing 
 low current, its frequency rose 1.5 to 2.5 times faster than its current between them, and a
 record could pass from one to the other within 30 cycles (failure note "Two ways of running at low current").
 
+The extracted ring keeps one running mode at both crossings (design review, row S1). `make
+ring-ramp` feeds the extracted ring alone a current into nsum, where every leg of the converter
+delivers it, with the converter held in power-down for its capacitance on nsum and psum. The
+current rises from below the current at vctrl = 0 to band 0's at the low tap in 20 us and falls
+back in another 20 us, 1/I linear in time so that each cycle changes it by about the same fraction.
+Each cycle's frequency at ring3 is set against the current at its middle, and the two halves are
+compared at 40 currents. Ring3 swings from rail to rail in every cycle of both halves, and the way
+down runs faster than the way up by a lag that halves with the ramp's speed: a 10 us ramp gave
+twice the difference below 100 uA, and the mean of the halves moved by at most 0.04 % there and
+0.26 % at the top. The largest step from one cycle to the next is 3.6 %, against the factor of 1.5
+to 2.5 between the earlier ring's modes. Figures from the extracted ring, `make ring-ramp` on
+commit 80c7267, with the 10 us ramp from hand runs of the same commit:
+
+| | ss, 1.14 V, -40 C | ff, 1.14 V, 125 C |
+|---|---:|---:|
+| current at vctrl = 0, band 0, uA | 19.4 | 67.1 |
+| ramp, uA | 12.0 to 186.8 | 20.0 to 186.9 |
+| frequency near the ends, mean of the halves, MHz | 8.53 at 13.2 uA, 174.3 at 177.5 uA | 26.56 at 22.0 uA, 239.8 at 177.6 uA |
+| cycles up, down | 535, 536 | 1198, 1201 |
+| largest up/down difference, % (at uA) | 1.04 (166) | 0.50 (168) |
+| the same on the 10 us ramp, % (at uA) | 1.26 (145) | 0.75 (168) |
+| up/down difference below 100 uA, % | 0.17 to 0.39 | 0.11 to 0.27 |
+| ring3's highest low, lowest high, V | -0.02, 1.19 | 0.02, 1.16 |
+| largest cycle-to-cycle step, % | 3.6 | 1.6 |
+| CPU of the ramp's transient, s | 626 | 769 |
+
+Steps of at most 0.2 ns leave 7 or more time points across every edge of ring3, but only 29 to 46
+points a cycle at the top of the ramp, where the absolute frequency reads high: a held 186.9 uA at
+ff, 1.14 V, 125 C gives 255.4 MHz at 0.2 ns and 250.5 MHz at 50 ps (hand runs of the same commit).
+Both halves share the step, so the comparison stands. Steps of 0.5 and 1 ns stopped the run on a
+time step too small at nsum.
+
 With the threshold's fixed part each band tunes 1.37 to 2.25 : 1 in frequency between the taps,
 widest in band 0. The ring bench prints each band margin beside its rows: each overlap against the
 11.41 % that the controller's drift margin of 13/256 needs with 1 % to spare, band 0 at the low tap
