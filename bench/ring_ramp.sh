@@ -1,10 +1,9 @@
 #!/usr/bin/env bash
-# usage: ring_ramp.sh RUN SPICEINIT OUT START RAMP
-# RUN is a folder where signoff ran the ring bench (run.sp and cells.spice), SPICEINIT the folder
-# of its .spiceinit, OUT this run's folder, START the ramp's lowest current in A and RAMP the time
-# of each half of the ramp in s
+# extracted ring on a current ramp, up and then down, at the condition of one ring bench run
 set -euo pipefail
 
+# signoff's run folder (run.sp, cells.spice), its .spiceinit's folder, this run's folder, the
+# ramp's lowest current in A and the time of each half in s
 root=$PWD
 run=$(cd "$1" && pwd)
 export SPICE_USERINIT_DIR=$(cd "$2" && pwd)
@@ -82,7 +81,7 @@ simulate ramp "$source
 data=$folder/ring_ramp.data
 [ -s "$data" ] || fail "no ring_ramp.data"
 level=$(awk -v vdd="$vdd" 'BEGIN { print vdd / 2 }')
-# cycles at ring3, whose edges the step resolves; clk_vco's, squared twice, last about 20 ps
+# cycles at ring3, whose edges the step resolves; clk_vco's, squared twice, get as few as three points
 "$measure" edges "$data" --signal 'v(xring.ring3)' --level "$level" | awk '{ print $3 }' > "$folder/edges.txt" ||
   fail "no edges at ring3"
 

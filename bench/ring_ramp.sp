@@ -8,7 +8,6 @@ vsupply vdd 0 {vdd}
 vpd pd 0 pwl(0 {vdd} 0.5n {vdd} 0.55n 0)
 vpdb pdb 0 pwl(0 0 0.5n 0 0.55n {vdd})
 
-
 * converter held in power-down
 * Its legs, kick capacitors and keep-alive stay on nsum and psum as capacitance and carry no
 * current, since power-down holds every leg gate at vdd.
@@ -32,5 +31,4 @@ set wr_singlescale
 save v(clk_vco) v(xring.ring3)
 tran $&step_value $&stop_value 0 $&step_value
 wrdata ring_ramp.data v(clk_vco) v(xring.ring3)
-rusage totiter traniter trantime
 .endc
