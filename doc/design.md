@@ -126,8 +126,9 @@ compared at 40 currents. Ring3 swings from rail to rail in every cycle of both h
 down runs faster than the way up by a lag that halves with the ramp's speed: a 10 us ramp gave
 twice the difference below 100 uA, and the mean of the halves moved by at most 0.04 % there and
 0.26 % at the top. The largest step from one cycle to the next is 3.6 %, against the factor of 1.5
-to 2.5 between the earlier ring's modes. Figures from the extracted ring, `make ring-ramp` on
-commit 80c7267, with the 10 us ramp from hand runs of the same commit:
+to 2.5 between the earlier ring's modes. Figures from the extracted ring, `make ring-ramp` with the
+circuits and ramp files of commit 7b7440a (run on a side branch that held only those), with the 10 us
+ramp from hand runs of the same files:
 
 | | ss, 1.14 V, -40 C | ff, 1.14 V, 125 C |
 |---|---:|---:|
@@ -144,7 +145,7 @@ commit 80c7267, with the 10 us ramp from hand runs of the same commit:
 
 Steps of at most 0.2 ns leave 7 or more time points across every edge of ring3, but only 29 to 46
 points a cycle at the top of the ramp, where the absolute frequency reads high: a held 186.9 uA at
-ff, 1.14 V, 125 C gives 255.4 MHz at 0.2 ns and 250.5 MHz at 50 ps (hand runs of the same commit).
+ff, 1.14 V, 125 C gives 255.4 MHz at 0.2 ns and 250.5 MHz at 50 ps (hand runs of the same files).
 Both halves share the step, so the comparison stands. Steps of 0.5 and 1 ns stopped the run on a
 time step too small at nsum.
 
