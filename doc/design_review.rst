@@ -733,3 +733,13 @@ built.
        ``make extracted`` reports them, and says that its comparison table is of an earlier cell
        with 437 fingers.
      - ``make extracted`` at commit 9d46a14.
+   * - WM3
+     - Moderate: the ring's one running mode at low current was shown on schematic runs only.
+     - Moderate
+     - ``make ring-ramp`` ramps the current into the extracted ring's nsum up and down in 20 us
+       each way at ss, 1.14 V, -40 C from 12 uA and at ff, 1.14 V, 125 C from 20 uA, to band 0's
+       current at the low tap. ring3 swings rail to rail in every cycle, the two ways agree
+       within 1.04 and 0.50 %, a lag that halves on a ramp half as fast, and no step from one
+       cycle to the next exceeds 3.6 %.
+     - ``make ring-ramp`` with the files of commit 7b7440a, a recorded run outside CI
+       (``doc/design.md``).

@@ -154,7 +154,9 @@ ring and its starving mirrors are the cell shoclk_ring, drawn by `layout/shoclk_
 KLayout from the kit's PCells with every wire placed by the script and every size read from
 `spice/shoclk_ring.sp`; `doc/layout.md` describes it. Each stage's starving devices are as wide
 as the reference mirrors, so a stage carries all of nsum's current, and the Schmitt's feedback
-devices are wide enough that the ring has one running mode. The cell is 360.1 by 39.6 um,
+devices are wide enough that the ring has one running mode; `make ring-ramp`, outside CI, shows
+it on the extracted ring at both crossings with a current ramped up and down, within 1.04 % between
+the two ways (`doc/design.md`). The cell is 360.1 by 39.6 um,
 14274 um2, and `signoff/shoclk_ring.toml` (kind analog) holds it with no DRC error and an LVS
 match of 36 devices and 7 ports in the same CI run, where the layout fault layout_hold_line (the
 pd line ends at the first hold, a patch in `tests/faults/`) failed LVS as it should.
