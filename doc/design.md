@@ -221,7 +221,12 @@ own pushing, which the fixed part no longer doubles.
 The converter and its mirrors are sized for noise, because their noise at vctrl reaches the ring
 unfiltered by the loop above its bandwidth. The input pairs have no degeneration and 80 uA tails,
 which keeps the noise of their loads low against the pairs' transconductance and lets amp_out
-slew at about 40 mV/ns.
+slew at about 40 mV/ns. At the lock point at typical the ring cell's three mirror diodes carry 31 %
+of the converter's noise power at 1 MHz, the output device and its resistor 13 %, the fixed part
+with the bias block's share through it about 33 %, and the main amplifier about 7 % (a .noise run by
+device, hand run on commit 40af702). Filtering the fixed part's reference and lowering the
+mirrors' gm / I were sized and not adopted, and the plan's -95 dBc/Hz at 1 MHz stays out of reach
+with four bands (failure note "Oscillator noise over the plan's budget at 1 MHz").
 
 While pd is high the ring's nodes are held at a state that is not a rest point once pd falls, and
 kick capacitors, driven by an inverter inside the converter rather than by the pd pin, throw the
