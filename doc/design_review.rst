@@ -667,7 +667,10 @@ built.
        vdd. The blocks bench measures the pushing as the local slope at each corner's own vdd,
        plus and minus 30 mV, at the lock point of ratio 12 with the ring loaded as in the loop,
        and the legs' current into nsum at the same supplies; both are printed, not judged, since
-       no run has grounded a limit.
+       no run has grounded a limit. With the ring and the converter on supplies of their own the
+       ring alone gives 83, 442 and -322 MHz/V at typ, slow and fast and the converter 14, 21 and
+       -16 MHz/V, so the spread over the corners is the ring's own (hand decks at the lock
+       voltages of the CI run of commit 40af702).
      - Blocks bench figures (CI run of commit 5314145); measurement test pushing_of_two_supplies.
    * - W4
      - CI ran the same decks again and again: the blocks bench at each corner in its own bench,

@@ -136,8 +136,8 @@ pump's codes give (35/100)(12 + 3 k) uA (shoclk controller, section Trim).
 ![Lock transient at the typical corner](doc/plots/lock_typical.png)
 
 The lock plot is the settling run at typical, made by `doc/plots/lock.sh` (gnuplot script beside
-it) from the waveforms of the CI run of commit 2dd58f5, whose settling run stepped at 33 ps
-(settle_drift_ps 0.99, model_error_pct 4.3); it is not yet drawn again from the 200 ps run.
+it) from the waveforms of the two-core CI run of commit 40af702 (settle_drift_ps 1.52,
+model_error_pct 7.4 at typical).
 
 ## The oscillator and its drawn ring
 
@@ -211,8 +211,21 @@ legs' current into nsum with vdd at the operating point (same CI run):
 | Starving current, and its change with vdd | 547 uA, 5.2 %/V | 602 uA, 9.4 %/V | 556 uA, -1.5 %/V |
 
 The starving current moves by a few percent a volt at most, so nearly all of the pushing is the
-ring's own delay against its supply; why it rises steeply at slow (ss, 1.14 V, 125 C) and falls at
-fast is not yet traced.
+ring's own delay against its supply. Hand decks of the same circuit, started the same way, with
+the ring and the converter on supplies of their own split it (at each corner's lock voltage in the
+CI run of commit 40af702, records of 120 ns whose last two 30 ns windows agree within 0.001 %):
+
+| Supply stepped by 30 mV either way | typ | slow | fast |
+|---|---|---|---|
+| both, as the bench | 97.5 MHz/V | 463 MHz/V | -338 MHz/V |
+| the ring alone | 83.4 MHz/V | 442 MHz/V | -322 MHz/V |
+| the converter alone | 14.2 MHz/V | 20.7 MHz/V | -16.1 MHz/V |
+| the ring's mean supply current, change | 122 %/V | 138 %/V | 101 %/V |
+
+So the pushing is the ring's own at every corner, and the converter adds at most 21 MHz/V. At a fixed starving current a node that must slew further as vdd rises gives
+about -1 / vdd, -476 MHz/V at fast (ff, 1.26 V, -40 C), near the -322 found there; at slow (ss,
+1.14 V, 125 C), where the stack has least room, the ring's own pushing is +442 MHz/V, and what in
+the stages turns it positive there is not split further by these runs.
 
 The bench ring_drift runs every band at the middle tap at -40 and 125 C within one deck, at the
 slow corner's supply (ss, 1.14 V) and the fast corner's (ff, 1.26 V), for the controller's drift
@@ -250,14 +263,10 @@ Figures from the same CI run; `doc/model.md` has the model's other figures.
 ![Phase noise by source at the fast corner, model estimate](doc/plots/phase_noise.png)
 
 The plots come from `doc/plots/lock.sh`, `doc/plots/tuning.sh` and `doc/plots/phase_noise.sh`
-(gnuplot scripts beside them) on the waveforms and parameter files of the CI run of commit 2dd58f5,
-whose converter took its fixed part from vdd / 7 and is not the present one; they are not yet drawn
-again,
-from whose ring and blocks figures those of the run of dac2129 differ by at most 0.1 % (ring) and
-0.5 % (bandwidth), because records now stop once their settle test holds; the dashed
-schematic curves come from `signoff sim signoff/shoclk.toml blocks --corner typ --schematic`, a
-hand run on commit 2435a7d, whose circuits are those of the CI run. The tuning curves are the blocks bench's table, with the ring loaded
-as in the loop.
+(gnuplot scripts beside them): the lock and phase noise plots from the waveforms and parameter
+files of the two-core CI run of commit 40af702, and the tuning curves from hand runs of
+`signoff sim signoff/shoclk.toml blocks --corner typ`, extracted and with `--schematic`, on the
+same commit. The tuning curves are the blocks bench's table, with the ring loaded as in the loop.
 
 CI must pass on a clean clone restricted to two cores (`taskset -c 0,1`) within 60 minutes, so
 that a machine of two cores at half this one's speed finishes within CI's 120. Such runs were
@@ -362,7 +371,7 @@ PASS again. The analog blocks, the drawn ring, the closed loop, the controller, 
 built. Every ring row, the bandwidth, the phase margin, the jitter and the flow's rows hold at every
 corner. Open with their figures in `signoff/pending`: the static phase error at slow, where one
 mismatch sample's zero lies beyond its sweep and one sample at typ fails its operating point, the
-oscillator's noise budget, the loop bench at the slow-cold crossing, the lock run's own settle
+oscillator's noise budget, the blocks and loop benches at the slow-cold crossing, the lock run's own settle
 drift, the CPU budget on two cores, the drift margin's second copy in the controller, the pump's
 dummy-node buffer, five finds on the benches' time steps and the model, and the firmware test
 that expects the tile's clock stopped during a loss of reference, which the controller keeps

@@ -40,5 +40,16 @@ top and at 0.8 of the keep-alive, never above 20 MHz
 `signoff sim signoff/shoclk.toml divider --corner slow` and `ring --corner slow --at temp=-40` on
 commit 676b8ff, the ring extracted from its layout (capacitance only). At ss, 1.14 V, 125 C in the
 same divider run the keep-alive was 38.1 MHz and the pass ran at 20 MHz, every ratio exact; the
-fast-hot crossing was not run with these benches. The blocks bench and the loop bench were not run
-at the crossings with the new oscillator (crossing_blocks_fast_hot in `signoff/pending`).
+fast-hot crossing was not run with these benches.
+
+The blocks bench and the loop bench with the present converter, whose fixed part is a threshold,
+and the extracted ring (hand runs of `signoff sim signoff/shoclk.toml blocks` and `loop` with
+`--at` on commit 40af702; figures marked as estimates come from the model):
+
+| Case | Slow and cold | Fast and hot, 1.14 V | Result |
+|---|---|---|---|
+| blocks bench | stops at the impulse sensitivity: the second kicked record's lag moves by 26.1 fs over the two edges after its last kick, against its test's 24.1 fs, so jitter, bandwidth, phase margin, relock and gain at lock get no figure | jitter 11.6 ps (estimate), bandwidth 2.05 to 2.15 MHz, phase margin 61.0 degrees, relock 2.05 us within a band and 2.04 us across, gain at lock 603 to 738 MHz/V, pushing -102.8 MHz/V | met at fast-hot; open at slow-cold |
+| loop bench's blocks measurement, without the noise records | bands 0, 1, 1, 2, 2, 3, 3 and trims 8, 7, 10, 9, 11, 10, 13 for ratios 6 to 12, bandwidth 1.90 to 2.02 MHz, phase margin 61.9 to 62.5 degrees, gain at lock 366 to 567 MHz/V | band 1, trim 10 at ratio 12 | unjudged |
+| loop bench | held error 81.1 ps, clk 599.941 MHz, 3.30 mW, settle_drift_ps 1.38; model_error_pct 178.9 %, the model overshooting to +100.3 ps from its final -9.75 ps and re-entering its settle band at 436 ns against 156 ns on transistors; the first correction takes the wrong sign, the first error being -106.7 ps where the corner's static error is about -50 ps | held error 32.9 ps, clk 600.046 MHz, 3.77 mW, settle_drift_ps 0.56, model_error_pct 17.0 %, first correction right | met at fast-hot; two rows missed at slow-cold |
+
+Both slow-cold cases are open in `signoff/pending` (crossing_blocks_fast_hot).

@@ -242,27 +242,23 @@ Minimum and maximum are over the typical, slow and fast corners and, where a row
 
 ## Typical plots
 
-The first three plots are of the CI run of commit 2dd58f5, whose converter took its fixed part from
-vdd / 7 and whose bands were 1, 1.625, 2.5 and 3.25 times its current; they are not yet drawn from
-the present converter.
-
 ![Tuning curves at the typical corner](plots/tuning_curves.png)
 
 Tuning curves of the four bands at the typical corner, ring extracted, with the ring loaded as in
-the loop; dashed, the schematic. From the blocks bench of the CI run of commit 2dd58f5 and a hand
-run of the same bench on the schematic at commit 2435a7d.
+the loop; dashed, the schematic. From hand runs of the blocks bench at commit 40af702, extracted
+and on the schematic.
 
 ![Lock transient at the typical corner](plots/lock_typical.png)
 
 Settling run at the typical corner from the 1 ns phase step, bias, detector, pump and filter on
-transistors with the oscillator and divider behavioural, against the loop model. CI run of commit
-2dd58f5.
+transistors with the oscillator and divider behavioural, against the loop model. Two-core CI run
+of commit 40af702.
 
 ![Phase noise by source at the fast corner](plots/phase_noise.png)
 
 Phase noise of the locked loop at 600 MHz by source at the fast corner, an estimate from the ring's
-impulse sensitivity function and the devices' noise, through the loop model. CI run of commit
-2dd58f5.
+impulse sensitivity function and the devices' noise, through the loop model. Two-core CI run of
+commit 40af702.
 
 ![The drawn ring cell](plots/ring_layout.png)
 
@@ -274,16 +270,17 @@ The ring cell shoclk_ring, 360.1 by 39.6 um, drawn by `layout/shoclk_ring.py` (`
 |---|---|---|
 | Static phase error at lock at each tap, before trim, with mismatch (at most 100 ps) | typ 78.4 ps, fast 58.0 ps, slow 87.2 ps with one sample giving no figure (hand runs of the pump bench) | At slow one mismatch sample has no zero inside its sweep, and one sample at typical fails its operating point, so the row has no figure. The detector's dn path sets later and resets earlier than up, and the pump's switches add a systematic charge error that mismatch adds to. |
 
-The loop at the ss, 1.14 V, -40 C crossing ended 101.1 ps off at its last reference edge in a hand
-run of the loop bench, which is outside the lock bench's 100 ps test, so that crossing has no lock
-figure; the corners' lock rows are met. `signoff/pending` lists every open item with its figures.
+At the ss, 1.14 V, -40 C crossing the loop holds 81.1 ps, but its settling run misses the model's
+agreement (178.9 %, the model re-entering its settle band late) and the lock run's first correction
+takes the wrong sign, and the blocks bench stops at its impulse sensitivity there (hand runs of
+commit 40af702); the corners' rows are met. `signoff/pending` lists every open item with its figures.
 
 ## Known departures
 
 | Departure | Figure | Source |
 |---|---|---|
-| The oscillator's frequency moves with the supply at fixed vctrl, so supply ripple above the loop bandwidth reaches the clock as phase; the converter's fixed part is a threshold and the starving current changes by 5 %/V at typical, so the pushing is mostly the ring's own delay against vdd, whose spread over the corners is not yet traced | 96 MHz/V at typical, 469 at slow, -353 at fast, at the lock point of ratio 12, plus and minus 30 mV | blocks bench, two-core CI run of commit 5314145 |
-| The oscillator's noise is above the plan's budget of -95 dBc/Hz at 1 MHz, the converter the largest share | -91.1 dBc/Hz at typical, -92.4 at slow, -90.6 at fast (estimates); the converter 6.9 to 8.4 ps of the jitter | blocks bench, two-core CI run of commit 5314145 |
+| The oscillator's frequency moves with the supply at fixed vctrl, so supply ripple above the loop bandwidth reaches the clock as phase; the converter's fixed part is a threshold and the starving current changes by 5 %/V at typical, so the pushing is the ring's own delay against vdd: with the converter on a supply of its own the ring alone gives 83, 442 and -322 MHz/V | 96 MHz/V at typical, 469 at slow, -353 at fast, at the lock point of ratio 12, plus and minus 30 mV | blocks bench, two-core CI run of commit 5314145; the split from hand decks at commit 40af702 |
+| The oscillator's noise is above the plan's budget of -95 dBc/Hz at 1 MHz, the converter the largest share; a filter on the fixed part's reference and mirrors at a lower gm / I were sized and not adopted, and the budget is out of reach with four bands | -91.1 dBc/Hz at typical, -92.4 at slow, -90.6 at fast (estimates); the converter 6.9 to 8.4 ps of the jitter | blocks bench, two-core CI run of commit 5314145 |
 | A reference dropout shorter than the watchdog's timeout during a search count can change the table without a flag | a 1 us stop during band 2's count turned the trims of ratios 9 to 12 from 13, 11, 9, 8 into 6, 5, 4, 3 | design review, controller part, V6 (model) |
 | clk_en reaches the kit's latch clock gate without a synchroniser on clk_vco, so a lock or a ratio write can leave a runt pulse on clk | | design review, controller part, V7 |
 | Lock survives a divider that stops for up to 5.1 us | vctrl can run to the rail, 758 MHz in band 2 at typical | design review, controller part, V8 (model) |

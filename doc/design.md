@@ -216,7 +216,10 @@ The supply pushing at the lock point of ratio 12 at typical, with the ring loade
 These are hand runs of the blocks bench's load deck at each supply on commits 646be67 and ceaa014,
 with the lock voltage from the blocks bench at typical on the same commit, over the last 50 ns of a
 250 ns record whose two last 50 ns windows agree within 0.02 %. What remains is mostly the ring's
-own pushing, which the fixed part no longer doubles.
+own pushing, which the fixed part no longer doubles. With the ring and the converter on supplies
+of their own, the ring alone gives 83, 442 and -322 MHz/V at typ, slow and fast and the converter
+alone 14, 21 and -16 MHz/V (hand decks at each corner's lock voltage in the CI run of commit
+40af702; the README's oscillator section has the table).
 
 The converter and its mirrors are sized for noise, because their noise at vctrl reaches the ring
 unfiltered by the loop above its bandwidth. The input pairs have no degeneration and 80 uA tails,
