@@ -34,7 +34,7 @@ design failure met on the way.
 
 <!-- results start -->
 
-Made by doc/results_table.sh from the spec table of `signoff run signoff/shoclk.toml in .ci/run on a clean clone of commit f8966db, all eight cores, 2026-12-24`. Every bench simulates the ring cell shoclk_ring extracted from its drawn layout (Magic, capacitance only, with the kit's gate-overlap allowance kept and parallel fingers merged) and the other blocks on their schematics with wire estimates; signoff's status reads 'on the schematic' for both.
+Made by doc/results_table.sh from the spec table of `signoff run signoff/shoclk.toml in .ci/run on a clean clone of commit bbe4dfe under taskset -c 0,1, 2026-12-24`. Every bench simulates the ring cell shoclk_ring extracted from its drawn layout (Magic, capacitance only, with the kit's gate-overlap allowance kept and parallel fingers merged) and the other blocks on their schematics with wire estimates; signoff's status reads 'on the schematic' for both.
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|
@@ -69,6 +69,7 @@ Made by doc/results_table.sh from the spec table of `signoff run signoff/shoclk.
 | Shortest up pulse, so the pump has no dead zone | at least 100 | 125.2 | ps | fast | 125.2 | 246 | met on the schematic |
 | Shortest dn pulse, so the pump has no dead zone | at least 100 | 125.2 | ps | fast | 125.2 | 246 | met on the schematic |
 | Divider periods that differ from the ratio in force, 6 to 12 and a skewed ratio change | at most 0 | 0 |  | typ | 0 | 0 | met on the schematic |
+| Largest change of a band's frequency at the middle tap from -40 to 125 C at the corner's supply, printed and not judged | no limit | 20.661 | % | slow | 15.55 | 20.661 | measured on the schematic (stretch) |
 | Lowest band at the low tap, ff, 1.14 V, 125 C | at most 300 | 250.34 | MHz | fast temp=125 vdd=1.14 | 250.34 | 250.34 | met on the schematic |
 | Overlap of adjacent bands, ff, 1.14 V, 125 C | at least 10 | 25.583 | % | fast temp=125 vdd=1.14 | 25.583 | 31.699 | met on the schematic |
 | Highest band at the high tap, ss, 1.14 V, -40 C | at least 600 | 708.56 | MHz | slow temp=-40 | 708.56 | 708.56 | met on the schematic |
@@ -101,8 +102,8 @@ settling run keeps bias, detector, pump and filter on transistors with the oscil
 divider behavioural (XSPICE, on the model's curve), from the plan's 1 ns phase step for 2 us; it
 gives the settling figure and the model's comparison. The bench measures its blocks without the
 noise records, and runs one ngspice at a time. No preset or edge time is held in the bench.
-Figures are from the two-core CI run of commit 5314145 (`signoff run` in `.ci/run` on a clean
-clone under `taskset -c 0,1`).
+Figures are from the two-core CI run of commit bbe4dfe (`signoff run` in `.ci/run` on a clean
+clone under `taskset -c 0,1`), the same to the printed digit as those of commit 5314145.
 
 | Corner | Band, trim | Curve's lock voltage, ring there | Preset | Lock run: held_error_ps | Mean t_fb - t_ref | Own settle drift | clk | Power | CPU | Settling run: settle_drift_ps | model_error_pct | CPU |
 |---|---|---|---|---|---|---|---|---|---|---|---|---|
@@ -149,8 +150,7 @@ part (DC run of the converter's schematic, hand run on commit 646be67, with its 
 `doc/design.md`). Four PMOS legs mirror it into nsum, switched at their gates, so that bands 0 to 3
 take 1.0625, 1.5625, 2.25 and 2.9375 times that current, and each band tunes 1.8 to 1.95 : 1 in
 current in the same runs. The tables of this section come from the two-core CI run of commit
-5314145. The
-ring and its starving mirrors are the cell shoclk_ring, drawn by `layout/shoclk_ring.py` in
+bbe4dfe, whose figures are those of the run of commit 5314145 to the printed digit. The ring and its starving mirrors are the cell shoclk_ring, drawn by `layout/shoclk_ring.py` in
 KLayout from the kit's PCells with every wire placed by the script and every size read from
 `spice/shoclk_ring.sp`; `doc/layout.md` describes it. Each stage's starving devices are as wide
 as the reference mirrors, so a stage carries all of nsum's current, and the Schmitt's feedback
@@ -230,7 +230,8 @@ the stages turns it positive there is not split further by these runs.
 The bench ring_drift runs every band at the middle tap at -40 and 125 C within one deck, at the
 slow corner's supply (ss, 1.14 V) and the fast corner's (ff, 1.26 V), for the controller's drift
 margin; each band's change from cold to hot is printed and not judged (row middle_drift, a stretch
-row; hand runs of `signoff sim signoff/shoclk.toml ring_drift` on commit 9d46a14):
+row; hand runs of `signoff sim signoff/shoclk.toml ring_drift` on commit 9d46a14, and the same
+figures in the two-core CI run of commit bbe4dfe):
 
 | Band at the middle tap | ss, 1.14 V: -40 C, 125 C, drift | ff, 1.26 V: -40 C, 125 C, drift |
 |---|---|---|
@@ -279,32 +280,33 @@ made with ../shared beside the clone, an empty HOME and `command time -v` around
 | 1564690 | 69.0 min | 131.4 min | SIGNOFF OPEN; run beside other simulations on the machine's other cores, which raised every bench's CPU, so it says nothing of the budget | 112 passed, 0 failed |
 | 5314145 | 60.1 min | 115.9 min | SIGNOFF FAIL: KLU stopped the divider bench at the slow-cold crossing, and the filter fault no longer failed its row | 150 passed, 1 failed |
 | e3d35d3 | 61.9 min | 119.4 min | SIGNOFF OPEN, only the pending static phase error unmet; SIGNOFF PASS for the drawn ring | 151 passed, 0 failed |
+| 40af702 | 67.6 min | 130.7 min | SIGNOFF OPEN, only the pending static phase error unmet; SIGNOFF PASS for the drawn ring; run beside simulations on the other six cores, so it says nothing of the budget | 152 passed, 0 failed |
+| bbe4dfe | 71.0 min | 136.9 min | SIGNOFF OPEN, only the pending static phase error unmet; SIGNOFF PASS for the drawn ring; quiet machine | 152 passed, 0 failed |
 
-The mended commit f8966db ran once on all eight cores, in the same way without `taskset`: 21.3
-minutes and 123.6 CPU-minutes, SIGNOFF OPEN for `signoff/shoclk.toml` with only the pending static
-phase error unmet, SIGNOFF PASS for `signoff/shoclk_ring.toml`, all four planted faults caught, 151
-passed and none failed; the results table above and the datasheet's characteristics are from it.
-
-Both faults of the run of 5314145 are mended in commit f8966db: the divider deck is back on Sparse
-(failure note "Divider bench stopped on a time step with KLU at the slow-cold crossing"), and the
-filter fault takes R1 to two units, because the re-sized oscillator keeps the bandwidth at 1.58 MHz
-with three. The divider bench had stopped 34 ns into its crossing run, so the mended commit needs
-about a minute more than 60.1 and the budget is still missed; `ci_time` stays in
-`signoff/pending`. The wall of each bench in the run of 5314145, from its start and end:
+The run of bbe4dfe is the latest, and the results table above and the datasheet's characteristics
+are from it; its figures equal those of the run of 40af702 and, but for the bench ring_drift added
+since, of the eight-core run of commit f8966db (21.3 minutes, 123.6 CPU-minutes). It misses the
+budget by 11 minutes, and `ci_time` stays in `signoff/pending`. Against the run of e3d35d3 it adds
+the bench ring_drift, about 4 CPU-minutes; the decks are otherwise those of e3d35d3, and the rest of
+its 17.5 CPU-minutes more is not traced to a bench: the lock runs took 401 to 473 CPU-s against 361
+to 448 in the run of 5314145 with the same decks, and the run of 40af702 spent 5 % less CPU in all,
+with other simulations beside it. The wall of each bench in the run of bbe4dfe, summed over its runs from each run's first file
+to its last:
 
 | Bench | Runs | Wall |
 |---|---|---|
-| loop | 3 | 2381 s (lock runs 361 to 448 CPU-s, settling runs 103 to 123) |
-| blocks | 3 | 971 s |
-| pump, mismatch samples | 30 | 813 s |
-| pump, nominal | 3 | 621 s |
-| ring | 5 | 595 s |
-| flow | 1 | 466 s |
-| divider | 4 | 423 s, the crossing's cut short |
-| loop_blocks, for the filter fault's row | 1 | 156 s |
-| pfd, logic, bias | 7 | 71 s |
+| loop | 3 | 2559 s (lock runs 401 to 473 CPU-s, settling runs 116 to 135) |
+| blocks | 3 | 1102 s |
+| pump, mismatch samples | 30 | 1034 s |
+| pump, nominal | 3 | 818 s |
+| ring | 5 | 688 s |
+| divider | 4 | 497 s |
+| flow | 1 | 492 s |
+| ring_drift | 2 | 250 s |
+| loop_blocks, for the filter fault's row | 1 | 193 s |
+| pfd, logic, bias | 7 | 90 s |
 
-The spec check took 54.8 minutes, the faults 3.2, and the build, unit tests and the drawn ring's
+The spec check took 65.5 minutes, the faults 3.4, and the build, unit tests and the drawn ring's
 configuration the rest. Since the run of dac2129 the lock run finds its own first fb edge instead of
 a second short run (76 to 86 CPU-s a corner), the transient decks but the divider's use KLU (about
 40 % less factor and solve time, 4 % of a lock run), the filter fault's row is judged on the loop
@@ -316,7 +318,8 @@ every core.
 
 The controller goes through the kit's stock OpenROAD flow scripts by `flow/run.sh`, and is timed
 routed at the slow and fast corners, one at a time, with a 5 % derate and every crossing bounded by
-its scheme (`doc/controller.md`, section Flow). In the two-core CI run of commit ca46689:
+its scheme (`doc/controller.md`, section Flow). In the two-core CI run of commit bbe4dfe, the same
+but for its CPU as in that of commit ca46689:
 
 | Figure | Value |
 |---|---|
@@ -326,7 +329,7 @@ its scheme (`doc/controller.md`, section Flow). In the two-core CI run of commit
 | cells without fill | 6282 |
 | standard-cell area | 88 612 um2 |
 | core area, die | 228 386 um2, 520 by 520 um |
-| flow CPU | 433 s, on one thread |
+| flow CPU | 491 s, on one thread |
 
 ## Bring-up code and datasheet
 
@@ -363,11 +366,9 @@ needs root. Icarus Verilog, Verilator, KLayout, OpenROAD, Yosys and the stock Op
 typical, slow and fast corners and holds each figure to the specification's limits in
 `signoff/shoclk.limits.toml`, a locked copy that is never edited here. Its last line is the
 verdict, and only SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is on
-the list of open items in `signoff/pending`, which the test command prints. The two-core CI run
-of commit ca46689 ended SIGNOFF OPEN for `signoff/shoclk.toml` and SIGNOFF PASS for
-`signoff/shoclk_ring.toml`; that of dac2129 ended SIGNOFF FAIL on the pump's preset run, mended
-since, and the run of the mended commit 15dc47f on eight cores ended SIGNOFF OPEN and SIGNOFF
-PASS again. The analog blocks, the drawn ring, the closed loop, the controller, its flow and the loop model are
+the list of open items in `signoff/pending`, which the test command prints. The latest two-core CI run,
+of commit bbe4dfe, ended SIGNOFF OPEN for `signoff/shoclk.toml`, with only the pending static phase
+error unmet, and SIGNOFF PASS for `signoff/shoclk_ring.toml`. The analog blocks, the drawn ring, the closed loop, the controller, its flow and the loop model are
 built. Every ring row, the bandwidth, the phase margin, the jitter and the flow's rows hold at every
 corner. Open with their figures in `signoff/pending`: the static phase error at slow, where one
 mismatch sample's zero lies beyond its sweep and one sample at typ fails its operating point, the
