@@ -700,8 +700,8 @@ built.
        SIGNOFF FAIL on the pump's preset run, since mended), 60.1 minutes and 115.9 CPU-minutes
        for commit 5314145 (SIGNOFF FAIL on the two faults mended in f8966db, with the divider's
        crossing run cut short), 61.9 minutes and 119.4 CPU-minutes for commit e3d35d3 and 71.0
-       minutes and 136.9 CPU-minutes for commit bbe4dfe (both SIGNOFF OPEN, the latter with the
-       bench ring_drift added and a slower day of this machine), against the 60 minutes that the
+       minutes and 136.9 CPU-minutes for commit bbe4dfe (both SIGNOFF OPEN; the latter adds the bench
+       ring_drift, and the rest of its CPU over that of e3d35d3 is not traced to a bench), against the 60 minutes that the
        budget allows, so ``ci_time`` stays in ``signoff/pending``.
    * - X5
      - After the first levers a machine of two cores still could not finish: the pump bench's 33
