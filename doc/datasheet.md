@@ -280,8 +280,8 @@ commit 40af702); the corners' rows are met. `signoff/pending` lists every open i
 
 | Departure | Figure | Source |
 |---|---|---|
-| The oscillator's frequency moves with the supply at fixed vctrl, so supply ripple above the loop bandwidth reaches the clock as phase; the converter's fixed part is a threshold and the starving current changes by 5 %/V at typical, so the pushing is the ring's own delay against vdd: with the converter on a supply of its own the ring alone gives 83, 442 and -322 MHz/V | 96 MHz/V at typical, 469 at slow, -353 at fast, at the lock point of ratio 12, plus and minus 30 mV | blocks bench, two-core CI run of commit 5314145; the split from hand decks at commit 40af702 |
-| The oscillator's noise is above the plan's budget of -95 dBc/Hz at 1 MHz, the converter the largest share; a filter on the fixed part's reference and mirrors at a lower gm / I were sized and not adopted, and the budget is out of reach with four bands | -91.1 dBc/Hz at typical, -92.4 at slow, -90.6 at fast (estimates); the converter 6.9 to 8.4 ps of the jitter | blocks bench, two-core CI run of commit 5314145 |
+| The oscillator's frequency moves with the supply at fixed vctrl, so supply ripple above the loop bandwidth reaches the clock as phase; the converter's fixed part is a threshold and the starving current changes by 5 %/V at typical, so the pushing is the ring's own delay against vdd: with the converter on a supply of its own the ring alone gives 83, 442 and -322 MHz/V | 96 MHz/V at typical, 469 at slow, -353 at fast, at the lock point of ratio 12, plus and minus 30 mV | blocks bench, two-core CI run of commit bbe4dfe; the split from hand decks at commit 40af702 |
+| The oscillator's noise is above the plan's budget of -95 dBc/Hz at 1 MHz, the converter the largest share; a filter on the fixed part's reference and mirrors at a lower gm / I were sized and not adopted, and the budget is out of reach with four bands | -91.1 dBc/Hz at typical, -92.4 at slow, -90.6 at fast (estimates); the converter 6.9 to 8.4 ps of the jitter | blocks bench, two-core CI run of commit bbe4dfe |
 | A reference dropout shorter than the watchdog's timeout during a search count can change the table without a flag | a 1 us stop during band 2's count turned the trims of ratios 9 to 12 from 13, 11, 9, 8 into 6, 5, 4, 3 | design review, controller part, V6 (model) |
 | clk_en reaches the kit's latch clock gate without a synchroniser on clk_vco, so a lock or a ratio write can leave a runt pulse on clk | | design review, controller part, V7 |
 | Lock survives a divider that stops for up to 5.1 us | vctrl can run to the rail, 758 MHz in band 2 at typical | design review, controller part, V8 (model) |
