@@ -150,8 +150,9 @@ part (DC run of the converter's schematic, hand run on commit 646be67, with its 
 `doc/design.md`). Four PMOS legs mirror it into nsum, switched at their gates, so that bands 0 to 3
 take 1.0625, 1.5625, 2.25 and 2.9375 times that current, and each band tunes 1.8 to 1.95 : 1 in
 current in the same runs. The tables of this section come from the two-core CI run of commit
-bbe4dfe, whose figures are those of the run of commit 5314145 to the printed digit. The ring and its starving mirrors are the cell shoclk_ring, drawn by `layout/shoclk_ring.py` in
-KLayout from the kit's PCells with every wire placed by the script and every size read from
+bbe4dfe, whose figures are those of the run of commit 5314145 to the printed digit, where no other
+run is named. The ring and its starving mirrors are the cell shoclk_ring, drawn by
+`layout/shoclk_ring.py` in KLayout from the kit's PCells with every wire placed by the script and every size read from
 `spice/shoclk_ring.sp`; `doc/layout.md` describes it. Each stage's starving devices are as wide
 as the reference mirrors, so a stage carries all of nsum's current, and the Schmitt's feedback
 devices are wide enough that the ring has one running mode; `make ring-ramp`, outside CI, shows
