@@ -357,7 +357,7 @@ the IHP SG13G2 kit under `$PDK_ROOT` and `signoff`) and run the work:
 | Command | What it does |
 |---|---|
 | `make setup lock-typical` | The main job: the loop bench at the typical corner. Its lock run holds lock at 600 MHz with every block on transistors, and its settling run settles from a preset band and control voltage and a 1 ns reference phase error, with the oscillator and divider behavioural; the plot goes in `doc/plots/lock_typical.png`. |
-| `make setup test` | The tests: the measurement program's, the loop model's, the bring-up code's, the layout reader's, the flow figures' and the datasheet generator's tests, then `signoff run` on every configuration in `signoff/`, the list of open items, and a closing count. CI runs this command. |
+| `make setup test` | The tests: the measurement program's, the loop model's, the bring-up code's, the layout reader's, the flow figures', the datasheet generator's and the current ramp measurement's tests, then `signoff run` on every configuration in `signoff/`, the list of open items, and a closing count. CI runs this command. |
 
 `make setup` installs the Debian packages the project uses (g++, make, gawk, patch, gnuplot) and
 needs root. Icarus Verilog, Verilator, KLayout, OpenROAD, Yosys and the stock OpenROAD flow scripts

@@ -147,7 +147,9 @@ Steps of at most 0.2 ns leave 7 or more time points across every edge of ring3, 
 points a cycle at the top of the ramp, where the absolute frequency reads high: a held 186.9 uA at
 ff, 1.14 V, 125 C gives 255.4 MHz at 0.2 ns and 250.5 MHz at 50 ps (hand runs of the same files).
 Both halves share the step, so the comparison stands. Steps of 0.5 and 1 ns stopped the run on a
-time step too small at nsum.
+time step too small at nsum. The ramp's measurement fails a record with fewer than five time points
+across an edge of ring3, and its tests (`make test-ramp`, part of the test command) run it on
+made-up waveforms with known differences between the halves, either way and in both orders.
 
 With the threshold's fixed part each band tunes 1.37 to 2.25 : 1 in frequency between the taps,
 widest in band 0. The ring bench prints each band margin beside its rows: each overlap against the
