@@ -283,6 +283,7 @@ made with ../shared beside the clone, an empty HOME and `command time -v` around
 | e3d35d3 | 61.9 min | 119.4 min | SIGNOFF OPEN, only the pending static phase error unmet; SIGNOFF PASS for the drawn ring | 151 passed, 0 failed |
 | 40af702 | 67.6 min | 130.7 min | SIGNOFF OPEN, only the pending static phase error unmet; SIGNOFF PASS for the drawn ring; run beside simulations on the other six cores, so it says nothing of the budget | 152 passed, 0 failed |
 | bbe4dfe | 71.0 min | 136.9 min | SIGNOFF OPEN, only the pending static phase error unmet; SIGNOFF PASS for the drawn ring; quiet machine | 152 passed, 0 failed |
+| 7597c1d | 68.8 min | 131.7 min | SIGNOFF OPEN, only the pending static phase error unmet; SIGNOFF PASS for the drawn ring; quiet machine, the figures those of bbe4dfe, with the ramp measurement's 14 tests added | 166 passed, 0 failed |
 
 The run of bbe4dfe is the latest, and the results table above and the datasheet's characteristics
 are from it; its figures equal those of the run of 40af702 and, but for the bench ring_drift added
