@@ -285,8 +285,8 @@ made with ../shared beside the clone, an empty HOME and `command time -v` around
 | bbe4dfe | 71.0 min | 136.9 min | SIGNOFF OPEN, only the pending static phase error unmet; SIGNOFF PASS for the drawn ring; quiet machine | 152 passed, 0 failed |
 | 7597c1d | 68.8 min | 131.7 min | SIGNOFF OPEN, only the pending static phase error unmet; SIGNOFF PASS for the drawn ring; quiet machine, the figures those of bbe4dfe, with the ramp measurement's 14 tests added | 166 passed, 0 failed |
 
-The run of bbe4dfe is the latest, and the results table above and the datasheet's characteristics
-are from it; its figures equal those of the run of 40af702 and, but for the bench ring_drift added
+The results table above and the datasheet's characteristics are from the run of bbe4dfe, and the
+run of 7597c1d gave the same values; its figures equal those of the run of 40af702 and, but for the bench ring_drift added
 since, of the eight-core run of commit f8966db (21.3 minutes, 123.6 CPU-minutes). It misses the
 budget by 11 minutes, and `ci_time` stays in `signoff/pending`. Against the run of e3d35d3 it adds
 the bench ring_drift, about 4 CPU-minutes; the decks are otherwise those of e3d35d3, and the rest of
