@@ -286,9 +286,9 @@ made with ../shared beside the clone, an empty HOME and `command time -v` around
 | 7597c1d | 68.8 min | 131.7 min | SIGNOFF OPEN, only the pending static phase error unmet; SIGNOFF PASS for the drawn ring; quiet machine, the figures those of bbe4dfe, with the ramp measurement's 14 tests added | 166 passed, 0 failed |
 
 The results table above and the datasheet's characteristics are from the run of bbe4dfe, and the
-run of 7597c1d gave the same values; its figures equal those of the run of 40af702 and, but for the bench ring_drift added
-since, of the eight-core run of commit f8966db (21.3 minutes, 123.6 CPU-minutes). It misses the
-budget by 11 minutes, and `ci_time` stays in `signoff/pending`. Against the run of e3d35d3 it adds
+run of 7597c1d gave the same values, as did the run of 40af702 and, but for the bench ring_drift
+added since, the eight-core run of commit f8966db (21.3 minutes, 123.6 CPU-minutes). The run of
+bbe4dfe misses the budget by 11 minutes and that of 7597c1d by 8.8, and `ci_time` stays in `signoff/pending`. Against the run of e3d35d3 that of bbe4dfe adds
 the bench ring_drift, about 4 CPU-minutes; the decks are otherwise those of e3d35d3, and the rest of
 its 17.5 CPU-minutes more is not traced to a bench: the lock runs took 401 to 473 CPU-s against 361
 to 448 in the run of 5314145 with the same decks, and the run of 40af702 spent 5 % less CPU in all,
