@@ -17,7 +17,11 @@ started=$SECONDS
 # offset holds for two cycles, whose mean is used. A third lead cycle moves no zero by more than
 # 1 ps at any corner. Two cycles of a pair that differ by more than 75 ps of offset mean a bias
 # loop in the pump that rings from cycle to cycle, and fail the bench.
+# A zero outside the first sweep is read from a second one on the side of its sign, so that a
+# static error over the limit still gets its figure.
 targets=(-100 0 100)
+below=(-400 -200 0)
+above=(0 200 400)
 lead_cycles=2
 group_cycles=2
 
@@ -153,7 +157,8 @@ $(transient 90n stage)" > "$folder/stage.figures"
 # Prints the figures, among them the zero at the pins, and fails unless the charge rises with the
 # offset through every point and changes sign between two of them.
 sweep() {
-  local tap=$1 trim=$2 setting=$3 name="sweep_${1}_trim$2"
+  local tap=$1 trim=$2 setting=$3 name=$4
+  local targets=($5)
   local offsets group pairs=()
   offsets="$(repeat "${targets[0]}" $lead_cycles)"
   for group in "${targets[@]}"; do offsets+="$(repeat "$group" $group_cycles)"; done
@@ -167,7 +172,11 @@ $(transient "$(awk -v f="$first" -v p="$period" -v n="$cycles" 'BEGIN { printf "
   for ((group = 0; group < ${#targets[@]}; group++)); do
     pairs+=(--pair $((lead_cycles + group * group_cycles)))
   done
-  "$measure" pump-zero "$folder/$name.data" "${pins[@]}" "${probes[@]}" "${pairs[@]}" --name "${tap}_trim$trim"
+  if ! "$measure" pump-zero "$folder/$name.data" "${pins[@]}" "${probes[@]}" "${pairs[@]}" --name "${tap}_trim$trim" \
+    2> "$folder/$name.errors"; then
+    cat "$folder/$name.errors" >&2
+    return 1
+  fi
 }
 
 unsettled=""
@@ -176,7 +185,11 @@ cat "$folder/stage.figures"
 echo "$stage_delay"
 stage_ps=$(figure stage_delay_ps <<<"$stage_delay")
 
-# trims 0 and 15 at the middle tap of the nominal run only, to hold the bench near 40 CPU-minutes
+# trims at each tap
+# Trim 0, the controller's reset code, has the least pump current, so a fixed charge from the dummy
+# buffer's offset moves its zero furthest, and the high tap is where that offset grows when hot:
+# every run, samples too, sweeps trims 6 and 0 there. Trims 0 and 15 at the middle tap run in the
+# nominal run only.
 
 for tap in low mid high; do
   case $tap in
@@ -186,13 +199,26 @@ for tap in low mid high; do
   esac
 
   trims=6
+  [ "$tap" != high ] || trims="6 0"
   [ "$tap" != mid ] || [ -n "${SIGNOFF_SEED:-}" ] || trims="6 0 15"
   for trim in $trims; do
     setting=".include $root/bench/pump.sp
 .param pre_sel1=$select1 pre_sel0=$select0
 .param trim3=$((trim >> 3 & 1)) trim2=$((trim >> 2 & 1)) trim1=$((trim >> 1 & 1)) trim0=$((trim & 1))"
-    sweep "$tap" "$trim" "$setting" > "$folder/sweep_${tap}_trim$trim.figures" ||
-      fail "no static error read from sweep_${tap}_trim$trim"
+    name=sweep_${tap}_trim$trim
+    if ! sweep "$tap" "$trim" "$setting" "$name" "${targets[*]}" > "$folder/$name.figures"; then
+      grep -q 'no zero between' "$folder/$name.errors" || fail "no static error read from $name"
+
+      # charge of the first pair, at the lowest offset, tells the zero's side
+      first_charge=$("$measure" charge "$folder/$name.data" "${probes[@]}" --from "$(edge $lead_cycles)" \
+        --to "$(edge $((lead_cycles + group_cycles)))" | figure charge_fc) || fail "no charge read from $name"
+      wide="${above[*]}"
+      awk -v q="$first_charge" 'BEGIN { exit !(q > 0) }' && wide="${below[*]}"
+      name=sweep_${tap}_trim${trim}_wide
+      sweep "$tap" "$trim" "$setting" "$name" "$wide" > "$folder/$name.figures" ||
+        fail "no static error read from sweep_${tap}_trim$trim or $name"
+      cat "$folder/$name.figures" >> "$folder/sweep_${tap}_trim$trim.figures"
+    fi
     cat "$folder/sweep_${tap}_trim$trim.figures"
     zero=$(figure "phase_error_${tap}_trim${trim}_signed_ps" < "$folder/sweep_${tap}_trim$trim.figures")
 
