@@ -35,12 +35,15 @@ vprobe dummy dummy_in dc 0 ac {vinj}
 iinj 0 dummy_in dc 0 ac {iinj}
 
 * the tap's voltage from a second pump in preset, its own ladder and switches at the corner
-* The resistor holds the filter there below about 50 kHz, as the loop holds vctrl, and leaves
-* vctrl to the filter near the crossing, where c2 is about 4 kOhm. Through 1 MOhm, at slow, the
-* ladder held at the dummy node leaked into vctrl through the off preset switches (about 50 MOhm),
-* and vctrl's side of the buffer closed a loop of positive gain at low frequencies. A 1 MH
-* inductor in its place rang with c1 near 29 Hz. With vctrl on a source, margins read between 2.0
-* less and 1.0 more (hand runs of this deck on commit 6bcfc4b).
+* The resistor holds the filter there below about 160 kHz, as the loop holds vctrl (near its
+* bandwidth the pump sees about R1, 14 kOhm), and leaves vctrl to the filter near the crossing,
+* where c2 is about 4 kOhm. The ladder, held at the dummy node while idle, leaks into vctrl through
+* the off preset switches (about 50 MOhm at 125 C), so vctrl follows the dummy node by the hold's
+* share of that divider, and through vctrl's side of the buffer this closes a loop of positive
+* gain at low frequencies that the locked loop does not have. Through 100 kOhm that loop's gain
+* passed one at 125 C once the buffer's own gain at 1 Hz passed about 500, and the margin read
+* nothing; through 20 kOhm it stays under 0.4. A 1 MH inductor in its place rang with c1 near
+* 29 Hz. With vctrl on a source, margins read within 1.3 degrees of these (hand runs of this deck).
 vtap_pre_en tap_pre_en 0 {vdd}
 vtap_sel1 tap_sel1 0 {sel1*vdd}
 vtap_sel0 tap_sel0 0 {sel0*vdd}
@@ -48,7 +51,7 @@ vtap_cp_en tap_cp_en 0 0
 xtap_bias vdd 0 bias_pd tap_ibp tap_ibn shoclk_bias
 xtap vdd 0 up upb dn dnb tap_cp_en trim3 trim2 trim1 trim0 tap_pre_en tap_sel1 tap_sel0 tap_ibn tap tap_c1
 + shoclk_cp
-rtap tap vctrl 100k
+rtap tap vctrl 20k
 
 .control
 set noaskquit

@@ -38,10 +38,13 @@ xdiv12 div_j vss vss rppd w=2u l=107u b=0
 * wire estimate
 c_vref vref vss 10f
 
-* reference resistor, 80 units of the R1 segment, 2.5 uA
-* The loop's gain over N spans 4.5 : 1 over the ratios and corners on the drawn ring, so the codes
-* give (35/100)(12 + 3 trim) uA, 4.2 to 20 uA, a 4.75 : 1 range against the plan's 2.9 : 1: the
-* reference over five diode fingers and a sink unit of one finger, so 80 units stand for 100.
+* reference resistor, 78 units of the R1 segment, 2.56 uA
+* The loop's gain over N spans 4.5 : 1 over the ratios and corners on the drawn ring, so the trim
+* assumes a design scale of (35/100)(12 + 3 trim) uA, 4.2 to 20 uA, a 4.75 : 1 range against the
+* plan's 2.9 : 1, which the reference over five diode fingers and a sink unit of one finger give at
+* 80 units. 78 units set the currents 2.6 % above that: with the detector's zero as near 0 ps as
+* this pump puts it, the detector's gain there is 2 % lower, and at 80 units the bandwidth after
+* trim at fast, ratio 8, was 1.473 MHz against the row's 1.5 (blocks bench at fast).
 xref1 vx ref_1 vss rppd w=2u l=27u b=0
 xref2 ref_1 ref_2 vss rppd w=2u l=27u b=0
 xref3 ref_2 ref_3 vss rppd w=2u l=27u b=0
@@ -119,9 +122,7 @@ xref74 ref_73 ref_74 vss rppd w=2u l=27u b=0
 xref75 ref_74 ref_75 vss rppd w=2u l=27u b=0
 xref76 ref_75 ref_76 vss rppd w=2u l=27u b=0
 xref77 ref_76 ref_77 vss rppd w=2u l=27u b=0
-xref78 ref_77 ref_78 vss rppd w=2u l=27u b=0
-xref79 ref_78 ref_79 vss rppd w=2u l=27u b=0
-xref80 ref_79 vss vss rppd w=2u l=27u b=0
+xref78 ref_77 vss vss rppd w=2u l=27u b=0
 * wire estimate
 c_vx vx vss 10f
 
@@ -132,7 +133,7 @@ xva_ld1 va_d1 va_d1 vdd vdd sg13_lv_pmos w=2u l=2u ng=1
 xva_ld2 va_out va_d1 vdd vdd sg13_lv_pmos w=2u l=2u ng=1
 xva_tail va_t nbias vss vss sg13_lv_nmos w=2u l=0.5u ng=1
 * miller capacitor around the reference device, with a nulling resistor
-* At 2.5 uA in the reference device its transconductance puts the right-half-plane zero
+* At about 2.5 uA in the reference device its transconductance puts the right-half-plane zero
 * of a bare 0.3 pF plate below the crossing, and the loop oscillated (-12 degrees at every corner).
 * 1.2 pF and 31.5 kOhm: 68 to 89 degrees, crossing 4 to 9 MHz
 xva_comp va_out va_null cap_cmim w=28u l=28u
@@ -167,16 +168,16 @@ xrs_sw0 rn_sum trim0 rn_l0 vss sg13_lv_nmos w=2u l=0.13u ng=1
 xrs_sw1 rn_sum trim1 rn_l1 vss sg13_lv_nmos w=4u l=0.13u ng=2
 xrs_sw2 rn_sum trim2 rn_l2 vss sg13_lv_nmos w=8u l=0.13u ng=4
 xrs_sw3 rn_sum trim3 rn_l3 vss sg13_lv_nmos w=16u l=0.13u ng=8
-* closed copies of the cascodes, enable and steering switches
+* closed copies of the cascodes, steering and enable switches
 xrs_cas rn_cas vcasn rn_sum vss sg13_lv_nmos w=4u l=0.3u ng=2
-xrs_en_n rn_cas vdd rn_on vss sg13_lv_nmos w=2u l=0.13u ng=1
-xrs_en_p rn_cas vss rn_on vdd sg13_lv_pmos w=4u l=0.13u ng=1
-xrs_on_n rn_on vdd rep vss sg13_lv_nmos w=1u l=0.13u ng=1
-xrs_on_p rn_on vss rep vdd sg13_lv_pmos w=2u l=0.13u ng=1
-xrp_on_p rep vss rp_on vdd sg13_lv_pmos w=2u l=0.13u ng=1
-xrp_on_n rep vdd rp_on vss sg13_lv_nmos w=1u l=0.13u ng=1
-xrp_en_p rp_on vss rp_cas vdd sg13_lv_pmos w=4u l=0.13u ng=1
-xrp_en_n rp_on vdd rp_cas vss sg13_lv_nmos w=2u l=0.13u ng=1
+xrs_on_n rn_cas vdd rn_on vss sg13_lv_nmos w=0.5u l=0.13u ng=1
+xrs_on_p rn_cas vss rn_on vdd sg13_lv_pmos w=1u l=0.13u ng=1
+xrs_en_n rn_on vdd rep vss sg13_lv_nmos w=2u l=0.13u ng=1
+xrs_en_p rn_on vss rep vdd sg13_lv_pmos w=4u l=0.13u ng=1
+xrp_en_p rep vss rp_on vdd sg13_lv_pmos w=4u l=0.13u ng=1
+xrp_en_n rep vdd rp_on vss sg13_lv_nmos w=2u l=0.13u ng=1
+xrp_on_p rp_on vss rp_cas vdd sg13_lv_pmos w=1u l=0.13u ng=1
+xrp_on_n rp_on vdd rp_cas vss sg13_lv_nmos w=0.5u l=0.13u ng=1
 xrp_cas rp_cas vcasp rp_d vdd sg13_lv_pmos w=16u l=0.3u ng=4
 * replica source, same as the main source
 xrp_src rp_d vbp vdd vdd sg13_lv_pmos w=80u l=2u ng=10
@@ -265,57 +266,68 @@ c_upoff up_off vss 2f
 * wire estimate
 c_dnoff dn_off vss 2f
 
-* steering switches, transmission gates, small for low charge injection
-* cp_en low opens the vctrl paths and sends both currents into the dummy node, so the sources keep running
-* and the open switches see no drain-source voltage.
-* A single nmos on the sink side followed its gate at the high tap (its node at 0.48 V with vctrl at 0.76 V
-* at slow, hand runs on commit 0a37890), and a single pmos on the source side did so at the low tap; each
-* gate pairs 1u nmos with 2u pmos, and each enable gate 2u with 4u, so that every switch stays resistive.
-xsw_upen_p mp_cas cp_enb up_on vdd sg13_lv_pmos w=4u l=0.13u ng=1
-xsw_upen_n mp_cas cp_en up_on vss sg13_lv_nmos w=2u l=0.13u ng=1
-xsw_up_p up_on upb vctrl vdd sg13_lv_pmos w=2u l=0.13u ng=1
-xsw_up_n up_on up vctrl vss sg13_lv_nmos w=1u l=0.13u ng=1
-xsw_upden_p mp_cas cp_enb up_off vdd sg13_lv_pmos w=4u l=0.13u ng=1
-xsw_upden_n mp_cas cp_en up_off vss sg13_lv_nmos w=2u l=0.13u ng=1
-xsw_upd_p up_off up dummy vdd sg13_lv_pmos w=2u l=0.13u ng=1
-xsw_upd_n up_off upb dummy vss sg13_lv_nmos w=1u l=0.13u ng=1
+* steering switches next to the cascodes, enable switches beyond them
+* Only the cascodes' nodes move between the dummy node and vctrl at each edge, and the steering gates
+* are half the enable gates' size, so an offset of the dummy buffer moves about 0.012 fC per mV into
+* vctrl, where enable gates next to the cascodes and steering gates of the enable gates' size made
+* it 0.027 (typ, middle tap, trim 0, hand runs of the pump bench's sweep with 5 mV in series with the
+* buffer's input). With full-size steering gates beside the enable gates their own switching left
+* about 0.2 fC a cycle in vctrl at the low and high taps.
+* cp_en low opens the vctrl paths and sends both currents into the dummy node, so the sources keep
+* running and the open switches see almost no drain-source voltage. Every switch is a transmission
+* gate: a single nmos on the sink side followed its gate at the high tap, and a single pmos on the
+* source side did so at the low tap.
+xsw_up_p mp_cas upb up_on vdd sg13_lv_pmos w=1u l=0.13u ng=1
+xsw_up_n mp_cas up up_on vss sg13_lv_nmos w=0.5u l=0.13u ng=1
+xsw_upen_p up_on cp_enb vctrl vdd sg13_lv_pmos w=4u l=0.13u ng=1
+xsw_upen_n up_on cp_en vctrl vss sg13_lv_nmos w=2u l=0.13u ng=1
+xsw_upd_p mp_cas up up_off vdd sg13_lv_pmos w=1u l=0.13u ng=1
+xsw_upd_n mp_cas upb up_off vss sg13_lv_nmos w=0.5u l=0.13u ng=1
+xsw_upden_p up_off cp_enb dummy vdd sg13_lv_pmos w=4u l=0.13u ng=1
+xsw_upden_n up_off cp_en dummy vss sg13_lv_nmos w=2u l=0.13u ng=1
 xsw_upoff mp_cas cp_en dummy vdd sg13_lv_pmos w=2u l=0.13u ng=1
-xsw_dnen_n mn_cas cp_en dn_on vss sg13_lv_nmos w=2u l=0.13u ng=1
-xsw_dnen_p mn_cas cp_enb dn_on vdd sg13_lv_pmos w=4u l=0.13u ng=1
-xsw_dn_n dn_on dn vctrl vss sg13_lv_nmos w=1u l=0.13u ng=1
-xsw_dn_p dn_on dnb vctrl vdd sg13_lv_pmos w=2u l=0.13u ng=1
-xsw_dnden_n mn_cas cp_en dn_off vss sg13_lv_nmos w=2u l=0.13u ng=1
-xsw_dnden_p mn_cas cp_enb dn_off vdd sg13_lv_pmos w=4u l=0.13u ng=1
-xsw_dnd_n dn_off dnb dummy vss sg13_lv_nmos w=1u l=0.13u ng=1
-xsw_dnd_p dn_off dn dummy vdd sg13_lv_pmos w=2u l=0.13u ng=1
+xsw_dn_n mn_cas dn dn_on vss sg13_lv_nmos w=0.5u l=0.13u ng=1
+xsw_dn_p mn_cas dnb dn_on vdd sg13_lv_pmos w=1u l=0.13u ng=1
+xsw_dnen_n dn_on cp_en vctrl vss sg13_lv_nmos w=2u l=0.13u ng=1
+xsw_dnen_p dn_on cp_enb vctrl vdd sg13_lv_pmos w=4u l=0.13u ng=1
+xsw_dnd_n mn_cas dnb dn_off vss sg13_lv_nmos w=0.5u l=0.13u ng=1
+xsw_dnd_p mn_cas dn dn_off vdd sg13_lv_pmos w=1u l=0.13u ng=1
+xsw_dnden_n dn_off cp_en dummy vss sg13_lv_nmos w=2u l=0.13u ng=1
+xsw_dnden_p dn_off cp_enb dummy vdd sg13_lv_pmos w=4u l=0.13u ng=1
 xsw_dnoff mn_cas cp_enb dummy vss sg13_lv_nmos w=1u l=0.13u ng=1
 
 * dummy buffer input stage
-* The switches' nodes sit at the dummy node's voltage while steered there and at vctrl's while on,
-* so the buffer's offset moves their charge into vctrl at every cycle, about 0.05 fC per mV. Mismatch
-* sample 6 at typical had 6 mV and its zero 55 ps from the nominal one with 4u by 0.5u pairs; the
-* pairs have four times that area (hand runs of the pump bench's sweeps on commit 0a37890).
-xba_n1 ba_dn dummy ba_tn vss sg13_lv_nmos w=8u l=1u ng=4
-xba_n2 ba_out vctrl ba_tn vss sg13_lv_nmos w=8u l=1u ng=4
-xba_nld1 ba_dn ba_dn vdd vdd sg13_lv_pmos w=2u l=1u ng=1
-xba_nld2 ba_out ba_dn vdd vdd sg13_lv_pmos w=2u l=1u ng=1
+* The buffer's offset moves charge into vctrl at every cycle, so its devices are long for matching.
+* The nmos pair's source sits a threshold below vctrl, so at the high tap when hot the pair needs its
+* loads' gates well below vdd and a threshold of its own well above weak inversion's: 2u by 1u loads
+* and an 8u by 1u pair left it in triode at ff, 1.14 V, 125 C, with the dummy node 18 mV above vctrl.
+* The offset now lies within 1.5 mV from 0.29 to 0.7 vdd at the three corners, at ff, 1.14 and
+* 1.26 V, 125 C and at ss, 1.14 V, -40 C, and mismatch gives about 2.0 mV rms at slow where the
+* former stage gave 2.3 to 3.1 (hand operating points of the pump alone, 21 seeds). The nmos pair
+* keeps its former gate area, since a larger one on vctrl lowered the loop's bandwidth at fast.
+xba_n1 ba_dn dummy ba_tn vss sg13_lv_nmos w=4u l=2u ng=2
+xba_n2 ba_out vctrl ba_tn vss sg13_lv_nmos w=4u l=2u ng=2
+xba_nld1 ba_dn ba_dn vdd vdd sg13_lv_pmos w=8u l=1u ng=2
+xba_nld2 ba_out ba_dn vdd vdd sg13_lv_pmos w=8u l=1u ng=2
 xba_ntail ba_tn nbias vss vss sg13_lv_nmos w=2u l=0.5u ng=1
 xba_p1 ba_d1 dummy ba_tp vdd sg13_lv_pmos w=16u l=1u ng=4
 xba_p2 ba_d2 vctrl ba_tp vdd sg13_lv_pmos w=16u l=1u ng=4
-xba_pd1 ba_d1 ba_d1 vss vss sg13_lv_nmos w=1u l=2u ng=1
-xba_pm1 ba_out ba_d1 vss vss sg13_lv_nmos w=1u l=2u ng=1
-xba_pd2 ba_d2 ba_d2 vss vss sg13_lv_nmos w=1u l=2u ng=1
-xba_pm2 ba_dn ba_d2 vss vss sg13_lv_nmos w=1u l=2u ng=1
+xba_pd1 ba_d1 ba_d1 vss vss sg13_lv_nmos w=1u l=4u ng=1
+xba_pm1 ba_out ba_d1 vss vss sg13_lv_nmos w=1u l=4u ng=1
+xba_pd2 ba_d2 ba_d2 vss vss sg13_lv_nmos w=1u l=4u ng=1
+xba_pm2 ba_dn ba_d2 vss vss sg13_lv_nmos w=1u l=4u ng=1
 xba_ptail ba_tp ibn vdd vdd sg13_lv_pmos w=4u l=0.5u ng=1
 
 * dummy buffer output, sinks 40 uA to cover the largest pump current
-xbo_src dummy ba_out vdd vdd sg13_lv_pmos w=16u l=0.5u ng=8
+* the source runs at the loads' current density, so its gate sits where ba_dn does
+xbo_src dummy ba_out vdd vdd sg13_lv_pmos w=48u l=0.5u ng=24
 xbo_sink dummy nbias vss vss sg13_lv_nmos w=16u l=0.5u ng=8
 * Miller plate with a nulling resistor
-* Three 3.5 kOhm units give 63.5 to 86.6 degrees, crossing 27 to 74 MHz, over the corners, the taps
-* and trims 0 and 15, least at fast, low tap (bench dummy, signoff sim of commit 6bcfc4b at each
-* corner); the plate alone gave 30.3 to 57.5 degrees in hand runs of its deck with the units shorted
-xbo_comp ba_out bo_null cap_cmim w=14u l=14u
+* An 18 um plate (0.49 pF) and three 3.5 kOhm units give 72.8 to 88.3 degrees, crossing 18 to 41 MHz,
+* over the corners, the taps and trims 0 and 15, least at fast, low tap (bench dummy at each
+* corner); a 14 um plate left about 50 degrees at fast with this input stage (hand runs of the
+* bench's deck)
+xbo_comp ba_out bo_null cap_cmim w=18u l=18u
 xbo_null1 bo_null bo_null_a vss rppd w=2u l=27u b=0
 xbo_null2 bo_null_a bo_null_b vss rppd w=2u l=27u b=0
 xbo_null3 bo_null_b dummy vss rppd w=2u l=27u b=0

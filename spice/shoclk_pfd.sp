@@ -45,10 +45,10 @@ xdn_keep_p dn_low dn_mid vdd vdd sg13_lv_pmos w=0.15u l=0.5u ng=1
 xdn_keep_n dn_low dn_mid vss vss sg13_lv_nmos w=0.15u l=0.5u ng=1
 
 * up and upb drivers
-* The pass gate stands in for the first inverter of the upb side. The drivers are twice their
-* former size, as each now carries a 1u nmos and a 2u pmos of the pump's switches, and the
-* sizes are trimmed for 3.7 ps between the mid-rail crossings at typical, 8.3 ps at ss and
-* 4.7 ps at ff (same runs).
+* The pass gate stands in for the first inverter of the upb side. Each line carries a 0.5u nmos and
+* a 1u pmos of the pump's steering switches and its wire, which the pfd bench's 5 fF stands for,
+* and the sizes are trimmed for 3.7 ps between the mid-rail crossings at typical, 8.3 ps at ss
+* and 4.7 ps at ff (same runs).
 xup_mid_p up_mid up_low vdd vdd sg13_lv_pmos w=1.1u l=0.13u ng=1
 xup_mid_n up_mid up_low vss vss sg13_lv_nmos w=0.6u l=0.13u ng=1
 xupb_p upb up_mid vdd vdd sg13_lv_pmos w=1.6u l=0.13u ng=1
