@@ -143,8 +143,9 @@ The bandwidth fell by about a fifth with the detector's rework, whose charge now
 pulses where it rose about 1.3 times faster, and at fast ratio 8 lies 0.3 % above the row's
 1.5 MHz (bandwidth_scale in `signoff/pending`).
 
-The trim takes Kvco from the parabola through the chosen band's three taps at the target, and the
-pump's codes give (35/100)(12 + 3 k) uA (shoclk controller, section Trim).
+The trim takes Kvco from the parabola through the chosen band's three taps at the target, and
+assumes the design scale (35/100)(12 + 3 k) uA for the pump's code k (shoclk controller, section
+Trim); the pump's current lies below that scale, most at high codes and at ss, 1.14 V, -40 C.
 
 ![Lock transient at the typical corner](doc/plots/lock_typical.png)
 
@@ -412,7 +413,11 @@ verdict, and only SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything
 the list of open items in `signoff/pending`, which the test command prints. The latest CI run, of
 commit f1d3bf6 on eight cores, ended SIGNOFF PASS for `signoff/shoclk.toml` and for
 `signoff/shoclk_ring.toml`. The analog blocks, the drawn ring, the closed loop, the controller, its
-flow and the loop model are built, and every row of the specification holds at every corner.
+flow and the loop model are built, and every row of the specification holds at the three sign-off
+corners, typ, slow and fast. At the crossings of the specification's ranges the bandwidth after
+trim fails at ss, 1.14 V, -40 C, below 1.5 MHz at every ratio, because the pump's sinks leave
+saturation under their cascode there, and that crossing's lock run slides after release
+(`doc/crossings.md`).
 Open in `signoff/pending`, with their figures, are the project's own items: the CPU budget on two
 cores, the oscillator's noise budget against the plan, the blocks and loop benches at the
 slow-cold crossing, the charge that the release puts into the filter, the pump's scale since the

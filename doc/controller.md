@@ -38,7 +38,7 @@ missing-reference detector run on fb.
 | fb | in | 1 | divided clock |
 | win | in | 1 | detector's phase window |
 | band | out | 2 | oscillator band |
-| trim | out | 4 | pump trim, Icp = (35/100)(12 + 3 trim) uA |
+| trim | out | 4 | pump trim, on the design scale (35/100)(12 + 3 trim) uA |
 | ratio | out | 4 | divider ratio |
 | load | out | 1 | divider load toggle |
 | cp_en | out | 1 | pump on |
@@ -131,10 +131,11 @@ gain at lock against each estimate). Then
     Icp  = 16.15 uA x 550 MHz/V x N / (12 x Kvco) = 285.8 uA x N / S
 
 The tap span and the pump's reference current both scale with vdd, so vdd cancels from the loop
-gain and the nominal 1.2 V is used. The pump's codes give (35/100)(12 + 3 k) uA, 4.2 to 20 uA,
-a range of 4.75 : 1, because the loop's gain over N at lock spans about 4.5 : 1 over the ratios
+gain and the nominal 1.2 V is used. The trim assumes a design scale of (35/100)(12 + 3 k) uA for
+code k, 4.2 to 20 uA, a range of 4.75 : 1, because the loop's gain over N at lock spans about 4.5 : 1 over the ratios
 and the three corners (blocks bench: 41 to 185 MHz/V per unit of N), against the 2.9 : 1 of the
-plan's (12 + 1.5 k) uA. The code is rounded to the nearest step: code k is taken when Icp lies
+plan's (12 + 1.5 k) uA. The pump's current lies below that scale, most at high codes and at
+ss, 1.14 V, -40 C (shoclk design, section Pump). The code is rounded to the nearest step: code k is taken when Icp lies
 above the midpoint (35/100)(10.5 + 3 k) uA, that is when
 
     2 (7 + 2 k) S <= 1089 N

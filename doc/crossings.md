@@ -72,8 +72,8 @@ slow-cold with its ten samples):
 
 | Case | Slow and cold | Fast and hot, 1.14 V | Result |
 |---|---|---|---|
-| detector and pump | nominal zeros 8.8, -14.9 and 14.7 ps at the low, middle and high taps (trim 6), -17.8 ps at the middle tap with trim 15; worst sample 74.4 ps (sample 6); spur -80.4 dBc worst | not run | met (at most 100 ps), over the plan's 60 ps |
-| blocks bench | stops at the impulse sensitivity as before: the second kicked record's lag moves by 26.1 fs over the two edges after its last kick, against its test's 24.1 fs | jitter 12.1 ps (estimate), bandwidth 1.92 to 2.00 MHz, phase margin 60.9 degrees, relock 2.17 us within a band and 2.06 us across, gain at lock 603 to 738 MHz/V | met at fast-hot; open at slow-cold |
+| detector and pump | nominal zeros 8.8, -14.9 and 14.7 ps at the low, middle and high taps (trim 6), -17.8 ps at the middle tap with trim 15; worst sample 74.4 ps (sample 6); spur -80.4 dBc worst | not run on this pump; the reworked pump below | met (at most 100 ps), over the plan's 60 ps |
+| blocks bench | stops at the impulse sensitivity as before: the second kicked record's lag moves by 26.1 fs over the two edges after its last kick, against its test's 24.1 fs | jitter 12.1 ps (estimate), bandwidth 1.92 to 2.00 MHz, phase margin 60.9 degrees, relock 2.17 us within a band and 2.06 us across, gain at lock 603 to 738 MHz/V | met at fast-hot; at slow-cold the bandwidth after trim fails (below) |
 | loop bench, lock run | band 3, trim 13, low tap; no correction needed (-0.013 mV); started at -53.8 ps, then slid: held error 44.6 ps, settled mean -6.8 ps after 17 cycles of approach, own settle drift 22.8 ps, clk -0.012 %, first correction of the wrong sign (vctrl +0.29 mV across an edge whose dn pulse was 59 ps longer than up) | band 1, trim 10, middle tap; started at -43.7 ps; held error 5.6 ps, settled mean 0.1 ps, own settle drift 0.07 ps, clk -0.002 %, 3.79 mW, first correction right | every row met at fast-hot; lock_run_settled and loop_first_correction missed at slow-cold |
 | loop bench, settling run | settle_drift_ps 2.50, settled mean -28.3 ps; the model's step from the low tap slips a cycle (its error passes a reference period), so the bench stops before model_error_pct | settle_drift_ps 2.09, model_error_pct 10.2 % (peak 4.36 ns on transistors, 4.81 ns in the model, both at 181 ns) | met at fast-hot; open at slow-cold |
 
@@ -82,4 +82,28 @@ while no pulse is on, about 5 nA into the filter, where at typ and slow it settl
 of vc1; the source of that current after cp_en rises is not yet traced, and it and the model's
 larger peak from the low tap (row model_agreement) keep the slow-cold loop case open in
 `signoff/pending` (crossing_blocks_fast_hot).
+
+The detector and pump with the reworked dummy buffer and steering switches (hand runs of `signoff
+sim signoff/shoclk.toml pump` with `--at` and ten samples on commit 7c8321e, schematic with the
+extracted ring). The bench sweeps trims 6 and 0 at the high tap in every run, and ff, 1.14 V,
+125 C is row static_phase_error_fast_hot in CI:
+
+| Case | ff, 1.14 V, 125 C | ff, 1.26 V, 125 C | ss, 1.14 V, -40 C |
+|---|---|---|---|
+| nominal zeros, low, middle, high tap, trim 6 | -4.9, 0.7, 17.7 ps | 0.7, 7.8, 18.7 ps | 19.3, -22.9, -10.5 ps |
+| nominal zeros, trim 0 at the middle and high taps, trim 15 at the middle tap | 16.6, 37.1, -12.5 ps | 21.4, 39.7, -0.7 ps | -24.8, 10.3, -20.3 ps |
+| worst of ten samples | 55.2 ps (sample 9, high tap, trim 0) | 54.0 ps (sample 9, high tap, trim 0) | 47.3 ps (sample 9, high tap, trim 0) |
+| spur, low, middle, high tap | -81.3, -84.4, -76.0 dBc | -80.7, -87.0, -78.2 dBc | -86.0, -81.6, -86.7 dBc |
+| result | met (at most 100 ps) | met | met |
+
+Before the rework the dummy buffer's nmos pair sat in triode at the high tap when hot, and the same
+bench gave -269.9 ps nominal at ff, 1.14 V, 125 C, trim 0, and -383.3 ps at its worst sample
+(failure note "Static phase error over the limit at the high tap when hot").
+
+At ss, 1.14 V, -40 C the bandwidth after trim fails: it falls below 1.5 MHz at every ratio, 1.11
+to 1.25 MHz with 63.0 to 63.4 degrees of phase margin (model, the loop bench's blocks measurement,
+`signoff sim signoff/shoclk.toml loop_blocks --corner slow --at temp=-40` on commit 7c8321e),
+because the pump's sinks leave saturation under their cascode there and its current falls well
+below the trim's design scale at the codes chosen, 0.62 of it at code 8 and 0.53 at code 15. The
+case is open in `signoff/pending` (crossing_blocks_fast_hot).
 

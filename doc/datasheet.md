@@ -69,7 +69,7 @@ The control bus between the controller and the core:
 | Signal | From | Width | Function |
 |---|---|---|---|
 | band | controller | 2 | oscillator band |
-| trim | controller | 4 | pump trim, Icp = (35/100)(12 + 3 trim) uA |
+| trim | controller | 4 | pump trim, on the design scale (35/100)(12 + 3 trim) uA; the pump's current lies below it, most at high codes and at ss, 1.14 V, -40 C |
 | ratio | controller | 4 | divider ratio |
 | load | controller | 1 | divider load toggle |
 | cp_en | controller | 1 | pump on |
@@ -271,15 +271,20 @@ The ring cell shoclk_ring, 360.1 by 39.6 um, drawn by `layout/shoclk_ring.py` (`
 
 ## Rows not met
 
-Every binding row of the specification is met in the CI run of commit f1d3bf6; the stretch goal
-for jitter is missed at fast, 12.05 ps against 12 (a model estimate). The loop bandwidth after
-trim holds its 1.5 MHz with 0.3 % to spare at fast, ratio 8, since the detector's rework lowered
-its gain (bandwidth_scale in `signoff/pending`).
+Every binding row of the specification is met at the three sign-off corners in the CI run of
+commit f1d3bf6, before the pump's rework; the stretch goal for jitter is missed at fast, 12.08 ps
+against 12 (a model estimate, blocks bench of commit 7c8321e). The loop bandwidth after trim holds
+its 1.5 MHz with 0.3 % to spare at fast, ratio 8, 1.5044 MHz in the blocks bench of commit 7c8321e
+(bandwidth_scale in `signoff/pending`).
 
-At the ss, 1.14 V, -40 C crossing the lock run slides after release (held error 44.6 ps, its own
-settle drift 22.8 ps, first correction of the wrong sign), the model's step from the low tap
-slips a cycle, and the blocks bench stops at its impulse sensitivity (hand runs of commit fc891cd,
-`doc/crossings.md`); at ff, 1.14 V, 125 C every loop and blocks row is met. `signoff/pending` lists every open item with its figures.
+CI runs the blocks and loop benches at those corners alone. At ss, 1.14 V, -40 C the bandwidth
+after trim fails: it falls below 1.5 MHz at every ratio, 1.11 to 1.25 MHz (model, hand run of
+commit 7c8321e), because the pump's sinks leave saturation under their cascode there and its
+current falls well below the trim's design scale at the codes chosen. At that crossing the lock
+run also slides after release and the model's step from the low tap slips a cycle (hand runs of
+commit fc891cd). At ff, 1.14 V, 125 C the static phase error is a row of CI's, and every loop and
+blocks row was met in hand runs of commit fc891cd, before the pump's rework (`doc/crossings.md`).
+`signoff/pending` lists every open item with its figures.
 
 ## Known departures
 

@@ -266,50 +266,70 @@ holds it low.
 
 The pump's reference current is a fraction of vdd across rppd units of the same width and unit
 length as R1, so Icp x R1 follows vdd alone. A binary DAC of two sink fingers a code over a base of
-eight sets Icp = (35/100)(12 + 3 x trim) uA, 4.2 to 20 uA. The range is 4.75 : 1, against the
-plan's 2.9 : 1, because the loop's gain over N at lock spans about 4.5 : 1 over the ratios and
-corners on the drawn ring; the scale was set below the plan's when the detector's charge rose about
-1.3 times faster than its pulses near lock. Since the detector's rework it rises with its pulses, so
-the bandwidth after trim fell to 1.50 to 1.88 MHz over the corners (CI run of commit f1d3bf6) and
-the scale waits for its next revision. A replica branch and an amplifier hold the source
-current equal to the sink current at the present vctrl, and a unity-gain buffer holds the dummy
-node at vctrl, so the steered currents never collapse. The replica amplifier is Miller-compensated
-across the replica source with a 4 pF plate and a 14 kOhm nulling resistor, because the source bias
-carries both 80 um gates (about 2.6 pF). The loop has 67.5 to 124 degrees of margin at every
-corner, tap and trims 0, 6 and 15, and the reference amplifier's 68 to 89 degrees, in hand .ac runs
-of the schematic with each loop broken at its amplifier's input.
-Cascodes hold the source's and sink's drains still, so the switches see only their own small nodes:
-switched directly, those 50 fF drains moved at every edge and returned part of each edge's charge
-through the other path, up to 70 ps of static error. Every steering and enable switch is a
-transmission gate, so none follows its gate at the high or low tap. The dummy buffer's input pairs
-are 8 by 1 um and 16 by 1 um, because its offset moves the switches' node charge into vctrl at every
-cycle, and its Miller plate has three 3.5 kOhm units in series for margin. The static phase error
-then lies within 49.9 ps at every corner and mismatch sample, nominal -22.8 to +18.5 ps (failure
-note "Static phase error spread by the dummy buffer's offset").
-cp_en opens switches in series with every steering switch, in the vctrl and dummy paths alike.
+eight serves the design scale that the trim assumes, (35/100)(12 + 3 x trim) uA, 4.2 to 20 uA. The
+range is 4.75 : 1, against the plan's 2.9 : 1, because the loop's gain over N at lock spans about
+4.5 : 1 over the ratios and corners on the drawn ring. The reference is 78 units of R1's segment,
+where the scale's own is 80, which holds the bandwidth after trim at fast, ratio 8, above 1.5 MHz
+(1.473 MHz at 80 units, blocks bench at fast on commit 7c8321e's pump).
+
+The pump's current departs from that scale, most at high codes and at ss, 1.14 V, -40 C, where
+the sinks leave saturation under their cascode (vcasn about 0.51 V, the summed sink drain at
+0.089 V at code 0 and 0.043 V at code 15). At the middle tap (hand operating points of the pump
+alone on commit 7c8321e):
+
+| Condition | Code 0 | Code 8 | Code 15 |
+|---|---|---|---|
+| typ | 4.07 uA, 0.97 of the scale | 11.87 uA, 0.94 | 18.11 uA, 0.91 |
+| slow | 3.64 uA, 0.87 | 10.71 uA, 0.85 | 16.71 uA, 0.84 |
+| fast | 4.67 uA, 1.11 | 13.35 uA, 1.06 | 19.73 uA, 0.99 |
+| ss, 1.14 V, -40 C | 3.15 uA, 0.75 | 7.86 uA, 0.62 | 10.64 uA, 0.53 |
+
+A replica branch and an amplifier hold the source current equal to the sink current at the
+present vctrl, and a unity-gain buffer holds the dummy node at vctrl, so the steered currents never
+collapse. The replica amplifier is Miller-compensated across the replica source with a 4 pF plate
+and a 14 kOhm nulling resistor, because the source bias carries both 80 um gates (about 2.6 pF).
+Read by voltage and current injection at the amplifier's input, as bench dummy reads the buffer,
+the loop has at least 65.8, 77.6 and 81.1 degrees at slow, typ and fast over the three taps and
+trims 0 and 15 (hand runs on commit 7c8321e). The reference amplifier has 68 to 89 degrees in hand
+.ac runs with its loop broken at its input.
+
+Cascodes hold the source's and sink's drains still. Each cascode's node is steered by a
+transmission gate of 0.5 um nmos and 1 um pmos to vctrl or to the dummy node, and an enable gate
+of twice that size lies beyond each steering gate, so that only the cascodes' nodes move between
+the dummy node and vctrl at an edge. Any offset of the dummy buffer moves those nodes' charge into
+vctrl at every cycle, 0.012 fC per mV at typ, middle tap, trim 0, which is 2.9 ps per mV there.
+With the enable gates next to the cascodes it was 0.027 fC per mV, and with full-size steering
+gates beside the enable gates their own switching left about 0.2 fC a cycle at the low and high
+taps. The replica branch carries closed copies of the same gates. cp_en opens the enable gates, in
+the vctrl and dummy paths alike, and a switch of its own sends both currents into the dummy node.
 The preset ladder is an rppd divider across vdd, switched off at both ends while pre_en is low,
 and its transmission gates join both vctrl and vc1 to the selected tap.
 
-The dummy node's buffer compares the node with vctrl on an nmos and a pmos pair, drives it from a
-pmos source against a 40 uA sink, and is Miller-compensated from its amplifier's output to the node
-by a 14 um plate (0.29 pF) in series with three 3.5 kOhm rppd units. The bench dummy
-(bench/dummy.sh) copies the pump at each run with the pairs' gates on a port of their own, closes
-the loop there through a 0 V probe and reads the loop gain from a voltage and a current injected at
-the probe, so the gates still load the node. The pump is enabled with up and dn idle and the filter
-on vctrl, held through 100 kOhm at the tap that a second pump in preset gives. Row
-dummy_buffer_margin asks 60 degrees at every corner, tap and trims 0 and 15.
+The dummy node's buffer compares the node with vctrl on an nmos pair (4 by 2 um) and a pmos pair
+(16 by 1 um), folds the pmos pair's currents through 1 by 4 um mirrors into 8 by 1 um loads, and
+drives the node from a 48 by 0.5 um pmos source, at the loads' current density, against a 40 uA
+sink. The nmos pair's source sits a threshold below vctrl, so the loads are wide to keep the pair
+saturated at the high tap when hot. The offset lies within 1.5 mV from 0.29 to 0.7 vdd at the
+three corners, at ff, 1.14 and 1.26 V, 125 C and at ss, 1.14 V, -40 C, and its mismatch gives
+about 2.0 mV rms at slow (hand operating points of the pump alone, 21 seeds, commit 7c8321e).
+The buffer is Miller-compensated from its amplifier's output to the node by an 18 um plate
+(0.49 pF) in series with three 3.5 kOhm rppd units. The bench dummy (bench/dummy.sh) copies the
+pump at each run with the pairs' gates on a port of their own, closes the loop there through a
+0 V probe and reads the loop gain from a voltage and a current injected at the probe, so the gates
+still load the node. The pump is enabled with up and dn idle and the filter on vctrl, held through
+20 kOhm at the tap that a second pump in preset gives. Row dummy_buffer_margin asks 60 degrees at
+every corner, tap and trims 0 and 15.
 
 | Corner | Least margin (degrees) | Tap | Trim | Crossing (MHz) | Every case (degrees) |
 |---|---|---|---|---|---|
-| typ | 70.7 | low | 15 | 49.2 | 70.7 to 80.5 |
-| slow | 75.7 | low | 15 | 37.4 | 75.7 to 86.6 |
-| fast | 63.5 | low | 15 | 67.6 | 63.5 to 71.7 |
+| typ | 76.8 | low | 15 | 27.2 | 76.8 to 86.2 |
+| slow | 79.1 | low | 15 | 20.0 | 79.1 to 88.3 |
+| fast | 72.8 | low | 15 | 38.1 | 72.8 to 80.9 |
 
-The figures come from `signoff sim signoff/shoclk.toml dummy --corner CORNER` on commit 6bcfc4b
-(schematic). Trim moves a margin by less than 1.2 degrees; the low tap is the least at every corner.
-Opened at the gates without their load, as the earlier hand runs were, the same cases read 2.3 to
-4.3 degrees more; with vctrl on a source instead of the filter, between 2.0 less and 1.0 more
-(failure note "Dummy buffer's margin read high with its loop opened at the gates").
+The figures come from `signoff sim signoff/shoclk.toml dummy --corner CORNER` on commit 7c8321e
+(schematic). Trim moves a margin by less than 1.5 degrees, and the low tap is the least at every
+corner. With vctrl on a source instead of the hold, hand runs of the bench's deck read within
+1.3 degrees of these.
 
 ### Divider
 
