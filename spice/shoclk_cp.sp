@@ -274,9 +274,11 @@ c_dnoff dn_off vss 2f
 * buffer's input). With full-size steering gates beside the enable gates their own switching left
 * about 0.2 fC a cycle in vctrl at the low and high taps.
 * cp_en low opens the vctrl paths and sends both currents into the dummy node, so the sources keep
-* running and the open switches see almost no drain-source voltage. Every switch is a transmission
-* gate: a single nmos on the sink side followed its gate at the high tap, and a single pmos on the
-* source side did so at the low tap.
+* running and the open switches see almost no drain-source voltage. It also holds the nodes between
+* the steering and enable gates on the vctrl side at the dummy node, which would otherwise float
+* while the pump is off, leak away and put their charge into vctrl at release. Every switch is a
+* transmission gate: a single nmos on the sink side followed its gate at the high tap, and a single
+* pmos on the source side did so at the low tap.
 xsw_up_p mp_cas upb up_on vdd sg13_lv_pmos w=1u l=0.13u ng=1
 xsw_up_n mp_cas up up_on vss sg13_lv_nmos w=0.5u l=0.13u ng=1
 xsw_upen_p up_on cp_enb vctrl vdd sg13_lv_pmos w=4u l=0.13u ng=1
@@ -286,6 +288,8 @@ xsw_upd_n mp_cas upb up_off vss sg13_lv_nmos w=0.5u l=0.13u ng=1
 xsw_upden_p up_off cp_enb dummy vdd sg13_lv_pmos w=4u l=0.13u ng=1
 xsw_upden_n up_off cp_en dummy vss sg13_lv_nmos w=2u l=0.13u ng=1
 xsw_upoff mp_cas cp_en dummy vdd sg13_lv_pmos w=2u l=0.13u ng=1
+xsw_uphold_p up_on cp_en dummy vdd sg13_lv_pmos w=1u l=0.13u ng=1
+xsw_uphold_n up_on cp_enb dummy vss sg13_lv_nmos w=0.5u l=0.13u ng=1
 xsw_dn_n mn_cas dn dn_on vss sg13_lv_nmos w=0.5u l=0.13u ng=1
 xsw_dn_p mn_cas dnb dn_on vdd sg13_lv_pmos w=1u l=0.13u ng=1
 xsw_dnen_n dn_on cp_en vctrl vss sg13_lv_nmos w=2u l=0.13u ng=1
@@ -295,6 +299,8 @@ xsw_dnd_p mn_cas dn dn_off vdd sg13_lv_pmos w=1u l=0.13u ng=1
 xsw_dnden_n dn_off cp_en dummy vss sg13_lv_nmos w=2u l=0.13u ng=1
 xsw_dnden_p dn_off cp_enb dummy vdd sg13_lv_pmos w=4u l=0.13u ng=1
 xsw_dnoff mn_cas cp_enb dummy vss sg13_lv_nmos w=1u l=0.13u ng=1
+xsw_dnhold_n dn_on cp_enb dummy vss sg13_lv_nmos w=0.5u l=0.13u ng=1
+xsw_dnhold_p dn_on cp_en dummy vdd sg13_lv_pmos w=1u l=0.13u ng=1
 
 * dummy buffer input stage
 * The buffer's offset moves charge into vctrl at every cycle, so its devices are long for matching.
