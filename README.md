@@ -145,7 +145,8 @@ pulses where it rose about 1.3 times faster, and at fast ratio 8 lies 0.3 % abov
 
 The trim takes Kvco from the parabola through the chosen band's three taps at the target, and
 assumes the design scale (35/100)(12 + 3 k) uA for the pump's code k (shoclk controller, section
-Trim); the pump's current lies below that scale, most at high codes and at ss, 1.14 V, -40 C.
+Trim). The pump's current lies below that scale at typ and slow, most at high codes and at ss,
+1.14 V, -40 C, and up to 11 % above it at fast's lowest codes (`doc/design.md`, section Pump).
 
 ![Lock transient at the typical corner](doc/plots/lock_typical.png)
 

@@ -134,8 +134,9 @@ The tap span and the pump's reference current both scale with vdd, so vdd cancel
 gain and the nominal 1.2 V is used. The trim assumes a design scale of (35/100)(12 + 3 k) uA for
 code k, 4.2 to 20 uA, a range of 4.75 : 1, because the loop's gain over N at lock spans about 4.5 : 1 over the ratios
 and the three corners (blocks bench: 41 to 185 MHz/V per unit of N), against the 2.9 : 1 of the
-plan's (12 + 1.5 k) uA. The pump's current lies below that scale, most at high codes and at
-ss, 1.14 V, -40 C (shoclk design, section Pump). The code is rounded to the nearest step: code k is taken when Icp lies
+plan's (12 + 1.5 k) uA. The pump's current lies below that scale at typ and slow, most at high
+codes and at ss, 1.14 V, -40 C, and up to 11 % above it at fast's lowest codes (shoclk design,
+section Pump). The code is rounded to the nearest step: code k is taken when Icp lies
 above the midpoint (35/100)(10.5 + 3 k) uA, that is when
 
     2 (7 + 2 k) S <= 1089 N

@@ -69,7 +69,7 @@ The control bus between the controller and the core:
 | Signal | From | Width | Function |
 |---|---|---|---|
 | band | controller | 2 | oscillator band |
-| trim | controller | 4 | pump trim, on the design scale (35/100)(12 + 3 trim) uA; the pump's current lies below it, most at high codes and at ss, 1.14 V, -40 C |
+| trim | controller | 4 | pump trim, on the design scale (35/100)(12 + 3 trim) uA; the pump's current lies below it at typ and slow, most at high codes and at ss, 1.14 V, -40 C, and up to 11 % above it at fast's lowest codes |
 | ratio | controller | 4 | divider ratio |
 | load | controller | 1 | divider load toggle |
 | cp_en | controller | 1 | pump on |
