@@ -13,16 +13,18 @@ probes=(--current 'i(vprobe_ctrl)' --current 'i(vprobe_c1)')
 started=$SECONDS
 
 # fb offsets at the detector's pins, in ps
-# Two lead cycles at the first offset let the pump and filter settle from the preset, then each
-# offset holds for two cycles, whose mean is used. A third lead cycle moves no zero by more than
-# 1 ps at any corner. Two cycles of a pair that differ by more than 75 ps of offset mean a bias
-# loop in the pump that rings from cycle to cycle, and fail the bench.
+# Three lead cycles at the first offset let the pump and filter settle from the preset, then each
+# offset holds for two cycles, whose mean is used. The charge that the preset's release leaves
+# settles over about three cycles at slow: at trim 0 and the middle tap the first pair's two cycles
+# differed by 69 to 78 ps of offset after two lead cycles (hand runs of the bench's deck). Two cycles
+# of a pair that differ by more than 75 ps of offset mean a bias loop in the pump that rings from
+# cycle to cycle, and fail the bench.
 # A zero outside the first sweep is read from a second one on the side of its sign, so that a
 # static error over the limit still gets its figure.
 targets=(-100 0 100)
 below=(-400 -200 0)
 above=(0 200 400)
-lead_cycles=2
+lead_cycles=3
 group_cycles=2
 
 fail() {
