@@ -301,7 +301,12 @@ vctrl at every cycle, 0.012 fC per mV at typ, middle tap, trim 0, which is 2.9 p
 With the enable gates next to the cascodes it was 0.027 fC per mV, and with full-size steering
 gates beside the enable gates their own switching left about 0.2 fC a cycle at the low and high
 taps. The replica branch carries closed copies of the same gates. cp_en opens the enable gates, in
-the vctrl and dummy paths alike, and a switch of its own sends both currents into the dummy node.
+the vctrl and dummy paths alike, a switch of its own sends both currents into the dummy node, and
+gates of the enable gates' size hold the nodes between the steering and enable gates on the vctrl
+side at the dummy node. With devices of half the enable gates' size on vctrl, switched against
+them, they take up the vctrl enable gates' channel charge when cp_en rises: the filter moves by
+0.15 mV at fast's middle tap 20 ns after release, where it moved 0.88 mV with the enable gates
+alone (failure note "Static phase error over the limit at the high tap when hot").
 The preset ladder is an rppd divider across vdd, switched off at both ends while pre_en is low,
 and its transmission gates join both vctrl and vc1 to the selected tap.
 

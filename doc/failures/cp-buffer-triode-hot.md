@@ -33,3 +33,23 @@ The third attempt, adopted, halves the steering gates and the replica's copies o
 since its larger gate on vctrl had lowered the loop's bandwidth at fast. The detector's zero then
 sat near 0 ps at fast, where its gain is 2 % lower, and the bandwidth after trim at fast, ratio 8,
 was 1.473 MHz, so the pump's reference is 78 units where the design scale's is 80: 1.504 MHz.
+
+The CI run of commit 8227d25 then failed row lock_run_settled at slow, 9.2 ps against 5. With the
+enable gates beyond the steering gates, the nodes between them on the vctrl side floated while
+cp_en was low, leaked away at 125 C and put their charge into vctrl when cp_en rose: vctrl stood
+2.4 mV above vc1 at the lock run's first edge, and the run approached its zero over 13 cycles. Two
+small transmission gates held those nodes at the dummy node while cp_en was low, and the slow loop
+bench gave 1.49 ps (`signoff sim signoff/shoclk.toml loop --corner slow` on commit ab4b8d1). The
+CI run of commit 7c8167a, which holds it, then failed the same row at fast, 5.17 ps: the vctrl enable gates, which
+before the change of order switched no node of the filter, drew their channel charge from vctrl at
+release, and the filter moved 0.88 mV at fast's middle tap 20 ns after cp_en rose (hand runs of the
+pump and filter alone), where the former order moved it less than 0.01 mV. Hold gates of the
+enable gates' size and devices of half their size on vctrl, switched against them, take up that
+charge: 0.15 mV.
+
+With them the loop bench's lock run settled within 2.18 ps at fast and 2.13 ps at slow
+(`signoff sim signoff/shoclk.toml loop --corner fast,slow` on commit dd8078e). The same release
+charge settles in the pump bench over about three reference cycles at slow, where two lead
+cycles had left the first pair's two cycles 69 to 78 ps of offset apart at trim 0 and the middle
+tap, against the bench's 75 ps ringing check; the bench now leads with three cycles, which moved no
+zero by more than 0.4 ps.
