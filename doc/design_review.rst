@@ -585,7 +585,7 @@ follow them as they are built.
        have four times their area (failure note "Static phase error spread by the dummy buffer's
        offset"). The sweep fails a sample with no zero within its range.
      - Row static_phase_error at every corner with ten samples, with trims 6 and 0 at the high
-       tap since X5.
+       tap since X6.
    * - V5
      - The ring's noise was summed with its sign over stage 1 as one source, so the nmos and pmos
        stacks cancelled: -48.2 dBc/Hz at 10 kHz at typical where the sum in power gives -36.3.
@@ -824,11 +824,12 @@ built.
      - Row model_agreement: 28.5, 34.9 and 8.9 % at typ, slow and fast (``signoff sim`` of the
        loop bench on commit fc891cd), then 14.6, 2.7 and 8.3 % with the replica's current in the
        model (Q5; CI run of commit f1d3bf6).
-   * - X5
-     - At ff, 1.14 V, 125 C the dummy buffer's nmos pair sat in triode at the high tap: static
-       error -270 ps at trim 0.
+   * - X6
+     - At ff, 1.14 V, 125 C the dummy buffer's nmos pair was in triode at the high tap: -270 ps
+       at trim 0.
      - Serious
-     - Wide loads keep the pair saturated; half-size steering gates beside the cascodes.
+     - Wide loads; half-size steering gates by the cascodes; hold and cancel gates for the release
+       charge.
      - Row static_phase_error_fast_hot.
    * - WM1
      - Moderate: the ring bench did not print the drift at the middle tap between -40 and 125 C

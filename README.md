@@ -34,34 +34,34 @@ design failure met on the way.
 
 <!-- results start -->
 
-Made by doc/results_table.sh from the spec table of `.ci/run on a clean clone of commit f1d3bf6, all eight cores`. Every bench simulates the ring cell shoclk_ring extracted from its drawn layout (Magic, capacitance only, with the kit's gate-overlap allowance kept and parallel fingers merged) and the other blocks on their schematics with wire estimates; signoff's status reads 'on the schematic' for both.
+Made by doc/results_table.sh from the spec table of `.ci/run on a clean clone of commit 2629952, all eight cores`. Every bench simulates the ring cell shoclk_ring extracted from its drawn layout (Magic, capacitance only, with the kit's gate-overlap allowance kept and parallel fingers merged) and the other blocks on their schematics with wire estimates; signoff's status reads 'on the schematic' for both.
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|
-| Largest \|t_fb - t_ref\| over the last 20 reference cycles, typical corner | at most 100 | 15.187 | ps | typ | 15.187 | 15.187 | met on the schematic |
-| Largest \|t_fb - t_ref\| over the last 20 reference cycles, every corner | at most 100 | 16.71 | ps | fast | 10.886 | 16.71 | met on the schematic |
-| Model against transistors on the response to a phase and frequency step | at most 20 | 14.592 | % | typ | 2.6613 | 14.592 | met on the schematic |
+| Largest \|t_fb - t_ref\| over the last 20 reference cycles, typical corner | at most 100 | 13.536 | ps | typ | 13.536 | 13.536 | met on the schematic |
+| Largest \|t_fb - t_ref\| over the last 20 reference cycles, every corner | at most 100 | 32.222 | ps | slow | 12.716 | 32.222 | met on the schematic |
+| Model against transistors on the response to a phase and frequency step | at most 20 | 7.3071 | % | fast | 1.283 | 7.3071 | met on the schematic |
 | Power at 600 MHz in lock, whole loop on transistors | at most 9 | 3.7084 | mW | typ | 3.7084 | 3.7084 | met on the schematic |
 | Failed cases of the controller's self-checking bench | at most 0 | 0 |  | typ | 0 | 0 | met |
 | Unknown outputs after reset in Icarus | at most 0 | 0 |  | typ | 0 | 0 | met |
 | Worst setup slack of the routed controller, slow and fast corners | at least 0 | 1.097 | ns | typ | 1.097 | 1.097 | met |
 | Worst hold slack of the routed controller, slow and fast corners | at least 0 | 0.086 | ns | typ | 0.086 | 0.086 | met |
 | Detailed-route violations of the controller | at most 0 | 0 |  | typ | 0 | 0 | met |
-| Integrated random jitter, 10 kHz to 25 MHz, at 600 MHz (model estimate) | at most 15 | 12.052 | ps | fast | 9.3943 | 12.052 | met on the schematic |
-| Integrated random jitter, stretch goal (model estimate) | at most 12 | 12.052 | ps | fast | 9.3943 | 12.052 | missed on the schematic (stretch) |
+| Integrated random jitter, 10 kHz to 25 MHz, at 600 MHz (model estimate) | at most 15 | 12.099 | ps | fast | 9.4946 | 12.099 | met on the schematic |
+| Integrated random jitter, stretch goal (model estimate) | at most 12 | 12.099 | ps | fast | 9.4946 | 12.099 | missed on the schematic (stretch) |
 | Oscillator figure of merit at 1 MHz offset, stretch goal | at most -140 | -140.92 | dBc/Hz | fast | -143.81 | -140.92 | met on the schematic (stretch) |
-| Loop bandwidth after trim, every ratio (model) | at least 1.5, at most 3 | 1.5047 | MHz | fast | 1.5047 | 1.8757 | met on the schematic |
-| Phase margin after trim, every ratio (model) | at least 55 | 60.598 | deg | fast | 60.598 | 62.728 | met on the schematic |
+| Loop bandwidth after trim, every ratio (model) | at least 1.5, at most 3 | 1.5038 | MHz | fast | 1.5038 | 1.8531 | met on the schematic |
+| Phase margin after trim, every ratio (model) | at least 55 | 60.3 | deg | fast | 60.3 | 62.398 | met on the schematic |
 | Relock to 0.1% of frequency after a ratio change within a band (model) | at most 4 | 1.8875 | us | slow | 1.8275 | 1.8875 | met on the schematic |
-| Relock to 0.1% of frequency after a ratio change across bands (model) | at most 10 | 2.5125 | us | slow | 2.1175 | 2.5125 | met on the schematic |
+| Relock to 0.1% of frequency after a ratio change across bands (model) | at most 10 | 2.5125 | us | slow | 2.1325 | 2.5125 | met on the schematic |
 | Lowest band at the low tap (0.29 vdd) | at most 300 | 219.86 | MHz | slow | 201.01 | 219.86 | met on the schematic |
 | Highest band at the high tap (0.667 vdd) | at least 600 | 706.41 | MHz | slow | 706.41 | 1087.9 | met on the schematic |
 | Overlap of adjacent bands between the low and high taps | at least 10 | 19.387 | % | slow | 19.387 | 37.343 | met on the schematic |
-| Reference spur at each tap, detector-and-pump bench with the oscillator's gain | at most -35 | -71.335 | dBc | fast | -80.655 | -71.335 | met on the schematic |
-| Static phase error at lock at each tap, before trim, with mismatch | at most 100 | 49.887 | ps | typ sample 6 | 0.26865 | 49.887 | met on the schematic |
-| Change of the mean t_fb - t_ref from the 10 reference cycles before the last 10 to the last 10, settling run | at most 5 | 1.7461 | ps | fast | 1.3498 | 1.7461 | met on the schematic |
-| Change of the mean t_fb - t_ref from the 10 reference cycles before the last 10 to the last 10, lock run on transistors | at most 5 | 2.5789 | ps | fast | 0.6092 | 2.5789 | met on the schematic |
-| clk against N x 50 MHz over the last 20 reference cycles of the lock run on transistors | at least -0.1, at most 0.1 | -0.003209 | % | slow | -0.003209 | -0.0014806 | met on the schematic |
+| Reference spur at each tap, detector-and-pump bench with the oscillator's gain | at most -35 | -75.493 | dBc | typ | -91.36 | -75.493 | met on the schematic |
+| Static phase error at lock at each tap, before trim, with mismatch | at most 100 | 48.023 | ps | slow sample 3 | 0.070409 | 48.023 | met on the schematic |
+| Change of the mean t_fb - t_ref from the 10 reference cycles before the last 10 to the last 10, settling run | at most 5 | 2.1299 | ps | slow | 1.9198 | 2.1299 | met on the schematic |
+| Change of the mean t_fb - t_ref from the 10 reference cycles before the last 10 to the last 10, lock run on transistors | at most 5 | 3.2489 | ps | typ | 1.2055 | 3.2489 | met on the schematic |
+| clk against N x 50 MHz over the last 20 reference cycles of the lock run on transistors | at least -0.1, at most 0.1 | -0.0019956 | % | slow | -0.0019956 | -1.0639e-05 | met on the schematic |
 | First correction of the lock run on transistors against the sign of the first phase error | at most 0 | 0 |  | typ | 0 | 0 | met on the schematic |
 | Oscillator gain at the lock point of every ratio, in the band the controller chooses (tuning table) | at most 800 | 744.12 | MHz/V | fast | 374.61 | 744.12 | met on the schematic |
 | Lock window low with fb 2 ns late, as a fraction of vdd | at most 0.1 | 2.736e-06 |  | slow | 6.1844e-07 | 2.736e-06 | met on the schematic |
@@ -78,15 +78,16 @@ Made by doc/results_table.sh from the spec table of `.ci/run on a clean clone of
 | Ratios 6 to 12 that no band holds the controller's drift margin inside, low and high taps | at most 0 | 0 |  | typ | 0 | 0 | met on the schematic |
 | Ratios 6 to 12 that no band holds the drift margin inside, ff, 1.14 V, 125 C | at most 0 | 0 |  | fast temp=125 vdd=1.14 | 0 | 0 | met on the schematic |
 | Ratios 6 to 12 that no band holds the drift margin inside, ss, 1.14 V, -40 C | at most 0 | 0 |  | slow temp=-40 | 0 | 0 | met on the schematic |
+| Static phase error at lock at each tap, before trim, with mismatch, ff, 1.14 V, 125 C | at most 100 | 42.74 | ps | fast temp=125 vdd=1.14 sample 6 | 0.29326 | 42.74 | met on the schematic |
 | First clock edge after pd falls, worst of every band and tap and of keep-alive alone | at most 20 | 5.857 | ns | slow | 4.176 | 5.857 | met on the schematic |
 | First clock edge after pd falls, worst of every band and tap and of keep-alive alone, ss, 1.14 V, -40 C | at most 20 | 8.057 | ns | slow temp=-40 | 8.057 | 8.057 | met on the schematic |
 | Divider periods that differ from the ratio in force, ss, 1.14 V, -40 C | at most 0 | 0 |  | slow temp=-40 | 0 | 0 | met on the schematic |
 | Bias at 90% of its current by the end of a 10 us supply ramp | at most 10 | 8.4441 | us | slow | 7.9986 | 8.4441 | met on the schematic |
 | Bias at 90% of its current within 1 us after pd falls | at most 1 | 0.02034 | us | slow | 0.01038 | 0.02034 | met on the schematic |
 | Keep-alive reference current, 10 uA nominal, within a factor of 2 | at least 5, at most 20 | 9.3046 | uA | fast | 9.3046 | 12.357 | met on the schematic |
-| Phase margin of the pump's dummy-node buffer at every tap, trims 0 and 15 | at least 60 | 63.532 | deg | fast | 63.532 | 75.717 | met on the schematic |
+| Phase margin of the pump's dummy-node buffer at every tap, trims 0 and 15 | at least 60 | 72.658 | deg | fast | 72.658 | 78.997 | met on the schematic |
 | Overlap of adjacent bands between the low and high taps, typical corner | at least 10 | 24.844 | % | typ | 24.844 | 29.48 | met on the schematic |
-| Loop bandwidth after trim, every ratio (model, blocks without noise records), typical corner | at least 1.5, at most 3 | 1.6295 | MHz | typ | 1.6295 | 1.7964 | met on the schematic |
+| Loop bandwidth after trim, every ratio (model, blocks without noise records), typical corner | at least 1.5, at most 3 | 1.6769 | MHz | typ | 1.6769 | 1.8525 | met on the schematic |
 
 <!-- results end -->
 
@@ -111,19 +112,19 @@ behavioural (XSPICE, on the model's curve). It starts from the controller's pres
 holding vctrl and vc1 on the chosen tap, releases on a reference edge with every later edge
 1 ns late, and runs until its settle drift stays within 2.5 ps; it gives the settling figure and
 the model's comparison on that frequency and phase step. No preset, voltage or edge time is
-held in the bench. The figures below are from the CI run of commit f1d3bf6 (`.ci/run` on a clean
+held in the bench. The figures below are from the CI run of commit 2629952 (`.ci/run` on a clean
 clone on all eight cores of a quiet machine); the operating points converge with no node shunt.
 The settling run powers its bias from the operating point, since the controller presets after a
 band search with the bias long on.
 
 | Corner | Band, trim, tap | Probe, preset, residual | Lock run: held_error_ps | Settled mean t_fb - t_ref | Own settle drift | Power | CPU | Settling run: settle_drift_ps | Peak, transistors and model | model_error_pct | Ends after release | CPU |
 |---|---|---|---|---|---|---|---|---|---|---|---|---|
-| typ | 2, 9, low | 600.27 MHz, 0.52696 V, 0.007 mV | 15.2 ps | 13.1 ps | 0.61 ps | 3.71 mW | 1236 s | 1.35 ps | 13.41 ns at 141 ns, 12.80 ns at 161 ns | 14.6 % | 2.6 us | 215 s |
-| slow | 3, 15, low | 600.03 MHz, 0.48836 V, 0.001 mV | 10.9 ps | -2.2 ps | 2.29 ps | 3.41 mW | 1215 s | 1.65 ps | 9.07 ns at 161 ns, 8.83 ns at 161 ns | 2.7 % | 3.4 us | 251 s |
-| fast | 1, 7, middle | 599.75 MHz, 0.73483 V, 0.003 mV | 16.7 ps | 15.0 ps | 2.58 ps | 4.32 mW | 1263 s | 1.75 ps | 11.67 ns at 201 ns, 10.74 ns at 201 ns | 8.3 % | 2.4 us | 201 s |
+| typ | 2, 9, low | 600.27 MHz, 0.52696 V, 0.004 mV | 13.5 ps | 9.4 ps | 3.25 ps | 3.71 mW | 1398 s | 1.92 ps | 13.15 ns at 141 ns, 12.68 ns at 141 ns | 3.6 % | 2.5 us | 212 s |
+| slow | 3, 15, low | 600.03 MHz, 0.48836 V, 0.000 mV | 32.2 ps | -28.8 ps | 1.21 ps | 3.41 mW | 1324 s | 2.13 ps | 8.85 ns at 161 ns, 8.74 ns at 161 ns | 1.3 % | 3.5 us | 285 s |
+| fast | 1, 7, middle | 599.75 MHz, 0.73483 V, 0.002 mV | 12.7 ps | 10.9 ps | 2.18 ps | 4.32 mW | 1376 s | 1.99 ps | 11.40 ns at 181 ns, 10.60 ns at 181 ns | 7.3 % | 2.3 us | 233 s |
 
-Every row of the loop bench is met at every corner. The lock runs start 37 to 51 ps early and
-leave their approach within 6 to 9 cycles. The model holds the pump's source current that its
+Every row of the loop bench is met at the three sign-off corners. The lock runs start 43 to 63 ps
+early and leave their approach within 5 to 9 cycles. The model holds the pump's source current that its
 replica's Miller plate adds while vctrl moves, measured in the blocks bench from a 100 mV step
 (failure note "Model missed the pump's replica current in long up pulses"); at typical the
 transistors' peak is a flat top, so its time rests on a few picoseconds (compare_flat_peak in
@@ -135,13 +136,13 @@ The model's figures come from the blocks bench at each corner in the same run:
 
 | Figure | typ | slow | fast |
 |---|---|---|---|
-| Bandwidth, ratios 6 to 12 | 1.63 to 1.80 MHz | 1.75 to 1.88 MHz | 1.50 to 1.80 MHz |
-| Phase margin, ratios 6 to 12 | 62.4 to 62.6 deg | 62.2 to 62.7 deg | 60.6 to 61.1 deg |
+| Bandwidth, ratios 6 to 12 | 1.68 to 1.85 MHz | 1.73 to 1.85 MHz | 1.50 to 1.80 MHz |
+| Phase margin, ratios 6 to 12 | 61.9 to 62.2 deg | 61.8 to 62.4 deg | 60.3 to 60.7 deg |
 | Trim codes, ratios 6 to 12 | 5 to 9 | 7 to 15 | 4 to 7 |
 
 The bandwidth fell by about a fifth with the detector's rework, whose charge now rises with its
 pulses where it rose about 1.3 times faster, and at fast ratio 8 lies 0.3 % above the row's
-1.5 MHz (bandwidth_scale in `signoff/pending`).
+1.5 MHz, 1.5038 MHz (bandwidth_scale in `signoff/pending`).
 
 The trim takes Kvco from the parabola through the chosen band's three taps at the target, and
 assumes the design scale (35/100)(12 + 3 k) uA for the pump's code k (shoclk controller, section
@@ -316,15 +317,17 @@ made with ../shared beside the clone, an empty HOME and `command time -v` around
 | bbe4dfe | 71.0 min | 136.9 min | SIGNOFF OPEN, only the pending static phase error unmet; SIGNOFF PASS for the drawn ring; quiet machine | 152 passed, 0 failed |
 | 7597c1d | 68.8 min | 131.7 min | SIGNOFF OPEN, only the pending static phase error unmet; SIGNOFF PASS for the drawn ring; quiet machine, the figures those of bbe4dfe, with the ramp measurement's 14 tests added | 166 passed, 0 failed |
 
-The lock run's rework and the settling run from the controller's preset (section on the loop)
-raised the CPU. The CI run of commit f1d3bf6 on all eight cores of a quiet machine took 33.1
-minutes and 172.8 CPU-minutes of user time (`command time -v` around `.ci/run` on a clean clone,
-../shared beside it, empty HOME), ended SIGNOFF PASS for shoclk and for the drawn ring, with the
-three faults and the layout fault caught, and 193 tests passed, 0 failed. Of its CPU the lock runs
-took 1215 to 1263 s a corner, the settling runs 201 to 251 s, the pump bench 1872 s over its
-33 runs, the blocks bench 1057 s over three corners, the filter fault's loop_blocks 215 s and
-the dummy bench 82 s (each run's own figures). On two cores that CPU alone needs about 86
-minutes of wall, so it was not run on two cores and `ci_time` stays in `signoff/pending`. The results
+The lock run's rework, the settling run from the controller's preset (section on the loop) and
+the pump bench's sweeps of trims 0 and 6 at the high tap, with their samples and the fast-hot
+crossing's row, raised the CPU. The CI run of commit 2629952 on all eight cores of a quiet
+machine took 36.5 minutes and 202.2 CPU-minutes of user time (`command time -v` around `.ci/run`
+on a clean clone, ../shared beside it, empty HOME), ended SIGNOFF PASS for shoclk and for the drawn
+ring, with the three faults and the layout fault caught, and 193 tests passed, 0 failed. Of its
+CPU the lock runs took 1324 to 1398 s a corner, the settling runs 212 to 285 s, the pump bench
+2949 s over its 43 runs, the blocks bench 1179 s over three corners, the filter fault's
+loop_blocks 221 s and the dummy bench 80 s (each run's own figures). On two cores that CPU alone
+needs about 101 minutes of wall, so it was not run on two cores and `ci_time` stays in
+`signoff/pending`. The results
 table above and the datasheet's characteristics are from that run. The earlier tables of this section were from the run of bbe4dfe, and the
 run of 7597c1d gave the same values, as did the run of 40af702 and, but for the bench ring_drift
 added since, the eight-core run of commit f8966db (21.3 minutes, 123.6 CPU-minutes). The run of
@@ -412,7 +415,7 @@ typical, slow and fast corners and holds each figure to the specification's limi
 `signoff/shoclk.limits.toml`, a locked copy that is never edited here. Its last line is the
 verdict, and only SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is on
 the list of open items in `signoff/pending`, which the test command prints. The latest CI run, of
-commit f1d3bf6 on eight cores, ended SIGNOFF PASS for `signoff/shoclk.toml` and for
+commit 2629952 on eight cores, ended SIGNOFF PASS for `signoff/shoclk.toml` and for
 `signoff/shoclk_ring.toml`. The analog blocks, the drawn ring, the closed loop, the controller, its
 flow and the loop model are built, and every row of the specification holds at the three sign-off
 corners, typ, slow and fast. At the crossings of the specification's ranges the bandwidth after

@@ -96,6 +96,10 @@ extracted ring). The bench sweeps trims 6 and 0 at the high tap in every run, an
 | spur, low, middle, high tap | -81.3, -84.4, -76.0 dBc | -80.7, -87.0, -78.2 dBc | -86.0, -81.6, -86.7 dBc |
 | result | met (at most 100 ps) | met | met |
 
+The pump's hold gates and release-charge cancel devices came after these runs. With them, row
+static_phase_error_fast_hot gave 42.7 ps at its worst (sample 6) in the CI run of commit 2629952;
+ff, 1.26 V, 125 C and ss, 1.14 V, -40 C were not run again.
+
 Before the rework the dummy buffer's nmos pair sat in triode at the high tap when hot, and the same
 bench gave -269.9 ps nominal at ff, 1.14 V, 125 C, trim 0, and -383.3 ps at its worst sample
 (failure note "Static phase error over the limit at the high tap when hot").

@@ -327,12 +327,11 @@ every corner, tap and trims 0 and 15.
 
 | Corner | Least margin (degrees) | Tap | Trim | Crossing (MHz) | Every case (degrees) |
 |---|---|---|---|---|---|
-| typ | 76.8 | low | 15 | 27.2 | 76.8 to 86.2 |
-| slow | 79.1 | low | 15 | 20.0 | 79.1 to 88.3 |
-| fast | 72.8 | low | 15 | 38.1 | 72.8 to 80.9 |
+| typ | 76.7 | low | 15 | 27.2 | 76.7 to 86.1 |
+| slow | 79.0 | low | 15 | 20.0 | 79.0 to 88.2 |
+| fast | 72.7 | low | 15 | 38.1 | 72.7 to 80.7 |
 
-The figures come from `signoff sim signoff/shoclk.toml dummy --corner CORNER` on commit 7c8321e
-(schematic). Trim moves a margin by less than 1.5 degrees, and the low tap is the least at every
+The figures come from the dummy bench in the CI run of commit 2629952 (schematic). Trim moves a margin by less than 1.5 degrees, and the low tap is the least at every
 corner. With vctrl on a source instead of the hold, hand runs of the bench's deck read within
 1.3 degrees of these.
 

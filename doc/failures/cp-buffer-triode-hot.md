@@ -53,3 +53,8 @@ charge settles in the pump bench over about three reference cycles at slow, wher
 cycles had left the first pair's two cycles 69 to 78 ps of offset apart at trim 0 and the middle
 tap, against the bench's 75 ps ringing check; the bench now leads with three cycles, which moved no
 zero by more than 0.4 ps.
+
+The CI run of commit 2629952 met every row at the three sign-off corners: the static phase error
+within 48.0 ps (slow, sample 3), row static_phase_error_fast_hot within 42.7 ps (sample 6), the
+spur at most -75.5 dBc, the dummy buffer's margin at least 72.7 degrees, the lock run settled
+within 3.25 ps and the bandwidth after trim at fast, ratio 8, 1.5038 MHz.
