@@ -33,6 +33,7 @@ lock_typical          phase    schematic, ring extracted
 lock_corners          phase    schematic, ring extracted
 static_phase_error    phase    schematic, ring extracted
 static_phase_error_fast_hot phase schematic, ring extracted
+static_phase_error_fast_hot_high_supply phase schematic, ring extracted
 reference_spur        phase    schematic, ring extracted
 output_frequency      phase    schematic, ring extracted
 loop_first_correction phase    schematic, ring extracted

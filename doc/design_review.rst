@@ -828,9 +828,8 @@ built.
      - At ff, 1.14 V, 125 C the dummy buffer's nmos pair was in triode at the high tap: -270 ps
        at trim 0.
      - Serious
-     - Wide loads; half-size steering gates by the cascodes; hold and cancel gates for the release
-       charge.
-     - Row static_phase_error_fast_hot.
+     - Wide loads; half-size steering gates; hold and cancel gates for the release charge.
+     - Rows static_phase_error_fast_hot and static_phase_error_fast_hot_high_supply.
    * - WM1
      - Moderate: the ring bench did not print the drift at the middle tap between -40 and 125 C
        that the controller's drift margin meets.

@@ -337,7 +337,7 @@ xba_ptail ba_tp ibn vdd vdd sg13_lv_pmos w=4u l=0.5u ng=1
 xbo_src dummy ba_out vdd vdd sg13_lv_pmos w=48u l=0.5u ng=24
 xbo_sink dummy nbias vss vss sg13_lv_nmos w=16u l=0.5u ng=8
 * Miller plate with a nulling resistor
-* An 18 um plate (0.49 pF) and three 3.5 kOhm units give 72.8 to 88.3 degrees, crossing 18 to 41 MHz,
+* An 18 um plate (0.49 pF) and three 3.5 kOhm units give 72.7 to 88.2 degrees, crossing 18 to 41 MHz,
 * over the corners, the taps and trims 0 and 15, least at fast, low tap (bench dummy at each
 * corner); a 14 um plate left about 50 degrees at fast with this input stage (hand runs of the
 * bench's deck)

@@ -97,8 +97,14 @@ extracted ring). The bench sweeps trims 6 and 0 at the high tap in every run, an
 | result | met (at most 100 ps) | met | met |
 
 The pump's hold gates and release-charge cancel devices came after these runs. With them, row
-static_phase_error_fast_hot gave 42.7 ps at its worst (sample 6) in the CI run of commit 2629952;
-ff, 1.26 V, 125 C and ss, 1.14 V, -40 C were not run again.
+static_phase_error_fast_hot gave 42.7 ps at its worst (sample 6) in the CI run of commit 2629952.
+At ff, 1.26 V, 125 C, which the rework also mended and which is now row
+static_phase_error_fast_hot_high_supply, the nominal zeros lie within 35.1 ps and the worst sample
+gives 43.0 ps (sample 6), the spur at most -74.5 dBc. At ss, 1.14 V, -40 C the nominal zeros at
+trim 6 are 19.3, -25.1 and -8.2 ps at the low, middle and high taps, -28.2 and 12.1 ps at trim 0
+at the middle and high taps and -21.6 ps at trim 15, the worst sample 60.0 ps (sample 3, middle
+tap, trim 6), the spur at most -79.2 dBc; it is not a row (hand runs of `signoff sim
+signoff/shoclk.toml pump` with `--at` and ten samples on commit 102e10b).
 
 Before the rework the dummy buffer's nmos pair sat in triode at the high tap when hot, and the same
 bench gave -269.9 ps nominal at ff, 1.14 V, 125 C, trim 0, and -383.3 ps at its worst sample

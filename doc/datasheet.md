@@ -282,8 +282,9 @@ after trim fails: it falls below 1.5 MHz at every ratio, 1.11 to 1.25 MHz (model
 commit 7c8321e), because the pump's sinks leave saturation under their cascode there and its
 current falls well below the trim's design scale at the codes chosen. At that crossing the lock
 run also slides after release and the model's step from the low tap slips a cycle (hand runs of
-commit fc891cd). At ff, 1.14 V, 125 C the static phase error is a row of CI's, and every loop and
-blocks row was met in hand runs of commit fc891cd, before the pump's rework (`doc/crossings.md`).
+commit fc891cd). At ff, 1.14 and 1.26 V, 125 C the static phase error is a row of CI's. At ff,
+1.14 V, 125 C every loop and blocks row was met in hand runs of commit fc891cd, before the pump's
+rework (`doc/crossings.md`).
 `signoff/pending` lists every open item with its figures.
 
 ## Known departures
