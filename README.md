@@ -34,7 +34,7 @@ design failure met on the way.
 
 <!-- results start -->
 
-Made by doc/results_table.sh from the spec table of `.ci/run on a clean clone of commit 2629952, all eight cores`. Every bench simulates the ring cell shoclk_ring extracted from its drawn layout (Magic, capacitance only, with the kit's gate-overlap allowance kept and parallel fingers merged) and the other blocks on their schematics with wire estimates; signoff's status reads 'on the schematic' for both.
+Made by doc/results_table.sh from the spec table of `.ci/run on a clean clone of commit 11c6bfb, two cores (taskset -c 0,1)`. Every bench simulates the ring cell shoclk_ring extracted from its drawn layout (Magic, capacitance only, with the kit's gate-overlap allowance kept and parallel fingers merged) and the other blocks on their schematics with wire estimates; signoff's status reads 'on the schematic' for both.
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|
@@ -79,6 +79,7 @@ Made by doc/results_table.sh from the spec table of `.ci/run on a clean clone of
 | Ratios 6 to 12 that no band holds the drift margin inside, ff, 1.14 V, 125 C | at most 0 | 0 |  | fast temp=125 vdd=1.14 | 0 | 0 | met on the schematic |
 | Ratios 6 to 12 that no band holds the drift margin inside, ss, 1.14 V, -40 C | at most 0 | 0 |  | slow temp=-40 | 0 | 0 | met on the schematic |
 | Static phase error at lock at each tap, before trim, with mismatch, ff, 1.14 V, 125 C | at most 100 | 42.74 | ps | fast temp=125 vdd=1.14 sample 6 | 0.29326 | 42.74 | met on the schematic |
+| Static phase error at lock at each tap, before trim, with mismatch, ff, 1.26 V, 125 C | at most 100 | 43.044 | ps | fast temp=125 vdd=1.26 sample 6 | 0.14601 | 43.044 | met on the schematic |
 | First clock edge after pd falls, worst of every band and tap and of keep-alive alone | at most 20 | 5.857 | ns | slow | 4.176 | 5.857 | met on the schematic |
 | First clock edge after pd falls, worst of every band and tap and of keep-alive alone, ss, 1.14 V, -40 C | at most 20 | 8.057 | ns | slow temp=-40 | 8.057 | 8.057 | met on the schematic |
 | Divider periods that differ from the ratio in force, ss, 1.14 V, -40 C | at most 0 | 0 |  | slow temp=-40 | 0 | 0 | met on the schematic |
@@ -112,16 +113,16 @@ behavioural (XSPICE, on the model's curve). It starts from the controller's pres
 holding vctrl and vc1 on the chosen tap, releases on a reference edge with every later edge
 1 ns late, and runs until its settle drift stays within 2.5 ps; it gives the settling figure and
 the model's comparison on that frequency and phase step. No preset, voltage or edge time is
-held in the bench. The figures below are from the CI run of commit 2629952 (`.ci/run` on a clean
+held in the bench. The figures below are from the two-core CI run of commit 11c6bfb (`.ci/run` on a clean
 clone on all eight cores of a quiet machine); the operating points converge with no node shunt.
 The settling run powers its bias from the operating point, since the controller presets after a
 band search with the bias long on.
 
 | Corner | Band, trim, tap | Probe, preset, residual | Lock run: held_error_ps | Settled mean t_fb - t_ref | Own settle drift | Power | CPU | Settling run: settle_drift_ps | Peak, transistors and model | model_error_pct | Ends after release | CPU |
 |---|---|---|---|---|---|---|---|---|---|---|---|---|
-| typ | 2, 9, low | 600.27 MHz, 0.52696 V, 0.004 mV | 13.5 ps | 9.4 ps | 3.25 ps | 3.71 mW | 1398 s | 1.92 ps | 13.15 ns at 141 ns, 12.68 ns at 141 ns | 3.6 % | 2.5 us | 212 s |
-| slow | 3, 15, low | 600.03 MHz, 0.48836 V, 0.000 mV | 32.2 ps | -28.8 ps | 1.21 ps | 3.41 mW | 1324 s | 2.13 ps | 8.85 ns at 161 ns, 8.74 ns at 161 ns | 1.3 % | 3.5 us | 285 s |
-| fast | 1, 7, middle | 599.75 MHz, 0.73483 V, 0.002 mV | 12.7 ps | 10.9 ps | 2.18 ps | 4.32 mW | 1376 s | 1.99 ps | 11.40 ns at 181 ns, 10.60 ns at 181 ns | 7.3 % | 2.3 us | 233 s |
+| typ | 2, 9, low | 600.27 MHz, 0.52696 V, 0.004 mV | 13.5 ps | 9.4 ps | 3.25 ps | 3.71 mW | 1255 s | 1.92 ps | 13.15 ns at 141 ns, 12.68 ns at 141 ns | 3.6 % | 2.5 us | 189 s |
+| slow | 3, 15, low | 600.03 MHz, 0.48836 V, 0.000 mV | 32.2 ps | -28.8 ps | 1.21 ps | 3.41 mW | 1179 s | 2.13 ps | 8.85 ns at 161 ns, 8.74 ns at 161 ns | 1.3 % | 3.5 us | 256 s |
+| fast | 1, 7, middle | 599.75 MHz, 0.73483 V, 0.002 mV | 12.7 ps | 10.9 ps | 2.18 ps | 4.32 mW | 1233 s | 1.99 ps | 11.40 ns at 181 ns, 10.60 ns at 181 ns | 7.3 % | 2.3 us | 187 s |
 
 Every row of the loop bench is met at the three sign-off corners. The lock runs start 43 to 63 ps
 early and leave their approach within 5 to 9 cycles. The model holds the pump's source current that its
@@ -316,19 +317,19 @@ made with ../shared beside the clone, an empty HOME and `command time -v` around
 | 40af702 | 67.6 min | 130.7 min | SIGNOFF OPEN, only the pending static phase error unmet; SIGNOFF PASS for the drawn ring; run beside simulations on the other six cores, so it says nothing of the budget | 152 passed, 0 failed |
 | bbe4dfe | 71.0 min | 136.9 min | SIGNOFF OPEN, only the pending static phase error unmet; SIGNOFF PASS for the drawn ring; quiet machine | 152 passed, 0 failed |
 | 7597c1d | 68.8 min | 131.7 min | SIGNOFF OPEN, only the pending static phase error unmet; SIGNOFF PASS for the drawn ring; quiet machine, the figures those of bbe4dfe, with the ramp measurement's 14 tests added | 166 passed, 0 failed |
+| 11c6bfb | 97.9 min | 188.3 min | SIGNOFF PASS; SIGNOFF PASS for the drawn ring; quiet machine, with the lock run's rework, the settling run, and the pump bench's high-tap sweeps and two fast-hot rows | 193 passed, 0 failed |
 
 The lock run's rework, the settling run from the controller's preset (section on the loop) and
-the pump bench's sweeps of trims 0 and 6 at the high tap, with their samples and the fast-hot
-crossing's row, raised the CPU. The CI run of commit 2629952 on all eight cores of a quiet
-machine took 36.5 minutes and 202.2 CPU-minutes of user time (`command time -v` around `.ci/run`
-on a clean clone, ../shared beside it, empty HOME), ended SIGNOFF PASS for shoclk and for the drawn
-ring, with the three faults and the layout fault caught, and 193 tests passed, 0 failed. Of its
-CPU the lock runs took 1324 to 1398 s a corner, the settling runs 212 to 285 s, the pump bench
-2949 s over its 43 runs, the blocks bench 1179 s over three corners, the filter fault's
-loop_blocks 221 s and the dummy bench 80 s (each run's own figures). On two cores that CPU alone
-needs about 101 minutes of wall, so it was not run on two cores and `ci_time` stays in
-`signoff/pending`. The results
-table above and the datasheet's characteristics are from that run. The earlier tables of this section were from the run of bbe4dfe, and the
+the pump bench's sweeps of trims 0 and 6 at the high tap, with their samples and the two fast-hot
+rows, raised the CPU. The two-core run of commit 11c6bfb on a quiet machine took 97.9 minutes
+and 188.3 CPU-minutes of user time, 37.9 minutes over the budget, ended SIGNOFF PASS for shoclk
+and for the drawn ring, with the three faults and the layout fault caught, and 193 tests passed,
+0 failed. Of its CPU the lock runs took 1179 to 1255 s a corner, the settling runs 187 to 256 s,
+the pump bench 3100 s over its 53 runs, the blocks bench 1008 s over three corners, the filter
+fault's loop_blocks 190 s and the dummy bench 75 s (each run's own figures). The eight-core run of
+commit 2629952, with the same decks less the 1.26 V row, took 36.5 minutes and 202.2 CPU-minutes
+and gave the same figures. `ci_time` stays in `signoff/pending`. The results table above and the
+datasheet's characteristics are from the two-core run of commit 11c6bfb. The earlier tables of this section were from the run of bbe4dfe, and the
 run of 7597c1d gave the same values, as did the run of 40af702 and, but for the bench ring_drift
 added since, the eight-core run of commit f8966db (21.3 minutes, 123.6 CPU-minutes). The run of
 bbe4dfe misses the budget by 11 minutes and that of 7597c1d by 8.8, and `ci_time` stays in `signoff/pending`. Against the run of e3d35d3 that of bbe4dfe adds
@@ -415,7 +416,7 @@ typical, slow and fast corners and holds each figure to the specification's limi
 `signoff/shoclk.limits.toml`, a locked copy that is never edited here. Its last line is the
 verdict, and only SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is on
 the list of open items in `signoff/pending`, which the test command prints. The latest CI run, of
-commit 2629952 on eight cores, ended SIGNOFF PASS for `signoff/shoclk.toml` and for
+commit 11c6bfb on two cores, ended SIGNOFF PASS for `signoff/shoclk.toml` and for
 `signoff/shoclk_ring.toml`. The analog blocks, the drawn ring, the closed loop, the controller, its
 flow and the loop model are built, and every row of the specification holds at the three sign-off
 corners, typ, slow and fast. At the crossings of the specification's ranges the bandwidth after
